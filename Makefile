@@ -1,0 +1,43 @@
+# clockgen: benches, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/clockgen.toml
+CORNER ?= tt
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: setup lock test pytest signoff ring loop equalizer loop-full bench plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# main job: the typical-corner lock
+lock: setup
+	signoff sim $(CONFIG) loop --corner tt
+
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	signoff run $(CONFIG)
+
+ring loop:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# one-off runs, recorded in doc/
+equalizer:
+	$(PYTHON) -m clockgen.deck benches/equalizer.sp --corner $(CORNER)
+
+loop-full:
+	$(PYTHON) -m clockgen.loopbench full --corner $(CORNER)
+
+bench:
+	$(PYTHON) -m clockgen.deck benches/$(B).sp --corner $(CORNER)
+
+plots:
+	MPLCONFIGDIR=$$(mktemp -d) $(PYTHON) -m clockgen.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""clockgen measurement and bench helpers."""

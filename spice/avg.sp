@@ -1,0 +1,51 @@
+* Averaging circuit: shares two hold capacitors onto one stage's veq
+.subckt avg hold_a hold_b level phi2 phi3 eq_en vmid veq trim cm_mirror vdd vss
+
+* Share and update
+* veq sees the 100 fF filter inside its ring stage once the filter settles,
+* so the share capacitor and the holds are large enough to move veq by a
+* useful step in one update.
+Nshare_a share phi2 hold_a vss nmos_slvt nfin=3  $ 3 fins: settles 60 fF within a 0.8 ns phi2 at ff
+Nshare_b share phi2 hold_b vss nmos_slvt nfin=3  $ 3 fins: same as Nshare_a
+Cshare share vss {30f*cscale}
+Nupdate veq phi3 share vss nmos_slvt nfin=4  $ 4 fins: well below the 20 kohm of the stage filter
+Cout veq vss {10f*cscale}
+
+* Reset
+Nreset veq eq_en vmid vdd pmos_slvt nfin=1  $ 1 fin: holds veq at vmid while eq_en is low
+
+* Common-mode share
+* The five shares join at cm_mirror and trim, so together they form one
+* amplifier that compares the mean of the five DVVC outputs with vmid. In
+* steady state that mean equals the mean of veq[4:0]. Sensing veq itself
+* would put the slow share and update steps inside the loop, which then
+* rings for hundreds of ns. The offsets of the DVVCs make their outputs
+* drift together at a constant rate, so trim needs an integral path
+* (Cint_cm) besides the proportional one (Rzero). The level ripples by
+* some 60 mV at the ring rate, and the sense device would rectify it into
+* an offset of about 15 mV, so it is filtered first.
+Rfilter level sense_gate {200k*rscale}
+Cfilter sense_gate vss {50f*cscale}
+Nsense cm_mirror sense_gate sense_low vss nmos_lvt nfin=1  $ 1 fin: about 1 uA, degenerated for a linear mean
+Nref trim vmid ref_low vss nmos_lvt nfin=1  $ 1 fin: matches Nsense
+Rsense_low sense_low cm_tail {20k*rscale}
+Rref_low ref_low cm_tail {20k*rscale}
+Rtail cm_tail vss {30k*rscale}
+Nmirror_top mirror_mid cm_mirror vdd vdd pmos_lvt nfin=2  $ 2 fins, two in series: diode for the five sense currents
+Nmirror cm_mirror cm_mirror mirror_mid vdd pmos_lvt nfin=2  $ lower half of the diode
+Nmirror_out_top out_mid cm_mirror vdd vdd pmos_lvt nfin=2  $ 2 fins, two in series: the long channel keeps the mirror within a few mV
+Nmirror_out trim cm_mirror out_mid vdd pmos_lvt nfin=2  $ lower half of the output
+Rzero trim cm_int {2.4meg*rscale}
+Cint_cm cm_int vss {100f*cscale}
+Nreset_cm cm_int eq_en vmid vdd pmos_slvt nfin=1  $ 1 fin: clears the integral path while eq_en is low
+Ctrim trim vss {10f*cscale}
+
+Cw_share share vss {cwire}
+Cw_sense_low sense_low vss {cwire}
+Cw_ref_low ref_low vss {cwire}
+Cw_cm_tail cm_tail vss {cwire}
+Cw_cm_int cm_int vss {cwire}
+Cw_sense_gate sense_gate vss {cwire}
+Cw_mirror_mid mirror_mid vss {cwire}
+Cw_out_mid out_mid vss {cwire}
+.ends avg

@@ -1,0 +1,71 @@
+* clockgen top level: loop front end, oscillator core and the whole IP
+
+* PFD, pump, bias and filter
+.subckt clockgen_front ref fb vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd vss
+xpfd ref fb cp_en up upb dn dnb vdd vss pfd
+xcp up upb dn dnb icp0 icp1 icp2 icp3 ibcp nbias vctrl vbuf vdd vss cp
+xamp vctrl vbuf nbias ibamp vdd vss cp_amp
+xbias ibcp ibamp vmid vdd vss bias
+xlpf vctrl vmid preset vdd vss lpf
+
+Cw_up up vss {cwire}
+Cw_upb upb vss {cwire}
+Cw_dn dn vss {cwire}
+Cw_dnb dnb vss {cwire}
+Cw_ibcp ibcp vss {cwire}
+Cw_ibamp ibamp vss {cwire}
+Cw_nbias nbias vss {cwire}
+Cw_vbuf vbuf vss {cwire}
+.ends clockgen_front
+
+* Ring, divider, multiplier and equalizer
+* ph0 clocks the divider; the other nine phases carry its dummy so that
+* every stage sees the same load.
+.subckt clockgen_osc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd vss
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vctrl veq0 veq1 veq2 veq3 veq4
++ th1 th2 th3 th4 th5 th6 th7 vdd vss ring
+xmult ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 pulse0 pulse1 pulse2 pulse3 pulse4 clkout vdd vss mult
+xeq pulse0 pulse1 pulse2 pulse3 pulse4 fb eq_en vmid veq0 veq1 veq2 veq3 veq4 vdd vss equalizer
+xdiv ph0 nsel0 nsel1 fb vdd vss div678
+xdummy1 ph1 vdd vss div678_dummy
+xdummy2 ph2 vdd vss div678_dummy
+xdummy3 ph3 vdd vss div678_dummy
+xdummy4 ph4 vdd vss div678_dummy
+xdummy5 ph5 vdd vss div678_dummy
+xdummy6 ph6 vdd vss div678_dummy
+xdummy7 ph7 vdd vss div678_dummy
+xdummy8 ph8 vdd vss div678_dummy
+xdummy9 ph9 vdd vss div678_dummy
+
+Cw_ph0 ph0 vss {cwire}
+Cw_ph1 ph1 vss {cwire}
+Cw_ph2 ph2 vss {cwire}
+Cw_ph3 ph3 vss {cwire}
+Cw_ph4 ph4 vss {cwire}
+Cw_ph5 ph5 vss {cwire}
+Cw_ph6 ph6 vss {cwire}
+Cw_ph7 ph7 vss {cwire}
+Cw_ph8 ph8 vss {cwire}
+Cw_ph9 ph9 vss {cwire}
+Cw_pulse0 pulse0 vss {cwire}
+Cw_pulse1 pulse1 vss {cwire}
+Cw_pulse2 pulse2 vss {cwire}
+Cw_pulse3 pulse3 vss {cwire}
+Cw_pulse4 pulse4 vss {cwire}
+Cw_veq0 veq0 vss {cwire}
+Cw_veq1 veq1 vss {cwire}
+Cw_veq2 veq2 vss {cwire}
+Cw_veq3 veq3 vss {cwire}
+Cw_veq4 veq4 vss {cwire}
+.ends clockgen_osc
+
+* Whole IP
+.subckt clockgen ref fb clkout nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7
++ icp0 icp1 icp2 icp3 preset cp_en eq_en vdd vss
+xfront ref fb vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd vss clockgen_front
+xosc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd vss clockgen_osc
+
+Cw_vctrl vctrl vss {cwire}
+Cw_vmid vmid vss {cwire}
+Cw_fb fb vss {cwire}
+.ends clockgen

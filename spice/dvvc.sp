@@ -1,0 +1,107 @@
+* Delay-variance voltage converter: integrates its own period against a reference period
+.subckt dvvc pulse window window_b next_b ref ref_b phi1 eq_en vmid trim hold_a hold_b level vdd vss
+
+* Window latch
+* window_b is dynamic. It falls with this pulse and rises when the next
+* window starts, so the window spans one output period.
+Nset window_b pulse vss vss nmos_lvt nfin=2  $ 2 fins: pulls window_b low well inside the 100 ps pulse
+Nclear window_b next_b vdd vdd pmos_lvt nfin=2  $ 2 fins: ends the window one gate after the next one starts
+Nwindow_p window window_b vdd vdd pmos_lvt nfin=4  $ 4 fins: keeps window within 3 ps of window_b, which sets the residual offset
+Nwindow_n window window_b vss vss nmos_lvt nfin=3  $ 3 fins: balanced against the 4-fin pull-up
+
+* Steering drivers
+* Both steering pairs are driven between the same two mid-rail levels, so
+* their gates cross at one voltage where every device conducts. Full-swing or
+* per-side levels leave a gap or an overlap at one edge of each window, and
+* the source and sink see different window lengths (about 20 ps of offset).
+Ndrive_px_p gate_px ref_b drive_hi vdd pmos_lvt nfin=2  $ 2 fins: 10 ps edge into the steering gate
+Ndrive_px_n gate_px ref_b drive_lo vss nmos_lvt nfin=2  $ 2 fins: same drive as the pull-up
+Ndrive_py_p gate_py ref drive_hi vdd pmos_lvt nfin=2  $ 2 fins: same as gate_px
+Ndrive_py_n gate_py ref drive_lo vss nmos_lvt nfin=2  $ 2 fins: same as gate_px
+Ndrive_nx_p gate_nx window drive_hi vdd pmos_lvt nfin=2  $ 2 fins: same circuit as the source-side drivers
+Ndrive_nx_n gate_nx window drive_lo vss nmos_lvt nfin=2  $ 2 fins: same circuit as the source-side drivers
+Ndrive_ny_p gate_ny window_b drive_hi vdd pmos_lvt nfin=2  $ 2 fins: same circuit as the source-side drivers
+Ndrive_ny_n gate_ny window_b drive_lo vss nmos_lvt nfin=2  $ 2 fins: same circuit as the source-side drivers
+
+* Source, steered into sum_y during the reference period
+Nsource source_p bias_p vdd vdd pmos_lvt nfin=3  $ 3 fins: about 12 uA, three times the bias diode
+Nsteer_px sum_x gate_px source_p vdd pmos_slvt nfin=4  $ 4 fins: stays saturated with source_p near 0.43 V
+Nsteer_py sum_y gate_py source_p vdd pmos_slvt nfin=4  $ 4 fins: matches the other branch
+
+* Sink, steered out of sum_y during its own period
+Nsink source_n cm_gate sink_low vss nmos_lvt nfin=3  $ 3 fins: carries the source current at a gate near 0.4 V
+Rsink sink_low vss {5k*rscale}
+Nsteer_nx sum_x gate_nx source_n vss nmos_slvt nfin=4  $ 4 fins: stays saturated with source_n near 0.26 V
+Nsteer_ny sum_y gate_ny source_n vss nmos_slvt nfin=4  $ 4 fins: matches the other branch
+
+* Integrators
+* sum_x and sum_y are virtual grounds, so the source and sink see fixed
+* voltages and their output conductance does not leak the integrators.
+* out_x is held by the feedback below and only balances the sink against
+* the source. The other output, level, carries the whole period difference.
+Namp_x out_x sum_x vss vss nmos_lvt nfin=4  $ 4 fins: sinks the 20 uA load plus the steered current
+Nload_x out_x bias_p vdd vdd pmos_lvt nfin=4  $ 4 fins: 20 uA, twice the steered current
+Cint_x out_x sum_x {200f*cscale}
+Namp_y level sum_y vss vss nmos_lvt nfin=4  $ 4 fins: same as Namp_x
+Nload_y level bias_p vdd vdd pmos_lvt nfin=4  $ 4 fins: same as Nload_x
+Cint_y level sum_y {50f*cscale}
+
+* Sink feedback
+* Charge into sum_x lowers out_x, so the sink gate must rise when out_x
+* falls, and Ncmfb supplies that inversion. The divider to vmid cuts the
+* loop gain to keep it stable, and the large Cint_x keeps the ripple of
+* out_x, and so of the sink current, small. Holding out_x rather than the
+* mean of both outputs keeps sum_x still, which cuts the integrator leak
+* by 2.5 times.
+Rsense out_x cm_sense {170k*rscale}
+Rsense_ref vmid cm_sense {30k*rscale}
+Ncmfb cm_gate cm_sense cm_degen vss nmos_lvt nfin=2  $ 2 fins: holds out_x near 0.35 V with 9 kohm below it
+Rcm_degen cm_degen vss {9k*rscale}
+Rcm_load vdd cm_gate {50k*rscale}
+Ccm_gate cm_gate vss {30f*cscale}
+
+* Common-mode trim from the averaging circuits
+* The outputs drift down by about 1 ps of period each cycle in the
+* equalizer. Rtrim_bias removes 50 nA from sum_y, so trim settles near
+* 0.45 V, where the amplifier in the averaging circuits has no offset.
+Rtrim trim sum_y {4meg*rscale}
+Rtrim_bias drive_lo sum_y {4meg*rscale}
+
+* Bias
+Nbias bias_p bias_p vdd vdd pmos_lvt nfin=1  $ 1 fin: 4 uA reference for the source and the loads
+Rbias bias_p vss {70k*rscale}
+Cbias bias_p vdd {20f*cscale}
+Rdrive_top vdd drive_hi {49k*rscale}
+Rdrive_mid drive_hi drive_lo {114k*rscale}
+Rdrive_bot drive_lo vss {37k*rscale}
+Cdrive_hi drive_hi vss {50f*cscale}
+Cdrive_lo drive_lo vss {50f*cscale}
+
+* Reset
+Nreset_x out_x eq_en sum_x vdd pmos_slvt nfin=6  $ 6 fins: about 1 kohm, so the steered current leaves under 10 mV on Cint at release
+Nreset_y level eq_en sum_y vdd pmos_slvt nfin=6  $ 6 fins: same as Nreset_x
+
+* Sample
+Nsample_a hold_a phi1 level vss nmos_slvt nfin=1  $ 1 fin: settles 15 fF from the driven output in well under phi1
+Nsample_b hold_b phi1 level vss nmos_slvt nfin=1  $ 1 fin: same as Nsample_a
+Chold_a hold_a vss {15f*cscale}
+Chold_b hold_b vss {15f*cscale}
+
+Cw_gate_px gate_px vss {cwire}
+Cw_gate_py gate_py vss {cwire}
+Cw_gate_nx gate_nx vss {cwire}
+Cw_gate_ny gate_ny vss {cwire}
+Cw_source_p source_p vss {cwire}
+Cw_source_n source_n vss {cwire}
+Cw_sink_low sink_low vss {cwire}
+Cw_sum_x sum_x vss {cwire}
+Cw_sum_y sum_y vss {cwire}
+Cw_out_x out_x vss {cwire}
+Cw_out_y level vss {cwire}
+Cw_cm_sense cm_sense vss {cwire}
+Cw_cm_gate cm_gate vss {cwire}
+Cw_cm_degen cm_degen vss {cwire}
+Cw_bias_p bias_p vss {cwire}
+Cw_drive_hi drive_hi vss {cwire}
+Cw_drive_lo drive_lo vss {cwire}
+.ends dvvc
