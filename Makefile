@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop equalizer loop-full bench plots clean
+.PHONY: setup lock test pytest signoff ring loop equalizer band-hold loop-full bench plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,6 +29,9 @@ ring loop:
 # one-off runs, recorded in doc/
 equalizer:
 	$(PYTHON) -m clockgen.deck benches/equalizer.sp --corner $(CORNER)
+
+band-hold:
+	$(PYTHON) -m clockgen.deck benches/band_hold.sp --corner $(CORNER)
 
 loop-full:
 	$(PYTHON) -m clockgen.loopbench full --corner $(CORNER)

@@ -68,6 +68,7 @@ Cw_eq_en eq_en 0 {cwire}
 * common-mode loop needs about 15 updates to take out the step that the
 * DVVC outputs make at the enable, and veq follows the holds more slowly.
 let runs = 0
+let current_zero = 0
 let mean_zero = 0
 let trim_zero = 0
 let reset_zero = 0
@@ -96,6 +97,8 @@ foreach offset 0 2p
   meas tran trim_end find v(xequalizer.trim) at=$&read > /dev/null
   let mean = (v0 + v1 + v2 + v3 + v4)/5
   if runs = 0
+    meas tran supply_current avg i(Vsupply) from=300n to=$&read > /dev/null
+    let current_zero = -1e6*supply_current
     let mean_zero = 1e3*(mean - mid)
     let trim_zero = 1e3*(trim_end - mid)
     let reset_zero = 1e3*(v0_start - mid)
@@ -118,6 +121,8 @@ let veq2_rel_mv = pattern[2]
 let veq3_rel_mv = pattern[3]
 let veq4_rel_mv = pattern[4]
 echo "veq_mean_mv = $&veq_mean_mv"
+let equalizer_current_ua = current_zero
+echo "equalizer_current_ua = $&equalizer_current_ua"
 echo "trim_mv = $&trim_mv"
 echo "veq_reset_mv = $&veq_reset_mv"
 echo "veq0_rel_mv = $&veq0_rel_mv"

@@ -6,6 +6,7 @@ Band hold over supply and temperature, after a band search at 0.70 V and 25 C
 .include $ROOT/spice/outbuf.sp
 .include $ROOT/spice/mult.sp
 .include $ROOT/spice/div678.sp
+.include $ROOT/spice/clockgen.sp
 .include $ROOT/spice/phigen.sp
 .include $ROOT/spice/dvvc.sp
 .include $ROOT/spice/avg.sp

@@ -1,5 +1,6 @@
 div678: divide ratio at 450 MHz and 1.6 GHz, input charge against the dummy, start-up
 .include $ROOT/spice/div678.sp
+.include $ROOT/spice/clockgen.sp
 .include $ROOT/spice/pfd.sp
 
 .param fclk=1.6g sel0=0 sel1=0 tedge=30p ramp=1 state=0 mid=0

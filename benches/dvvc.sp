@@ -62,6 +62,11 @@ Xsense2 level2 0 sense_load
 Xsense3 level3 0 sense_load
 Xsense4 level4 0 sense_load
 Cw_phi1 phi1 0 {cwire}
+Cw_level0 level0 0 {cwire}
+Cw_level1 level1 0 {cwire}
+Cw_level2 level2 0 {cwire}
+Cw_level3 level3 0 {cwire}
+Cw_level4 level4 0 {cwire}
 Cw_eq_en eq_en 0 {cwire}
 
 * The window latches have no DC path, so they start with every window closed

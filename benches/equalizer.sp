@@ -6,6 +6,7 @@ Equalizer on the ring at 1 GHz: output period spread with one stage slowed, equa
 .include $ROOT/spice/outbuf.sp
 .include $ROOT/spice/mult.sp
 .include $ROOT/spice/div678.sp
+.include $ROOT/spice/clockgen.sp
 .include $ROOT/spice/bias.sp
 .include $ROOT/spice/dvvc.sp
 .include $ROOT/spice/avg.sp
@@ -102,7 +103,7 @@ Cw_ibamp ibamp 0 {cwire}
 .ic v(xequalizer.window_b0)={vdd} v(xequalizer.window_b1)={vdd} v(xequalizer.window_b2)={vdd}
 .ic v(xequalizer.window_b3)={vdd} v(xequalizer.window_b4)={vdd}
 .options klu chgtol=1e-19
-.save v(clkout) v(veq0) v(veq1) v(veq2) v(veq3) v(veq4) v(eq_en)
+.save v(clkout) v(ph0) v(veq0) v(veq1) v(veq2) v(veq3) v(veq4) v(eq_en)
 
 .control
 let half = supply/2
@@ -113,21 +114,24 @@ let failed = 0
 
 * Period spread
 * The 21 output rising edges after window_start give four ring cycles of
-* the five output periods. Each period is averaged over its four cycles.
+* the five output periods. The window is sized from the ring period, so the
+* bench also runs at corners where the fixed vctrl puts the ring far from
+* 1 GHz (down to 560 MHz). Each period is averaged over its four cycles.
 * The spread is the peak-to-peak of the five averages.
 let spread_off = 0
 let spread_on = 0
 let spread_half = 0
 let mhz_off = 0
 let mhz_on = 0
+let veq_shift = 0
 
 foreach run 0 1
   alterparam enable = $run
   reset
   if $run eq 0
-    let stop_time = settle_time + 5e-9
+    let stop_time = settle_time + 9e-9
   else
-    let stop_time = settle_time + updates*update_time + 5e-9
+    let stop_time = settle_time + updates*update_time + 9e-9
   end
   tran 2p $&stop_time 0 2p uic
   let reached = time[length(time)-1] gt 0.999*stop_time
@@ -143,10 +147,14 @@ foreach run 0 1
   let w = 0
   while w lt windows
     if w eq 0
-      let window_start = stop_time - 4.6e-9
+      let window_end = stop_time - 0.2e-9
     else
-      let window_start = settle_time + updates*update_time/2 - 4.6e-9
+      let window_end = settle_time + updates*update_time/2
     end
+    let ring_from = window_end - 4e-9
+    meas tran ring_first when v(ph0)=half rise=1 td=$&ring_from > /dev/null
+    meas tran ring_second when v(ph0)=half rise=2 td=$&ring_from > /dev/null
+    let window_start = window_end - 4.3*(ring_second - ring_first)
     let edges = vector(21)
     let k = 0
     while k lt 21
@@ -156,14 +164,30 @@ foreach run 0 1
       let k = k + 1
     end
     let sums = vector(5)*0
+    let shortest = 1
     let k = 0
     while k lt 20
       let position = k - 5*floor(k/5)
-      let sums[position] = sums[position] + edges[k+1] - edges[k]
+      let gap = edges[k+1] - edges[k]
+      let sums[position] = sums[position] + gap
+      if gap lt shortest
+        let shortest = gap
+      end
       let k = k + 1
+    end
+    if shortest lt 50e-12
+      let failed = failed + 1
+      echo "Error: run $run lost an output edge"
     end
     let periods = sums/4
     let spread = 1e12*(vecmax(periods) - vecmin(periods))
+    let edge_last = edges[20]
+    meas tran veq_avg0 avg v(veq0) from=$&window_start to=$&edge_last > /dev/null
+    meas tran veq_avg1 avg v(veq1) from=$&window_start to=$&edge_last > /dev/null
+    meas tran veq_avg2 avg v(veq2) from=$&window_start to=$&edge_last > /dev/null
+    meas tran veq_avg3 avg v(veq3) from=$&window_start to=$&edge_last > /dev/null
+    meas tran veq_avg4 avg v(veq4) from=$&window_start to=$&edge_last > /dev/null
+    let veq_mean = (veq_avg0 + veq_avg1 + veq_avg2 + veq_avg3 + veq_avg4)/5
     let mhz = 4e-6/(edges[20] - edges[0])
     if edges[20] le edges[0]
       let failed = failed + 1
@@ -176,6 +200,7 @@ foreach run 0 1
       if w eq 0
         let spread_on = spread
         let mhz_on = mhz
+        let veq_shift = 1e3*(veq_mean - supply/2)
       else
         let spread_half = spread
       end
@@ -187,6 +212,7 @@ foreach run 0 1
   set spread_half = $&spread_half
   set mhz_off = $&mhz_off
   set mhz_on = $&mhz_on
+  set veq_shift = $&veq_shift
   set failed = $&failed
   destroy all
   let half = supply/2
@@ -198,6 +224,7 @@ foreach run 0 1
   let spread_half = $spread_half
   let mhz_off = $mhz_off
   let mhz_on = $mhz_on
+  let veq_shift = $veq_shift
   let failed = $failed
 end
 
@@ -214,6 +241,8 @@ echo "period_err_on_ps = $&period_err_on_ps"
 echo "ring_mhz_eq_off = $&ring_mhz_eq_off"
 echo "ring_mhz_eq_on = $&ring_mhz_eq_on"
 echo "ring_shift_pct = $&ring_shift_pct"
+let veq_mean_mv = veq_shift
+echo "veq_mean_mv = $&veq_mean_mv"
 echo "equalizer_failures = $&equalizer_failures"
 .endc
 .end

@@ -6,6 +6,7 @@ Ring tuning range over every band, with the ring's real loads
 .include $ROOT/spice/outbuf.sp
 .include $ROOT/spice/mult.sp
 .include $ROOT/spice/div678.sp
+.include $ROOT/spice/clockgen.sp
 .include $ROOT/spice/phigen.sp
 .include $ROOT/spice/dvvc.sp
 .include $ROOT/spice/avg.sp
@@ -91,8 +92,11 @@ Cw_veq4 veq4 0 {cwire}
 .options klu chgtol=1e-19
 
 .control
-set first_rise = 2
-set last_rise = 3
+* Counted cycles
+* The ring and its loads start from rest (uic), and the first few cycles
+* run up to 2% slow, so the period is timed over cycles 6 to 9.
+set first_rise = 6
+set last_rise = 9
 let low_end = 0.2
 let high_end = supply - 0.2
 let half = supply/2
@@ -120,7 +124,7 @@ foreach k 0 1 2 3 4 5 6 7
     end
     let stop_time = period_guess*($last_rise + 0.3)
     if $k eq 0 and $t eq 0
-      let stop_time = 3.5*period_guess
+      let stop_time = period_guess*($last_rise + 3)
     end
 
     * Step

@@ -242,8 +242,14 @@ def tune_point(corner, band, vctrl, tag):
 
 
 def ring_kick(vdd, prefix):
-    """Start the ring from one phase high and its complement low."""
-    return {f"{prefix}ph0": vdd, f"{prefix}ph5": 0.0}
+    """Start the ring from one phase high and its complement low.
+
+    The DVVCs' window latches start closed, as they must for the
+    equalizer's first update.
+    """
+    held = {f"{prefix}ph0": vdd, f"{prefix}ph5": 0.0}
+    held.update({f"{prefix}xeq.window_b{n}": vdd for n in range(5)})
+    return held
 
 
 def tuning_curve(corner, target):

@@ -75,28 +75,28 @@ before it settles. A change to the tuning pairs of ``ring_stage`` must be
 checked against this wiring.
 
 Every phase carries one edge-detector input and either the divider's clock
-input (``ph0``) or an equal dummy (``div678_dummy``, in the divider's file).
+input (``ph0``) or an equal dummy (``div678_dummy``, defined with the oscillator core in spice/clockgen.sp).
 
 Leaf blocks
 -----------
 
-============  =================================================================================  ===============================================================
-Cell          Ports                                                                              Notes
-============  =================================================================================  ===============================================================
-pfd           ref fb en up upb dn dnb vdd vss                                                    ``en`` low holds both flip-flops reset
-cp            up upb dn dnb icp0 icp1 icp2 icp3 ibias nbias vctrl vbuf vdd vss                   ``icp`` code times 2.75 uA, ``vbuf`` is the idle branch
-cp_amp        vin vbuf nbias ibias vdd vss                                                       trims ``nbias`` until ``vbuf`` equals ``vin``
-bias          ibcp ibamp vmid vdd vss                                                            current sources into an nmos diode in the receiver
-lpf           vctrl vmid preset vdd vss                                                          R, C1, C2 and the preset switch
-ring_stage    inp inn outp outn vctrl veq th1 th2 th3 th4 th5 th6 th7 vdd vss                    ``th1`` to ``th7`` switch the band loads
-dvvc          pulse window window_b next_b ref ref_b phi1 eq_en vmid trim hold_a hold_b vdd vss  own window out, ``next_b`` from DVVC j+1, ``ref`` from DVVC j+3
-avg           hold_a hold_b phi2 phi3 eq_en vmid veq trim cm_mirror vdd vss                      ``trim`` and ``cm_mirror`` join all five
-phigen        fb phi1 phi2 phi3 vdd vss                                                          ``phi1`` in fb high, ``phi2`` and ``phi3`` in fb low
-div678        clk nsel0 nsel1 fb vdd vss                                                         ``nsel`` 0, 1, 2 divide by 6, 7, 8
-edge_det      a b pulse vdd vss                                                                  pulse from ``a`` rising to ``b`` rising
-pulse_comb    p0 p1 p2 p3 p4 out vdd vss                                                         equal path from every input
-outbuf        in out vdd vss                                                                     drives the 200 fF spine
-============  =================================================================================  ===============================================================
+============  =======================================================================================  ===============================================================
+Cell          Ports                                                                                    Notes
+============  =======================================================================================  ===============================================================
+pfd           ref fb en up upb dn dnb vdd vss                                                          ``en`` low holds both flip-flops reset
+cp            up upb dn dnb icp0 icp1 icp2 icp3 ibias nbias vctrl vbuf vdd vss                         ``icp`` code times 2.75 uA, ``vbuf`` is the idle branch
+cp_amp        vin vbuf nbias ibias vdd vss                                                             trims ``nbias`` until ``vbuf`` equals ``vin``
+bias          ibcp ibamp vmid vdd vss                                                                  current sources into an nmos diode in the receiver
+lpf           vctrl vmid preset vdd vss                                                                R, C1, C2 and the preset switch
+ring_stage    inp inn outp outn vctrl veq th1 th2 th3 th4 th5 th6 th7 vdd vss                          ``th1`` to ``th7`` switch the band loads
+dvvc          pulse window window_b next_b ref ref_b phi1 eq_en vmid trim hold_a hold_b level vdd vss  own window out, ``next_b`` from DVVC j+1, ``ref`` from DVVC j+3
+avg           hold_a hold_b level phi2 phi3 eq_en vmid veq trim cm_mirror vdd vss                      ``trim`` and ``cm_mirror`` join all five
+phigen        fb phi1 phi2 phi3 vdd vss                                                                ``phi1`` in fb high, ``phi2`` and ``phi3`` in fb low
+div678        clk nsel0 nsel1 fb vdd vss                                                               ``nsel`` 0, 1, 2 divide by 6, 7, 8
+edge_det      a b pulse vdd vss                                                                        pulse from ``a`` rising to ``b`` rising
+pulse_comb    p0 p1 p2 p3 p4 out vdd vss                                                               equal path from every input
+outbuf        in out vdd vss                                                                           drives the 200 fF spine
+============  =======================================================================================  ===============================================================
 
 Pump connections
 ----------------
@@ -142,15 +142,16 @@ window j     DVVC j       DVVC j, DVVC j-3 (``ref``)
 window_b j   DVVC j       DVVC j, DVVC j-1 (``next_b``), DVVC j-3
 hold ja      DVVC j       avg 2j (mod 5)
 hold jb      DVVC j       avg 2j+1 (mod 5)
+level j      DVVC j       avg j, the integrator output for the mean
 phi1         phigen       every DVVC, samples the integrators
 phi2, phi3   phigen       every avg, shares the holds, then updates veq
 trim         avg (all)    every DVVC, the common-mode correction
-cm_mirror    avg (all)    avg (all), the shared mirror of the mean of veq
+cm_mirror    avg (all)    avg (all), the shared mirror of the mean level
 ===========  ===========  ===============================================
 
 Each pulse input is one 2-fin lvt gate (``Nset``), about 0.1 fF. Each
 ``veq`` output drives its stage's 20 kOhm and 100 fF filter. The
-equalizer draws about 0.3 mA at tt, most of it in the DVVC integrators.
+equalizer draws about 0.35 mA at tt, most of it in the DVVC integrators.
 
 Band code
 ---------
@@ -158,5 +159,12 @@ Band code
 ``band[2:0]`` selects how many of the seven loads are on, as a thermometer
 code: band 0 switches none in (fastest), band 7 switches all seven. The
 control logic decodes ``band[2:0]`` into ``th1`` to ``th7``, so the ring
-sees only the thermometer lines. Load ``k`` adds 11.5% to the stage's total
-load with loads 1 to ``k-1`` on.
+sees only the thermometer lines. Load ``k`` adds 19% to the stage's total
+load with loads 1 to ``k-1`` on, so the bands step by 19% and each spans
+about 31% of its frequency over the control window at tt. The ring moves
+by 0.58 to 1.71 times its tt frequency over the corners, which 11.5% steps
+could not cover with eight bands (the design-failure note on the ring's
+corner spread has the figures).
+Kv is then about 0.9 times the frequency per volt in every band, so Kv/N
+is about 115 MHz/V at every N, and one pump code (5, or 13.75 uA at tt)
+serves every band.

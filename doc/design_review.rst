@@ -3,13 +3,13 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in
 it. They worked concrete cases by hand and reported ten faults, DR1 to
-DR10, and a second reading of the plan added R2-1. Each fix is in the
-design. The last column names the test or run that covers the finding, or
-the part of the work it still waits for.
+DR10. A second reading of the plan added R2-1. Each row gives the failing
+case, its severity, the fix and the test or run that covers it, or the part
+of the work that it still waits for.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 26 26
+   :widths: 6 32 8 27 27
 
    * - ID
      - Failing case
@@ -21,8 +21,9 @@ the part of the work it still waits for.
        2.7 dB at ff, where R x C1 is 0.64 of nominal. With Kv/f 25% low, ff
        reaches 3.1 dB.
      - blocker
-     - R = 12 kOhm, C1 = 40 pF, C2 = 1.5 pF and Icp = 22 uA, in ``lpf`` and
-       ``cp``.
+     - R = 12 kOhm, C1 = 40 pF and C2 = 1.5 pF in ``lpf``. The pump runs at
+       code 5 (13.75 uA at tt) because the ring's Kv came out 1.7 times the
+       plan's (below).
      - Not built yet: the model rows peaking, bandwidth_low and
        bandwidth_high wait for the phase-domain model.
    * - DR2
@@ -30,36 +31,41 @@ the part of the work it still waits for.
        0.265 V wide, a band spans 10.6% against a 10.8% step, and band 0
        tops out under 1.0 GHz.
      - blocker
-     - Bands sized on the ss window: each spans at least 16% at tt and 14%
-       at ss, stepping 11.5%.
-     - Ring bench rows ring_low, ring_high and band_overlap at every corner.
+     - Bands are sized on the ss window and on the ring's measured corner
+       spread: each band spans about 31% at tt and 25% at ss.
+     - Ring bench rows ring_low, ring_high and band_overlap at every corner
+       (see the README's results).
    * - DR3
      - A binary-weighted load bank steps the fast bands by up to 15%, and
        875 MHz falls in the gap between bands 0 and 1 at ss.
      - blocker
-     - Seven thermometer loads, each adding 11.5% to the load before it.
-     - Ring bench row band_overlap.
+     - Seven thermometer loads on ``th1`` to ``th7``. Each adds 19% to the
+       load before it, not 11.5%, because the ring moves by 0.58 to 1.71
+       times its tt frequency over the corners.
+     - Ring bench row band_overlap: 31.6% at tt.
    * - DR4
      - A loop run started from vmid cannot settle in 64 cycles. A start
        2 mV off the locked vctrl still shows 45 ps after 48 cycles.
      - blocker
-     - The loop bench starts both filter nodes from the locked state that a
-       behavioural run fitted to the corner's tuning curve finds, with a
-       100 ps phase error.
+     - The loop bench measures the ring's tuning curve at the corner,
+       refines it to within 1 mV of lock and starts both filter nodes from
+       the locked state of a behavioural run fitted to it.
      - Loop bench rows lock_typical and lock_corners.
    * - DR5
      - The whole transistor loop takes about 40 minutes a corner, over the
        30 minutes one run may take.
      - blocker
-     - The CPU time of the loop run is measured at tt with a 4 ps step.
-       Over 30 minutes, the loop bench uses the specification's two runs.
+     - The CPU time of the full loop run was measured at tt with a 4 ps
+       step (README). It is over 30 minutes, so the loop bench uses the
+       specification's two runs.
      - ``make loop-full``, recorded in the README.
    * - DR6
      - A binary band search never counts band 0 or band 7, and a 3-count
        cal_fail threshold can fail a covered target.
      - blocker
-     - The search also counts the neighbours of its result and flags
-       cal_fail only above 5 counts of 64.
+     - The search counts the neighbours of its result. With 19% steps half
+       a step is about 6 counts of 64, so cal_fail needs a threshold of at
+       least 7.
      - Not built yet: waits for the control logic and its bench.
    * - DR7
      - A count-window lock detector reads a loop that slips one cycle in
@@ -74,16 +80,55 @@ the part of the work it still waits for.
      - blocker
      - Two hold capacitors per DVVC, each shared only with its own
        averaging circuit, in five separate groups of three.
-     - Equalizer bench (``make equalizer``).
+     - Equalizer bench: with one stage slowed by 200 fF on ``ph3``, the
+       peak-to-peak of the five periods falls from 3.98 ps to 0.43 ps after
+       64 updates at tt (6.66 to 1.65 ps at ss, 2.34 to 0.10 ps at ff). A
+       2 ps late pulse moves the five veq apart (avg block bench).
    * - DR9
      - A leak to a bias turns an offset common to the DVVCs into ring
        frequency, up to 10% at a gain of 20.
      - major
-     - A common-mode loop holds the mean of veq[4:0] at veq0.
-     - Equalizer bench, ring frequency with the equalizer on and off.
+     - A common-mode loop holds the mean of the DVVC outputs at vmid.
+     - Equalizer bench: the ring runs 0.76% faster with the equalizer on at
+       tt (0.86% at ss, 0.41% at ff), because the mean of veq settles about
+       5 mV above vmid. This is well inside a band but adds to the drift of
+       R2-1, and it is listed as open.
    * - DR10
      - A ring of 0.8 to 1.4 mW gives 2.8 to 3.75 ps of thermal jitter at tt
        and up to 6.8 ps at ss.
      - major
-     - Ring budget of 3 to 4 mW and large tuning devices.
+     - The ring draws about 4 mW at tt and has two-gate tuning devices of
+       135 fins.
      - Not built yet: the jitter row waits for the phase-domain model.
+   * - R2-1
+     - A typical die searched at 0.70 V and 25 C with the target between
+       two bands sits half a step from the band centre. If the supply falls
+       to 0.665 V and the die heats to 125 C, vctrl leaves its window and
+       lock is lost.
+     - blocker
+     - None yet. The ring moves about 1.3% per 1% of supply, and the window
+       ends move about 10% between the conditions, against 4 to 5% of room.
+       A wider band span with a lower pump code, or a regulated ring
+       supply, would close it.
+     - Band-hold bench (``make band-hold``): least margin -3.1% at tt,
+       -2.6% at ss and -1.8% at ff. Still open and listed.
+
+Changes made during design
+--------------------------
+
+These change the plan and have not had an independent review yet, so they
+are listed as open until one is done.
+
+* The ring's bands step 19% and span about 31% (DR2, DR3). Kv is about 0.9
+  times the frequency per volt, so Kv/N is about 115 MHz/V and the pump
+  runs at code 5 in every band.
+* Each ring stage takes veq through 20 kOhm into 100 fF, because the tail's
+  kickback rippled veq by 33 mV and slowed the ring by 2%.
+* ``cp_amp`` trims the down source until the idle branch equals vctrl, so
+  it also removes the pump's up/down mismatch (3.2% worst over ten seeds,
+  against up to 37% with a replica-biased pump).
+* Averaging circuit n takes the DVVCs of the periods that contain stage
+  n+1, and DVVC j compares period j with period j+3. The plan's wiring
+  (stage n, period j+1) oscillated with the measured veq sensitivity.
+* The divider's dummy is a working copy of its input inverter, because
+  tied-off devices left the operating point singular.

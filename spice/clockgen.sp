@@ -18,6 +18,18 @@ Cw_nbias nbias vss {cwire}
 Cw_vbuf vbuf vss {cwire}
 .ends clockgen_front
 
+* Clock load of the divider, for the nine ring phases that do not drive it.
+* It copies the input inverter of div678 and must follow it.
+.subckt div678_dummy clk vdd vss
+* A copy of the input inverter into a capacitor that stands for the nine
+* clock fins behind it, so the Miller charge on clk matches. Devices with
+* drain and source on one net make the operating point singular.
+Nmp_load clk_dummy clk vdd vdd pmos_lvt nfin=2  $ copy of the divider's input pmos
+Nmn_load clk_dummy clk vss vss nmos_lvt nfin=2  $ copy of the divider's input nmos
+Cload clk_dummy vss {0.7f*cscale}  $ 0.7 fF: input charge within 0.2% of the divider at tt
+Cw_clk_dummy clk_dummy vss {cwire}
+.ends div678_dummy
+
 * Ring, divider, multiplier and equalizer
 * ph0 clocks the divider; the other nine phases carry its dummy so that
 * every stage sees the same load.

@@ -98,14 +98,3 @@ Cw_skip_pu skip_pu vss {cwire}
 Cw_skip skip vss {cwire}
 Cw_skip_pd skip_pd vss {cwire}
 .ends div678
-
-* Clock load of the divider, for the nine ring phases that do not drive it
-.subckt div678_dummy clk vdd vss
-* A copy of the input inverter into a capacitor that stands for the nine
-* clock fins behind it, so the Miller charge on clk matches. Devices with
-* drain and source on one net make the operating point singular.
-Nmp_load clk_dummy clk vdd vdd pmos_lvt nfin=2  $ copy of the divider's input pmos
-Nmn_load clk_dummy clk vss vss nmos_lvt nfin=2  $ copy of the divider's input nmos
-Cload clk_dummy vss {0.7f*cscale}  $ 0.7 fF: input charge within 0.2% of the divider at tt
-Cw_clk_dummy clk_dummy vss {cwire}
-.ends div678_dummy

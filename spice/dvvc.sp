@@ -97,7 +97,6 @@ Cw_sink_low sink_low vss {cwire}
 Cw_sum_x sum_x vss {cwire}
 Cw_sum_y sum_y vss {cwire}
 Cw_out_x out_x vss {cwire}
-Cw_out_y level vss {cwire}
 Cw_cm_sense cm_sense vss {cwire}
 Cw_cm_gate cm_gate vss {cwire}
 Cw_cm_degen cm_degen vss {cwire}

@@ -1,0 +1,86 @@
+"""Plots for the README, made by `make plots` (tuning curves and lock transient at tt)."""
+import concurrent.futures
+import json
+import pathlib
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from clockgen import loopbench, measure, waveform
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DOC = ROOT / "doc"
+WORK = ROOT / "build" / "plots"
+VCTRL = (0.2, 0.275, 0.35, 0.425, 0.5)
+
+
+def tuning_point(args):
+    band, vctrl = args
+    corner = loopbench.Corner.standalone("tt", WORK / "tuning")
+    return band, vctrl, loopbench.tune_point(corner, band, vctrl, f"{vctrl * 1000:.0f}mv")
+
+
+def tuning(workers):
+    points = [(band, vctrl) for band in range(8) for vctrl in VCTRL]
+    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
+        results = list(pool.map(tuning_point, points))
+    (WORK / "tuning.json").write_text(json.dumps(results))
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for band in range(8):
+        volts = [v for b, v, _ in results if b == band]
+        freqs = [f / 1e6 for b, _, f in results if b == band]
+        axes.plot(volts, freqs, marker="o", markersize=3, label=f"band {band}")
+    axes.axhspan(750, 1000, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("ring frequency (MHz)")
+    axes.set_title("Ring tuning at tt, schematic (make plots)", fontsize=10)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "tuning_tt.png")
+
+
+def lock(folder):
+    """Phase error of the settling run and of the short transistor run."""
+    vdd = 0.7
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100)
+    for name, label in (("settle", "settling run (behavioural ring and divider)"),
+                        ("short", "short run (every block on transistors)")):
+        data = waveform.read_wrdata(folder / name / "wave.txt")
+        t, ref = data["v(ref)"]
+        _, fb = data["v(fb)"]
+        rises = waveform.crossings(t, ref, vdd / 2)
+        fb_rises = waveform.crossings(t, fb, vdd / 2)
+        fb_rises = fb_rises[fb_rises > loopbench.FIRST_EDGE_AFTER if name == "short" else fb_rises > 0]
+        errors = measure.pfd_phase_error(rises[:-1], fb_rises)
+        top.plot(rises[:-1] * 1e9, errors * 1e12, marker=".", label=label)
+        key = "v(vctrl)" if name == "settle" else "v(xcg.vctrl)"
+        tv, vctrl = data[key]
+        bottom.plot(tv * 1e9, vctrl * 1e3, linewidth=0.8, label=label)
+    top.set_ylabel("PFD phase error (ps)")
+    top.set_title("Lock at 5 GHz, tt (make lock, then make plots)", fontsize=10)
+    top.legend(fontsize=7)
+    top.grid(alpha=0.3)
+    bottom.set_xlabel("time in each run (ns)")
+    bottom.set_ylabel("vctrl (mV)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "lock_tt.png")
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    runs = ROOT / "build" / "signoff" / "clockgen.sim.loop" / "spec" / "loop" / "tt"
+    if not (runs / "short" / "wave.txt").is_file():
+        print(f"error: no loop run in {runs}, run make lock first", file=sys.stderr)
+        return 1
+    lock(runs)
+    tuning(workers=4)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

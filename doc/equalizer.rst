@@ -1,0 +1,179 @@
+Phase equalizer
+===============
+
+The equalizer keeps the five output periods of the multiplier equal. Each
+DVVC integrates the difference between two output periods, each averaging
+circuit turns the integrators of two DVVCs into the ``veq`` of one ring
+stage, and a common-mode loop holds the mean of ``veq[4:0]`` at ``vmid``,
+the value it has during the band search. The architecture's Equalizer
+section and findings DR8 and DR9 of the design review set this structure.
+The ports and the nets between the blocks are listed in the Equalizer
+section of *Blocks and ports*.
+
+One update happens per divided cycle (8 ns at 125 MHz):
+
+======  ==================  ===============================================
+Phase   fb                  What happens
+======  ==================  ===============================================
+phi1    high                every DVVC copies its integrator output onto
+                            its two hold capacitors
+phi2    low, first 1 ns     each averaging circuit joins its two holds to
+                            its share capacitor, five separate groups
+phi3    low, rest           each share capacitor updates its ``veq``
+======  ==================  ===============================================
+
+While ``eq_en`` is low, every ``veq`` is held at ``vmid``, the DVVC
+integrators are shorted across and the common-mode integrator is cleared to
+``vmid``. The first update after ``eq_en`` rises starts from that state.
+
+DVVC
+----
+
+A DVVC sees only rising pulse edges. Its window latch opens with its own
+pulse and closes when the next DVVC's window opens, so the window lasts
+exactly one output period. DVVC ``j`` compares its own period with period
+``j+3``: one current source is steered into the y integrator during the
+other DVVC's window, and one sink is steered out of it during its own.
+Outside the windows both go to the x integrator. The sink is servoed so
+that the x output stays still, which forces the sink to carry the source
+current, so the comparison does not rest on two matched sources.
+
+The integrators are Miller integrators. Their inputs are virtual grounds,
+so the source and the sink always see the same voltages, which matters
+because their output conductance at 0.7 V is a few uS. The y output,
+``level``, carries the period difference, about 2 mV per ps per update at
+tt, and the holds sample it in phi1.
+
+The two steering pairs are driven between the same two mid-rail levels
+(0.13 V and 0.53 V at tt). At the crossing of its two gates every device of
+a pair conducts, so both pairs switch at the crossing and measure windows of
+the same length. Full-swing drive gave a 20 ps offset (failure note *DVVC:
+window edges gave a 20 ps offset*).
+
+Averaging circuit
+-----------------
+
+Averaging circuit ``n`` shares one hold of each of its two DVVCs with a
+30 fF capacitor in phi2 and passes the result to ``veq[n]`` in phi3. The
+``veq`` node sees the stage's own 100 fF filter, so the holds (15 fF) and
+the share capacitor are large enough to move ``veq`` by a useful step in
+one update.
+
+Each averaging circuit also holds one fifth of the common-mode amplifier.
+The five parts share ``cm_mirror`` and ``trim``, and together they compare
+the mean of the five ``level`` outputs with ``vmid``. In steady state that
+mean is the mean of ``veq[4:0]``, and sensing it directly keeps the slow
+share and update steps out of the loop. The DVVC offsets make all outputs
+drift together at a steady rate, so ``trim`` has a proportional path
+(Rzero) and an integral one (Cint_cm). ``trim`` returns to every DVVC
+through 4 MOhm into the y virtual ground.
+
+Wiring
+------
+
+A ``veq`` step mostly moves the gap of the next stage, with a decaying
+alternation over the gaps after it, so it changes mainly one output period.
+We measured that sensitivity on the ring (band 3, tt) and chose the wiring
+whose loop modes all lie within 27 degrees of the negative real axis:
+averaging circuit ``n`` takes the DVVCs of the periods that contain stage
+``n+1``, and DVVC ``j`` compares period ``j`` with period ``j+3``. The
+wiring in the architecture (stage ``n``, period ``j+1``) puts the main mode
+60 degrees off the axis, and the loop model then grows. The failure note
+*Equalizer: the documented mapping was close to unstable on the real ring*
+describes the change. The wiring depends on the tuning pairs of
+``ring_stage`` and must be checked again if they change.
+
+Results
+-------
+
+Block benches, here at tt (``--corner ss`` and ``--corner ff`` give the
+other columns below)::
+
+   python3 -m clockgen.deck benches/dvvc.sp --corner tt
+   python3 -m clockgen.deck benches/avg.sp --corner tt
+   python3 -m clockgen.deck benches/phigen.sp --corner ff
+
+The equalizer bench runs the ring at band 3 and a fixed ``vctrl`` of
+0.41 V (about 980 MHz at tt), with the multiplier, the divider at N = 8 and its
+dummies, the bias block for ``vmid`` and 200 fF on ``ph3`` to slow one
+stage. It reads the five output periods over four ring cycles with the
+equalizer off, and again 32 and 64 updates after the enable::
+
+   make equalizer CORNER=tt
+
+The block benches print these figures. The DVVC offset is the period
+difference that would hold a DVVC still with equal periods. Its mean is
+removed by the common-mode loop, and only the spread between the five
+DVVCs reaches the output periods.
+
+================================================  ======  ======  ======
+Figure                                            tt      ss      ff
+================================================  ======  ======  ======
+DVVC gain (mV per ps per update)                  2.11    1.31    3.38
+DVVC offset, mean of five (ps)                    -0.43   -1.03   -1.67
+DVVC offset, spread of five (ps)                  0.52    0.44    0.50
+DVVC supply current, each (uA)                    66      54      88
+``veq`` mean from ``vmid``, equal periods (mV)    5.0     2.5     -6.7
+Equalizer supply current (uA)                     350     299     458
+phigen smallest gap, 10% levels (ps)              94      137     60
+phi2 width (ns)                                   1.16    1.43    0.82
+================================================  ======  ======  ======
+
+With pulse 1 moved 2 ps late, DVVCs 0 and 3 ramp up, 1 and 2 ramp down and
+4 stays. Every ``veq`` then moves by its own amount, which shows that the
+five share groups are separate:
+
+======  =======  =======  =======  =======  =======
+Corner  veq0     veq1     veq2     veq3     veq4
+======  =======  =======  =======  =======  =======
+tt      -5.3     +50.6    -4.4     -30.0    -10.9
+ss      -1.6     +25.3    -0.3     -17.5    -5.9
+ff      -15.9    +99.2    -11.0    -45.4    -26.9
+======  =======  =======  =======  =======  =======
+
+The values are in mV from the mean of the five, read 25 updates after the
+enable.
+
+The equalizer bench gives:
+
+=========================  ======  ======  ======
+Figure                     tt      ss      ff
+=========================  ======  ======  ======
+``ring_mhz_eq_off``        982.4   600.6   1688.2
+``period_err_off_ps``      3.98    6.66    2.34
+``period_err_half_ps``     0.45    1.60    0.45
+``period_err_on_ps``       0.43    1.65    0.10
+``ring_mhz_eq_on``         989.9   605.7   1695.1
+``ring_shift_pct``         0.76    0.86    0.41
+``veq_mean_mv``            5.3     4.9     -0.2
+``equalizer_failures``     0       0       0
+=========================  ======  ======  ======
+
+``period_err_half_ps`` is read 32 updates after the enable and
+``period_err_on_ps`` after 64. The vctrl is fixed, so at ss and ff the ring
+runs far from 1 GHz, and these two runs check the loop rather than the
+1 GHz point. At ss the residual is a quarter of the error, against a tenth
+at tt, because the DVVC gain is lower and an update spans fewer ring
+cycles (4.8 rather than 7.9). The ring speeds up by less than 1% when the
+equalizer is on, far less than the step of about 11.5% between bands.
+
+Weak points
+-----------
+
+* The integrators leak with a time constant of about 43 updates at tt (a DC
+  gain near 90 mV per ps), because the finite gain of their amplifiers
+  moves the y virtual ground with the output. The residual of a 4 ps stage
+  error is about 0.4 ps, most of it from this leak.
+* Every run here is at nominal devices. The effect of the 10 mV threshold
+  offsets has not been run. From the bench figures we expect a few tenths
+  of a ps of offset per DVVC, from the mismatch of the two virtual grounds
+  (0.06 ps per mV) and of the window inverters.
+* At the enable the holds jump by up to 50 mV, because the outputs leave
+  reset at the virtual-ground level and the holds sample them at different
+  phases of their ripple. The common-mode loop takes about 15 updates to
+  recover.
+* The window latches are dynamic and have no DC operating point. Every
+  deck that contains the equalizer must start them closed (``window_b`` at
+  vdd) with ``.ic``. The common-mode integrators are cleared to ``vmid``
+  while ``eq_en`` is low, so ``eq_en`` should stay low for a few ns after
+  the start.

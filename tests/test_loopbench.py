@@ -1,0 +1,73 @@
+"""Known-answer tests of the loop bench's own figures."""
+import numpy as np
+import pytest
+
+from clockgen.loopbench import SimulationError, invert, pump_gain, snapshot
+
+PS = 1e-12
+FC = 1e-15
+
+
+# pump correction
+
+def test_pump_gain_reads_the_current_and_its_sign():
+    errors = np.array([-40, -10, 0, 15, 30, 60]) * PS
+    charge = 13.75e-6 * errors + 0.02 * FC
+    assert pump_gain(errors, charge) == pytest.approx(13.75e-6, rel=1e-9)
+    assert pump_gain(errors, -charge) == pytest.approx(-13.75e-6, rel=1e-9)
+
+
+def test_pump_gain_does_not_depend_on_order():
+    errors = np.array([5, -20, 35, 10]) * PS
+    charge = 11e-6 * errors
+    order = [3, 1, 0, 2]
+    assert pump_gain(errors[order], charge[order]) == pytest.approx(pump_gain(errors, charge))
+
+
+def test_steady_phase_error_cannot_judge_the_pump():
+    errors = np.array([-7.9, -8.0, -8.1, -7.95]) * PS
+    with pytest.raises(SimulationError, match="too little"):
+        pump_gain(errors, errors * 13e-6)
+
+
+# tuning curve
+
+def test_invert_finds_the_lock_voltage():
+    curve = {0.2: 800e6, 0.35: 950e6, 0.5: 1100e6}
+    assert invert(curve, 1000e6) == pytest.approx(0.4, abs=1e-12)
+    assert invert(curve, 875e6) == pytest.approx(0.275, abs=1e-12)
+
+
+def test_invert_uses_the_nearest_points_in_any_insertion_order():
+    curve = {0.5: 1075e6, 0.2: 808e6, 0.4034: 1000.69e6, 0.35: 944.7e6}
+    expected = 0.35 + (1000 - 944.7) / (1000.69 - 944.7) * (0.4034 - 0.35)
+    assert invert(curve, 1000e6) == pytest.approx(expected, abs=1e-9)
+
+
+def test_invert_fails_outside_the_curve():
+    with pytest.raises(SimulationError):
+        invert({0.2: 800e6, 0.5: 900e6}, 1000e6)
+
+
+# operating point
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_snapshot_reads_node_voltages(tmp_path):
+    path = write(tmp_path / "op.txt", " time vdd#branch xosc.ph0 vctrl n.x1.nmp#di\n"
+                                      " 0 -1e-3 7.0e-01 4.0e-01 3e-1\n 1e-12 -1e-3 0.7 0.4 0.3\n")
+    assert snapshot(path) == {"xosc.ph0": 0.7, "vctrl": 0.4}
+
+
+@pytest.mark.parametrize("body", [
+    " time vctrl\n",                                # no values
+    " time vctrl ph0\n 0 0.4\n",                    # short row
+    " time vctrl\n 0 nan\n",                        # not a number
+    " time vctrl\n 0 0.4x\n",                       # garbled
+])
+def test_snapshot_rejects_bad_files(tmp_path, body):
+    with pytest.raises((SimulationError, ValueError)):
+        snapshot(write(tmp_path / "op.txt", body))

@@ -21,5 +21,5 @@ added enough phase to make it grow.
 Averaging circuit n now takes the DVVCs whose periods contain stage n+1,
 and DVVC j compares period j with period j+3. Every mode then lies within
 27 degrees of the negative real axis, and the same model settles a 4 ps
-error to 0.8 ps in 64 updates with the present DVVC leak. doc/blocks.rst
-gives the new wiring.
+error to 0.8 ps in 64 updates with the present DVVC leak. The Equalizer
+section of Blocks and ports gives the new wiring.

@@ -1,0 +1,115 @@
+# Ring: a band found at nominal supply and temperature does not hold
+
+## What was seen
+
+The band search runs once, at whatever supply and temperature the die has at
+power-up, and the loop must then hold lock while both drift across the
+specification's ranges. We took a typical search at 0.70 V and 25 C
+(condition A) and checked whether the band it picks still covers the target
+at the four crossings of those ranges. The band-hold bench picks the band of
+each target as the search does, by the nearest centre frequency at
+vctrl = vdd/2 under condition A. It then measures that band at both ends of
+the control window (0.2 V to vdd - 0.2 V, from the condition's own supply)
+under every condition.
+
+| Condition | Supply | Temperature |
+|---|---|---|
+| A (search) | 0.700 V | 25 C |
+| B | 0.665 V | 125 C |
+| C | 0.735 V | -40 C |
+| D | 0.665 V | -40 C |
+| E | 0.735 V | 125 C |
+
+The margin is the room from the target to the nearer window end of its band,
+as a percentage of the target. A negative margin means that vctrl rails and
+the loop loses lock, after which the search restarts under a running
+accelerator. The process, rscale and cscale are those of the corner, while
+the bench sets the supply and temperature itself.
+
+| Corner | Ring target | Band | A | B | C | D | E |
+|---|---|---|---|---|---|---|---|
+| tt | 750 MHz (N = 6) | 4 | 9.4 | 7.8 | 0.0 | 14.1 | 1.0 |
+| tt | 875 MHz (N = 7) | 3 | 6.9 | 10.8 | -2.7 | 13.6 | -1.7 |
+| tt | 1000 MHz (N = 8) | 3 | 7.6 | -3.1 | 10.1 | 2.6 | 11.0 |
+| ss | 750 MHz (N = 6) | 2 | 14.1 | 2.5 | 4.5 | 9.2 | 6.2 |
+| ss | 875 MHz (N = 7) | 1 | 11.6 | 5.3 | 1.8 | 12.3 | 4.0 |
+| ss | 1000 MHz (N = 8) | 0 | 7.5 | 9.7 | -2.6 | 13.7 | -0.7 |
+| ff | 750 MHz (N = 6) | 7 | 9.0 | -1.8 | 8.5 | 3.8 | 9.4 |
+| ff | 875 MHz (N = 7) | 6 | 11.6 | 0.6 | 6.3 | 6.4 | 7.2 |
+| ff | 1000 MHz (N = 8) | 5 | 11.0 | 5.2 | 2.1 | 11.2 | 3.0 |
+
+Lock is lost at every process corner. The least margin (hold_margin_pct) is
+-3.1% at tt, -2.6% at ss and -1.8% at ff. For example, at tt the 5 GHz target
+(1000 MHz ring) takes band 3, whose centre is 944 MHz and whose window runs
+from 815 to 1076 MHz at A. At B the top of that window falls to 969 MHz, so
+vctrl rails at 0.465 V with the ring 3% short of its target. Every corner
+row of the ring bench still passes, because each corner run finds its band
+under the same conditions as it is measured.
+
+## Cause
+
+The window ends of every measured band move by about 10% between A and the
+far conditions, and this hardly depends on the band or the process corner.
+
+| Window end | Worst condition | Shift from A |
+|---|---|---|
+| Top (vctrl = vdd - 0.2 V) | B | -9.9% to -10.2% |
+| Bottom (vctrl = 0.2 V) | C | +10.0% to +11.1% |
+
+A band reaches from about 13.5% below its centre to 13% to 15% above it at A.
+The search can leave the target half a band step (9.5%) from the centre, so
+only 4% to 5% is left toward the nearer end, which is less than half of the
+shift.
+
+Most of the shift comes from the supply. At a fixed vctrl of 0.35 V the ring
+moves as follows (drift_X_pct, for the band of the 875 MHz target):
+
+| Corner | Band | B | C | D | E |
+|---|---|---|---|---|---|
+| tt | 3 | -5.5% | +9.8% | -4.7% | +6.2% |
+| ss | 1 | -5.6% | +10.4% | -4.4% | +6.2% |
+| ff | 6 | -5.8% | +9.7% | -4.7% | +5.9% |
+
+At 25 C, band 3 at tt runs 6.7% slower at 0.665 V and 6.5% faster at
+0.735 V, so the ring gains about 1.3% of frequency for each 1% of supply.
+Only the vctrl pair of the stage is independent of vdd. The pull-ups and the
+cross-coupled pair run from vdd, Nfixed has its gate on vdd, and veq sits at
+vmid, which is vdd/2. In one run with Nfixed's gate and vmid held at their
+0.70 V values (a modified copy of the stage, which was not kept), the same
+supply steps moved the ring by only -4.3% and +3.9%. These two paths carry
+about 40% of the supply gain and the pull-ups the rest. Temperature adds
+less. At 0.70 V the ring runs 0.5% faster at 125 C and 2.7% faster at -40 C.
+The top of the window also follows the pump's supply, so at 0.665 V it loses
+35 mV, which is about 3% of frequency at the present Kv.
+
+## Fixes
+
+None of these is built, and the ring is unchanged. The numbers are rough and
+come from the shifts above.
+
+- A wider band span, with the icp codes rescaled. To hold a target half a
+  step from its centre, each half of a band must reach 9.5% plus the 10% to
+  11% shift plus some 1.5% to spare. Because the moving window top grows
+  with Kv, this comes to about 23% either way. The top of each band must
+  then sit about 1.6 times its bottom, against 1.32 now, and Kv per unit
+  frequency rises about 1.7 times. Each band's icp code must fall by the
+  same ratio to keep the loop bandwidth (code 8 becomes about 5), and the
+  pump and filter noise reach the ring with 1.7 times the gain. The 19% step
+  and the eight bands stay as they are.
+- A finer band step on its own does not help. With today's span the step
+  would have to fall to about 3%, which needs more than 40 bands to cover
+  the corner spread.
+- A regulated ring supply. With the ring and vmid on a rail held within
+  about 1%, only temperature (at most 2.7%) and the pump's moving window
+  top (3%) are left, roughly 3% at either end against 4% to 5% of room. The
+  rail must sit below the lowest supply, for example at 0.62 V with 45 mV of
+  dropout at 0.665 V. That slows the ring by about 15%, so the band loads
+  must shrink to match, and the regulator (error amplifier, pass device for
+  about 6 mA, decoupling) is a new block whose noise and supply rejection
+  enter the jitter budget.
+- A supply-independent bias for Nfixed and vmid. Holding both fixed removed
+  about 40% of the supply gain in the run above, which still leaves end
+  shifts near 7%. It works only together with a somewhat wider span, about
+  19% either way (a top-to-bottom ratio near 1.45). A bias that tracks
+  temperature alone recovers at most the 0.5% to 2.7% temperature term and
+  cannot close the gap by itself.
