@@ -1,12 +1,8 @@
 """Closed-loop benches of clockgen at one corner.
 
-    python3 -m clockgen.loopbench loop            under signoff (a command bench)
-    python3 -m clockgen.loopbench full --corner tt
-    python3 -m clockgen.loopbench loop --corner tt
-
-The loop bench measures the ring's tuning curve at the corner, finds the
-locked state with a behavioural ring and divider fitted to that curve, and
-then runs the transistor deck from that state with a phase error.
+    python3 -m clockgen.loopbench loop              under signoff, as a command bench
+    python3 -m clockgen.loopbench loop --corner tt  outside signoff
+    python3 -m clockgen.loopbench full --corner tt  the whole transistor loop over 64 cycles
 """
 import argparse
 import json
@@ -446,7 +442,7 @@ def transistor_run(corner, band, locked, cycles, name, phase_error):
         "errors": errors, "charge": charge, "fb_count": len(in_window), "clk_count": len(clk_edges),
         "duty_min_pct": duty.minimum, "duty_max_pct": duty.maximum, "spur_dbc": spur,
         "power_mw": measure.power_mw(t, supply, vdd, window),
-        "cpu_s": cpu + pre_cpu, "wall_s": wall, "window": window,
+        "cpu_s": cpu, "prerun_cpu_s": pre_cpu, "wall_s": wall, "window": window,
         "veq_mv": [1e3 * float(np.interp(window[1], t, signal(data, f"v(xcg.xosc.veq{n})")[1]))
                    for n in range(5)],
     }
@@ -529,7 +525,7 @@ def run_full(corner, cycles):
     summary = {
         "corner": corner.name, "cycles": cycles, "max_step_ps": MAX_STEP * 1e12,
         "ngspice": "stock" if os.environ.get("FARM_NGSPICE") == "0" else "session",
-        "cpu_s": result["cpu_s"], "wall_s": result["wall_s"],
+        "cpu_s": result["cpu_s"], "prerun_cpu_s": result["prerun_cpu_s"], "wall_s": result["wall_s"],
         "lock_error_ps": measure.lock_error(errors, JUDGED_CYCLES) * 1e12,
         "errors_ps": [e * 1e12 for e in errors],
         "power_mw": result["power_mw"], "duty_min_pct": result["duty_min_pct"],

@@ -1,0 +1,27 @@
+# Loop: the equalizer's enable moved the ring 0.8%
+
+## What was seen
+
+The one run of the whole transistor loop over 64 reference cycles at tt
+(`make loop-full` with the stock ngspice, 70 minutes of CPU) started from
+the locked state of the behavioural run with a 100 ps phase error and
+enabled the equalizer 1 ns in. The mean of veq[4:0] rose from vmid
+(347.7 mV) to about 355 mV within six updates, and the ring ran about 0.8%
+fast. The pump pulled vctrl down by 8 mV, and the phase error swung to
+-285 ps and was still -130 ps after 64 cycles, a lock error of 176 ps over
+the last 16 cycles. The behavioural settling run, which has no equalizer,
+settles the same step to 11 ps.
+
+## Cause
+
+The equalizer's common-mode loop holds the mean of the DVVC integrator
+outputs at vmid, not the mean of veq. The two differ by about 5 mV with
+equal stage delays, and the hold capacitors jump by about 50 mV when eq_en
+rises. A common-mode shift of veq is a frequency step to the loop, and the
+filter's zero at 330 kHz settles it slowly.
+
+## Fix
+
+The equalizer's common-mode loop is being reworked to hold the mean of veq
+itself at vmid and to enable without a kick. Until then the finding stays
+open in the pending list.
