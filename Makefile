@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop equalizer band-hold loop-full bench plots clean
+.PHONY: setup lock test pytest signoff ring loop equalizer equalizer-rails band-hold loop-full bench plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,6 +29,11 @@ ring loop:
 # one-off runs, recorded in doc/
 equalizer:
 	$(PYTHON) -m clockgen.deck benches/equalizer.sp --corner $(CORNER)
+
+# the integrators started at each rail just after the enable
+equalizer-rails:
+	$(PYTHON) -m clockgen.deck benches/equalizer.sp --corner $(CORNER) --set rail=0.1 --out build/bench/equalizer/rail_low_$(CORNER)
+	$(PYTHON) -m clockgen.deck benches/equalizer.sp --corner $(CORNER) --set rail=0.6 --out build/bench/equalizer/rail_high_$(CORNER)
 
 band-hold:
 	$(PYTHON) -m clockgen.deck benches/band_hold.sp --corner $(CORNER)

@@ -14,9 +14,12 @@ Equalizer on the ring at 1 GHz: output period spread with one stage slowed, equa
 .include $ROOT/spice/equalizer.sp
 
 * enable: 0 keeps the equalizer off for the whole run, 1 turns it on at
-* enable_time. cpush slows one stage.
-.param enable=0 enable_time=40n cpush=200f
+* enable_time. cpush slows one stage. rail, when not 0, starts every DVVC
+* integrator output at that voltage (0.1 or 0.6) just after the enable.
+.param enable=0 enable_time=40n cpush=200f rail=0
+.param force={rail > 0 ? enable : 0}
 .csparam supply={vdd}
+.csparam rail_start={rail}
 
 Vsupply vdd 0 {vdd}
 
@@ -56,6 +59,25 @@ Cpush ph3 0 {cpush*cscale}
 * Equalizer, with vmid from the bias block
 Xbias ibcp ibamp vmid vdd 0 bias
 Xequalizer pulse0 pulse1 pulse2 pulse3 pulse4 fb eq_en vmid veq0 veq1 veq2 veq3 veq4 vdd 0 equalizer
+
+* Rail start
+* For the first 2 ns after the enable, every level is tied to the rail
+* voltage and every sum_y to its own sum_x, so each integrator leaves with
+* its output at the rail and its input where the amplifier carries its load
+* current.
+Vforce force_control 0 PWL(0 0 {enable_time} 0 {enable_time+20p} {force} {enable_time+2n} {force} {enable_time+2.02n} 0)
+Vrail rail_level 0 {rail}
+.model force_switch sw vt=0.5 vh=0 ron=100 roff=1e12
+Slevel0 xequalizer.level0 rail_level force_control 0 force_switch
+Slevel1 xequalizer.level1 rail_level force_control 0 force_switch
+Slevel2 xequalizer.level2 rail_level force_control 0 force_switch
+Slevel3 xequalizer.level3 rail_level force_control 0 force_switch
+Slevel4 xequalizer.level4 rail_level force_control 0 force_switch
+Ssum0 xequalizer.xdvvc0.sum_y xequalizer.xdvvc0.sum_x force_control 0 force_switch
+Ssum1 xequalizer.xdvvc1.sum_y xequalizer.xdvvc1.sum_x force_control 0 force_switch
+Ssum2 xequalizer.xdvvc2.sum_y xequalizer.xdvvc2.sum_x force_control 0 force_switch
+Ssum3 xequalizer.xdvvc3.sum_y xequalizer.xdvvc3.sum_x force_control 0 force_switch
+Ssum4 xequalizer.xdvvc4.sum_y xequalizer.xdvvc4.sum_x force_control 0 force_switch
 
 * Pump inputs seen by the bias block
 .subckt bias_load in vss
@@ -103,7 +125,8 @@ Cw_ibamp ibamp 0 {cwire}
 .ic v(xequalizer.window_b0)={vdd} v(xequalizer.window_b1)={vdd} v(xequalizer.window_b2)={vdd}
 .ic v(xequalizer.window_b3)={vdd} v(xequalizer.window_b4)={vdd}
 .options klu chgtol=1e-19
-.save v(clkout) v(ph0) v(veq0) v(veq1) v(veq2) v(veq3) v(veq4) v(eq_en)
+.save v(clkout) v(ph0) v(veq0) v(veq1) v(veq2) v(veq3) v(veq4) v(eq_en) v(vmid) v(xequalizer.trim)
+.save v(xequalizer.level0) v(xequalizer.level1) v(xequalizer.level2) v(xequalizer.level3) v(xequalizer.level4)
 
 .control
 let half = supply/2
@@ -124,6 +147,11 @@ let spread_half = 0
 let mhz_off = 0
 let mhz_on = 0
 let veq_shift = 0
+let kick = 0
+let level_mean = 0
+let level_spread = 0
+let level_return = 0
+let trim_offset = 0
 
 foreach run 0 1
   alterparam enable = $run
@@ -187,6 +215,7 @@ foreach run 0 1
     meas tran veq_avg2 avg v(veq2) from=$&window_start to=$&edge_last > /dev/null
     meas tran veq_avg3 avg v(veq3) from=$&window_start to=$&edge_last > /dev/null
     meas tran veq_avg4 avg v(veq4) from=$&window_start to=$&edge_last > /dev/null
+    meas tran vmid_avg avg v(vmid) from=$&window_start to=$&edge_last > /dev/null
     let veq_mean = (veq_avg0 + veq_avg1 + veq_avg2 + veq_avg3 + veq_avg4)/5
     let mhz = 4e-6/(edges[20] - edges[0])
     if edges[20] le edges[0]
@@ -200,13 +229,67 @@ foreach run 0 1
       if w eq 0
         let spread_on = spread
         let mhz_on = mhz
-        let veq_shift = 1e3*(veq_mean - supply/2)
+        let veq_shift = 1e3*(veq_mean - vmid_avg)
       else
         let spread_half = spread
       end
     end
     let w = w + 1
   end
+
+  * Enable kick and integrator return
+  * The means of veq[4:0] and of the five levels are taken over every
+  * update after the enable. The kick is the largest deviation of the veq
+  * mean from vmid, and the levels count as returned from the last update
+  * that is more than 5 mV from their final mean.
+  if $run eq 1
+    let veq_dev = (v(veq0) + v(veq1) + v(veq2) + v(veq3) + v(veq4))/5 - v(vmid)
+    let level_dev = (v(xequalizer.level0) + v(xequalizer.level1) + v(xequalizer.level2) + v(xequalizer.level3) + v(xequalizer.level4))/5 - v(vmid)
+    let level_by_update = vector(updates)
+    let u = 0
+    while u lt updates
+      let from = settle_time + u*update_time
+      let to = from + update_time
+      meas tran veq_update avg veq_dev from=$&from to=$&to > /dev/null
+      meas tran level_update avg level_dev from=$&from to=$&to > /dev/null
+      if abs(veq_update) gt kick
+        let kick = abs(veq_update)
+      end
+      let level_by_update[u] = level_update
+      let u = u + 1
+    end
+    let level_final = level_by_update[updates-1]
+    let level_return = 0
+    let u = 0
+    while u lt updates
+      if abs(level_by_update[u] - level_final) gt 5e-3
+        let level_return = u + 1
+      end
+      let u = u + 1
+    end
+    let from = stop_time - 4*update_time
+    meas tran trim_end avg v(xequalizer.trim) from=$&from to=$&stop_time > /dev/null
+    meas tran mid_end avg v(vmid) from=$&from to=$&stop_time > /dev/null
+    meas tran level_end0 avg v(xequalizer.level0) from=$&from to=$&stop_time > /dev/null
+    meas tran level_end1 avg v(xequalizer.level1) from=$&from to=$&stop_time > /dev/null
+    meas tran level_end2 avg v(xequalizer.level2) from=$&from to=$&stop_time > /dev/null
+    meas tran level_end3 avg v(xequalizer.level3) from=$&from to=$&stop_time > /dev/null
+    meas tran level_end4 avg v(xequalizer.level4) from=$&from to=$&stop_time > /dev/null
+    let level_end = vector(5)
+    let level_end[0] = level_end0 - mid_end
+    let level_end[1] = level_end1 - mid_end
+    let level_end[2] = level_end2 - mid_end
+    let level_end[3] = level_end3 - mid_end
+    let level_end[4] = level_end4 - mid_end
+    let level_mean = mean(level_end)
+    let level_spread = vecmax(level_end) - vecmin(level_end)
+    let trim_offset = trim_end - mid_end
+  end
+  set kick = $&kick
+  set level_mean = $&level_mean
+  set level_spread = $&level_spread
+  set level_return = $&level_return
+  set trim_offset = $&trim_offset
   set spread_off = $&spread_off
   set spread_on = $&spread_on
   set spread_half = $&spread_half
@@ -226,6 +309,11 @@ foreach run 0 1
   let mhz_on = $mhz_on
   let veq_shift = $veq_shift
   let failed = $failed
+  let kick = $kick
+  let level_mean = $level_mean
+  let level_spread = $level_spread
+  let level_return = $level_return
+  let trim_offset = $trim_offset
 end
 
 let period_err_off_ps = spread_off
@@ -243,6 +331,20 @@ echo "ring_mhz_eq_on = $&ring_mhz_eq_on"
 echo "ring_shift_pct = $&ring_shift_pct"
 let veq_mean_mv = veq_shift
 echo "veq_mean_mv = $&veq_mean_mv"
+let veq_kick_mv = 1e3*kick
+echo "veq_kick_mv = $&veq_kick_mv"
+if rail_start ne 0
+  let rail_start_mv = 1e3*rail_start
+  let level_mean_mv = 1e3*level_mean
+  let level_spread_mv = 1e3*level_spread
+  let level_return_updates = level_return
+  let trim_mv = 1e3*trim_offset
+  echo "rail_start_mv = $&rail_start_mv"
+  echo "level_mean_mv = $&level_mean_mv"
+  echo "level_spread_mv = $&level_spread_mv"
+  echo "level_return_updates = $&level_return_updates"
+  echo "trim_mv = $&trim_mv"
+end
 echo "equalizer_failures = $&equalizer_failures"
 .endc
 .end

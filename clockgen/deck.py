@@ -51,6 +51,20 @@ def expand(text):
     return text.replace("$ROOT", str(ROOT))
 
 
+def override_deck(lines, overrides):
+    """Set the deck's own .param values; return the overrides it does not define."""
+    rest = dict(overrides)
+    for index, line in enumerate(lines):
+        if not line.lower().startswith(".param"):
+            continue
+        for name in list(rest):
+            pattern = rf"(?<![\w.]){re.escape(name)}\s*=\s*[^\s]+"
+            if re.search(pattern, line):
+                line = re.sub(pattern, f"{name}={rest.pop(name)}", line)
+        lines[index] = line
+    return rest
+
+
 def prepare(deck, corner_name, rundir, overrides=None):
     corner = corners()[corner_name]
     rundir.mkdir(parents=True, exist_ok=True)
@@ -58,6 +72,7 @@ def prepare(deck, corner_name, rundir, overrides=None):
     lines = expand(deck.read_text()).splitlines(keepends=True)
     if not lines:
         raise SystemExit(f"{deck} is empty")
+    overrides = override_deck(lines, overrides or {})
     body = lines[0] + header(corner, overrides) + "".join(lines[1:])
     path = rundir / "run.sp"
     path.write_text(body)
@@ -76,7 +91,7 @@ def main(argv=None):
     parser.add_argument("deck", type=pathlib.Path)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--set", action="append", default=[],
-                        help="override a corner parameter, name=value")
+                        help="override a corner or deck parameter, name=value")
     parser.add_argument("--out", type=pathlib.Path)
     args = parser.parse_args(argv)
     overrides = dict(item.split("=", 1) for item in args.set)

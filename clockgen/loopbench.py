@@ -215,7 +215,7 @@ def pulse_train(edges, vdd, rise=20e-12, high=None):
 
 # tuning curve
 
-def tune_point(corner, band, vctrl, tag):
+def tune_point(corner, band, vctrl, tag, stop=TUNE_STOP):
     vdd = corner.vdd
     name = f"tune_b{band}_{tag}"
     body = (f"vdd vdd 0 {vdd}\n"
@@ -227,8 +227,8 @@ def tune_point(corner, band, vctrl, tag):
             f"cspine clkout 0 {SPINE_LOAD}\n")
     kick = ring_kick(vdd, "xosc.")
     state = initial_state(corner, name, body, kick)
-    body += start_from(state, kick) + control(TUNE_STOP, 2e-12, ["v(xosc.ph0)"])
-    data, _ = ngspice(corner, name, corner.deck("tuning point", body), TUNE_STOP)
+    body += start_from(state, kick) + control(stop, 2e-12, ["v(xosc.ph0)"])
+    data, _ = ngspice(corner, name, corner.deck("tuning point", body), stop)
     t, v = signal(data, "v(xosc.ph0)")
     edges = waveform.crossings(t, v, vdd / 2, "rise")
     edges = edges[edges > TUNE_SETTLE]

@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in
 it. They worked concrete cases by hand and reported ten faults, DR1 to
-DR10. A second reading of the plan added R2-1. Each row gives the failing
+DR10. A second reading of the plan added R2-1 to R2-3. Each row gives the failing
 case, its severity, the fix and the test or run that covers it, or the part
 of the work that it still waits for.
 
@@ -112,6 +112,18 @@ of the work that it still waits for.
        supply, would close it.
      - Band-hold bench (``make band-hold``): least margin -3.1% at tt,
        -2.6% at ss and -1.8% at ff. Still open and listed.
+   * - R2-2
+     - With vctrl railed and fb slipping one cycle in 357, the running
+       count moves by at most 1 in 128 cycles, so lock is declared at the
+       wrong frequency. The loss that follows restarts the search, which
+       finds the same band and declares lock again, so locked toggles and
+       the second-loss rule never sets cal_fail.
+     - blocker
+     - The control logic must also hold the fb-to-ref phase within 1 ns
+       for the 128 cycles before it declares lock, and it clears its count
+       of losses only after lock has held for 1024 cycles.
+     - Not built yet: waits for the control logic and its bench, which must
+       include the railed case. Listed as open.
 
 Changes made during design
 --------------------------

@@ -22,9 +22,13 @@ phi2    low, first 1 ns     each averaging circuit joins its two holds to
 phi3    low, rest           each share capacitor updates its ``veq``
 ======  ==================  ===============================================
 
-While ``eq_en`` is low, every ``veq`` is held at ``vmid``, the DVVC
-integrators are shorted across and the common-mode integrator is cleared to
-``vmid``. The first update after ``eq_en`` rises starts from that state.
+While ``eq_en`` is low, every ``veq`` is held at ``vmid``, the x
+integrators are shorted across, and every ``level`` is tied to ``vmid``
+with its ``sum_y`` tied to ``sum_x``. The holds and the share capacitors
+keep running, so they also rest at ``vmid``. The common-mode integrator is
+cleared to ``cm_mirror``, near the value it holds in operation. The first
+update after ``eq_en`` rises therefore starts from the state that the
+equalizer keeps with equal periods.
 
 DVVC
 ----
@@ -44,6 +48,15 @@ because their output conductance at 0.7 V is a few uS. The y output,
 ``level``, carries the period difference, about 2 mV per ps per update at
 tt, and the holds sample it in phi1.
 
+The y integrator is reset to ``vmid`` rather than shorted. Its input is
+tied to ``sum_x``, where the shorted x amplifier sits at the voltage that
+carries the common load current, and its output is tied to ``vmid``. The
+y amplifier then carries its load current with ``level`` at ``vmid``, and
+it leaves the reset there. A shorted y integrator would rest at the
+virtual ground, about 28 mV below ``vmid`` at tt, and the holds would pass
+that level to ``veq`` during the reset (failure note *Equalizer: veq sat
+20 mV below vmid while eq_en was low*).
+
 The two steering pairs are driven between the same two mid-rail levels
 (0.13 V and 0.53 V at tt). At the crossing of its two gates every device of
 a pair conducts, so both pairs switch at the crossing and measure windows of
@@ -61,12 +74,18 @@ one update.
 
 Each averaging circuit also holds one fifth of the common-mode amplifier.
 The five parts share ``cm_mirror`` and ``trim``, and together they compare
-the mean of the five ``level`` outputs with ``vmid``. In steady state that
-mean is the mean of ``veq[4:0]``, and sensing it directly keeps the slow
-share and update steps out of the loop. The DVVC offsets make all outputs
-drift together at a steady rate, so ``trim`` has a proportional path
-(Rzero) and an integral one (Cint_cm). ``trim`` returns to every DVVC
-through 4 MOhm into the y virtual ground.
+the mean of the five sense gates with ``vmid``. Each sense gate follows
+the filtered ``level`` through 100 fF above about 1 MHz and its own
+``veq`` through 1.5 MOhm below that. Near the loop crossover the amplifier
+therefore sees the DVVC outputs, which keeps the slow share and update
+steps out of the loop, while at DC it holds the mean of ``veq[4:0]``. The
+offsets between ``level`` and ``veq`` (charge injection of the sample,
+share and update switches, and the load of the ring stage) are then
+inside the loop. The DVVC offsets make all outputs drift together at a
+steady rate, so ``trim`` has a proportional path (Rzero) and an integral
+one (Cint_cm). ``trim`` returns to every DVVC through 4 MOhm into the y
+virtual ground, so the loop acts on the integrators themselves and holds
+their mean as well.
 
 Wiring
 ------
@@ -97,9 +116,21 @@ The equalizer bench runs the ring at band 3 and a fixed ``vctrl`` of
 0.41 V (about 980 MHz at tt), with the multiplier, the divider at N = 8 and its
 dummies, the bias block for ``vmid`` and 200 fF on ``ph3`` to slow one
 stage. It reads the five output periods over four ring cycles with the
-equalizer off, and again 32 and 64 updates after the enable::
+equalizer off, and again 32 and 64 updates after the enable. The ``veq``
+mean is read over the last of these windows against ``vmid`` from the bias
+block, which sits 4 mV above vdd/2 at tt. The enable kick is the largest
+deviation of the ``veq`` mean from ``vmid`` in any single update after the
+enable::
 
    make equalizer CORNER=tt
+
+Setting ``rail`` to 0.1 or 0.6 (``make equalizer-rails``, which passes
+``--set rail=...`` to the deck runner) runs the same bench with every ``level`` tied to that voltage, and every ``sum_y`` to its
+``sum_x``, for the first 2 ns after the enable. Each integrator then starts
+at a rail with its input at the normal operating point, and the bench also
+prints the mean and spread of the five ``level`` outputs at the end, the
+update after which their mean stays within 5 mV of its final value, and
+``trim``.
 
 The block benches print these figures. The DVVC offset is the period
 difference that would hold a DVVC still with equal periods. Its mean is
@@ -113,7 +144,6 @@ DVVC gain (mV per ps per update)                  2.11    1.31    3.38
 DVVC offset, mean of five (ps)                    -0.43   -1.03   -1.67
 DVVC offset, spread of five (ps)                  0.52    0.44    0.50
 DVVC supply current, each (uA)                    66      54      88
-``veq`` mean from ``vmid``, equal periods (mV)    5.0     2.5     -6.7
 Equalizer supply current (uA)                     350     299     458
 phigen smallest gap, 10% levels (ps)              94      137     60
 phi2 width (ns)                                   1.16    1.43    0.82
@@ -134,28 +164,47 @@ ff      -15.9    +99.2    -11.0    -45.4    -26.9
 The values are in mV from the mean of the five, read 25 updates after the
 enable.
 
-The equalizer bench gives:
+The equalizer bench gives (the ff column has not been rerun since the
+reset and sense changes):
 
 =========================  ======  ======  ======
 Figure                     tt      ss      ff
 =========================  ======  ======  ======
-``ring_mhz_eq_off``        982.4   600.6   1688.2
-``period_err_off_ps``      3.98    6.66    2.34
-``period_err_half_ps``     0.45    1.60    0.45
-``period_err_on_ps``       0.43    1.65    0.10
-``ring_mhz_eq_on``         989.9   605.7   1695.1
-``ring_shift_pct``         0.76    0.86    0.41
-``veq_mean_mv``            5.3     4.9     -0.2
-``equalizer_failures``     0       0       0
+``ring_mhz_eq_off``        991.6   604.6
+``period_err_off_ps``      3.84    6.49
+``period_err_half_ps``     0.83    2.55
+``period_err_on_ps``       0.88    1.65
+``ring_mhz_eq_on``         989.0   605.0
+``ring_shift_pct``         -0.27   0.07
+``veq_mean_mv``            -0.53   1.07
+``veq_kick_mv``            19.1    6.6
+``equalizer_failures``     0       0
 =========================  ======  ======  ======
 
 ``period_err_half_ps`` is read 32 updates after the enable and
 ``period_err_on_ps`` after 64. The vctrl is fixed, so at ss and ff the ring
-runs far from 1 GHz, and these two runs check the loop rather than the
-1 GHz point. At ss the residual is a quarter of the error, against a tenth
-at tt, because the DVVC gain is lower and an update spans fewer ring
-cycles (4.8 rather than 7.9). The ring speeds up by less than 1% when the
-equalizer is on, far less than the step of about 11.5% between bands.
+runs far from 1 GHz, and these runs check the loop rather than the 1 GHz
+point. An update spans fewer ring cycles at ss (4.8 rather than 7.9) and
+the DVVC gain is lower, so the loop is slower there.
+
+With ``rail`` at 0.1 V (tt) the five integrators return to within 5 mV of
+their final mean after 16 updates, and the period error reaches the same
+value as in the normal run:
+
+=============================  ======
+Figure                         0.1 V
+=============================  ======
+``period_err_half_ps``         1.15
+``period_err_on_ps``           0.88
+``level_mean_mv``              3.5
+``level_spread_mv``            54.1
+``level_return_updates``       16
+``trim_mv``                    74.1
+``veq_mean_mv``                3.3
+``veq_kick_mv``                99.6
+=============================  ======
+
+The 0.6 V case has not been run.
 
 Weak points
 -----------
@@ -168,12 +217,25 @@ Weak points
   offsets has not been run. From the bench figures we expect a few tenths
   of a ps of offset per DVVC, from the mismatch of the two virtual grounds
   (0.06 ps per mV) and of the window inverters.
-* At the enable the holds jump by up to 50 mV, because the outputs leave
-  reset at the virtual-ground level and the holds sample them at different
-  phases of their ripple. The common-mode loop takes about 15 updates to
-  recover.
+* The ``veq`` mean still moves by up to 19 mV in single updates after the
+  enable at tt, although every node of the equalizer now rests at ``vmid``
+  before it. The likely cause is ``trim``, which the Rtrim loads pull
+  toward the virtual ground during the reset while the integral path is
+  held at ``cm_mirror``. Tying ``trim`` to ``cm_int`` during the reset
+  should remove it but has not been run.
+* The common-mode amplifier has an input offset of about 1.7 mV at tt,
+  most of it the 125 nA it must drive into the five Rtrim loads. Sensing
+  ``veq`` removes the path offsets but not this one, so the ``veq`` mean
+  follows it.
+* The ring shift left at tt (-0.27%) is far more than the ``veq`` mean
+  of -0.5 mV explains. Most of it is expected from the correction itself,
+  because the stage delay is not linear in ``veq``, but no run with equal
+  stage delays has confirmed this.
+* The period error after 64 updates at tt is 0.88 ps, against 0.43 ps
+  before the reset and sense changes, and the rail case settles to the
+  same value from 0.1 V. The cause has not been found.
 * The window latches are dynamic and have no DC operating point. Every
   deck that contains the equalizer must start them closed (``window_b`` at
-  vdd) with ``.ic``. The common-mode integrators are cleared to ``vmid``
-  while ``eq_en`` is low, so ``eq_en`` should stay low for a few ns after
+  vdd) with ``.ic``. The common-mode integrator is cleared to
+  ``cm_mirror`` while ``eq_en`` is low, so ``eq_en`` should stay low for a few ns after
   the start.

@@ -16,16 +16,20 @@ Nreset veq eq_en vmid vdd pmos_slvt nfin=1  $ 1 fin: holds veq at vmid while eq_
 
 * Common-mode share
 * The five shares join at cm_mirror and trim, so together they form one
-* amplifier that compares the mean of the five DVVC outputs with vmid. In
-* steady state that mean equals the mean of veq[4:0]. Sensing veq itself
-* would put the slow share and update steps inside the loop, which then
-* rings for hundreds of ns. The offsets of the DVVCs make their outputs
+* amplifier that compares the mean of the five sense gates with vmid. The
+* sense gate follows level through Ccouple above about 1 MHz, which keeps
+* the slow share and update steps out of the loop near its crossover, and
+* follows veq through Rcouple below that. The loop therefore holds the mean
+* of veq[4:0] itself, and the charge injection of the sample, share and
+* update switches no longer reaches it. The DVVC offsets make their outputs
 * drift together at a constant rate, so trim needs an integral path
 * (Cint_cm) besides the proportional one (Rzero). The level ripples by
-* some 60 mV at the ring rate, and the sense device would rectify it into
-* an offset of about 15 mV, so it is filtered first.
-Rfilter level sense_gate {200k*rscale}
-Cfilter sense_gate vss {50f*cscale}
+* some 60 mV at the ring rate, and the sense device would rectify it, so
+* it is filtered first.
+Rfilter level level_smooth {200k*rscale}
+Cfilter level_smooth vss {50f*cscale}
+Ccouple level_smooth sense_gate {100f*cscale}
+Rcouple veq sense_gate {1.5meg*rscale}
 Nsense cm_mirror sense_gate sense_low vss nmos_lvt nfin=1  $ 1 fin: about 1 uA, degenerated for a linear mean
 Nref trim vmid ref_low vss nmos_lvt nfin=1  $ 1 fin: matches Nsense
 Rsense_low sense_low cm_tail {20k*rscale}
@@ -37,8 +41,13 @@ Nmirror_out_top out_mid cm_mirror vdd vdd pmos_lvt nfin=2  $ 2 fins, two in seri
 Nmirror_out trim cm_mirror out_mid vdd pmos_lvt nfin=2  $ lower half of the output
 Rzero trim cm_int {2.4meg*rscale}
 Cint_cm cm_int vss {100f*cscale}
-Nreset_cm cm_int eq_en vmid vdd pmos_slvt nfin=1  $ 1 fin: clears the integral path while eq_en is low
 Ctrim trim vss {10f*cscale}
+
+* Integral path reset
+* The integral path is cleared to cm_mirror, the voltage at which the
+* balanced amplifier leaves trim. trim settles about 75 mV above vmid at
+* tt, and clearing to vmid made it slew that far after every enable.
+Nreset_cm cm_int eq_en cm_mirror vdd pmos_slvt nfin=1  $ 1 fin: clears the integral path while eq_en is low
 
 Cw_share share vss {cwire}
 Cw_sense_low sense_low vss {cwire}
@@ -46,6 +55,7 @@ Cw_ref_low ref_low vss {cwire}
 Cw_cm_tail cm_tail vss {cwire}
 Cw_cm_int cm_int vss {cwire}
 Cw_sense_gate sense_gate vss {cwire}
+Cw_level_smooth level_smooth vss {cwire}
 Cw_mirror_mid mirror_mid vss {cwire}
 Cw_out_mid out_mid vss {cwire}
 .ends avg

@@ -78,8 +78,13 @@ Cdrive_hi drive_hi vss {50f*cscale}
 Cdrive_lo drive_lo vss {50f*cscale}
 
 * Reset
+* The y integrator is cleared to vmid rather than shorted. Its input joins
+* sum_x, which the shorted x amplifier holds at the level where the y
+* amplifier carries its load current, so level leaves reset at vmid and
+* the holds do not jump at the enable.
 Nreset_x out_x eq_en sum_x vdd pmos_slvt nfin=6  $ 6 fins: about 1 kohm, so the steered current leaves under 10 mV on Cint at release
-Nreset_y level eq_en sum_y vdd pmos_slvt nfin=6  $ 6 fins: same as Nreset_x
+Nreset_sum sum_y eq_en sum_x vdd pmos_slvt nfin=6  $ 6 fins: carries the y steering current into the x side with under 10 mV across it
+Nreset_level level eq_en vmid vdd pmos_slvt nfin=2  $ 2 fins: only the mismatch of the two amplifiers flows here
 
 * Sample
 Nsample_a hold_a phi1 level vss nmos_slvt nfin=1  $ 1 fin: settles 15 fF from the driven output in well under phi1
