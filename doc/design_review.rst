@@ -81,18 +81,22 @@ of the work that it still waits for.
      - Two hold capacitors per DVVC, each shared only with its own
        averaging circuit, in five separate groups of three.
      - Equalizer bench: with one stage slowed by 200 fF on ``ph3``, the
-       peak-to-peak of the five periods falls from 3.98 ps to 0.43 ps after
-       64 updates at tt (6.66 to 1.65 ps at ss, 2.34 to 0.10 ps at ff). A
-       2 ps late pulse moves the five veq apart (avg block bench).
+       peak-to-peak of the five periods falls from 3.84 ps to 0.88 ps
+       after 64 updates at tt (6.49 to 1.65 ps at ss, 2.29 to 0.15 ps at
+       ff). A 2 ps late pulse moves the five veq apart (avg block bench).
    * - DR9
      - A leak to a bias turns an offset common to the DVVCs into ring
        frequency, up to 10% at a gain of 20.
      - major
-     - A common-mode loop holds the mean of the DVVC outputs at vmid.
-     - Equalizer bench: the ring runs 0.76% faster with the equalizer on at
-       tt (0.86% at ss, 0.41% at ff), because the mean of veq settles about
-       5 mV above vmid. This is well inside a band but adds to the drift of
-       R2-1, and it is listed as open.
+     - A common-mode loop returns trim into the y integrator of every
+       DVVC. It holds the mean of veq[4:0] at vmid at DC and senses the
+       DVVC outputs near its crossover. During reset every level is tied to
+       vmid, so the holds and veq rest there before the enable.
+     - Equalizer bench: the ring moves by -0.27% when the equalizer comes
+       on at tt (+0.07% at ss, -0.54% at ff), and the mean of veq settles
+       -0.5 mV, +1.1 mV and -4.5 mV from vmid. The enable still moves the
+       veq mean by up to 19 mV in single updates, which the loop's
+       ten-cycle run sees as a frequency step. Listed as open.
    * - DR10
      - A ring of 0.8 to 1.4 mW gives 2.8 to 3.75 ps of thermal jitter at tt
        and up to 6.8 ps at ss.
@@ -124,6 +128,20 @@ of the work that it still waits for.
        of losses only after lock has held for 1024 cycles.
      - Not built yet: waits for the control logic and its bench, which must
        include the railed case. Listed as open.
+   * - R2-3
+     - If the common-mode loop held only veq, a 0.1 ps offset shared by
+       the five DVVCs would ramp their integrators together and rail them
+       after some 800 updates, and the spread would return.
+     - major
+     - Already in the design: trim enters the y integrator of every DVVC
+       equally, so the loop holds the integrators' mean as well as veq.
+     - Equalizer bench with every DVVC integrator started at 0.1 V and at
+       0.6 V just after the enable (``make equalizer-rails``, tt): the mean
+       of the five integrators is back within 5 mV of its final value after
+       16 updates from 0.1 V and 49 updates from 0.6 V, trim ends at its
+       normal value, and the period error after 64 updates is 0.88 ps and
+       1.03 ps, against 0.88 ps from the normal start.
+       The spread bench will repeat the case with mismatch (not built yet).
 
 Changes made during design
 --------------------------

@@ -164,21 +164,20 @@ ff      -15.9    +99.2    -11.0    -45.4    -26.9
 The values are in mV from the mean of the five, read 25 updates after the
 enable.
 
-The equalizer bench gives (the ff column has not been rerun since the
-reset and sense changes):
+The equalizer bench gives:
 
 =========================  ======  ======  ======
 Figure                     tt      ss      ff
 =========================  ======  ======  ======
-``ring_mhz_eq_off``        991.6   604.6
-``period_err_off_ps``      3.84    6.49
-``period_err_half_ps``     0.83    2.55
-``period_err_on_ps``       0.88    1.65
-``ring_mhz_eq_on``         989.0   605.0
-``ring_shift_pct``         -0.27   0.07
-``veq_mean_mv``            -0.53   1.07
-``veq_kick_mv``            19.1    6.6
-``equalizer_failures``     0       0
+``ring_mhz_eq_off``        991.6   604.6   1703.7
+``period_err_off_ps``      3.84    6.49    2.29
+``period_err_half_ps``     0.83    2.55    0.25
+``period_err_on_ps``       0.88    1.65    0.15
+``ring_mhz_eq_on``         989.0   605.0   1694.5
+``ring_shift_pct``         -0.27   0.07    -0.54
+``veq_mean_mv``            -0.53   1.07    -4.53
+``veq_kick_mv``            19.1    6.6     16.8
+``equalizer_failures``     0       0       0
 =========================  ======  ======  ======
 
 ``period_err_half_ps`` is read 32 updates after the enable and
@@ -187,24 +186,22 @@ runs far from 1 GHz, and these runs check the loop rather than the 1 GHz
 point. An update spans fewer ring cycles at ss (4.8 rather than 7.9) and
 the DVVC gain is lower, so the loop is slower there.
 
-With ``rail`` at 0.1 V (tt) the five integrators return to within 5 mV of
-their final mean after 16 updates, and the period error reaches the same
-value as in the normal run:
+With the integrators started at a rail (``make equalizer-rails``, tt) they
+come back and the period error reaches about the same value as in the
+normal run:
 
-=============================  ======
-Figure                         0.1 V
-=============================  ======
-``period_err_half_ps``         1.15
-``period_err_on_ps``           0.88
-``level_mean_mv``              3.5
-``level_spread_mv``            54.1
-``level_return_updates``       16
-``trim_mv``                    74.1
-``veq_mean_mv``                3.3
-``veq_kick_mv``                99.6
-=============================  ======
-
-The 0.6 V case has not been run.
+=============================  ======  ======
+Figure                         0.1 V   0.6 V
+=============================  ======  ======
+``period_err_half_ps``         1.15    1.28
+``period_err_on_ps``           0.88    1.03
+``level_mean_mv``              3.5     -4.2
+``level_spread_mv``            54.1    50.0
+``level_return_updates``       16      49
+``trim_mv``                    74.1    69.8
+``veq_mean_mv``                3.3     -4.2
+``veq_kick_mv``                99.6    121.5
+=============================  ======  ======
 
 Weak points
 -----------

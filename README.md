@@ -69,10 +69,11 @@ band-hold`) are run by hand, and their figures are kept in the design
 review findings (DR8, DR9 and R2-1).
 
 The loop bench uses the two runs that the specification allows in place of
-one long transistor run, because the whole transistor loop over 64
-reference cycles takes CPU_FULL at tt with a 4 ps step (run
-`make loop-full`, FULL_DETAIL). The behavioural settling run gives
-lock_error_ps, and the ten transistor cycles give the rest.
+one long transistor run. The whole transistor loop over 64 reference cycles
+took 4199 s (70 minutes) of CPU at tt with a 4 ps maximum step (`make
+loop-full`, run once before the equalizer's reset change), over the 30
+minutes that one run may take. The behavioural settling run gives
+lock_error_ps, and the ten transistor cycles give the rest. FULL_DETAIL
 
 ## Set-up and use
 

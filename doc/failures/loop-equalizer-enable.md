@@ -22,6 +22,12 @@ filter's zero at 330 kHz settles it slowly.
 
 ## Fix
 
-The equalizer's common-mode loop is being reworked to hold the mean of veq
-itself at vmid and to enable without a kick. Until then the finding stays
-open in the pending list.
+The equalizer now rests at vmid while eq_en is low (every level tied to
+vmid, failure note *Equalizer: veq sat 20 mV below vmid while eq_en was
+low*), and its common-mode loop holds the mean of veq itself at DC. The
+step in ring frequency between the equalizer off and on fell from +0.76% to
+-0.27% at tt and from +0.86% to +0.07% at ss, but grew from +0.41% to
+-0.54% at ff. The enable still moves the mean of veq by up to 19 mV within
+single updates, and the ten-cycle transistor run at tt still drifts by
+0.35% (the mean of veq is 11 mV above vmid after ten updates). The finding
+stays open in the pending list.
