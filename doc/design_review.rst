@@ -56,9 +56,10 @@ of the work that it still waits for.
        30 minutes one run may take.
      - blocker
      - The CPU time of the full loop run was measured at tt with a 4 ps
-       step (README). It is over 30 minutes, so the loop bench uses the
-       specification's two runs.
-     - ``make loop-full``, recorded in the README.
+       step: 4436 s, so the loop bench uses the specification's two runs.
+     - ``make loop-full``, recorded in the README. The same run ends with a
+       lock error of 47.9 ps, because the equalizer's enable disturbs the
+       loop (DR9), so it does not yet stand in for the two runs.
    * - DR6
      - A binary band search never counts band 0 or band 7, and a 3-count
        cal_fail threshold can fail a covered target.
@@ -162,3 +163,7 @@ are listed as open until one is done.
   (stage n, period j+1) oscillated with the measured veq sensitivity.
 * The divider's dummy is a working copy of its input inverter, because
   tied-off devices left the operating point singular.
+* While eq_en is low every DVVC output is tied to vmid, and the
+  common-mode loop senses veq at DC and the DVVC outputs near its
+  crossover, because a shorted integrator left veq 20 mV below vmid before
+  the enable.

@@ -70,10 +70,21 @@ review findings (DR8, DR9 and R2-1).
 
 The loop bench uses the two runs that the specification allows in place of
 one long transistor run. The whole transistor loop over 64 reference cycles
-took 4199 s (70 minutes) of CPU at tt with a 4 ps maximum step (`make
-loop-full`, run once before the equalizer's reset change), over the 30
-minutes that one run may take. The behavioural settling run gives
-lock_error_ps, and the ten transistor cycles give the rest. FULL_DETAIL
+took 4436 s (74 minutes) of CPU at tt with a 4 ps maximum step (`make
+loop-full`, schematic), over the 30 minutes that one run may take. The
+behavioural settling run gives lock_error_ps, and the ten transistor cycles
+give the rest.
+
+The full run also shows what the two runs leave out. It starts from the
+settling run's locked state with the 100 ps step and enables the equalizer
+1 ns in. The enable transient pulls the phase error to -284 ps by the
+twelfth cycle, and the loop brings it back, but over the last 16 cycles it
+is still 44.6 to 47.9 ps, against 11.3 ps in the settling run. Its lock
+error of 47.9 ps would not meet the specification's 25 ps, so the loop on
+transistors is not yet shown to settle in 64 cycles. The cause is the
+equalizer's enable (listed in signoff/pending as eq_common_mode). An
+earlier full run, before the equalizer's reset change, took 4199 s and
+ended at 176 ps.
 
 ## Set-up and use
 

@@ -29,5 +29,7 @@ step in ring frequency between the equalizer off and on fell from +0.76% to
 -0.27% at tt and from +0.86% to +0.07% at ss, but grew from +0.41% to
 -0.54% at ff. The enable still moves the mean of veq by up to 19 mV within
 single updates, and the ten-cycle transistor run at tt still drifts by
-0.35% (the mean of veq is 11 mV above vmid after ten updates). The finding
-stays open in the pending list.
+0.35% (the mean of veq is 11 mV above vmid after ten updates). A second
+full run at tt (4436 s of CPU) swung to -284 ps and ended at 47.9 ps over
+the last 16 cycles, better than 176 ps but still over the 25 ps of the
+specification. The finding stays open in the pending list.
