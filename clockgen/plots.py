@@ -17,13 +17,13 @@ WORK = ROOT / "build" / "plots"
 VCTRL = (0.2, 0.275, 0.35, 0.425, 0.5)
 # The slowest band runs near 400 MHz, so 20 ns leaves six cycles after the
 # start-up settling.
-TUNE_STOP = 20e-9
+TUNING_STOP = 20e-9
 
 
 def tuning_point(args):
     band, vctrl = args
     corner = loopbench.Corner.standalone("tt", WORK / "tuning")
-    return band, vctrl, loopbench.tune_point(corner, band, vctrl, f"{vctrl * 1000:.0f}mv", TUNE_STOP)
+    return band, vctrl, loopbench.tune_point(corner, band, vctrl, f"{vctrl * 1000:.0f}mv", TUNING_STOP)
 
 
 def tuning(workers):
@@ -81,8 +81,7 @@ def main():
         print(f"error: no loop run in {runs}, run make lock first", file=sys.stderr)
         return 1
     lock(runs)
-    if "--lock-only" not in sys.argv:
-        tuning(workers=4)
+    tuning(workers=4)
     return 0
 
 

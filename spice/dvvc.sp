@@ -81,7 +81,7 @@ Cdrive_lo drive_lo vss {50f*cscale}
 * The y integrator is cleared to vmid rather than shorted. Its input joins
 * sum_x, which the shorted x amplifier holds at the level where the y
 * amplifier carries its load current, so level leaves reset at vmid and
-* the holds do not jump at the enable.
+* the holds rest there before the enable.
 Nreset_x out_x eq_en sum_x vdd pmos_slvt nfin=6  $ 6 fins: about 1 kohm, so the steered current leaves under 10 mV on Cint at release
 Nreset_sum sum_y eq_en sum_x vdd pmos_slvt nfin=6  $ 6 fins: carries the y steering current into the x side with under 10 mV across it
 Nreset_level level eq_en vmid vdd pmos_slvt nfin=2  $ 2 fins: only the mismatch of the two amplifiers flows here
