@@ -1,0 +1,380 @@
+"""Self-checking cocotb bench of clockgen_ctrl, closed around the loop plant."""
+import json
+import os
+
+import cocotb
+from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
+
+from plant import FREF, NSEL_DIVIDE, TREF, Plant, corner_parameters, nearest_band
+
+STATE = {"IDLE": 0, "PRESET": 1, "SEARCH": 2, "EQUALIZE": 3, "LOCKING": 4,
+         "LOCKED": 5, "CAL_FAIL": 6}
+ADDR_CTRL, ADDR_STATUS, ADDR_BAND = 0x0, 0x1, 0x2
+CTRL_RESET = 0x0D
+ICP_RESET = 5
+LOL_STICKY = 0x02
+
+LOCK_BUDGET = 4000
+HOLD = 1100
+FINAL_PHASE_PS = 50
+
+CORNERS = ("tt", "ss", "ff")
+DIVIDES = (6, 7, 8)
+
+EXPECTED_CHECKS = (
+    ["register_reset_values", "icp_write_read", "unmapped_reads_zero"]
+    + [f"{kind}_{corner}_n{n}" for corner in CORNERS for n in DIVIDES
+       for kind in ("band", "lock", "sequence")]
+    + ["end_band_0", "end_band_7", "thermometer_decode"]
+    + ["band_override_lock", "icp_follows_band"]
+    + ["cal_fail_no_band", "cal_fail_final", "cal_fail_restart", "search_reaches_band_0"]
+    + ["cal_fail_gap"]
+    + ["railed_never_locked", "railed_searched_twice", "railed_cal_fail"]
+    + ["loss_detected", "loss_relock", "lol_write_clear", "losses_forgotten",
+       "second_loss_cal_fail"]
+)
+
+
+def record(name, passed, detail=""):
+    if name not in EXPECTED_CHECKS:
+        raise ValueError(f"check {name} is not in the list")
+    line = {"name": name, "passed": bool(passed), "detail": detail}
+    with open(os.environ["LOGIC_RESULTS"], "a") as results:
+        results.write(json.dumps(line) + "\n")
+    cocotb.log.info("%s %s %s", "pass" if passed else "miss", name, detail)
+
+
+def ctrl_word(nsel=2, enable=1, eq_en=1, override=0, manual=0):
+    return enable | nsel << 1 | eq_en << 3 | override << 4 | manual << 5
+
+
+def nsel_of(divide):
+    return {n: code for code, n in NSEL_DIVIDE.items()}[divide]
+
+
+def thermometer(band):
+    return (1 << band) - 1
+
+
+class Loop:
+    """Drives ref and fb from the plant and feeds the logic's outputs back."""
+
+    WATCHED = ("state", "locked", "cal_fail", "preset", "cp_en", "eq_en", "band", "icp", "lol")
+
+    def __init__(self, dut, params, phase=0.3):
+        self.dut = dut
+        self.plant = Plant(params, phase)
+        self.origin = int(get_sim_time("ps")) + 1000
+        self.now = int(get_sim_time("ps"))
+        self.half = 0
+        self.cycle = 0
+        self.values = {}
+        self.changes = []
+        self.thermometer_errors = 0
+
+        dut.ref_clk.value = 0
+        dut.fb.value = 0
+        dut.phase_ok.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        dut.we.value = 0
+
+    async def wait_until(self, seconds):
+        target = self.origin + round(seconds * 1e12)
+        if target > self.now:
+            await Timer(target - self.now, units="ps")
+            self.now = target
+
+    def sample(self):
+        dut = self.dut
+        values = {
+            "state": dut.state.value.integer,
+            "locked": dut.locked.value.integer,
+            "cal_fail": dut.cal_fail.value.integer,
+            "preset": dut.preset.value.integer,
+            "cp_en": dut.cp_en.value.integer,
+            "eq_en": dut.eq_en.value.integer,
+            "band": dut.band.value.integer,
+            "icp": dut.icp.value.integer,
+            "lol": dut.regs.lol_sticky.value.integer,
+        }
+        for name in self.WATCHED:
+            if self.values.get(name) != values[name]:
+                self.changes.append((self.cycle, name, values[name]))
+        self.values = values
+        if dut.th.value.integer != thermometer(values["band"]):
+            self.thermometer_errors += 1
+        self.plant.set_controls(values["band"], values["icp"], values["preset"],
+                                values["cp_en"], dut.nsel.value.integer)
+
+    async def run(self, cycles, until=None):
+        """Run whole ref cycles, stopping after a falling ref edge."""
+        end = self.cycle + cycles
+        while self.cycle < end:
+            ref_time = self.half * TREF / 2
+            fb_time, target = self.plant.next_fb_edge()
+            if ref_time <= fb_time:
+                await self.wait_until(ref_time)
+                self.plant.advance(ref_time)
+                self.half += 1
+                if self.half % 2 == 1:
+                    self.dut.ref_clk.value = 1
+                    self.plant.ref_rise()
+                else:
+                    self.dut.ref_clk.value = 0
+                    self.dut.phase_ok.value = int(self.plant.judge_phase(ref_time - TREF / 2))
+                    self.cycle += 1
+                    self.sample()
+                    if until is not None and until(self.values):
+                        break
+            else:
+                await self.wait_until(fb_time)
+                self.plant.advance(fb_time)
+                self.dut.fb.value = int(self.plant.fb_edge(target))
+
+    async def reset(self):
+        self.dut.rst_n.value = 1
+        await Timer(self.origin // 2 - self.now // 2, units="ps")
+        self.now = int(get_sim_time("ps"))
+        self.dut.rst_n.value = 0
+        await self.run(4)
+        self.dut.rst_n.value = 1
+        await self.run(4)
+
+    async def write(self, addr, data):
+        self.dut.addr.value = addr
+        self.dut.wdata.value = data
+        self.dut.we.value = 1
+        await self.run(1)
+        self.dut.we.value = 0
+
+    async def read(self, addr):
+        self.dut.addr.value = addr
+        await self.run(1)
+        return self.dut.rdata.value.integer
+
+    # history
+    def rises(self, name, value=1, since=0):
+        return [c for c, n, v in self.changes if n == name and v == value and c >= since]
+
+    def ever(self, name, value=1, since=0):
+        return bool(self.rises(name, value, since))
+
+    def bands_seen(self, since=0):
+        return {v for c, n, v in self.changes if n == "band" and c >= since}
+
+    def visits(self, state, since=0):
+        return len(self.rises("state", STATE[state], since))
+
+
+def locked_now(values):
+    return values["locked"] == 1
+
+
+def failed_now(values):
+    return values["cal_fail"] == 1
+
+
+async def start(dut, params, divide=8, ctrl=None):
+    loop = Loop(dut, params)
+    await loop.reset()
+    await loop.write(ADDR_CTRL, ctrl if ctrl is not None else ctrl_word(nsel=nsel_of(divide)))
+    return loop
+
+
+@cocotb.test()
+async def registers(dut):
+    loop = Loop(dut, corner_parameters("tt"))
+    await loop.reset()
+
+    ctrl = await loop.read(ADDR_CTRL)
+    icp = [await loop.read(0x8 + band) for band in range(8)]
+    status = await loop.read(ADDR_STATUS)
+    record("register_reset_values", ctrl == CTRL_RESET and icp == [ICP_RESET] * 8
+           and status & 0x07 == 0,
+           f"CTRL 0x{ctrl:02x}, ICP {icp}, STATUS 0x{status:02x}")
+
+    await loop.write(0xD, 0x9)
+    await loop.write(0x8, 0x3)
+    written = [await loop.read(0xD), await loop.read(0x8), await loop.read(0xC)]
+    record("icp_write_read", written == [9, 3, ICP_RESET], f"ICP5, ICP0, ICP4 read {written}")
+
+    unmapped = [await loop.read(addr) for addr in range(3, 8)]
+    record("unmapped_reads_zero", unmapped == [0] * 5, f"0x3 to 0x7 read {unmapped}")
+
+
+async def lock_case(dut, corner, divide):
+    params = corner_parameters(corner)
+    expected, distance = nearest_band(params, divide)
+    loop = await start(dut, params, divide)
+    begin = loop.cycle
+    await loop.run(LOCK_BUDGET, until=locked_now)
+
+    band = loop.values["band"]
+    record(f"band_{corner}_n{divide}", band == expected,
+           f"band {band}, nearest {expected} ({distance:.1f} counts from 64 at vdd/2)")
+
+    locked_at = loop.cycle - begin if loop.values["locked"] else None
+    if locked_at is not None:
+        await loop.run(HOLD, until=lambda values: not values["locked"])
+    error = loop.plant.phase_error
+    held = locked_at is not None and loop.values["locked"] == 1 and not loop.ever("lol", 1)
+    steady = error is not None and abs(error) * 1e12 < FINAL_PHASE_PS
+    record(f"lock_{corner}_n{divide}", held and steady,
+           f"locked {locked_at} cycles after the CTRL write "
+           f"({(locked_at or 0) * TREF * 1e6:.2f} us), held {HOLD} cycles, "
+           f"phase error {error * 1e12 if error is not None else float('nan'):.1f} ps")
+
+    equalizer_on = loop.rises("eq_en")
+    pump_on = loop.rises("cp_en")
+    preset_off = loop.rises("preset", 0)
+    in_order = (len(equalizer_on) == 1 and len(pump_on) == 1 and preset_off == pump_on
+                and equalizer_on[0] < pump_on[0])
+    record(f"sequence_{corner}_n{divide}", in_order and loop.values["icp"] == ICP_RESET,
+           f"eq_en at {equalizer_on}, cp_en at {pump_on}, preset low at {preset_off}, "
+           f"icp {loop.values['icp']}")
+    return loop, band
+
+
+async def lock_corner(dut, corner):
+    thermometer_errors = 0
+    for divide in DIVIDES:
+        loop, band = await lock_case(dut, corner, divide)
+        thermometer_errors += loop.thermometer_errors
+        if corner == "ss" and divide == 8:
+            record("end_band_0", band == 0, f"N 8 at ss takes band {band}")
+        if corner == "ff" and divide == 6:
+            record("end_band_7", band == 7, f"N 6 at ff takes band {band}")
+    return thermometer_errors
+
+
+@cocotb.test()
+async def lock_at_every_corner(dut):
+    thermometer_errors = 0
+    for corner in CORNERS:
+        thermometer_errors += await lock_corner(dut, corner)
+    record("thermometer_decode", thermometer_errors == 0,
+           f"{thermometer_errors} cycles with th not matching band")
+
+
+@cocotb.test()
+async def band_override(dut):
+    params = corner_parameters("tt")
+    loop = Loop(dut, params)
+    await loop.reset()
+    await loop.write(0x8 + 2, 6)
+    await loop.write(ADDR_CTRL, ctrl_word(override=1, manual=2))
+    since = loop.cycle
+    await loop.run(LOCK_BUDGET, until=locked_now)
+    record("band_override_lock",
+           loop.values["locked"] == 1 and loop.values["band"] == 2
+           and loop.visits("SEARCH", since) == 0,
+           f"band {loop.values['band']}, locked {loop.values['locked']}, "
+           f"searches {loop.visits('SEARCH', since)}")
+    record("icp_follows_band", loop.values["icp"] == 6, f"icp {loop.values['icp']} in band 2")
+
+
+@cocotb.test()
+async def calibration_failure(dut):
+    params = corner_parameters("tt")
+    params["f_mid"] = [f * 0.5 for f in params["f_mid"]]
+    params["kv"] = [kv * 0.5 for kv in params["kv"]]
+    loop = await start(dut, params)
+    await loop.run(LOCK_BUDGET, until=failed_now)
+    failed_at = loop.cycle
+    record("cal_fail_no_band",
+           loop.values["cal_fail"] == 1 and not loop.ever("cp_en") and not loop.ever("locked"),
+           f"cal_fail {loop.values['cal_fail']} at cycle {failed_at}, band {loop.values['band']}")
+    record("search_reaches_band_0", 0 in loop.bands_seen(), f"bands counted {sorted(loop.bands_seen())}")
+
+    await loop.run(3000)
+    final = (loop.values["state"] == STATE["CAL_FAIL"] and loop.values["preset"] == 1
+             and not loop.ever("cp_en") and not loop.ever("locked") and not loop.ever("eq_en"))
+    record("cal_fail_final", final, f"state {loop.values['state']}, preset {loop.values['preset']} "
+           "after 3000 more cycles")
+
+    since = loop.cycle
+    await loop.write(ADDR_CTRL, ctrl_word())
+    await loop.run(LOCK_BUDGET, until=failed_now)
+    record("cal_fail_restart",
+           loop.visits("SEARCH", since) == 1 and loop.values["cal_fail"] == 1,
+           f"searches after the write {loop.visits('SEARCH', since)}, cal_fail {loop.values['cal_fail']}")
+
+
+@cocotb.test()
+async def calibration_gap(dut):
+    params = corner_parameters("tt")
+    target = 8 * FREF
+    params["f_mid"] = [target * 1.16 ** (5 - 2 * band) for band in range(8)]
+    params["kv"] = list(params["f_mid"])
+    counts = [64 * f / target for f in params["f_mid"][2:4]]
+    loop = await start(dut, params)
+    await loop.run(LOCK_BUDGET, until=failed_now)
+    record("cal_fail_gap", loop.values["cal_fail"] == 1 and not loop.ever("locked"),
+           f"bands 2 and 3 count {counts[0]:.1f} and {counts[1]:.1f} at vdd/2; "
+           f"cal_fail {loop.values['cal_fail']}, band {loop.values['band']}")
+
+
+@cocotb.test()
+async def railed_loop(dut):
+    params = corner_parameters("tt")
+    target = 8 * FREF
+    half_window = params["vdd"] / 2 - 0.2
+    narrow = 0.04 / half_window
+    top = target * (1 - 1 / 357)
+    centre = top / (1 + narrow * half_window)
+    params["f_mid"] = [centre * 1.19 ** (3 - band) for band in range(8)]
+    params["kv"] = [narrow * f for f in params["f_mid"]]
+    loop = await start(dut, params)
+    await loop.run(12000, until=failed_now)
+    record("railed_never_locked", not loop.ever("locked"),
+           f"fb runs 1 cycle in 357 slow at the top of band 3; locked rose at {loop.rises('locked')}")
+    record("railed_searched_twice", loop.visits("SEARCH") == 2 and loop.values["lol"] == 1,
+           f"searches {loop.visits('SEARCH')}, lol_sticky {loop.values['lol']}")
+    record("railed_cal_fail", loop.values["cal_fail"] == 1,
+           f"cal_fail {loop.values['cal_fail']} at cycle {loop.cycle}")
+
+
+@cocotb.test()
+async def loss_and_recovery(dut):
+    params = corner_parameters("tt")
+    loop = await start(dut, params)
+    await loop.run(LOCK_BUDGET, until=locked_now)
+    await loop.run(HOLD)
+    band = loop.values["band"]
+
+    loop.plant.swallow(3)
+    since = loop.cycle
+    await loop.run(200, until=lambda values: values["locked"] == 0)
+    lost_after = loop.cycle - since
+    await loop.run(2)
+    record("loss_detected", loop.values["locked"] == 0 and loop.values["lol"] == 1,
+           f"locked fell {lost_after} cycles after fb missed 3 edges, lol_sticky {loop.values['lol']}")
+
+    await loop.run(LOCK_BUDGET, until=locked_now)
+    record("loss_relock", loop.values["locked"] == 1 and loop.values["band"] == band,
+           f"locked again {loop.cycle - since} cycles after the glitch in band {loop.values['band']}")
+
+    before = await loop.read(ADDR_STATUS)
+    await loop.write(ADDR_STATUS, LOL_STICKY)
+    after = await loop.read(ADDR_STATUS)
+    record("lol_write_clear", before & LOL_STICKY and not after & LOL_STICKY and after & 1,
+           f"STATUS 0x{before:02x} before the write, 0x{after:02x} after")
+
+    await loop.run(HOLD)
+    loop.plant.swallow(3)
+    since = loop.cycle
+    await loop.run(LOCK_BUDGET, until=lambda values: values["locked"] == 0)
+    await loop.run(LOCK_BUDGET, until=lambda values: locked_now(values) or failed_now(values))
+    record("losses_forgotten", loop.values["locked"] == 1 and not loop.ever("cal_fail", 1, since),
+           f"a loss after {HOLD} cycles of lock: locked {loop.values['locked']}, "
+           f"cal_fail {loop.values['cal_fail']}")
+
+    await loop.run(200)
+    loop.plant.swallow(3)
+    await loop.run(LOCK_BUDGET, until=lambda values: values["locked"] == 0)
+    await loop.run(LOCK_BUDGET, until=lambda values: locked_now(values) or failed_now(values))
+    record("second_loss_cal_fail", loop.values["cal_fail"] == 1 and loop.values["preset"] == 1,
+           f"a loss 200 cycles after relock: cal_fail {loop.values['cal_fail']}, "
+           f"preset {loop.values['preset']}")
