@@ -327,9 +327,15 @@ async def railed_loop(dut):
     params["f_mid"] = [centre * 1.19 ** (3 - band) for band in range(8)]
     params["kv"] = [narrow * f for f in params["f_mid"]]
     loop = await start(dut, params)
+    await loop.run(LOCK_BUDGET, until=lambda values: values["cp_en"] == 1)
+    await loop.run(200)
+    phase, cycles = loop.plant.phase, loop.cycle
+    await loop.run(1000, until=lambda values: values["cp_en"] == 0)
+    slip = (loop.cycle - cycles) / max(loop.cycle - cycles - (loop.plant.phase - phase), 1e-9)
+
     await loop.run(12000, until=failed_now)
     record("railed_never_locked", not loop.ever("locked"),
-           f"fb runs 1 cycle in 357 slow at the top of band 3; locked rose at {loop.rises('locked')}")
+           f"fb slips one cycle in {slip:.0f} at the top of band 3; locked rose at {loop.rises('locked')}")
     record("railed_searched_twice", loop.visits("SEARCH") == 2 and loop.values["lol"] == 1,
            f"searches {loop.visits('SEARCH')}, lol_sticky {loop.values['lol']}")
     record("railed_cal_fail", loop.values["cal_fail"] == 1,
