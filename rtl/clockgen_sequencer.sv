@@ -5,7 +5,7 @@
 // restarts the sequence once; a second one before lock has held for
 // HOLD_CYCLES ends in CAL_FAIL, which only a write of CTRL leaves.
 module clockgen_sequencer #(
-  parameter int PRESET_CYCLES   = 128,
+  parameter int PRESET_CYCLES   = 192,
   parameter int EQUALIZE_CYCLES = 64,
   parameter int LOCK_TIMEOUT    = 2048,
   parameter int HOLD_CYCLES     = 1024
@@ -46,6 +46,11 @@ module clockgen_sequencer #(
 
   assign failure = (state == LOCKING && timer == TIMER_WIDTH'(LOCK_TIMEOUT - 1))
                  || (state == LOCKED && lock_lost);
+
+  // The preset wait brings vctrl back from a rail to within a few mV of vmid
+  // (a third of one count) before the first window. The path is vmid's
+  // 5 kOhm and the 1.6 kOhm switch into C1, 380 ns at ss, so 192 cycles
+  // give four time constants.
 
   // next state
   always_comb begin
