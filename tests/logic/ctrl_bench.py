@@ -28,6 +28,7 @@ EXPECTED_CHECKS = (
        for kind in ("band", "lock", "sequence")]
     + ["end_band_0", "end_band_7", "thermometer_decode"]
     + ["band_override_lock", "icp_follows_band"]
+    + ["enable_off_idle", "enable_on_relock", "equalizer_disabled"]
     + ["cal_fail_no_band", "cal_fail_final", "cal_fail_restart", "search_reaches_band_0"]
     + ["cal_fail_gap"]
     + ["railed_never_locked", "railed_searched_twice", "railed_cal_fail"]
@@ -273,6 +274,34 @@ async def band_override(dut):
            f"band {loop.values['band']}, locked {loop.values['locked']}, "
            f"searches {loop.visits('SEARCH', since)}")
     record("icp_follows_band", loop.values["icp"] == 6, f"icp {loop.values['icp']} in band 2")
+
+
+@cocotb.test()
+async def enable_writes(dut):
+    loop = await start(dut, corner_parameters("tt"))
+    await loop.run(LOCK_BUDGET, until=locked_now)
+    await loop.write(ADDR_CTRL, ctrl_word(enable=0))
+    since = loop.cycle
+    await loop.run(4)
+    outputs = {name: loop.values[name] for name in ("state", "preset", "cp_en", "eq_en", "locked")}
+    await loop.run(500)
+    record("enable_off_idle",
+           outputs == {"state": STATE["IDLE"], "preset": 1, "cp_en": 0, "eq_en": 0, "locked": 0}
+           and loop.values["state"] == STATE["IDLE"] and loop.visits("SEARCH", since) == 0,
+           f"4 cycles after enable was written 0: {outputs}")
+
+    await loop.write(ADDR_CTRL, ctrl_word())
+    since = loop.cycle
+    await loop.run(LOCK_BUDGET, until=locked_now)
+    record("enable_on_relock", loop.values["locked"] == 1 and loop.visits("SEARCH", since) == 1,
+           f"locked {loop.cycle - since} cycles after enable was written 1")
+
+    await loop.write(ADDR_CTRL, ctrl_word(eq_en=0))
+    since = loop.cycle
+    await loop.run(LOCK_BUDGET, until=locked_now)
+    record("equalizer_disabled", loop.values["locked"] == 1 and loop.values["eq_en"] == 0
+           and not loop.ever("eq_en", 1, since),
+           f"CTRL eq_en 0: locked {loop.values['locked']}, eq_en rose at {loop.rises('eq_en', 1, since)}")
 
 
 @cocotb.test()
