@@ -217,6 +217,8 @@ async def lock_case(dut, corner, divide):
            f"band {band}, nearest {expected} ({distance:.1f} counts from 64 at vdd/2)")
 
     locked_at = loop.cycle - begin if loop.values["locked"] else None
+    pump_on = loop.rises("cp_en")
+    acquired = loop.cycle - pump_on[0] if locked_at is not None and pump_on else None
     if locked_at is not None:
         await loop.run(HOLD, until=lambda values: not values["locked"])
     error = loop.plant.phase_error
@@ -224,7 +226,7 @@ async def lock_case(dut, corner, divide):
     steady = error is not None and abs(error) * 1e12 < FINAL_PHASE_PS
     record(f"lock_{corner}_n{divide}", held and steady,
            f"locked {locked_at} cycles after the CTRL write "
-           f"({(locked_at or 0) * TREF * 1e6:.2f} us), held {HOLD} cycles, "
+           f"({(locked_at or 0) * TREF * 1e6:.2f} us) and {acquired} after cp_en, held {HOLD} cycles, "
            f"phase error {error * 1e12 if error is not None else float('nan'):.1f} ps")
 
     equalizer_on = loop.rises("eq_en")

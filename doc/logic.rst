@@ -1,0 +1,278 @@
+Control logic
+=============
+
+The control logic runs on the 125 MHz reference and brings the loop up on
+its own after reset. With the loop open it counts fb edges to choose the
+ring band, then starts the equalizer and the pump, and watches the loop for
+lock and for loss of lock. It also holds the registers, the pump code of
+each band and the divide ratio. The top module is ``clockgen_ctrl`` in
+``rtl/``, written as synthesisable SystemVerilog with one module a file:
+
+==========================  ====================================================
+Module                      Function
+==========================  ====================================================
+``clockgen_ctrl``           top level, band register and thermometer decode
+``clockgen_sequencer``      start-up sequence, lock timeout and count of losses
+``clockgen_band_search``    binary search and neighbour counts over band[2:0]
+``clockgen_lock_detect``    running count of ref minus fb edges, lock and loss
+``clockgen_fb_counter``     Gray-coded fb counter and its crossing to ref
+``clockgen_regs``           register block and pump code table
+``clockgen_sync``           two-flop synchroniser
+==========================  ====================================================
+
+``yosys -p "read_slang rtl/*.sv; synth -top clockgen_ctrl"`` reads and
+maps it with no warning from the reader, to about 1000 generic cells and
+220 flip-flops.
+
+Ports
+-----
+
+==================  =========  ===================================================
+Port                Direction  Description
+==================  =========  ===================================================
+ref_clk             in         125 MHz reference, the architecture's ``ref``
+                               (``ref`` is a SystemVerilog keyword)
+rst_n               in         reset, asserted low at once and released on
+                               ref_clk through two flops
+fb                  in         divided clock from ``div678``, clocks only the
+                               fb counter
+phase_ok            in         high after a reference cycle whose fb edge came
+                               within 1 ns of the ref edge
+addr[3:0]           in         register address
+wdata[7:0], we      in         write data and write enable, taken on ref_clk
+rdata[7:0]          out        read data, registered, valid one cycle after addr
+band[2:0]           out        ring band, 0 is the fastest
+th[7:1]             out        thermometer code of band for the stage loads
+icp[3:0]            out        pump code of the present band
+nsel[1:0]           out        divide ratio, 0 = 6, 1 = 7, 2 = 8
+preset              out        holds vctrl at vmid with the pump off
+cp_en, eq_en        out        pump and equalizer enables
+locked              out        lock declared
+==================  =========  ===================================================
+
+All outputs come straight from flip-flops, so the analog side never sees a
+decoding glitch. ``phase_ok`` is an input that we assume from the analog
+side: a window comparator at the PFD that reports whether up or dn stayed
+high for more than 1 ns in the last reference cycle. It is not built yet.
+The logic passes it through a two-flop synchroniser.
+
+Start-up sequence
+-----------------
+
+After reset, or after a write of CTRL with enable set, the sequencer steps
+through the states below. The state code is readable in STATUS.
+
+====  ==========  ======  =====  =====  =================================================
+Code  State       preset  cp_en  eq_en  Leaves
+====  ==========  ======  =====  =====  =================================================
+0     IDLE        1       0      0      on a write of CTRL with enable 1
+1     PRESET      1       0      0      after 192 cycles, to SEARCH (EQUALIZE with
+                                        band_override)
+2     SEARCH      1       0      0      when the search ends, to EQUALIZE, or to
+                                        CAL_FAIL when no band is near enough
+3     EQUALIZE    1       0      1      after 64 cycles, to LOCKING
+4     LOCKING     0       1      1      on lock, to LOCKED; after 2048 cycles without
+                                        lock, as on a loss
+5     LOCKED      0       1      1      on a loss of lock
+6     CAL_FAIL    1       0      0      only on a write of CTRL
+====  ==========  ======  =====  =====  =================================================
+
+eq_en is also gated by the eq_en bit of CTRL. The preset wait brings vctrl
+back from a rail to within a few mV of vmid before the first count. The
+preset path is the 5 kOhm of vmid and the 1.6 kOhm switch into C1, which
+is 380 ns at ss, and 192 cycles give four time constants. The equalizer is
+switched on while preset still holds vctrl, and it gets 64 updates
+(512 ns) to settle, so it is running well before the lock judgement and
+before the pump starts.
+
+A loss of lock, or 2048 cycles in LOCKING without lock, sets lol_sticky.
+The first one sends the sequencer back to PRESET and a fresh search. A
+second one before lock has held for 1024 cycles ends in CAL_FAIL. CAL_FAIL
+is final: preset stays high, the pump and equalizer stay off and locked
+stays low until software writes CTRL again. The lock timeout matters
+because a railed loop is never declared locked (below), and without it
+the sequencer would wait in LOCKING forever (the design-failure note on
+the railed loop has the run).
+
+From the CTRL write to locked the sequence takes 2 cycles to register the
+write, 192 cycles of preset, three or four search windows of 72 cycles,
+64 cycles of equalizing, the loop's acquisition and the 128-cycle lock
+window. In the bench's plant this is 648 to 797 cycles (5.2 to 6.4 us)
+over the three corners and the three divide ratios, of which the pump runs
+for 157 to 250 cycles.
+
+rst_n must be held until the bias has started, because vmid and the
+filter need 1.0 to 2.3 us from a cold supply (design notes on the charge
+pump, bias and filter). The registers come out of reset two cycles after
+rst_n rises, and a write before that is lost.
+
+Band search
+-----------
+
+Each search step switches the band, waits 8 cycles for the ring and the
+synchroniser, and counts fb edges over 64 reference cycles. The count
+should be 64 whatever N is, since fb is the ring divided by N. The search
+first runs a binary search on band[2:0]. It starts at band 4 and keeps a
+bit whenever the count is 64 or more (the ring is fast enough, so a slower
+band may be nearer). That search never counts band 0, so it then counts
+whichever of its result and the two bands next to it were not counted yet,
+and picks the band whose count is nearest 64 among everything it measured.
+
+For example, at tt with N = 8 the ring must run at 1000 MHz. Band 4 counts
+50 (too slow), band 2 counts 71 and band 3 counts 60, so the binary search
+ends on band 2. Band 1 is then counted as well (85), and band 3 wins, 4
+counts from 64. The search takes three or four windows, four here.
+
+The bands step by 19%, so a target between two bands lies at most 9.5%
+(6.1 counts) from the nearer one, and the synchroniser can add one count.
+The search therefore flags a calibration failure only when the nearest
+count is more than 7 away from 64, which means that no band covers
+N x 125 MHz.
+
+Lock and loss of lock
+---------------------
+
+The fb counter is a 10-bit binary counter on fb that also keeps a Gray
+copy of its count in flip-flops. Each fb edge changes one bit of the Gray
+code, so when the ref side samples it through two flops it reads either
+the old or the new count, even when several fb edges fall in one reference
+cycle. The ref side turns it back into binary. A free-running 10-bit ref
+counter minus this count is the running count, which is never cleared.
+
+While the pump runs, lock is declared after 128 reference cycles in which
+the running count takes at most two neighbouring values and phase_ok is
+high on every cycle. The count is allowed two values because in lock the
+fb edge sits right on the ref edge, and the synchroniser may place it in
+either cycle. Once locked, a count that reaches a third value (it has
+moved by 2) is a loss of lock. In the bench, three missed fb edges show as
+a loss 7 cycles later.
+
+The phase condition is what catches a railed loop. If vctrl sits at the
+end of its window with the ring 0.28% short, fb slips one cycle in 357.
+The running count then moves by at most 1 in any 128 cycles, so the count
+alone would declare lock, but the phase walks by 22 ps a cycle, which is
+2.9 ns over the window and always more than the 2 ns that phase_ok allows.
+
+Registers
+---------
+
+==========  ==========  ==================================================  =====  ==========
+Address     Register    Bits                                                Reset  Access
+==========  ==========  ==================================================  =====  ==========
+0x0         CTRL        [0] enable, [2:1] nsel, [3] eq_en,                  0x0D   read/write
+                        [4] band_override, [7:5] band_manual
+0x1         STATUS      [0] locked, [1] lol_sticky, [2] cal_fail,           0x08   read, write 1
+                        [5:3] state                                                to bit 1
+0x2         BAND        [2:0] band                                          0x00   read
+0x8 to 0xF  ICP0..ICP7  [3:0] pump code of band 0 to 7                      0x05   read/write
+==========  ==========  ==================================================  =====  ==========
+
+Every write of CTRL restarts the sequencer from PRESET when enable is 1
+and stops it in IDLE when enable is 0, and it also forgets earlier losses.
+So software sets nsel, eq_en and the band override in the same write that
+starts the loop. With band_override set the search is skipped and
+band_manual is used. Writing 1 to bit 1 of STATUS clears lol_sticky, and a
+loss in the same cycle wins. Other addresses read 0.
+
+The architecture places band[2:0] in STATUS, but with locked, lol_sticky,
+cal_fail and state[2:0] that makes nine bits, so band has its own register
+at 0x2. The pump codes reset to the design values, code 5 in every band
+today, from the one table ``ICP_DESIGN`` in ``clockgen_regs``. It is a flat
+32-bit vector with band 0 in the lowest four bits, because Icarus takes no
+array parameters.
+
+Verification
+------------
+
+One command runs both tests and prints the two figures of the
+specification's logic rows:
+
+.. code-block:: sh
+
+   python3 -m clockgen.logicbench
+
+It is the command bench ``logic`` in the sign-off configuration, with
+no_corners, since the plant carries all three corners itself. It stops
+with an error when iverilog, vvp or cocotb is missing, when a simulation
+or a cocotb test stops on an exception, or when a check is missing from
+its output.
+
+The reset test (``tests/logic/reset_tb.sv``) asserts rst_n, releases it
+and samples all 28 output bits four times, twice in reset and twice after
+it. It prints ``reset_unknown_bits``, the number of bits that were X or Z
+in any sample.
+
+The self-checking bench (``tests/logic/ctrl_bench.py``) runs in cocotb
+with Icarus and closes the loop around a phase-domain plant
+(``tests/logic/plant.py``). The plant has a tri-state PFD, the pump with
+its code, the second-order filter solved exactly between edges, the ring
+with a linear tuning curve per band that stops at the window ends, and the
+divider. It reads band, icp, preset, cp_en and nsel from the logic every
+cycle, drives ref, fb and phase_ok, and advances from edge to edge, so a
+run of 1000 reference cycles takes well under a second. Its numbers come
+from the project's recorded figures:
+
+=====================  ======  ======  ======  =================================================
+Parameter              tt      ss      ff      Source
+=====================  ======  ======  ======  =================================================
+vdd (V)                0.700   0.665   0.735   corners of the specification's limits
+band 0 at vdd/2 (MHz)  1572    960     2716    ring bench fmax, less half a band's span
+band 7 at vdd/2 (MHz)  465     284     804     band 0 over seven 19% steps
+Kv / f (1/V)           1.01    1.05    0.88    span of a band from fmax / fmin and the steps
+Icp at code 5 (uA)     13.76   11.09   18.15   pump bench, five eighths of icp8
+R, C1, C2              12 kOhm, 40 pF, 1.5 pF  times rscale and cscale of the corner
+=====================  ======  ======  ======  =================================================
+
+Each check prints its name with pass or miss and the figures behind it.
+The results below come from ``python3 -m clockgen.logicbench`` and from
+``signoff sim signoff/clockgen.toml logic``. All 51 checks pass
+(failures = 0) and reset_unknown_bits is 0. The bench takes 12 s of CPU
+on one core, and 11 to 19 s of wall time depending on the machine's
+load.
+
+=======================  ==========================================================  ================================
+Case                     Checks                                                      Result
+=======================  ==========================================================  ================================
+registers                register_reset_values, icp_write_read,                      pass
+                         unmapped_reads_zero
+lock at every corner     band, lock and sequence for each corner and N = 6, 7, 8     pass, locked 648 to 797 cycles
+                         (27 checks), end_band_0 (ss, N = 8),                        after the CTRL write, phase
+                         end_band_7 (ff, N = 6), thermometer_decode                  error under 1 ps after 1100
+                                                                                     cycles of lock
+band override            band_override_lock, icp_follows_band                        pass, band 2 with ICP2 = 6,
+                                                                                     no search
+enable writes            enable_off_idle, enable_on_relock, equalizer_disabled       pass
+ring too slow            cal_fail_no_band, search_reaches_band_0, cal_fail_final,    pass, cal_fail after 492 cycles,
+                         cal_fail_restart                                            held 3000 more, restarted by a
+                                                                                     CTRL write
+gap between bands        cal_fail_gap                                                pass, counts 55.2 and 74.2
+railed loop              railed_never_locked, railed_searched_twice,                 pass, fb slips one cycle in
+                         railed_cal_fail                                             357, never locked, cal_fail
+                                                                                     after two searches
+loss and recovery        loss_detected, loss_relock, lol_write_clear,                pass, loss 7 cycles after three
+                         losses_forgotten, second_loss_cal_fail                      missed fb edges
+=======================  ==========================================================  ================================
+
+The band check compares the logic's choice with the band whose count at
+vdd/2 is nearest 64 in the plant. The sequence check asks that eq_en rise
+before cp_en, that preset fall in the same cycle as cp_en rises, and that
+icp show the band's code.
+
+Planted fault
+-------------
+
+``tests/cases/faults/logic_lock_without_phase.patch`` drops phase_ok from
+the lock judgement, so the running count alone decides. On a patched copy
+the bench gives failures = 1: railed_never_locked misses, with lock
+declared at cycles 621 and 1573 of the railed case. The sign-off
+configuration lists it as a fault on the row logic_bench.
+
+Limitations
+-----------
+
+The plant stands in for the project's phase-domain model until that model
+can drive this bench. Its preset sets vctrl to vmid at once, it has no
+noise, and it leaves out the equalizer, so eq_en is checked only for its
+place in the sequence. The window comparator behind phase_ok is an
+assumption of the logic and has no circuit yet. The stock OpenROAD flow
+and the timing at slow and fast corners are not part of this bench.
