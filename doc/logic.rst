@@ -91,8 +91,9 @@ second one before lock has held for 1024 cycles ends in CAL_FAIL. CAL_FAIL
 is final: preset stays high, the pump and equalizer stay off and locked
 stays low until software writes CTRL again. The lock timeout matters
 because a railed loop is never declared locked (below), and without it
-the sequencer would wait in LOCKING forever (the design-failure note on
-the railed loop has the run).
+the sequencer would wait in LOCKING forever. In a bench run of a copy
+with the timeout raised to 65536 cycles, the railed case was still in
+LOCKING after 13,700 cycles, with no loss and no cal_fail.
 
 From the CTRL write to locked the sequence takes 2 cycles to register the
 write, 192 cycles of preset, three or four search windows of 72 cycles,
@@ -220,7 +221,9 @@ band 0 at vdd/2 (MHz)  1572    960     2716    ring bench fmax, less half a band
 band 7 at vdd/2 (MHz)  465     284     804     band 0 over seven 19% steps
 Kv / f (1/V)           1.01    1.05    0.88    span of a band from fmax / fmin and the steps
 Icp at code 5 (uA)     13.76   11.09   18.15   pump bench, five eighths of icp8
-R, C1, C2              12 kOhm, 40 pF, 1.5 pF  times rscale and cscale of the corner
+R (kOhm)               12.0    14.4    9.6     filter design value times rscale
+C1 (pF)                40.0    48.0    32.0    filter design value times cscale
+C2 (pF)                1.50    1.80    1.20    filter design value times cscale
 =====================  ======  ======  ======  =================================================
 
 Each check prints its name with pass or miss and the figures behind it.
