@@ -1,10 +1,9 @@
 // Judges lock on a running count of ref edges minus fb edges, which is never
 // cleared while the pump runs. Lock is declared after WINDOW ref cycles in
-// which the count spans at most one value step and the phase comparator
-// reports the fb edge within 1 ns of ref on every cycle. Once locked, a
-// count that spans two steps or more is a loss of lock. A loop whose fb slips
-// one cycle in several hundred keeps its count steady over a window, but not
-// its phase, so it is never declared locked.
+// which the count takes at most two neighbouring values and phase_ok stays
+// high, and once locked a count that reaches a third value is a loss. A
+// railed loop that slips one cycle in several hundred keeps its count steady
+// over a window but not its phase, so it is never declared locked.
 module clockgen_lock_detect #(
   parameter int WIDTH  = 10,
   parameter int WINDOW = 128

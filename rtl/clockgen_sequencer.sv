@@ -1,9 +1,9 @@
 // Start-up sequencer of the loop. With the loop open (preset high, pump and
-// equalizer off) it waits for vctrl to settle at vmid and runs the band
-// search, then enables the equalizer, releases preset and starts the pump,
-// and waits for lock. A loss of lock, or no lock within LOCK_TIMEOUT,
-// restarts the sequence once; a second one before lock has held for
-// HOLD_CYCLES ends in CAL_FAIL, which only a write of CTRL leaves.
+// equalizer off) it lets vctrl settle at vmid and runs the band search, then
+// enables the equalizer, releases preset, starts the pump and waits for lock.
+// A loss of lock, or no lock within LOCK_TIMEOUT, restarts the sequence once,
+// and a second one before lock has held for HOLD_CYCLES ends in CAL_FAIL,
+// which only a write of CTRL leaves.
 module clockgen_sequencer #(
   parameter int PRESET_CYCLES   = 192,
   parameter int EQUALIZE_CYCLES = 64,
@@ -47,17 +47,16 @@ module clockgen_sequencer #(
   assign failure = (state == LOCKING && timer == TIMER_WIDTH'(LOCK_TIMEOUT - 1))
                  || (state == LOCKED && lock_lost);
 
-  // The preset wait brings vctrl back from a rail to within a few mV of vmid
-  // (a third of one count) before the first window. The path is vmid's
-  // 5 kOhm and the 1.6 kOhm switch into C1, 380 ns at ss, so 192 cycles
-  // give four time constants.
-
   // next state
   always_comb begin
     state_next  = state;
     timer_clear = 1'b0;
 
     case (state)
+      // The preset wait brings vctrl back from a rail to within a third of one
+      // count of vmid before the first window. The path is vmid's 5 kOhm and
+      // the 1.6 kOhm switch into C1, 380 ns at ss, so 192 cycles give four
+      // time constants.
       PRESET:
         if (timer == TIMER_WIDTH'(PRESET_CYCLES - 1)) begin
           state_next  = band_override ? EQUALIZE : SEARCH;
