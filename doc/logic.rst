@@ -103,8 +103,8 @@ over the three corners and the three divide ratios, of which the pump runs
 for 157 to 250 cycles.
 
 rst_n must be held until the bias has started, because vmid and the
-filter need 1.0 to 2.3 us from a cold supply (design notes on the charge
-pump, bias and filter). The registers come out of reset two cycles after
+filter need 1.0 to 2.3 us from a cold supply (*Charge pump, bias and loop
+filter*, Filter). The registers come out of reset two cycles after
 rst_n rises, and a write before that is lost.
 
 Band search

@@ -13,10 +13,11 @@ RAIL_MARGIN = 0.1
 
 # Recorded figures of each corner. vdd, rscale and cscale are the corners of
 # the specification's limits. fmin and fmax are the ring bench's lowest and
-# highest ring frequencies (band 7 at vctrl = 0.2 V, band 0 at vdd - 0.2 V,
-# README results). icp8 is the pump bench's current at code 8 with vctrl at
-# vdd/2 (design notes on the charge pump, bias and filter, Results). R, C1
-# and C2 are the filter's values before the corner's scaling.
+# highest ring frequencies, band 7 at vctrl = 0.2 V and band 0 at
+# vdd - 0.2 V (the project overview, Results). icp8 is the pump bench's
+# current at code 8 with vctrl at vdd/2 ("Charge pump, bias and loop
+# filter", Results). R, C1 and C2 are the filter's values before the
+# corner's scaling ("Charge pump, bias and loop filter", Filter).
 RECORDED = {
     "tt": {"vdd": 0.700, "rscale": 1.0, "cscale": 1.0,
            "fmin": 394.6e6, "fmax": 1810.2e6, "icp8": 22.01e-6},
