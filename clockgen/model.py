@@ -239,3 +239,222 @@ class Plant:
                 guess = (low + high) / 2
         self._restore(start)
         return high
+
+
+# linear loop
+
+def band_for(params, n):
+    """The band whose mid-window frequency lies nearest N x Fref, as the search picks it."""
+    target = n * params["fref_hz"]
+    return min(range(BANDS), key=lambda band: abs(params["band_f_mid_hz"][band] - target))
+
+
+def filter_impedance(params, s):
+    """Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))."""
+    r, c1, c2 = params["r_ohm"], params["c1_f"], params["c2_f"]
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def open_loop(params, n, f, band=None):
+    """Loop gain A(s) at frequency f: pump, filter, ring, divider and the PFD's sampling delay."""
+    band = band_for(params, n) if band is None else band
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    pump = params["icp_a"] / (2 * np.pi)
+    ring = 2 * np.pi * params["band_kv_hz_per_v"][band] / s
+    delay = np.exp(-s * params["pfd_delay_s"])
+    return pump * filter_impedance(params, s) * ring / n * delay
+
+
+def closed_loop(params, n, f, band=None):
+    """Output phase over N times the reference phase, A / (1 + A)."""
+    gain = open_loop(params, n, f, band)
+    return gain / (1 + gain)
+
+
+def _grid(params):
+    return np.logspace(3, math.log10(params["fref_hz"] / 2), 4000)
+
+
+def bandwidth(params, n, band=None):
+    """Frequency at which the closed loop falls 3 dB below its low-frequency gain."""
+    f = _grid(params)
+    magnitude = np.abs(closed_loop(params, n, f, band))
+    below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
+    if not below.size:
+        raise ValueError("the closed loop does not fall 3 dB below Fref/2")
+    k = below[0]
+    if k == 0:
+        raise ValueError("the closed loop is already 3 dB down at 1 kHz")
+    # interpolate in log frequency
+    x0, x1 = math.log(f[k - 1]), math.log(f[k])
+    y0, y1 = magnitude[k - 1], magnitude[k]
+    return math.exp(x0 + (1 / math.sqrt(2) - y0) * (x1 - x0) / (y1 - y0))
+
+
+def peaking(params, n, band=None):
+    """Largest closed-loop gain in dB (0 when the response never rises above 1)."""
+    magnitude = np.abs(closed_loop(params, n, _grid(params), band))
+    return max(0.0, 20 * math.log10(float(magnitude.max())))
+
+
+def phase_margin(params, n, band=None):
+    f = _grid(params)
+    gain = open_loop(params, n, f, band)
+    k = np.flatnonzero(np.abs(gain) < 1)[0]
+    return 180 + math.degrees(np.angle(gain[k])), f[k]
+
+
+# phase-step response
+
+def locked_plant(params, n, band=None):
+    """A plant sitting in lock at N x Fref, with vctrl and n1 at the lock voltage."""
+    band = band_for(params, n) if band is None else band
+    plant = Plant(params)
+    target = n * params["fref_hz"]
+    vlock = plant.vmid + (target - params["band_f_mid_hz"][band]) / params["band_kv_hz_per_v"][band]
+    if not plant.low <= vlock <= plant.high:
+        raise ValueError(f"band {band} does not reach {target / 1e6:.1f} MHz inside the window")
+    plant.vctrl = plant.n1 = vlock
+    return plant, band
+
+
+def step_errors(params, step_s, cycles, n=8, band=None):
+    """PFD phase error of every reference cycle after the reference moves step_s earlier."""
+    plant, band = locked_plant(params, n, band)
+    plant.divided_phase -= step_s * params["fref_hz"]
+    return np.array([plant.step(band, n, False, True, True).phase_error for _ in range(cycles)])
+
+
+def step_agreement(params, errors_after, step, n=8, band=None, offset=0.0):
+    """Largest cycle-by-cycle gap between measured and model step errors, in % of the step.
+
+    offset is the measured static phase offset before the step, which the
+    model does not hold, so it is taken off the measured errors first.
+    """
+    measured = np.asarray(errors_after, dtype=float) - offset
+    if measured.size == 0:
+        raise ValueError("no measured errors after the step")
+    if step == 0:
+        raise ValueError("the step must not be zero")
+    model = step_errors(params, step, measured.size, n, band)
+    return float(np.max(np.abs(measured - model)) / abs(step) * 100)
+
+
+# cold start
+
+SEARCH_WINDOW = 64
+SEARCH_STEPS = 3
+LOCK_WINDOW = 128
+LOCK_PHASE = 1e-9
+EQ_UPDATES = 64
+COLD_START_LIMIT = 20000
+
+
+def band_search(params, n, plant=None):
+    """Binary search on band[2:0] with the loop open, then the neighbours of its result.
+
+    Returns the chosen band and the number of 64-cycle windows counted.
+    """
+    plant = Plant(params) if plant is None else plant
+    counts = {}
+
+    def count(band):
+        if band not in counts:
+            counts[band] = sum(plant.step(band, n, True, False, False).fb_edges
+                               for _ in range(SEARCH_WINDOW))
+        return counts[band]
+
+    low, high = 0, BANDS - 1
+    for _ in range(SEARCH_STEPS):
+        middle = (low + high) // 2
+        if count(middle) > SEARCH_WINDOW:
+            low = middle + 1
+        else:
+            high = middle
+    for neighbour in (low - 1, low, low + 1):
+        if 0 <= neighbour < BANDS:
+            count(neighbour)
+    band = min(counts, key=lambda b: (abs(counts[b] - SEARCH_WINDOW), b))
+    return band, counts
+
+
+def cold_start(params, n):
+    """Time from reset to the lock flag, with the logic's search and lock judgement."""
+    plant = Plant(params)
+    band, counts = band_search(params, n, plant)
+    cycles = SEARCH_WINDOW * len(counts)
+
+    # pump and equalizer enabled together, lock judged on a running count
+    running = 0
+    history = []
+    for k in range(COLD_START_LIMIT):
+        cycle = plant.step(band, n, False, True, True)
+        running += 1 - cycle.fb_edges
+        history.append((running, abs(cycle.phase_error)))
+        window = history[-LOCK_WINDOW:]
+        if len(window) == LOCK_WINDOW and k + 1 >= EQ_UPDATES:
+            moved = max(c for c, _ in window) - min(c for c, _ in window)
+            if moved <= 1 and max(e for _, e in window) <= LOCK_PHASE:
+                return (cycles + k + 1) / params["fref_hz"], band, counts
+    raise ValueError(f"no lock within {COLD_START_LIMIT} cycles at N = {n}")
+
+
+# noise
+
+BOLTZMANN = 1.380649e-23
+JITTER_BAND = (10e3, 62.5e6)
+
+
+def noise_grid():
+    return np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), 600)
+
+
+def phase_noise(params, n, f, band=None):
+    """One-sided phase noise S_phi(f) at the output (rad^2/Hz) of every source.
+
+    The ring's free-running phase noise is (f0/f)^2 S_y(f), where S_y is
+    the fractional frequency noise that its ISF and device noise give. The
+    pump and filter give a current noise at vctrl, and the equalizer's
+    switch noise moves the common mode of veq. Each reaches the ring's phase
+    through its own transfer, and the output runs at 5 f0.
+    """
+    band = band_for(params, n) if band is None else band
+    noise = params["noise"]
+    f = np.asarray(f, dtype=float)
+    s = 2j * np.pi * f
+    gain = open_loop(params, n, f, band)
+    high_pass = 1 / (1 + gain)
+    f0 = n * params["fref_hz"]
+    kv = params["band_kv_hz_per_v"][band]
+    output = 5 ** 2
+
+    # Ring. Its fractional frequency noise is held when N differs from the ISF run.
+    ring = noise["ring"]
+    s_ring = (f0 / f) ** 2 * (ring["white_s"] + ring["flicker"] / f)
+    sources = {"ring": output * s_ring * np.abs(high_pass) ** 2}
+
+    # pump and filter, as a current at vctrl
+    pump = noise["pump"]
+    s_current = pump["white_a2"] + pump["flicker_a2"] / f
+    to_ring = filter_impedance(params, s) * kv / f * high_pass
+    sources["pump"] = output * s_current * np.abs(to_ring) ** 2
+    filt = noise["filter"]
+    s_filter = filt["white_a2"] + filt["flicker_a2"] / f
+    sources["filter"] = output * s_filter * np.abs(to_ring) ** 2
+
+    # equalizer common mode, through its own pole
+    settings = params["equalizer"]
+    s_veq = noise["equalizer"]["veq_v2"] * np.abs(1 / (1 + s / (2 * np.pi * settings["pole_hz"]))) ** 2
+    sources["equalizer"] = output * s_veq * np.abs(settings["kv_hz_per_v"] / f * high_pass) ** 2
+    return sources
+
+
+def jitter(params, n=8, band=None):
+    """Integrated rms jitter over the jitter band (s) of every source and in total."""
+    f = noise_grid()
+    f0 = n * params["fref_hz"]
+    result = {}
+    for name, density in phase_noise(params, n, f, band).items():
+        result[name] = math.sqrt(np.trapezoid(density, f)) / (2 * np.pi * 5 * f0)
+    result["total"] = math.sqrt(sum(value ** 2 for value in result.values()))
+    return result
