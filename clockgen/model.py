@@ -12,6 +12,7 @@ WINDOW_MARGIN = 0.2
 BAND_STEP = 1.19
 BANDS = 8
 KV_PER_HZ = 0.9
+EDGE_TOLERANCE = 1e-9
 
 
 def _bands(f_band0, vdd):
@@ -152,13 +153,14 @@ class Plant:
             following = math.floor(self.divided_phase) + 1
             start = self._state()
             phase_gain = self._phase_gain(band, n, current, span)
-            if self.divided_phase + phase_gain < following:
+            # an edge that lands on the next ref edge belongs to this cycle
+            if self.divided_phase + phase_gain < following - EDGE_TOLERANCE:
                 self._advance(band, n, current, span)
                 elapsed += span
                 continue
 
             # fb edge inside this sub-step
-            at = self._edge_time(band, n, current, span, following - self.divided_phase, start)
+            at = min(self._edge_time(band, n, current, span, following - self.divided_phase, start), span)
             self._restore(start)
             self._advance(band, n, current, at)
             self.divided_phase = float(following)
@@ -244,9 +246,8 @@ class Plant:
 # linear loop
 
 def band_for(params, n):
-    """The band whose mid-window frequency lies nearest N x Fref, as the search picks it."""
-    target = n * params["fref_hz"]
-    return min(range(BANDS), key=lambda band: abs(params["band_f_mid_hz"][band] - target))
+    """The band that the control logic's search picks for N."""
+    return band_search(params, n)[0]
 
 
 def filter_impedance(params, s):
@@ -315,6 +316,8 @@ def locked_plant(params, n, band=None):
     if not plant.low <= vlock <= plant.high:
         raise ValueError(f"band {band} does not reach {target / 1e6:.1f} MHz inside the window")
     plant.vctrl = plant.n1 = vlock
+    # the fb edge of the previous cycle has just arrived with this ref edge
+    plant.pfd = -1
     return plant, band
 
 
@@ -322,6 +325,11 @@ def step_errors(params, step_s, cycles, n=8, band=None):
     """PFD phase error of every reference cycle after the reference moves step_s earlier."""
     plant, band = locked_plant(params, n, band)
     plant.divided_phase -= step_s * params["fref_hz"]
+    if step_s > 0:
+        plant.pfd = 0
+    else:
+        # fb now arrives before the ref edge, so one cycle runs first to give its down pulse
+        plant.step(band, n, False, True, True)
     return np.array([plant.step(band, n, False, True, True).phase_error for _ in range(cycles)])
 
 
@@ -409,6 +417,13 @@ def noise_grid():
     return np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), 600)
 
 
+def spectrum(table, f):
+    """A measured noise spectrum, interpolated on log scales."""
+    known = np.asarray(table["f_hz"], dtype=float)
+    density = np.maximum(np.asarray(table["a2_per_hz"], dtype=float), 1e-60)
+    return np.exp(np.interp(np.log(f), np.log(known), np.log(density)))
+
+
 def phase_noise(params, n, f, band=None):
     """One-sided phase noise S_phi(f) at the output (rad^2/Hz) of every source.
 
@@ -433,14 +448,10 @@ def phase_noise(params, n, f, band=None):
     s_ring = (f0 / f) ** 2 * (ring["white_s"] + ring["flicker"] / f)
     sources = {"ring": output * s_ring * np.abs(high_pass) ** 2}
 
-    # pump and filter, as a current at vctrl
-    pump = noise["pump"]
-    s_current = pump["white_a2"] + pump["flicker_a2"] / f
+    # pump and filter, as currents into vctrl
     to_ring = filter_impedance(params, s) * kv / f * high_pass
-    sources["pump"] = output * s_current * np.abs(to_ring) ** 2
-    filt = noise["filter"]
-    s_filter = filt["white_a2"] + filt["flicker_a2"] / f
-    sources["filter"] = output * s_filter * np.abs(to_ring) ** 2
+    for name in ("pump", "filter"):
+        sources[name] = output * spectrum(noise[name], f) * np.abs(to_ring) ** 2
 
     # equalizer common mode, through its own pole
     settings = params["equalizer"]
