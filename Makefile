@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop equalizer equalizer-rails band-hold loop-full bench plots clean
+.PHONY: setup lock test pytest signoff ring loop model model-params equalizer equalizer-rails band-hold loop-full bench plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,8 +23,14 @@ signoff:
 	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 	signoff run $(CONFIG)
 
-ring loop:
+ring loop model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic bench's plant parameters, one corner after the other
+model-params:
+	for corner in tt ss ff; do \
+	  $(PYTHON) -m clockgen.modelbench --corner $$corner --write tests/cases/model_params_$$corner.json || exit 1; \
+	done
 
 # one-off runs, recorded in doc/
 equalizer:

@@ -34,11 +34,11 @@ TUNE_STEP = 2e-12
 TUNE_OFFSET = 0.03
 
 # ISF run
-KICKS = 24
+KICKS = 20
 KICK_GAP = 3
-KICK_CHARGE = 5e-15
+KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
-ISF_SETTLE = 4
+ISF_SETTLE = 3
 ISF_STEP = 2e-12
 
 # .noise
@@ -46,6 +46,9 @@ BIAS_POINTS = 10
 NOISE_START = 1e3
 NOISE_STOP = 1e9
 NOISE_PER_DECADE = 10
+
+# .noise needs an input with an AC value; this one drives nothing of the circuit
+NOISE_INPUT = "vinput input 0 dc 0 ac 1\nrinput input 0 1k\n"
 
 # pump
 PUMP_CODE = 5
@@ -127,8 +130,9 @@ def read_table(path, names):
     return data
 
 
-def options():
-    return "option rshunt=1e12 chgtol=1e-19\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+def options(shunt=1e12):
+    return (f"option rshunt={shunt:g} itl1=1000 chgtol=1e-19\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n")
 
 
 # ring with its loads
@@ -196,12 +200,16 @@ def tuning_result(corner, folder, points, span, stop):
 
 # ISF run
 
-def isf_deck(corner, band, vlock, period):
-    """The ring at lock with small charge kicks into ph0, each later in the cycle than the last."""
+def isf_deck(corner, band, vlock, period, kicked=True):
+    """The ring at lock with small charge kicks into ph0, each later in the cycle than the last.
+
+    The same deck without kicks gives the reference edges, which also takes
+    out the slow settling of the ring after its start.
+    """
     start = ISF_SETTLE * period
-    kicks = [start + k * KICK_GAP * period + (k / KICKS) * period for k in range(1, KICKS + 1)]
+    kicks = [start + k * KICK_GAP * period + (k / KICKS) * period for k in range(KICKS)]
     stop = kicks[-1] + (KICK_GAP + 1) * period
-    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    peak = 2 * KICK_CHARGE / KICK_WIDTH if kicked else 0.0
     points = [(0.0, 0.0)]
     for at in kicks:
         points += [(at - KICK_WIDTH / 2, 0.0), (at, peak), (at + KICK_WIDTH / 2, 0.0)]
@@ -216,44 +224,40 @@ def isf_deck(corner, band, vlock, period):
     return corner.deck(f"ring ISF, band {band}", body), kicks, stop
 
 
-def isf_result(corner, folder, kicks, stop, period):
-    """Timing shift per charge of every kick, against the kick's place in the cycle."""
+def isf_edges(corner, folder, stop):
     data = read_table(folder / "wave.txt", [f"v(ph{k})" for k in range(10)])
     t, _ = data["v(ph0)"]
-    if t[-1] < stop * (1 - 1e-6):
+    if t[-1] < stop * (1 - 1e-9):
         raise SimulationError(f"{folder.name}: stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
-    edges = rising_edges(data, "v(ph0)", corner.vdd / 2)
-    bounds = [ISF_SETTLE * period] + list(kicks) + [stop]
+    return rising_edges(data, "v(ph0)", corner.vdd / 2), data
 
-    # every gap between kicks gets its own timing offset on one common period
-    rows, times, gaps = [], [], []
-    for gap, (begin, end) in enumerate(zip(bounds[:-1], bounds[1:])):
-        inside = edges[(edges > begin + period) & (edges < end)]
-        if len(inside) < 1:
-            raise SimulationError(f"{folder.name}: no settled ph0 edge between kicks {gap} and {gap + 1}")
-        for edge in inside:
-            rows.append(gap)
-            times.append(edge)
-    times = np.array(times)
-    count = np.rint((times - times[0]) / period)
-    matrix = np.zeros((len(times), len(bounds)))
-    matrix[:, 0] = count
-    for i, gap in enumerate(rows):
-        if gap:
-            matrix[i, gap] = 1.0
-    solution, *_ = np.linalg.lstsq(matrix, times - times[0], rcond=None)
-    measured_period = solution[0]
-    offsets = np.concatenate([[0.0], solution[1:len(bounds) - 1]])
 
+def isf_result(corner, kicked_folder, reference_folder, kicks, stop):
+    """Timing shift per charge of every kick, against the kick's place in the cycle.
+
+    The shift of a kick is read on the last ph0 edge before the next kick.
+    Kicks follow each other in phase as well as in time, so what a kick
+    has not settled by then lands on its neighbour in phase.
+    """
+    edges, _ = isf_edges(corner, kicked_folder, stop)
+    reference, data = isf_edges(corner, reference_folder, stop)
+    if len(edges) != len(reference):
+        raise SimulationError(f"ISF: {len(edges)} ph0 edges with kicks against {len(reference)} without")
+    shift = edges - reference
+    period = float(np.median(np.diff(reference[len(reference) // 2:])))
+    bounds = list(kicks) + [stop]
     phases, sensitivity = [], []
+    previous = 0.0
     for k, at in enumerate(kicks):
-        before = edges[edges <= at]
-        if not len(before):
-            raise SimulationError(f"{folder.name}: no ph0 edge before kick {k}")
-        phases.append(((at - before[-1]) / measured_period) % 1.0)
-        sensitivity.append((offsets[k + 1] - offsets[k]) / KICK_CHARGE)
+        before = np.flatnonzero(reference <= at)
+        after = np.flatnonzero((reference > at + period) & (reference < bounds[k + 1]))
+        if not len(before) or not len(after):
+            raise SimulationError(f"ISF: no settled ph0 edge around kick {k}")
+        phases.append(((at - reference[before[-1]]) / period) % 1.0)
+        sensitivity.append((shift[after[-1]] - previous) / KICK_CHARGE)
+        previous = shift[after[-1]]
     order = np.argsort(phases)
-    return np.array(phases)[order], np.array(sensitivity)[order], measured_period, data
+    return np.array(phases)[order], np.array(sensitivity)[order], period, data
 
 
 # device noise at the ring's bias points
@@ -281,11 +285,11 @@ def ring_noise_deck(corner, band, vlock, points):
     lines += [f"vth{k} th{k} 0 {vdd if k <= band else 0}" for k in range(1, 8)]
     lines += [f"xring {phases} vctrl veq0 veq1 veq2 veq3 veq4 th1 th2 th3 th4 th5 th6 th7 vdd 0 ring"]
     lines += [f"vp{k} ph{k} 0 dc {points[0][k]:.6f} ac 0" for k in range(10)]
-    lines += ["hsense sense 0 vp0 1"]
+    lines += ["hsense sense 0 vp0 1", NOISE_INPUT.strip()]
     control = [".control", "option rshunt=1e12", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     for m, point in enumerate(points):
         control += [f"alter vp{k} dc = {value:.6f}" for k, value in enumerate(point)]
-        control += [f"noise v(sense) vp1 dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+        control += [f"noise v(sense) vinput dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
                     f"setplot noise{2 * m + 1}",
                     f"wrdata noise{m}.txt onoise_spectrum"]
     control += [".endc"]
@@ -293,11 +297,23 @@ def ring_noise_deck(corner, band, vlock, points):
 
 
 def read_spectrum(path):
-    data = read_table(path, ["onoise_spectrum"])
-    f, density = data["onoise_spectrum"]
-    if len(f) < 10 or not np.all(np.isfinite(density)) or np.any(density <= 0):
-        raise SimulationError(f"{path}: the noise spectrum is empty or not positive")
-    return np.asarray(f), np.asarray(density) ** 2
+    """Frequency and one-sided density (A^2/Hz through the 1 Ohm sense) of a noise file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no noise spectrum was written")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["frequency", "onoise_spectrum"]:
+        raise SimulationError(f"{path}: not a frequency and onoise_spectrum table")
+    try:
+        table = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise SimulationError(f"{path}: a line of the noise spectrum is not numeric") from None
+    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != 2:
+        raise SimulationError(f"{path}: the noise spectrum is too short")
+    f, density = table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise SimulationError(f"{path}: the noise spectrum is not finite and positive")
+    return f, density ** 2
 
 
 def white_flicker(f, spectrum):
@@ -345,15 +361,16 @@ def front_lines(corner):
 def pump_deck(corner, locks):
     """Pump currents at each lock point, driven by the PFD, and the PFD's reset overlap.
 
-    ref and fb first arrive together, which gives the overlap that both
-    switches share in lock. Then fb is 3 ns late (up) and 3 ns early (down).
+    The PFD is held cleared through the operating point, so that cp_amp
+    settles with both switches idle. ref and fb first arrive together,
+    which gives the overlap that both switches share in lock. Then fb is
+    2 ns late (up) and 2 ns early (down).
     As in the pump's own bench, 1 uF on vbuf holds cp_amp where it settled,
     as it is during a short PFD pulse.
     """
     vdd = corner.vdd
-    tref = 1 / FREF
-    ref = [1e-9, 1e-9 + tref, 3e-9 + 2 * tref]
-    fb = [1e-9, 3e-9 + tref, 1e-9 + 2 * tref]
+    ref = [1e-9, 4e-9, 10e-9]
+    fb = [1e-9, 6e-9, 8e-9]
 
     def train(edges):
         points = [(0.0, 0.0)]
@@ -361,17 +378,18 @@ def pump_deck(corner, locks):
             points += [(edge, 0.0), (edge + 20e-12, vdd), (edge + 1e-9, vdd), (edge + 1.02e-9, 0.0)]
         return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
-    stop = 3 * tref
+    stop = 11.5e-9
     body = (front_lines(corner) +
             "xamp vctrl vbuf nbias ibamp vdd 0 cp_amp\n"
             "cw_ibamp ibamp 0 {cwire}\n"
             "rhold vbuf hold 1\nchold hold 0 1u\n"
             f"vforce force 0 {locks[0]:.6f}\nrforce force vctrl 10m\n"
-            f"ven en 0 {vdd}\n"
+            f"ven en 0 pwl(0 0 0.3n 0 0.32n {vdd})\n"
             f"vref refsrc 0 pwl({train(ref)})\nrref refsrc ref 1k\ncw_ref ref 0 {{cwire}}\n"
             f"vfb fbsrc 0 pwl({train(fb)})\nrfb fbsrc fb 1k\ncw_fb fb 0 {{cwire}}\n"
             "xpfd ref fb en up upb dn dnb vdd 0 pfd\n")
-    control = [".control", options().strip(), "save i(vforce) v(up) v(dn) v(nbias)"]
+    # The pump's operating point needs the 100 GOhm shunt that its own bench uses.
+    control = [".control", options(1e11).strip(), "save i(vforce) v(up) v(dn) v(nbias)"]
     for k, vlock in enumerate(locks):
         control += [f"alter vforce dc = {vlock:.6f}",
                     f"tran 1p {stop:.12g} 0 2p",
@@ -384,7 +402,6 @@ def pump_deck(corner, locks):
 def pump_result(corner, folder, locks, ref, fb, stop):
     """Icp at each lock point, the PFD's reset overlap and nbias at rest."""
     vdd = corner.vdd
-    tref = 1 / FREF
     results = []
     for k, vlock in enumerate(locks):
         data = read_table(folder / f"pump{k}.txt", ["i(vforce)", "v(up)", "v(dn)", "v(nbias)"])
@@ -399,9 +416,9 @@ def pump_result(corner, folder, locks, ref, fb, stop):
             return float(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
         rest = mean(ref[1] - 0.5e-9, ref[1] - 0.1e-9)
-        # vforce sources the current that the pump takes out of vctrl
-        up = rest - mean(ref[1] + 1.0e-9, ref[1] + 1.8e-9)
-        down = mean(fb[2] + 1.0e-9, fb[2] + 1.8e-9) - rest
+        # what the pump pushes into vctrl flows on into vforce
+        up = mean(ref[1] + 0.5e-9, ref[1] + 1.5e-9) - rest
+        down = rest - mean(fb[2] + 0.5e-9, fb[2] + 1.5e-9)
         if not (up > 0 and down > 0):
             raise SimulationError(f"{folder.name}: pump currents of the wrong sign, up {up:.3g} A, down {down:.3g} A")
 
@@ -432,13 +449,13 @@ def front_noise_deck(corner, vlock):
     body = (front_lines(corner) +
             "xamp vctrl vbuf nbias ibamp vdd 0 cp_amp\ncw_ibamp ibamp 0 {cwire}\n"
             f"vbuf vbuf 0 {vlock:.6f}\n"
-            f"vforce vctrl 0 dc {vlock:.6f} ac 0\nhsense sense 0 vforce 1\n"
+            f"vforce vctrl 0 dc {vlock:.6f} ac 0\nhsense sense 0 vforce 1\n" + NOISE_INPUT +
             f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n")
-    control = [".control", "option rshunt=1e12", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-               f"noise v(sense) vdd dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+    control = [".control", options(1e11).strip(),
+               f"noise v(sense) vinput dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
                "setplot noise1", "wrdata idle.txt onoise_spectrum",
                f"alter vup dc = {vdd}", "alter vupb dc = 0", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
-               f"noise v(sense) vdd dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+               f"noise v(sense) vinput dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
                "setplot noise3", "wrdata on.txt onoise_spectrum", ".endc"]
     return corner.deck("pump and filter noise at lock", body + "\n".join(control) + "\n")
 
@@ -463,27 +480,36 @@ def equalizer_noise(corner, f0):
 # bench
 
 def planned_points(params, bands_for):
-    """Two vctrl points a band, around the estimated lock points of its targets."""
+    """Two vctrl points for every target, around its estimated lock point."""
     vdd = params["vdd"]
     low, high = params["window_v"]
     plans = {}
     for n, band in bands_for.items():
-        target = n * FREF
-        estimate = vdd / 2 + (target - params["band_f_mid_hz"][band]) / params["band_kv_hz_per_v"][band]
-        plans.setdefault(band, []).append(min(max(estimate, low), high))
-    return {band: [max(min(v) - TUNE_OFFSET, low), min(max(v) + TUNE_OFFSET, high)]
-            for band, v in plans.items()}
+        estimate = vdd / 2 + (n * FREF - params["band_f_mid_hz"][band]) / params["band_kv_hz_per_v"][band]
+        estimate = min(max(estimate, low + TUNE_OFFSET), high - TUNE_OFFSET)
+        plans.setdefault(band, []).extend([estimate - TUNE_OFFSET, estimate + TUNE_OFFSET])
+    return {band: sorted(points) for band, points in plans.items()}
+
+
+def local_line(curve, target):
+    """Frequency and slope of the measured pair that brackets the target, or else the nearest pair."""
+    pairs = list(zip(curve[:-1], curve[1:]))
+    for (v0, f0), (v1, f1) in pairs:
+        if min(f0, f1) <= target <= max(f0, f1):
+            return v0, f0, (f1 - f0) / (v1 - v0)
+    (v0, f0), (v1, f1) = min(pairs, key=lambda pair: abs((pair[0][1] + pair[1][1]) / 2 - target))
+    return v0, f0, (f1 - f0) / (v1 - v0)
 
 
 def fill_bands(params, measured):
-    """Measured bands as they are, the others stepped 19% from the nearest measured band."""
+    """Measured bands from their pair nearest mid-window, the others stepped 19% from the nearest one."""
     vdd = params["vdd"]
-    for band in range(model.BANDS):
-        if band in measured:
-            (v0, f0), (v1, f1) = measured[band]
-            kv = (f1 - f0) / (v1 - v0)
-            params["band_f_mid_hz"][band] = f0 + kv * (vdd / 2 - v0)
-            params["band_kv_hz_per_v"][band] = kv
+    for band, curve in measured.items():
+        pair = min(zip(curve[:-1], curve[1:]), key=lambda pair: abs(pair[0][0] + pair[1][0] - vdd))
+        (v0, f0), (v1, f1) = pair
+        kv = (f1 - f0) / (v1 - v0)
+        params["band_f_mid_hz"][band] = f0 + kv * (vdd / 2 - v0)
+        params["band_kv_hz_per_v"][band] = kv
     for band in range(model.BANDS):
         if band not in measured:
             nearest = min(measured, key=lambda b: abs(b - band))
@@ -521,7 +547,7 @@ def measure(corner, notes):
             band = int(name.split("_b")[1])
             points, span, stop = shapes[band]
             frequencies = tuning_result(corner, folder, points, span, stop)
-            measured[band] = list(zip(points, frequencies))
+            measured[band] = sorted(measured.get(band, []) + list(zip(points, frequencies)))
             cpu += seconds
             notes.append(f"run {name}: band {band}, " + ", ".join(
                 f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in measured[band]) + f", {seconds:.0f} s CPU")
@@ -530,10 +556,11 @@ def measure(corner, notes):
         raise SimulationError("the band choice did not settle after three rounds of tuning runs")
 
     bands = {n: model.band_for(params, n) for n in DIVIDES}
-    locks = {}
+    locks, slopes = {}, {}
     for n, band in bands.items():
-        kv = params["band_kv_hz_per_v"][band]
-        locks[n] = corner.vdd / 2 + (n * FREF - params["band_f_mid_hz"][band]) / kv
+        v0, f0, kv = local_line(measured[band], n * FREF)
+        locks[n] = v0 + (n * FREF - f0) / kv
+        slopes[n] = kv
         if not params["window_v"][0] <= locks[n] <= params["window_v"][1]:
             raise SimulationError(f"N = {n}: band {band} locks at {locks[n]:.3f} V, outside the window")
         notes.append(f"N = {n}: band {band}, Kv {kv / 1e6:.1f} MHz/V, lock at vctrl {locks[n]:.4f} V")
@@ -541,15 +568,17 @@ def measure(corner, notes):
     # ISF and pump currents
     f0 = 8 * FREF
     isf_text, kicks, isf_stop = isf_deck(corner, bands[8], locks[8], 1 / f0)
+    reference_text, _, _ = isf_deck(corner, bands[8], locks[8], 1 / f0, kicked=False)
     lock_list = [locks[n] for n in DIVIDES]
     pump_text, ref, fb, pump_stop = pump_deck(corner, lock_list)
-    done = run_all(corner, [("isf", isf_text), ("pump", pump_text)])
+    done = run_all(corner, [("isf", isf_text), ("isf_reference", reference_text), ("pump", pump_text)])
     cpu += sum(seconds for _, seconds in done.values())
-    phases, sensitivity, period, isf_data = isf_result(corner, done["isf"][0], kicks, isf_stop, 1 / f0)
+    phases, sensitivity, period, isf_data = isf_result(corner, done["isf"][0], done["isf_reference"][0],
+                                                      kicks, isf_stop)
     pumps = pump_result(corner, done["pump"][0], lock_list, ref, fb, pump_stop)
     notes.append(f"run isf: {KICKS} kicks of {KICK_CHARGE * 1e15:.0f} fC into ph0, ring at "
                  f"{1e-6 / period:.2f} MHz, ISF from {sensitivity.min() * 1e-3:.3g} to "
-                 f"{sensitivity.max() * 1e-3:.3g} ps/fC, {done['isf'][1]:.0f} s CPU")
+                 f"{sensitivity.max() * 1e-3:.3g} ps/fC, {done['isf'][1] + done['isf_reference'][1]:.0f} s CPU")
     for n, pump in zip(DIVIDES, pumps):
         notes.append(f"run pump: N = {n} at {pump['vlock']:.4f} V, up {pump['icp_up_a'] * 1e6:.2f} uA, "
                      f"down {pump['icp_dn_a'] * 1e6:.2f} uA, reset overlap {pump['overlap_s'] * 1e12:.1f} ps")
@@ -580,6 +609,7 @@ def measure(corner, notes):
     }
     params["isf"] = {"phase": phases.tolist(), "s_per_c": sensitivity.tolist()}
     params["lock_v"] = {str(n): v for n, v in locks.items()}
+    params["kv_lock_hz_per_v"] = {str(n): kv for n, kv in slopes.items()}
     params["bands_used"] = {str(n): b for n, b in bands.items()}
     notes.append(f"run ring_noise and front_noise: white {fits[0][0]:.3g} to {max(w for w, _ in fits):.3g} A2/Hz "
                  f"at ph0, pump duty {duty * 100:.2f}%, filter {idle[0]:.3g} A2/Hz at {f[0]:.0f} Hz")
@@ -590,12 +620,16 @@ def figures(params):
     """Bandwidth and peaking over N = 6, 7, 8, jitter at 5 GHz and cold start."""
     results = {"bandwidth": {}, "peaking": {}, "coldstart": {}}
     for n in DIVIDES:
-        at_lock = dict(params)
+        band = model.band_for(params, n)
+        at_lock = dict(params, band_kv_hz_per_v=list(params["band_kv_hz_per_v"]))
         at_lock["icp_a"] = params.get("icp_lock_a", {}).get(str(n), params["icp_a"])
-        results["bandwidth"][n] = model.bandwidth(at_lock, n)
-        results["peaking"][n] = model.peaking(at_lock, n)
+        at_lock["band_kv_hz_per_v"][band] = params.get("kv_lock_hz_per_v", {}).get(
+            str(n), params["band_kv_hz_per_v"][band])
+        results["bandwidth"][n] = model.bandwidth(at_lock, n, band)
+        results["peaking"][n] = model.peaking(at_lock, n, band)
         results["coldstart"][n] = model.cold_start(params, n)[0]
-    results["jitter"] = model.jitter(params, 8)
+        if n == 8:
+            results["jitter"] = model.jitter(at_lock, 8, band)
     return results
 
 
@@ -607,11 +641,37 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def plot(params, path):
+    """Phase noise at the output by source, at N = 8."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    f = model.noise_grid()
+    sources = model.phase_noise(params, 8, f)
+    figure_, axes = pyplot.subplots(figsize=(6, 3.6), dpi=100)
+    for name, density in sources.items():
+        axes.semilogx(f, 10 * np.log10(density / 2), label=name)
+    axes.semilogx(f, 10 * np.log10(sum(sources.values()) / 2), "k", label="total")
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) at 5 GHz (dBc/Hz)")
+    axes.set_title(f"Model phase noise by source, {params['corner']}")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure_.tight_layout()
+    figure_.savefig(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--write", type=pathlib.Path, help="also write the parameters here")
+    parser.add_argument("--plot", nargs=2, type=pathlib.Path, metavar=("PARAMS", "PNG"),
+                        help="plot the phase noise of a parameter file and stop")
     args = parser.parse_args(argv)
+    if args.plot:
+        plot(model.load_parameters(args.plot[0]), args.plot[1])
+        return 0
     if args.corner:
         corner = Corner.standalone(args.corner, ROOT / "build" / "model" / args.corner)
     elif "SIGNOFF_DIR" in os.environ:
@@ -636,7 +696,8 @@ def main(argv=None):
     except (ValueError, KeyError) as failure:
         print(f"error: the model failed on the measured parameters: {failure}", file=sys.stderr)
         return 1
-    text = json.dumps(params, indent=1)
+    generated = {"generated_by": f"python3 -m clockgen.modelbench --corner {corner.name} (make model-params)"}
+    text = json.dumps({**generated, **params}, indent=1)
     (corner.workdir / "model_params.json").write_text(text)
     if args.write:
         args.write.write_text(text + "\n")
