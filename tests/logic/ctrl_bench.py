@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from plant import FREF, NSEL_DIVIDE, TREF, Plant, corner_parameters, nearest_band
+from plant import FREF, NSEL_DIVIDE, TREF, Plant, band_distances, corner_parameters, nearest_band
 
 STATE = {"IDLE": 0, "PRESET": 1, "SEARCH": 2, "EQUALIZE": 3, "LOCKING": 4,
          "LOCKED": 5, "CAL_FAIL": 6}
@@ -212,9 +212,12 @@ async def lock_case(dut, corner, divide):
     begin = loop.cycle
     await loop.run(LOCK_BUDGET, until=locked_now)
 
+    # The counter reads whole edges, so a band within one count of the
+    # nearest is an equal choice.
     band = loop.values["band"]
-    record(f"band_{corner}_n{divide}", band == expected,
-           f"band {band}, nearest {expected} ({distance:.1f} counts from 64 at vdd/2)")
+    chosen = band_distances(params, divide)[band]
+    record(f"band_{corner}_n{divide}", chosen <= distance + 1,
+           f"band {band} at {chosen:.1f} counts from 64 at vdd/2, nearest band {expected} at {distance:.1f}")
 
     locked_at = loop.cycle - begin if loop.values["locked"] else None
     pump_on = loop.rises("cp_en")
@@ -309,8 +312,8 @@ async def enable_writes(dut):
 @cocotb.test()
 async def calibration_failure(dut):
     params = corner_parameters("tt")
-    params["f_mid"] = [f * 0.5 for f in params["f_mid"]]
-    params["kv"] = [kv * 0.5 for kv in params["kv"]]
+    params["band_f_mid_hz"] = [f * 0.5 for f in params["band_f_mid_hz"]]
+    params["band_kv_hz_per_v"] = [kv * 0.5 for kv in params["band_kv_hz_per_v"]]
     loop = await start(dut, params)
     await loop.run(LOCK_BUDGET, until=failed_now)
     failed_at = loop.cycle
@@ -337,9 +340,9 @@ async def calibration_failure(dut):
 async def calibration_gap(dut):
     params = corner_parameters("tt")
     target = 8 * FREF
-    params["f_mid"] = [target * 1.16 ** (5 - 2 * band) for band in range(8)]
-    params["kv"] = list(params["f_mid"])
-    counts = [64 * f / target for f in params["f_mid"][2:4]]
+    params["band_f_mid_hz"] = [target * 1.16 ** (5 - 2 * band) for band in range(8)]
+    params["band_kv_hz_per_v"] = list(params["band_f_mid_hz"])
+    counts = [64 * f / target for f in params["band_f_mid_hz"][2:4]]
     loop = await start(dut, params)
     await loop.run(LOCK_BUDGET, until=failed_now)
     record("cal_fail_gap", loop.values["cal_fail"] == 1 and not loop.ever("locked"),
@@ -351,12 +354,13 @@ async def calibration_gap(dut):
 async def railed_loop(dut):
     params = corner_parameters("tt")
     target = 8 * FREF
-    half_window = params["vdd"] / 2 - 0.2
+    low, high = params["window_v"]
+    half_window = (high - low) / 2
     narrow = 0.04 / half_window
     top = target * (1 - 1 / 357)
     centre = top / (1 + narrow * half_window)
-    params["f_mid"] = [centre * 1.19 ** (3 - band) for band in range(8)]
-    params["kv"] = [narrow * f for f in params["f_mid"]]
+    params["band_f_mid_hz"] = [centre * 1.19 ** (3 - band) for band in range(8)]
+    params["band_kv_hz_per_v"] = [narrow * f for f in params["band_f_mid_hz"]]
     loop = await start(dut, params)
     await loop.run(LOCK_BUDGET, until=lambda values: values["cp_en"] == 1)
     await loop.run(200)

@@ -7,6 +7,7 @@ TREF = 1.0 / FREF
 BANDS = 8
 BAND_STEP = 1.19
 ICP_STEP_CODES = 8
+ICP_CODE = 5
 WINDOW_EDGE = 0.2
 PHASE_WINDOW = 1e-9
 RAIL_MARGIN = 0.1
@@ -31,7 +32,7 @@ NSEL_DIVIDE = {0: 6, 1: 7, 2: 8}
 
 
 def corner_parameters(corner):
-    """Per-band tuning, pump step and filter of one corner.
+    """Per-band tuning, pump and filter of one corner, keyed as the phase-domain model keys them.
 
     The bands step by 19% (ring bench), so the span of one band over the
     control window follows from fmax / fmin over the seven steps between
@@ -46,13 +47,16 @@ def corner_parameters(corner):
     f_band0 = recorded["fmax"] / (1 + relative_kv * half_window)
     f_mid = [f_band0 / BAND_STEP ** band for band in range(BANDS)]
     return {
+        "fref_hz": FREF,
         "vdd": vdd,
-        "f_mid": f_mid,
-        "kv": [relative_kv * f for f in f_mid],
-        "icp_step": recorded["icp8"] / ICP_STEP_CODES,
-        "r": FILTER["r"] * recorded["rscale"],
-        "c1": FILTER["c1"] * recorded["cscale"],
-        "c2": FILTER["c2"] * recorded["cscale"],
+        "window_v": [WINDOW_EDGE, vdd - WINDOW_EDGE],
+        "band_f_mid_hz": f_mid,
+        "band_kv_hz_per_v": [relative_kv * f for f in f_mid],
+        "icp_a": recorded["icp8"] * ICP_CODE / ICP_STEP_CODES,
+        "icp_code": ICP_CODE,
+        "r_ohm": FILTER["r"] * recorded["rscale"],
+        "c1_f": FILTER["c1"] * recorded["cscale"],
+        "c2_f": FILTER["c2"] * recorded["cscale"],
     }
 
 
@@ -67,11 +71,11 @@ class Plant:
     def __init__(self, params, phase=0.3):
         self.vdd = params["vdd"]
         self.vmid = self.vdd / 2
-        self.window = (WINDOW_EDGE, self.vdd - WINDOW_EDGE)
-        self.f_mid = list(params["f_mid"])
-        self.kv = list(params["kv"])
-        self.icp_step = params["icp_step"]
-        self.r, self.c1, self.c2 = params["r"], params["c1"], params["c2"]
+        self.window = tuple(params["window_v"])
+        self.f_mid = list(params["band_f_mid_hz"])
+        self.kv = list(params["band_kv_hz_per_v"])
+        self.icp_step = params["icp_a"] / params["icp_code"]
+        self.r, self.c1, self.c2 = params["r_ohm"], params["c1_f"], params["c2_f"]
         self.tau = self.r * self.c1 * self.c2 / (self.c1 + self.c2)
 
         self.time = 0.0
@@ -185,9 +189,13 @@ class Plant:
         self.phase -= edges
 
 
+def band_distances(params, divide):
+    """Distance from 64 of each band's count at vdd/2."""
+    return [abs(64 * f / divide / params["fref_hz"] - 64) for f in params["band_f_mid_hz"]]
+
+
 def nearest_band(params, divide):
     """Band whose count at vdd/2 comes nearest to 64, and that count's distance."""
-    counts = [64 * f / divide / FREF for f in params["f_mid"]]
-    errors = [abs(c - 64) for c in counts]
-    band = min(range(BANDS), key=lambda b: errors[b])
-    return band, errors[band]
+    distances = band_distances(params, divide)
+    band = min(range(BANDS), key=lambda b: distances[b])
+    return band, distances[band]
