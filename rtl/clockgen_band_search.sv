@@ -3,6 +3,7 @@
 // counts band 0, so the bands next to its result are counted as well, and
 // the nearest count of every band measured wins. The search fails when that
 // count is more than THRESHOLD away, which means no band covers the target.
+// It starts when run rises and stops wherever it is when run falls.
 module clockgen_band_search #(
   parameter int WIDTH     = 10,
   parameter int WINDOW    = 64,
@@ -11,7 +12,7 @@ module clockgen_band_search #(
 ) (
   input  logic             clk,
   input  logic             rst_n,
-  input  logic             start,
+  input  logic             run,
   input  logic [WIDTH-1:0] fb_count,
   output logic [2:0]       band,
   output logic             done,
@@ -27,7 +28,7 @@ module clockgen_band_search #(
   localparam int TIMER_WIDTH = $clog2(WINDOW);
 
   phase_t                 phase;
-  logic                   binary_stage;
+  logic                   was_running, binary_stage;
   logic [1:0]             bit_index;
   logic [2:0]             result, best_band;
   logic [7:0]             measured;
@@ -66,6 +67,7 @@ module clockgen_band_search #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase        <= IDLE;
+      was_running  <= 1'b0;
       binary_stage <= 1'b0;
       bit_index    <= 2'd0;
       result       <= 3'd0;
@@ -78,11 +80,16 @@ module clockgen_band_search #(
       done         <= 1'b0;
       fail         <= 1'b0;
     end else begin
-      done <= 1'b0;
+      done        <= 1'b0;
+      was_running <= run;
 
-      case (phase)
+      // A restart during a search must not leave the old one counting
+      // through the next preset wait, so a falling run stops it at once.
+      if (!run) begin
+        phase <= IDLE;
+      end else case (phase)
         IDLE: begin
-          if (start) begin
+          if (!was_running) begin
             phase        <= SETTLING;
             binary_stage <= 1'b1;
             bit_index    <= 2'd2;

@@ -30,7 +30,7 @@ module clockgen_ctrl (
   logic [COUNT_WIDTH-1:0] fb_count;
   logic                   enable, eq_allowed, band_override, restart;
   logic [2:0]             band_manual, search_band, band_next, state;
-  logic                   search_start, search_done, search_fail;
+  logic                   searching, search_done, search_fail;
   logic                   lock_detected, lock_lost, loss, cal_fail;
 
   // reset, asserted at once and released on ref
@@ -61,7 +61,7 @@ module clockgen_ctrl (
   clockgen_band_search #(.WIDTH(COUNT_WIDTH)) band_search (
     .clk      (ref_clk),
     .rst_n    (ref_rst_n),
-    .start    (search_start),
+    .run      (searching),
     .fb_count (fb_count),
     .band     (search_band),
     .done     (search_done),
@@ -90,7 +90,7 @@ module clockgen_ctrl (
     .lock_detected (lock_detected),
     .lock_lost     (lock_lost),
     .state         (state),
-    .search_start  (search_start),
+    .searching     (searching),
     .preset        (preset),
     .cp_en         (cp_en),
     .eq_en         (eq_en),

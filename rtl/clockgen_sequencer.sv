@@ -21,7 +21,7 @@ module clockgen_sequencer #(
   input  logic       lock_detected,
   input  logic       lock_lost,
   output logic [2:0] state,
-  output logic       search_start,
+  output logic       searching,
   output logic       preset,
   output logic       cp_en,
   output logic       eq_en,
@@ -101,11 +101,11 @@ module clockgen_sequencer #(
       state        <= PRESET;
       timer        <= '0;
       lost_once  <= 1'b0;
-      search_start <= 1'b0;
+      searching    <= 1'b0;
       loss         <= 1'b0;
     end else begin
       state        <= state_next;
-      search_start <= state == PRESET && state_next == SEARCH;
+      searching    <= state_next == SEARCH;
       loss         <= failure;
 
       if (timer_clear) begin

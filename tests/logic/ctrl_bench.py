@@ -28,7 +28,7 @@ EXPECTED_CHECKS = (
        for kind in ("band", "lock", "sequence")]
     + ["end_band_0", "end_band_7", "thermometer_decode"]
     + ["band_override_lock", "icp_follows_band"]
-    + ["enable_off_idle", "enable_on_relock", "equalizer_disabled"]
+    + ["enable_off_idle", "enable_on_relock", "equalizer_disabled", "restart_during_search"]
     + ["cal_fail_no_band", "cal_fail_final", "cal_fail_restart", "search_reaches_band_0"]
     + ["cal_fail_gap"]
     + ["railed_never_locked", "railed_searched_twice", "railed_cal_fail"]
@@ -66,6 +66,7 @@ class Loop:
     def __init__(self, dut, params, phase=0.3):
         self.dut = dut
         self.plant = Plant(params, phase)
+        self.plant_parameters = params
         self.origin = int(get_sim_time("ps")) + 1000
         self.now = int(get_sim_time("ps"))
         self.half = 0
@@ -300,6 +301,23 @@ async def enable_writes(dut):
     await loop.run(LOCK_BUDGET, until=locked_now)
     record("enable_on_relock", loop.values["locked"] == 1 and loop.visits("SEARCH", since) == 1,
            f"locked {loop.cycle - since} cycles after enable was written 1")
+
+    await loop.write(ADDR_CTRL, ctrl_word())
+    await loop.run(LOCK_BUDGET, until=lambda values: values["state"] == STATE["SEARCH"])
+    await loop.run(20)
+    await loop.write(ADDR_CTRL, ctrl_word(nsel=nsel_of(6)))
+    since = loop.cycle
+    await loop.run(LOCK_BUDGET, until=locked_now)
+    expected, _ = nearest_band(loop.plant_parameters, 6)
+    searched = loop.rises("state", STATE["SEARCH"], since)
+    moved = [c for c, name, _ in loop.changes
+             if name == "band" and since <= c < (searched[0] if searched else loop.cycle)]
+    record("restart_during_search",
+           loop.values["locked"] == 1 and loop.values["band"] == expected
+           and len(searched) == 1 and not moved,
+           f"N 6 written 20 cycles into a search for N 8: locked {loop.values['locked']} "
+           f"after {loop.cycle - since} cycles in band {loop.values['band']} (nearest {expected}), "
+           f"band moved at {moved} before the new search")
 
     await loop.write(ADDR_CTRL, ctrl_word(eq_en=0))
     since = loop.cycle
