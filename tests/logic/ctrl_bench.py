@@ -178,6 +178,10 @@ def failed_now(values):
     return values["cal_fail"] == 1
 
 
+def pump_off(values):
+    return values["cp_en"] == 0
+
+
 async def start(dut, params, divide=8, ctrl=None):
     loop = Loop(dut, params)
     await loop.reset()
@@ -381,14 +385,16 @@ async def railed_loop(dut):
     params["band_kv_hz_per_v"] = [narrow * f for f in params["band_f_mid_hz"]]
     loop = await start(dut, params)
     await loop.run(LOCK_BUDGET, until=lambda values: values["cp_en"] == 1)
-    await loop.run(200)
+    await loop.run(200, until=pump_off)
     phase, cycles = loop.plant.phase, loop.cycle
-    await loop.run(1000, until=lambda values: values["cp_en"] == 0)
-    slip = (loop.cycle - cycles) / max(loop.cycle - cycles - (loop.plant.phase - phase), 1e-9)
+    await loop.run(1000, until=pump_off)
+    span = loop.cycle - cycles
+    slipped = span - (loop.plant.phase - phase)
+    slip = f"one cycle in {span / slipped:.0f}" if span >= 500 and slipped > 0 else "not measured"
 
     await loop.run(12000, until=failed_now)
     record("railed_never_locked", not loop.ever("locked"),
-           f"fb slips one cycle in {slip:.0f} at the top of band 3; locked rose at {loop.rises('locked')}")
+           f"fb slip {slip} at the top of band 3; locked rose at {loop.rises('locked')}")
     record("railed_searched_twice", loop.visits("SEARCH") == 2 and loop.values["lol"] == 1,
            f"searches {loop.visits('SEARCH')}, lol_sticky {loop.values['lol']}")
     record("railed_cal_fail", loop.values["cal_fail"] == 1,
