@@ -110,8 +110,11 @@ rst_n rises, and a write before that is lost.
 Band search
 -----------
 
-Each search step switches the band, waits 8 cycles for the ring and the
-synchroniser, and counts fb edges over 64 reference cycles. The count
+The search runs while the sequencer is in SEARCH and stops at once when
+it leaves, so a restart never leaves an old search counting (the design
+failure note on the search restart has the case). Each search step
+switches the band, waits 8 cycles for the ring and the synchroniser, and
+counts fb edges over 64 reference cycles. The count
 should be 64 whatever N is, since fb is the ring divided by N. The search
 first runs a binary search on band[2:0]. It starts at band 4 and keeps a
 bit whenever the count is 64 or more (the ring is fast enough, so a slower
@@ -228,7 +231,7 @@ C2 (pF)                1.50    1.80    1.20    filter design value times cscale
 
 Each check prints its name with pass or miss and the figures behind it.
 The results below come from ``python3 -m clockgen.logicbench`` and from
-``signoff sim signoff/clockgen.toml logic``. All 51 checks pass
+``signoff sim signoff/clockgen.toml logic``. All 52 checks pass
 (failures = 0) and reset_unknown_bits is 0. The bench takes 12 s of CPU
 on one core, and 11 to 19 s of wall time depending on the machine's
 load.
@@ -244,7 +247,9 @@ lock at every corner     band, lock and sequence for each corner and N = 6, 7, 8
                                                                                      cycles of lock
 band override            band_override_lock, icp_follows_band                        pass, band 2 with ICP2 = 6,
                                                                                      no search
-enable writes            enable_off_idle, enable_on_relock, equalizer_disabled       pass
+CTRL writes              enable_off_idle, enable_on_relock, equalizer_disabled,      pass, the band holds still
+                         restart_during_search                                       through the preset wait after
+                                                                                     a restart
 ring too slow            cal_fail_no_band, search_reaches_band_0, cal_fail_final,    pass, cal_fail after 492 cycles,
                          cal_fail_restart                                            held 3000 more, restarted by a
                                                                                      CTRL write
@@ -267,7 +272,7 @@ Planted fault
 ``tests/cases/faults/logic_lock_without_phase.patch`` drops phase_ok from
 the lock judgement, so the running count alone decides. On a patched copy
 the bench gives failures = 1: railed_never_locked misses, with lock
-declared at cycles 621 and 1573 of the railed case. The sign-off
+declared at cycles 685 and 1375 of the railed case. The sign-off
 configuration lists it as a fault on the row logic_bench.
 
 Limitations
