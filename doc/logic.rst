@@ -111,12 +111,12 @@ Band search
 -----------
 
 The search runs while the sequencer is in SEARCH and stops at once when
-it leaves, so a restart never leaves an old search counting (the design
-failure note on the search restart has the case). Each search step
-switches the band, waits 8 cycles for the ring and the synchroniser, and
-counts fb edges over 64 reference cycles. The count
-should be 64 whatever N is, since fb is the ring divided by N. The search
-first runs a binary search on band[2:0]. It starts at band 4 and keeps a
+it leaves, so a restart never leaves an old search counting (design
+failure note "Logic: a restart during the band search left the old search
+running"). Each search step switches the band, waits 8 cycles for the ring
+and the synchroniser, and counts fb edges over 64 reference cycles. The
+count should be 64 whatever N is, since fb is the ring divided by N. The
+search first runs a binary search on band[2:0]. It starts at band 4 and keeps a
 bit whenever the count is 64 or more (the ring is fast enough, so a slower
 band may be nearer). That search never counts band 0, so it then counts
 whichever of its result and the two bands next to it were not counted yet,
@@ -261,8 +261,9 @@ loss and recovery        loss_detected, loss_relock, lol_write_clear,           
                          losses_forgotten, second_loss_cal_fail                      missed fb edges
 =======================  ==========================================================  ================================
 
-The band check compares the logic's choice with the band whose count at
-vdd/2 is nearest 64 in the plant. The sequence check asks that eq_en rise
+The band check takes the band whose count at vdd/2 is nearest 64 in the
+plant, or any band within one count of it, since the counter reads whole
+edges. The sequence check asks that eq_en rise
 before cp_en, that preset fall in the same cycle as cp_en rises, and that
 icp show the band's code.
 
