@@ -137,7 +137,7 @@ class Loop:
 
     async def reset(self):
         self.dut.rst_n.value = 1
-        await Timer(self.origin // 2 - self.now // 2, units="ps")
+        await Timer((self.origin - self.now) // 2, units="ps")
         self.now = int(get_sim_time("ps"))
         self.dut.rst_n.value = 0
         await self.run(4)
@@ -157,17 +157,17 @@ class Loop:
         return self.dut.rdata.value.integer
 
     # history
-    def rises(self, name, value=1, since=0):
+    def became(self, name, value=1, since=0):
         return [c for c, n, v in self.changes if n == name and v == value and c >= since]
 
     def ever(self, name, value=1, since=0):
-        return bool(self.rises(name, value, since))
+        return bool(self.became(name, value, since))
 
     def bands_seen(self, since=0):
         return {v for c, n, v in self.changes if n == "band" and c >= since}
 
     def visits(self, state, since=0):
-        return len(self.rises("state", STATE[state], since))
+        return len(self.became("state", STATE[state], since))
 
 
 def locked_now(values):
@@ -182,10 +182,10 @@ def pump_off(values):
     return values["cp_en"] == 0
 
 
-async def start(dut, params, divide=8, ctrl=None):
+async def start(dut, params, divide=8):
     loop = Loop(dut, params)
     await loop.reset()
-    await loop.write(ADDR_CTRL, ctrl if ctrl is not None else ctrl_word(nsel=nsel_of(divide)))
+    await loop.write(ADDR_CTRL, ctrl_word(nsel=nsel_of(divide)))
     return loop
 
 
@@ -225,7 +225,7 @@ async def lock_case(dut, corner, divide):
            f"band {band} at {chosen:.1f} counts from 64 at vdd/2, nearest band {expected} at {distance:.1f}")
 
     locked_at = loop.cycle - begin if loop.values["locked"] else None
-    pump_on = loop.rises("cp_en")
+    pump_on = loop.became("cp_en")
     acquired = loop.cycle - pump_on[0] if locked_at is not None and pump_on else None
     if locked_at is not None:
         await loop.run(HOLD, until=lambda values: not values["locked"])
@@ -237,9 +237,9 @@ async def lock_case(dut, corner, divide):
            f"({(locked_at or 0) * TREF * 1e6:.2f} us) and {acquired} after cp_en, held {HOLD} cycles, "
            f"phase error {error * 1e12 if error is not None else float('nan'):.1f} ps")
 
-    equalizer_on = loop.rises("eq_en")
-    pump_on = loop.rises("cp_en")
-    preset_off = loop.rises("preset", 0)
+    equalizer_on = loop.became("eq_en")
+    pump_on = loop.became("cp_en")
+    preset_off = loop.became("preset", 0)
     in_order = (len(equalizer_on) == 1 and len(pump_on) == 1 and preset_off == pump_on
                 and equalizer_on[0] < pump_on[0])
     record(f"sequence_{corner}_n{divide}", in_order and loop.values["icp"] == ICP_RESET,
@@ -278,10 +278,11 @@ async def band_override(dut):
     await loop.write(ADDR_CTRL, ctrl_word(override=1, manual=2))
     since = loop.cycle
     await loop.run(LOCK_BUDGET, until=locked_now)
+    band_register = await loop.read(ADDR_BAND)
     record("band_override_lock",
-           loop.values["locked"] == 1 and loop.values["band"] == 2
+           loop.values["locked"] == 1 and loop.values["band"] == 2 and band_register == 2
            and loop.visits("SEARCH", since) == 0,
-           f"band {loop.values['band']}, locked {loop.values['locked']}, "
+           f"band {loop.values['band']}, BAND reads {band_register}, locked {loop.values['locked']}, "
            f"searches {loop.visits('SEARCH', since)}")
     record("icp_follows_band", loop.values["icp"] == 6, f"icp {loop.values['icp']} in band 2")
 
@@ -313,7 +314,7 @@ async def enable_writes(dut):
     since = loop.cycle
     await loop.run(LOCK_BUDGET, until=locked_now)
     expected, _ = nearest_band(loop.plant_parameters, 6)
-    searched = loop.rises("state", STATE["SEARCH"], since)
+    searched = loop.became("state", STATE["SEARCH"], since)
     moved = [c for c, name, _ in loop.changes
              if name == "band" and since <= c < (searched[0] if searched else loop.cycle)]
     record("restart_during_search",
@@ -328,7 +329,7 @@ async def enable_writes(dut):
     await loop.run(LOCK_BUDGET, until=locked_now)
     record("equalizer_disabled", loop.values["locked"] == 1 and loop.values["eq_en"] == 0
            and not loop.ever("eq_en", 1, since),
-           f"CTRL eq_en 0: locked {loop.values['locked']}, eq_en rose at {loop.rises('eq_en', 1, since)}")
+           f"CTRL eq_en 0: locked {loop.values['locked']}, eq_en rose at {loop.became('eq_en', 1, since)}")
 
 
 @cocotb.test()
@@ -394,7 +395,7 @@ async def railed_loop(dut):
 
     await loop.run(12000, until=failed_now)
     record("railed_never_locked", not loop.ever("locked"),
-           f"fb slip {slip} at the top of band 3; locked rose at {loop.rises('locked')}")
+           f"fb slip {slip} at the top of band 3; locked rose at {loop.became('locked')}")
     record("railed_searched_twice", loop.visits("SEARCH") == 2 and loop.values["lol"] == 1,
            f"searches {loop.visits('SEARCH')}, lol_sticky {loop.values['lol']}")
     record("railed_cal_fail", loop.values["cal_fail"] == 1,
