@@ -263,9 +263,14 @@ loss and recovery        loss_detected, loss_relock, lol_write_clear,           
 
 The band check takes the band whose count at vdd/2 is nearest 64 in the
 plant, or any band within one count of it, since the counter reads whole
-edges. The sequence check asks that eq_en rise
-before cp_en, that preset fall in the same cycle as cp_en rises, and that
-icp show the band's code.
+edges. The sequence check asks that eq_en rise before cp_en, that preset
+fall in the same cycle as cp_en rises, and that icp show the band's code.
+
+The same bench was also run once on the netlist that yosys's ``synth``
+makes, written out as Verilog in place of ``rtl/`` on a copy of the
+project (the bench's probe of lol_sticky took the netlist's flattened
+name). All 52 checks passed with the same lock times, and the reset test
+found no unknown bit. That run is not part of the bench.
 
 Planted fault
 -------------
