@@ -66,8 +66,8 @@ through the states below. The state code is readable in STATUS.
 Code  State       preset  cp_en  eq_en  Leaves
 ====  ==========  ======  =====  =====  =================================================
 0     IDLE        1       0      0      on a write of CTRL with enable 1
-1     PRESET      1       0      0      after 192 cycles, to SEARCH (EQUALIZE with
-                                        band_override)
+1     PRESET      1       0      0      after 192 cycles if the pump has run, else
+                                        16, to SEARCH (EQUALIZE with band_override)
 2     SEARCH      1       0      0      when the search ends, to EQUALIZE, or to
                                         CAL_FAIL when no band is near enough
 3     EQUALIZE    1       0      1      after 64 cycles, to LOCKING
@@ -77,10 +77,13 @@ Code  State       preset  cp_en  eq_en  Leaves
 6     CAL_FAIL    1       0      0      only on a write of CTRL
 ====  ==========  ======  =====  =====  =================================================
 
-eq_en is also gated by the eq_en bit of CTRL. The preset wait brings vctrl
-back from a rail to within a few mV of vmid before the first count. The
-preset path is the 5 kOhm of vmid and the 1.6 kOhm switch into C1, which
-is 380 ns at ss, and 192 cycles give four time constants. The equalizer is
+eq_en is also gated by the eq_en bit of CTRL. Once the pump has run, the
+preset wait must bring vctrl back from a rail to within a few mV of vmid
+before the first count. The preset path is the 5 kOhm of vmid and the
+1.6 kOhm switch into C1, which is 380 ns at ss, and 192 cycles give four
+time constants. After reset, or when the pump has not run since the last
+full wait, vctrl is still at vmid and 16 cycles let the synchronisers and
+the ring settle. The equalizer is
 switched on while preset still holds vctrl, and it gets 64 updates
 (512 ns) to settle, so it is running well before the lock judgement and
 before the pump starts.
@@ -95,12 +98,13 @@ the sequencer would wait in LOCKING forever. In a bench run of a copy
 with the timeout raised to 65536 cycles, the railed case was still in
 LOCKING after 13,700 cycles, with no loss and no cal_fail.
 
-From the CTRL write to locked the sequence takes 2 cycles to register the
-write, 192 cycles of preset, three or four search windows of 72 cycles,
-64 cycles of equalizing, the loop's acquisition and the 128-cycle lock
-window. In the bench's plant this is 648 to 797 cycles (5.2 to 6.4 us)
-over the three corners and the three divide ratios, of which the pump runs
-for 157 to 250 cycles.
+From the CTRL write after reset to locked, the sequence takes 2 cycles to
+register the write, 16 cycles of preset, three or four search windows of
+72 cycles, 64 cycles of equalizing, the loop's acquisition and the
+128-cycle lock window. In the bench's plant this is 474 to 619 cycles (3.8
+to 5.0 us) over the three corners and the three divide ratios, of which
+the pump runs for 175 to 248 cycles. A restart after a loss of lock takes
+176 cycles more for the longer preset wait.
 
 rst_n must be held until the bias has started, because vmid and the
 filter need 1.0 to 2.3 us from a cold supply (*Charge pump, bias and loop
@@ -231,7 +235,7 @@ C2 (pF)                1.50    1.80    1.20    filter design value times cscale
 
 Each check prints its name with pass or miss and the figures behind it.
 The results below come from ``python3 -m clockgen.logicbench`` and from
-``signoff sim signoff/clockgen.toml logic``. All 52 checks pass
+``signoff sim signoff/clockgen.toml logic``. All 53 checks pass
 (failures = 0) and reset_unknown_bits is 0. The bench takes 12 s of CPU
 on one core, and 11 to 19 s of wall time depending on the machine's
 load.
@@ -241,7 +245,7 @@ Case                     Checks                                                 
 =======================  ==========================================================  ================================
 registers                register_reset_values, icp_write_read,                      pass
                          unmapped_reads_zero
-lock at every corner     band, lock and sequence for each corner and N = 6, 7, 8     pass, locked 648 to 797 cycles
+lock at every corner     band, lock and sequence for each corner and N = 6, 7, 8     pass, locked 474 to 619 cycles
                          (27 checks), end_band_0 (ss, N = 8),                        after the CTRL write, phase
                          end_band_7 (ff, N = 6), thermometer_decode                  error under 1 ps after 1100
                                                                                      cycles of lock
@@ -250,15 +254,16 @@ band override            band_override_lock, icp_follows_band                   
 CTRL writes              enable_off_idle, enable_on_relock, equalizer_disabled,      pass, the band holds still
                          restart_during_search                                       through the preset wait after
                                                                                      a restart
-ring too slow            cal_fail_no_band, search_reaches_band_0, cal_fail_final,    pass, cal_fail after 492 cycles,
+ring too slow            cal_fail_no_band, search_reaches_band_0, cal_fail_final,    pass, cal_fail at cycle 316,
                          cal_fail_restart                                            held 3000 more, restarted by a
                                                                                      CTRL write
 gap between bands        cal_fail_gap                                                pass, counts 55.2 and 74.2
 railed loop              railed_never_locked, railed_searched_twice,                 pass, fb slips one cycle in
                          railed_cal_fail                                             357, never locked, cal_fail
                                                                                      after two searches
-loss and recovery        loss_detected, loss_relock, lol_write_clear,                pass, loss 7 cycles after three
-                         losses_forgotten, second_loss_cal_fail                      missed fb edges
+loss and recovery        loss_detected, preset_wait_after_loss, loss_relock,         pass, loss 7 cycles after three
+                         lol_write_clear, losses_forgotten, second_loss_cal_fail     missed fb edges, search 192
+                                                                                     cycles after the loss
 =======================  ==========================================================  ================================
 
 The band check takes the band whose count at vdd/2 is nearest 64 in the
@@ -269,7 +274,7 @@ fall in the same cycle as cp_en rises, and that icp show the band's code.
 The same bench was also run once on the netlist that yosys's ``synth``
 makes, written out as Verilog in place of ``rtl/`` on a copy of the
 project (the bench's probe of lol_sticky took the netlist's flattened
-name). All 52 checks passed with the same lock times, and the reset test
+name). All checks passed with the same lock times, and the reset test
 found no unknown bit. That run is not part of the bench.
 
 Planted fault

@@ -6,6 +6,7 @@
 // which only a write of CTRL leaves.
 module clockgen_sequencer #(
   parameter int PRESET_CYCLES   = 192,
+  parameter int START_CYCLES    = 16,
   parameter int EQUALIZE_CYCLES = 64,
   parameter int LOCK_TIMEOUT    = 2048,
   parameter int HOLD_CYCLES     = 1024
@@ -42,10 +43,18 @@ module clockgen_sequencer #(
 
   logic [2:0]             state_next;
   logic [TIMER_WIDTH-1:0] timer;
-  logic                   timer_clear, failure, lost_once;
+  logic                   timer_clear, failure, lost_once, vctrl_released;
+  logic                   preset_done;
 
   assign failure = (state == LOCKING && timer == TIMER_WIDTH'(LOCK_TIMEOUT - 1))
                  || (state == LOCKED && lock_lost);
+
+  // After the pump has run, the preset wait brings vctrl back from a rail to
+  // within a third of one count of vmid before the first window. The path is
+  // vmid's 5 kOhm and the 1.6 kOhm switch into C1, 380 ns at ss, so 192
+  // cycles give four time constants. Otherwise vctrl is still at vmid, and
+  // the short wait only lets the synchronisers and the ring settle.
+  assign preset_done = timer == TIMER_WIDTH'((vctrl_released ? PRESET_CYCLES : START_CYCLES) - 1);
 
   // next state
   always_comb begin
@@ -53,12 +62,8 @@ module clockgen_sequencer #(
     timer_clear = 1'b0;
 
     case (state)
-      // The preset wait brings vctrl back from a rail to within a third of one
-      // count of vmid before the first window. The path is vmid's 5 kOhm and
-      // the 1.6 kOhm switch into C1, 380 ns at ss, so 192 cycles give four
-      // time constants.
       PRESET:
-        if (timer == TIMER_WIDTH'(PRESET_CYCLES - 1)) begin
+        if (preset_done) begin
           state_next  = band_override ? EQUALIZE : SEARCH;
           timer_clear = 1'b1;
         end
@@ -98,15 +103,22 @@ module clockgen_sequencer #(
   // state, timer and count of losses
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state        <= PRESET;
-      timer        <= '0;
-      lost_once  <= 1'b0;
-      searching    <= 1'b0;
-      loss         <= 1'b0;
+      state          <= PRESET;
+      timer          <= '0;
+      lost_once      <= 1'b0;
+      vctrl_released <= 1'b0;
+      searching      <= 1'b0;
+      loss           <= 1'b0;
     end else begin
-      state        <= state_next;
-      searching    <= state_next == SEARCH;
-      loss         <= failure;
+      state     <= state_next;
+      searching <= state_next == SEARCH;
+      loss      <= failure;
+
+      if (state == LOCKING) begin
+        vctrl_released <= 1'b1;
+      end else if (state == PRESET && preset_done) begin
+        vctrl_released <= 1'b0;
+      end
 
       if (timer_clear) begin
         timer <= '0;

@@ -16,6 +16,7 @@ ICP_RESET = 5
 LOL_STICKY = 0x02
 
 LOCK_BUDGET = 4000
+PRESET_AFTER_PUMP = 192
 HOLD = 1100
 FINAL_PHASE_PS = 50
 
@@ -32,8 +33,8 @@ EXPECTED_CHECKS = (
     + ["cal_fail_no_band", "cal_fail_final", "cal_fail_restart", "search_reaches_band_0"]
     + ["cal_fail_gap"]
     + ["railed_never_locked", "railed_searched_twice", "railed_cal_fail"]
-    + ["loss_detected", "loss_relock", "lol_write_clear", "losses_forgotten",
-       "second_loss_cal_fail"]
+    + ["loss_detected", "preset_wait_after_loss", "loss_relock", "lol_write_clear",
+       "losses_forgotten", "second_loss_cal_fail"]
 )
 
 
@@ -414,11 +415,17 @@ async def loss_and_recovery(dut):
     since = loop.cycle
     await loop.run(200, until=lambda values: values["locked"] == 0)
     lost_after = loop.cycle - since
+    lost_at = loop.cycle
     await loop.run(2)
     record("loss_detected", loop.values["locked"] == 0 and loop.values["lol"] == 1,
            f"locked fell {lost_after} cycles after fb missed 3 edges, lol_sticky {loop.values['lol']}")
 
     await loop.run(LOCK_BUDGET, until=locked_now)
+    searched = loop.became("state", STATE["SEARCH"], since)
+    wait = searched[0] - lost_at if searched else None
+    record("preset_wait_after_loss", wait is not None and wait >= PRESET_AFTER_PUMP,
+           f"search began {wait} cycles after locked fell")
+
     record("loss_relock", loop.values["locked"] == 1 and loop.values["band"] == band,
            f"locked again {loop.cycle - since} cycles after the glitch in band {loop.values['band']}")
 

@@ -13,9 +13,10 @@ happened to count band 4 again after the ratio had changed.
 
 The band search took a one-cycle start pulse and ran to its end on its own.
 A search lasts three or four windows of 72 cycles, up to 288 cycles, and the
-preset wait is 192. A restart in the first 90 or so cycles of a four-window search left
-the old search busy when the new start pulse came, so the pulse was dropped,
-and the sequencer then took the old search's result. That result mixes
+preset wait was then 192 cycles. A restart in the first 90 or so cycles of a
+four-window search left the old search busy when the new start pulse came,
+so the pulse was dropped, and the sequencer then took the old search's
+result. That result mixes
 counts made at two divide ratios, and with another plant or another ratio it
 can pick the wrong band.
 
