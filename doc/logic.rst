@@ -283,7 +283,7 @@ Planted fault
 ``tests/cases/faults/logic_lock_without_phase.patch`` drops phase_ok from
 the lock judgement, so the running count alone decides. On a patched copy
 the bench gives failures = 1: railed_never_locked misses, with lock
-declared at cycles 685 and 1375 of the railed case. The sign-off
+declared at cycles 509 and 1529 of the railed case. The sign-off
 configuration lists it as a fault on the row logic_bench.
 
 Limitations
