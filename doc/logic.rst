@@ -95,8 +95,8 @@ is final: preset stays high, the pump and equalizer stay off and locked
 stays low until software writes CTRL again. The lock timeout matters
 because a railed loop is never declared locked (below), and without it
 the sequencer would wait in LOCKING forever. In a bench run of a copy
-with the timeout raised to 65536 cycles, the railed case was still in
-LOCKING after 13,700 cycles, with no loss and no cal_fail.
+with the timeout raised to 65536 cycles, the railed case ended 13,580
+cycles after reset with one search, no loss and no cal_fail.
 
 From the CTRL write after reset to locked, the sequence takes 2 cycles to
 register the write, 16 cycles of preset, three or four search windows of
