@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from plant import FREF, NSEL_DIVIDE, TREF, Plant, corner_parameters, nearest_band
+from plant import FREF, NSEL_DIVIDE, TREF, Plant, band_distances, corner_parameters, nearest_band
 
 STATE = {"IDLE": 0, "PRESET": 1, "SEARCH": 2, "EQUALIZE": 3, "LOCKING": 4,
          "LOCKED": 5, "CAL_FAIL": 6}
@@ -16,6 +16,7 @@ ICP_RESET = 5
 LOL_STICKY = 0x02
 
 LOCK_BUDGET = 4000
+PRESET_AFTER_PUMP = 192
 HOLD = 1100
 FINAL_PHASE_PS = 50
 
@@ -28,12 +29,12 @@ EXPECTED_CHECKS = (
        for kind in ("band", "lock", "sequence")]
     + ["end_band_0", "end_band_7", "thermometer_decode"]
     + ["band_override_lock", "icp_follows_band"]
-    + ["enable_off_idle", "enable_on_relock", "equalizer_disabled"]
+    + ["enable_off_idle", "enable_on_relock", "equalizer_disabled", "restart_during_search"]
     + ["cal_fail_no_band", "cal_fail_final", "cal_fail_restart", "search_reaches_band_0"]
     + ["cal_fail_gap"]
     + ["railed_never_locked", "railed_searched_twice", "railed_cal_fail"]
-    + ["loss_detected", "loss_relock", "lol_write_clear", "losses_forgotten",
-       "second_loss_cal_fail"]
+    + ["loss_detected", "preset_wait_after_loss", "loss_relock", "lol_write_clear",
+       "losses_forgotten", "second_loss_cal_fail"]
 )
 
 
@@ -66,6 +67,7 @@ class Loop:
     def __init__(self, dut, params, phase=0.3):
         self.dut = dut
         self.plant = Plant(params, phase)
+        self.plant_parameters = params
         self.origin = int(get_sim_time("ps")) + 1000
         self.now = int(get_sim_time("ps"))
         self.half = 0
@@ -136,7 +138,7 @@ class Loop:
 
     async def reset(self):
         self.dut.rst_n.value = 1
-        await Timer(self.origin // 2 - self.now // 2, units="ps")
+        await Timer((self.origin - self.now) // 2, units="ps")
         self.now = int(get_sim_time("ps"))
         self.dut.rst_n.value = 0
         await self.run(4)
@@ -156,17 +158,17 @@ class Loop:
         return self.dut.rdata.value.integer
 
     # history
-    def rises(self, name, value=1, since=0):
+    def became(self, name, value=1, since=0):
         return [c for c, n, v in self.changes if n == name and v == value and c >= since]
 
     def ever(self, name, value=1, since=0):
-        return bool(self.rises(name, value, since))
+        return bool(self.became(name, value, since))
 
     def bands_seen(self, since=0):
         return {v for c, n, v in self.changes if n == "band" and c >= since}
 
     def visits(self, state, since=0):
-        return len(self.rises("state", STATE[state], since))
+        return len(self.became("state", STATE[state], since))
 
 
 def locked_now(values):
@@ -177,10 +179,14 @@ def failed_now(values):
     return values["cal_fail"] == 1
 
 
-async def start(dut, params, divide=8, ctrl=None):
+def pump_off(values):
+    return values["cp_en"] == 0
+
+
+async def start(dut, params, divide=8):
     loop = Loop(dut, params)
     await loop.reset()
-    await loop.write(ADDR_CTRL, ctrl if ctrl is not None else ctrl_word(nsel=nsel_of(divide)))
+    await loop.write(ADDR_CTRL, ctrl_word(nsel=nsel_of(divide)))
     return loop
 
 
@@ -212,12 +218,15 @@ async def lock_case(dut, corner, divide):
     begin = loop.cycle
     await loop.run(LOCK_BUDGET, until=locked_now)
 
+    # The counter reads whole edges, so a band within one count of the
+    # nearest is an equal choice.
     band = loop.values["band"]
-    record(f"band_{corner}_n{divide}", band == expected,
-           f"band {band}, nearest {expected} ({distance:.1f} counts from 64 at vdd/2)")
+    chosen = band_distances(params, divide)[band]
+    record(f"band_{corner}_n{divide}", chosen <= distance + 1,
+           f"band {band} at {chosen:.1f} counts from 64 at vdd/2, nearest band {expected} at {distance:.1f}")
 
     locked_at = loop.cycle - begin if loop.values["locked"] else None
-    pump_on = loop.rises("cp_en")
+    pump_on = loop.became("cp_en")
     acquired = loop.cycle - pump_on[0] if locked_at is not None and pump_on else None
     if locked_at is not None:
         await loop.run(HOLD, until=lambda values: not values["locked"])
@@ -229,9 +238,9 @@ async def lock_case(dut, corner, divide):
            f"({(locked_at or 0) * TREF * 1e6:.2f} us) and {acquired} after cp_en, held {HOLD} cycles, "
            f"phase error {error * 1e12 if error is not None else float('nan'):.1f} ps")
 
-    equalizer_on = loop.rises("eq_en")
-    pump_on = loop.rises("cp_en")
-    preset_off = loop.rises("preset", 0)
+    equalizer_on = loop.became("eq_en")
+    pump_on = loop.became("cp_en")
+    preset_off = loop.became("preset", 0)
     in_order = (len(equalizer_on) == 1 and len(pump_on) == 1 and preset_off == pump_on
                 and equalizer_on[0] < pump_on[0])
     record(f"sequence_{corner}_n{divide}", in_order and loop.values["icp"] == ICP_RESET,
@@ -270,10 +279,11 @@ async def band_override(dut):
     await loop.write(ADDR_CTRL, ctrl_word(override=1, manual=2))
     since = loop.cycle
     await loop.run(LOCK_BUDGET, until=locked_now)
+    band_register = await loop.read(ADDR_BAND)
     record("band_override_lock",
-           loop.values["locked"] == 1 and loop.values["band"] == 2
+           loop.values["locked"] == 1 and loop.values["band"] == 2 and band_register == 2
            and loop.visits("SEARCH", since) == 0,
-           f"band {loop.values['band']}, locked {loop.values['locked']}, "
+           f"band {loop.values['band']}, BAND reads {band_register}, locked {loop.values['locked']}, "
            f"searches {loop.visits('SEARCH', since)}")
     record("icp_follows_band", loop.values["icp"] == 6, f"icp {loop.values['icp']} in band 2")
 
@@ -298,19 +308,36 @@ async def enable_writes(dut):
     record("enable_on_relock", loop.values["locked"] == 1 and loop.visits("SEARCH", since) == 1,
            f"locked {loop.cycle - since} cycles after enable was written 1")
 
+    await loop.write(ADDR_CTRL, ctrl_word())
+    await loop.run(LOCK_BUDGET, until=lambda values: values["state"] == STATE["SEARCH"])
+    await loop.run(20)
+    await loop.write(ADDR_CTRL, ctrl_word(nsel=nsel_of(6)))
+    since = loop.cycle
+    await loop.run(LOCK_BUDGET, until=locked_now)
+    expected, _ = nearest_band(loop.plant_parameters, 6)
+    searched = loop.became("state", STATE["SEARCH"], since)
+    moved = [c for c, name, _ in loop.changes
+             if name == "band" and since <= c < (searched[0] if searched else loop.cycle)]
+    record("restart_during_search",
+           loop.values["locked"] == 1 and loop.values["band"] == expected
+           and len(searched) == 1 and not moved,
+           f"N 6 written 20 cycles into a search for N 8: locked {loop.values['locked']} "
+           f"after {loop.cycle - since} cycles in band {loop.values['band']} (nearest {expected}), "
+           f"band moved at {moved} before the new search")
+
     await loop.write(ADDR_CTRL, ctrl_word(eq_en=0))
     since = loop.cycle
     await loop.run(LOCK_BUDGET, until=locked_now)
     record("equalizer_disabled", loop.values["locked"] == 1 and loop.values["eq_en"] == 0
            and not loop.ever("eq_en", 1, since),
-           f"CTRL eq_en 0: locked {loop.values['locked']}, eq_en rose at {loop.rises('eq_en', 1, since)}")
+           f"CTRL eq_en 0: locked {loop.values['locked']}, eq_en rose at {loop.became('eq_en', 1, since)}")
 
 
 @cocotb.test()
 async def calibration_failure(dut):
     params = corner_parameters("tt")
-    params["f_mid"] = [f * 0.5 for f in params["f_mid"]]
-    params["kv"] = [kv * 0.5 for kv in params["kv"]]
+    params["band_f_mid_hz"] = [f * 0.5 for f in params["band_f_mid_hz"]]
+    params["band_kv_hz_per_v"] = [kv * 0.5 for kv in params["band_kv_hz_per_v"]]
     loop = await start(dut, params)
     await loop.run(LOCK_BUDGET, until=failed_now)
     failed_at = loop.cycle
@@ -337,9 +364,9 @@ async def calibration_failure(dut):
 async def calibration_gap(dut):
     params = corner_parameters("tt")
     target = 8 * FREF
-    params["f_mid"] = [target * 1.16 ** (5 - 2 * band) for band in range(8)]
-    params["kv"] = list(params["f_mid"])
-    counts = [64 * f / target for f in params["f_mid"][2:4]]
+    params["band_f_mid_hz"] = [target * 1.16 ** (5 - 2 * band) for band in range(8)]
+    params["band_kv_hz_per_v"] = list(params["band_f_mid_hz"])
+    counts = [64 * f / target for f in params["band_f_mid_hz"][2:4]]
     loop = await start(dut, params)
     await loop.run(LOCK_BUDGET, until=failed_now)
     record("cal_fail_gap", loop.values["cal_fail"] == 1 and not loop.ever("locked"),
@@ -351,22 +378,25 @@ async def calibration_gap(dut):
 async def railed_loop(dut):
     params = corner_parameters("tt")
     target = 8 * FREF
-    half_window = params["vdd"] / 2 - 0.2
+    low, high = params["window_v"]
+    half_window = (high - low) / 2
     narrow = 0.04 / half_window
     top = target * (1 - 1 / 357)
     centre = top / (1 + narrow * half_window)
-    params["f_mid"] = [centre * 1.19 ** (3 - band) for band in range(8)]
-    params["kv"] = [narrow * f for f in params["f_mid"]]
+    params["band_f_mid_hz"] = [centre * 1.19 ** (3 - band) for band in range(8)]
+    params["band_kv_hz_per_v"] = [narrow * f for f in params["band_f_mid_hz"]]
     loop = await start(dut, params)
     await loop.run(LOCK_BUDGET, until=lambda values: values["cp_en"] == 1)
-    await loop.run(200)
+    await loop.run(200, until=pump_off)
     phase, cycles = loop.plant.phase, loop.cycle
-    await loop.run(1000, until=lambda values: values["cp_en"] == 0)
-    slip = (loop.cycle - cycles) / max(loop.cycle - cycles - (loop.plant.phase - phase), 1e-9)
+    await loop.run(1000, until=pump_off)
+    span = loop.cycle - cycles
+    slipped = span - (loop.plant.phase - phase)
+    slip = f"one cycle in {span / slipped:.0f}" if span >= 500 and slipped > 0 else "not measured"
 
     await loop.run(12000, until=failed_now)
     record("railed_never_locked", not loop.ever("locked"),
-           f"fb slips one cycle in {slip:.0f} at the top of band 3; locked rose at {loop.rises('locked')}")
+           f"fb slip {slip} at the top of band 3; locked rose at {loop.became('locked')}")
     record("railed_searched_twice", loop.visits("SEARCH") == 2 and loop.values["lol"] == 1,
            f"searches {loop.visits('SEARCH')}, lol_sticky {loop.values['lol']}")
     record("railed_cal_fail", loop.values["cal_fail"] == 1,
@@ -385,11 +415,17 @@ async def loss_and_recovery(dut):
     since = loop.cycle
     await loop.run(200, until=lambda values: values["locked"] == 0)
     lost_after = loop.cycle - since
+    lost_at = loop.cycle
     await loop.run(2)
     record("loss_detected", loop.values["locked"] == 0 and loop.values["lol"] == 1,
            f"locked fell {lost_after} cycles after fb missed 3 edges, lol_sticky {loop.values['lol']}")
 
     await loop.run(LOCK_BUDGET, until=locked_now)
+    searched = loop.became("state", STATE["SEARCH"], since)
+    wait = searched[0] - lost_at if searched else None
+    record("preset_wait_after_loss", wait is not None and wait >= PRESET_AFTER_PUMP,
+           f"search began {wait} cycles after locked fell")
+
     record("loss_relock", loop.values["locked"] == 1 and loop.values["band"] == band,
            f"locked again {loop.cycle - since} cycles after the glitch in band {loop.values['band']}")
 
