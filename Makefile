@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop model model-params equalizer equalizer-rails band-hold loop-full bench plots clean
+.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails band-hold loop-full bench plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,6 +31,10 @@ model-params:
 	for corner in tt ss ff; do \
 	  $(PYTHON) -m clockgen.modelbench --corner $$corner --write tests/cases/model_params_$$corner.json || exit 1; \
 	done
+
+# control logic: Icarus reset test and the cocotb bench, no corners
+logic:
+	$(PYTHON) -m clockgen.logicbench
 
 # one-off runs, recorded in doc/
 equalizer:

@@ -67,14 +67,19 @@ of the work that it still waits for.
      - The search counts the neighbours of its result. With 19% steps half
        a step is about 6 counts of 64, so cal_fail needs a threshold of at
        least 7.
-     - Not built yet: waits for the control logic and its bench.
+     - Logic bench (``make logic``): each corner at N = 6, 7 and 8 takes
+       the nearest band, ss at N = 8 takes band 0, ff at N = 6 takes
+       band 7, and a ring too slow for every band or a target between two
+       bands ends in cal_fail with preset held. All checks pass.
    * - DR7
      - A count-window lock detector reads a loop that slips one cycle in
        357 as locked.
      - major
      - A running count of reference minus fb edges, never cleared while the
        pump runs.
-     - Not built yet: waits for the control logic and its bench.
+     - Logic bench case railed_never_locked: fb slipping one cycle in 357
+       is never declared locked. The planted fault that drops the phase
+       condition makes it miss.
    * - DR8
      - If one share phase joins all ten equalizer capacitors, every veq
        settles to the same mean and nothing is corrected.
@@ -127,8 +132,11 @@ of the work that it still waits for.
      - The control logic must also hold the fb-to-ref phase within 1 ns
        for the 128 cycles before it declares lock, and it clears its count
        of losses only after lock has held for 1024 cycles.
-     - Not built yet: waits for the control logic and its bench, which must
-       include the railed case. Listed as open.
+     - Logic bench: the railed case is never locked and ends in cal_fail
+       after two searches (a lock attempt times out after 2048 cycles as a
+       loss), a loss 1100 cycles into lock relocks, and a loss 200 cycles
+       into lock ends in cal_fail. The window comparator behind phase_ok
+       is not built yet and is listed.
    * - R2-3
      - If the common-mode loop held only veq, a 0.1 ps offset shared by
        the five DVVCs would ramp their integrators together and rail them

@@ -6,7 +6,8 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from plant import FREF, NSEL_DIVIDE, TREF, Plant, band_distances, corner_parameters, nearest_band
+from plant import FREF, NSEL_DIVIDE, TREF, ModelPlant as Plant, band_distances, nearest_band
+from clockgen.model import parameters as corner_parameters
 
 STATE = {"IDLE": 0, "PRESET": 1, "SEARCH": 2, "EQUALIZE": 3, "LOCKING": 4,
          "LOCKED": 5, "CAL_FAIL": 6}
@@ -109,7 +110,7 @@ class Loop:
         if dut.th.value.integer != thermometer(values["band"]):
             self.thermometer_errors += 1
         self.plant.set_controls(values["band"], values["icp"], values["preset"],
-                                values["cp_en"], dut.nsel.value.integer)
+                                values["cp_en"], dut.nsel.value.integer, values["eq_en"])
 
     async def run(self, cycles, until=None):
         """Run whole ref cycles, stopping after a falling ref edge."""

@@ -43,7 +43,9 @@ and ff (0.735 V, -40 C, passives -20%).
 | duty_low, duty_high (output duty, %) | 42 to 58 | 46.2 to 46.8 | 46.5 to 47.0 | 45.9 to 46.6 | loop bench, ten-cycle run | schematic | met |
 | ref_spur (dBc) | at most -35, at ss | not measured | not measured | not measured | loop bench, ten-cycle run | schematic | open |
 | step_agreement, spread, jitter, bandwidth, peaking | | | | | not built | model | open |
-| logic_bench, logic_reset, flow rows | | | | | not built | | open |
+| logic_bench (failed checks of the logic bench) | at most 0 | 0 | | | logic bench (`make logic`, 53 checks) | control logic in Icarus around a phase-domain plant with every corner's figures | met |
+| logic_reset (output bits unknown after reset) | at most 0 | 0 | | | logic bench, Icarus reset test | control logic | met |
+| flow rows | | | | | not built | | open |
 
 The ten-cycle run of the loop bench also shows 10 fb edges in ten
 reference cycles at every corner, and a pump correction of the right sign:
@@ -89,7 +91,8 @@ ended at 176 ps.
 ## Set-up and use
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`,
-Python 3.11 and `signoff`, the project's sign-off tool. Two commands do the
+Python 3.11, Icarus Verilog with cocotb (requirements.txt) for the logic
+bench, and `signoff`, the project's sign-off tool. Two commands do the
 whole set-up on a fresh machine:
 
     make lock     # the loop bench at tt: tuning, settling run and transistor run, with its figures
@@ -110,6 +113,7 @@ Other targets:
 |---|---|
 | `make ring CORNER=ss` | the ring bench at one corner |
 | `make loop CORNER=ff` | the loop bench at one corner |
+| `make logic` | the control logic's reset test and cocotb bench |
 | `make equalizer` | the equalizer bench at tt, recorded in the design review findings |
 | `make equalizer-rails` | the equalizer bench with the DVVC integrators started at 0.1 V and at 0.6 V |
 | `make band-hold` | a band chosen at 0.70 V and 25 C, held at 0.665 V and 125 C and at 0.735 V and -40 C |
@@ -123,7 +127,8 @@ Other targets:
 |---|---|
 | spice/ | one subcircuit a block, and the levels ring, mult, equalizer and clockgen |
 | benches/ | ngspice benches, one a block, and the ring bench |
-| clockgen/ | measurement code, the loop bench script and the deck runner |
+| rtl/ | the control logic in SystemVerilog, one module a file |
+| clockgen/ | measurement code, the loop and logic bench scripts and the deck runner |
 | tests/ | pytest cases, with inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | block ports, design notes, the review's findings and design failures |
