@@ -5,12 +5,7 @@ from collections import deque
 FREF = 125e6
 TREF = 1.0 / FREF
 BANDS = 8
-BAND_STEP = 1.19
-ICP_STEP_CODES = 8
-ICP_CODE = 5
-WINDOW_EDGE = 0.2
 PHASE_WINDOW = 1e-9
-RAIL_MARGIN = 0.1
 
 NSEL_DIVIDE = {0: 6, 1: 7, 2: 8}
 
