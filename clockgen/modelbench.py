@@ -323,6 +323,16 @@ def white_flicker(f, spectrum):
     return max(float(white), 0.0), max(float(flicker), 0.0)
 
 
+def gated(f, spectrum, duty):
+    """A noise current switched on for a share `duty` of every reference cycle.
+
+    The white part folds down in proportion to the duty, but flicker noise
+    far below Fref passes only as its mean, which scales with the duty squared.
+    """
+    white, flicker = white_flicker(f, np.maximum(spectrum, 1e-60))
+    return duty * white + duty ** 2 * flicker / f
+
+
 def ring_noise(phases, sensitivity, fits, f0):
     """Fractional frequency noise of the ring, white (s) and flicker coefficients.
 
@@ -603,7 +613,7 @@ def measure(corner, notes):
     params["equalizer"]["kv_hz_per_v"] = eq_gain
     params["noise"] = {
         "ring": ring_noise(phases, sensitivity, fits, 1 / period),
-        "pump": {"f_hz": f.tolist(), "a2_per_hz": (duty * np.maximum(on - idle, 0)).tolist()},
+        "pump": {"f_hz": f.tolist(), "a2_per_hz": gated(f, on - idle, duty).tolist()},
         "filter": {"f_hz": f.tolist(), "a2_per_hz": idle.tolist()},
         "equalizer": eq_noise,
     }
@@ -614,6 +624,27 @@ def measure(corner, notes):
     notes.append(f"run ring_noise and front_noise: white {fits[0][0]:.3g} to {max(w for w, _ in fits):.3g} A2/Hz "
                  f"at ph0, pump duty {duty * 100:.2f}%, filter {idle[0]:.3g} A2/Hz at {f[0]:.0f} Hz")
     return params, cpu
+
+
+def step_params(corner, band, curve, n=8):
+    """Model parameters for a step run fitted to a measured tuning curve {vctrl: frequency}.
+
+    The pump is measured at the curve's lock point, so the model's step
+    response rests on the same corner's blocks as the run it is compared with.
+    """
+    params = model.parameters(corner.name if corner.name in model.DEFAULTS else "tt")
+    params.update({"corner": corner.name, "generator": "clockgen.modelbench", "vdd": corner.vdd,
+                   "window_v": [model.WINDOW_MARGIN, corner.vdd - model.WINDOW_MARGIN],
+                   "r_ohm": 12e3 * corner.rscale, "c1_f": 40e-12 * corner.cscale,
+                   "c2_f": 1.5e-12 * corner.cscale})
+    v0, f0, kv = local_line(sorted(curve.items()), n * FREF)
+    vlock = v0 + (n * FREF - f0) / kv
+    params["band_f_mid_hz"][band] = f0 + kv * (corner.vdd / 2 - v0)
+    params["band_kv_hz_per_v"][band] = kv
+    text, ref, fb, stop = pump_deck(corner, [vlock])
+    folder, _ = simulate(corner, "step_pump", text)
+    params["icp_a"] = pump_result(corner, folder, [vlock], ref, fb, stop)[0]["icp_a"]
+    return params
 
 
 def figures(params):
