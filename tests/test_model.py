@@ -1,10 +1,11 @@
 import json
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
-from clockgen import model
+from clockgen import model, modelbench
 
 
 def textbook(params, n, band):
@@ -101,7 +102,10 @@ def test_step_agreement_reads_the_largest_gap():
     moved[10] += 7e-12
     moved[20] -= 4e-12
     assert model.step_agreement(params, moved, 100e-12) == pytest.approx(7, rel=1e-6)
-    assert model.step_agreement(params, moved[::-1][::-1], 100e-12) == pytest.approx(7, rel=1e-6)
+    swapped = errors.copy()
+    swapped[10] -= 4e-12
+    swapped[20] += 7e-12
+    assert model.step_agreement(params, swapped, 100e-12) == pytest.approx(7, rel=1e-6)
     offset = errors - 8e-12
     assert model.step_agreement(params, offset, 100e-12, offset=-8e-12) == pytest.approx(0, abs=1e-6)
 
@@ -240,3 +244,86 @@ def test_parameters_file_must_be_whole(tmp_path):
     path.write_text("{")
     with pytest.raises(ValueError):
         model.load_parameters(path)
+
+
+# model bench measurements
+
+
+def test_white_flicker_fit():
+    f = np.logspace(3, 9, 61)
+    white, flicker = modelbench.white_flicker(f, 2e-22 + 3e-17 / f)
+    assert white == pytest.approx(2e-22, rel=1e-6)
+    assert flicker == pytest.approx(3e-17, rel=1e-6)
+
+
+def test_gated_noise_scales_white_and_flicker_apart():
+    f = np.logspace(3, 9, 61)
+    gated = modelbench.gated(f, 2e-22 + 3e-17 / f, 0.01)
+    assert gated[-1] == pytest.approx(0.01 * 2e-22 + 1e-4 * 3e-17 / f[-1], rel=1e-6)
+    assert gated[0] == pytest.approx(0.01 * 2e-22 + 1e-4 * 3e-17 / f[0], rel=1e-6)
+
+
+def test_ring_noise_of_a_flat_isf():
+    phases = np.linspace(0, 1, 20, endpoint=False)
+    fits = [(4e-22, 1e-16)] * 10
+    result = modelbench.ring_noise(phases, np.full(20, 2e11), fits, 1e9)
+    assert result["white_s"] == pytest.approx(10 * (2e11) ** 2 * 4e-22, rel=1e-9)
+    assert result["flicker"] == pytest.approx(10 * (2e11) ** 2 * 1e-16, rel=1e-9)
+
+
+def test_ring_noise_of_an_odd_isf_has_no_flicker():
+    phases = np.linspace(0, 1, 40, endpoint=False)
+    isf = 1e11 * np.sin(2 * np.pi * phases)
+    result = modelbench.ring_noise(phases, isf, [(4e-22, 1e-16)] * 10, 1e9)
+    assert result["flicker"] < 1e-6 * 10 * (1e11) ** 2 * 1e-16
+    assert result["white_s"] == pytest.approx(10 * 0.5 * (1e11) ** 2 * 4e-22, rel=0.01)
+
+
+def test_local_line_takes_the_bracketing_pair():
+    curve = [(0.25, 800e6), (0.31, 850e6), (0.37, 950e6), (0.43, 1010e6)]
+    v0, f0, kv = modelbench.local_line(curve, 1000e6)
+    assert (v0, f0) == (0.37, 950e6)
+    assert kv == pytest.approx(60e6 / 0.06)
+    v0, _, kv = modelbench.local_line(curve, 820e6)
+    assert v0 == 0.25 and kv == pytest.approx(50e6 / 0.06)
+
+
+def test_fill_bands_steps_from_the_measured_band():
+    params = model.parameters("tt")
+    measured = {3: [(0.32, 900e6), (0.38, 960e6)]}
+    modelbench.fill_bands(params, measured)
+    assert params["band_f_mid_hz"][3] == pytest.approx(930e6)
+    assert params["band_kv_hz_per_v"][3] == pytest.approx(1e9)
+    assert params["band_f_mid_hz"][1] == pytest.approx(930e6 * 1.19 ** 2)
+    assert params["band_f_mid_hz"][4] == pytest.approx(930e6 / 1.19)
+    assert params["measured_bands"] == [3]
+
+
+def test_spectrum_file_must_be_whole(tmp_path):
+    good = tmp_path / "good.txt"
+    rows = "".join(f" {f:.6e} {1e-11:.6e}\n" for f in np.logspace(3, 9, 13))
+    good.write_text(" frequency           onoise_spectrum\n" + rows)
+    f, density = modelbench.read_spectrum(good)
+    assert density[0] == pytest.approx(1e-22)
+    with pytest.raises(modelbench.SimulationError):
+        modelbench.read_spectrum(tmp_path / "missing.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" frequency           onoise_spectrum\n" + rows.replace("e-11", "x-11", 1))
+    with pytest.raises(modelbench.SimulationError):
+        modelbench.read_spectrum(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text(" frequency           onoise_spectrum\n" + rows[:60])
+    with pytest.raises(modelbench.SimulationError):
+        modelbench.read_spectrum(short)
+    negative = tmp_path / "negative.txt"
+    negative.write_text(" frequency           onoise_spectrum\n" + rows.replace(" 1.000000e-11", " 0.000000e+00", 1))
+    with pytest.raises(modelbench.SimulationError):
+        modelbench.read_spectrum(negative)
+
+
+def test_stored_parameters_load():
+    for corner in ("tt", "ss", "ff"):
+        path = pathlib.Path(__file__).parent / "cases" / f"model_params_{corner}.json"
+        params = model.load_parameters(path)
+        assert params["corner"] == corner
+        assert params["generator"] == "clockgen.modelbench"
