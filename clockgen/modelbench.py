@@ -28,14 +28,15 @@ SPINE_LOAD = 200e-15
 WORKERS = 3
 
 # tuning runs, in ring cycles
-TUNE_SETTLE = 3
-TUNE_MEASURE = 6
+TUNE_START = 3
+TUNE_SETTLE = 2
+TUNE_MEASURE = 4
 TUNE_STEP = 2e-12
 TUNE_OFFSET = 0.03
 
 # ISF run
 KICKS = 20
-KICK_GAP = 3
+KICK_GAP = 2
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
 ISF_SETTLE = 3
@@ -167,31 +168,34 @@ def rising_edges(data, node, level):
 
 def tuning_deck(corner, band, points, period):
     """One transient that holds vctrl at each point for a settle and a measuring span."""
-    span = (TUNE_SETTLE + TUNE_MEASURE) * period
+    settles = [TUNE_START] + [TUNE_SETTLE] * (len(points) - 1)
+    bounds = [0.0]
+    for settle in settles:
+        bounds.append(bounds[-1] + (settle + TUNE_MEASURE) * period)
     wave = [(0.0, points[0])]
     for k, v in enumerate(points[1:], start=1):
-        wave += [(k * span, points[k - 1]), (k * span + 50e-12, v)]
-    stop = len(points) * span
-    pwl = " ".join(f"{t:.6g} {v:.6f}" for t, v in wave)
+        wave += [(bounds[k], points[k - 1]), (bounds[k] + 50e-12, v)]
+    windows = [(begin + settle * period, end) for begin, end, settle in zip(bounds[:-1], bounds[1:], settles)]
+    stop = bounds[-1]
+    pwl = " ".join(f"{t:.9g} {v:.6f}" for t, v in wave)
     body = ring_body(corner, band, f"pwl({pwl})") + (
         ".control\n" + options() +
         "save v(ph0)\n"
         f"tran 1p {stop:.12g} 0 {TUNE_STEP:.3g}\n"
         "wrdata wave.txt v(ph0)\n"
         ".endc\n")
-    return corner.deck(f"ring tuning, band {band}", body), span, stop
+    return corner.deck(f"ring tuning, band {band}", body), windows, stop
 
 
-def tuning_result(corner, folder, points, span, stop):
+def tuning_result(corner, folder, points, windows, stop):
     data = read_table(folder / "wave.txt", ["v(ph0)"])
     t, _ = data["v(ph0)"]
-    if t[-1] < stop * (1 - 1e-6):
+    if t[-1] < stop * (1 - 1e-9):
         raise SimulationError(f"{folder.name}: stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     edges = rising_edges(data, "v(ph0)", corner.vdd / 2)
     frequencies = []
-    for k, v in enumerate(points):
-        settle = k * span + TUNE_SETTLE * span / (TUNE_SETTLE + TUNE_MEASURE)
-        inside = edges[(edges > settle) & (edges < (k + 1) * span)]
+    for v, (begin, end) in zip(points, windows):
+        inside = edges[(edges > begin) & (edges < end)]
         if len(inside) < TUNE_MEASURE - 1:
             raise SimulationError(f"{folder.name}: {len(inside)} ring edges at vctrl {v:.3f} V")
         frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
@@ -550,13 +554,13 @@ def measure(corner, notes):
         jobs, shapes = [], {}
         for band, points in plans.items():
             period = 1 / params["band_f_mid_hz"][band]
-            text, span, stop = tuning_deck(corner, band, points, period)
+            text, windows, stop = tuning_deck(corner, band, points, period)
             jobs.append((f"tune_b{band}", text))
-            shapes[band] = (points, span, stop)
+            shapes[band] = (points, windows, stop)
         for name, (folder, seconds) in run_all(corner, jobs).items():
             band = int(name.split("_b")[1])
-            points, span, stop = shapes[band]
-            frequencies = tuning_result(corner, folder, points, span, stop)
+            points, windows, stop = shapes[band]
+            frequencies = tuning_result(corner, folder, points, windows, stop)
             measured[band] = sorted(measured.get(band, []) + list(zip(points, frequencies)))
             cpu += seconds
             notes.append(f"run {name}: band {band}, " + ", ".join(
