@@ -46,12 +46,14 @@ def _corner(name, vdd, scale, f_band0, icp):
 
 # Default parameters, typed from recorded schematic figures until the model
 # bench writes its own (tests/cases/model_params_*.json). Band 0 at the top of
-# the window is the ring bench's fmax_mhz (ring corner-spread failure note).
+# the window is the ring bench's fmax_mhz (failure note "Ring: corner spread
+# wider than the band plan").
 # The bands step 19% and Kv is about 0.9 times the frequency per volt (Band
 # code section of Blocks and ports). Icp at code 5 is icp1 + icp4 of the pump
-# bench at vdd/2 (Charge pump, Results). R, C1 and C2 are the filter's values
-# times the corner's rscale and cscale. The equalizer's gain is the summed
-# veq sensitivity of 0.1 ps/mV at band 3, and its pole is the 1.5 MOhm and
+# bench at vdd/2 (Results of Charge pump, bias and loop filter). R, C1 and C2
+# are the filter's values times the corner's rscale and cscale. The
+# equalizer's gain is the summed veq sensitivity of 0.1 ps/mV at band 3 (Ring
+# phases section of Blocks and ports), and its pole is the 1.5 MOhm and
 # 100 fF of the common-mode sense (Phase equalizer, Averaging circuit).
 DEFAULTS = {
     "tt": _corner("tt", 0.700, 1.0, 1823e6, 14.31e-6),

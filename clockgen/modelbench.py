@@ -478,7 +478,8 @@ def front_noise_deck(corner, vlock):
 
 # The averaging circuit shares two 15 fF holds with a 30 fF capacitor, so
 # each update leaves kT/(60 fF) on every veq. The ring moves 0.1 ps per mV
-# of common veq, summed over the five periods (Blocks and ports, ring stage).
+# of common veq, summed over the five periods (Ring phases section of Blocks
+# and ports).
 EQ_SHARE_CAPACITANCE = 60e-15
 EQ_SENSITIVITY = 0.1e-12 / 1e-3
 

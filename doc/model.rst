@@ -50,8 +50,8 @@ and does not change the bandwidth or the step response. It carries the
 switch noise of the averaging circuits, kT/C of the 60 fF that each update
 shares, sampled once per reference cycle and averaged over the five stages.
 K_eq is 0.1 ps of period per mV of common ``veq``, measured on the ring at
-band 3 and tt (Blocks and ports, Ring stage), and is not measured again at
-each corner.
+band 3 and tt (*Blocks and ports*, Ring phases), and is not measured again
+at each corner.
 
 Cycle-by-cycle plant
 --------------------
@@ -114,7 +114,7 @@ analysis and its devices are silent in a transient.
 Ring
    The ISF comes from one transient of the ring at the N = 8 lock point,
    with 20 charge kicks of 10 fC into ``ph0``, each 1/20 of a cycle later
-   in the ring's cycle than the one before and three ring cycles apart. A
+   in the ring's cycle than the one before and two ring cycles apart. A
    second run without kicks gives the reference edges, and the timing shift
    of a kick is read on the last edge before the next kick. The device
    noise comes from ``.noise`` at ten bias points of the cycle, with every
@@ -176,12 +176,13 @@ side by side, each in its own folder:
 ==============  ==============================================================  ===========
 Run             What it simulates                                               CPU at tt
 ==============  ==============================================================  ===========
-tune_bB         ring of band B with its loads, two ``vctrl`` points 30 mV       41 to 80 s
-                either side of each estimated lock point, 3 ring cycles of
-                settling and 6 measured at each point, started by one phase
-                pair held through the operating point
-isf             the same ring at the N = 8 lock point, 20 kicks                 about 115 s
-isf_reference   the same run without kicks                                      about 115 s
+tune_bB         ring of band B with its loads, two ``vctrl`` points 30 mV       28 to 64 s
+                either side of each estimated lock point, 2 ring cycles of
+                settling (3 at the first point) and 4 measured at each
+                point, started by one phase pair held through the
+                operating point
+isf             the same ring at the N = 8 lock point, 20 kicks                 75 to 115 s
+isf_reference   the same run without kicks                                      75 to 115 s
 pump            bias, pump, ``cp_amp``, filter and PFD at each lock point,      about 17 s
                 ``vctrl`` held, PFD pulses of 2 ns up and down
 ring_noise      ``.noise`` of the ring at ten bias points                       under 1 s
@@ -196,6 +197,17 @@ the loop bench at ``vctrl`` = vdd/2 (944.5 against 948.7 MHz). The
 tuning runs use a 2 ps maximum step. A 5 ps step moved the two frequencies
 at band 3, tt by under 0.01% (922.77 and 987.70 MHz against 922.86 and
 987.77 MHz), and a 10 ps step stopped with a time step too small.
+
+Two shorter settings were checked against longer ones before they were
+adopted. Reading the tuning runs of tt, ss and ff after 2 settling cycles
+and over 4 measured ones, instead of 3 and 6, moved every frequency by
+0.011% or less, except the first point of a run at ss (0.07%, which is why
+the first point keeps 3 cycles). Kicks two ring cycles apart instead of
+three gave a ring share of 0.595 ps against 0.604 ps and a total of
+2.370 ps against 2.373 ps at tt. The ring's flicker coefficient moved from
+1.7e-13 to 4.4e-14 between the two, because it rests on the mean of the
+ISF, which nearly cancels, but it stays far below the white part inside
+the jitter band.
 
 The band of each N is picked as the search would pick it, from the
 measured mid-window frequencies. A band that was not measured is stepped
@@ -212,12 +224,63 @@ logic's bench reads for its plant.
 Parameters per corner
 ---------------------
 
-PARAMETERS
+Every figure below comes from the model bench at its corner (``make
+model-params``, which runs ``python3 -m clockgen.modelbench --corner C``
+for tt, ss and ff), and the same values are in
+``tests/cases/model_params_{tt,ss,ff}.json``. Kv, the lock point and Icp
+are given for N = 6, 7 and 8 in that order.
+
+=====================================  =====================  =====================  =====================
+Parameter                              tt                     ss                     ff
+=====================================  =====================  =====================  =====================
+Band picked by the search              4, 3, 3                2, 1, 0                7, 7, 6
+Kv at the lock point (MHz/V)           784.7, 821.1, 966.0    524.8, 692.1, 931.5    826.5, 686.9, 1034.2
+vctrl at lock (V)                      0.309, 0.284, 0.404    0.427, 0.389, 0.343    0.304, 0.442, 0.397
+Icp at code 5 (uA)                     14.22, 14.32, 13.79    11.04, 11.19, 11.34    18.97, 17.95, 18.30
+PFD reset overlap (ps)                 63.7                   90.4                   50.7
+R, C1, C2                              12 kOhm, 40 pF, 1.5 pF 14.4 kOhm, 48 pF,      9.6 kOhm, 32 pF,
+                                                              1.8 pF                 1.2 pF
+ISF at ph0 (ps/fC)                     -0.148 to 0.135        -0.271 to 0.200        -0.100 to 0.101
+Ring white term (s)                    1.83e-17               3.42e-17               1.18e-17
+Ring flicker term                      4.7e-14                1.6e-13                1.6e-13
+=====================================  =====================  =====================  =====================
+
+Icp is the mean of the up and down currents, which agree within 0.3% at
+every lock point. The ISF is larger at ss because N = 8 runs there in
+band 0, which has no band load on its nodes.
 
 Results per corner
 ------------------
 
-RESULTS
+Model figures from the same runs. The limits are the specification's.
+
+=====================================  =====================  =====================  =====================  ==============
+Figure                                 tt                     ss                     ff                     Limit
+=====================================  =====================  =====================  =====================  ==============
+Bandwidth, N = 6, 7, 8 (MHz)           5.53, 4.96, 4.91       3.33, 3.84, 4.59       6.29, 4.01, 5.60       2.5 to 6
+Peaking, N = 6, 7, 8 (dB)              0.80, 0.84, 0.84       0.82, 0.76, 0.74       0.99, 1.28, 1.05       under 2
+Jitter from the ring (ps)              0.59                   0.87                   0.43
+Jitter from the pump (ps)              1.65                   2.23                   1.38
+Jitter from the filter (ps)            1.59                   1.98                   1.27
+Jitter from the equalizer (ps)         0.09                   0.10                   0.07
+Jitter, total at 5 GHz (ps)            2.37                   3.11                   1.92                   5
+Cold start, N = 6, 7, 8 (us)           3.53, 3.20, 3.42       3.57, 3.82, 2.65       3.49, 3.46, 3.18       8 (stretch)
+Block runs, CPU (s)                    344                    272                    320
+Bench, wall (s)                        224                    163                    207
+=====================================  =====================  =====================  =====================  ==============
+
+At ff, N = 6 runs in band 7, where the pump gives 19.0 uA and Kv is 827
+MHz/V, and the bandwidth of 6.29 MHz is over the specification's 6 MHz.
+The pump and the filter set most of the jitter. Their shares come from
+the in-band noise of 12 kOhm and of the pump's sources during the 64 ps
+overlap, while the ring's share is small because its flicker noise barely
+reaches the mean of the ISF. The CPU and wall times were taken with
+seven to ten other ngspice runs on the machine's eight cores.
+
+Threshold offsets move Icp a long way, from 0.41 to 1.58 times nominal over
+ten seeds at tt (*Charge pump, bias and loop filter*, Limitations). With the tt parameters and Icp
+scaled by those two factors, the model gives 1.87 to 2.09 MHz and 7.75 to
+8.52 MHz over N = 6, 7, 8, both outside the specification.
 
 Limitations
 -----------
