@@ -403,22 +403,22 @@ def pump_deck(corner, locks):
             f"vfb fbsrc 0 pwl({train(fb)})\nrfb fbsrc fb 1k\ncw_fb fb 0 {{cwire}}\n"
             "xpfd ref fb en up upb dn dnb vdd 0 pfd\n")
     # The pump's operating point needs the 100 GOhm shunt that its own bench uses.
-    control = [".control", options(1e11).strip(), "save i(vforce) v(up) v(dn) v(nbias)"]
+    control = [".control", options(1e11).strip(), "save i(vforce) v(up) v(dn)"]
     for k, vlock in enumerate(locks):
         control += [f"alter vforce dc = {vlock:.6f}",
                     f"tran 1p {stop:.12g} 0 2p",
-                    f"wrdata pump{k}.txt i(vforce) v(up) v(dn) v(nbias)"]
+                    f"wrdata pump{k}.txt i(vforce) v(up) v(dn)"]
     control += [".endc"]
     deck = corner.deck("pump currents and PFD overlap at the lock points", body + "\n".join(control) + "\n")
     return deck, ref, fb, stop
 
 
 def pump_result(corner, folder, locks, ref, fb, stop):
-    """Icp at each lock point, the PFD's reset overlap and nbias at rest."""
+    """Icp at each lock point and the PFD's reset overlap."""
     vdd = corner.vdd
     results = []
     for k, vlock in enumerate(locks):
-        data = read_table(folder / f"pump{k}.txt", ["i(vforce)", "v(up)", "v(dn)", "v(nbias)"])
+        data = read_table(folder / f"pump{k}.txt", ["i(vforce)", "v(up)", "v(dn)"])
         t, current = data["i(vforce)"]
         if t[-1] < stop * (1 - 1e-6):
             raise SimulationError(f"{folder.name}: stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
@@ -446,9 +446,8 @@ def pump_result(corner, folder, locks, ref, fb, stop):
                 raise SimulationError(f"{folder.name}: no reset pulse on {node} when ref and fb meet")
             pulses.append((rise[0], fall[0]))
         overlap = min(pulses[0][1], pulses[1][1]) - max(pulses[0][0], pulses[1][0])
-        nbias = float(np.interp(ref[1] - 0.2e-9, t, data["v(nbias)"][1]))
         results.append({"vlock": vlock, "icp_up_a": up, "icp_dn_a": down, "icp_a": (up + down) / 2,
-                        "overlap_s": overlap, "nbias_v": nbias})
+                        "overlap_s": overlap})
     return results
 
 

@@ -97,9 +97,15 @@ since the model holds no offset. ``step_params`` in the model bench builds
 the parameters for a settling run from its own tuning curve and a pump run
 at its lock point.
 
-At tt with the typed defaults, a 100 ps step falls to -1.0 ps by cycle 14,
-undershoots to -10.2 ps at cycle 24 and is back to -5.1 ps at cycle 64. The
-slow tail is the filter zero at 330 kHz.
+With the tt parameters at N = 8 (band 3, Kv 966 MHz/V, Icp 13.79 uA), a
+100 ps step crosses zero in cycle 13, undershoots to -10.0 ps in cycle 22
+and is back to -4.6 ps in cycle 63. The slow tail is the filter zero at
+330 kHz. The loop bench does not print ``step_agree_pct`` yet. Read against
+the recorded settling run at tt (a static offset of -7.9 ps, an undershoot
+to -16 ps and -9.9 ps after 64 cycles), the undershoot and the end differ
+from the model by 1.9 ps and 2.6 ps once the offset is taken off, which is
+2% to 3% of the step. That reading covers only those two points, not every
+cycle.
 
 Random jitter
 -------------

@@ -327,3 +327,20 @@ def test_stored_parameters_load():
         params = model.load_parameters(path)
         assert params["corner"] == corner
         assert params["generator"] == "clockgen.modelbench"
+
+
+def test_equalizer_shift_moves_the_ring_through_its_pole():
+    params = model.parameters("tt")
+    params["equalizer"]["shift"] = 0.002
+    plant = model.Plant(params)
+    band = 3
+    before = plant.frequency(band)
+    plant.step(band, 8, True, False, True)
+    first = plant.frequency(band) - before
+    for _ in range(20):
+        plant.step(band, 8, True, False, True)
+    settled = plant.frequency(band) - before
+    target = 0.002 * params["band_f_mid_hz"][band]
+    keep = math.exp(-2 * math.pi * params["equalizer"]["pole_hz"] / params["fref_hz"])
+    assert first == pytest.approx(target * (1 - keep), rel=1e-9)
+    assert settled == pytest.approx(target, rel=1e-6)
