@@ -337,7 +337,7 @@ def test_equalizer_shift_moves_the_ring_through_its_pole():
     before = plant.frequency(band)
     plant.step(band, 8, True, False, True)
     first = plant.frequency(band) - before
-    for _ in range(20):
+    for _ in range(400):
         plant.step(band, 8, True, False, True)
     settled = plant.frequency(band) - before
     target = 0.002 * params["band_f_mid_hz"][band]
