@@ -576,8 +576,8 @@ def measure(corner, notes):
         locks[n] = v0 + (n * FREF - f0) / kv
         slopes[n] = kv
         if not params["window_v"][0] <= locks[n] <= params["window_v"][1]:
-            raise SimulationError(f"N = {n}: band {band} locks at {locks[n]:.3f} V, outside the window")
-        notes.append(f"N = {n}: band {band}, Kv {kv / 1e6:.1f} MHz/V, lock at vctrl {locks[n]:.4f} V")
+            raise SimulationError(f"divide by {n}: band {band} locks at {locks[n]:.3f} V, outside the window")
+        notes.append(f"divide by {n}: band {band}, Kv {kv / 1e6:.1f} MHz/V, lock at vctrl {locks[n]:.4f} V")
 
     # ISF and pump currents
     f0 = 8 * FREF
@@ -594,7 +594,7 @@ def measure(corner, notes):
                  f"{1e-6 / period:.2f} MHz, ISF from {sensitivity.min() * 1e-3:.3g} to "
                  f"{sensitivity.max() * 1e-3:.3g} ps/fC, {done['isf'][1] + done['isf_reference'][1]:.0f} s CPU")
     for n, pump in zip(DIVIDES, pumps):
-        notes.append(f"run pump: N = {n} at {pump['vlock']:.4f} V, up {pump['icp_up_a'] * 1e6:.2f} uA, "
+        notes.append(f"run pump: divide by {n} at {pump['vlock']:.4f} V, up {pump['icp_up_a'] * 1e6:.2f} uA, "
                      f"down {pump['icp_dn_a'] * 1e6:.2f} uA, reset overlap {pump['overlap_s'] * 1e12:.1f} ps")
 
     # device noise
@@ -738,7 +738,7 @@ def main(argv=None):
         args.write.write_text(text + "\n")
 
     for n in DIVIDES:
-        note(f"model N = {n}: bandwidth {results['bandwidth'][n] / 1e6:.3f} MHz, peaking "
+        note(f"model, divide by {n}: bandwidth {results['bandwidth'][n] / 1e6:.3f} MHz, peaking "
              f"{results['peaking'][n]:.3f} dB, cold start {results['coldstart'][n] * 1e6:.3f} us")
     note("model jitter at 5 GHz by source: " + ", ".join(
         f"{name} {value * 1e12:.3f} ps" for name, value in results["jitter"].items()))

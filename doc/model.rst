@@ -77,6 +77,15 @@ fb_edges    out        fb rising edges in this reference cycle
 phase_error out        fb edge minus ref edge (s), read from the divided phase at the ref edge
 ==========  =========  ==========================================================
 
+A testbench drives it once per reference edge, for example at ss::
+
+   from clockgen import model
+
+   params = model.load_parameters("tests/cases/model_params_ss.json")
+   plant = model.Plant(params)
+   cycle = plant.step(band=0, n=8, preset=False, cp_en=True, eq_en=True)
+   # cycle.fb_edges is 0, 1 or 2, cycle.phase_error is in seconds
+
 ``Plant(params, railed="low")`` (or ``"high"``) holds ``vctrl`` at that
 end of the window, which gives the railed loop that slips one cycle in
 many. At tt with typed defaults, a railed top end in band 3 at N = 8 runs
