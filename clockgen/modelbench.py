@@ -53,7 +53,6 @@ NOISE_INPUT = "vinput input 0 dc 0 ac 1\nrinput input 0 1k\n"
 
 # pump
 PUMP_CODE = 5
-PUMP_HOLD = 3e-9
 
 
 class SimulationError(RuntimeError):
