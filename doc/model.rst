@@ -65,17 +65,17 @@ cleared. The pump stops pushing ``vctrl`` at the ends of the window (0.2 V
 to vdd - 0.2 V), where its sources leave saturation, so a loop whose band
 cannot reach the target slips cycles.
 
-==========  =========  ==========================================================
-Signal      Direction  Meaning
-==========  =========  ==========================================================
-band        in         band[2:0], 0 to 7
-n           in         divide ratio, 6, 7 or 8
-preset      in         holds ``vctrl`` and the filter node at vdd/2, pump off
-cp_en       in         enables the PFD and pump
-eq_en       in         moves the ring by the equalizer's shift (zero by default)
-fb_edges    out        fb rising edges in this reference cycle
-phase_error out        fb edge minus ref edge (s), read from the divided phase at the ref edge
-==========  =========  ==========================================================
+===========  =========  ==========================================================
+Signal       Direction  Meaning
+===========  =========  ==========================================================
+band         in         band[2:0], 0 to 7
+n            in         divide ratio, 6, 7 or 8
+preset       in         holds ``vctrl`` and the filter node at vdd/2, pump off
+cp_en        in         enables the PFD and pump
+eq_en        in         moves the ring by the equalizer's shift (zero by default)
+fb_edges     out        fb rising edges in this reference cycle
+phase_error  out        fb edge minus ref edge (s), read from the divided phase at the ref edge
+===========  =========  ==========================================================
 
 A testbench drives it once per reference edge, for example at ss::
 
@@ -245,20 +245,20 @@ for tt, ss and ff), and the same values are in
 ``tests/cases/model_params_{tt,ss,ff}.json``. Kv, the lock point and Icp
 are given for N = 6, 7 and 8 in that order.
 
-=====================================  =====================  =====================  =====================
-Parameter                              tt                     ss                     ff
-=====================================  =====================  =====================  =====================
-Band picked by the search              4, 3, 3                2, 1, 0                7, 7, 6
-Kv at the lock point (MHz/V)           784.7, 821.1, 966.0    524.8, 692.1, 931.5    826.5, 686.9, 1034.2
-vctrl at lock (V)                      0.309, 0.284, 0.404    0.427, 0.389, 0.343    0.304, 0.442, 0.397
-Icp at code 5 (uA)                     14.22, 14.32, 13.79    11.04, 11.19, 11.34    18.97, 17.95, 18.30
-PFD reset overlap (ps)                 63.7                   90.4                   50.7
-R, C1, C2                              12 kOhm, 40 pF, 1.5 pF 14.4 kOhm, 48 pF,      9.6 kOhm, 32 pF,
-                                                              1.8 pF                 1.2 pF
-ISF at ph0 (ps/fC)                     -0.148 to 0.135        -0.271 to 0.200        -0.100 to 0.101
-Ring white term (s)                    1.83e-17               3.42e-17               1.18e-17
-Ring flicker term                      4.7e-14                1.6e-13                1.6e-13
-=====================================  =====================  =====================  =====================
+=====================================  =======================  =======================  =======================
+Parameter                              tt                       ss                       ff
+=====================================  =======================  =======================  =======================
+Band picked by the search              4, 3, 3                  2, 1, 0                  7, 7, 6
+Kv at the lock point (MHz/V)           784.7, 821.1, 966.0      524.8, 692.1, 931.5      826.5, 686.9, 1034.2
+vctrl at lock (V)                      0.309, 0.284, 0.404      0.427, 0.389, 0.343      0.304, 0.442, 0.397
+Icp at code 5 (uA)                     14.22, 14.32, 13.79      11.04, 11.19, 11.34      18.97, 17.95, 18.30
+PFD reset overlap (ps)                 63.7                     90.4                     50.7
+R (kOhm)                               12                       14.4                     9.6
+C1, C2 (pF)                            40, 1.5                  48, 1.8                  32, 1.2
+ISF at ph0 (ps/fC)                     -0.148 to 0.135          -0.271 to 0.200          -0.100 to 0.101
+Ring white term (s)                    1.83e-17                 3.42e-17                 1.18e-17
+Ring flicker term                      4.7e-14                  1.6e-13                  1.6e-13
+=====================================  =======================  =======================  =======================
 
 Icp is the mean of the up and down currents, which agree within 0.3% at
 every lock point. The ISF is larger at ss because N = 8 runs there in
