@@ -28,14 +28,15 @@ SPINE_LOAD = 200e-15
 WORKERS = 3
 
 # tuning runs, in ring cycles
-TUNE_SETTLE = 3
-TUNE_MEASURE = 6
+TUNE_START = 3
+TUNE_SETTLE = 2
+TUNE_MEASURE = 4
 TUNE_STEP = 2e-12
 TUNE_OFFSET = 0.03
 
 # ISF run
 KICKS = 20
-KICK_GAP = 3
+KICK_GAP = 2
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
 ISF_SETTLE = 3
@@ -52,7 +53,6 @@ NOISE_INPUT = "vinput input 0 dc 0 ac 1\nrinput input 0 1k\n"
 
 # pump
 PUMP_CODE = 5
-PUMP_HOLD = 3e-9
 
 
 class SimulationError(RuntimeError):
@@ -167,31 +167,34 @@ def rising_edges(data, node, level):
 
 def tuning_deck(corner, band, points, period):
     """One transient that holds vctrl at each point for a settle and a measuring span."""
-    span = (TUNE_SETTLE + TUNE_MEASURE) * period
+    settles = [TUNE_START] + [TUNE_SETTLE] * (len(points) - 1)
+    bounds = [0.0]
+    for settle in settles:
+        bounds.append(bounds[-1] + (settle + TUNE_MEASURE) * period)
     wave = [(0.0, points[0])]
     for k, v in enumerate(points[1:], start=1):
-        wave += [(k * span, points[k - 1]), (k * span + 50e-12, v)]
-    stop = len(points) * span
-    pwl = " ".join(f"{t:.6g} {v:.6f}" for t, v in wave)
+        wave += [(bounds[k], points[k - 1]), (bounds[k] + 50e-12, v)]
+    windows = [(begin + settle * period, end) for begin, end, settle in zip(bounds[:-1], bounds[1:], settles)]
+    stop = bounds[-1]
+    pwl = " ".join(f"{t:.9g} {v:.6f}" for t, v in wave)
     body = ring_body(corner, band, f"pwl({pwl})") + (
         ".control\n" + options() +
         "save v(ph0)\n"
         f"tran 1p {stop:.12g} 0 {TUNE_STEP:.3g}\n"
         "wrdata wave.txt v(ph0)\n"
         ".endc\n")
-    return corner.deck(f"ring tuning, band {band}", body), span, stop
+    return corner.deck(f"ring tuning, band {band}", body), windows, stop
 
 
-def tuning_result(corner, folder, points, span, stop):
+def tuning_result(corner, folder, points, windows, stop):
     data = read_table(folder / "wave.txt", ["v(ph0)"])
     t, _ = data["v(ph0)"]
-    if t[-1] < stop * (1 - 1e-6):
+    if t[-1] < stop * (1 - 1e-9):
         raise SimulationError(f"{folder.name}: stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     edges = rising_edges(data, "v(ph0)", corner.vdd / 2)
     frequencies = []
-    for k, v in enumerate(points):
-        settle = k * span + TUNE_SETTLE * span / (TUNE_SETTLE + TUNE_MEASURE)
-        inside = edges[(edges > settle) & (edges < (k + 1) * span)]
+    for v, (begin, end) in zip(points, windows):
+        inside = edges[(edges > begin) & (edges < end)]
         if len(inside) < TUNE_MEASURE - 1:
             raise SimulationError(f"{folder.name}: {len(inside)} ring edges at vctrl {v:.3f} V")
         frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
@@ -323,6 +326,16 @@ def white_flicker(f, spectrum):
     return max(float(white), 0.0), max(float(flicker), 0.0)
 
 
+def gated(f, spectrum, duty):
+    """A noise current switched on for a share `duty` of every reference cycle.
+
+    The white part folds down in proportion to the duty, but flicker noise
+    far below Fref passes only as its mean, which scales with the duty squared.
+    """
+    white, flicker = white_flicker(f, np.maximum(spectrum, 1e-60))
+    return duty * white + duty ** 2 * flicker / f
+
+
 def ring_noise(phases, sensitivity, fits, f0):
     """Fractional frequency noise of the ring, white (s) and flicker coefficients.
 
@@ -389,22 +402,22 @@ def pump_deck(corner, locks):
             f"vfb fbsrc 0 pwl({train(fb)})\nrfb fbsrc fb 1k\ncw_fb fb 0 {{cwire}}\n"
             "xpfd ref fb en up upb dn dnb vdd 0 pfd\n")
     # The pump's operating point needs the 100 GOhm shunt that its own bench uses.
-    control = [".control", options(1e11).strip(), "save i(vforce) v(up) v(dn) v(nbias)"]
+    control = [".control", options(1e11).strip(), "save i(vforce) v(up) v(dn)"]
     for k, vlock in enumerate(locks):
         control += [f"alter vforce dc = {vlock:.6f}",
                     f"tran 1p {stop:.12g} 0 2p",
-                    f"wrdata pump{k}.txt i(vforce) v(up) v(dn) v(nbias)"]
+                    f"wrdata pump{k}.txt i(vforce) v(up) v(dn)"]
     control += [".endc"]
     deck = corner.deck("pump currents and PFD overlap at the lock points", body + "\n".join(control) + "\n")
     return deck, ref, fb, stop
 
 
 def pump_result(corner, folder, locks, ref, fb, stop):
-    """Icp at each lock point, the PFD's reset overlap and nbias at rest."""
+    """Icp at each lock point and the PFD's reset overlap."""
     vdd = corner.vdd
     results = []
     for k, vlock in enumerate(locks):
-        data = read_table(folder / f"pump{k}.txt", ["i(vforce)", "v(up)", "v(dn)", "v(nbias)"])
+        data = read_table(folder / f"pump{k}.txt", ["i(vforce)", "v(up)", "v(dn)"])
         t, current = data["i(vforce)"]
         if t[-1] < stop * (1 - 1e-6):
             raise SimulationError(f"{folder.name}: stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
@@ -432,9 +445,8 @@ def pump_result(corner, folder, locks, ref, fb, stop):
                 raise SimulationError(f"{folder.name}: no reset pulse on {node} when ref and fb meet")
             pulses.append((rise[0], fall[0]))
         overlap = min(pulses[0][1], pulses[1][1]) - max(pulses[0][0], pulses[1][0])
-        nbias = float(np.interp(ref[1] - 0.2e-9, t, data["v(nbias)"][1]))
         results.append({"vlock": vlock, "icp_up_a": up, "icp_dn_a": down, "icp_a": (up + down) / 2,
-                        "overlap_s": overlap, "nbias_v": nbias})
+                        "overlap_s": overlap})
     return results
 
 
@@ -464,7 +476,8 @@ def front_noise_deck(corner, vlock):
 
 # The averaging circuit shares two 15 fF holds with a 30 fF capacitor, so
 # each update leaves kT/(60 fF) on every veq. The ring moves 0.1 ps per mV
-# of common veq, summed over the five periods (Blocks and ports, ring stage).
+# of common veq, summed over the five periods (Ring phases section of Blocks
+# and ports).
 EQ_SHARE_CAPACITANCE = 60e-15
 EQ_SENSITIVITY = 0.1e-12 / 1e-3
 
@@ -540,13 +553,13 @@ def measure(corner, notes):
         jobs, shapes = [], {}
         for band, points in plans.items():
             period = 1 / params["band_f_mid_hz"][band]
-            text, span, stop = tuning_deck(corner, band, points, period)
+            text, windows, stop = tuning_deck(corner, band, points, period)
             jobs.append((f"tune_b{band}", text))
-            shapes[band] = (points, span, stop)
+            shapes[band] = (points, windows, stop)
         for name, (folder, seconds) in run_all(corner, jobs).items():
             band = int(name.split("_b")[1])
-            points, span, stop = shapes[band]
-            frequencies = tuning_result(corner, folder, points, span, stop)
+            points, windows, stop = shapes[band]
+            frequencies = tuning_result(corner, folder, points, windows, stop)
             measured[band] = sorted(measured.get(band, []) + list(zip(points, frequencies)))
             cpu += seconds
             notes.append(f"run {name}: band {band}, " + ", ".join(
@@ -562,8 +575,8 @@ def measure(corner, notes):
         locks[n] = v0 + (n * FREF - f0) / kv
         slopes[n] = kv
         if not params["window_v"][0] <= locks[n] <= params["window_v"][1]:
-            raise SimulationError(f"N = {n}: band {band} locks at {locks[n]:.3f} V, outside the window")
-        notes.append(f"N = {n}: band {band}, Kv {kv / 1e6:.1f} MHz/V, lock at vctrl {locks[n]:.4f} V")
+            raise SimulationError(f"divide by {n}: band {band} locks at {locks[n]:.3f} V, outside the window")
+        notes.append(f"divide by {n}: band {band}, Kv {kv / 1e6:.1f} MHz/V, lock at vctrl {locks[n]:.4f} V")
 
     # ISF and pump currents
     f0 = 8 * FREF
@@ -580,7 +593,7 @@ def measure(corner, notes):
                  f"{1e-6 / period:.2f} MHz, ISF from {sensitivity.min() * 1e-3:.3g} to "
                  f"{sensitivity.max() * 1e-3:.3g} ps/fC, {done['isf'][1] + done['isf_reference'][1]:.0f} s CPU")
     for n, pump in zip(DIVIDES, pumps):
-        notes.append(f"run pump: N = {n} at {pump['vlock']:.4f} V, up {pump['icp_up_a'] * 1e6:.2f} uA, "
+        notes.append(f"run pump: divide by {n} at {pump['vlock']:.4f} V, up {pump['icp_up_a'] * 1e6:.2f} uA, "
                      f"down {pump['icp_dn_a'] * 1e6:.2f} uA, reset overlap {pump['overlap_s'] * 1e12:.1f} ps")
 
     # device noise
@@ -603,7 +616,7 @@ def measure(corner, notes):
     params["equalizer"]["kv_hz_per_v"] = eq_gain
     params["noise"] = {
         "ring": ring_noise(phases, sensitivity, fits, 1 / period),
-        "pump": {"f_hz": f.tolist(), "a2_per_hz": (duty * np.maximum(on - idle, 0)).tolist()},
+        "pump": {"f_hz": f.tolist(), "a2_per_hz": gated(f, on - idle, duty).tolist()},
         "filter": {"f_hz": f.tolist(), "a2_per_hz": idle.tolist()},
         "equalizer": eq_noise,
     }
@@ -614,6 +627,27 @@ def measure(corner, notes):
     notes.append(f"run ring_noise and front_noise: white {fits[0][0]:.3g} to {max(w for w, _ in fits):.3g} A2/Hz "
                  f"at ph0, pump duty {duty * 100:.2f}%, filter {idle[0]:.3g} A2/Hz at {f[0]:.0f} Hz")
     return params, cpu
+
+
+def step_params(corner, band, curve, n=8):
+    """Model parameters for a step run fitted to a measured tuning curve {vctrl: frequency}.
+
+    The pump is measured at the curve's lock point, so the model's step
+    response rests on the same corner's blocks as the run it is compared with.
+    """
+    params = model.parameters(corner.name if corner.name in model.DEFAULTS else "tt")
+    params.update({"corner": corner.name, "generator": "clockgen.modelbench", "vdd": corner.vdd,
+                   "window_v": [model.WINDOW_MARGIN, corner.vdd - model.WINDOW_MARGIN],
+                   "r_ohm": 12e3 * corner.rscale, "c1_f": 40e-12 * corner.cscale,
+                   "c2_f": 1.5e-12 * corner.cscale})
+    v0, f0, kv = local_line(sorted(curve.items()), n * FREF)
+    vlock = v0 + (n * FREF - f0) / kv
+    params["band_f_mid_hz"][band] = f0 + kv * (corner.vdd / 2 - v0)
+    params["band_kv_hz_per_v"][band] = kv
+    text, ref, fb, stop = pump_deck(corner, [vlock])
+    folder, _ = simulate(corner, "step_pump", text)
+    params["icp_a"] = pump_result(corner, folder, [vlock], ref, fb, stop)[0]["icp_a"]
+    return params
 
 
 def figures(params):
@@ -703,7 +737,7 @@ def main(argv=None):
         args.write.write_text(text + "\n")
 
     for n in DIVIDES:
-        note(f"model N = {n}: bandwidth {results['bandwidth'][n] / 1e6:.3f} MHz, peaking "
+        note(f"model, divide by {n}: bandwidth {results['bandwidth'][n] / 1e6:.3f} MHz, peaking "
              f"{results['peaking'][n]:.3f} dB, cold start {results['coldstart'][n] * 1e6:.3f} us")
     note("model jitter at 5 GHz by source: " + ", ".join(
         f"{name} {value * 1e12:.3f} ps" for name, value in results["jitter"].items()))
