@@ -54,6 +54,10 @@ Vdnb dnb 0 pwl(0 {vdd}
 
 Xwindow ref up upb dn dnb phase_ok vdd 0 phase_window
 
+* The flag latch and the output flip-flop start cleared, so cycle A is
+* judged from a known state.
+.ic v(xwindow.late)=0 v(xwindow.slave)=0
+
 * Logic input, a 1-fin inverter like the synchroniser's first flop
 Nmp_logic logic_in phase_ok vdd vdd pmos_lvt nfin=1
 Nmn_logic logic_in phase_ok 0 0 nmos_lvt nfin=1
@@ -65,17 +69,16 @@ option method=trap
 
 * Every vector is made here, before the first run, so that later runs
 * still find it: a vector made after a tran belongs to that run's plot.
-set tags = ( 100ps 600ps 800ps 1200ps 1500ps 3000ps )
 set widths = ( 0.1n 0.6n 0.8n 1.2n 1.5n 3.0n )
-let width_values = vector(6)
+let width_values = vector(6)*0
 let width_values[0] = 0.1n
 let width_values[1] = 0.6n
 let width_values[2] = 0.8n
 let width_values[3] = 1.2n
 let width_values[4] = 1.5n
 let width_values[5] = 3.0n
-let late = vector(12)
-let thresholds = vector(2)
+let late = vector(12)*0
+let thresholds = vector(2)*0
 let failures = 0
 let runs = 0
 let lock_late = 0
@@ -83,7 +86,7 @@ let unclean = 0
 let power_uw = -1
 let output_delay_ps = -1
 let vhalf = 0
-let k = 0
+let index = 0
 let low = 0
 let high = 0
 let middle = 0
@@ -92,7 +95,7 @@ let flagged = 0
 
 * Fixed widths, up then dn
 foreach s 0 1
-  let k = 0
+  let index = 0
   foreach w $widths
     alterparam side = $s
     alterparam width = $w
@@ -116,14 +119,14 @@ foreach s 0 1
       echo "Error: phase_ok not sampled at side $s, width $w"
       let failures = failures + 1
     end
-    let unclean = unclean + (va > 0.2*vhalf & va < 1.8*vhalf)
-    let unclean = unclean + (vb > 0.2*vhalf & vb < 1.8*vhalf)
-    let unclean = unclean + (vc > 0.2*vhalf & vc < 1.8*vhalf)
-    let lock_late = lock_late + (va < vhalf) + (vc < vhalf)
-    let late[6*$s + k] = vb < vhalf
+    let unclean = unclean + ((va gt 0.2*vhalf) and (va lt 1.8*vhalf))
+    let unclean = unclean + ((vb gt 0.2*vhalf) and (vb lt 1.8*vhalf))
+    let unclean = unclean + ((vc gt 0.2*vhalf) and (vc lt 1.8*vhalf))
+    let lock_late = lock_late + (va lt vhalf) + (vc lt vhalf)
+    let late[6*$s + index] = vb lt vhalf
 
     * Power over the lock-like cycle C
-    if $s = 0 & k = 0
+    if $s = 0 & index = 0
       let supply_avg = 1
       meas tran supply_avg avg i(vsupply) from=17n to=25n
       if supply_avg > 0
@@ -134,7 +137,7 @@ foreach s 0 1
     end
 
     * Output delay from the ref fall after the longest pulse
-    if $s = 0 & k = 5
+    if $s = 0 & index = 5
       let ok_fall = -1
       meas tran ok_fall when v(phase_ok)=$&vhalf fall=1 from=13n
       if ok_fall < 0
@@ -143,26 +146,27 @@ foreach s 0 1
       end
       let output_delay_ps = (ok_fall - 13.01n)*1e12
     end
-    let k = k + 1
+    let index = index + 1
   end
 end
 
 * Threshold by bisection between the fixed widths around it
+* These runs stop after the sample of cycle B.
 foreach s 0 1
   let low = -1
   let high = -1
-  let k = 0
-  while k < 6
-    if late[6*$s + k] = 0
+  let index = 0
+  while index < 6
+    if late[6*$s + index] = 0
       if high < 0
-        let low = width_values[k]
+        let low = width_values[index]
       end
     else
       if high < 0
-        let high = width_values[k]
+        let high = width_values[index]
       end
     end
-    let k = k + 1
+    let index = index + 1
   end
   if low < 0 | high < 0
     echo "Error: the fixed widths do not bracket the threshold on side $s"
@@ -178,9 +182,9 @@ foreach s 0 1
     alterparam width = $&middle
     reset
     option method=trap
-    tran 1p 25n 0 5p
+    tran 1p 17n 0 5p
     let runs = runs + 1
-    if time[length(time)-1] < 24.99n
+    if time[length(time)-1] < 16.99n
       echo "Error: bisection run stopped early"
       let failures = failures + 1
     end
@@ -201,14 +205,30 @@ foreach s 0 1
 end
 
 * Figures
-let k = 0
-foreach tag $tags
-  let flagged = late[k]
-  echo "late_up_$tag = $&flagged"
-  let flagged = late[6 + k]
-  echo "late_dn_$tag = $&flagged"
-  let k = k + 1
-end
+let flagged = late[0]
+echo "late_up_100ps = $&flagged"
+let flagged = late[1]
+echo "late_up_600ps = $&flagged"
+let flagged = late[2]
+echo "late_up_800ps = $&flagged"
+let flagged = late[3]
+echo "late_up_1200ps = $&flagged"
+let flagged = late[4]
+echo "late_up_1500ps = $&flagged"
+let flagged = late[5]
+echo "late_up_3000ps = $&flagged"
+let flagged = late[6]
+echo "late_dn_100ps = $&flagged"
+let flagged = late[7]
+echo "late_dn_600ps = $&flagged"
+let flagged = late[8]
+echo "late_dn_800ps = $&flagged"
+let flagged = late[9]
+echo "late_dn_1200ps = $&flagged"
+let flagged = late[10]
+echo "late_dn_1500ps = $&flagged"
+let flagged = late[11]
+echo "late_dn_3000ps = $&flagged"
 let threshold_up_ns = thresholds[0]
 let threshold_dn_ns = thresholds[1]
 let threshold_ns = (threshold_up_ns + threshold_dn_ns)/2
