@@ -85,6 +85,7 @@ let lock_late = 0
 let unclean = 0
 let power_uw = -1
 let output_delay_ps = -1
+let lock_ramp_mv = -1
 let vhalf = 0
 let index = 0
 let low = 0
@@ -125,8 +126,15 @@ foreach s 0 1
     let lock_late = lock_late + (va lt vhalf) + (vc lt vhalf)
     let late[6*$s + index] = vb lt vhalf
 
-    * Power over the lock-like cycle C
+    * Power over the lock-like cycle C, timer peak after a reset pulse
     if $s = 0 & index = 0
+      let ramp_peak = -1
+      meas tran ramp_peak max v(xwindow.ramp) from=1n to=2n
+      if ramp_peak < 0
+        echo "Error: timer peak not measured"
+        let failures = failures + 1
+      end
+      let lock_ramp_mv = ramp_peak*1e3
       let supply_avg = 1
       meas tran supply_avg avg i(vsupply) from=17n to=25n
       if supply_avg > 0
@@ -236,6 +244,7 @@ echo "threshold_up_ns = $&threshold_up_ns"
 echo "threshold_dn_ns = $&threshold_dn_ns"
 echo "threshold_ns = $&threshold_ns"
 echo "lock_cycles_late = $&lock_late"
+echo "lock_ramp_mv = $&lock_ramp_mv"
 echo "unclean_samples = $&unclean"
 echo "output_delay_ps = $&output_delay_ps"
 echo "power_uw = $&power_uw"

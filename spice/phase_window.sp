@@ -20,8 +20,8 @@ Nmn_load_dn load_dn dn vss vss nmos_lvt nfin=1  $ same for dn
 * The capacitor is the gate of a pmos in inversion, not an ideal capacitor.
 * Its oxide is thicker at ss and thinner at ff, which works against rscale,
 * whereas an ideal R and C would move the threshold by 0.64 to 1.44.
-Rtimer any ramp {465k*rscale}
-Nmp_timer timer_drain ramp vdd vdd pmos_lvt nfin=40  $ 40 fins: about 4 fF, so the 465 kOhm trips at 1 ns
+Rtimer any ramp {450k*rscale}
+Nmp_timer timer_drain ramp vdd vdd pmos_lvt nfin=40  $ 40 fins: about 3 fF with the wires, 1 ns with 450 kOhm
 Nmn_ramp_clear ramp any_n vss vss nmos_lvt nfin=2  $ 2 fins: empties the capacitor within 50 ps of the pulse end
 Nmp_trip late_set_n ramp vdd vdd pmos_lvt nfin=1  $ 1 fin: trips near vdd/2, so the time is 0.7 RC
 Nmn_trip late_set_n ramp vss vss nmos_lvt nfin=1  $ 1 fin: same
