@@ -139,8 +139,14 @@ CPU time (s)        68      64      84
 
 At every corner the pulses of 0.1, 0.6 and 0.8 ns pass and those of 1.2,
 1.5 and 3 ns are flagged, on both sides. The threshold lies within +7%
-and -5% of 1 ns, well inside +-30%. The bench runs with a step limit of
-5 ps. FINE_STEP_RESULT
+and -5% of 1 ns, well inside +-30%.
+
+The bench runs with a step limit of 5 ps. A copy of the tt deck with a
+limit of 2 ps gave a threshold of 0.998 ns on ``up`` and 0.995 ns on
+``dn`` (one bisection step apart from the 5 ps run), 22.8 mV, 33.3 ps and
+0.42 uW, in 179 s of CPU. With a limit of 1 ps the transient stops with
+"timestep too small" at an edge of ``ref``, and the deck then reports the
+early stop as an error.
 
 Limitations
 -----------
