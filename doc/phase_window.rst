@@ -148,11 +148,35 @@ limit of 2 ps gave a threshold of 0.998 ns on ``up`` and 0.995 ns on
 "timestep too small" at an edge of ``ref``, and the deck then reports the
 early stop as an error.
 
+Behind the PFD
+--------------
+
+``benches/phase_window_pfd.sp`` puts the cell behind the real PFD, with
+1 fF on each of its outputs for the pump switches, and bisects the phase
+error of one reference cycle (fb late, then fb early) at which the cycle is
+flagged. It starts each side from 0.5 ns, which must pass, and 1.5 ns,
+which must be flagged, and narrows that to 8 ps in seven more runs. Each
+column comes from ``python3 -m clockgen.deck benches/phase_window_pfd.sp
+--corner CORNER``. This deck is not a sign-off bench.
+
+==================  ======  ======  ======
+Figure              tt      ss      ff
+==================  ======  ======  ======
+error_late_ns       0.934   0.980   0.902
+error_early_ns      0.926   0.973   0.895
+lock_cycles_late    0       0       0
+CPU time (s)        113     122     96
+==================  ======  ======  ======
+
+The phase thresholds sit 60 to 90 ps below the pulse-width thresholds,
+because the PFD's reset overlap adds to every pulse. Over the three
+corners a cycle is flagged from 0.90 to 0.98 ns of phase error.
+
 Limitations
 -----------
 
-The cell was run on its own with ideal pulse sources, at the three
-corners' own supply and temperature only. It has not been run with the
-real PFD in front of it, nor in the loop deck. The pmos gate capacitance
+The cell was run at the three corners' own supply and temperature only,
+with ideal pulse sources and behind the PFD alone. It has not been run in
+the loop deck. The pmos gate capacitance
 is taken from the kit's models as they stand, and the threshold's spread
 rests on their oxide thickness per corner.
