@@ -168,7 +168,7 @@ lock_cycles_late    0       0       0
 CPU time (s)        113     122     96
 ==================  ======  ======  ======
 
-The phase thresholds sit 60 to 90 ps below the pulse-width thresholds,
+The phase thresholds sit 45 to 95 ps below the pulse-width thresholds,
 because the PFD's reset overlap adds to every pulse. Over the three
 corners a cycle is flagged from 0.90 to 0.98 ns of phase error.
 
