@@ -2,7 +2,7 @@
 .subckt phase_window ref up upb dn dnb phase_ok vdd vss
 
 * Either pump pulse
-Nmp_any_up any upb vdd vdd pmos_lvt nfin=1  $ 1 fin: 10 kOhm, small beside the timing resistor
+Nmp_any_up any upb vdd vdd pmos_lvt nfin=1  $ 1 fin: some 10 kOhm, small beside the timing resistor
 Nmp_any_dn any dnb vdd vdd pmos_lvt nfin=1  $ 1 fin: same
 Nmn_any_up any upb any_stack vss nmos_lvt nfin=1  $ 1 fin: minimum
 Nmn_any_dn any_stack dnb vss vss nmos_lvt nfin=1  $ 1 fin: minimum
@@ -22,7 +22,7 @@ Nmn_load_dn load_dn dn vss vss nmos_lvt nfin=1  $ same for dn
 * whereas an ideal R and C would move the threshold by 0.64 to 1.44.
 Rtimer any ramp {450k*rscale}
 Nmp_timer timer_drain ramp vdd vdd pmos_lvt nfin=40  $ 40 fins: about 3 fF with the wires, 1 ns with 450 kOhm
-Nmn_ramp_clear ramp any_n vss vss nmos_lvt nfin=2  $ 2 fins: empties the capacitor within 50 ps of the pulse end
+Nmn_ramp_clear ramp any_n vss vss nmos_lvt nfin=2  $ 2 fins: empties the capacitor well within 100 ps of the pulse end
 Nmp_trip late_set_n ramp vdd vdd pmos_lvt nfin=1  $ 1 fin: trips near vdd/2, so the time is 0.7 RC
 Nmn_trip late_set_n ramp vss vss nmos_lvt nfin=1  $ 1 fin: same
 
