@@ -177,9 +177,9 @@ Limitations
 
 The cell was run at the three corners' own supply and temperature only,
 with ideal pulse sources and behind the PFD alone. It has not been run in
-the loop deck. The pmos gate capacitance
-is taken from the kit's models as they stand, and the threshold's spread
-rests on their oxide thickness per corner. Mismatch was not simulated. The
-timing node rises by about 0.25 mV/ps where the inverter trips (tt), so a 10 mV
-offset of that inverter would move the threshold by some 40 ps, which is
-an estimate from the slope and not a run.
+the loop deck. The pmos gate capacitance is taken from the kit's models as
+they stand, and the threshold's spread rests on their oxide thickness per
+corner. Mismatch was not simulated. The timing node rises by about 0.25
+mV/ps where the inverter trips (tt), so a 10 mV offset of that inverter
+would move the threshold by some 40 ps, which is an estimate from the
+slope and not a run.
