@@ -251,6 +251,7 @@ echo "power_uw = $&power_uw"
 echo "runs = $&runs"
 if failures > 0
   echo "Error: $&failures simulation checks failed"
+  quit 1
 end
 .endc
 .end

@@ -137,6 +137,7 @@ echo "lock_cycles_late = $&lock_late"
 echo "runs = $&runs"
 if failures > 0
   echo "Error: $&failures simulation checks failed"
+  quit 1
 end
 .endc
 .end

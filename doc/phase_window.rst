@@ -55,8 +55,8 @@ Both scale together over the corners, so RC moves from 0.64 to 1.44 of its
 typical value, which is outside the +-30% that the lock detector can live
 with. We use the gate of a 40-fin pmos in inversion as the capacitor. Its
 oxide is 1.25 nm thick at ss and 0.75 nm at ff (1.0 nm at tt), so the
-gate capacitance falls at ss just as rscale rises, and the product stays
-within a few percent. The pmos has its source and bulk at vdd and its drain
+gate capacitance falls at ss just as rscale rises, and the threshold moves
+far less than RC would. The pmos has its source and bulk at vdd and its drain
 on a node of its own, because drain and source on one net make the
 operating point singular.
 
@@ -75,8 +75,9 @@ by the first synchroniser flop at rising edge k+1, and by the lock
 detector one cycle later.
 
 The threshold is on the pulse width, which is the phase error plus the
-reset overlap. At tt the window therefore flags phase errors from about
-0.95 ns, so the 2 ns wide window that the logic assumes is met.
+reset overlap. Behind the real PFD a cycle is flagged from 0.90 to 0.98 ns
+of phase error over the corners (below), just inside the +-1 ns that the
+logic assumes.
 
 Bench
 -----
@@ -113,9 +114,10 @@ runs                 transient runs made (26)
 ===================  ==========================================================
 
 The power leaves out the charge that ``ref``, ``up``, ``dn`` and their
-complements draw from their drivers, which is the gate charge of seven
-single-fin inputs. Each run must reach its stop time and every measure
-must succeed, or the deck prints an error and exits non-zero.
+complements draw from their drivers, which is the gate charge of five
+inputs of one nmos and one pmos fin each. Each run must reach its stop time
+and every measure must succeed, or the deck prints an error and ngspice
+exits with status 1.
 
 Results
 -------
