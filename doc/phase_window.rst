@@ -33,7 +33,7 @@ therefore records any pulse that lasted longer than the timer.
 
 Once per reference cycle the flag is moved to the output and cleared. A
 flip-flop of pass gates takes the flag's complement on the falling edge of
-``ref``, and three gate delays later a clear pulse of five gate delays
+``ref``, and four gate delays later a clear pulse of five gate delays
 resets the flag. The clear comes after the flip-flop has closed, so a flag
 set just before the edge is never lost. The window of one reference cycle
 therefore runs from one falling edge of ``ref`` to the next. An ``up``

@@ -43,7 +43,7 @@ Nmp_clock clock clock_n vdd vdd pmos_lvt nfin=2  $ 2 fins: four pass gates and t
 Nmn_clock clock clock_n vss vss nmos_lvt nfin=2  $ 2 fins: same
 
 * Clear pulse
-* clear_n goes low three gates after ref falls, once the output flip-flop
+* clear_n goes low four gates after ref falls, once the output flip-flop
 * has closed on the flag, and stays low for five gate delays.
 Nmp_delay1 delay1 clock vdd vdd pmos_lvt nfin=1  $ 1 fin: delay, not drive
 Nmn_delay1 delay1 clock vss vss nmos_lvt nfin=1  $ 1 fin: delay, not drive
