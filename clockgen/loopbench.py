@@ -9,15 +9,14 @@ import json
 import math
 import os
 import pathlib
-import resource
-import subprocess
 import sys
 import time
 
 import numpy as np
 
 from clockgen import deck as corner_deck
-from clockgen import measure, waveform
+from clockgen import measure, sim, waveform
+from clockgen.sim import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["pfd", "cp", "cp_amp", "bias", "lpf", "ring_stage", "dvvc", "avg",
@@ -57,10 +56,6 @@ OP_SHUNTS = (1e10, 1e9)
 TRAN_SHUNT = 1e12
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 class Corner:
     """Where the models, cells and corner values come from."""
 
@@ -92,31 +87,11 @@ class Corner:
 
 
 def ngspice(corner, name, text, expect_stop=None):
-    """Run one deck in its own folder; with expect_stop, check the end time of wave.txt."""
-    folder = corner.workdir / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(corner_deck.spiceinit())
-    (folder / "run.sp").write_text(text)
-    (folder / "wave.txt").unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {folder}/run.log")
-    for line in log.splitlines():
-        if line.lstrip().lower().startswith("error") or "simulation(s) aborted" in line:
-            raise SimulationError(f"{name}: {line.strip()} (see {folder}/run.log)")
+    """Run one deck in its own folder; with expect_stop, return its waves checked to that time."""
+    job = sim.run(sim.Run(name, text, corner.workdir / name, expect_stop))
     if expect_stop is None:
-        return folder, cpu
-    data = waveform.read_wrdata(folder / "wave.txt")
-    end = min(float(t[-1]) for t, _ in data.values())
-    if end < expect_stop * (1 - 1e-6):
-        raise SimulationError(f"{name}: stopped at {end * 1e9:.3f} ns of {expect_stop * 1e9:.3f} ns")
-    return data, cpu
+        return job.folder, job.cpu_s
+    return job.data, job.cpu_s
 
 
 def snapshot(path):

@@ -1,0 +1,163 @@
+"""Running ngspice decks, each in its own folder, within a machine-wide pool of slots."""
+import contextlib
+import fcntl
+import os
+import pathlib
+import random
+import subprocess
+import tempfile
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from clockgen import deck as corner_deck
+from clockgen import waveform
+
+WAVE = "wave.txt"
+POLL = 0.25
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def slot_count():
+    text = os.environ.get("CLOCKGEN_SLOTS")
+    if text is None:
+        return os.cpu_count() or 1
+    count = int(text)
+    if count < 1:
+        raise ValueError(f"CLOCKGEN_SLOTS must be at least 1, not {text}")
+    return count
+
+
+def slot_folder():
+    if "CLOCKGEN_SLOT_DIR" in os.environ:
+        folder = pathlib.Path(os.environ["CLOCKGEN_SLOT_DIR"])
+    elif os.environ.get("XDG_RUNTIME_DIR"):
+        folder = pathlib.Path(os.environ["XDG_RUNTIME_DIR"]) / "clockgen-slots"
+    else:
+        folder = pathlib.Path(tempfile.gettempdir()) / f"clockgen-slots-{os.getuid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+@contextlib.contextmanager
+def slot():
+    """Hold one of the machine's slots while the block runs.
+
+    Each slot is an flock on its own file, so a bench that dies frees its
+    slot with it and no count is ever left stale. Every process on the
+    machine that shares the folder shares the slots.
+    """
+    folder = slot_folder()
+    count = slot_count()
+    while True:
+        for index in random.sample(range(count), count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(POLL)
+
+
+class Run:
+    """One ngspice deck and what its run left."""
+
+    def __init__(self, name, text, folder, stop=None):
+        self.name = name
+        self.text = text
+        self.folder = pathlib.Path(folder)
+        self.stop = stop
+        self.data = None
+        self.cpu_s = 0.0
+        self.wall_s = 0.0
+        self.wait_s = 0.0
+
+
+def run(job):
+    """Run one deck in its folder through the pool; raise on any failure.
+
+    With job.stop set, the deck must write wave.txt by wrdata, and the last
+    time written must reach the stop time.
+    """
+    job.folder.mkdir(parents=True, exist_ok=True)
+    (job.folder / ".spiceinit").write_text(corner_deck.spiceinit())
+    (job.folder / "run.sp").write_text(job.text)
+    (job.folder / WAVE).unlink(missing_ok=True)
+
+    asked = time.time()
+    with slot(), open(job.folder / "run.log", "w") as log:
+        began = time.time()
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=job.folder,
+                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # wait4 rather than wait, for this child's own CPU time while other threads run theirs
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        ended = time.time()
+    job.wait_s = began - asked
+    job.wall_s = ended - began
+    job.cpu_s = usage.ru_utime + usage.ru_stime
+
+    check_log(job, process.returncode)
+    if job.stop is not None:
+        job.data = read_wave(job)
+    return job
+
+
+def check_log(job, code):
+    where = f"see {job.folder}/run.log"
+    if code != 0:
+        raise SimulationError(f"{job.name}: ngspice exited {code}, {where}")
+    for line in (job.folder / "run.log").read_text(errors="replace").splitlines():
+        text = line.strip()
+        lowered = text.lower()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered \
+                or "timestep too small" in lowered:
+            raise SimulationError(f"{job.name}: {text} ({where})")
+
+
+def read_wave(job):
+    try:
+        data = waveform.read_wrdata(job.folder / WAVE)
+    except waveform.WaveformError as failure:
+        raise SimulationError(f"{job.name}: {failure}") from None
+    end = min(float(t[-1]) for t, _ in data.values())
+    if end < job.stop * (1 - 1e-6):
+        raise SimulationError(f"{job.name}: stopped at {end * 1e9:.3f} ns of {job.stop * 1e9:.3f} ns")
+    return data
+
+
+def run_all(jobs):
+    """Run decks side by side through the pool and return them in order.
+
+    Every run is let finish, and the first failure is raised after the last.
+    """
+    jobs = list(jobs)
+    if not jobs:
+        return []
+    failures = []
+    lock = threading.Lock()
+
+    def attempt(job):
+        try:
+            run(job)
+        except Exception as failure:
+            with lock:
+                failures.append(failure)
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as workers:
+        list(workers.map(attempt, jobs))
+    if failures:
+        if len(failures) > 1:
+            raise SimulationError("; ".join(str(failure) for failure in failures))
+        raise failures[0]
+    return jobs

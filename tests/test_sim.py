@@ -1,0 +1,104 @@
+"""Slot pool and run checks of clockgen.sim."""
+import threading
+import time
+
+import pytest
+
+from clockgen import sim
+
+RC_DECK = """* rc step
+v1 in 0 pwl(0 0 1n 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 10p {stop}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt v(out)
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def pool(tmp_path, monkeypatch):
+    monkeypatch.setenv("CLOCKGEN_SLOT_DIR", str(tmp_path / "slots"))
+    monkeypatch.setenv("CLOCKGEN_SLOTS", "2")
+    return tmp_path
+
+
+# slots
+
+def test_slot_count_follows_the_environment(monkeypatch):
+    monkeypatch.setenv("CLOCKGEN_SLOTS", "3")
+    assert sim.slot_count() == 3
+    monkeypatch.setenv("CLOCKGEN_SLOTS", "0")
+    with pytest.raises(ValueError):
+        sim.slot_count()
+
+
+def test_no_more_holders_than_slots(pool):
+    held = []
+    peak = []
+    lock = threading.Lock()
+
+    def hold():
+        with sim.slot() as index:
+            with lock:
+                held.append(index)
+                peak.append(len(held))
+            time.sleep(0.3)
+            with lock:
+                held.remove(index)
+
+    threads = [threading.Thread(target=hold) for _ in range(5)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert max(peak) == 2
+    assert not held
+
+
+def test_a_slot_is_free_again_after_an_exception(pool):
+    with pytest.raises(KeyError):
+        with sim.slot():
+            raise KeyError("inside")
+    with sim.slot(), sim.slot():
+        pass
+
+
+# runs
+
+def test_run_reads_the_wave_and_its_cpu_time(pool):
+    job = sim.run(sim.Run("rc", RC_DECK.format(stop="5n"), pool / "rc", stop=5e-9))
+    t, v = job.data["v(out)"]
+    assert t[-1] == pytest.approx(5e-9)
+    assert 0.9 < v[-1] < 1.0
+    assert job.cpu_s >= 0 and job.wall_s > 0
+
+
+def test_run_fails_short_of_its_stop_time(pool):
+    with pytest.raises(sim.SimulationError, match="stopped at"):
+        sim.run(sim.Run("short", RC_DECK.format(stop="2n"), pool / "short", stop=5e-9))
+
+
+def test_run_fails_on_an_ngspice_error(pool):
+    broken = RC_DECK.format(stop="2n").replace("r1 in out 1k", "x1 in out nosuchcell")
+    with pytest.raises(sim.SimulationError):
+        sim.run(sim.Run("broken", broken, pool / "broken", stop=2e-9))
+
+
+def test_run_all_keeps_order_and_raises_after_every_run(pool):
+    good = [sim.Run(f"rc{k}", RC_DECK.format(stop=f"{k + 2}n"), pool / f"rc{k}", stop=(k + 2) * 1e-9)
+            for k in range(3)]
+    done = sim.run_all(good)
+    assert [job.name for job in done] == ["rc0", "rc1", "rc2"]
+    assert [job.data["v(out)"][0][-1] for job in done] == pytest.approx([2e-9, 3e-9, 4e-9])
+
+    mixed = [sim.Run("ok", RC_DECK.format(stop="3n"), pool / "ok", stop=3e-9),
+             sim.Run("late", RC_DECK.format(stop="1n"), pool / "late", stop=3e-9)]
+    with pytest.raises(sim.SimulationError, match="late"):
+        sim.run_all(mixed)
+    assert mixed[0].data is not None
