@@ -56,36 +56,6 @@ OP_SHUNTS = (1e10, 1e9)
 TRAN_SHUNT = 1e12
 
 
-class Corner:
-    """Where the models, cells and corner values come from."""
-
-    def __init__(self, name, vdd, cscale, workdir, header, netlist):
-        self.name = name
-        self.vdd = float(vdd)
-        self.cscale = float(cscale)
-        self.workdir = pathlib.Path(workdir)
-        self.header = header
-        self.netlist = netlist
-
-    @classmethod
-    def from_signoff(cls):
-        env = os.environ
-        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_CSCALE"], env["SIGNOFF_DIR"],
-                   f".include {env['SIGNOFF_HEADER']}\n",
-                   f".include {env['SIGNOFF_NETLIST']}\n")
-
-    @classmethod
-    def standalone(cls, name, workdir):
-        corner = corner_deck.corners()[name]
-        cells = "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in CELLS)
-        return cls(name, corner["vdd"], corner["params"]["cscale"], workdir,
-                   corner_deck.header(corner), cells)
-
-    def deck(self, title, body):
-        levels = "".join(f".include {ROOT / 'spice' / level}.sp\n" for level in LEVELS)
-        return f"* {title}\n{self.header}{self.netlist}{levels}{body}.end\n"
-
-
 def ngspice(corner, name, text, expect_stop=None):
     """Run one deck in its own folder; with expect_stop, return its waves checked to that time."""
     job = sim.run(sim.Run(name, text, corner.workdir / name, expect_stop))
@@ -96,23 +66,7 @@ def ngspice(corner, name, text, expect_stop=None):
 
 def snapshot(path):
     """Node voltages of the first row of a 'wrdata ... all' file."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    if len(lines) < 2:
-        raise SimulationError(f"{path}: no operating point was written")
-    names, values = lines[0].split(), lines[1].split()
-    if len(names) != len(values):
-        raise SimulationError(f"{path}: {len(names)} names against {len(values)} values")
-    state = {}
-    for node, text in zip(names, values):
-        if "#" in node or node == "time":
-            continue
-        value = float(text)
-        if not math.isfinite(value):
-            raise SimulationError(f"{path}: operating point of {node} is {text}")
-        state[node.lower()] = value
-    if not state:
-        raise SimulationError(f"{path}: the operating point holds no node voltages")
-    return state
+    return sim.node_voltages(path, 0)
 
 
 def signal(data, name):
@@ -126,7 +80,7 @@ def control(stop, max_step, vectors):
     return (".control\n"
             f"option rshunt={TRAN_SHUNT:g} chgtol=1e-19\n"
             f"save {names}\n"
-            f"tran 1p {stop:.6g} 0 {max_step:.6g} uic\n"
+            f"tran 1p {stop:.12g} 0 {max_step:.6g} uic\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"wrdata wave.txt {names}\n"
             ".endc\n")
@@ -521,9 +475,9 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=STEP_CYCLES)
     args = parser.parse_args(argv)
     if args.corner:
-        corner = Corner.standalone(args.corner, ROOT / "build" / f"loop-{args.bench}" / args.corner)
+        corner = sim.Corner.standalone(args.corner, ROOT / "build" / f"loop-{args.bench}" / args.corner, CELLS, LEVELS)
     elif "SIGNOFF_DIR" in os.environ:
-        corner = Corner.from_signoff()
+        corner = sim.Corner.from_signoff(LEVELS)
     else:
         parser.error("give --corner outside signoff")
     try:

@@ -13,12 +13,43 @@ from concurrent.futures import ThreadPoolExecutor
 from clockgen import deck as corner_deck
 from clockgen import waveform
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 WAVE = "wave.txt"
 POLL = 0.25
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+class Corner:
+    """Where the models, cells and corner values of a bench come from."""
+
+    def __init__(self, name, vdd, cscale, workdir, header, netlist, levels):
+        self.name = name
+        self.vdd = float(vdd)
+        self.cscale = float(cscale)
+        self.workdir = pathlib.Path(workdir)
+        self.header = header
+        self.netlist = netlist
+        self.levels = levels
+
+    @classmethod
+    def from_signoff(cls, levels):
+        env = os.environ
+        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_CSCALE"], env["SIGNOFF_DIR"],
+                   f".include {env['SIGNOFF_HEADER']}\n", f".include {env['SIGNOFF_NETLIST']}\n", levels)
+
+    @classmethod
+    def standalone(cls, name, workdir, cells, levels):
+        corner = corner_deck.corners()[name]
+        netlist = "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in cells)
+        return cls(name, corner["vdd"], corner["params"]["cscale"], workdir,
+                   corner_deck.header(corner), netlist, levels)
+
+    def deck(self, title, body):
+        levels = "".join(f".include {ROOT / 'spice' / level}.sp\n" for level in self.levels)
+        return f"* {title}\n{self.header}{self.netlist}{levels}{body}.end\n"
 
 
 def slot_count():
@@ -134,6 +165,27 @@ def read_wave(job):
     if end < job.stop * (1 - 1e-6):
         raise SimulationError(f"{job.name}: stopped at {end * 1e9:.3f} ns of {job.stop * 1e9:.3f} ns")
     return data
+
+
+def node_voltages(path, row=0):
+    """Node voltages of one data row of a 'wrdata ... all' file (row -1 is the last)."""
+    lines = [line for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SimulationError(f"{path}: no node voltages were written")
+    names, values = lines[0].split(), lines[1:][row].split()
+    if len(names) != len(values):
+        raise SimulationError(f"{path}: {len(names)} names against {len(values)} values")
+    state = {}
+    for node, text in zip(names, values):
+        if "#" in node or node == "time":
+            continue
+        value = float(text)
+        if value != value or abs(value) == float("inf"):
+            raise SimulationError(f"{path}: {node} is {text}")
+        state[node.lower()] = value
+    if not state:
+        raise SimulationError(f"{path}: the file holds no node voltages")
+    return state
 
 
 def run_all(jobs):
