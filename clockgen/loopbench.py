@@ -5,8 +5,9 @@
     python3 -m clockgen.loopbench full --corner tt  the whole transistor loop over 64 cycles
 """
 import argparse
+import importlib
+import importlib.util
 import json
-import math
 import os
 import pathlib
 import sys
@@ -15,7 +16,7 @@ import time
 import numpy as np
 
 from clockgen import deck as corner_deck
-from clockgen import measure, sim, waveform
+from clockgen import measure, ringbench, sim, waveform
 from clockgen.sim import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -34,10 +35,13 @@ PHASE_STEP = 100e-12
 SPINE_LOAD = 200e-15
 
 # tuning runs
-TUNE_SETTLE = 4.5e-9
-TUNE_STOP = 10e-9
+TUNE_STEP = 2e-12
+TUNE_MARGIN = 1.15
+BAND_COUNT = 2
+KV_PER_HZ = 0.9
+NEAR_STEP = 10e-3
+BRACKET = 20e-3
 REFINE_POINTS = 3
-BAND_STEP = 1.19
 
 # behavioural settling run
 SETTLE_CYCLES = 32
@@ -144,7 +148,37 @@ def pulse_train(edges, vdd, rise=20e-12, high=None):
 
 # tuning curve
 
-def tune_point(corner, band, vctrl, tag, stop=TUNE_STOP):
+def ring_phases(corner):
+    """Ring phases in full oscillation, from one kick of the ring on its working-copy loads.
+
+    Returns the phases, the kicked band's period and the kick's CPU time.
+    """
+    ring_corner = sim.Corner(corner.name, corner.vdd, corner.cscale, corner.workdir / "ring",
+                             corner.header, corner.netlist, ringbench.LEVELS)
+    state, period, job = ringbench.kick(ring_corner)
+    return {f"ph{k}": state[f"ph{k}"] for k in range(10)}, period, job.cpu_s
+
+
+def held_nodes(vdd, osc, phases, filter_state=None):
+    """Nodes held through the operating point and set again at the start of the transient.
+
+    osc is the oscillator core's instance path. The ring starts from the
+    phases of a ring already in oscillation, which also breaks its
+    metastable operating point. The DVVCs' window latches start closed, as
+    they must for the equalizer's first update. filter_state, where given,
+    holds vctrl and the filter's n1 at their locked values.
+    """
+    held = {f"{osc}{node}": value for node, value in phases.items()}
+    held.update({f"{osc}xeq.window_b{n}": vdd for n in range(5)})
+    if filter_state is not None:
+        front = osc.rsplit("xosc.", 1)[0]
+        held[f"{front}vctrl"] = filter_state["vctrl"]
+        held[f"{front}xfront.xlpf.n1"] = filter_state["n1"]
+    return held
+
+
+def tune_point(corner, phases, band, vctrl, tag, count, period):
+    """Ring frequency over count cycles after the first rise; period sizes the run."""
     vdd = corner.vdd
     name = f"tune_b{band}_{tag}"
     body = (f"vdd vdd 0 {vdd}\n"
@@ -154,63 +188,77 @@ def tune_point(corner, band, vctrl, tag, stop=TUNE_STOP):
             + thermometer(band, vdd) + nsel_sources(vdd) +
             "xosc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd 0 clockgen_osc\n"
             f"cspine clkout 0 {SPINE_LOAD}\n")
-    kick = ring_kick(vdd, "xosc.")
-    state = initial_state(corner, name, body, kick)
-    body += start_from(state, kick) + control(stop, 2e-12, ["v(xosc.ph0)"])
-    data, _ = ngspice(corner, name, corner.deck("tuning point", body), stop)
-    t, v = signal(data, "v(xosc.ph0)")
-    edges = waveform.crossings(t, v, vdd / 2, "rise")
-    edges = edges[edges > TUNE_SETTLE]
-    if len(edges) < 4:
-        raise SimulationError(f"ring does not oscillate at band {band}, vctrl {vctrl:.3f} V")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    held = held_nodes(vdd, "xosc.", phases)
+    state = initial_state(corner, name, body, held)
+    cpu = 0.0
+    for attempt in range(2):
+        stop = (count + 2) * period * TUNE_MARGIN * 2 ** attempt
+        deck = body + start_from(state, held) + control(stop, TUNE_STEP, ["v(xosc.ph0)"])
+        data, spent = ngspice(corner, name, corner.deck("tuning point", deck), stop)
+        cpu += spent
+        t, v = signal(data, "v(xosc.ph0)")
+        edges = waveform.crossings(t, v, vdd / 2, "rise")
+        if len(edges) > count + 1:
+            return count / (edges[count + 1] - edges[1]), cpu
+    raise SimulationError(f"the ring made {max(len(edges) - 1, 0)} cycles of the {count + 1} due "
+                          f"at band {band}, vctrl {vctrl:.3f} V")
 
 
-def ring_kick(vdd, prefix):
-    """Start the ring from one phase high and its complement low.
+def tune_points(corner, phases, points):
+    """Tuning points side by side: {(band, vctrl): frequency}, and their CPU time.
 
-    The DVVCs' window latches start closed, as they must for the
-    equalizer's first update.
+    Each point is (band, vctrl, tag, count, period).
     """
-    held = {f"{prefix}ph0": vdd, f"{prefix}ph5": 0.0}
-    held.update({f"{prefix}xeq.window_b{n}": vdd for n in range(5)})
-    return held
+    calls = [lambda point=point: tune_point(corner, phases, *point) for point in points]
+    results = sim.together(calls)
+    return ({point[:2]: frequency for point, (frequency, _) in zip(points, results)},
+            sum(cpu for _, cpu in results))
 
 
-def tuning_curve(corner, target):
-    """Pick the band as the search would, then measure its curve around lock."""
+def tuning_curve(corner, phases, kick_period, target):
+    """Count every band at vmid, then measure the nearest band's curve around lock.
+
+    The ring's period swings by about half a percent over each divider
+    cycle, because the averaging circuits' update switches still move veq
+    while the equalizer is off. Curve points therefore count one whole
+    divider cycle of ring cycles. The band counts need no such accuracy.
+
+    The curve points lie around the lock voltage that the band count and
+    the usual gain predict, so that the lock falls between two close points.
+    Only when it does not are further points run, one at a time.
+    """
     vdd = corner.vdd
     low, mid, high = 0.2, vdd / 2, vdd - 0.2
-    at_mid = {}
-    band = 3
-    for _ in range(4):
-        if band not in at_mid:
-            at_mid[band] = tune_point(corner, band, mid, "mid")
-        step = round(math.log(at_mid[band] / target) / math.log(BAND_STEP))
-        step = max(-1, min(1, step))
-        following = min(7, max(0, band + step))
-        if following == band or following in at_mid:
-            break
-        band = following
-    # the neighbour on the target's side, since a step search can stop one short
-    neighbour = band - 1 if at_mid[band] < target else band + 1
-    if 0 <= neighbour <= 7 and neighbour not in at_mid:
-        at_mid[neighbour] = tune_point(corner, neighbour, mid, "mid")
+    half_window = ringbench.WINDOW_RATIO ** 0.5
+    counts, cpu = tune_points(corner, phases, [
+        (band, mid, "mid", BAND_COUNT, ringbench.period_guess(kick_period, band, "hi") * half_window)
+        for band in range(8)])
+    at_mid = {band: frequency for (band, _), frequency in counts.items()}
     band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
 
-    curve = {mid: at_mid[band]}
-    curve[low] = tune_point(corner, band, low, "low")
-    curve[high] = tune_point(corner, band, high, "high")
+    period = 1 / at_mid[band]
+    guess = mid + (target - at_mid[band]) / (KV_PER_HZ * at_mid[band])
+    near = [min(high, max(low, guess + k * NEAR_STEP)) for k in (-1.5, -0.5, 0.5, 1.5)]
+    points = [(band, low, "low", DIVIDE, period * half_window),
+              (band, high, "high", DIVIDE, period)]
+    points += [(band, v, f"near{k}", DIVIDE, period) for k, v in enumerate(near)]
+    curve, spent = tune_points(corner, phases, points)
+    curve = {vctrl: frequency for (_, vctrl), frequency in curve.items()}
+    cpu += spent
     if not min(curve.values()) <= target <= max(curve.values()):
         raise SimulationError(f"band {band} does not reach {target / 1e6:.1f} MHz: "
                               + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in sorted(curve.items())))
-    # secant steps until a measured point lies within a millivolt of lock
+
+    # secant steps until the lock lies between two close points
     for step in range(REFINE_POINTS):
         estimate = invert(curve, target)
-        if min(abs(estimate - v) for v in curve) < 1e-3:
+        below = max(v for v in curve if v <= estimate)
+        above = min(v for v in curve if v >= estimate)
+        if above - below <= BRACKET:
             break
-        curve[estimate] = tune_point(corner, band, estimate, f"near{step}")
-    return band, at_mid, curve
+        curve[estimate], spent = tune_point(corner, phases, band, estimate, f"refine{step}", DIVIDE, period)
+        cpu += spent
+    return band, at_mid, curve, cpu
 
 
 def invert(curve, target):
@@ -296,17 +344,17 @@ def transistor_body(corner, band, ref_wave, cp_en_at=None):
             f"cspine clkout 0 {SPINE_LOAD}\n")
 
 
-def locked_start(corner, band, locked):
-    """Operating point with the filter at its locked state, then the ring kicked."""
-    held = {"xcg.vctrl": locked["vctrl"], "xcg.xfront.xlpf.n1": locked["n1"]}
-    held.update(ring_kick(corner.vdd, "xcg.xosc."))
-    state = initial_state(corner, "transistor", transistor_body(corner, band, "0"), held)
+def locked_start(corner, band, filter_state, phases, name):
+    """Operating point with the filter at its locked state and the ring in oscillation."""
+    held = held_nodes(corner.vdd, "xcg.xosc.", phases, filter_state)
+    state = initial_state(corner, name, transistor_body(corner, band, "0"), held)
     return start_from(state, held)
 
 
-def first_fb_edge(corner, band, start):
+def first_fb_edge(corner, band, filter_state, phases):
     """Pre-run: when fb first rises, and how late the reference reaches the PFD."""
     vdd = corner.vdd
+    start = locked_start(corner, band, filter_state, phases, "prerun")
     wave = f"pwl({pulse_train([PROBE_EDGE], vdd)})"
     body = transistor_body(corner, band, wave) + start + \
         control(PRE_STOP, MAX_STEP, ["v(ref)", "v(fb)"])
@@ -320,15 +368,14 @@ def first_fb_edge(corner, band, start):
     ref_rises = waveform.crossings(t, ref, vdd / 2, "rise")
     if not len(ref_rises):
         raise SimulationError("the reference probe edge never reached the PFD")
-    return float(rises[0]), float(ref_rises[0] - PROBE_EDGE), cpu
+    return {"fb_first": float(rises[0]), "ref_delay": float(ref_rises[0] - PROBE_EDGE), "cpu_s": cpu}
 
 
-def transistor_run(corner, band, locked, cycles, name, phase_error):
+def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_error):
     """The whole deck from the locked state, with its first fb edge phase_error late."""
     vdd = corner.vdd
-    initial = locked_start(corner, band, locked)
-    fb_first, ref_delay, pre_cpu = first_fb_edge(corner, band, initial)
-    first = fb_first - phase_error - ref_delay
+    initial = locked_start(corner, band, locked, phases, "transistor")
+    first = probe["fb_first"] - phase_error - probe["ref_delay"]
     edges = [first + k * TREF for k in range(cycles + 1)]
     stop = edges[-1] + 0.5e-9
     vectors = ["v(ref)", "v(fb)", "v(clkout)", "v(xcg.vctrl)", "v(xcg.xfront.xlpf.n1)", "i(vdd)"]
@@ -371,7 +418,7 @@ def transistor_run(corner, band, locked, cycles, name, phase_error):
         "errors": errors, "charge": charge, "fb_count": len(in_window), "clk_count": len(clk_edges),
         "duty_min_pct": duty.minimum, "duty_max_pct": duty.maximum, "spur_dbc": spur,
         "power_mw": measure.power_mw(t, supply, vdd, window),
-        "cpu_s": cpu, "prerun_cpu_s": pre_cpu, "wall_s": wall, "window": window,
+        "cpu_s": cpu, "wall_s": wall, "window": window,
         "veq_mv": [1e3 * float(np.interp(window[1], t, signal(data, f"v(xcg.xosc.veq{n})")[1]))
                    for n in range(5)],
     }
@@ -395,14 +442,46 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def run_loop(corner):
-    target = DIVIDE * FREF
-    band, at_mid, curve = tuning_curve(corner, target)
+def lock_in(corner, target):
+    """Tuning points, then the settling run beside the transistor pre-run.
+
+    The pre-run holds the filter at the lock voltage of the tuning fit, since
+    the settling run's locked state is not known yet. The two differ by a
+    fraction of a millivolt, which moves the first fb edge by about a
+    picosecond.
+    """
+    began = time.time()
+    phases, kick_period, ring_cpu = ring_phases(corner)
+    band, at_mid, curve, tune_cpu = tuning_curve(corner, phases, kick_period, target)
     note(f"run tuning: band {band} chosen from counts at vmid "
          + ", ".join(f"band {b} {f / 1e6:.2f} MHz" for b, f in sorted(at_mid.items())))
     note("run tuning: " + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in sorted(curve.items())))
+    note(f"run tuning: {len(at_mid) + len(curve)} points, CPU {ring_cpu + tune_cpu:.0f} s, "
+         f"wall {time.time() - began:.0f} s")
 
-    locked = settle(corner, curve, target)
+    began = time.time()
+    vlock = invert(curve, target)
+    locked, probe = sim.together([
+        lambda: settle(corner, curve, target),
+        lambda: first_fb_edge(corner, band, {"vctrl": vlock, "n1": vlock}, phases)])
+    note(f"run settle and pre-run side by side: CPU {locked['cpu_s']:.0f} s and {probe['cpu_s']:.0f} s, "
+         f"wall {time.time() - began:.0f} s; first fb edge at {probe['fb_first'] * 1e9:.4f} ns, "
+         f"reference delay {probe['ref_delay'] * 1e12:.1f} ps, settled vctrl "
+         f"{(locked['state']['vctrl'] - vlock) * 1e3:+.3f} mV from the fit")
+    return band, curve, phases, locked, probe
+
+
+def step_agreement(corner, curve, locked):
+    """step_agree_pct of the phase-domain model on the settling run's step, where the model exists."""
+    if importlib.util.find_spec("clockgen.model") is None:
+        return None
+    model = importlib.import_module("clockgen.model")
+    return model.step_agree_pct(corner, curve, locked)
+
+
+def run_loop(corner):
+    target = DIVIDE * FREF
+    band, curve, phases, locked, probe = lock_in(corner, target)
     note("run settle (behavioural ring and divider fitted to the tuning runs, PFD, pump, bias "
          f"and filter on transistors): locked at vctrl {locked['state']['vctrl']:.5f} V, "
          f"n1 {locked['state']['n1']:.5f} V, static offset {locked['static_offset_ps']:.2f} ps, "
@@ -410,9 +489,13 @@ def run_loop(corner):
          + " ".join(f"{e * 1e12:.1f}" for e in locked["errors_after"][::8]) + " ps every 8 cycles")
     note(f"lock_error_ps from run settle, last {JUDGED_CYCLES} of {STEP_CYCLES} cycles after the step")
     figure("lock_error_ps", locked["lock_error_ps"])
+    agreement = step_agreement(corner, curve, locked)
+    if agreement is not None:
+        note("step_agree_pct from the phase-domain model against run settle")
+        figure("step_agree_pct", agreement)
 
     # in lock: the first fb edge carries the settling run's static offset
-    short = transistor_run(corner, band, locked["state"], SHORT_CYCLES, "short",
+    short = transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
                            locked["static_offset_ps"] * 1e-12)
     errors = short["errors"]
     gain = pump_gain(errors, short["charge"])
@@ -420,8 +503,11 @@ def run_loop(corner):
          "errors " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps, pump charge "
          + " ".join(f"{q * 1e15:.3f}" for q in short["charge"]) + " fC")
     note(f"run short: {short['fb_count']} fb edges, {short['clk_count']} output edges, veq "
-         + " ".join(f"{v:.1f}" for v in short["veq_mv"]) + f" mV at the end, CPU {short['cpu_s']:.0f} s")
-    note("fb_count, pump_gain_ua, power_mw, duty_min_pct, duty_max_pct and spur_dbc from run short")
+         + " ".join(f"{v:.1f}" for v in short["veq_mv"]) + f" mV at the end, "
+         f"CPU {short['cpu_s']:.0f} s, wall {short['wall_s']:.0f} s")
+    note("held_error_ps, fb_count, pump_gain_ua, power_mw, duty_min_pct, duty_max_pct and spur_dbc "
+         "from run short")
+    figure("held_error_ps", held_error(errors) * 1e12)
     figure("fb_count", short["fb_count"])
     figure("pump_gain_ua", gain * 1e6)
     figure("power_mw", short["power_mw"])
@@ -431,6 +517,8 @@ def run_loop(corner):
         figure("spur_dbc", short["spur_dbc"])
 
     wrong = []
+    if len(errors) != SHORT_CYCLES:
+        wrong.append(f"{len(errors)} phase errors where {SHORT_CYCLES} were due")
     if short["fb_count"] != SHORT_CYCLES:
         wrong.append(f"fb rose {short['fb_count']} times in {SHORT_CYCLES} reference cycles")
     expected_edges = SHORT_CYCLES * DIVIDE * 5
@@ -443,18 +531,23 @@ def run_loop(corner):
     return 1 if wrong else 0
 
 
+def held_error(errors):
+    """Largest PFD phase error of a run started in lock (s)."""
+    if not len(errors):
+        raise SimulationError("no phase error was measured")
+    return float(np.max(np.abs(errors)))
+
+
 def run_full(corner, cycles):
     """The whole transistor deck over the full run, with its CPU time."""
     target = DIVIDE * FREF
-    band, _, curve = tuning_curve(corner, target)
-    locked = settle(corner, curve, target)
-    result = transistor_run(corner, band, locked["state"], cycles, "full",
+    band, curve, phases, locked, probe = lock_in(corner, target)
+    result = transistor_run(corner, band, locked["state"], phases, probe, cycles, "full",
                             locked["static_offset_ps"] * 1e-12 + PHASE_STEP)
     errors = result["errors"]
     summary = {
         "corner": corner.name, "cycles": cycles, "max_step_ps": MAX_STEP * 1e12,
-        "ngspice": "stock" if os.environ.get("FARM_NGSPICE") == "0" else "session",
-        "cpu_s": result["cpu_s"], "prerun_cpu_s": result["prerun_cpu_s"], "wall_s": result["wall_s"],
+        "cpu_s": result["cpu_s"], "prerun_cpu_s": probe["cpu_s"], "wall_s": result["wall_s"],
         "lock_error_ps": measure.lock_error(errors, JUDGED_CYCLES) * 1e12,
         "errors_ps": [e * 1e12 for e in errors],
         "power_mw": result["power_mw"], "duty_min_pct": result["duty_min_pct"],

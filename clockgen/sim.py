@@ -188,28 +188,36 @@ def node_voltages(path, row=0):
     return state
 
 
-def run_all(jobs):
-    """Run decks side by side through the pool and return them in order.
+def together(calls):
+    """Call functions side by side and return their results in order.
 
-    Every run is let finish, and the first failure is raised after the last.
+    Every call is let finish, and the first failure is raised after the last.
+    The calls wait for slots of the pool in their own runs.
     """
-    jobs = list(jobs)
-    if not jobs:
+    calls = list(calls)
+    if not calls:
         return []
+    results = [None] * len(calls)
     failures = []
     lock = threading.Lock()
 
-    def attempt(job):
+    def attempt(index):
         try:
-            run(job)
+            results[index] = calls[index]()
         except Exception as failure:
             with lock:
                 failures.append(failure)
 
-    with ThreadPoolExecutor(max_workers=len(jobs)) as workers:
-        list(workers.map(attempt, jobs))
+    with ThreadPoolExecutor(max_workers=len(calls)) as workers:
+        list(workers.map(attempt, range(len(calls))))
+    if len(failures) > 1:
+        raise SimulationError("; ".join(str(failure) for failure in failures))
     if failures:
-        if len(failures) > 1:
-            raise SimulationError("; ".join(str(failure) for failure in failures))
         raise failures[0]
-    return jobs
+    return results
+
+
+def run_all(jobs):
+    """Run decks side by side through the pool and return them in order."""
+    jobs = list(jobs)
+    return together([lambda job=job: run(job) for job in jobs])

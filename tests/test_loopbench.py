@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from clockgen.loopbench import SimulationError, invert, pump_gain, snapshot
+from clockgen.loopbench import SimulationError, held_error, held_nodes, invert, pump_gain, snapshot
 
 PS = 1e-12
 FC = 1e-15
@@ -47,6 +47,34 @@ def test_invert_uses_the_nearest_points_in_any_insertion_order():
 def test_invert_fails_outside_the_curve():
     with pytest.raises(SimulationError):
         invert({0.2: 800e6, 0.5: 900e6}, 1000e6)
+
+
+# held lock
+
+def test_held_error_is_the_largest_magnitude():
+    errors = np.array([-7.9, -3.0, 12.5, -31.0, 4.0]) * PS
+    assert held_error(errors) == pytest.approx(31.0 * PS)
+
+
+def test_held_error_needs_errors():
+    with pytest.raises(SimulationError):
+        held_error(np.array([]))
+
+
+# held nodes
+
+def test_held_nodes_of_a_tuning_point():
+    held = held_nodes(0.7, "xosc.", {"ph0": 0.7, "ph5": 0.0})
+    assert held["xosc.ph0"] == 0.7 and held["xosc.ph5"] == 0.0
+    assert all(held[f"xosc.xeq.window_b{n}"] == 0.7 for n in range(5))
+    assert not any("vctrl" in node for node in held)
+
+
+def test_held_nodes_of_the_locked_start():
+    held = held_nodes(0.7, "xcg.xosc.", {"ph0": 0.1}, {"vctrl": 0.41, "n1": 0.405})
+    assert held["xcg.vctrl"] == 0.41
+    assert held["xcg.xfront.xlpf.n1"] == 0.405
+    assert held["xcg.xosc.ph0"] == 0.1
 
 
 # operating point
