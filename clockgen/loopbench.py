@@ -37,7 +37,6 @@ SPINE_LOAD = 200e-15
 # tuning runs
 TUNE_STEP = 2e-12
 TUNE_MARGIN = 1.15
-BAND_COUNT = 2
 KV_PER_HZ = 0.9
 NEAR_STEP = 10e-3
 BRACKET = 20e-3
@@ -148,15 +147,19 @@ def pulse_train(edges, vdd, rise=20e-12, high=None):
 
 # tuning curve
 
-def ring_phases(corner):
-    """Ring phases in full oscillation, from one kick of the ring on its working-copy loads.
+def band_counts(corner):
+    """Every band at vmid on the ring's working-copy loads, and the phases of a ring in oscillation.
 
-    Returns the phases, the kicked band's period and the kick's CPU time.
+    The counts only choose the band, so the cheaper ring bench deck serves.
+    Returns the phases, {band: frequency} and the CPU time.
     """
     ring_corner = sim.Corner(corner.name, corner.vdd, corner.cscale, corner.workdir / "ring",
                              corner.header, corner.netlist, ringbench.LEVELS)
-    state, period, job = ringbench.kick(ring_corner)
-    return {f"ph{k}": state[f"ph{k}"] for k in range(10)}, period, job.cpu_s
+    state, kick_period, kick_job = ringbench.kick(ring_corner)
+    results = ringbench.tuning_points(ring_corner, state, kick_period, [(band, "mid") for band in range(8)])
+    phases = {f"ph{k}": state[f"ph{k}"] for k in range(10)}
+    at_mid = {band: result["frequency"] for (band, _), result in results.items()}
+    return phases, at_mid, kick_job.cpu_s + sum(result["cpu_s"] for result in results.values())
 
 
 def held_nodes(vdd, osc, phases, filter_state=None):
@@ -215,36 +218,32 @@ def tune_points(corner, phases, points):
             sum(cpu for _, cpu in results))
 
 
-def tuning_curve(corner, phases, kick_period, target):
-    """Count every band at vmid, then measure the nearest band's curve around lock.
+def tuning_curve(corner, phases, at_mid, target):
+    """Measure the curve of the band nearest the target around lock.
 
     The ring's period swings by about half a percent over each divider
     cycle, because the averaging circuits' update switches still move veq
-    while the equalizer is off. Curve points therefore count one whole
-    divider cycle of ring cycles. The band counts need no such accuracy.
+    while the equalizer is off. Every point therefore counts one whole
+    divider cycle of ring cycles.
 
-    The curve points lie around the lock voltage that the band count and
-    the usual gain predict, so that the lock falls between two close points.
+    The points lie around the lock voltage that the band count and the
+    usual gain predict, so that the lock falls between two close points.
     Only when it does not are further points run, one at a time.
     """
     vdd = corner.vdd
     low, mid, high = 0.2, vdd / 2, vdd - 0.2
     half_window = ringbench.WINDOW_RATIO ** 0.5
-    counts, cpu = tune_points(corner, phases, [
-        (band, mid, "mid", BAND_COUNT, ringbench.period_guess(kick_period, band, "hi") * half_window)
-        for band in range(8)])
-    at_mid = {band: frequency for (band, _), frequency in counts.items()}
     band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
 
     period = 1 / at_mid[band]
+
     guess = mid + (target - at_mid[band]) / (KV_PER_HZ * at_mid[band])
     near = [min(high, max(low, guess + k * NEAR_STEP)) for k in (-1.5, -0.5, 0.5, 1.5)]
     points = [(band, low, "low", DIVIDE, period * half_window),
-              (band, high, "high", DIVIDE, period)]
-    points += [(band, v, f"near{k}", DIVIDE, period) for k, v in enumerate(near)]
-    curve, spent = tune_points(corner, phases, points)
+              (band, high, "high", DIVIDE, period / half_window)]
+    points += [(band, v, f"near{k}", DIVIDE, 1 / target) for k, v in enumerate(near)]
+    curve, cpu = tune_points(corner, phases, points)
     curve = {vctrl: frequency for (_, vctrl), frequency in curve.items()}
-    cpu += spent
     if not min(curve.values()) <= target <= max(curve.values()):
         raise SimulationError(f"band {band} does not reach {target / 1e6:.1f} MHz: "
                               + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in sorted(curve.items())))
@@ -256,9 +255,9 @@ def tuning_curve(corner, phases, kick_period, target):
         above = min(v for v in curve if v >= estimate)
         if above - below <= BRACKET:
             break
-        curve[estimate], spent = tune_point(corner, phases, band, estimate, f"refine{step}", DIVIDE, period)
+        curve[estimate], spent = tune_point(corner, phases, band, estimate, f"refine{step}", DIVIDE, 1 / target)
         cpu += spent
-    return band, at_mid, curve, cpu
+    return band, curve, cpu
 
 
 def invert(curve, target):
@@ -451,9 +450,9 @@ def lock_in(corner, target):
     picosecond.
     """
     began = time.time()
-    phases, kick_period, ring_cpu = ring_phases(corner)
-    band, at_mid, curve, tune_cpu = tuning_curve(corner, phases, kick_period, target)
-    note(f"run tuning: band {band} chosen from counts at vmid "
+    phases, at_mid, ring_cpu = band_counts(corner)
+    band, curve, tune_cpu = tuning_curve(corner, phases, at_mid, target)
+    note(f"run tuning: band {band} chosen from counts at vmid on the ring's working-copy loads, "
          + ", ".join(f"band {b} {f / 1e6:.2f} MHz" for b, f in sorted(at_mid.items())))
     note("run tuning: " + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in sorted(curve.items())))
     note(f"run tuning: {len(at_mid) + len(curve)} points, CPU {ring_cpu + tune_cpu:.0f} s, "

@@ -43,7 +43,7 @@ PHASES = [f"ph{k}" for k in range(10)]
 
 
 def vctrl(corner, end):
-    return WINDOW_MARGIN if end == "lo" else corner.vdd - WINDOW_MARGIN
+    return {"lo": WINDOW_MARGIN, "mid": corner.vdd / 2, "hi": corner.vdd - WINDOW_MARGIN}[end]
 
 
 def body(corner, band, end):
@@ -106,7 +106,7 @@ def kick(corner):
 
 def period_guess(kick_period, band, end):
     guess = kick_period * BAND_STEP ** (band - KICK_BAND)
-    return guess * WINDOW_RATIO if end == "lo" else guess
+    return guess * {"lo": WINDOW_RATIO, "mid": WINDOW_RATIO ** 0.5, "hi": 1.0}[end]
 
 
 def point_job(corner, state, band, end, period, attempt):
@@ -146,9 +146,8 @@ def judge(corner, job):
     return {"frequency": frequency, "ring_current": ring_current, "in_order": in_order}, rises
 
 
-def tuning_points(corner, state, kick_period):
-    """Every band at both ends of the window, side by side; a short run is repeated longer."""
-    points = [(band, end) for band in BANDS for end in ENDS]
+def tuning_points(corner, state, kick_period, points):
+    """(band, end) points side by side; a run with too few cycles is repeated longer."""
     periods = {point: period_guess(kick_period, *point) for point in points}
     results = {}
     for attempt in range(ATTEMPTS):
@@ -196,7 +195,7 @@ def run(corner):
     state, kick_period, kick_job = kick(corner)
     note(f"run kick: band {KICK_BAND} at the top of the window from rest, "
          f"{1e-6 / kick_period:.1f} MHz near its end, CPU {kick_job.cpu_s:.0f} s")
-    results = tuning_points(corner, state, kick_period)
+    results = tuning_points(corner, state, kick_period, [(band, end) for band in BANDS for end in ENDS])
 
     low = [results[(band, "lo")]["frequency"] / 1e6 for band in BANDS]
     high = [results[(band, "hi")]["frequency"] / 1e6 for band in BANDS]
