@@ -3,6 +3,7 @@
     python3 -m clockgen.loopbench loop              under signoff, as a command bench
     python3 -m clockgen.loopbench loop --corner tt  outside signoff
     python3 -m clockgen.loopbench full --corner tt  the whole transistor loop over 64 cycles
+    python3 -m clockgen.loopbench chgtol --corner tt  the transistor runs at two charge tolerances
 """
 import argparse
 import importlib
@@ -57,6 +58,7 @@ MAX_STEP = 4e-12
 MIN_ERROR_SPREAD = 2e-12
 OP_SHUNTS = (1e10, 1e9)
 TRAN_SHUNT = 1e12
+CHGTOL = 1e-19
 
 
 def ngspice(corner, name, text, expect_stop=None):
@@ -78,10 +80,10 @@ def signal(data, name):
     return data[name]
 
 
-def control(stop, max_step, vectors):
+def control(stop, max_step, vectors, chgtol=CHGTOL):
     names = " ".join(vectors)
     return (".control\n"
-            f"option rshunt={TRAN_SHUNT:g} chgtol=1e-19\n"
+            f"option rshunt={TRAN_SHUNT:g} chgtol={chgtol:g}\n"
             f"save {names}\n"
             f"tran 1p {stop:.12g} 0 {max_step:.6g} uic\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
@@ -296,7 +298,7 @@ def front_body(vdd, cp_en_at):
             "rref refsrc ref 1k\n")
 
 
-def settle(corner, curve, target):
+def settle(corner, curve, target, chgtol=CHGTOL, name="settle"):
     vdd = corner.vdd
     vlock = invert(curve, target)
     first = 2e-9
@@ -311,10 +313,10 @@ def settle(corner, curve, target):
             "xosc vctrl fb vdd 0 osc_behav\n"
             + behavioural_osc(curve))
     held = {"vctrl": vlock, "xfront.xlpf.n1": vlock, "xosc.phase": phase0}
-    start = initial_state(corner, "settle", body, held)
+    start = initial_state(corner, name, body, held)
     body += start_from(start, held) + \
-        control(stop, MAX_STEP, ["v(ref)", "v(fb)", "v(vctrl)", "v(xfront.xlpf.n1)"])
-    data, cpu = ngspice(corner, "settle", corner.deck("behavioural settling run", body), stop)
+        control(stop, MAX_STEP, ["v(ref)", "v(fb)", "v(vctrl)", "v(xfront.xlpf.n1)"], chgtol)
+    data, cpu = ngspice(corner, name, corner.deck("behavioural settling run", body), stop)
     t, ref = signal(data, "v(ref)")
     _, fb = signal(data, "v(fb)")
     errors = measure.pfd_phase_error(waveform.crossings(t, ref, vdd / 2, "rise"),
@@ -370,10 +372,10 @@ def first_fb_edge(corner, band, filter_state, phases):
     return {"fb_first": float(rises[0]), "ref_delay": float(ref_rises[0] - PROBE_EDGE), "cpu_s": cpu}
 
 
-def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_error):
+def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_error, chgtol=CHGTOL):
     """The whole deck from the locked state, with its first fb edge phase_error late."""
     vdd = corner.vdd
-    initial = locked_start(corner, band, locked, phases, "transistor")
+    initial = locked_start(corner, band, locked, phases, f"{name}_start")
     first = probe["fb_first"] - phase_error - probe["ref_delay"]
     edges = [first + k * TREF for k in range(cycles + 1)]
     stop = edges[-1] + 0.5e-9
@@ -382,7 +384,7 @@ def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_erro
     # The pump is enabled after the fb edge before the first reference edge,
     # so that edge cannot start a down pulse.
     body = transistor_body(corner, band, f"pwl({pulse_train(edges, vdd)})", first - 1e-9) + initial + \
-        control(stop, MAX_STEP, vectors)
+        control(stop, MAX_STEP, vectors, chgtol)
     began = time.time()
     data, cpu = ngspice(corner, name, corner.deck(f"transistor loop, {cycles} reference cycles", body), stop)
     wall = time.time() - began
@@ -415,6 +417,7 @@ def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_erro
         note(f"run {name}: no spur figure, {failure}")
     return {
         "errors": errors, "charge": charge, "fb_count": len(in_window), "clk_count": len(clk_edges),
+        "clk_edges": clk_edges,
         "duty_min_pct": duty.minimum, "duty_max_pct": duty.maximum, "spur_dbc": spur,
         "power_mw": measure.power_mw(t, supply, vdd, window),
         "cpu_s": cpu, "wall_s": wall, "window": window,
@@ -560,11 +563,56 @@ def run_full(corner, cycles):
     return 0
 
 
+def short_figures(short):
+    figures = {"held_error_ps": held_error(short["errors"]) * 1e12,
+               "fb_count": short["fb_count"],
+               "pump_gain_ua": pump_gain(short["errors"], short["charge"]) * 1e6,
+               "power_mw": short["power_mw"],
+               "duty_min_pct": short["duty_min_pct"], "duty_max_pct": short["duty_max_pct"],
+               "cpu_s": short["cpu_s"]}
+    if short["spur_dbc"] is not None:
+        figures["spur_dbc"] = short["spur_dbc"]
+    return figures
+
+
+def run_chgtol(corner, candidate):
+    """Every figure that the transistor runs feed, at the bench's charge tolerance and at candidate.
+
+    Both settling runs start from the same fit, and both short runs from the
+    same locked state and pre-run.
+    """
+    target = DIVIDE * FREF
+    band, curve, phases, locked, probe = lock_in(corner, target)
+    phase_error = locked["static_offset_ps"] * 1e-12
+    trial_settle, reference, trial = sim.together([
+        lambda: settle(corner, curve, target, candidate, "settle_candidate"),
+        lambda: transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
+                               phase_error),
+        lambda: transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES,
+                               "short_candidate", phase_error, candidate)])
+
+    rows = {"chgtol": (CHGTOL, candidate),
+            "lock_error_ps": (locked["lock_error_ps"], trial_settle["lock_error_ps"]),
+            "settle_cpu_s": (locked["cpu_s"], trial_settle["cpu_s"])}
+    ours, theirs = short_figures(reference), short_figures(trial)
+    rows.update({name: (ours[name], theirs.get(name)) for name in ours})
+    count = min(len(reference["clk_edges"]), len(trial["clk_edges"]))
+    shift = np.abs(reference["clk_edges"][:count] - trial["clk_edges"][:count])
+    rows["clk_edge_shift_max_ps"] = (0.0, float(shift.max()) * 1e12)
+    rows["phase_error_shift_max_ps"] = (0.0, float(np.max(np.abs(reference["errors"] - trial["errors"]))) * 1e12)
+    (corner.workdir / "chgtol.json").write_text(json.dumps(rows, indent=1))
+    for name, (present, other) in rows.items():
+        other = "none" if other is None else f"{other:.6g}"
+        print(f"{name:26s} {present:12.6g} {other:>12s}", flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["loop", "full"])
+    parser.add_argument("bench", choices=["loop", "full", "chgtol"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--cycles", type=int, default=STEP_CYCLES)
+    parser.add_argument("--candidate", type=float, default=1e-17, help="charge tolerance to compare (chgtol)")
     args = parser.parse_args(argv)
     if args.corner:
         corner = sim.Corner.standalone(args.corner, ROOT / "build" / f"loop-{args.bench}" / args.corner, CELLS, LEVELS)
@@ -575,6 +623,8 @@ def main(argv=None):
     try:
         if args.bench == "loop":
             return run_loop(corner)
+        if args.bench == "chgtol":
+            return run_chgtol(corner, args.candidate)
         return run_full(corner, args.cycles)
     except (SimulationError, waveform.WaveformError) as failure:
         print(f"error: {failure}", file=sys.stderr)
