@@ -137,6 +137,9 @@ def run(job):
     job.wait_s = began - asked
     job.wall_s = ended - began
     job.cpu_s = usage.ru_utime + usage.ru_stime
+    (job.folder / "usage.txt").write_text(
+        f"cpu_s {job.cpu_s:.1f}\nwall_s {job.wall_s:.1f}\nwait_s {job.wait_s:.1f}\n"
+        f"started {began:.1f}\nended {ended:.1f}\n")
 
     check_log(job, process.returncode)
     if job.stop is not None:
