@@ -223,10 +223,10 @@ def tune_points(corner, phases, points):
 def tuning_curve(corner, phases, at_mid, target):
     """Measure the curve of the band nearest the target around lock.
 
-    The ring's period swings by about half a percent over each divider
-    cycle, because the averaging circuits' update switches still move veq
-    while the equalizer is off. Every point therefore counts one whole
-    divider cycle of ring cycles.
+    With the equalizer off its switches still run once per divider cycle and
+    disturb veq, and the ring's period swings by about half a percent over
+    each divider cycle (tt). Every point therefore counts one whole divider
+    cycle of ring cycles, which is also what the loop sees.
 
     The points lie around the lock voltage that the band count and the
     usual gain predict, so that the lock falls between two close points.

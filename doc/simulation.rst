@@ -1,0 +1,104 @@
+Simulation runs
+===============
+
+Every ngspice run of the ring and loop benches goes through
+``clockgen/sim.py``. A run gets a folder of its own with a ``.spiceinit``
+that sets ``num_threads=1`` and loads the BSIM-CMG model, and it starts only
+when it holds a slot of the machine's pool. Inside a bench, independent
+runs are started side by side and each waits for its slot, so a bench
+finishes as early as the free cores allow. A run fails when ngspice exits
+with an error, prints an error line or a step that is too small, or when
+the waves it wrote stop short of the stop time. When runs go side by side,
+every run is let finish and the first failure is raised after the last.
+Each run folder keeps ``run.log`` and ``usage.txt`` (CPU, wall and waiting
+time).
+
+Slot pool
+---------
+
+A slot is an ``flock`` on a file of its own. The kernel drops the lock
+when the process that holds it ends, so a bench that is stopped or crashes
+never leaves a slot taken. Every process that uses the same folder shares
+the same slots, which is how the ring and loop benches of all three
+corners, started together by ``signoff run``, never run more ngspice
+processes than the machine has cores.
+
+===================== =========================================== ==========================================
+Variable              Meaning                                     Default
+===================== =========================================== ==========================================
+``CLOCKGEN_SLOTS``    number of slots                             ``os.cpu_count()`` (8 on this machine)
+``CLOCKGEN_SLOT_DIR`` folder of the slot files                    ``$XDG_RUNTIME_DIR/clockgen-slots``, else
+                                                                  ``/tmp/clockgen-slots-<uid>``
+===================== =========================================== ==========================================
+
+Note that the pool only knows the runs that go through it. The block
+benches that signoff runs as plain decks take cores of their own, so
+while those run the benches here can see fewer free cores than slots.
+While designing we set ``CLOCKGEN_SLOTS=2`` so that one bench does not
+take the whole machine.
+
+Ring bench
+----------
+
+The ring bench (``make ring``, or ``python3 -m clockgen.ringbench --corner
+tt`` outside signoff) measures each of the eight bands at both ends of the
+control window, 0.2 V and 0.2 V below the supply. It prints ``fmin_mhz``,
+``fmax_mhz``, ``overlap_pct``, each band's ends and Kv, and the ring's own
+power at band 0 with the highest ``vctrl``.
+
+The ring carries working copies of its loads (``spice/ring_loads.sp``)
+instead of the whole multiplier, divider and equalizer. Each copy keeps
+exactly the devices whose gates or channels a ring node sees:
+
+====================== ==================================================
+Load                   Working copy
+====================== ==================================================
+edge detectors         the five ``edge_det`` cells, whole
+combiner and DVVCs     on each pulse, one combiner pull-down and the set
+                       devices of two DVVCs, each drain pulled up by a
+                       resistor so that it swings
+divider                ``div678_dummy`` on every phase, ``ph0`` included,
+                       since the dummy copies the divider's clock inverter
+veq                    the averaging circuit's reset switch (on, as with
+                       ``eq_en`` low) and its 10 fF output capacitor
+wires                  ``cwire`` on every phase, pulse and ``veq``
+====================== ==================================================
+
+One kick run per corner starts the ring at band 0 from alternate rails, as
+the former ring deck did, and runs about eight cycles. Its last node
+voltages then start all sixteen tuning points, which run side by side. A
+ring started from another band's waveform settles within its first cycle,
+so each point is timed on ``ph0`` over three cycles after its second
+rising edge. The stop time comes from the kick's period and the nominal
+19% band step and 1.35 window ratio. A point that ends with too few edges
+is run again, sized from the edges it did show.
+
+We compared the bench with the former ring deck at tt, which ran the
+sixteen transients one after another in one ngspice from rest, with the
+whole multiplier, divider and equalizer as loads. Both runs are of this
+design at tt (former deck: 947 s CPU, new bench: 167 s CPU, one slot):
+
+=================== ============ ============ ==========
+Figure              Former deck  Ring bench   Change
+=================== ============ ============ ==========
+fmin_mhz            394.58       395.38       +0.20%
+fmax_mhz            1805.33      1821.10      +0.87%
+overlap_pct         31.80        31.24        -0.56 points
+f0_lo_mhz           1369.31      1390.90      +1.58%
+f3_lo_mhz           809.05       815.91       +0.85%
+f3_hi_mhz           1070.64      1076.70      +0.57%
+kv0_mhz_per_v       1453.38      1434.00      -1.33%
+kv3_mhz_per_v       871.94       869.11       -0.32%
+kv7_mhz_per_v       417.48       417.74       +0.06%
+ring_power_mw       4.11         4.16         +1.00%
+=================== ============ ============ ==========
+
+Every figure the bench prints stays within 2% (frequencies, Kv and power)
+or one point (overlap) of the former deck's. The differences all have one
+sign and grow with frequency, and they come from the former deck, not
+from the working copies. That deck started every transient from rest with
+``uic``, so ``veq`` fell to about 218 mV in the first cycle and took some
+25 cycles to return to ``vmid``, and its timed cycles 6 to 9 fell inside
+that recovery. Run for 39 cycles at band 0, the former deck's circuit
+settles at 1819.8 MHz (top of the window) and 1389.2 MHz (bottom), which
+the ring bench matches to within 0.07% and 0.12%.
