@@ -448,9 +448,8 @@ def lock_in(corner, target):
     """Tuning points, then the settling run beside the transistor pre-run.
 
     The pre-run holds the filter at the lock voltage of the tuning fit, since
-    the settling run's locked state is not known yet. The two differ by a
-    fraction of a millivolt, which moves the first fb edge by about a
-    picosecond.
+    the settling run's locked state is not known yet. At tt the two differed
+    by 7 uV, far too little to move the first fb edge.
     """
     began = time.time()
     phases, at_mid, ring_cpu = band_counts(corner)

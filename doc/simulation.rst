@@ -102,3 +102,46 @@ from the working copies. That deck started every transient from rest with
 that recovery. Run for 39 cycles at band 0, the former deck's circuit
 settles at 1819.8 MHz (top of the window) and 1389.2 MHz (bottom), which
 the ring bench matches to within 0.07% and 0.12%.
+
+Loop bench
+----------
+
+The loop bench (``make loop``, or ``python3 -m clockgen.loopbench loop
+--corner tt``) runs in four steps, each of which waits for the one before:
+
+1. One kick of the ring on its working copies, as in the ring bench, and
+   from its state all eight bands at ``vmid``, side by side. These counts
+   only choose the band nearest 1 GHz, so the cheaper deck serves.
+2. Six points of the chosen band on the whole oscillator core, side by
+   side: both ends of the window and four points 10 mV apart around the
+   lock voltage that the band count and a gain of 0.9 f per volt predict.
+   The lock then falls between two points at most 20 mV apart, where the
+   curve is straight to far better than the 0.3 mV that the settling run
+   needs. Only if it does not are secant points added, one at a time.
+3. The behavioural settling run, beside the transistor pre-run that finds
+   the first fb edge after 4 ns and the reference's delay to the PFD.
+4. The ten transistor reference cycles started in lock.
+
+Every transistor run starts with the ring already oscillating. The
+operating point is solved with the ten phases held at the kicked ring's
+values, which also breaks the ring's metastable point, and the transient
+starts from those values with ``uic``. The nodes held this way are listed
+in one place, ``held_nodes()`` in the loop bench, for the tuning points and
+for the locked start alike, so a new slow node (a coarse tuning node, say)
+is added there once.
+
+Each curve point counts one whole divider cycle (eight ring cycles) after
+its second rising edge. With the equalizer off its switches still run
+once per divider cycle and disturb ``veq``, and at tt the ring's period
+swings by about 0.6% over each divider cycle. Timed over five cycles, a
+point read 947.6 or 948.7 MHz depending on where the divider cycle began,
+and over eight cycles 949.0 and 949.2 MHz (band 3 at ``vmid``, tt).
+
+The pre-run needs the filter's locked state, which the settling run has
+not yet given, so it holds both filter nodes at the lock voltage of the
+tuning fit. At tt the settling run's locked ``vctrl`` came out 0.007 mV
+from that voltage, which moves the first fb edge by far less than a
+picosecond.
+
+``held_error_ps`` is the largest magnitude of the PFD phase error over the
+ten transistor cycles (row short_held).
