@@ -16,7 +16,6 @@ import time
 
 import numpy as np
 
-from clockgen import deck as corner_deck
 from clockgen import measure, ringbench, sim, waveform
 from clockgen.sim import SimulationError
 
@@ -183,7 +182,7 @@ def held_nodes(vdd, osc, phases, filter_state=None):
 
 
 def tune_point(corner, phases, band, vctrl, tag, count, period):
-    """Ring frequency over count cycles after the first rise; period sizes the run."""
+    """Ring frequency over count cycles from the second rising edge; period sizes the run."""
     vdd = corner.vdd
     name = f"tune_b{band}_{tag}"
     body = (f"vdd vdd 0 {vdd}\n"
@@ -238,7 +237,6 @@ def tuning_curve(corner, phases, at_mid, target):
     band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
 
     period = 1 / at_mid[band]
-
     guess = mid + (target - at_mid[band]) / (KV_PER_HZ * at_mid[band])
     near = [min(high, max(low, guess + k * NEAR_STEP)) for k in (-1.5, -0.5, 0.5, 1.5)]
     points = [(band, low, "low", DIVIDE, period * half_window),
