@@ -113,11 +113,12 @@ The loop bench (``make loop``, or ``python3 -m clockgen.loopbench loop
    from its state all eight bands at ``vmid``, side by side. These counts
    only choose the band nearest 1 GHz, so the cheaper deck serves.
 2. Six points of the chosen band on the whole oscillator core, side by
-   side: both ends of the window and four points 10 mV apart around the
-   lock voltage that the band count and a gain of 0.9 f per volt predict.
-   The lock then falls between two points at most 20 mV apart, where the
-   curve is straight to far better than the 0.3 mV that the settling run
-   needs. Only if it does not are secant points added, one at a time.
+   side: both ends of the window and four points 15 mV apart around the
+   lock voltage that the band count and a gain of one f per volt predict
+   (993 MHz/V was measured at the 1 GHz lock at tt). The lock then falls
+   between two points at most 15 mV apart, where the curve is straight to
+   far better than the 0.3 mV that the settling run needs. Only if it does
+   not are secant points added, one at a time.
 3. The behavioural settling run, beside the transistor pre-run that finds
    the first fb edge after 4 ns and the reference's delay to the PFD.
 4. The ten transistor reference cycles started in lock.
