@@ -109,8 +109,8 @@ def period_guess(kick_period, band, end):
     return guess * {"lo": WINDOW_RATIO, "mid": WINDOW_RATIO ** 0.5, "hi": 1.0}[end]
 
 
-def point_job(corner, state, band, end, period, attempt):
-    step = min(MAX_STEP, period / STEPS_PER_CYCLE) * 0.6 ** attempt
+def point_job(corner, state, band, end, period, finer):
+    step = min(MAX_STEP, period / STEPS_PER_CYCLE) * 0.6 ** finer
     stop = (SKIP_RISES + COUNTED + 1) * period * STOP_MARGIN
     vectors = [f"v({phase})" for phase in PHASES] + ["i(vring)"]
     text = corner.deck(f"ring tuning point, band {band}, {end} end of the window",
@@ -146,31 +146,36 @@ def judge(corner, job):
     return {"frequency": frequency, "ring_current": ring_current, "in_order": in_order}, rises
 
 
+def tuning_point(corner, state, kick_period, band, end):
+    """One point, repeated with a finer step when it fails and longer when it shows too few cycles."""
+    period = period_guess(kick_period, band, end)
+    failures = []
+    cpu = 0.0
+    finer = 0
+    for _ in range(ATTEMPTS):
+        job = point_job(corner, state, band, end, period, finer)
+        try:
+            sim.run(job)
+        except SimulationError as failure:
+            failures.append(str(failure))
+            finer += 1
+            continue
+        finally:
+            cpu += job.cpu_s
+        result, rises = judge(corner, job)
+        if result is not None:
+            result["cpu_s"] = cpu
+            return result
+        failures.append(f"{job.name}: {len(rises)} rising edges")
+        period = float(rises[-1] - rises[0]) / (len(rises) - 1) if len(rises) >= 2 else 2 * period
+    raise SimulationError(f"band {band} {end}: no good run in {ATTEMPTS} attempts ({'; '.join(failures)})")
+
+
 def tuning_points(corner, state, kick_period, points):
-    """(band, end) points side by side; a run with too few cycles is repeated longer."""
-    periods = {point: period_guess(kick_period, *point) for point in points}
-    results = {}
-    for attempt in range(ATTEMPTS):
-        jobs = {point: point_job(corner, state, *point, periods[point], attempt)
-                for point in points if point not in results}
-        if not jobs:
-            break
-        sim.run_all(jobs.values())
-        for point, job in jobs.items():
-            result, rises = judge(corner, job)
-            if result is None:
-                if len(rises) >= 2:
-                    periods[point] = float(rises[-1] - rises[0]) / (len(rises) - 1)
-                else:
-                    periods[point] *= 2
-                continue
-            result["cpu_s"] = job.cpu_s
-            result["wall_s"] = job.wall_s
-            results[point] = result
-    missing = [f"band {band} {end}" for band, end in points if (band, end) not in results]
-    if missing:
-        raise SimulationError("too few ring cycles after the repeats: " + ", ".join(missing))
-    return results
+    """(band, end) points side by side: {(band, end): result}."""
+    results = sim.together([lambda point=point: tuning_point(corner, state, kick_period, *point)
+                            for point in points])
+    return dict(zip(points, results))
 
 
 def overlap_pct(low, high):
