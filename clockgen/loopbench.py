@@ -51,7 +51,7 @@ JUDGED_CYCLES = 16
 ENABLE_AT = 1e-9
 FIRST_EDGE_AFTER = 4e-9
 PRE_STOP = 15e-9
-PROBE_EDGE = 14e-9
+PROBE_EDGE = 1e-9
 SHORT_CYCLES = 10
 MAX_STEP = 4e-12
 MIN_ERROR_SPREAD = 2e-12
@@ -79,12 +79,14 @@ def signal(data, name):
     return data[name]
 
 
-def control(stop, max_step, vectors, chgtol=CHGTOL):
+def control(stop, max_step, vectors, chgtol=CHGTOL, breaks=""):
+    """Transient with uic and its waves; breaks are ngspice lines that stop and resume it."""
     names = " ".join(vectors)
     return (".control\n"
             f"option rshunt={TRAN_SHUNT:g} chgtol={chgtol:g}\n"
             f"save {names}\n"
             f"tran 1p {stop:.12g} 0 {max_step:.6g} uic\n"
+            + breaks +
             "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"wrdata wave.txt {names}\n"
             ".endc\n")
@@ -296,12 +298,17 @@ def front_body(vdd, cp_en_at):
             "rref refsrc ref 1k\n")
 
 
-def settle(corner, curve, target, chgtol=CHGTOL, name="settle"):
+def settle(corner, curve, target, chgtol=CHGTOL, name="settle", step_cycles=STEP_CYCLES):
+    """Behavioural settling run: locked state and static offset, then the step's lock error.
+
+    With step_cycles=0 the run ends just after the step, which gives the
+    locked state in a third of the time.
+    """
     vdd = corner.vdd
     vlock = invert(curve, target)
     first = 2e-9
     edges = [first + k * TREF for k in range(SETTLE_CYCLES)]
-    edges += [first + k * TREF - PHASE_STEP for k in range(SETTLE_CYCLES, SETTLE_CYCLES + STEP_CYCLES + 1)]
+    edges += [first + k * TREF - PHASE_STEP for k in range(SETTLE_CYCLES, SETTLE_CYCLES + step_cycles + 1)]
     stop = edges[-1] + TREF / 2
     # the first fb edge meets the first reference edge at the PFD
     phase0 = -(first + 30e-12) * target / DIVIDE
@@ -325,10 +332,12 @@ def settle(corner, curve, target, chgtol=CHGTOL, name="settle"):
     at = edges[SETTLE_CYCLES] - TREF / 2
     state = {"vctrl": float(np.interp(at, t, signal(data, "v(vctrl)")[1])),
              "n1": float(np.interp(at, t, signal(data, "v(xfront.xlpf.n1)")[1]))}
-    return {"vlock_fit": vlock, "errors_before": before, "errors_after": after,
-            "state": state, "cpu_s": cpu,
-            "lock_error_ps": measure.lock_error(after, JUDGED_CYCLES) * 1e12,
-            "static_offset_ps": float(np.mean(before[-JUDGED_CYCLES:])) * 1e12}
+    result = {"vlock_fit": vlock, "errors_before": before, "errors_after": after,
+              "state": state, "cpu_s": cpu,
+              "static_offset_ps": float(np.mean(before[-JUDGED_CYCLES:])) * 1e12}
+    if step_cycles:
+        result["lock_error_ps"] = measure.lock_error(after, JUDGED_CYCLES) * 1e12
+    return result
 
 
 # transistor runs
@@ -351,23 +360,44 @@ def locked_start(corner, band, filter_state, phases, name):
 
 
 def first_fb_edge(corner, band, filter_state, phases):
-    """Pre-run: when fb first rises, and how late the reference reaches the PFD."""
+    """Pre-run: when fb first rises after FIRST_EDGE_AFTER, and how late the reference reaches the PFD.
+
+    The run stops at that fb edge. The probe edge of the reference comes
+    first, while cp_en still holds the PFD in reset, so it cannot disturb
+    the loop.
+    """
     vdd = corner.vdd
     start = locked_start(corner, band, filter_state, phases, "prerun")
     wave = f"pwl({pulse_train([PROBE_EDGE], vdd)})"
+    half = vdd / 2
+    # Stopped at FIRST_EDGE_AFTER, the run goes on until fb is low, then
+    # until it rises. Each stop must be deleted before the run resumes.
+    breaks = ("delete all\n"
+              "let fb_now = v(fb)[length(time) - 1]\n"
+              f"if fb_now > {half:g}\n"
+              f"  stop when v(fb) < {half:g}\n"
+              "  resume\n"
+              "  delete all\n"
+              "end\n"
+              f"stop when v(fb) > {half:g}\n"
+              "resume\n")
     body = transistor_body(corner, band, wave) + start + \
-        control(PRE_STOP, MAX_STEP, ["v(ref)", "v(fb)"])
-    data, cpu = ngspice(corner, "prerun", corner.deck("transistor pre-run", body), PRE_STOP)
+        f".control\nstop when time > {FIRST_EDGE_AFTER:g}\n.endc\n" + \
+        control(PRE_STOP, MAX_STEP, ["v(ref)", "v(fb)"], breaks=breaks)
+    folder, cpu = ngspice(corner, "prerun", corner.deck("transistor pre-run", body))
+    data = waveform.read_wrdata(folder / sim.WAVE)
     t, fb = signal(data, "v(fb)")
     _, ref = signal(data, "v(ref)")
-    rises = waveform.crossings(t, fb, vdd / 2, "rise")
-    rises = rises[(rises > FIRST_EDGE_AFTER) & (rises < PROBE_EDGE)]
+    rises = waveform.crossings(t, fb, half, "rise")
+    rises = rises[rises > FIRST_EDGE_AFTER]
     if not len(rises):
-        raise SimulationError("fb never rose in the pre-run")
-    ref_rises = waveform.crossings(t, ref, vdd / 2, "rise")
+        raise SimulationError(f"fb never rose after {FIRST_EDGE_AFTER * 1e9:g} ns in the pre-run "
+                              f"(it ran to {t[-1] * 1e9:.3f} ns)")
+    ref_rises = waveform.crossings(t, ref, half, "rise")
     if not len(ref_rises):
         raise SimulationError("the reference probe edge never reached the PFD")
-    return {"fb_first": float(rises[0]), "ref_delay": float(ref_rises[0] - PROBE_EDGE), "cpu_s": cpu}
+    return {"fb_first": float(rises[0]), "ref_delay": float(ref_rises[0] - PROBE_EDGE), "cpu_s": cpu,
+            "stop": float(t[-1])}
 
 
 def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_error, chgtol=CHGTOL):
@@ -443,11 +473,12 @@ def figure(name, value):
 
 
 def lock_in(corner, target):
-    """Tuning points, then the settling run beside the transistor pre-run.
+    """Tuning points, then the settling run up to its step beside the transistor pre-run.
 
     The pre-run holds the filter at the lock voltage of the tuning fit, since
-    the settling run's locked state is not known yet. At tt the two differed
-    by 7 uV, far too little to move the first fb edge.
+    the locked state is not known yet. At tt the two differed by 7 uV, far
+    too little to move the first fb edge. The whole settling run is left to
+    go beside the transistor runs.
     """
     began = time.time()
     phases, at_mid, ring_cpu = band_counts(corner)
@@ -461,13 +492,24 @@ def lock_in(corner, target):
     began = time.time()
     vlock = invert(curve, target)
     locked, probe = sim.together([
-        lambda: settle(corner, curve, target),
+        lambda: settle(corner, curve, target, name="locked", step_cycles=0),
         lambda: first_fb_edge(corner, band, {"vctrl": vlock, "n1": vlock}, phases)])
-    note(f"run settle and pre-run side by side: CPU {locked['cpu_s']:.0f} s and {probe['cpu_s']:.0f} s, "
-         f"wall {time.time() - began:.0f} s; first fb edge at {probe['fb_first'] * 1e9:.4f} ns, "
-         f"reference delay {probe['ref_delay'] * 1e12:.1f} ps, settled vctrl "
-         f"{(locked['state']['vctrl'] - vlock) * 1e3:+.3f} mV from the fit")
+    note(f"run locked (the settling run up to its step) and pre-run side by side: CPU {locked['cpu_s']:.0f} s "
+         f"and {probe['cpu_s']:.0f} s, wall {time.time() - began:.0f} s; first fb edge at "
+         f"{probe['fb_first'] * 1e9:.4f} ns, pre-run stopped at {probe['stop'] * 1e9:.3f} ns, reference delay "
+         f"{probe['ref_delay'] * 1e12:.1f} ps, locked vctrl {(locked['state']['vctrl'] - vlock) * 1e3:+.3f} mV "
+         "from the fit")
     return band, curve, phases, locked, probe
+
+
+def settle_note(settled, locked):
+    note("run settle (behavioural ring and divider fitted to the tuning runs, PFD, pump, bias "
+         f"and filter on transistors): locked at vctrl {settled['state']['vctrl']:.5f} V, "
+         f"n1 {settled['state']['n1']:.5f} V ({(settled['state']['vctrl'] - locked['state']['vctrl']) * 1e6:+.1f} "
+         f"uV from run locked), static offset {settled['static_offset_ps']:.2f} ps, "
+         f"{PHASE_STEP * 1e12:.0f} ps step, then errors "
+         + " ".join(f"{e * 1e12:.1f}" for e in settled["errors_after"][::8]) + " ps every 8 cycles, "
+         f"CPU {settled['cpu_s']:.0f} s")
 
 
 def step_agreement(corner, curve, locked):
@@ -481,21 +523,20 @@ def step_agreement(corner, curve, locked):
 def run_loop(corner):
     target = DIVIDE * FREF
     band, curve, phases, locked, probe = lock_in(corner, target)
-    note("run settle (behavioural ring and divider fitted to the tuning runs, PFD, pump, bias "
-         f"and filter on transistors): locked at vctrl {locked['state']['vctrl']:.5f} V, "
-         f"n1 {locked['state']['n1']:.5f} V, static offset {locked['static_offset_ps']:.2f} ps, "
-         f"{PHASE_STEP * 1e12:.0f} ps step, then errors "
-         + " ".join(f"{e * 1e12:.1f}" for e in locked["errors_after"][::8]) + " ps every 8 cycles")
+
+    # in lock: the first fb edge carries the settling run's static offset
+    settled, short = sim.together([
+        lambda: settle(corner, curve, target),
+        lambda: transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
+                               locked["static_offset_ps"] * 1e-12)])
+    settle_note(settled, locked)
     note(f"lock_error_ps from run settle, last {JUDGED_CYCLES} of {STEP_CYCLES} cycles after the step")
-    figure("lock_error_ps", locked["lock_error_ps"])
-    agreement = step_agreement(corner, curve, locked)
+    figure("lock_error_ps", settled["lock_error_ps"])
+    agreement = step_agreement(corner, curve, settled)
     if agreement is not None:
         note("step_agree_pct from the phase-domain model against run settle")
         figure("step_agree_pct", agreement)
 
-    # in lock: the first fb edge carries the settling run's static offset
-    short = transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
-                           locked["static_offset_ps"] * 1e-12)
     errors = short["errors"]
     gain = pump_gain(errors, short["charge"])
     note(f"run short ({SHORT_CYCLES} reference cycles, every block on transistors, started in lock): "
@@ -541,8 +582,10 @@ def run_full(corner, cycles):
     """The whole transistor deck over the full run, with its CPU time."""
     target = DIVIDE * FREF
     band, curve, phases, locked, probe = lock_in(corner, target)
-    result = transistor_run(corner, band, locked["state"], phases, probe, cycles, "full",
-                            locked["static_offset_ps"] * 1e-12 + PHASE_STEP)
+    settled, result = sim.together([
+        lambda: settle(corner, curve, target),
+        lambda: transistor_run(corner, band, locked["state"], phases, probe, cycles, "full",
+                               locked["static_offset_ps"] * 1e-12 + PHASE_STEP)])
     errors = result["errors"]
     summary = {
         "corner": corner.name, "cycles": cycles, "max_step_ps": MAX_STEP * 1e12,
@@ -552,7 +595,7 @@ def run_full(corner, cycles):
         "power_mw": result["power_mw"], "duty_min_pct": result["duty_min_pct"],
         "duty_max_pct": result["duty_max_pct"], "spur_dbc": result["spur_dbc"],
         "veq_mv": result["veq_mv"],
-        "settle_lock_error_ps": locked["lock_error_ps"], "band": band,
+        "settle_lock_error_ps": settled["lock_error_ps"], "band": band,
     }
     (corner.workdir / "summary.json").write_text(json.dumps(summary, indent=1))
     for name in ("cpu_s", "lock_error_ps", "power_mw", "duty_min_pct", "duty_max_pct"):
@@ -581,7 +624,8 @@ def run_chgtol(corner, candidate):
     target = DIVIDE * FREF
     band, curve, phases, locked, probe = lock_in(corner, target)
     phase_error = locked["static_offset_ps"] * 1e-12
-    trial_settle, reference, trial = sim.together([
+    settled, trial_settle, reference, trial = sim.together([
+        lambda: settle(corner, curve, target),
         lambda: settle(corner, curve, target, candidate, "settle_candidate"),
         lambda: transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
                                phase_error),
@@ -589,8 +633,8 @@ def run_chgtol(corner, candidate):
                                "short_candidate", phase_error, candidate)])
 
     rows = {"chgtol": (CHGTOL, candidate),
-            "lock_error_ps": (locked["lock_error_ps"], trial_settle["lock_error_ps"]),
-            "settle_cpu_s": (locked["cpu_s"], trial_settle["cpu_s"])}
+            "lock_error_ps": (settled["lock_error_ps"], trial_settle["lock_error_ps"]),
+            "settle_cpu_s": (settled["cpu_s"], trial_settle["cpu_s"])}
     ours, theirs = short_figures(reference), short_figures(trial)
     rows.update({name: (ours[name], theirs.get(name)) for name in ours})
     count = min(len(reference["clk_edges"]), len(trial["clk_edges"]))
