@@ -119,9 +119,12 @@ The loop bench (``make loop``, or ``python3 -m clockgen.loopbench loop
    between two points at most 15 mV apart, where the curve is straight to
    far better than the 0.3 mV that the settling run needs. Only if it does
    not are secant points added, one at a time.
-3. The behavioural settling run, beside the transistor pre-run that finds
-   the first fb edge after 4 ns and the reference's delay to the PFD.
-4. The ten transistor reference cycles started in lock.
+3. The behavioural settling run up to its 100 ps step, which gives the
+   locked state of the filter and the static phase offset, beside the
+   transistor pre-run. The pre-run finds the first fb edge after 4 ns and
+   the reference's delay to the PFD, and it stops at that fb edge.
+4. The ten transistor reference cycles started in lock, beside the whole
+   settling run that gives ``lock_error_ps``.
 
 Every transistor run starts with the ring already oscillating. The
 operating point is solved with the ten phases held at the kicked ring's
@@ -138,11 +141,47 @@ swings by about 0.6% over each divider cycle. Timed over five cycles, a
 point read 947.6 or 948.7 MHz depending on where the divider cycle began,
 and over eight cycles 949.0 and 949.2 MHz (band 3 at ``vmid``, tt).
 
-The pre-run needs the filter's locked state, which the settling run has
-not yet given, so it holds both filter nodes at the lock voltage of the
-tuning fit. At tt the settling run's locked ``vctrl`` came out 0.007 mV
-from that voltage, which moves the first fb edge by far less than a
-picosecond.
+The pre-run needs the filter's locked state, which is not known yet, so it
+holds both filter nodes at the lock voltage of the tuning fit. At tt the
+settling run's locked ``vctrl`` came out 0.007 mV from that voltage, which
+moves the first fb edge by far less than a picosecond. The pre-run stops
+itself at the fb edge (ngspice ``stop when`` and ``resume``), and its
+reference probe edge comes at 1 ns, while ``cp_en`` still holds the PFD in
+reset. At tt it found the same fb edge as the former 15 ns pre-run to
+0.1 ps and the same reference delay (10.1 ps), in 37 s of CPU instead of
+123 s. The settling run cut at its step took 66 s instead of 198 s.
 
 ``held_error_ps`` is the largest magnitude of the PFD phase error over the
 ten transistor cycles (row short_held).
+
+Charge tolerance
+----------------
+
+Every transient of the loop bench runs with ``chgtol=1e-19``, for the
+reason the ring bench gives. A looser 1e-17 runs faster, so we compared the
+two at tt with ``make chgtol``. Both settling runs start from the same
+fit, and both short runs from the same locked state and pre-run:
+
+=================================== ============ ============
+Figure                              1e-19        1e-17
+=================================== ============ ============
+lock_error_ps                       14.04        14.22
+held_error_ps                       240.59       237.41
+fb_count                            10           10
+pump_gain_ua                        14.787       14.788
+power_mw                            4.938        4.938
+duty_min_pct                        47.33        47.32
+duty_max_pct                        47.97        47.98
+spur_dbc                            none         none
+largest shift of a PFD phase error  .            3.9 ps
+largest shift of an output edge     .            4.7 ps
+CPU of the short run                744 s        526 s
+CPU of the settling run             198 s        188 s
+=================================== ============ ============
+
+Neither run gives a spur figure, because the ten cycles at tt are not in
+lock yet (the output runs at 40.0995 and 40.0974 times the reference).
+The looser tolerance makes the short run 1.4 times faster and leaves the
+pump, power, duty and count figures where they were, but it moves the
+phase errors by up to 3.9 ps. That is a sixth of the 25 ps that row
+short_held allows, so we keep 1e-19.
