@@ -60,7 +60,7 @@ def body(corner, band, end):
             f"xring {phases} vctrl {veq} {th} ring_vdd 0 ring\n"
             f"xloads {phases} {veq} vmid vdd 0 ring_loads\n"
             # A tight charge tolerance keeps the detectors' small nodes under
-            # truncation-error control; the default lets the step jump an edge.
+            # truncation-error control. With the default the step jumps their edges.
             ".options klu chgtol=1e-19\n")
 
 

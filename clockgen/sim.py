@@ -115,7 +115,7 @@ class Run:
 
 
 def run(job):
-    """Run one deck in its folder through the pool; raise on any failure.
+    """Run one deck in its folder through the pool, and raise on any failure.
 
     With job.stop set, the deck must write wave.txt by wrdata, and the last
     time written must reach the stop time.

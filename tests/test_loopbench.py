@@ -99,3 +99,14 @@ def test_snapshot_reads_node_voltages(tmp_path):
 def test_snapshot_rejects_bad_files(tmp_path, body):
     with pytest.raises((SimulationError, ValueError)):
         snapshot(write(tmp_path / "op.txt", body))
+
+
+# pre-run
+
+def test_breaks_follow_the_transient():
+    from clockgen.loopbench import control
+    text = control(15e-9, 4e-12, ["v(fb)"], breaks="delete all\nresume\n")
+    lines = text.splitlines()
+    assert lines.index("delete all") == lines.index("tran 1p 1.5e-08 0 4e-12 uic") + 1
+    assert lines.index("resume") < next(k for k, line in enumerate(lines) if line.startswith("wrdata"))
+    assert "chgtol=1e-19" in text
