@@ -2,7 +2,8 @@
 import numpy as np
 import pytest
 
-from clockgen.loopbench import SimulationError, held_error, held_nodes, invert, pump_gain, snapshot
+from clockgen.loopbench import (SimulationError, control, held_error, held_nodes, invert, pump_gain,
+                                snapshot)
 
 PS = 1e-12
 FC = 1e-15
@@ -104,7 +105,6 @@ def test_snapshot_rejects_bad_files(tmp_path, body):
 # pre-run
 
 def test_breaks_follow_the_transient():
-    from clockgen.loopbench import control
     text = control(15e-9, 4e-12, ["v(fb)"], breaks="delete all\nresume\n")
     lines = text.splitlines()
     assert lines.index("delete all") == lines.index("tran 1p 1.5e-08 0 4e-12 uic") + 1
