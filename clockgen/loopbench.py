@@ -12,6 +12,7 @@ import json
 import os
 import pathlib
 import sys
+import threading
 import time
 
 import numpy as np
@@ -60,9 +61,12 @@ TRAN_SHUNT = 1e12
 CHGTOL = 1e-19
 
 
-def ngspice(corner, name, text, expect_stop=None):
-    """Run one deck in its own folder; with expect_stop, return its waves checked to that time."""
-    job = sim.run(sim.Run(name, text, corner.workdir / name, expect_stop))
+def ngspice(corner, name, text, expect_stop=None, started=None):
+    """Run one deck in its own folder; with expect_stop, return its waves checked to that time.
+
+    started, a threading.Event, is set once the run holds its slot.
+    """
+    job = sim.run(sim.Run(name, text, corner.workdir / name, expect_stop, started))
     if expect_stop is None:
         return job.folder, job.cpu_s
     return job.data, job.cpu_s
@@ -400,7 +404,8 @@ def first_fb_edge(corner, band, filter_state, phases):
             "stop": float(t[-1])}
 
 
-def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_error, chgtol=CHGTOL):
+def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_error, chgtol=CHGTOL,
+                   started=None):
     """The whole deck from the locked state, with its first fb edge phase_error late."""
     vdd = corner.vdd
     initial = locked_start(corner, band, locked, phases, f"{name}_start")
@@ -414,7 +419,8 @@ def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_erro
     body = transistor_body(corner, band, f"pwl({pulse_train(edges, vdd)})", first - 1e-9) + initial + \
         control(stop, MAX_STEP, vectors, chgtol)
     began = time.time()
-    data, cpu = ngspice(corner, name, corner.deck(f"transistor loop, {cycles} reference cycles", body), stop)
+    data, cpu = ngspice(corner, name, corner.deck(f"transistor loop, {cycles} reference cycles", body), stop,
+                        started)
     wall = time.time() - began
 
     t, ref = signal(data, "v(ref)")
@@ -524,11 +530,19 @@ def run_loop(corner):
     target = DIVIDE * FREF
     band, curve, phases, locked, probe = lock_in(corner, target)
 
-    # in lock: the first fb edge carries the settling run's static offset
-    settled, short = sim.together([
-        lambda: settle(corner, curve, target),
-        lambda: transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
-                               locked["static_offset_ps"] * 1e-12)])
+    # In lock, the first fb edge carries the settling run's static offset. The
+    # short run is the longest, so the whole settling run waits until it holds
+    # its slot and never takes the last free one from it.
+    started = threading.Event()
+
+    def short_run():
+        try:
+            return transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
+                                  locked["static_offset_ps"] * 1e-12, started=started)
+        finally:
+            started.set()
+
+    settled, short = sim.together([lambda: started.wait() and settle(corner, curve, target), short_run])
     settle_note(settled, locked)
     note(f"lock_error_ps from run settle, last {JUDGED_CYCLES} of {STEP_CYCLES} cycles after the step")
     figure("lock_error_ps", settled["lock_error_ps"])

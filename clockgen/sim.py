@@ -103,11 +103,12 @@ def slot():
 class Run:
     """One ngspice deck and what its run left."""
 
-    def __init__(self, name, text, folder, stop=None):
+    def __init__(self, name, text, folder, stop=None, started=None):
         self.name = name
         self.text = text
         self.folder = pathlib.Path(folder)
         self.stop = stop
+        self.started = started
         self.data = None
         self.cpu_s = 0.0
         self.wall_s = 0.0
@@ -130,6 +131,8 @@ def run(job):
         began = time.time()
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=job.folder,
                                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        if job.started is not None:
+            job.started.set()
         # wait4 rather than wait, for this child's own CPU time while other threads run theirs
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)

@@ -102,3 +102,11 @@ def test_run_all_keeps_order_and_raises_after_every_run(pool):
     with pytest.raises(sim.SimulationError, match="late"):
         sim.run_all(mixed)
     assert mixed[0].data is not None
+
+
+def test_started_is_set_once_the_run_holds_its_slot(pool):
+    started = threading.Event()
+    job = sim.Run("rc", RC_DECK.format(stop="2n"), pool / "started", stop=2e-9, started=started)
+    assert not started.is_set()
+    sim.run(job)
+    assert started.is_set()
