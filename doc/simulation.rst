@@ -185,3 +185,60 @@ The looser tolerance makes the short run 1.4 times faster and leaves the
 pump, power, duty and count figures where they were, but it moves the
 phase errors by up to 3.9 ps. That is a sixth of the 25 ps that row
 short_held allows, so we keep 1e-19.
+
+Time per corner
+---------------
+
+Each run folder keeps its own CPU and wall time, so the figures below add
+up single runs. "Critical path" is the sum, over the bench's steps, of
+the longest run in each step, which is the wall time the bench needs when
+enough slots are free. The runs were made on this machine while other
+work shared its eight cores, so their wall times are up to 1.4 times their
+CPU times.
+
+Ring bench (``CLOCKGEN_SLOTS=1 python3 -m clockgen.ringbench --corner tt``,
+and ``CLOCKGEN_SLOTS=2`` for ss and ff):
+
+======  ========  ====================  =============================
+Corner  CPU       Wall as run           Critical path (kick + point)
+======  ========  ====================  =============================
+tt      167 s     161 s, one slot       about 30 s
+ss      213 s     354 s, shared slots   6 s + 43 s
+ff      137 s     171 s, shared slots   31 s + 11 s
+======  ========  ====================  =============================
+
+The former ring deck took 947 s of CPU at tt, all of it on one core.
+
+Loop bench (``CLOCKGEN_SLOTS=2 python3 -m clockgen.loopbench loop --corner
+tt``, and the same at ss). The tt run is of the bench as it stands. The ss
+run was made one step earlier, with the whole settling run ahead of the
+short run and a 15 ns pre-run, so its third step is estimated from those
+two runs (a third of the settling run, and the pre-run up to its fb edge
+at 7.66 ns).
+
+===========================================  ================  ================
+Step                                          tt: CPU, longest  ss: CPU, longest
+===========================================  ================  ================
+ring kick, then eight band counts             92 s, 16 + 19 s   105 s, 5 + 20 s
+six curve points with operating points        580 s, 135 s      470 s, 132 s
+settling run to its step, beside pre-run      105 s, 63 s       about 130 s, 75 s
+short run with operating point                663 s, 665 s      602 s, 639 s
+whole settling run, beside the short run      188 s             214 s
+whole bench                                   1626 s            about 1440 s
+critical path                                 898 s (15 min)    about 870 s (14.5 min)
+===========================================  ================  ================
+
+The ten transistor cycles are two thirds of the bench's CPU time and
+almost three quarters of its critical path, and nothing else can start
+before the locked state is known. The bench therefore needs about
+15 minutes at tt with enough free slots, against the 22.5 minutes that
+half of its 45-minute limit allows. The wall times as run were 28.7 minutes
+(tt) and 24.9 minutes (ss), because the two runs shared two slots with
+each other and with other work on the machine.
+
+Started together, the ring and loop benches of all three corners need
+about 9 core-minutes for the ring and 75 core-minutes for the loop. The
+curve points of three corners (18 runs of up to two minutes) then share
+eight slots, which adds about three minutes to each loop bench, so we
+expect about 18 minutes at tt while the rest of CI runs. That has not
+been measured, since no whole CI run was made.
