@@ -222,22 +222,22 @@ Step                                          tt: CPU, longest  ss: CPU, longest
 ring kick, then eight band counts             92 s, 16 + 19 s   105 s, 5 + 20 s
 six curve points with operating points        580 s, 135 s      470 s, 132 s
 settling run to its step, beside pre-run      105 s, 63 s       about 130 s, 75 s
-short run with operating point                663 s, 665 s      602 s, 639 s
+short run with operating point                662 s, 665 s      602 s, 638 s
 whole settling run, beside the short run      188 s             214 s
-whole bench                                   1626 s            about 1440 s
+whole bench                                   1626 s            about 1530 s
 critical path                                 898 s (15 min)    about 870 s (14.5 min)
 ===========================================  ================  ================
 
-The ten transistor cycles are two thirds of the bench's CPU time and
-almost three quarters of its critical path, and nothing else can start
-before the locked state is known. The bench therefore needs about
+The ten transistor cycles are two fifths of the bench's CPU time and
+almost three quarters of its critical path (665 of 898 s at tt), and
+they cannot start before the locked state is known. The bench therefore needs about
 15 minutes at tt with enough free slots, against the 22.5 minutes that
 half of its 45-minute limit allows. The wall times as run were 28.7 minutes
 (tt) and 24.9 minutes (ss), because the two runs shared two slots with
 each other and with other work on the machine.
 
 Started together, the ring and loop benches of all three corners need
-about 9 core-minutes for the ring and 75 core-minutes for the loop. The
+about 9 core-minutes for the ring and 78 core-minutes for the loop. The
 curve points of three corners (18 runs of up to two minutes) then share
 eight slots, which adds about three minutes to each loop bench, so we
 expect about 18 minutes at tt while the rest of CI runs. That has not
