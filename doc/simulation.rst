@@ -31,9 +31,9 @@ Variable              Meaning                                     Default
                                                                   ``/tmp/clockgen-slots-<uid>``
 ===================== =========================================== ==========================================
 
-Note that the pool only knows the runs that go through it. The block
-benches that signoff runs as plain decks take cores of their own, so
-while those run the benches here can see fewer free cores than slots.
+Note that the pool only knows the runs that go through it. Benches that
+signoff runs as plain decks take cores of their own, so while those run
+the benches here can see fewer free cores than slots.
 While designing we set ``CLOCKGEN_SLOTS=2`` so that one bench does not
 take the whole machine.
 
@@ -48,7 +48,7 @@ power at band 0 with the highest ``vctrl``.
 
 The ring carries working copies of its loads (``spice/ring_loads.sp``)
 instead of the whole multiplier, divider and equalizer. Each copy keeps
-exactly the devices whose gates or channels a ring node sees:
+the devices whose gates or channels a ring node sees:
 
 ====================== ==================================================
 Load                   Working copy
@@ -152,7 +152,27 @@ reset. At tt it found the same fb edge as the former 15 ns pre-run to
 123 s. The settling run cut at its step took 66 s instead of 198 s.
 
 ``held_error_ps`` is the largest magnitude of the PFD phase error over the
-ten transistor cycles (row short_held).
+ten transistor cycles (row short_held). The figures of the two runs
+recorded under Time per corner are these:
+
+==================  ===========  ===========
+Figure              tt           ss
+==================  ===========  ===========
+lock_error_ps       13.83        14.20
+held_error_ps       242.33       90.58
+fb_count            10           10
+pump_gain_ua        14.78        11.99
+power_mw            4.938        3.233
+duty_min_pct        47.31        48.14
+duty_max_pct        47.96        48.73
+spur_dbc            none         none
+==================  ===========  ===========
+
+The held error is far over its 25 ps at both corners, because the ten
+cycles drift away from lock after the equalizer's enable (finding R3-1 of
+the design review). At tt the phase error runs from -10.0 ps to -242.3 ps,
+and at ss from -11.1 ps to +90.6 ps, and the spur fit finds the output at
+40.0995 and 39.9454 times the reference.
 
 Charge tolerance
 ----------------
@@ -173,8 +193,8 @@ power_mw                            4.938        4.938
 duty_min_pct                        47.33        47.32
 duty_max_pct                        47.97        47.98
 spur_dbc                            none         none
-largest shift of a PFD phase error  .            3.9 ps
-largest shift of an output edge     .            4.7 ps
+largest shift of a PFD phase error  reference    3.9 ps
+largest shift of an output edge     reference    4.7 ps
 CPU of the short run                744 s        526 s
 CPU of the settling run             198 s        188 s
 =================================== ============ ============
