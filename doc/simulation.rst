@@ -172,7 +172,7 @@ The held error is far over its 25 ps at both corners, because the ten
 cycles drift away from lock after the equalizer's enable (finding R3-1 of
 the design review). At tt the phase error runs from -10.0 ps to -242.3 ps,
 and at ss from -11.1 ps to +90.6 ps, and the spur fit finds the output at
-40.0995 and 39.9454 times the reference.
+40.1004 and 39.9454 times the reference.
 
 Charge tolerance
 ----------------
