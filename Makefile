@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails band-hold loop-full bench plots clean
+.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails band-hold loop-full bench plots clean chgtol
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -50,6 +50,10 @@ band-hold:
 
 loop-full:
 	$(PYTHON) -m clockgen.loopbench full --corner $(CORNER)
+
+# the transistor runs at the bench's charge tolerance and at a looser one
+chgtol:
+	$(PYTHON) -m clockgen.loopbench chgtol --corner $(CORNER)
 
 bench:
 	$(PYTHON) -m clockgen.deck benches/$(B).sp --corner $(CORNER)

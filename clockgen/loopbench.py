@@ -3,21 +3,22 @@
     python3 -m clockgen.loopbench loop              under signoff, as a command bench
     python3 -m clockgen.loopbench loop --corner tt  outside signoff
     python3 -m clockgen.loopbench full --corner tt  the whole transistor loop over 64 cycles
+    python3 -m clockgen.loopbench chgtol --corner tt  the transistor runs at two charge tolerances
 """
 import argparse
+import importlib
+import importlib.util
 import json
-import math
 import os
 import pathlib
-import resource
-import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
 
-from clockgen import deck as corner_deck
-from clockgen import measure, waveform
+from clockgen import measure, ringbench, sim, waveform
+from clockgen.sim import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["pfd", "cp", "cp_amp", "bias", "lpf", "ring_stage", "dvvc", "avg",
@@ -35,10 +36,12 @@ PHASE_STEP = 100e-12
 SPINE_LOAD = 200e-15
 
 # tuning runs
-TUNE_SETTLE = 4.5e-9
-TUNE_STOP = 10e-9
+TUNE_STEP = 2e-12
+TUNE_MARGIN = 1.15
+KV_PER_HZ = 1.0
+NEAR_STEP = 15e-3
+BRACKET = 20e-3
 REFINE_POINTS = 3
-BAND_STEP = 1.19
 
 # behavioural settling run
 SETTLE_CYCLES = 32
@@ -49,95 +52,29 @@ JUDGED_CYCLES = 16
 ENABLE_AT = 1e-9
 FIRST_EDGE_AFTER = 4e-9
 PRE_STOP = 15e-9
-PROBE_EDGE = 14e-9
+PROBE_EDGE = 1e-9
 SHORT_CYCLES = 10
 MAX_STEP = 4e-12
 MIN_ERROR_SPREAD = 2e-12
 OP_SHUNTS = (1e10, 1e9)
 TRAN_SHUNT = 1e12
+CHGTOL = 1e-19
 
 
-class SimulationError(RuntimeError):
-    pass
+def ngspice(corner, name, text, expect_stop=None, started=None):
+    """Run one deck in its own folder; with expect_stop, return its waves checked to that time.
 
-
-class Corner:
-    """Where the models, cells and corner values come from."""
-
-    def __init__(self, name, vdd, cscale, workdir, header, netlist):
-        self.name = name
-        self.vdd = float(vdd)
-        self.cscale = float(cscale)
-        self.workdir = pathlib.Path(workdir)
-        self.header = header
-        self.netlist = netlist
-
-    @classmethod
-    def from_signoff(cls):
-        env = os.environ
-        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_CSCALE"], env["SIGNOFF_DIR"],
-                   f".include {env['SIGNOFF_HEADER']}\n",
-                   f".include {env['SIGNOFF_NETLIST']}\n")
-
-    @classmethod
-    def standalone(cls, name, workdir):
-        corner = corner_deck.corners()[name]
-        cells = "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in CELLS)
-        return cls(name, corner["vdd"], corner["params"]["cscale"], workdir,
-                   corner_deck.header(corner), cells)
-
-    def deck(self, title, body):
-        levels = "".join(f".include {ROOT / 'spice' / level}.sp\n" for level in LEVELS)
-        return f"* {title}\n{self.header}{self.netlist}{levels}{body}.end\n"
-
-
-def ngspice(corner, name, text, expect_stop=None):
-    """Run one deck in its own folder; with expect_stop, check the end time of wave.txt."""
-    folder = corner.workdir / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(corner_deck.spiceinit())
-    (folder / "run.sp").write_text(text)
-    (folder / "wave.txt").unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {folder}/run.log")
-    for line in log.splitlines():
-        if line.lstrip().lower().startswith("error") or "simulation(s) aborted" in line:
-            raise SimulationError(f"{name}: {line.strip()} (see {folder}/run.log)")
+    started, a threading.Event, is set once the run holds its slot.
+    """
+    job = sim.run(sim.Run(name, text, corner.workdir / name, expect_stop, started))
     if expect_stop is None:
-        return folder, cpu
-    data = waveform.read_wrdata(folder / "wave.txt")
-    end = min(float(t[-1]) for t, _ in data.values())
-    if end < expect_stop * (1 - 1e-6):
-        raise SimulationError(f"{name}: stopped at {end * 1e9:.3f} ns of {expect_stop * 1e9:.3f} ns")
-    return data, cpu
+        return job.folder, job.cpu_s
+    return job.data, job.cpu_s
 
 
 def snapshot(path):
     """Node voltages of the first row of a 'wrdata ... all' file."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    if len(lines) < 2:
-        raise SimulationError(f"{path}: no operating point was written")
-    names, values = lines[0].split(), lines[1].split()
-    if len(names) != len(values):
-        raise SimulationError(f"{path}: {len(names)} names against {len(values)} values")
-    state = {}
-    for node, text in zip(names, values):
-        if "#" in node or node == "time":
-            continue
-        value = float(text)
-        if not math.isfinite(value):
-            raise SimulationError(f"{path}: operating point of {node} is {text}")
-        state[node.lower()] = value
-    if not state:
-        raise SimulationError(f"{path}: the operating point holds no node voltages")
-    return state
+    return sim.node_voltages(path, 0)
 
 
 def signal(data, name):
@@ -146,12 +83,14 @@ def signal(data, name):
     return data[name]
 
 
-def control(stop, max_step, vectors):
+def control(stop, max_step, vectors, chgtol=CHGTOL, breaks=""):
+    """Transient with uic and its waves; breaks are ngspice lines that stop and resume it."""
     names = " ".join(vectors)
     return (".control\n"
-            f"option rshunt={TRAN_SHUNT:g} chgtol=1e-19\n"
+            f"option rshunt={TRAN_SHUNT:g} chgtol={chgtol:g}\n"
             f"save {names}\n"
-            f"tran 1p {stop:.6g} 0 {max_step:.6g} uic\n"
+            f"tran 1p {stop:.12g} 0 {max_step:.6g} uic\n"
+            + breaks +
             "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"wrdata wave.txt {names}\n"
             ".endc\n")
@@ -215,7 +154,41 @@ def pulse_train(edges, vdd, rise=20e-12, high=None):
 
 # tuning curve
 
-def tune_point(corner, band, vctrl, tag, stop=TUNE_STOP):
+def band_counts(corner):
+    """Every band at vmid on the ring's working-copy loads, and the phases of a ring in oscillation.
+
+    The counts only choose the band, so the cheaper ring bench deck serves.
+    Returns the phases, {band: frequency} and the CPU time.
+    """
+    ring_corner = sim.Corner(corner.name, corner.vdd, corner.cscale, corner.workdir / "ring",
+                             corner.header, corner.netlist, ringbench.LEVELS)
+    state, kick_period, kick_job = ringbench.kick(ring_corner)
+    results = ringbench.tuning_points(ring_corner, state, kick_period, [(band, "mid") for band in range(8)])
+    phases = {f"ph{k}": state[f"ph{k}"] for k in range(10)}
+    at_mid = {band: result["frequency"] for (band, _), result in results.items()}
+    return phases, at_mid, kick_job.cpu_s + sum(result["cpu_s"] for result in results.values())
+
+
+def held_nodes(vdd, osc, phases, filter_state=None):
+    """Nodes held through the operating point and set again at the start of the transient.
+
+    osc is the oscillator core's instance path. The ring starts from the
+    phases of a ring already in oscillation, which also breaks its
+    metastable operating point. The DVVCs' window latches start closed, as
+    they must for the equalizer's first update. filter_state, where given,
+    holds vctrl and the filter's n1 at their locked values.
+    """
+    held = {f"{osc}{node}": value for node, value in phases.items()}
+    held.update({f"{osc}xeq.window_b{n}": vdd for n in range(5)})
+    if filter_state is not None:
+        front = osc.rsplit("xosc.", 1)[0]
+        held[f"{front}vctrl"] = filter_state["vctrl"]
+        held[f"{front}xfront.xlpf.n1"] = filter_state["n1"]
+    return held
+
+
+def tune_point(corner, phases, band, vctrl, tag, count, period):
+    """Ring frequency over count cycles from the second rising edge; period sizes the run."""
     vdd = corner.vdd
     name = f"tune_b{band}_{tag}"
     body = (f"vdd vdd 0 {vdd}\n"
@@ -225,63 +198,72 @@ def tune_point(corner, band, vctrl, tag, stop=TUNE_STOP):
             + thermometer(band, vdd) + nsel_sources(vdd) +
             "xosc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd 0 clockgen_osc\n"
             f"cspine clkout 0 {SPINE_LOAD}\n")
-    kick = ring_kick(vdd, "xosc.")
-    state = initial_state(corner, name, body, kick)
-    body += start_from(state, kick) + control(stop, 2e-12, ["v(xosc.ph0)"])
-    data, _ = ngspice(corner, name, corner.deck("tuning point", body), stop)
-    t, v = signal(data, "v(xosc.ph0)")
-    edges = waveform.crossings(t, v, vdd / 2, "rise")
-    edges = edges[edges > TUNE_SETTLE]
-    if len(edges) < 4:
-        raise SimulationError(f"ring does not oscillate at band {band}, vctrl {vctrl:.3f} V")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    held = held_nodes(vdd, "xosc.", phases)
+    state = initial_state(corner, name, body, held)
+    cpu = 0.0
+    for attempt in range(2):
+        stop = (count + 2) * period * TUNE_MARGIN * 2 ** attempt
+        deck = body + start_from(state, held) + control(stop, TUNE_STEP, ["v(xosc.ph0)"])
+        data, spent = ngspice(corner, name, corner.deck("tuning point", deck), stop)
+        cpu += spent
+        t, v = signal(data, "v(xosc.ph0)")
+        edges = waveform.crossings(t, v, vdd / 2, "rise")
+        if len(edges) > count + 1:
+            return count / (edges[count + 1] - edges[1]), cpu
+    raise SimulationError(f"the ring made {max(len(edges) - 1, 0)} cycles of the {count + 1} due "
+                          f"at band {band}, vctrl {vctrl:.3f} V")
 
 
-def ring_kick(vdd, prefix):
-    """Start the ring from one phase high and its complement low.
+def tune_points(corner, phases, points):
+    """Tuning points side by side: {(band, vctrl): frequency}, and their CPU time.
 
-    The DVVCs' window latches start closed, as they must for the
-    equalizer's first update.
+    Each point is (band, vctrl, tag, count, period).
     """
-    held = {f"{prefix}ph0": vdd, f"{prefix}ph5": 0.0}
-    held.update({f"{prefix}xeq.window_b{n}": vdd for n in range(5)})
-    return held
+    calls = [lambda point=point: tune_point(corner, phases, *point) for point in points]
+    results = sim.together(calls)
+    return ({point[:2]: frequency for point, (frequency, _) in zip(points, results)},
+            sum(cpu for _, cpu in results))
 
 
-def tuning_curve(corner, target):
-    """Pick the band as the search would, then measure its curve around lock."""
+def tuning_curve(corner, phases, at_mid, target):
+    """Measure the curve of the band nearest the target around lock.
+
+    With the equalizer off its switches still run once per divider cycle and
+    disturb veq, and the ring's period swings by about half a percent over
+    each divider cycle (tt). Every point therefore counts one whole divider
+    cycle of ring cycles, which is also what the loop sees.
+
+    The points lie around the lock voltage that the band count and the
+    usual gain predict, so that the lock falls between two close points.
+    Only when it does not are further points run, one at a time.
+    """
     vdd = corner.vdd
     low, mid, high = 0.2, vdd / 2, vdd - 0.2
-    at_mid = {}
-    band = 3
-    for _ in range(4):
-        if band not in at_mid:
-            at_mid[band] = tune_point(corner, band, mid, "mid")
-        step = round(math.log(at_mid[band] / target) / math.log(BAND_STEP))
-        step = max(-1, min(1, step))
-        following = min(7, max(0, band + step))
-        if following == band or following in at_mid:
-            break
-        band = following
-    # the neighbour on the target's side, since a step search can stop one short
-    neighbour = band - 1 if at_mid[band] < target else band + 1
-    if 0 <= neighbour <= 7 and neighbour not in at_mid:
-        at_mid[neighbour] = tune_point(corner, neighbour, mid, "mid")
+    half_window = ringbench.WINDOW_RATIO ** 0.5
     band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
 
-    curve = {mid: at_mid[band]}
-    curve[low] = tune_point(corner, band, low, "low")
-    curve[high] = tune_point(corner, band, high, "high")
+    period = 1 / at_mid[band]
+    guess = mid + (target - at_mid[band]) / (KV_PER_HZ * at_mid[band])
+    near = [min(high, max(low, guess + k * NEAR_STEP)) for k in (-1.5, -0.5, 0.5, 1.5)]
+    points = [(band, low, "low", DIVIDE, period * half_window),
+              (band, high, "high", DIVIDE, period / half_window)]
+    points += [(band, v, f"near{k}", DIVIDE, 1 / target) for k, v in enumerate(near)]
+    curve, cpu = tune_points(corner, phases, points)
+    curve = {vctrl: frequency for (_, vctrl), frequency in curve.items()}
     if not min(curve.values()) <= target <= max(curve.values()):
         raise SimulationError(f"band {band} does not reach {target / 1e6:.1f} MHz: "
                               + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in sorted(curve.items())))
-    # secant steps until a measured point lies within a millivolt of lock
+
+    # secant steps until the lock lies between two close points
     for step in range(REFINE_POINTS):
         estimate = invert(curve, target)
-        if min(abs(estimate - v) for v in curve) < 1e-3:
+        below = max(v for v in curve if v <= estimate)
+        above = min(v for v in curve if v >= estimate)
+        if above - below <= BRACKET:
             break
-        curve[estimate] = tune_point(corner, band, estimate, f"near{step}")
-    return band, at_mid, curve
+        curve[estimate], spent = tune_point(corner, phases, band, estimate, f"refine{step}", DIVIDE, 1 / target)
+        cpu += spent
+    return band, curve, cpu
 
 
 def invert(curve, target):
@@ -320,12 +302,17 @@ def front_body(vdd, cp_en_at):
             "rref refsrc ref 1k\n")
 
 
-def settle(corner, curve, target):
+def settle(corner, curve, target, chgtol=CHGTOL, name="settle", step_cycles=STEP_CYCLES):
+    """Behavioural settling run: locked state and static offset, then the step's lock error.
+
+    With step_cycles=0 the run ends just after the step, which gives the
+    locked state in a third of the time.
+    """
     vdd = corner.vdd
     vlock = invert(curve, target)
     first = 2e-9
     edges = [first + k * TREF for k in range(SETTLE_CYCLES)]
-    edges += [first + k * TREF - PHASE_STEP for k in range(SETTLE_CYCLES, SETTLE_CYCLES + STEP_CYCLES + 1)]
+    edges += [first + k * TREF - PHASE_STEP for k in range(SETTLE_CYCLES, SETTLE_CYCLES + step_cycles + 1)]
     stop = edges[-1] + TREF / 2
     # the first fb edge meets the first reference edge at the PFD
     phase0 = -(first + 30e-12) * target / DIVIDE
@@ -335,10 +322,10 @@ def settle(corner, curve, target):
             "xosc vctrl fb vdd 0 osc_behav\n"
             + behavioural_osc(curve))
     held = {"vctrl": vlock, "xfront.xlpf.n1": vlock, "xosc.phase": phase0}
-    start = initial_state(corner, "settle", body, held)
+    start = initial_state(corner, name, body, held)
     body += start_from(start, held) + \
-        control(stop, MAX_STEP, ["v(ref)", "v(fb)", "v(vctrl)", "v(xfront.xlpf.n1)"])
-    data, cpu = ngspice(corner, "settle", corner.deck("behavioural settling run", body), stop)
+        control(stop, MAX_STEP, ["v(ref)", "v(fb)", "v(vctrl)", "v(xfront.xlpf.n1)"], chgtol)
+    data, cpu = ngspice(corner, name, corner.deck("behavioural settling run", body), stop)
     t, ref = signal(data, "v(ref)")
     _, fb = signal(data, "v(fb)")
     errors = measure.pfd_phase_error(waveform.crossings(t, ref, vdd / 2, "rise"),
@@ -349,10 +336,12 @@ def settle(corner, curve, target):
     at = edges[SETTLE_CYCLES] - TREF / 2
     state = {"vctrl": float(np.interp(at, t, signal(data, "v(vctrl)")[1])),
              "n1": float(np.interp(at, t, signal(data, "v(xfront.xlpf.n1)")[1]))}
-    return {"vlock_fit": vlock, "errors_before": before, "errors_after": after,
-            "state": state, "cpu_s": cpu,
-            "lock_error_ps": measure.lock_error(after, JUDGED_CYCLES) * 1e12,
-            "static_offset_ps": float(np.mean(before[-JUDGED_CYCLES:])) * 1e12}
+    result = {"vlock_fit": vlock, "errors_before": before, "errors_after": after,
+              "state": state, "cpu_s": cpu,
+              "static_offset_ps": float(np.mean(before[-JUDGED_CYCLES:])) * 1e12}
+    if step_cycles:
+        result["lock_error_ps"] = measure.lock_error(after, JUDGED_CYCLES) * 1e12
+    return result
 
 
 # transistor runs
@@ -367,39 +356,60 @@ def transistor_body(corner, band, ref_wave, cp_en_at=None):
             f"cspine clkout 0 {SPINE_LOAD}\n")
 
 
-def locked_start(corner, band, locked):
-    """Operating point with the filter at its locked state, then the ring kicked."""
-    held = {"xcg.vctrl": locked["vctrl"], "xcg.xfront.xlpf.n1": locked["n1"]}
-    held.update(ring_kick(corner.vdd, "xcg.xosc."))
-    state = initial_state(corner, "transistor", transistor_body(corner, band, "0"), held)
+def locked_start(corner, band, filter_state, phases, name):
+    """Operating point with the filter at its locked state and the ring in oscillation."""
+    held = held_nodes(corner.vdd, "xcg.xosc.", phases, filter_state)
+    state = initial_state(corner, name, transistor_body(corner, band, "0"), held)
     return start_from(state, held)
 
 
-def first_fb_edge(corner, band, start):
-    """Pre-run: when fb first rises, and how late the reference reaches the PFD."""
+def first_fb_edge(corner, band, filter_state, phases):
+    """Pre-run: when fb first rises after FIRST_EDGE_AFTER, and how late the reference reaches the PFD.
+
+    The run stops at that fb edge. The probe edge of the reference comes
+    first, while cp_en still holds the PFD in reset, so it cannot disturb
+    the loop.
+    """
     vdd = corner.vdd
+    start = locked_start(corner, band, filter_state, phases, "prerun")
     wave = f"pwl({pulse_train([PROBE_EDGE], vdd)})"
+    half = vdd / 2
+    # Stopped at FIRST_EDGE_AFTER, the run goes on until fb is low, then
+    # until it rises. Each stop must be deleted before the run resumes.
+    breaks = ("delete all\n"
+              "let fb_now = v(fb)[length(time) - 1]\n"
+              f"if fb_now > {half:g}\n"
+              f"  stop when v(fb) < {half:g}\n"
+              "  resume\n"
+              "  delete all\n"
+              "end\n"
+              f"stop when v(fb) > {half:g}\n"
+              "resume\n")
     body = transistor_body(corner, band, wave) + start + \
-        control(PRE_STOP, MAX_STEP, ["v(ref)", "v(fb)"])
-    data, cpu = ngspice(corner, "prerun", corner.deck("transistor pre-run", body), PRE_STOP)
+        f".control\nstop when time > {FIRST_EDGE_AFTER:g}\n.endc\n" + \
+        control(PRE_STOP, MAX_STEP, ["v(ref)", "v(fb)"], breaks=breaks)
+    folder, cpu = ngspice(corner, "prerun", corner.deck("transistor pre-run", body))
+    data = waveform.read_wrdata(folder / sim.WAVE)
     t, fb = signal(data, "v(fb)")
     _, ref = signal(data, "v(ref)")
-    rises = waveform.crossings(t, fb, vdd / 2, "rise")
-    rises = rises[(rises > FIRST_EDGE_AFTER) & (rises < PROBE_EDGE)]
+    rises = waveform.crossings(t, fb, half, "rise")
+    rises = rises[rises > FIRST_EDGE_AFTER]
     if not len(rises):
-        raise SimulationError("fb never rose in the pre-run")
-    ref_rises = waveform.crossings(t, ref, vdd / 2, "rise")
+        raise SimulationError(f"fb never rose after {FIRST_EDGE_AFTER * 1e9:g} ns in the pre-run "
+                              f"(it ran to {t[-1] * 1e9:.3f} ns)")
+    ref_rises = waveform.crossings(t, ref, half, "rise")
     if not len(ref_rises):
         raise SimulationError("the reference probe edge never reached the PFD")
-    return float(rises[0]), float(ref_rises[0] - PROBE_EDGE), cpu
+    return {"fb_first": float(rises[0]), "ref_delay": float(ref_rises[0] - PROBE_EDGE), "cpu_s": cpu,
+            "stop": float(t[-1])}
 
 
-def transistor_run(corner, band, locked, cycles, name, phase_error):
+def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_error, chgtol=CHGTOL,
+                   started=None):
     """The whole deck from the locked state, with its first fb edge phase_error late."""
     vdd = corner.vdd
-    initial = locked_start(corner, band, locked)
-    fb_first, ref_delay, pre_cpu = first_fb_edge(corner, band, initial)
-    first = fb_first - phase_error - ref_delay
+    initial = locked_start(corner, band, locked, phases, f"{name}_start")
+    first = probe["fb_first"] - phase_error - probe["ref_delay"]
     edges = [first + k * TREF for k in range(cycles + 1)]
     stop = edges[-1] + 0.5e-9
     vectors = ["v(ref)", "v(fb)", "v(clkout)", "v(xcg.vctrl)", "v(xcg.xfront.xlpf.n1)", "i(vdd)"]
@@ -407,9 +417,10 @@ def transistor_run(corner, band, locked, cycles, name, phase_error):
     # The pump is enabled after the fb edge before the first reference edge,
     # so that edge cannot start a down pulse.
     body = transistor_body(corner, band, f"pwl({pulse_train(edges, vdd)})", first - 1e-9) + initial + \
-        control(stop, MAX_STEP, vectors)
+        control(stop, MAX_STEP, vectors, chgtol)
     began = time.time()
-    data, cpu = ngspice(corner, name, corner.deck(f"transistor loop, {cycles} reference cycles", body), stop)
+    data, cpu = ngspice(corner, name, corner.deck(f"transistor loop, {cycles} reference cycles", body), stop,
+                        started)
     wall = time.time() - began
 
     t, ref = signal(data, "v(ref)")
@@ -440,9 +451,10 @@ def transistor_run(corner, band, locked, cycles, name, phase_error):
         note(f"run {name}: no spur figure, {failure}")
     return {
         "errors": errors, "charge": charge, "fb_count": len(in_window), "clk_count": len(clk_edges),
+        "clk_edges": clk_edges,
         "duty_min_pct": duty.minimum, "duty_max_pct": duty.maximum, "spur_dbc": spur,
         "power_mw": measure.power_mw(t, supply, vdd, window),
-        "cpu_s": cpu, "prerun_cpu_s": pre_cpu, "wall_s": wall, "window": window,
+        "cpu_s": cpu, "wall_s": wall, "window": window,
         "veq_mv": [1e3 * float(np.interp(window[1], t, signal(data, f"v(xcg.xosc.veq{n})")[1]))
                    for n in range(5)],
     }
@@ -466,33 +478,90 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def run_loop(corner):
-    target = DIVIDE * FREF
-    band, at_mid, curve = tuning_curve(corner, target)
-    note(f"run tuning: band {band} chosen from counts at vmid "
+def lock_in(corner, target):
+    """Tuning points, then the settling run up to its step beside the transistor pre-run.
+
+    The pre-run holds the filter at the lock voltage of the tuning fit, since
+    the locked state is not known yet. At tt the two differed by 7 uV, far
+    too little to move the first fb edge. The whole settling run is left to
+    go beside the transistor runs.
+    """
+    began = time.time()
+    phases, at_mid, ring_cpu = band_counts(corner)
+    band, curve, tune_cpu = tuning_curve(corner, phases, at_mid, target)
+    note(f"run tuning: band {band} chosen from counts at vmid on the ring's working-copy loads, "
          + ", ".join(f"band {b} {f / 1e6:.2f} MHz" for b, f in sorted(at_mid.items())))
     note("run tuning: " + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in sorted(curve.items())))
+    note(f"run tuning: {len(at_mid) + len(curve)} points, CPU {ring_cpu + tune_cpu:.0f} s, "
+         f"wall {time.time() - began:.0f} s")
 
-    locked = settle(corner, curve, target)
+    began = time.time()
+    vlock = invert(curve, target)
+    locked, probe = sim.together([
+        lambda: settle(corner, curve, target, name="locked", step_cycles=0),
+        lambda: first_fb_edge(corner, band, {"vctrl": vlock, "n1": vlock}, phases)])
+    note(f"run locked (the settling run up to its step) and pre-run side by side: CPU {locked['cpu_s']:.0f} s "
+         f"and {probe['cpu_s']:.0f} s, wall {time.time() - began:.0f} s; first fb edge at "
+         f"{probe['fb_first'] * 1e9:.4f} ns, pre-run stopped at {probe['stop'] * 1e9:.3f} ns, reference delay "
+         f"{probe['ref_delay'] * 1e12:.1f} ps, locked vctrl {(locked['state']['vctrl'] - vlock) * 1e3:+.3f} mV "
+         "from the fit")
+    return band, curve, phases, locked, probe
+
+
+def settle_note(settled, locked):
     note("run settle (behavioural ring and divider fitted to the tuning runs, PFD, pump, bias "
-         f"and filter on transistors): locked at vctrl {locked['state']['vctrl']:.5f} V, "
-         f"n1 {locked['state']['n1']:.5f} V, static offset {locked['static_offset_ps']:.2f} ps, "
+         f"and filter on transistors): locked at vctrl {settled['state']['vctrl']:.5f} V, "
+         f"n1 {settled['state']['n1']:.5f} V ({(settled['state']['vctrl'] - locked['state']['vctrl']) * 1e6:+.1f} "
+         f"uV from run locked), static offset {settled['static_offset_ps']:.2f} ps, "
          f"{PHASE_STEP * 1e12:.0f} ps step, then errors "
-         + " ".join(f"{e * 1e12:.1f}" for e in locked["errors_after"][::8]) + " ps every 8 cycles")
-    note(f"lock_error_ps from run settle, last {JUDGED_CYCLES} of {STEP_CYCLES} cycles after the step")
-    figure("lock_error_ps", locked["lock_error_ps"])
+         + " ".join(f"{e * 1e12:.1f}" for e in settled["errors_after"][::8]) + " ps every 8 cycles, "
+         f"CPU {settled['cpu_s']:.0f} s")
 
-    # in lock: the first fb edge carries the settling run's static offset
-    short = transistor_run(corner, band, locked["state"], SHORT_CYCLES, "short",
-                           locked["static_offset_ps"] * 1e-12)
+
+def step_agreement(corner, curve, locked):
+    """step_agree_pct of the phase-domain model on the settling run's step, where the model exists."""
+    if importlib.util.find_spec("clockgen.model") is None:
+        return None
+    model = importlib.import_module("clockgen.model")
+    return model.step_agree_pct(corner, curve, locked)
+
+
+def run_loop(corner):
+    target = DIVIDE * FREF
+    band, curve, phases, locked, probe = lock_in(corner, target)
+
+    # In lock, the first fb edge carries the settling run's static offset. The
+    # short run is the longest, so the whole settling run waits until it holds
+    # its slot and never takes the last free one from it.
+    started = threading.Event()
+
+    def short_run():
+        try:
+            return transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
+                                  locked["static_offset_ps"] * 1e-12, started=started)
+        finally:
+            started.set()
+
+    settled, short = sim.together([lambda: started.wait() and settle(corner, curve, target), short_run])
+    settle_note(settled, locked)
+    note(f"lock_error_ps from run settle, last {JUDGED_CYCLES} of {STEP_CYCLES} cycles after the step")
+    figure("lock_error_ps", settled["lock_error_ps"])
+    agreement = step_agreement(corner, curve, settled)
+    if agreement is not None:
+        note("step_agree_pct from the phase-domain model against run settle")
+        figure("step_agree_pct", agreement)
+
     errors = short["errors"]
     gain = pump_gain(errors, short["charge"])
     note(f"run short ({SHORT_CYCLES} reference cycles, every block on transistors, started in lock): "
          "errors " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps, pump charge "
          + " ".join(f"{q * 1e15:.3f}" for q in short["charge"]) + " fC")
     note(f"run short: {short['fb_count']} fb edges, {short['clk_count']} output edges, veq "
-         + " ".join(f"{v:.1f}" for v in short["veq_mv"]) + f" mV at the end, CPU {short['cpu_s']:.0f} s")
-    note("fb_count, pump_gain_ua, power_mw, duty_min_pct, duty_max_pct and spur_dbc from run short")
+         + " ".join(f"{v:.1f}" for v in short["veq_mv"]) + f" mV at the end, "
+         f"CPU {short['cpu_s']:.0f} s, wall {short['wall_s']:.0f} s")
+    note("held_error_ps, fb_count, pump_gain_ua, power_mw, duty_min_pct, duty_max_pct and spur_dbc "
+         "from run short")
+    figure("held_error_ps", held_error(errors) * 1e12)
     figure("fb_count", short["fb_count"])
     figure("pump_gain_ua", gain * 1e6)
     figure("power_mw", short["power_mw"])
@@ -502,6 +571,8 @@ def run_loop(corner):
         figure("spur_dbc", short["spur_dbc"])
 
     wrong = []
+    if len(errors) != SHORT_CYCLES:
+        wrong.append(f"{len(errors)} phase errors where {SHORT_CYCLES} were due")
     if short["fb_count"] != SHORT_CYCLES:
         wrong.append(f"fb rose {short['fb_count']} times in {SHORT_CYCLES} reference cycles")
     expected_edges = SHORT_CYCLES * DIVIDE * 5
@@ -514,24 +585,31 @@ def run_loop(corner):
     return 1 if wrong else 0
 
 
+def held_error(errors):
+    """Largest PFD phase error of a run started in lock (s)."""
+    if not len(errors):
+        raise SimulationError("no phase error was measured")
+    return float(np.max(np.abs(errors)))
+
+
 def run_full(corner, cycles):
     """The whole transistor deck over the full run, with its CPU time."""
     target = DIVIDE * FREF
-    band, _, curve = tuning_curve(corner, target)
-    locked = settle(corner, curve, target)
-    result = transistor_run(corner, band, locked["state"], cycles, "full",
-                            locked["static_offset_ps"] * 1e-12 + PHASE_STEP)
+    band, curve, phases, locked, probe = lock_in(corner, target)
+    settled, result = sim.together([
+        lambda: settle(corner, curve, target),
+        lambda: transistor_run(corner, band, locked["state"], phases, probe, cycles, "full",
+                               locked["static_offset_ps"] * 1e-12 + PHASE_STEP)])
     errors = result["errors"]
     summary = {
         "corner": corner.name, "cycles": cycles, "max_step_ps": MAX_STEP * 1e12,
-        "ngspice": "stock" if os.environ.get("FARM_NGSPICE") == "0" else "session",
-        "cpu_s": result["cpu_s"], "prerun_cpu_s": result["prerun_cpu_s"], "wall_s": result["wall_s"],
+        "cpu_s": result["cpu_s"], "prerun_cpu_s": probe["cpu_s"], "wall_s": result["wall_s"],
         "lock_error_ps": measure.lock_error(errors, JUDGED_CYCLES) * 1e12,
         "errors_ps": [e * 1e12 for e in errors],
         "power_mw": result["power_mw"], "duty_min_pct": result["duty_min_pct"],
         "duty_max_pct": result["duty_max_pct"], "spur_dbc": result["spur_dbc"],
         "veq_mv": result["veq_mv"],
-        "settle_lock_error_ps": locked["lock_error_ps"], "band": band,
+        "settle_lock_error_ps": settled["lock_error_ps"], "band": band,
     }
     (corner.workdir / "summary.json").write_text(json.dumps(summary, indent=1))
     for name in ("cpu_s", "lock_error_ps", "power_mw", "duty_min_pct", "duty_max_pct"):
@@ -539,21 +617,69 @@ def run_full(corner, cycles):
     return 0
 
 
+def short_figures(short):
+    figures = {"held_error_ps": held_error(short["errors"]) * 1e12,
+               "fb_count": short["fb_count"],
+               "pump_gain_ua": pump_gain(short["errors"], short["charge"]) * 1e6,
+               "power_mw": short["power_mw"],
+               "duty_min_pct": short["duty_min_pct"], "duty_max_pct": short["duty_max_pct"],
+               "cpu_s": short["cpu_s"]}
+    if short["spur_dbc"] is not None:
+        figures["spur_dbc"] = short["spur_dbc"]
+    return figures
+
+
+def run_chgtol(corner, candidate):
+    """Every figure that the transistor runs feed, at the bench's charge tolerance and at candidate.
+
+    Both settling runs start from the same fit, and both short runs from the
+    same locked state and pre-run.
+    """
+    target = DIVIDE * FREF
+    band, curve, phases, locked, probe = lock_in(corner, target)
+    phase_error = locked["static_offset_ps"] * 1e-12
+    settled, trial_settle, reference, trial = sim.together([
+        lambda: settle(corner, curve, target),
+        lambda: settle(corner, curve, target, candidate, "settle_candidate"),
+        lambda: transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
+                               phase_error),
+        lambda: transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES,
+                               "short_candidate", phase_error, candidate)])
+
+    rows = {"chgtol": (CHGTOL, candidate),
+            "lock_error_ps": (settled["lock_error_ps"], trial_settle["lock_error_ps"]),
+            "settle_cpu_s": (settled["cpu_s"], trial_settle["cpu_s"])}
+    ours, theirs = short_figures(reference), short_figures(trial)
+    rows.update({name: (ours[name], theirs.get(name)) for name in ours})
+    count = min(len(reference["clk_edges"]), len(trial["clk_edges"]))
+    shift = np.abs(reference["clk_edges"][:count] - trial["clk_edges"][:count])
+    rows["clk_edge_shift_max_ps"] = (0.0, float(shift.max()) * 1e12)
+    rows["phase_error_shift_max_ps"] = (0.0, float(np.max(np.abs(reference["errors"] - trial["errors"]))) * 1e12)
+    (corner.workdir / "chgtol.json").write_text(json.dumps(rows, indent=1))
+    for name, (present, other) in rows.items():
+        other = "none" if other is None else f"{other:.6g}"
+        print(f"{name:26s} {present:12.6g} {other:>12s}", flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["loop", "full"])
+    parser.add_argument("bench", choices=["loop", "full", "chgtol"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--cycles", type=int, default=STEP_CYCLES)
+    parser.add_argument("--candidate", type=float, default=1e-17, help="charge tolerance to compare (chgtol)")
     args = parser.parse_args(argv)
     if args.corner:
-        corner = Corner.standalone(args.corner, ROOT / "build" / f"loop-{args.bench}" / args.corner)
+        corner = sim.Corner.standalone(args.corner, ROOT / "build" / f"loop-{args.bench}" / args.corner, CELLS, LEVELS)
     elif "SIGNOFF_DIR" in os.environ:
-        corner = Corner.from_signoff()
+        corner = sim.Corner.from_signoff(LEVELS)
     else:
         parser.error("give --corner outside signoff")
     try:
         if args.bench == "loop":
             return run_loop(corner)
+        if args.bench == "chgtol":
+            return run_chgtol(corner, args.candidate)
         return run_full(corner, args.cycles)
     except (SimulationError, waveform.WaveformError) as failure:
         print(f"error: {failure}", file=sys.stderr)

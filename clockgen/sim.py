@@ -1,0 +1,229 @@
+"""Running ngspice decks, each in its own folder, within a machine-wide pool of slots."""
+import contextlib
+import fcntl
+import os
+import pathlib
+import random
+import subprocess
+import tempfile
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from clockgen import deck as corner_deck
+from clockgen import waveform
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WAVE = "wave.txt"
+POLL = 0.25
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """Where the models, cells and corner values of a bench come from."""
+
+    def __init__(self, name, vdd, cscale, workdir, header, netlist, levels):
+        self.name = name
+        self.vdd = float(vdd)
+        self.cscale = float(cscale)
+        self.workdir = pathlib.Path(workdir)
+        self.header = header
+        self.netlist = netlist
+        self.levels = levels
+
+    @classmethod
+    def from_signoff(cls, levels):
+        env = os.environ
+        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_CSCALE"], env["SIGNOFF_DIR"],
+                   f".include {env['SIGNOFF_HEADER']}\n", f".include {env['SIGNOFF_NETLIST']}\n", levels)
+
+    @classmethod
+    def standalone(cls, name, workdir, cells, levels):
+        corner = corner_deck.corners()[name]
+        netlist = "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in cells)
+        return cls(name, corner["vdd"], corner["params"]["cscale"], workdir,
+                   corner_deck.header(corner), netlist, levels)
+
+    def deck(self, title, body):
+        levels = "".join(f".include {ROOT / 'spice' / level}.sp\n" for level in self.levels)
+        return f"* {title}\n{self.header}{self.netlist}{levels}{body}.end\n"
+
+
+def slot_count():
+    text = os.environ.get("CLOCKGEN_SLOTS")
+    if text is None:
+        return os.cpu_count() or 1
+    count = int(text)
+    if count < 1:
+        raise ValueError(f"CLOCKGEN_SLOTS must be at least 1, not {text}")
+    return count
+
+
+def slot_folder():
+    if "CLOCKGEN_SLOT_DIR" in os.environ:
+        folder = pathlib.Path(os.environ["CLOCKGEN_SLOT_DIR"])
+    elif os.environ.get("XDG_RUNTIME_DIR"):
+        folder = pathlib.Path(os.environ["XDG_RUNTIME_DIR"]) / "clockgen-slots"
+    else:
+        folder = pathlib.Path(tempfile.gettempdir()) / f"clockgen-slots-{os.getuid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+@contextlib.contextmanager
+def slot():
+    """Hold one of the machine's slots while the block runs.
+
+    Each slot is an flock on its own file, so a bench that dies frees its
+    slot with it and no count is ever left stale. Every process on the
+    machine that shares the folder shares the slots.
+    """
+    folder = slot_folder()
+    count = slot_count()
+    while True:
+        for index in random.sample(range(count), count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(POLL)
+
+
+class Run:
+    """One ngspice deck and what its run left."""
+
+    def __init__(self, name, text, folder, stop=None, started=None):
+        self.name = name
+        self.text = text
+        self.folder = pathlib.Path(folder)
+        self.stop = stop
+        self.started = started
+        self.data = None
+        self.cpu_s = 0.0
+        self.wall_s = 0.0
+        self.wait_s = 0.0
+
+
+def run(job):
+    """Run one deck in its folder through the pool, and raise on any failure.
+
+    With job.stop set, the deck must write wave.txt by wrdata, and the last
+    time written must reach the stop time.
+    """
+    job.folder.mkdir(parents=True, exist_ok=True)
+    (job.folder / ".spiceinit").write_text(corner_deck.spiceinit())
+    (job.folder / "run.sp").write_text(job.text)
+    (job.folder / WAVE).unlink(missing_ok=True)
+
+    asked = time.time()
+    with slot(), open(job.folder / "run.log", "w") as log:
+        began = time.time()
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=job.folder,
+                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        if job.started is not None:
+            job.started.set()
+        # wait4 rather than wait, for this child's own CPU time while other threads run theirs
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        ended = time.time()
+    job.wait_s = began - asked
+    job.wall_s = ended - began
+    job.cpu_s = usage.ru_utime + usage.ru_stime
+    (job.folder / "usage.txt").write_text(
+        f"cpu_s {job.cpu_s:.1f}\nwall_s {job.wall_s:.1f}\nwait_s {job.wait_s:.1f}\n"
+        f"started {began:.1f}\nended {ended:.1f}\n")
+
+    check_log(job, process.returncode)
+    if job.stop is not None:
+        job.data = read_wave(job)
+    return job
+
+
+def check_log(job, code):
+    where = f"see {job.folder}/run.log"
+    if code != 0:
+        raise SimulationError(f"{job.name}: ngspice exited {code}, {where}")
+    for line in (job.folder / "run.log").read_text(errors="replace").splitlines():
+        text = line.strip()
+        lowered = text.lower()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered \
+                or "timestep too small" in lowered:
+            raise SimulationError(f"{job.name}: {text} ({where})")
+
+
+def read_wave(job):
+    try:
+        data = waveform.read_wrdata(job.folder / WAVE)
+    except waveform.WaveformError as failure:
+        raise SimulationError(f"{job.name}: {failure}") from None
+    end = min(float(t[-1]) for t, _ in data.values())
+    if end < job.stop * (1 - 1e-6):
+        raise SimulationError(f"{job.name}: stopped at {end * 1e9:.3f} ns of {job.stop * 1e9:.3f} ns")
+    return data
+
+
+def node_voltages(path, row=0):
+    """Node voltages of one data row of a 'wrdata ... all' file (row -1 is the last)."""
+    lines = [line for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SimulationError(f"{path}: no node voltages were written")
+    names, values = lines[0].split(), lines[1:][row].split()
+    if len(names) != len(values):
+        raise SimulationError(f"{path}: {len(names)} names against {len(values)} values")
+    state = {}
+    for node, text in zip(names, values):
+        if "#" in node or node == "time":
+            continue
+        value = float(text)
+        if value != value or abs(value) == float("inf"):
+            raise SimulationError(f"{path}: {node} is {text}")
+        state[node.lower()] = value
+    if not state:
+        raise SimulationError(f"{path}: the file holds no node voltages")
+    return state
+
+
+def together(calls):
+    """Call functions side by side and return their results in order.
+
+    Every call is let finish, and the first failure is raised after the last.
+    The calls wait for slots of the pool in their own runs.
+    """
+    calls = list(calls)
+    if not calls:
+        return []
+    results = [None] * len(calls)
+    failures = []
+    lock = threading.Lock()
+
+    def attempt(index):
+        try:
+            results[index] = calls[index]()
+        except Exception as failure:
+            with lock:
+                failures.append(failure)
+
+    with ThreadPoolExecutor(max_workers=len(calls)) as workers:
+        list(workers.map(attempt, range(len(calls))))
+    if len(failures) > 1:
+        raise SimulationError("; ".join(str(failure) for failure in failures))
+    if failures:
+        raise failures[0]
+    return results
+
+
+def run_all(jobs):
+    """Run decks side by side through the pool and return them in order."""
+    jobs = list(jobs)
+    return together([lambda job=job: run(job) for job in jobs])
