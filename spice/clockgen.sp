@@ -30,11 +30,13 @@ Cload clk_dummy vss {0.7f*cscale}  $ 0.7 fF: input charge within 0.2% of the div
 Cw_clk_dummy clk_dummy vss {cwire}
 .ends div678_dummy
 
-* Ring, divider, multiplier and equalizer
+* Ring, coarse tuning, divider, multiplier and equalizer
 * ph0 clocks the divider; the other nine phases carry its dummy so that
-* every stage sees the same load.
+* every stage sees the same load. vcoarse is the coarse tail control, held at
+* vmid while eq_en is low.
 .subckt clockgen_osc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd vss
-xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vctrl veq0 veq1 veq2 veq3 veq4
+xcoarse vctrl vmid eq_en vcoarse vdd vss coarse_tune
+xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vctrl vcoarse veq0 veq1 veq2 veq3 veq4
 + th1 th2 th3 th4 th5 th6 th7 vdd vss ring
 xmult ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 pulse0 pulse1 pulse2 pulse3 pulse4 clkout vdd vss mult
 xeq pulse0 pulse1 pulse2 pulse3 pulse4 fb eq_en vmid veq0 veq1 veq2 veq3 veq4 vdd vss equalizer
@@ -69,6 +71,7 @@ Cw_veq1 veq1 vss {cwire}
 Cw_veq2 veq2 vss {cwire}
 Cw_veq3 veq3 vss {cwire}
 Cw_veq4 veq4 vss {cwire}
+Cw_vcoarse vcoarse vss {cwire}
 .ends clockgen_osc
 
 * Whole IP

@@ -1,5 +1,5 @@
-* Pseudo-differential ring stage, tuned by vctrl, veq and seven band loads
-.subckt ring_stage inp inn outp outn vctrl veq th1 th2 th3 th4 th5 th6 th7 vdd vss
+* Pseudo-differential ring stage, tuned by vctrl, vcoarse, veq and seven band loads
+.subckt ring_stage inp inn outp outn vctrl vcoarse veq th1 th2 th3 th4 th5 th6 th7 vdd vss
 
 * Inverters
 Nup_p outp inp vdd vdd pmos_lvt nfin=135  $ 135 fins: untuned pull-up, 100 ps rise into the band 3 load at tt
@@ -14,11 +14,19 @@ Ncross_n outn outp vdd vdd pmos_lvt nfin=36  $ 36 fins: same as Ncross_p
 * Shared tail
 * Both sides share one tail, so one set of tuning devices serves both
 * falling edges and can be twice as large for the same device count.
-Nctrl_top tail vctrl ctrl_mid vss nmos_slvt nfin=135  $ 135 fins, two in series: long channel against flicker noise, slvt still conducts at 0.2 V
-Nctrl_bottom ctrl_mid vctrl vss vss nmos_slvt nfin=135  $ 135 fins: lower half of the vctrl pair
+Nctrl_top tail vctrl ctrl_mid vss nmos_slvt nfin=115  $ 115 fins, two in series: long channel against flicker noise, Kv at lock as with the former fixed tail
+Nctrl_bottom ctrl_mid vctrl vss vss nmos_slvt nfin=115  $ 115 fins: lower half of the vctrl pair
 Neq_top tail eq_gate eq_mid vss nmos_slvt nfin=72  $ 72 fins, two in series: about half the vctrl gain, 5% of delay for 0.1 V
 Neq_bottom eq_mid eq_gate vss vss nmos_slvt nfin=72  $ 72 fins: lower half of the veq pair
-Nfixed tail vdd vss vss nmos_lvt nfin=54  $ 54 fins: fixed tail current, holds the band span near 30% of frequency at tt
+
+* Coarse tail
+* vcoarse is vctrl through a low-pass far below the loop bandwidth, and
+* vmid during the band search. At vmid this pair carries the current of the
+* former fixed tail, so the band centres stay where they were. Its gain is
+* about 2.6 times that of the vctrl pair, which gives the DC tuning range that
+* holds a band over supply and temperature.
+Ncoarse_top tail vcoarse coarse_mid vss nmos_slvt nfin=300  $ 300 fins, two in series: band centres within 0.5% of the fixed tail at tt
+Ncoarse_bottom coarse_mid vcoarse vss vss nmos_slvt nfin=300  $ 300 fins: lower half of the coarse pair
 
 * Equalizer input filter
 * The veq gates kick back about 0.5 fC at every tail edge, which would ripple
@@ -70,6 +78,7 @@ Nswitch_n7 band_n7 th7 vss vss nmos_lvt nfin=130  $ 130 fins: same as Nswitch_p7
 Cw_tail tail vss {cwire}
 Cw_ctrl_mid ctrl_mid vss {cwire}
 Cw_eq_mid eq_mid vss {cwire}
+Cw_coarse_mid coarse_mid vss {cwire}
 Cw_eq_gate eq_gate vss {cwire}
 Cw_band_p1 band_p1 vss {cwire}
 Cw_band_n1 band_n1 vss {cwire}
