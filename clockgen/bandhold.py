@@ -1,0 +1,580 @@
+"""Band hold of the ring over supply and temperature, and the gains of its two tuning paths.
+
+    python3 -m clockgen.bandhold                        under signoff, as a command bench
+    python3 -m clockgen.bandhold --corner tt            outside signoff
+    python3 -m clockgen.bandhold --corner tt --every-end --fine
+    python3 -m clockgen.bandhold gains --corner tt      fine and coarse gain at the 5 GHz lock point
+    python3 -m clockgen.bandhold kv --corner tt         Kv of clockgen_osc at the 5 GHz lock point
+"""
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from clockgen import deck as corner_deck
+from clockgen import waveform
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ["ring_stage", "coarse_tune", "edge_det", "pulse_comb", "outbuf", "div678"]
+OSC_CELLS = CELLS + ["dvvc", "avg", "phigen"]
+LEVELS = ["ring", "mult", "clockgen"]
+OSC_LEVELS = LEVELS + ["equalizer"]
+
+WORKERS = 3
+TARGETS_MHZ = {6: 750.0, 7: 875.0, 8: 1000.0}
+BAND_STEP = 1.19
+FIRST_BANDS = (2, 3, 4)
+WINDOW_MARGIN = 0.2
+SPINE_LOAD = 200e-15
+
+# supply and temperature of the search and of the two far conditions
+CONDITIONS = {"A": (0.700, 25.0), "B": (0.665, 125.0), "C": (0.735, -40.0)}
+
+# counted cycles
+# The ring settles within 0.03% some 3.5 ns after its kick at any speed, so
+# counting starts at a time, not at a cycle.
+SETTLE_TIME = 3.5e-9
+MIN_FIRST_RISE = 2
+COUNTED = 2
+MAX_STEP = 4e-12
+ATTEMPTS = 3
+
+# guesses of each end as a share of the band centre, on the slow side, so
+# that a run is seldom too short
+GUESS = {"centre": 0.9, "top": 1.0, "bottom": 0.28}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Setup:
+    """Models, corner parameters and cells, from signoff or from the limits file."""
+
+    def __init__(self, name, workdir, header, cells):
+        self.name = name
+        self.workdir = pathlib.Path(workdir)
+        self.header = header
+        self.cells = cells
+
+    @classmethod
+    def from_signoff(cls):
+        env = os.environ
+        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_DIR"],
+                   f".include {env['SIGNOFF_HEADER']}\n", f".include {env['SIGNOFF_NETLIST']}\n")
+
+    @classmethod
+    def standalone(cls, name, workdir):
+        corner = corner_deck.corners()[name]
+        cells = "".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in OSC_CELLS)
+        return cls(name, workdir, corner_deck.header(corner), cells)
+
+    def deck(self, title, body, levels=LEVELS):
+        included = "".join(f".include {ROOT / 'spice' / level}.sp\n" for level in levels)
+        return f"* {title}\n{self.header}{self.cells}{included}{body}.end\n"
+
+    def run(self, name, text):
+        """One ngspice run in its own folder; returns its stdout."""
+        folder = self.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(corner_deck.spiceinit())
+        (folder / "run.sp").write_text(text)
+        (folder / "wave.txt").unlink(missing_ok=True)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        out = result.stdout
+        (folder / "run.log").write_text(out)
+        if result.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {folder}/run.log")
+        for line in out.splitlines():
+            if line.lstrip().lower().startswith("error") or "simulation(s) aborted" in line:
+                raise SimulationError(f"{name}: {line.strip()} (see {folder}/run.log)")
+        return folder, out
+
+
+# decks
+
+def thermometer(band, vdd):
+    return "".join(f"vth{k} th{k} 0 {vdd if k <= band else 0}\n" for k in range(1, 8))
+
+
+def ring_body(vdd, band, vctrl, released):
+    """Ring, coarse path and the ring's loads.
+
+    The equalizer is left out and each veq is tied to vmid, where its reset
+    holds them while it is off. Its inputs load only the combiner's pulses.
+    """
+    body = (f"vsupply vdd 0 {vdd}\n"
+            f"vctrl vctrl 0 {vctrl:.6f}\n"
+            f"vmid vmid 0 {vdd / 2}\n"
+            f"veq_en eq_en 0 {vdd if released else 0}\n"
+            "xcoarse vctrl vmid eq_en vcoarse vdd 0 coarse_tune\n"
+            "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vctrl vcoarse veq0 veq1 veq2 veq3 veq4 "
+            "th1 th2 th3 th4 th5 th6 th7 vdd 0 ring\n"
+            + "".join(f"rveq{k} veq{k} vmid 1\n" for k in range(5))
+            + thermometer(band, vdd))
+    return body
+
+
+def load_body(vdd):
+    body = (f"vnsel0 nsel0 0 0\nvnsel1 nsel1 0 {vdd}\n"
+            "xmult ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 pulse0 pulse1 pulse2 pulse3 pulse4 clkout vdd 0 mult\n"
+            f"cspine clkout 0 {SPINE_LOAD}\n"
+            "xdivider ph0 nsel0 nsel1 fb vdd 0 div678\n"
+            + "".join(f"xdummy{k} ph{k} vdd 0 div678_dummy\n" for k in range(1, 10))
+            + "".join(f"cw_ph{k} ph{k} 0 {{cwire}}\n" for k in range(10))
+            + "".join(f"cw_pulse{k} pulse{k} 0 {{cwire}}\n" for k in range(5))
+            + "cw_fb fb 0 {cwire}\n"
+            + "".join(f"cw_veq{k} veq{k} 0 {{cwire}}\n" for k in range(5)))
+    return body
+
+
+def kick(vdd, prefix=""):
+    """Alternate phases at opposite rails, and the veq filters at vmid."""
+    held = {"ph0": 0, "ph5": vdd, "ph6": vdd, "ph1": 0, "ph2": 0, "ph7": vdd}
+    nodes = {f"{prefix}{node}": value for node, value in held.items()}
+    nodes.update({f"{prefix}xring.xstage{k}.eq_gate": vdd / 2 for k in range(5)})
+    return nodes
+
+
+def initial(nodes):
+    return "".join(f".ic v({node})={value:.6f}\n" for node, value in nodes.items())
+
+
+def transient(stop, temp, vectors):
+    return (".options klu chgtol=1e-19 rshunt=1e12\n"
+            ".control\n"
+            f"option temp={temp:g}\n"
+            f"tran 1p {stop:.9g} 0 {MAX_STEP:.6g} uic\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+            f"wrdata wave.txt {' '.join(vectors)}\n"
+            ".endc\n")
+
+
+def period_of(folder, vdd, stop, vector="v(ph0)"):
+    """Mean period over the counted cycles, and the last period seen if too few."""
+    data = waveform.read_wrdata(folder / "wave.txt")
+    t, v = data[vector]
+    if t[-1] < stop * (1 - 1e-5):
+        raise SimulationError(f"{folder.name}: stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    rises = waveform.crossings(t, v, vdd / 2, "rise")
+    first = max(MIN_FIRST_RISE - 1, int(np.searchsorted(rises, SETTLE_TIME)))
+    if len(rises) <= first + COUNTED:
+        early = rises[-1] - rises[-2] if len(rises) >= 3 else None
+        return None, early
+    return (rises[first + COUNTED] - rises[first]) / COUNTED, None
+
+
+def run_length(period):
+    return max(SETTLE_TIME + (COUNTED + 1.5) * period, (MIN_FIRST_RISE + COUNTED + 1) * period)
+
+
+def settled_frequency(setup, name, make_deck, vdd, period_guess):
+    """Run until the counted cycles are in; a short run is repeated longer."""
+    stop = run_length(period_guess)
+    for _ in range(ATTEMPTS):
+        folder, _ = setup.run(name, make_deck(stop))
+        period, early = period_of(folder, vdd, stop)
+        if period:
+            return 1.0 / period
+        stop = run_length(1.3 * early) if early else 2 * stop
+    raise SimulationError(f"{name}: the ring did not reach its counted cycles in {ATTEMPTS} runs")
+
+
+# one point of a band
+
+class Point:
+    """A band at one supply, temperature and control voltage.
+
+    With coarse None the coarse node is as in operation: held at vmid for a
+    centre, as in the search, and released at its DC level at a window end.
+    A number holds it there instead.
+    """
+
+    def __init__(self, band, condition, end, vctrl=None, coarse=None, supply=None):
+        self.band, self.condition, self.end = band, condition, end
+        self.vdd, self.temp = supply or CONDITIONS[condition]
+        ends = {"centre": self.vdd / 2, "top": self.vdd - WINDOW_MARGIN, "bottom": WINDOW_MARGIN}
+        self.vctrl = ends[end] if vctrl is None else vctrl
+        self.coarse = coarse
+
+    @property
+    def name(self):
+        if self.end in ("centre", "top", "bottom") and self.coarse is None:
+            return f"b{self.band}_{self.condition}_{self.end}"
+        return f"b{self.band}_{self.condition}_{self.end}_{1e3 * self.vctrl:.1f}_{1e3 * (self.coarse or 0):.1f}"
+
+
+def coarse_level(setup, point):
+    """DC level of vcoarse with the ring stopped, gate leakage across Rcoarse included."""
+    vdd = point.vdd
+    forced = {"ph0": 0, "ph5": vdd, "ph6": vdd, "ph1": 0, "ph2": 0, "ph7": vdd,
+              "ph8": vdd, "ph3": 0, "ph4": 0, "ph9": vdd}
+    body = (ring_body(vdd, point.band, point.vctrl, released=True)
+            + "".join(f"vforce_{node} {node} 0 {value}\n" for node, value in forced.items())
+            + ".control\n"
+            f"option temp={point.temp:g}\n"
+            "op\n"
+            "print v(vcoarse)\n"
+            ".endc\n")
+    _, out = setup.run(point.name + "_op", setup.deck("coarse level", body, ["ring"]))
+    found = re.search(r"^v\(vcoarse\)\s*=\s*(\S+)", out, re.M)
+    if not found:
+        raise SimulationError(f"{point.name}: the operating point printed no v(vcoarse)")
+    return float(found[1])
+
+
+def measure(setup, point, centre_guess_mhz):
+    """Ring frequency at the point, and how far the coarse node sits below vctrl."""
+    vdd = point.vdd
+    if point.coarse is not None:
+        released, level = True, point.coarse
+    elif point.end == "centre":
+        released, level = False, vdd / 2
+    else:
+        released, level = True, coarse_level(setup, point)
+    held = kick(vdd)
+    held["vcoarse"] = level
+
+    def make_deck(stop):
+        body = (ring_body(vdd, point.band, point.vctrl, released) + load_body(vdd)
+                + initial(held) + transient(stop, point.temp, ["v(ph0)"]))
+        return setup.deck(f"band {point.band}, condition {point.condition}, {point.end}", body)
+
+    guess = 1e-6 / (centre_guess_mhz * GUESS.get(point.end, GUESS["centre"]))
+    frequency = settled_frequency(setup, point.name, make_deck, vdd, guess) / 1e6
+    return {"mhz": frequency, "coarse_drop_mv": 1e3 * (point.vctrl - level) if released else 0.0}
+
+
+# band choice and the worst targets
+
+def choose(centres):
+    """Band of each target, by the nearest centre as the search picks it."""
+    return {n: min(centres, key=lambda band: abs(centres[band] - target)) for n, target in TARGETS_MHZ.items()}
+
+
+def worst_targets(band, centres, chosen):
+    """Highest and lowest target that the band can be chosen for.
+
+    A target can sit anywhere up to midway to a neighbour's centre. The end
+    bands have no neighbour on one side, so there the real targets and the
+    centre bound it.
+    """
+    mine = [TARGETS_MHZ[n] for n, k in chosen.items() if k == band]
+    if band - 1 in centres:
+        upper = (centres[band] + centres[band - 1]) / 2
+    else:
+        upper = max([centres[band]] + mine)
+    if band + 1 in centres:
+        lower = (centres[band] + centres[band + 1]) / 2
+    else:
+        lower = min([centres[band]] + mine)
+    return upper, lower
+
+
+def needed_centres(chosen):
+    bands = set()
+    for band in chosen.values():
+        bands |= {k for k in (band - 1, band, band + 1) if 0 <= k <= 7}
+    return bands
+
+
+def predicted(measured):
+    """Centres of every band from the measured ones, at the nominal band step."""
+    known = sorted(measured)
+    centres = dict(measured)
+    for band in range(8):
+        if band not in centres:
+            nearest = min(known, key=lambda k: abs(k - band))
+            centres[band] = measured[nearest] * BAND_STEP ** (nearest - band)
+    return centres
+
+
+def hold(setup, every_end):
+    """Centres at A, then the window ends of every chosen band at B and C."""
+    results = {}
+    pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
+    running = {}
+
+    def start(point, centre_guess):
+        if point.name not in results and point.name not in running:
+            running[point.name] = (point, pool.submit(measure, setup, point, centre_guess))
+
+    def finish():
+        for name, (point, job) in list(running.items()):
+            results[name] = (point, job.result())
+            del running[name]
+
+    def centres():
+        return {p.band: r["mhz"] for p, r in results.values() if p.end == "centre"}
+
+    try:
+        for band in FIRST_BANDS:
+            start(Point(band, "A", "centre"), 900.0)
+        finish()
+        while True:
+            guess = predicted(centres())
+            chosen = choose(guess)
+
+            # the slow bottom ends first, so that they overlap the rest
+            ends = [("C", "bottom"), ("B", "top")]
+            if every_end:
+                ends = [("B", "bottom")] + ends + [("C", "top")]
+            for condition, end in ends:
+                for band in sorted(set(chosen.values())):
+                    start(Point(band, condition, end), guess[band])
+            for band in sorted(needed_centres(chosen)):
+                start(Point(band, "A", "centre"), guess[band])
+            if not running:
+                break
+            finish()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return results, centres(), choose(centres())
+
+
+def run_hold(setup, every_end):
+    began = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results, centres, chosen = hold(setup, every_end)
+    figures = []
+    least = None
+    for band in sorted(set(chosen.values())):
+        upper, lower = worst_targets(band, centres, chosen)
+        ends = {(p.condition, p.end): r for p, r in results.values() if p.band == band and p.end != "centre"}
+        rooms = []
+        for (condition, end), result in sorted(ends.items()):
+            if end == "top":
+                room = 100 * (result["mhz"] / upper - 1)
+            else:
+                room = 100 * (1 - result["mhz"] / lower)
+            rooms.append(room)
+            figures += [(f"b{band}_{condition}_{end}_mhz", result["mhz"]),
+                        (f"b{band}_{condition}_{end}_room_pct", room),
+                        (f"b{band}_{condition}_{end}_coarse_drop_mv", result["coarse_drop_mv"])]
+        figures += [(f"b{band}_upper_target_mhz", upper), (f"b{band}_lower_target_mhz", lower)]
+        worst = min(rooms)
+        least = worst if least is None else min(least, worst)
+    for band, mhz in sorted(centres.items()):
+        figures.append((f"b{band}_A_centre_mhz", mhz))
+    for n, band in sorted(chosen.items()):
+        figures.append((f"band_{n}", band))
+    figures += [("cpu_s", cpu_since(before)), ("wall_s", time.time() - began), ("margin_pct", least)]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+def cpu_since(before):
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+# gains of the two paths at the 5 GHz lock point
+
+def lock_band(setup, supply, target):
+    """Band of the target at this supply and temperature, from centres with vcoarse at vmid."""
+    measured = {}
+    while True:
+        guess = predicted(measured) if measured else {band: 900.0 for band in FIRST_BANDS}
+        nearest = min(guess, key=lambda band: abs(guess[band] - target))
+        wanted = [k for k in (nearest - 1, nearest, nearest + 1) if 0 <= k <= 7 and k not in measured]
+        if not wanted:
+            return nearest, measured
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            jobs = {k: pool.submit(measure, setup, Point(k, "corner", "centre", supply=supply),
+                                   guess.get(k, 900.0)) for k in wanted}
+            measured.update({k: job.result()["mhz"] for k, job in jobs.items()})
+
+
+def run_gains(setup, supply, rscale, cscale):
+    target = TARGETS_MHZ[8]
+    vdd, _ = supply
+    mid = vdd / 2
+    band, centres = lock_band(setup, supply, target)
+    toward = 0.05 if target > centres[band] else -0.05
+    second = measure(setup, Point(band, "corner", "fine", mid + toward, mid, supply), centres[band])["mhz"]
+    vlock = mid + toward * (target - centres[band]) / (second - centres[band])
+    step = 0.01
+    points = {"lock": (vlock, mid), "fine": (vlock + step, mid), "coarse": (vlock, mid + step)}
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {key: pool.submit(measure, setup, Point(band, "corner", key, v, c, supply), target)
+                for key, (v, c) in points.items()}
+        mhz = {key: job.result()["mhz"] for key, job in jobs.items()}
+    kf = (mhz["fine"] - mhz["lock"]) / step * 1e6
+    kc = (mhz["coarse"] - mhz["lock"]) / step * 1e6
+    figures = [("band", band), ("centre_mhz", centres[band]), ("vlock_v", vlock), ("lock_mhz", mhz["lock"]),
+               ("kf_mhz_per_v", kf / 1e6), ("kc_mhz_per_v", kc / 1e6), ("kc_over_kf", kc / kf)]
+    figures += loop_figures(kf, kc, vdd, rscale, cscale, target * 1e6)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+# loop with the slow path
+
+FREF = 125e6
+DIVIDE = 8
+ICP_TT = 13.75e-6
+VDD_TT = 0.7
+RCOARSE, CCOARSE = 4e6, 16e-12
+FILTER = (12e3, 40e-12, 1.5e-12)
+
+
+def loop_values(vdd, rscale, cscale):
+    """Pump current of code 5 and the filter at the corner; Icp follows vdd/2 over Rref."""
+    r, c1, c2 = FILTER
+    return {"icp": ICP_TT * vdd / VDD_TT / rscale, "r": r * rscale, "c1": c1 * cscale, "c2": c2 * cscale,
+            "tau": RCOARSE * rscale * CCOARSE * cscale}
+
+
+def open_loop(frequency, kf, kc, values):
+    s = 2j * np.pi * frequency
+    r, c1, c2 = values["r"], values["c1"], values["c2"]
+    filter_z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    kv = 2 * np.pi * (kf + kc / (1 + s * values["tau"]))
+    return values["icp"] / (2 * np.pi) * filter_z * kv / (s * DIVIDE) * np.exp(-s / FREF / 2)
+
+
+def crossover(kf, kc, values):
+    grid = np.logspace(3, 8, 20001)
+    gain = open_loop(grid, kf, kc, values)
+    index = int(np.argmax(np.abs(gain) < 1))
+    return grid[index], 180 + np.degrees(np.angle(gain[index]))
+
+
+def phase_response(kf, kc, values, step, start, stop):
+    """Phase error at the PFD (s of reference time) after a reference phase step
+    or, with start set, after the coarse node is released from vmid with
+    vctrl start volts away from it."""
+    from scipy.integrate import solve_ivp
+    icp, r, c1, c2, tau = (values[key] for key in ("icp", "r", "c1", "c2", "tau"))
+
+    def slope(_, y):
+        error, x, n1, c = y
+        current = icp * error / (2 * np.pi)
+        return [-2 * np.pi * (kf * x + kc * c) / DIVIDE, (current - (x - n1) / r) / c2,
+                (x - n1) / r / c1, (x + start - c) / tau]
+
+    first = [2 * np.pi * FREF * step, 0, 0, 0]
+    times = np.linspace(0, stop, 40001)
+    solved = solve_ivp(slope, (0, stop), first, t_eval=times, method="LSODA", rtol=1e-9, atol=1e-15,
+                       max_step=stop / 4000)
+    if not solved.success:
+        raise SimulationError(f"loop model: {solved.message}")
+    return times, solved.y[0] / (2 * np.pi * FREF)
+
+
+def loop_figures(kf, kc, vdd, rscale, cscale, f_target):
+    values = loop_values(vdd, rscale, cscale)
+    fc_fine, pm_fine = crossover(kf, 0.0, values)
+    fc_both, pm_both = crossover(kf, kc, values)
+    pole = 1 / (2 * np.pi * values["tau"])
+    zero = pole * (1 + kc / kf)
+    figures = [("crossover_fine_mhz", fc_fine / 1e6), ("crossover_mhz", fc_both / 1e6),
+               ("phase_margin_fine_deg", pm_fine), ("phase_margin_deg", pm_both),
+               ("doublet_pole_khz", pole / 1e3), ("doublet_zero_khz", zero / 1e3)]
+
+    # tail of a 100 ps step, against the loop without the slow path
+    stop = 10 * values["tau"]
+    times, with_coarse = phase_response(kf, kc, values, 100e-12, 0.0, stop)
+    _, fine_only = phase_response(kf, 0.0, values, 100e-12, 0.0, stop)
+    late = times > 2e-6
+    figures.append(("step_tail_ps", 1e12 * float(np.max(np.abs(with_coarse - fine_only)[late]))))
+
+    # release after lock with a target midway between bands
+    offset = (math.sqrt(BAND_STEP) - 1) * f_target / kf
+    _, glide = phase_response(kf, kc, values, 0.0, offset, stop)
+    figures += [("release_offset_mv", 1e3 * offset), ("release_error_ps", 1e12 * float(np.max(np.abs(glide))))]
+    return figures
+
+
+# Kv of the whole oscillator
+
+OSC_FIRST_RISE = 12
+OSC_LAST_RISE = 14
+
+
+def osc_frequency(setup, band, vctrl, vdd, temp, guess_mhz):
+    """clockgen_osc with eq_en low, as the loop bench's tuning runs use it."""
+    held = kick(vdd, "xosc.")
+    held.update({f"xosc.xeq.window_b{n}": vdd for n in range(5)})
+    body = (f"vsupply vdd 0 {vdd}\nvctrl vctrl 0 {vctrl:.6f}\n"
+            f"vmidsrc midsrc 0 {vdd / 2}\nrmid midsrc vmid 5k\nveq_en eq_en 0 0\n"
+            + thermometer(band, vdd) + f"vnsel0 nsel0 0 0\nvnsel1 nsel1 0 {vdd}\n"
+            "xosc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd 0 clockgen_osc\n"
+            f"cspine clkout 0 {SPINE_LOAD}\n" + initial(held))
+    stop = 1e-6 / guess_mhz * 1.1 * (OSC_LAST_RISE + 1)
+    name = f"osc_b{band}_{1e3 * vctrl:.1f}"
+    text = setup.deck("clockgen_osc tuning point", body + transient(stop, temp, ["v(xosc.ph0)"]), OSC_LEVELS)
+    folder, _ = setup.run(name, text)
+    data = waveform.read_wrdata(folder / "wave.txt")
+    t, v = data["v(xosc.ph0)"]
+    if t[-1] < stop * (1 - 1e-5):
+        raise SimulationError(f"{name}: stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    rises = waveform.crossings(t, v, vdd / 2, "rise")
+    if len(rises) < OSC_LAST_RISE:
+        raise SimulationError(f"{name}: only {len(rises)} rising edges")
+    return (OSC_LAST_RISE - OSC_FIRST_RISE) / (rises[OSC_LAST_RISE - 1] - rises[OSC_FIRST_RISE - 1]) / 1e6
+
+
+def run_kv(setup, supply, band, vctrl):
+    vdd, temp = supply
+    step = 0.01
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        low = pool.submit(osc_frequency, setup, band, vctrl - step / 2, vdd, temp, 900.0)
+        high = pool.submit(osc_frequency, setup, band, vctrl + step / 2, vdd, temp, 900.0)
+        low, high = low.result(), high.result()
+    for name, value in [("osc_low_mhz", low), ("osc_high_mhz", high), ("kv_mhz_per_v", (high - low) / step)]:
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", nargs="?", default="hold", choices=["hold", "gains", "kv"])
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--every-end", action="store_true", help="also the far ends of each band")
+    parser.add_argument("--fine", action="store_true", help="half the time step and later, longer counts")
+    parser.add_argument("--band", type=int, help="kv: the band")
+    parser.add_argument("--vctrl", type=float, help="kv: the lock point")
+    parser.add_argument("--out", type=pathlib.Path)
+    args = parser.parse_args(argv)
+    if args.fine:
+        global MAX_STEP, SETTLE_TIME, COUNTED
+        MAX_STEP, SETTLE_TIME, COUNTED = MAX_STEP / 2, 2 * SETTLE_TIME, 2 * COUNTED
+    if args.corner:
+        corner = corner_deck.corners()[args.corner]
+        setup = Setup.standalone(args.corner, args.out or ROOT / "build" / f"bandhold-{args.bench}" / args.corner)
+        supply = (corner["vdd"], corner["temp"])
+        rscale, cscale = corner["params"]["rscale"], corner["params"]["cscale"]
+    elif "SIGNOFF_DIR" in os.environ:
+        setup = Setup.from_signoff()
+        env = os.environ
+        supply = (float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
+        rscale, cscale = float(env["SIGNOFF_RSCALE"]), float(env["SIGNOFF_CSCALE"])
+    else:
+        parser.error("give --corner outside signoff")
+    try:
+        if args.bench == "gains":
+            return run_gains(setup, supply, rscale, cscale)
+        if args.bench == "kv":
+            if args.band is None or args.vctrl is None:
+                parser.error("kv needs --band and --vctrl")
+            return run_kv(setup, supply, args.band, args.vctrl)
+        return run_hold(setup, args.every_end)
+    except (SimulationError, waveform.WaveformError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
