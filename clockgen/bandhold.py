@@ -23,10 +23,10 @@ from clockgen import deck as corner_deck
 from clockgen import waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ["ring_stage", "coarse_tune", "edge_det", "pulse_comb", "outbuf", "div678"]
-OSC_CELLS = CELLS + ["dvvc", "avg", "phigen"]
-LEVELS = ["ring", "mult", "clockgen"]
-OSC_LEVELS = LEVELS + ["equalizer"]
+CELLS = ["ring_stage", "coarse_tune", "edge_det"]
+OSC_CELLS = CELLS + ["pulse_comb", "outbuf", "div678", "dvvc", "avg", "phigen"]
+LEVELS = ["ring", "clockgen"]
+OSC_LEVELS = LEVELS + ["mult", "equalizer"]
 
 WORKERS = 3
 TARGETS_MHZ = {6: 750.0, 7: 875.0, 8: 1000.0}
@@ -54,6 +54,10 @@ GUESS = {"centre": 0.9, "top": 1.0, "bottom": 0.28}
 
 class SimulationError(RuntimeError):
     pass
+
+
+class StepError(SimulationError):
+    """ngspice gave up on too small a time step."""
 
 
 class Setup:
@@ -92,8 +96,10 @@ class Setup:
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         out = result.stdout
         (folder / "run.log").write_text(out)
-        if result.returncode != 0:
+        if result.returncode != 0 and "Timestep too small" not in out:
             raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {folder}/run.log")
+        if "Timestep too small" in out:
+            raise StepError(f"{name}: time step too small (see {folder}/run.log)")
         for line in out.splitlines():
             if line.lstrip().lower().startswith("error") or "simulation(s) aborted" in line:
                 raise SimulationError(f"{name}: {line.strip()} (see {folder}/run.log)")
@@ -124,15 +130,16 @@ def ring_body(vdd, band, vctrl, released):
     return body
 
 
-def load_body(vdd):
-    body = (f"vnsel0 nsel0 0 0\nvnsel1 nsel1 0 {vdd}\n"
-            "xmult ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 pulse0 pulse1 pulse2 pulse3 pulse4 clkout vdd 0 mult\n"
-            f"cspine clkout 0 {SPINE_LOAD}\n"
-            "xdivider ph0 nsel0 nsel1 fb vdd 0 div678\n"
-            + "".join(f"xdummy{k} ph{k} vdd 0 div678_dummy\n" for k in range(1, 10))
+def load_body():
+    """What the ring drives: five edge detectors and ten copies of the divider's input.
+
+    The combiner, the spine buffer and the divider's counter sit behind those
+    inputs. Left out, they move the ring by under 0.005% and halve the run.
+    """
+    body = ("".join(f"xdetect{k} ph{2 * k} ph{2 * k + 1} pulse{k} vdd 0 edge_det\n" for k in range(5))
+            + "".join(f"xdivider_input{k} ph{k} vdd 0 div678_dummy\n" for k in range(10))
             + "".join(f"cw_ph{k} ph{k} 0 {{cwire}}\n" for k in range(10))
             + "".join(f"cw_pulse{k} pulse{k} 0 {{cwire}}\n" for k in range(5))
-            + "cw_fb fb 0 {cwire}\n"
             + "".join(f"cw_veq{k} veq{k} 0 {{cwire}}\n" for k in range(5)))
     return body
 
@@ -149,11 +156,11 @@ def initial(nodes):
     return "".join(f".ic v({node})={value:.6f}\n" for node, value in nodes.items())
 
 
-def transient(stop, temp, vectors):
+def transient(stop, temp, vectors, step=None):
     return (".options klu chgtol=1e-19 rshunt=1e12\n"
             ".control\n"
             f"option temp={temp:g}\n"
-            f"tran 1p {stop:.9g} 0 {MAX_STEP:.6g} uic\n"
+            f"tran 1p {stop:.9g} 0 {step or MAX_STEP:.6g} uic\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"wrdata wave.txt {' '.join(vectors)}\n"
             ".endc\n")
@@ -178,10 +185,18 @@ def run_length(period):
 
 
 def settled_frequency(setup, name, make_deck, vdd, period_guess):
-    """Run until the counted cycles are in; a short run is repeated longer."""
-    stop = run_length(period_guess)
+    """Run until the counted cycles are in.
+
+    A short run is repeated longer, and one that ngspice gives up on is
+    repeated with half the time step.
+    """
+    stop, step = run_length(period_guess), MAX_STEP
     for _ in range(ATTEMPTS):
-        folder, _ = setup.run(name, make_deck(stop))
+        try:
+            folder, _ = setup.run(name, make_deck(stop, step))
+        except StepError:
+            step /= 2
+            continue
         period, early = period_of(folder, vdd, stop)
         if period:
             return 1.0 / period
@@ -244,9 +259,9 @@ def measure(setup, point, centre_guess_mhz):
     held = kick(vdd)
     held["vcoarse"] = level
 
-    def make_deck(stop):
-        body = (ring_body(vdd, point.band, point.vctrl, released) + load_body(vdd)
-                + initial(held) + transient(stop, point.temp, ["v(ph0)"]))
+    def make_deck(stop, step):
+        body = (ring_body(vdd, point.band, point.vctrl, released) + load_body()
+                + initial(held) + transient(stop, point.temp, ["v(ph0)"], step))
         return setup.deck(f"band {point.band}, condition {point.condition}, {point.end}", body)
 
     guess = 1e-6 / (centre_guess_mhz * GUESS.get(point.end, GUESS["centre"]))
@@ -383,15 +398,17 @@ def cpu_since(before):
 def lock_band(setup, supply, target):
     """Band of the target at this supply and temperature, from centres with vcoarse at vmid."""
     measured = {}
+    wanted = FIRST_BANDS
     while True:
-        guess = predicted(measured) if measured else {band: 900.0 for band in FIRST_BANDS}
-        nearest = min(guess, key=lambda band: abs(guess[band] - target))
-        wanted = [k for k in (nearest - 1, nearest, nearest + 1) if 0 <= k <= 7 and k not in measured]
+        if measured:
+            guess = predicted(measured)
+            nearest = min(guess, key=lambda band: abs(guess[band] - target))
+            wanted = [k for k in (nearest - 1, nearest, nearest + 1) if 0 <= k <= 7 and k not in measured]
         if not wanted:
             return nearest, measured
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             jobs = {k: pool.submit(measure, setup, Point(k, "corner", "centre", supply=supply),
-                                   guess.get(k, 900.0)) for k in wanted}
+                                   guess[k] if measured else 900.0) for k in wanted}
             measured.update({k: job.result()["mhz"] for k, job in jobs.items()})
 
 
@@ -529,7 +546,7 @@ def osc_frequency(setup, band, vctrl, vdd, temp, guess_mhz):
 def run_kv(setup, supply, band, vctrl):
     vdd, temp = supply
     step = 0.01
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         low = pool.submit(osc_frequency, setup, band, vctrl - step / 2, vdd, temp, 900.0)
         high = pool.submit(osc_frequency, setup, band, vctrl + step / 2, vdd, temp, 900.0)
         low, high = low.result(), high.result()
@@ -539,17 +556,19 @@ def run_kv(setup, supply, band, vctrl):
 
 
 def main(argv=None):
+    global WORKERS, MAX_STEP, SETTLE_TIME, COUNTED
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", nargs="?", default="hold", choices=["hold", "gains", "kv"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--every-end", action="store_true", help="also the far ends of each band")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
     parser.add_argument("--fine", action="store_true", help="half the time step and later, longer counts")
     parser.add_argument("--band", type=int, help="kv: the band")
     parser.add_argument("--vctrl", type=float, help="kv: the lock point")
     parser.add_argument("--out", type=pathlib.Path)
     args = parser.parse_args(argv)
+    WORKERS = args.workers
     if args.fine:
-        global MAX_STEP, SETTLE_TIME, COUNTED
         MAX_STEP, SETTLE_TIME, COUNTED = MAX_STEP / 2, 2 * SETTLE_TIME, 2 * COUNTED
     if args.corner:
         corner = corner_deck.corners()[args.corner]
