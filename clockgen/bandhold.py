@@ -31,7 +31,7 @@ OSC_LEVELS = LEVELS + ["mult", "equalizer"]
 WORKERS = 3
 TARGETS_MHZ = {6: 750.0, 7: 875.0, 8: 1000.0}
 BAND_STEP = 1.19
-FIRST_BANDS = (2, 3, 4)
+FIRST_BANDS = (3,)
 WINDOW_MARGIN = 0.2
 SPINE_LOAD = 200e-15
 
@@ -44,7 +44,7 @@ CONDITIONS = {"A": (0.700, 25.0), "B": (0.665, 125.0), "C": (0.735, -40.0)}
 SETTLE_TIME = 3.5e-9
 MIN_FIRST_RISE = 2
 COUNTED = 2
-MAX_STEP = 4e-12
+MAX_STEP = 3e-12
 ATTEMPTS = 3
 
 # guesses of each end as a share of the band centre, on the slow side, so
@@ -112,17 +112,10 @@ def thermometer(band, vdd):
     return "".join(f"vth{k} th{k} 0 {vdd if k <= band else 0}\n" for k in range(1, 8))
 
 
-def ring_body(vdd, band, vctrl, released):
-    """Ring, coarse path and the ring's loads.
-
-    The equalizer is left out and each veq is tied to vmid, where its reset
-    holds them while it is off. Its inputs load only the combiner's pulses.
-    """
+def ring_body(vdd, band, vctrl):
     body = (f"vsupply vdd 0 {vdd}\n"
             f"vctrl vctrl 0 {vctrl:.6f}\n"
             f"vmid vmid 0 {vdd / 2}\n"
-            f"veq_en eq_en 0 {vdd if released else 0}\n"
-            "xcoarse vctrl vmid eq_en vcoarse vdd 0 coarse_tune\n"
             "xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vctrl vcoarse veq0 veq1 veq2 veq3 veq4 "
             "th1 th2 th3 th4 th5 th6 th7 vdd 0 ring\n"
             + "".join(f"rveq{k} veq{k} vmid 1\n" for k in range(5))
@@ -233,7 +226,9 @@ def coarse_level(setup, point):
     vdd = point.vdd
     forced = {"ph0": 0, "ph5": vdd, "ph6": vdd, "ph1": 0, "ph2": 0, "ph7": vdd,
               "ph8": vdd, "ph3": 0, "ph4": 0, "ph9": vdd}
-    body = (ring_body(vdd, point.band, point.vctrl, released=True)
+    body = (ring_body(vdd, point.band, point.vctrl)
+            + f"veq_en eq_en 0 {vdd}\n"
+            + "xcoarse vctrl vmid eq_en vcoarse vdd 0 coarse_tune\n"
             + "".join(f"vforce_{node} {node} 0 {value}\n" for node, value in forced.items())
             + ".control\n"
             f"option temp={point.temp:g}\n"
@@ -248,25 +243,28 @@ def coarse_level(setup, point):
 
 
 def measure(setup, point, centre_guess_mhz):
-    """Ring frequency at the point, and how far the coarse node sits below vctrl."""
+    """Ring frequency at the point, and how far the coarse node sits below vctrl.
+
+    In the transient the coarse node is driven at its level by a source. Its
+    time constant is thousands of runs long, and the ring's kickback onto
+    Ccoarse moves it by microvolts.
+    """
     vdd = point.vdd
     if point.coarse is not None:
-        released, level = True, point.coarse
+        level = point.coarse
     elif point.end == "centre":
-        released, level = False, vdd / 2
+        level = vdd / 2
     else:
-        released, level = True, coarse_level(setup, point)
-    held = kick(vdd)
-    held["vcoarse"] = level
+        level = coarse_level(setup, point)
 
     def make_deck(stop, step):
-        body = (ring_body(vdd, point.band, point.vctrl, released) + load_body()
-                + initial(held) + transient(stop, point.temp, ["v(ph0)"], step))
+        body = (ring_body(vdd, point.band, point.vctrl) + f"vcoarse_level vcoarse 0 {level:.6f}\n"
+                + load_body() + initial(kick(vdd)) + transient(stop, point.temp, ["v(ph0)"], step))
         return setup.deck(f"band {point.band}, condition {point.condition}, {point.end}", body)
 
     guess = 1e-6 / (centre_guess_mhz * GUESS.get(point.end, GUESS["centre"]))
     frequency = settled_frequency(setup, point.name, make_deck, vdd, guess) / 1e6
-    return {"mhz": frequency, "coarse_drop_mv": 1e3 * (point.vctrl - level) if released else 0.0}
+    return {"mhz": frequency, "coarse_drop_mv": 1e3 * (point.vctrl - level)}
 
 
 # band choice and the worst targets
