@@ -82,34 +82,24 @@ less. At 0.70 V the ring runs 0.5% faster at 125 C and 2.7% faster at -40 C.
 The top of the window also follows the pump's supply, so at 0.665 V it loses
 35 mV, which is about 3% of frequency at the present Kv.
 
-## Fixes
+## Fix
 
-None of these is built, and the ring is unchanged. The numbers are rough and
-come from the shifts above.
+We gave the ring a slow second tuning path. The fixed tail device of each
+stage (Nfixed, gate on vdd) became a coarse pair whose gate, vcoarse, is
+vctrl through a 4 MOhm and 16 pF low-pass (coarse_tune). During the band
+search vcoarse is held at vmid, where the coarse pair carries the current
+Nfixed did, so the band centres stay where they were. Once the loop runs,
+vcoarse follows vctrl at DC and the DC tuning range of each band grows by
+about 3.6 times, while the fast path's Kv stays as it was. The corner near
+2.5 kHz lies far below the loop bandwidth. The design, the loop effects and
+the runs are in the band-hold design note.
 
-- A wider band span, with the icp codes rescaled. To hold a target half a
-  step from its centre, each half of a band must reach 9.5% plus the 10% to
-  11% shift plus some 1.5% to spare. Because the moving window top grows
-  with Kv, this comes to about 23% either way. The top of each band must
-  then sit about 1.6 times its bottom, against 1.32 now, and Kv per unit
-  frequency rises about 1.7 times. Each band's icp code must fall by the
-  same ratio to keep the loop bandwidth (code 8 becomes about 5), and the
-  pump and filter noise reach the ring with 1.7 times the gain. The 19% step
-  and the eight bands stay as they are.
-- A finer band step on its own does not help. With today's span the step
-  would have to fall to about 3%, which needs more than 40 bands to cover
-  the corner spread.
-- A regulated ring supply. With the ring and vmid on a rail held within
-  about 1%, only temperature (at most 2.7%) and the pump's moving window
-  top (3%) are left, roughly 3% at either end against 4% to 5% of room. The
-  rail must sit below the lowest supply, for example at 0.62 V with 45 mV of
-  dropout at 0.665 V. That slows the ring by about 15%, so the band loads
-  must shrink to match, and the regulator (error amplifier, pass device for
-  about 6 mA, decoupling) is a new block whose noise and supply rejection
-  enter the jitter budget.
-- A supply-independent bias for Nfixed and vmid. Holding both fixed removed
-  about 40% of the supply gain in the run above, which still leaves end
-  shifts near 7%. It works only together with a somewhat wider span, about
-  19% either way (a top-to-bottom ratio near 1.45). A bias that tracks
-  temperature alone recovers at most the 0.5% to 2.7% temperature term and
-  cannot close the gap by itself.
+The band-hold bench now takes the worst target position (midway to the
+neighbouring band's centre) rather than the three targets alone, and the
+least room is 7.4% at tt, 10.1% at ss and 5.8% at ff.
+
+The alternatives we did not build were a wider band span with a lower pump
+code (Kv per unit frequency about 1.7 times higher, so more pump and filter
+noise at the ring), a regulated ring supply (a new block with its own noise
+and dropout) and a supply-independent bias for Nfixed and vmid (not enough
+on its own).
