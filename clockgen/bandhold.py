@@ -522,6 +522,10 @@ def osc_frequency(setup, band, vctrl, vdd, temp, guess_mhz):
     """clockgen_osc with eq_en low, as the loop bench's tuning runs use it."""
     held = kick(vdd, "xosc.")
     held.update({f"xosc.xeq.window_b{n}": vdd for n in range(5)})
+
+    # The hold switch would take some 0.1 us to bring vcoarse up from 0 V,
+    # longer than the run, so it starts at vmid.
+    held["xosc.vcoarse"] = vdd / 2
     body = (f"vsupply vdd 0 {vdd}\nvctrl vctrl 0 {vctrl:.6f}\n"
             f"vmidsrc midsrc 0 {vdd / 2}\nrmid midsrc vmid 5k\nveq_en eq_en 0 0\n"
             + thermometer(band, vdd) + f"vnsel0 nsel0 0 0\nvnsel1 nsel1 0 {vdd}\n"

@@ -50,12 +50,13 @@ constant of 64 us at tt (92 us at ss, 41 us at ff) and a corner near
 ``eq_en`` is low, a transmission gate (4 lvt fins each side) holds
 ``vcoarse`` at vmid. The sequencer keeps ``eq_en`` low during the search
 and raises it as it releases preset, so every band count sees the coarse
-pair at its centre and the slow path only acts once the loop runs. From
-0 V the node comes within 1 mV of vmid in 0.46 to 0.84 us over the three
-corners, sooner than the filter's ``n1`` after a cold start.
+pair at its centre and the slow path only acts once the loop runs. In a
+one-off transient of the cell from 0 V, with vmid behind its 5 kOhm, the
+node came within 1 mV of vmid in 0.46 to 0.84 us over the three corners,
+sooner than the filter's ``n1`` after a cold start.
 
-In lock the filter's capacitors carry no DC current, so ``vcoarse`` settles
-at ``vctrl``. The DC tuning curve of a band is then that of both pairs
+``Ccoarse`` carries no DC current, so in lock ``vcoarse`` settles at
+``vctrl``, less a small drop from gate leakage (below). The DC tuning curve of a band is then that of both pairs
 together, about 3.6 times as steep as the fast path alone. For example, a
 drift that the fast path alone would follow with 85 mV of ``vctrl`` now
 leaves ``vctrl`` only about 24 mV from where it started. The window ends
@@ -110,9 +111,9 @@ and ``option temp`` before each transient.
 Each transient runs the ring with its real loads (five edge detectors and
 a copy of the divider's input on every phase), every ``veq`` tied to vmid
 as the equalizer's reset holds it, and the coarse node driven at its level.
-The combiner, spine buffer and divider counter sit behind those inputs and
-move the ring by under 0.005% (tt, band 3, at all three conditions), so we
-left them out, which halves each run. Each run starts from a kick, and the
+The combiner, spine buffer and divider counter sit behind those inputs. In
+a one-off comparison at tt (band 3, its centre and both far ends) they moved
+the ring by under 0.005%, so we left them out, which halves each run. Each run starts from a kick, and the
 period is the mean of two cycles after 3.5 ns, with a 3 ps step. At -40 C
 a 4 ps step made ngspice give up on some bottom ends.
 
@@ -131,26 +132,26 @@ Run (tt)                           margin    far ends, least room
 Results
 -------
 
-``python3 -m clockgen.bandhold --corner CORNER`` at each corner, two runs
-side by side:
+``python3 -m clockgen.bandhold --corner CORNER --workers 2`` at each
+corner. B is 0.665 V and 125 C, and C is 0.735 V and -40 C.
 
-======  =====  =======================  ==========  ============  ==========
-Corner  Bands  Least room, top at B     Bottom at C  margin_pct   CPU, wall
-======  =====  =======================  ==========  ============  ==========
-tt      3, 4   7.39% (band 4)           63%          7.39%        103 s, 74 s
-ss      0-2    10.13% (band 2)          64%          10.13%       155 s, 118 s
-ff      5-7    5.77% (band 7)           62%          5.77%        146 s, 83 s
-======  =====  =======================  ==========  ============  ==========
+======  ==============  ===================  ============  ==========  ======  =====
+Corner  Bands for       Least room, top      Least room,   margin_pct  CPU     Wall
+        N = 6, 7, 8     at B                 bottom at C               (s)     (s)
+======  ==============  ===================  ============  ==========  ======  =====
+tt      4, 3, 3         7.39% (band 4)       63.2%         7.39        103     74
+ss      2, 1, 0         10.13% (band 2)      64.1%         10.13       155     118
+ff      7, 6, 5         5.77% (band 7)       61.5%         5.77        146     83
+======  ==============  ===================  ============  ==========  ======  =====
 
-B is 0.665 V and 125 C, and C is 0.735 V and -40 C. The least room is
-always at the top of the window at B, the slow end. For example, at ff
-band 7 is chosen for 750 MHz, and a target midway to band 6 would be
-799 MHz. At B the top of band 7 reaches 845 MHz, which leaves 5.8%. The
-same band with the fast path alone fell 1.8% short of the real 750 MHz
-target.
+The least room is always at the top of the window at B, the slow end. For
+example, at ff band 7 is chosen for 750 MHz, and a target midway to band 6
+would be 799 MHz. At B the top of band 7 reaches 845 MHz, which leaves
+5.8%. The same band with the fast path alone fell 1.8% short of the real
+750 MHz target.
 
-With three runs side by side, as signoff runs the bench, the wall time is
-about a third lower. The bench's limit is 6 minutes.
+These runs had two ngspice runs side by side on a loaded machine. Under
+signoff the bench runs three, and its limit is 6 minutes.
 
 Loop dynamics
 -------------

@@ -92,11 +92,13 @@ Nfixed did, so the band centres stay where they were. Once the loop runs,
 vcoarse follows vctrl at DC and the DC tuning range of each band grows by
 about 3.6 times, while the fast path's Kv stays as it was. The corner near
 2.5 kHz lies far below the loop bandwidth. The design, the loop effects and
-the runs are in the band-hold design note.
+the runs are in the design note "Band hold and the slow tuning path".
 
-The band-hold bench now takes the worst target position (midway to the
-neighbouring band's centre) rather than the three targets alone, and the
-least room is 7.4% at tt, 10.1% at ss and 5.8% at ff.
+The figures above came from the former band-hold deck, which measured the
+fine path alone at the three targets. Its replacement, the band_hold
+command bench, takes the worst target position (midway to the neighbouring
+band's centre) and the DC range of both paths. The least room is now 7.4%
+at tt, 10.1% at ss and 5.8% at ff.
 
 The alternatives we did not build were a wider band span with a lower pump
 code (Kv per unit frequency about 1.7 times higher, so more pump and filter
