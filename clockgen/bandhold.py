@@ -4,7 +4,8 @@
     python3 -m clockgen.bandhold --corner tt            outside signoff
     python3 -m clockgen.bandhold --corner tt --every-end --fine
     python3 -m clockgen.bandhold gains --corner tt      fine and coarse gain at the 5 GHz lock point
-    python3 -m clockgen.bandhold kv --corner tt         Kv of clockgen_osc at the 5 GHz lock point
+    python3 -m clockgen.bandhold kv --corner tt --band 3 --vctrl 0.424
+                                                        Kv of clockgen_osc with eq_en low
 """
 import argparse
 import concurrent.futures

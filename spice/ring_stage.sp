@@ -14,8 +14,8 @@ Ncross_n outn outp vdd vdd pmos_lvt nfin=36  $ 36 fins: same as Ncross_p
 * Shared tail
 * Both sides share one tail, so one set of tuning devices serves both
 * falling edges and can be twice as large for the same device count.
-Nctrl_top tail vctrl ctrl_mid vss nmos_slvt nfin=115  $ 115 fins, two in series: long channel against flicker noise, Kv at lock as with the former fixed tail
-Nctrl_bottom ctrl_mid vctrl vss vss nmos_slvt nfin=115  $ 115 fins: lower half of the vctrl pair
+Nctrl_top tail vctrl ctrl_mid vss nmos_slvt nfin=120  $ 120 fins, two in series: long channel against flicker noise, Kv at lock as with the former fixed tail
+Nctrl_bottom ctrl_mid vctrl vss vss nmos_slvt nfin=120  $ 120 fins: lower half of the vctrl pair
 Neq_top tail eq_gate eq_mid vss nmos_slvt nfin=72  $ 72 fins, two in series: about half the vctrl gain, 5% of delay for 0.1 V
 Neq_bottom eq_mid eq_gate vss vss nmos_slvt nfin=72  $ 72 fins: lower half of the veq pair
 
@@ -25,7 +25,7 @@ Neq_bottom eq_mid eq_gate vss vss nmos_slvt nfin=72  $ 72 fins: lower half of th
 * former fixed tail, so the band centres stay where they were. Its gain is
 * about 2.6 times that of the vctrl pair, which gives the DC tuning range that
 * holds a band over supply and temperature.
-Ncoarse_top tail vcoarse coarse_mid vss nmos_slvt nfin=300  $ 300 fins, two in series: band centres within 0.5% of the fixed tail at tt
+Ncoarse_top tail vcoarse coarse_mid vss nmos_slvt nfin=300  $ 300 fins, two in series: band centres within 1% of the fixed tail at tt
 Ncoarse_bottom coarse_mid vcoarse vss vss nmos_slvt nfin=300  $ 300 fins: lower half of the coarse pair
 
 * Equalizer input filter
