@@ -19,17 +19,19 @@ two gates in series:
 ==================  =====================  ====================================
 Pair                Gate                   Role
 ==================  =====================  ====================================
-``Nctrl``           ``vctrl``              fast path, 115 fins
+``Nctrl``           ``vctrl``              fast path, 120 fins
 ``Neq``             ``veq[n]`` (filtered)  equalizer, 72 fins
 ``Ncoarse``         ``vcoarse``            slow path, 300 fins
 ==================  =====================  ====================================
 
 ``Ncoarse`` replaces the former fixed tail device (``Nfixed``, gate on vdd).
 At ``vcoarse`` = vmid it carries about the same current, so the band
-centres at 0.70 V and 25 C are within 0.5% of where they were. Because the
-coarse pair takes the fixed device's place, the vctrl pair lost some of its
-share of the tail, and we trimmed it from 135 to 115 fins to bring Kv at
-lock back to its former value (see the table in Gains below).
+centres at 0.70 V and 25 C stay within about 1% of where they were. In
+one-off runs of the ring at tt, a saturated coarse pair in place of the
+fixed device, which ran in triode, raised the vctrl pair's gain by 15 to
+20%, so we trimmed the pair from 135 to
+120 fins to bring Kv at lock back to its former value (see Kv at lock
+below).
 
 ``vcoarse`` comes from ``coarse_tune`` (``spice/coarse_tune.sp``), which
 sits in ``clockgen_osc`` as ``xcoarse``. It is a low-pass from ``vctrl``
@@ -69,10 +71,16 @@ Gate leakage
 The ten coarse devices draw gate current through ``Rcoarse``, so
 ``vcoarse`` sits a little below ``vctrl``. At the top of the window at
 0.665 V and 125 C this is 4.9 mV at tt, 5.8 mV at ss and 3.9 mV at ff,
-which costs about 1.2% of frequency at that end. The bench takes it from
+which costs about 1% of frequency at that end. The bench takes it from
 an operating point of the ring with ``coarse_tune`` and counts it in every
 margin. A larger ``Rcoarse`` would lower the corner further, but it would
 also raise this drop in proportion.
+
+During the search the coarse pair sits at vmid, so an error in vmid moves
+every band centre by Kc times that error, about 2.4 MHz per mV at tt. The
+bench holds vmid ideal. The equalizer's reset pulls vmid a few millivolts
+low while ``eq_en`` is low, which lowers the centres that the search counts
+and so adds to the room at the top end, where the margin is least.
 
 Nodes for other benches
 -----------------------
@@ -113,9 +121,12 @@ a copy of the divider's input on every phase), every ``veq`` tied to vmid
 as the equalizer's reset holds it, and the coarse node driven at its level.
 The combiner, spine buffer and divider counter sit behind those inputs. In
 a one-off comparison at tt (band 3, its centre and both far ends) they moved
-the ring by under 0.005%, so we left them out, which halves each run. Each run starts from a kick, and the
-period is the mean of two cycles after 3.5 ns, with a 3 ps step. At -40 C
-a 4 ps step made ngspice give up on some bottom ends.
+the ring by under 0.005%, so we left them out, which halves each run.
+
+Each run starts from a kick, and the period is the mean of two cycles after
+3.5 ns, with a 3 ps step. At -40 C a 4 ps step made ngspice give up on some
+bottom ends. A run that stops on too small a time step is repeated with
+half the step.
 
 The far ends (the bottom at 0.665 V and 125 C and the top at 0.735 V and
 -40 C) lie much further from any target, and ``--every-end`` measures them
@@ -139,15 +150,15 @@ corner. B is 0.665 V and 125 C, and C is 0.735 V and -40 C.
 Corner  Bands for       Least room, top      Least room,   margin_pct  CPU     Wall
         N = 6, 7, 8     at B                 bottom at C               (s)     (s)
 ======  ==============  ===================  ============  ==========  ======  =====
-tt      4, 3, 3         7.39% (band 4)       63.2%         7.39        103     74
-ss      2, 1, 0         10.13% (band 2)      64.1%         10.13       155     118
-ff      7, 6, 5         5.77% (band 7)       61.5%         5.77        146     83
+tt      4, 3, 3         7.13% (band 4)       63.3%         7.13        117     83
+ss      2, 1, 0         9.85% (band 2)       64.2%         9.85        135     89
+ff      7, 6, 5         5.52% (band 7)       61.7%         5.52        153     97
 ======  ==============  ===================  ============  ==========  ======  =====
 
 The least room is always at the top of the window at B, the slow end. For
 example, at ff band 7 is chosen for 750 MHz, and a target midway to band 6
-would be 799 MHz. At B the top of band 7 reaches 845 MHz, which leaves
-5.8%. The same band with the fast path alone fell 1.8% short of the real
+would be 803 MHz. At B the top of band 7 reaches 848 MHz, which leaves
+5.5%. The same band with the fast path alone fell 1.8% short of the real
 750 MHz target.
 
 These runs had two ngspice runs side by side on a loaded machine. Under
@@ -192,8 +203,8 @@ of up to 72 to 92 ps (the release error), which fades as the hand-over
 ends. That is far
 inside the lock detector's 1 ns window, and no cycle is slipped.
 
-Gains
------
+Kv at lock
+----------
 
 KV_TABLE
 

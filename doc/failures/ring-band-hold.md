@@ -97,8 +97,8 @@ the runs are in the design note "Band hold and the slow tuning path".
 The figures above came from the former band-hold deck, which measured the
 fine path alone at the three targets. Its replacement, the band_hold
 command bench, takes the worst target position (midway to the neighbouring
-band's centre) and the DC range of both paths. The least room is now 7.4%
-at tt, 10.1% at ss and 5.8% at ff.
+band's centre) and the DC range of both paths. The least room is now 7.1%
+at tt, 9.9% at ss and 5.5% at ff.
 
 The alternatives we did not build were a wider band span with a lower pump
 code (Kv per unit frequency about 1.7 times higher, so more pump and filter
