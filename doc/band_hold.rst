@@ -59,7 +59,7 @@ sooner than the filter's ``n1`` after a cold start.
 
 ``Ccoarse`` carries no DC current, so in lock ``vcoarse`` settles at
 ``vctrl``, less a small drop from gate leakage (below). The DC tuning curve of a band is then that of both pairs
-together, about 3.6 times as steep as the fast path alone. For example, a
+together, about 3.5 times as steep as the fast path alone. For example, a
 drift that the fast path alone would follow with 85 mV of ``vctrl`` now
 leaves ``vctrl`` only about 24 mV from where it started. The window ends
 (0.2 V and vdd - 0.2 V) therefore reach much further, and the loop's
@@ -180,12 +180,12 @@ and half a reference period of PFD delay:
 Corner  Band  vctrl   Kf      Kc      Kc/Kf  Pole, zero      Crossover  Phase margin    Tail   Release
                       MHz/V   MHz/V          kHz             MHz        without, with   fs     mV, ps
 ======  ====  ======  ======  ======  =====  ==============  =========  ==============  =====  ==============
-tt      3     0.407   931     2433    2.61   2.49, 8.99      2.83       62.08, 61.95    5      98, 88
-ss      0     0.337   912     2326    2.55   1.73, 6.13      2.56       59.31, 59.21    4      100, 92
-ff      6     0.390   1067    2742    2.57   3.89, 13.87     3.48       62.87, 62.70    7      85, 72
+tt      3     0.400   981     2438    2.48   2.49, 8.67      2.97       61.41, 61.29    4      93, 79
+ss      0     0.331   947     2330    2.46   1.73, 5.98      2.64       58.70, 58.61    3      96, 86
+ff      6     0.384   1117    2747    2.46   3.89, 13.44     3.63       62.42, 62.27    6      81, 66
 ======  ====  ======  ======  ======  =====  ==============  =========  ==============  =====  ==============
 
-The doublet costs 0.10 to 0.16 degrees of phase margin and leaves the
+The doublet costs 0.09 to 0.15 degrees of phase margin and leaves the
 crossover where it was, so the slow path needs no change to the pump code
 or the filter. 
 The step tail is the largest difference, after 2 us, between the phase
@@ -195,11 +195,11 @@ settling.
 
 The one visible effect is the hand-over after the search. The loop locks
 with ``vcoarse`` at vmid, and the fast path takes up the target's offset
-from the band centre (85 to 100 mV for a target midway between bands,
+from the band centre (81 to 96 mV for a target midway between bands,
 the release offset above). Once ``eq_en`` is high, ``vcoarse`` follows
 ``vctrl`` over some tens of microseconds and the loop moves ``vctrl`` back
 towards vmid. Tracking this slow ramp costs a static phase error at the PFD
-of up to 72 to 92 ps (the release error), which fades as the hand-over
+of 66 to 86 ps at most (the release error), which fades as the hand-over
 ends. That is far
 inside the lock detector's 1 ns window, and no cycle is slipped.
 

@@ -90,7 +90,7 @@ vctrl through a 4 MOhm and 16 pF low-pass (coarse_tune). During the band
 search vcoarse is held at vmid, where the coarse pair carries the current
 Nfixed did, so the band centres stay where they were. Once the loop runs,
 vcoarse follows vctrl at DC and the DC tuning range of each band grows by
-about 3.6 times, while the fast path's Kv stays as it was. The corner near
+about 3.5 times, while the fast path's Kv stays as it was. The corner near
 2.5 kHz lies far below the loop bandwidth. The design, the loop effects and
 the runs are in the design note "Band hold and the slow tuning path".
 
