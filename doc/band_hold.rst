@@ -206,7 +206,25 @@ inside the lock detector's 1 ns window, and no cycle is slipped.
 Kv at lock
 ----------
 
-KV_TABLE
+``python3 -m clockgen.bandhold kv --corner CORNER --band BAND --vctrl V``
+runs ``clockgen_osc`` with ``eq_en`` low, as the loop bench's tuning runs
+do, at the corner's own supply and temperature, 5 mV either side of the
+lock point, and counts cycles 12 to 14. We measured the former ring with
+the same script in an export of the commit before the slow path (c3b661d),
+with an empty ``coarse_tune.sp`` in place of the cell. Every point lies
+within 5 MHz of 1000 MHz.
+
+======  ====  ===================  ===================  ======
+Corner  Band  Former ring          This ring            Change
+======  ====  ===================  ===================  ======
+tt      3     0.407 V, 951 MHz/V   0.416 V, 946 MHz/V   -0.5%
+ss      0     0.363 V, 942 MHz/V   0.361 V, 952 MHz/V   +1.0%
+ff      6     0.390 V, 1103 MHz/V  0.386 V, 1103 MHz/V  0.0%
+======  ====  ===================  ===================  ======
+
+These Kv values lie 3% to 4% below the Kf of the gains runs above, whose
+ring sees an ideal vmid and no equalizer. The loop figures hardly depend on
+that difference.
 
 Open points
 -----------
