@@ -24,27 +24,26 @@ Pair                Gate                   Role
 ``Ncoarse``         ``vcoarse``            slow path, 300 fins
 ==================  =====================  ====================================
 
-``Ncoarse`` replaces the former fixed tail device (``Nfixed``, gate on vdd).
-At ``vcoarse`` = vmid it carries about the same current, so the band
+``Ncoarse`` replaces the former fixed tail device (``Nfixed``, gate on
+vdd). At ``vcoarse`` = vmid it carries about the same current, so the band
 centres at 0.70 V and 25 C stay within about 1% of where they were. In
 one-off runs of the ring at tt, a saturated coarse pair in place of the
 fixed device, which ran in triode, raised the vctrl pair's gain by 15 to
-20%, so we trimmed the pair from 135 to
-120 fins to bring Kv at lock back to its former value (see Kv at lock
-below).
+20%, so we trimmed the pair from 135 to 120 fins to bring Kv at lock back
+to its former value (see Kv at lock below).
 
 ``vcoarse`` comes from ``coarse_tune`` (``spice/coarse_tune.sp``), which
 sits in ``clockgen_osc`` as ``xcoarse``. It is a low-pass from ``vctrl``
 with a hold switch to vmid.
 
-==========  =========  ==============================================
-Port        Direction  Function
-==========  =========  ==============================================
-``vctrl``   in         loop filter voltage
-``vmid``    in         vdd/2 from the bias block
-``eq_en``   in         high once the band search is over
-``vcoarse`` out        coarse tail control of the five ring stages
-==========  =========  ==============================================
+===========  =========  ==============================================
+Port         Direction  Function
+===========  =========  ==============================================
+``vctrl``    in         loop filter voltage
+``vmid``     in         vdd/2 from the bias block
+``eq_en``    in         high once the band search is over
+``vcoarse``  out        coarse tail control of the five ring stages
+===========  =========  ==============================================
 
 ``Rcoarse`` is 4 MOhm x rscale and ``Ccoarse`` 16 pF x cscale, a time
 constant of 64 us at tt (92 us at ss, 41 us at ff) and a corner near
@@ -58,12 +57,12 @@ node came within 1 mV of vmid in 0.46 to 0.84 us over the three corners,
 sooner than the filter's ``n1`` after a cold start.
 
 ``Ccoarse`` carries no DC current, so in lock ``vcoarse`` settles at
-``vctrl``, less a small drop from gate leakage (below). The DC tuning curve of a band is then that of both pairs
-together, about 3.5 times as steep as the fast path alone. For example, a
-drift that the fast path alone would follow with 85 mV of ``vctrl`` now
-leaves ``vctrl`` only about 24 mV from where it started. The window ends
-(0.2 V and vdd - 0.2 V) therefore reach much further, and the loop's
-fast path still sees only ``Nctrl``.
+``vctrl``, less a small drop from gate leakage (below). The DC tuning curve
+of a band is then that of both pairs together, about 3.5 times as steep as
+the fast path alone. For example, a drift that the fast path alone would
+follow with 85 mV of ``vctrl`` now leaves ``vctrl`` only about 24 mV from
+where it started. The window ends (0.2 V and vdd - 0.2 V) therefore reach
+much further, and the loop's fast path still sees only ``Nctrl``.
 
 Gate leakage
 ------------
@@ -87,12 +86,14 @@ Nodes for other benches
 
 The coarse node is ``vcoarse`` inside ``clockgen_osc``, that is
 ``xosc.vcoarse`` (``xcg.xosc.vcoarse`` in the loop bench's whole deck). Its
-centre value is vmid. Every run with ``eq_en`` low has it held there by
-the cell, so the tuning runs need no clamp. A run that raises ``eq_en``
-should start the node at vmid (``.ic``), because the node's time constant
-is thousands of times longer than any transient of the loop. The ring
-subcircuit has ``vcoarse`` as a port after ``vctrl``, and a bench that
-instantiates the ring alone ties it to vmid.
+centre value is vmid. With ``eq_en`` low the cell holds it there, so a run
+that starts from an operating point needs no clamp. A run that starts with
+``uic`` must set it at vmid with ``.ic``, because from 0 V the hold switch
+needs some 0.1 us to bring it up. Once ``eq_en`` is high the node moves
+with a time constant thousands of times longer than any transient of the
+loop, so it stays at its start value. The ring subcircuit has ``vcoarse``
+as a port after ``vctrl``, and a bench that instantiates the ring alone
+ties it to vmid.
 
 Band-hold bench
 ---------------
@@ -133,12 +134,12 @@ The far ends (the bottom at 0.665 V and 125 C and the top at 0.735 V and
 too. ``--fine`` halves the step and doubles the settling time and the
 count. At tt both moved the margin by 0.005%:
 
-=================================  ========  =======================
-Run (tt)                           margin    far ends, least room
-=================================  ========  =======================
-``--corner tt``                    7.393%    not run
-``--corner tt --every-end --fine`` 7.398%    40.5% (top at -40 C)
-=================================  ========  =======================
+===================================  ========  =======================
+Run (tt)                             margin    far ends, least room
+===================================  ========  =======================
+``--corner tt``                      7.393%    not run
+``--corner tt --every-end --fine``   7.398%    40.5% (top at -40 C)
+===================================  ========  =======================
 
 Results
 -------
@@ -187,7 +188,8 @@ ff      6     0.384   1117    2747    2.46   3.89, 13.44     3.63       62.42, 6
 
 The doublet costs 0.09 to 0.15 degrees of phase margin and leaves the
 crossover where it was, so the slow path needs no change to the pump code
-or the filter. 
+or the filter.
+
 The step tail is the largest difference, after 2 us, between the phase
 error after a 100 ps reference step with and without the slow path. It is
 a few femtoseconds because the coarse node hardly moves during a 1 us
@@ -195,13 +197,13 @@ settling.
 
 The one visible effect is the hand-over after the search. The loop locks
 with ``vcoarse`` at vmid, and the fast path takes up the target's offset
-from the band centre (81 to 96 mV for a target midway between bands,
-the release offset above). Once ``eq_en`` is high, ``vcoarse`` follows
+from the band centre (81 to 96 mV for a target midway between bands, the
+release offset above). Once ``eq_en`` is high, ``vcoarse`` follows
 ``vctrl`` over some tens of microseconds and the loop moves ``vctrl`` back
 towards vmid. Tracking this slow ramp costs a static phase error at the PFD
 of 66 to 86 ps at most (the release error), which fades as the hand-over
-ends. That is far
-inside the lock detector's 1 ns window, and no cycle is slipped.
+ends. That is far inside the lock detector's 1 ns window, and no cycle is
+slipped.
 
 Kv at lock
 ----------
@@ -222,9 +224,9 @@ ss      0     0.363 V, 942 MHz/V   0.361 V, 952 MHz/V   +1.0%
 ff      6     0.390 V, 1103 MHz/V  0.386 V, 1103 MHz/V  0.0%
 ======  ====  ===================  ===================  ======
 
-These Kv values lie 3% to 4% below the Kf of the gains runs above, whose
-ring sees an ideal vmid and no equalizer. The loop figures hardly depend on
-that difference.
+These Kv values differ from the Kf of the gains runs above by up to 4%,
+because the ring of those runs sees an ideal vmid and no equalizer. The
+loop figures hardly depend on that difference.
 
 Open points
 -----------
