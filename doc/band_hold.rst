@@ -137,8 +137,8 @@ count. At tt both moved the margin by 0.005%:
 ===================================  ========  =======================
 Run (tt)                             margin    far ends, least room
 ===================================  ========  =======================
-``--corner tt``                      7.393%    not run
-``--corner tt --every-end --fine``   7.398%    40.5% (top at -40 C)
+``--corner tt``                      7.127%    not run
+``--corner tt --every-end --fine``   7.132%    40.2% (top at -40 C)
 ===================================  ========  =======================
 
 Results
