@@ -23,7 +23,7 @@ Neq_bottom eq_mid eq_gate vss vss nmos_slvt nfin=72  $ 72 fins: lower half of th
 * vcoarse is vctrl through a low-pass far below the loop bandwidth, and
 * vmid during the band search. At vmid this pair carries the current of the
 * former fixed tail, so the band centres stay where they were. Its gain is
-* about 2.6 times that of the vctrl pair, which gives the DC tuning range that
+* about 2.5 times that of the vctrl pair, which gives the DC tuning range that
 * holds a band over supply and temperature.
 Ncoarse_top tail vcoarse coarse_mid vss nmos_slvt nfin=300  $ 300 fins, two in series: band centres within 1% of the fixed tail at tt
 Ncoarse_bottom coarse_mid vcoarse vss vss nmos_slvt nfin=300  $ 300 fins: lower half of the coarse pair
