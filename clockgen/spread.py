@@ -1,0 +1,678 @@
+"""Output period spread of the oscillator core with seeded threshold offsets.
+
+    python3 -m clockgen.spread                under signoff, as a command bench
+    python3 -m clockgen.spread --corner tt    outside signoff
+"""
+import argparse
+import hashlib
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from clockgen import deck as corner_deck
+from clockgen import waveform
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ["ring_stage", "dvvc", "avg", "phigen", "div678", "edge_det", "pulse_comb", "outbuf"]
+LEVELS = ["ring", "mult", "equalizer", "clockgen"]
+TOP = "clockgen_osc"
+
+SEED_NAME = "spread-a"
+SIGMA = 0.010
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# mismatched netlist
+
+def seed_number(name):
+    """The integer seed of a readable seed name: the first 8 bytes of its SHA-256, big-endian."""
+    return int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "big")
+
+
+def device_offset(seed, path, sigma=SIGMA):
+    """Threshold offset of one device, drawn from the seed and the device's own instance path.
+
+    Drawing by path rather than in netlist order keeps every other device's
+    offset when a device is added or removed elsewhere.
+    """
+    key = int.from_bytes(hashlib.sha256(path.encode()).digest()[:8], "big")
+    return float(sigma * np.random.default_rng([seed, key]).standard_normal())
+
+
+def logical_lines(text):
+    """Netlist lines with comments dropped and continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        stripped = line.strip()
+        if not stripped:
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError(f"continuation line with nothing before it: {raw!r}")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def parse_subckts(text):
+    """{name: (ports, body lines)} of every .subckt in the text; top-level lines are refused."""
+    subckts = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise ValueError(f"nested .subckt {words[1]} inside {current[0]}")
+            current = (words[1].lower(), words[2:], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise ValueError(".ends without .subckt")
+            name, ports, body = current
+            if name in subckts:
+                raise ValueError(f"subcircuit {name} is defined twice")
+            subckts[name] = (ports, body)
+            current = None
+        elif current is not None:
+            current[2].append(line)
+        elif keyword not in (".include", ".param", ".end") and not keyword.startswith(".option"):
+            raise ValueError(f"line outside a subcircuit: {line!r}")
+    if current is not None:
+        raise ValueError(f"subcircuit {current[0]} has no .ends")
+    return subckts
+
+
+def copy_name(cell, path):
+    return "__".join([cell] + path)
+
+
+def mismatch_hierarchy(subckts, top, seed, sigma=SIGMA):
+    """A copy of every subcircuit instance below top, each device with its own delvtrand.
+
+    A subcircuit used five times must carry five sets of offsets, so each
+    instance path gets its own copy of the definition. Returns the netlist
+    text, whose top copy keeps the name top, and {device path: offset}.
+    """
+    offsets = {}
+    blocks = []
+
+    def emit(cell, path):
+        if cell not in subckts:
+            raise ValueError(f"subcircuit {cell} is not defined")
+        ports, body = subckts[cell]
+        name = top if not path else copy_name(cell, path)
+        lines = [f".subckt {name} {' '.join(ports)}"]
+        for line in body:
+            words = line.split()
+            kind = words[0][0].lower()
+            if kind == "n":
+                if any(word.lower().startswith("delvtrand=") for word in words):
+                    raise ValueError(f"{cell}: {words[0]} already carries a delvtrand")
+                device = ".".join(path + [words[0].lower()])
+                offsets[device] = device_offset(seed, device, sigma)
+                lines.append(f"{line} delvtrand={offsets[device]:.6e}")
+            elif kind == "x":
+                child = words[-1].lower()
+                if "=" in child:
+                    raise ValueError(f"{cell}: instance {words[0]} passes parameters")
+                child_path = path + [words[0].lower()]
+                emit(child, child_path)
+                lines.append(" ".join(words[:-1] + [copy_name(child, child_path)]))
+            else:
+                lines.append(line)
+        lines.append(f".ends {name}")
+        blocks.append("\n".join(lines))
+
+    emit(top, [])
+    return "\n".join(blocks) + "\n", offsets
+
+
+# runs
+
+class Corner:
+    """Where the models, cells and corner values come from."""
+
+    def __init__(self, name, vdd, rscale, cscale, workdir, header, cells_text):
+        self.name = name
+        self.vdd = float(vdd)
+        self.rscale = float(rscale)
+        self.cscale = float(cscale)
+        self.workdir = pathlib.Path(workdir)
+        self.header = header
+        self.cells_text = cells_text
+
+    @classmethod
+    def from_signoff(cls):
+        env = os.environ
+        netlist = pathlib.Path(env["SIGNOFF_NETLIST"])
+        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_VDD"], env["SIGNOFF_RSCALE"],
+                   env["SIGNOFF_CSCALE"], env["SIGNOFF_DIR"],
+                   f".include {env['SIGNOFF_HEADER']}\n", netlist.read_text())
+
+    @classmethod
+    def standalone(cls, name, workdir):
+        corner = corner_deck.corners()[name]
+        params = corner["params"]
+        cells = "".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in CELLS)
+        return cls(name, corner["vdd"], params["rscale"], params["cscale"], workdir,
+                   corner_deck.header(corner), cells)
+
+    def mismatched(self, seed_name=SEED_NAME):
+        """Write the mismatched copy of the core into the work folder; return its path and offsets."""
+        levels = "".join((ROOT / "spice" / f"{level}.sp").read_text() + "\n" for level in LEVELS)
+        subckts = parse_subckts(self.cells_text + "\n" + levels)
+        text, offsets = mismatch_hierarchy(subckts, TOP, seed_number(seed_name))
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        path = self.workdir / "mismatched.sp"
+        path.write_text(f"* {TOP} with a threshold offset on every device, seed {seed_name}; "
+                        "written by clockgen.spread\n" + text)
+        return path, offsets
+
+
+FREF = 125e6
+DIVIDE = 8
+TARGET = DIVIDE * FREF
+UPDATE = DIVIDE / TARGET
+OUTPUT_PERIOD = 1 / (5 * TARGET)
+SPINE_LOAD = 200e-15
+FB_LOAD = 0.3e-15
+BAND_STEP = 1.19
+FIRST_BAND = 3
+
+# vmid as the bias block's divider presents it: two 10 kOhm resistors and 2 pF
+VMID_RESISTANCE = 5e3
+VMID_CAPACITANCE = 2e-12
+
+# steps and tolerances
+COARSE_STEP = 10e-12
+FINE_STEP = OUTPUT_PERIOD / 200
+# The coarse runs take a looser charge tolerance, which the judged windows
+# at the fine step must show to be harmless (--check-step).
+COARSE_OPTIONS = "klu chgtol=1e-17"
+FINE_OPTIONS = "klu chgtol=1e-19"
+OP_SHUNT = 1e10
+TRAN_SHUNT = 1e12
+
+# run lengths
+TUNE_STOP = 5e-9
+TUNE_FROM = 2e-9
+START_STOP = 4e-9
+ENABLE_AT = 0.5e-9
+RAIL_HOLD = 2e-9
+RAIL_MARGIN = 0.1
+UPDATES = 16
+JUDGED_CYCLES = 8
+WINDOW_LEAD = 0.3e-9
+
+
+class Runner:
+    """ngspice runs in their own folders, at most workers at once, with their CPU time."""
+
+    def __init__(self, corner, netlist, workers):
+        self.corner = corner
+        self.netlist = netlist
+        self.slots = threading.Semaphore(workers)
+        self.lock = threading.Lock()
+        self.cpu = {}
+
+    def deck(self, title, body):
+        return f"* {title}\n{self.corner.header}.include {self.netlist}\n{body}.end\n"
+
+    def run(self, name, text):
+        folder = self.corner.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(corner_deck.spiceinit())
+        (folder / "run.sp").write_text(text)
+        for stale in folder.glob("*.txt"):
+            stale.unlink()
+        with self.slots, open(folder / "run.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu[name] = usage.ru_utime + usage.ru_stime
+        text = (folder / "run.log").read_text()
+        if process.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited {process.returncode}, see {folder}/run.log")
+        for line in text.splitlines():
+            if line.lstrip().lower().startswith("error") or "simulation(s) aborted" in line:
+                raise SimulationError(f"{name}: {line.strip()} (see {folder}/run.log)")
+        return folder
+
+
+def read_state(path):
+    """Node voltages of the last row of a 'wrdata ... all' file."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        last = None
+        for line in handle:
+            if line.strip():
+                last = line
+    if last is None:
+        raise SimulationError(f"{path}: no rows were written")
+    values = last.split()
+    if len(values) != len(names):
+        raise SimulationError(f"{path}: {len(names)} names against {len(values)} values")
+    row = dict(zip([name.lower() for name in names], values))
+    state = {}
+    for node, text in row.items():
+        if "#" in node or node == "time":
+            continue
+        value = float(text)
+        if not math.isfinite(value):
+            raise SimulationError(f"{path}: {node} is {text}")
+        state[node[2:-1] if node.startswith("v(") else node] = value
+    if not state:
+        raise SimulationError(f"{path}: no node voltages")
+    return state
+
+
+def start_from(state):
+    return "".join(f".ic v({node})={value:.9e}\n" for node, value in state.items())
+
+
+def bench_body(corner, band, vctrl, enable, rail=None):
+    """Sources and loads around the core; enable is 'off', 'on' (held) or 'rise' (at ENABLE_AT)."""
+    vdd = corner.vdd
+    if enable == "rise":
+        eq_en = f"pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 20e-12:.6g} {vdd})"
+    else:
+        eq_en = f"{vdd if enable == 'on' else 0}"
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        f"vctrl vctrl 0 {vctrl:.6f}",
+        f"vmid_source vmid_source 0 {vdd / 2}",
+        f"rmid vmid_source vmid {VMID_RESISTANCE * corner.rscale:g}",
+        f"cmid vmid 0 {VMID_CAPACITANCE * corner.cscale:g}",
+        f"veq_en eq_en 0 {eq_en}",
+        "vnsel0 nsel0 0 0",
+        f"vnsel1 nsel1 0 {vdd}",
+    ]
+    lines += [f"vth{k} th{k} 0 {vdd if k <= band else 0}" for k in range(1, 8)]
+    lines += [
+        f"xosc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd 0 {TOP}",
+        f"cspine clkout 0 {SPINE_LOAD * corner.cscale:g}",
+        f"cfb fb 0 {FB_LOAD * corner.cscale:g}",
+        "cw_fb fb 0 {cwire}",
+        "cw_vmid vmid 0 {cwire}",
+        "cw_vctrl vctrl 0 {cwire}",
+    ]
+    if rail is not None:
+        # Every level is tied to the rail and every sum_y to its sum_x for
+        # RAIL_HOLD after the enable, so each integrator leaves at the rail
+        # with its amplifier input where it carries its load current.
+        hold_end = ENABLE_AT + RAIL_HOLD
+        lines += [
+            f"vforce force 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 20e-12:.6g} 1 "
+            f"{hold_end:.6g} 1 {hold_end + 20e-12:.6g} 0)",
+            f"vrail rail 0 {rail:.6f}",
+            ".model force_switch sw vt=0.5 vh=0 ron=100 roff=1e12",
+        ]
+        for j in range(5):
+            lines.append(f"slevel{j} xosc.xeq.level{j} rail force 0 force_switch")
+            lines.append(f"ssum{j} xosc.xeq.xdvvc{j}.sum_y xosc.xeq.xdvvc{j}.sum_x force 0 force_switch")
+    return "\n".join(lines) + "\n"
+
+
+def kick(vdd):
+    """One ring phase pair held apart, and every window latch closed."""
+    held = {"xosc.ph0": vdd, "xosc.ph5": 0.0}
+    held.update({f"xosc.xeq.window_b{j}": vdd for j in range(5)})
+    return held
+
+
+def transient(stop, max_step, vectors, state_nodes=()):
+    """Control block: the vectors at every step into wave.txt, then the last value of each state node."""
+    options = FINE_OPTIONS if max_step <= FINE_STEP else COARSE_OPTIONS
+    lines = [".control", f"option {options} rshunt={TRAN_SHUNT:g}"]
+    if not state_nodes:
+        lines.append(f"save {' '.join(vectors)}")
+    lines += [f"tran 1p {stop:.9g} 0 {max_step:.6g} uic",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"wrdata wave.txt {' '.join(vectors)}"]
+    if state_nodes:
+        lines += ["set numdgt=12", "let last = length(time) - 1", "print time[last]"]
+        lines += [f"print v({node})[last]" for node in state_nodes]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def printed_state(folder, stop):
+    """Node voltages that transient() printed at the end of the run."""
+    found = dict(re.findall(r"^v\((\S+)\)\[last\] = (\S+)$", (folder / "run.log").read_text(), re.M))
+    end = re.search(r"^time\[last\] = (\S+)$", (folder / "run.log").read_text(), re.M)
+    if end is None or float(end.group(1)) < stop * (1 - 1e-6):
+        reached = "nothing" if end is None else f"{float(end.group(1)) * 1e9:.3f} ns"
+        raise SimulationError(f"{folder.name}: reached {reached} of {stop * 1e9:.3f} ns")
+    state = {}
+    for node, text in found.items():
+        value = float(text)
+        if not math.isfinite(value):
+            raise SimulationError(f"{folder.name}: {node} ends at {text}")
+        state[node] = value
+    return state
+
+
+def operating_point(runner, name, band, vctrl):
+    """Node voltages with the ring held by one phase pair.
+
+    The TSPC nodes and the equalizer's capacitors float at DC, so the
+    operating point needs a leak on every node, which the transient then
+    drops to a far smaller one.
+    """
+    held = kick(runner.corner.vdd)
+    body = bench_body(runner.corner, band, vctrl, "off")
+    body += ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in held.items()) + "\n"
+    body += (".control\n"
+             f"option {COARSE_OPTIONS} rshunt={OP_SHUNT:g}\n"
+             "tran 1p 10p\n"
+             "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+             "wrdata state.txt all\n"
+             ".endc\n")
+    folder = runner.run(f"{name}_op", runner.deck(f"{name} operating point", body))
+    state = read_state(folder / "state.txt")
+    state.update(held)
+    return state
+
+
+# measurements
+
+def ring_frequency(folder, vdd, stop, after):
+    data = read_wave(folder, stop)
+    t, phase = data["v(xosc.ph0)"]
+    edges = waveform.crossings(t, phase, vdd / 2, "rise")
+    edges = edges[edges > after]
+    if edges.size < 3:
+        raise SimulationError(f"{folder.name}: the ring made {edges.size} rising edges after "
+                              f"{after * 1e9:.1f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def read_wave(folder, stop):
+    data = waveform.read_wrdata(folder / "wave.txt")
+    end = min(float(t[-1]) for t, _ in data.values())
+    if end < stop * (1 - 1e-6):
+        raise SimulationError(f"{folder.name}: stopped at {end * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    return data
+
+
+def period_spread(out_edges, ring_edges, cycles=JUDGED_CYCLES):
+    """Mean of each of the five output periods over whole ring cycles, and their peak-to-peak.
+
+    The cycles start at the first output edge after the first ring edge, so
+    period 0 begins on pulse 0. Every output period must lie within half of
+    the mean, since a lost or doubled edge would shift the grouping.
+    """
+    out = np.asarray(out_edges, dtype=float)
+    ring = np.asarray(ring_edges, dtype=float)
+    if ring.size == 0:
+        raise SimulationError("no ring edge in the window")
+    first = int(np.searchsorted(out, ring[0]))
+    edges = out[first:first + 5 * cycles + 1]
+    if edges.size < 5 * cycles + 1:
+        raise SimulationError(f"{edges.size} output edges in the window, {5 * cycles + 1} are needed")
+    gaps = np.diff(edges)
+    mean = gaps.mean()
+    if np.any(np.abs(gaps - mean) > mean / 2):
+        raise SimulationError(f"output periods from {gaps.min() * 1e12:.1f} to {gaps.max() * 1e12:.1f} ps, "
+                              "an edge was lost or doubled")
+    periods = gaps.reshape(cycles, 5).mean(axis=0)
+    return periods, float(np.ptp(periods)), float(cycles / (edges[-1] - edges[0]))
+
+
+# steps of the bench
+
+def tune_point(runner, band, vctrl, tag):
+    name = f"tune_b{band}_{tag}"
+    state = operating_point(runner, name, band, vctrl)
+    body = bench_body(runner.corner, band, vctrl, "off") + start_from(state)
+    body += transient(TUNE_STOP, COARSE_STEP, ["v(xosc.ph0)"])
+    folder = runner.run(name, runner.deck(f"tuning point, band {band}, vctrl {vctrl:.4f} V", body))
+    return ring_frequency(folder, runner.corner.vdd, TUNE_STOP, TUNE_FROM)
+
+
+def invert(curve, target):
+    """vctrl where the piecewise-linear tuning curve meets the target."""
+    volts = sorted(curve)
+    for v0, v1 in zip(volts, volts[1:]):
+        f0, f1 = curve[v0], curve[v1]
+        if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
+            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    raise SimulationError("the tuning curve does not meet the target: "
+                          + ", ".join(f"{v:.3f} V {curve[v] / 1e6:.1f} MHz" for v in volts))
+
+
+def tune(runner, pool):
+    """Band and vctrl that put the mismatched ring at TARGET, three points at a time.
+
+    Each round measures one band at the two ends and the middle of the
+    control window. A band that misses the target moves by the band step
+    towards it, and a secant point then lands within a millivolt.
+    """
+    vdd = runner.corner.vdd
+    ends = (0.2, vdd / 2, vdd - 0.2)
+    band = FIRST_BAND
+    rounds = {}
+    while band not in rounds:
+        futures = {v: pool.submit(tune_point, runner, band, v, tag)
+                   for v, tag in zip(ends, ("low", "mid", "high"))}
+        rounds[band] = {v: future.result() for v, future in futures.items()}
+        low, high = min(rounds[band].values()), max(rounds[band].values())
+        if low <= TARGET <= high:
+            break
+        step = 1 if high < TARGET else -1
+        following = band - step
+        if not 0 <= following <= 7:
+            raise SimulationError(f"no band reaches {TARGET / 1e6:.0f} MHz: band {band} spans "
+                                  f"{low / 1e6:.1f} to {high / 1e6:.1f} MHz")
+        band = following
+    curve = dict(rounds[band])
+    if not min(curve.values()) <= TARGET <= max(curve.values()):
+        raise SimulationError(f"bands {sorted(rounds)} all miss {TARGET / 1e6:.0f} MHz")
+    for k in range(3):
+        vctrl = invert(curve, TARGET)
+        if min(abs(vctrl - v) for v in curve) < 1e-3:
+            break
+        curve[vctrl] = tune_point(runner, band, vctrl, f"near{k}")
+    return band, invert(curve, TARGET), rounds, curve
+
+
+TRACES = (["v(xosc.ph0)", "v(clkout)", "v(vmid)", "v(xosc.xeq.trim)"]
+          + [f"v(xosc.veq{j})" for j in range(5)] + [f"v(xosc.xeq.level{j})" for j in range(5)])
+
+
+def run_with_state(runner, name, title, body, stop, nodes):
+    folder = runner.run(name, runner.deck(title, body + transient(stop, COARSE_STEP, TRACES, nodes)))
+    state = printed_state(folder, stop)
+    missing = set(nodes) - set(state)
+    if missing:
+        raise SimulationError(f"{name}: no final value for {len(missing)} nodes, {sorted(missing)[0]} first")
+    return state, read_wave(folder, stop)
+
+
+def start_state(runner, band, vctrl):
+    """The ring oscillating at the chosen vctrl with the equalizer off, as node voltages."""
+    state = operating_point(runner, "start", band, vctrl)
+    body = bench_body(runner.corner, band, vctrl, "off") + start_from(state)
+    return run_with_state(runner, "start", "start: the ring oscillating, equalizer off", body,
+                          START_STOP, list(state))
+
+
+def settle(runner, name, band, vctrl, state, updates, rail=None):
+    """The equalizer enabled from state for the given number of updates; node voltages at the end."""
+    stop = ENABLE_AT + updates * UPDATE
+    body = bench_body(runner.corner, band, vctrl, "rise", rail) + start_from(state)
+    return run_with_state(runner, name, f"{name}: {updates} equalizer updates", body, stop, list(state))
+
+
+def window(runner, name, band, vctrl, state, enable, max_step):
+    """Output periods over JUDGED_CYCLES ring cycles from state, at the given step."""
+    stop = WINDOW_LEAD + (JUDGED_CYCLES + 1.5) / TARGET
+    body = bench_body(runner.corner, band, vctrl, enable) + start_from(state)
+    body += transient(stop, max_step, ["v(xosc.ph0)", "v(clkout)"])
+    folder = runner.run(name, runner.deck(f"{name}: judged window, step {max_step * 1e12:g} ps", body))
+    data = read_wave(folder, stop)
+    half = runner.corner.vdd / 2
+    t, ring = data["v(xosc.ph0)"]
+    _, out = data["v(clkout)"]
+    ring_edges = waveform.crossings(t, ring, half, "rise")
+    out_edges = waveform.crossings(t, out, half, "rise")
+    return period_spread(out_edges[out_edges > WINDOW_LEAD], ring_edges[ring_edges > WINDOW_LEAD])
+
+
+def update_spreads(trace, vdd, updates):
+    """Coarse-step spread over the whole ring cycles of each update, from the settling run."""
+    t, ring = trace["v(xosc.ph0)"]
+    _, out = trace["v(clkout)"]
+    ring_edges = waveform.crossings(t, ring, vdd / 2, "rise")
+    out_edges = waveform.crossings(t, out, vdd / 2, "rise")
+    spreads = []
+    for u in range(updates):
+        start = ENABLE_AT + u * UPDATE
+        inside = ring_edges[(ring_edges >= start) & (ring_edges < start + UPDATE)]
+        cycles = inside.size - 1
+        if cycles < 1:
+            raise SimulationError(f"no whole ring cycle in update {u}")
+        spreads.append(period_spread(out_edges, inside, cycles)[1])
+    return spreads
+
+
+def mean_over(trace, name, start, stop):
+    t, v = trace[name]
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise SimulationError(f"{name} has no samples from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def equalized(runner, name, band, vctrl, state, updates, rail, check_step):
+    """One equalizer case: settle from state, then the judged window at the fine step."""
+    vdd = runner.corner.vdd
+    settled, trace = settle(runner, f"{name}_settle", band, vctrl, state, updates, rail)
+    stop = ENABLE_AT + updates * UPDATE
+    last = (stop - UPDATE, stop)
+    veq_mean = np.mean([mean_over(trace, f"v(xosc.veq{j})", *last) for j in range(5)])
+    level_mean = np.mean([mean_over(trace, f"v(xosc.xeq.level{j})", *last) for j in range(5)])
+    vmid = mean_over(trace, "v(vmid)", *last)
+    result = {
+        "updates": update_spreads(trace, vdd, updates),
+        "veq_mv": 1e3 * (veq_mean - vmid),
+        "level_mv": 1e3 * (level_mean - vmid),
+        "fine": window(runner, f"{name}_fine", band, vctrl, settled, "on", FINE_STEP),
+    }
+    if check_step:
+        result["coarse"] = window(runner, f"{name}_coarse", band, vctrl, settled, "on", COARSE_STEP)
+    return result
+
+
+def unequalized(runner, band, vctrl, state, check_step):
+    result = {"fine": window(runner, "off_fine", band, vctrl, state, "off", FINE_STEP)}
+    if check_step:
+        result["coarse"] = window(runner, "off_coarse", band, vctrl, state, "off", COARSE_STEP)
+    return result
+
+
+def note(text):
+    print(f"# {text}".replace("=", ":"), flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def picoseconds(values):
+    return " ".join(f"{1e12 * v:.2f}" for v in values)
+
+
+def run_bench(corner, workers, updates, check_step):
+    began = time.time()
+    netlist, offsets = corner.mismatched()
+    note(f"mismatched copy of the netlist: {netlist}, {len(offsets)} devices, each with its own "
+         f"delvtrand (sigma {SIGMA * 1e3:.0f} mV) drawn from seed {SEED_NAME} "
+         f"({seed_number(SEED_NAME)}, the first 8 bytes of its SHA-256) and the device's "
+         "instance path")
+    runner = Runner(corner, netlist, workers)
+    vdd = corner.vdd
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        band, vctrl, rounds, curve = tune(runner, pool)
+        note(f"tuning (equalizer off, step {COARSE_STEP * 1e12:g} ps): band {band}, vctrl "
+             f"{vctrl:.4f} V from " + ", ".join(f"{v:.4f} V {f / 1e6:.1f} MHz" for v, f in sorted(curve.items()))
+             + "; bands measured " + ", ".join(str(b) for b in sorted(rounds)))
+        state, _ = start_state(runner, band, vctrl)
+        rails = {"low": RAIL_MARGIN, "high": vdd - RAIL_MARGIN}
+        futures = {"on": pool.submit(equalized, runner, "on", band, vctrl, state, updates, None, check_step)}
+        for side, rail in rails.items():
+            futures[side] = pool.submit(equalized, runner, f"rail_{side}", band, vctrl, state, updates,
+                                        rail, False)
+        futures["off"] = pool.submit(unequalized, runner, band, vctrl, state, check_step)
+        results = {case: future.result() for case, future in futures.items()}
+
+    off, on = results["off"], results["on"]
+    note(f"judged windows: {JUDGED_CYCLES} ring cycles at a {FINE_STEP * 1e12:g} ps step, started "
+         f"from the final node voltages of each run; the equalizer cases after {updates} updates "
+         f"of {UPDATE * 1e9:g} ns at a {COARSE_STEP * 1e12:g} ps step")
+    note("periods off: " + picoseconds(off["fine"][0]) + " ps")
+    note("periods on: " + picoseconds(on["fine"][0]) + " ps")
+    for case in ("on", "low", "high"):
+        result = results[case]
+        note(f"run {case}: coarse spread by update " + picoseconds(result["updates"]) + " ps; "
+             f"last update veq mean {result['veq_mv']:+.1f} mV and level mean {result['level_mv']:+.1f} mV "
+             "from vmid")
+    figure("spread_ps", 1e12 * on["fine"][1])
+    figure("spread_off_ps", 1e12 * off["fine"][1])
+    figure("rail_low_spread_ps", 1e12 * results["low"]["fine"][1])
+    figure("rail_high_spread_ps", 1e12 * results["high"]["fine"][1])
+    figure("rail_spread_ps", 1e12 * max(results["low"]["fine"][1], results["high"]["fine"][1]))
+    figure("ring_mhz_off", off["fine"][2] / 1e6)
+    figure("ring_mhz_on", on["fine"][2] / 1e6)
+    figure("veq_mean_mv", on["veq_mv"])
+    figure("rail_low_level_mv", results["low"]["level_mv"])
+    figure("rail_high_level_mv", results["high"]["level_mv"])
+    if check_step:
+        figure("spread_coarse_ps", 1e12 * on["coarse"][1])
+        figure("spread_off_coarse_ps", 1e12 * off["coarse"][1])
+    cpu = sum(runner.cpu.values())
+    note(f"CPU {cpu:.0f} s in {len(runner.cpu)} ngspice runs, wall {time.time() - began:.0f} s, "
+         f"at most {workers} at once; longest run " + max(runner.cpu, key=runner.cpu.get)
+         + f" {max(runner.cpu.values()):.0f} s")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--out", type=pathlib.Path)
+    parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--updates", type=int, default=UPDATES)
+    parser.add_argument("--check-step", action="store_true",
+                        help="also read the off and on windows at the coarse step")
+    args = parser.parse_args(argv)
+    if args.corner:
+        corner = Corner.standalone(args.corner, args.out or ROOT / "build" / "spread" / args.corner)
+    elif "SIGNOFF_DIR" in os.environ:
+        corner = Corner.from_signoff()
+    else:
+        parser.error("give --corner outside signoff")
+    try:
+        return run_bench(corner, args.workers, args.updates, args.check_step)
+    except (SimulationError, waveform.WaveformError, ValueError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
