@@ -199,17 +199,16 @@ VMID_CAPACITANCE = 2e-12
 # steps and tolerances
 COARSE_STEP = 10e-12
 FINE_STEP = OUTPUT_PERIOD / 200
-# The coarse runs take a looser charge tolerance, which the judged windows
-# at the fine step must show to be harmless (--check-step).
-COARSE_OPTIONS = "klu chgtol=1e-17"
-FINE_OPTIONS = "klu chgtol=1e-19"
+# A looser chgtol, or rshunt in the transient, stopped the equalizer runs
+# with a time step too small at vmid, so every transient keeps these.
+OPTIONS = "klu chgtol=1e-19"
 OP_SHUNT = 1e10
-TRAN_SHUNT = 1e12
 
 # run lengths
-TUNE_STOP = 5e-9
-TUNE_FROM = 2e-9
-START_STOP = 4e-9
+TUNE_STOP = 4e-9
+TUNE_FROM = 1.5e-9
+TUNE_TOLERANCE = 2e-3
+KV_PER_HZ = 0.9
 ENABLE_AT = 0.5e-9
 RAIL_HOLD = 2e-9
 RAIL_MARGIN = 0.1
@@ -337,8 +336,7 @@ def kick(vdd):
 
 def transient(stop, max_step, vectors, state_nodes=()):
     """Control block: the vectors at every step into wave.txt, then the last value of each state node."""
-    options = FINE_OPTIONS if max_step <= FINE_STEP else COARSE_OPTIONS
-    lines = [".control", f"option {options} rshunt={TRAN_SHUNT:g}"]
+    lines = [".control", f"option {OPTIONS}"]
     if not state_nodes:
         lines.append(f"save {' '.join(vectors)}")
     lines += [f"tran 1p {stop:.9g} 0 {max_step:.6g} uic",
@@ -378,7 +376,7 @@ def operating_point(runner, name, band, vctrl):
     body = bench_body(runner.corner, band, vctrl, "off")
     body += ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in held.items()) + "\n"
     body += (".control\n"
-             f"option {COARSE_OPTIONS} rshunt={OP_SHUNT:g}\n"
+             f"option {OPTIONS} rshunt={OP_SHUNT:g}\n"
              "tran 1p 10p\n"
              "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
              "wrdata state.txt all\n"
@@ -390,17 +388,6 @@ def operating_point(runner, name, band, vctrl):
 
 
 # measurements
-
-def ring_frequency(folder, vdd, stop, after):
-    data = read_wave(folder, stop)
-    t, phase = data["v(xosc.ph0)"]
-    edges = waveform.crossings(t, phase, vdd / 2, "rise")
-    edges = edges[edges > after]
-    if edges.size < 3:
-        raise SimulationError(f"{folder.name}: the ring made {edges.size} rising edges after "
-                              f"{after * 1e9:.1f} ns")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
 
 def read_wave(folder, stop):
     data = waveform.read_wrdata(folder / "wave.txt")
@@ -436,61 +423,6 @@ def period_spread(out_edges, ring_edges, cycles=JUDGED_CYCLES):
 
 # steps of the bench
 
-def tune_point(runner, band, vctrl, tag):
-    name = f"tune_b{band}_{tag}"
-    state = operating_point(runner, name, band, vctrl)
-    body = bench_body(runner.corner, band, vctrl, "off") + start_from(state)
-    body += transient(TUNE_STOP, COARSE_STEP, ["v(xosc.ph0)"])
-    folder = runner.run(name, runner.deck(f"tuning point, band {band}, vctrl {vctrl:.4f} V", body))
-    return ring_frequency(folder, runner.corner.vdd, TUNE_STOP, TUNE_FROM)
-
-
-def invert(curve, target):
-    """vctrl where the piecewise-linear tuning curve meets the target."""
-    volts = sorted(curve)
-    for v0, v1 in zip(volts, volts[1:]):
-        f0, f1 = curve[v0], curve[v1]
-        if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
-            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-    raise SimulationError("the tuning curve does not meet the target: "
-                          + ", ".join(f"{v:.3f} V {curve[v] / 1e6:.1f} MHz" for v in volts))
-
-
-def tune(runner, pool):
-    """Band and vctrl that put the mismatched ring at TARGET, three points at a time.
-
-    Each round measures one band at the two ends and the middle of the
-    control window. A band that misses the target moves by the band step
-    towards it, and a secant point then lands within a millivolt.
-    """
-    vdd = runner.corner.vdd
-    ends = (0.2, vdd / 2, vdd - 0.2)
-    band = FIRST_BAND
-    rounds = {}
-    while band not in rounds:
-        futures = {v: pool.submit(tune_point, runner, band, v, tag)
-                   for v, tag in zip(ends, ("low", "mid", "high"))}
-        rounds[band] = {v: future.result() for v, future in futures.items()}
-        low, high = min(rounds[band].values()), max(rounds[band].values())
-        if low <= TARGET <= high:
-            break
-        step = 1 if high < TARGET else -1
-        following = band - step
-        if not 0 <= following <= 7:
-            raise SimulationError(f"no band reaches {TARGET / 1e6:.0f} MHz: band {band} spans "
-                                  f"{low / 1e6:.1f} to {high / 1e6:.1f} MHz")
-        band = following
-    curve = dict(rounds[band])
-    if not min(curve.values()) <= TARGET <= max(curve.values()):
-        raise SimulationError(f"bands {sorted(rounds)} all miss {TARGET / 1e6:.0f} MHz")
-    for k in range(3):
-        vctrl = invert(curve, TARGET)
-        if min(abs(vctrl - v) for v in curve) < 1e-3:
-            break
-        curve[vctrl] = tune_point(runner, band, vctrl, f"near{k}")
-    return band, invert(curve, TARGET), rounds, curve
-
-
 TRACES = (["v(xosc.ph0)", "v(clkout)", "v(vmid)", "v(xosc.xeq.trim)"]
           + [f"v(xosc.veq{j})" for j in range(5)] + [f"v(xosc.xeq.level{j})" for j in range(5)])
 
@@ -504,12 +436,62 @@ def run_with_state(runner, name, title, body, stop, nodes):
     return state, read_wave(folder, stop)
 
 
-def start_state(runner, band, vctrl):
-    """The ring oscillating at the chosen vctrl with the equalizer off, as node voltages."""
-    state = operating_point(runner, "start", band, vctrl)
-    body = bench_body(runner.corner, band, vctrl, "off") + start_from(state)
-    return run_with_state(runner, "start", "start: the ring oscillating, equalizer off", body,
-                          START_STOP, list(state))
+def tune_point(runner, band, vctrl, name):
+    """Ring frequency with the equalizer off, and the node voltages at the end of the run."""
+    start = operating_point(runner, name, band, vctrl)
+    body = bench_body(runner.corner, band, vctrl, "off") + start_from(start)
+    state, trace = run_with_state(runner, name, f"tuning point, band {band}, vctrl {vctrl:.4f} V",
+                                  body, TUNE_STOP, list(start))
+    t, phase = trace["v(xosc.ph0)"]
+    edges = waveform.crossings(t, phase, runner.corner.vdd / 2, "rise")
+    edges = edges[edges > TUNE_FROM]
+    if edges.size < 3:
+        raise SimulationError(f"{name}: the ring made {edges.size} rising edges after "
+                              f"{TUNE_FROM * 1e9:.1f} ns")
+    return (edges.size - 1) / (edges[-1] - edges[0]), state
+
+
+def tune(runner):
+    """Band and vctrl that put the mismatched ring within TUNE_TOLERANCE of TARGET.
+
+    The band comes from the ratio to the target at vmid, in band steps, and
+    vctrl from secant steps that start from the usual Kv. The last point's
+    run leaves the ring oscillating there, and every case starts from it.
+    """
+    vdd = runner.corner.vdd
+    low, high = 0.2, vdd - 0.2
+    band = FIRST_BAND
+    vctrl = vdd / 2
+    bands = {}
+    while band not in bands:
+        bands[band] = tune_point(runner, band, vctrl, f"tune_b{band}_mid")
+        step = round(math.log(bands[band][0] / TARGET) / math.log(BAND_STEP))
+        following = min(7, max(0, band + step))
+        if following == band:
+            break
+        band = following
+    band = min(bands, key=lambda b: abs(math.log(bands[b][0] / TARGET)))
+    frequency, state = bands[band]
+    curve = {vctrl: frequency}
+    for k in range(4):
+        if abs(frequency / TARGET - 1) <= TUNE_TOLERANCE:
+            return band, vctrl, curve, state
+        near = sorted(curve, key=lambda v: abs(curve[v] - TARGET))[:2]
+        if len(near) == 2 and curve[near[0]] != curve[near[1]]:
+            (v0, v1), (f0, f1) = near, (curve[near[0]], curve[near[1]])
+            vctrl = v0 + (TARGET - f0) * (v1 - v0) / (f1 - f0)
+        else:
+            vctrl = vctrl + (TARGET - frequency) / (KV_PER_HZ * frequency)
+        if not low <= vctrl <= high:
+            raise SimulationError(f"band {band} needs vctrl {vctrl:.3f} V for {TARGET / 1e6:.0f} MHz, "
+                                  f"outside {low:.3f} to {high:.3f} V")
+        frequency, state = tune_point(runner, band, vctrl, f"tune_b{band}_{k}")
+        curve[vctrl] = frequency
+    if abs(frequency / TARGET - 1) <= TUNE_TOLERANCE:
+        return band, vctrl, curve, state
+    raise SimulationError(f"band {band} did not come within {TUNE_TOLERANCE:.1%} of "
+                          f"{TARGET / 1e6:.0f} MHz: " + ", ".join(
+                              f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in sorted(curve.items())))
 
 
 def settle(runner, name, band, vctrl, state, updates, rail=None):
@@ -608,11 +590,9 @@ def run_bench(corner, workers, updates, check_step):
     runner = Runner(corner, netlist, workers)
     vdd = corner.vdd
     with ThreadPoolExecutor(max_workers=8) as pool:
-        band, vctrl, rounds, curve = tune(runner, pool)
-        note(f"tuning (equalizer off, step {COARSE_STEP * 1e12:g} ps): band {band}, vctrl "
-             f"{vctrl:.4f} V from " + ", ".join(f"{v:.4f} V {f / 1e6:.1f} MHz" for v, f in sorted(curve.items()))
-             + "; bands measured " + ", ".join(str(b) for b in sorted(rounds)))
-        state, _ = start_state(runner, band, vctrl)
+        band, vctrl, curve, state = tune(runner)
+        note(f"tuning (equalizer off, step {COARSE_STEP * 1e12:g} ps): band {band}, vctrl {vctrl:.4f} V; "
+             + ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in sorted(curve.items())))
         rails = {"low": RAIL_MARGIN, "high": vdd - RAIL_MARGIN}
         futures = {"on": pool.submit(equalized, runner, "on", band, vctrl, state, updates, None, check_step)}
         for side, rail in rails.items():
