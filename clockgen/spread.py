@@ -33,6 +33,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class StepCollapse(SimulationError):
+    pass
+
+
 # mismatched netlist
 
 def seed_number(name):
@@ -197,10 +201,11 @@ VMID_RESISTANCE = 5e3
 VMID_CAPACITANCE = 2e-12
 
 # steps and tolerances
-COARSE_STEP = 10e-12
+COARSE_STEP = 4e-12
 FINE_STEP = OUTPUT_PERIOD / 200
-# A looser chgtol, or rshunt in the transient, stopped the equalizer runs
-# with a time step too small at vmid, so every transient keeps these.
+# With a 10 ps step, a looser chgtol or rshunt in the transient, the
+# equalizer runs stopped with a time step too small at vmid. A run that
+# still stops that way is repeated once at half its step.
 OPTIONS = "klu chgtol=1e-19"
 OP_SHUNT = 1e10
 
@@ -212,7 +217,7 @@ KV_PER_HZ = 0.9
 ENABLE_AT = 0.5e-9
 RAIL_HOLD = 2e-9
 RAIL_MARGIN = 0.1
-UPDATES = 16
+UPDATES = 6
 JUDGED_CYCLES = 8
 WINDOW_LEAD = 0.3e-9
 
@@ -230,7 +235,19 @@ class Runner:
     def deck(self, title, body):
         return f"* {title}\n{self.corner.header}.include {self.netlist}\n{body}.end\n"
 
-    def run(self, name, text):
+    def run(self, name, text, retry=None):
+        """Run one deck; retry is the same deck at a finer step, for a run whose step collapsed."""
+        try:
+            return self.run_once(name, text)
+        except StepCollapse as failure:
+            if retry is None:
+                raise SimulationError(str(failure)) from None
+            note(f"{failure}; {name} is run again at half its step")
+            folder = self.corner.workdir / name
+            (folder / "run.log").rename(folder / "collapsed.log")
+            return self.run_once(name, retry)
+
+    def run_once(self, name, text):
         folder = self.corner.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(corner_deck.spiceinit())
@@ -243,8 +260,11 @@ class Runner:
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
         with self.lock:
-            self.cpu[name] = usage.ru_utime + usage.ru_stime
+            self.cpu[name] = self.cpu.get(name, 0) + usage.ru_utime + usage.ru_stime
         text = (folder / "run.log").read_text()
+        collapse = re.search(r"Timestep too small; time = (\S+),", text)
+        if collapse:
+            raise StepCollapse(f"{name}: time step too small at {float(collapse.group(1)) * 1e9:.3f} ns")
         if process.returncode != 0:
             raise SimulationError(f"{name}: ngspice exited {process.returncode}, see {folder}/run.log")
         for line in text.splitlines():
@@ -428,7 +448,8 @@ TRACES = (["v(xosc.ph0)", "v(clkout)", "v(vmid)", "v(xosc.xeq.trim)"]
 
 
 def run_with_state(runner, name, title, body, stop, nodes):
-    folder = runner.run(name, runner.deck(title, body + transient(stop, COARSE_STEP, TRACES, nodes)))
+    folder = runner.run(name, runner.deck(title, body + transient(stop, COARSE_STEP, TRACES, nodes)),
+                        runner.deck(title, body + transient(stop, COARSE_STEP / 2, TRACES, nodes)))
     state = printed_state(folder, stop)
     missing = set(nodes) - set(state)
     if missing:
