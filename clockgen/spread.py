@@ -566,15 +566,20 @@ def equalized(runner, name, band, vctrl, state, updates, rail, check_step):
     """One equalizer case: settle from state, then the judged window at the fine step."""
     vdd = runner.corner.vdd
     settled, trace = settle(runner, f"{name}_settle", band, vctrl, state, updates, rail)
-    stop = ENABLE_AT + updates * UPDATE
-    last = (stop - UPDATE, stop)
-    veq_mean = np.mean([mean_over(trace, f"v(xosc.veq{j})", *last) for j in range(5)])
-    level_mean = np.mean([mean_over(trace, f"v(xosc.xeq.level{j})", *last) for j in range(5)])
-    vmid = mean_over(trace, "v(vmid)", *last)
+    by_update = {"veq": [], "level": []}
+    for u in range(-1, updates):
+        span = (ENABLE_AT + u * UPDATE, ENABLE_AT + (u + 1) * UPDATE) if u >= 0 else (0, ENABLE_AT)
+        vmid = mean_over(trace, "v(vmid)", *span)
+        by_update["veq"].append([1e3 * (mean_over(trace, f"v(xosc.veq{j})", *span) - vmid)
+                                 for j in range(5)])
+        by_update["level"].append([1e3 * (mean_over(trace, f"v(xosc.xeq.level{j})", *span) - vmid)
+                                   for j in range(5)])
     result = {
         "updates": update_spreads(trace, vdd, updates),
-        "veq_mv": 1e3 * (veq_mean - vmid),
-        "level_mv": 1e3 * (level_mean - vmid),
+        "veq_by_update": by_update["veq"],
+        "level_by_update": by_update["level"],
+        "veq_mv": float(np.mean(by_update["veq"][-1])),
+        "level_mv": float(np.mean(by_update["level"][-1])),
         "fine": window(runner, f"{name}_fine", band, vctrl, settled, "on", FINE_STEP),
     }
     if check_step:
@@ -601,7 +606,10 @@ def picoseconds(values):
     return " ".join(f"{1e12 * v:.2f}" for v in values)
 
 
-def run_bench(corner, workers, updates, check_step):
+CASES = ("off", "on", "low", "high")
+
+
+def run_bench(corner, workers, updates, check_step, cases=CASES):
     began = time.time()
     netlist, offsets = corner.mismatched()
     note(f"mismatched copy of the netlist: {netlist}, {len(offsets)} devices, each with its own "
@@ -610,42 +618,55 @@ def run_bench(corner, workers, updates, check_step):
          "instance path")
     runner = Runner(corner, netlist, workers)
     vdd = corner.vdd
-    with ThreadPoolExecutor(max_workers=8) as pool:
+    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
         band, vctrl, curve, state = tune(runner)
         note(f"tuning (equalizer off, step {COARSE_STEP * 1e12:g} ps): band {band}, vctrl {vctrl:.4f} V; "
              + ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in sorted(curve.items())))
-        rails = {"low": RAIL_MARGIN, "high": vdd - RAIL_MARGIN}
-        futures = {"on": pool.submit(equalized, runner, "on", band, vctrl, state, updates, None, check_step)}
-        for side, rail in rails.items():
-            futures[side] = pool.submit(equalized, runner, f"rail_{side}", band, vctrl, state, updates,
-                                        rail, False)
-        futures["off"] = pool.submit(unequalized, runner, band, vctrl, state, check_step)
+        rails = {"on": None, "low": RAIL_MARGIN, "high": vdd - RAIL_MARGIN}
+        futures = {}
+        for case, rail in rails.items():
+            if case in cases:
+                name = case if rail is None else f"rail_{case}"
+                futures[case] = pool.submit(equalized, runner, name, band, vctrl, state, updates, rail,
+                                            check_step and rail is None)
+        if "off" in cases:
+            futures["off"] = pool.submit(unequalized, runner, band, vctrl, state, check_step)
         results = {case: future.result() for case, future in futures.items()}
 
-    off, on = results["off"], results["on"]
-    note(f"judged windows: {JUDGED_CYCLES} ring cycles at a {FINE_STEP * 1e12:g} ps step, started "
-         f"from the final node voltages of each run; the equalizer cases after {updates} updates "
+    note(f"judged windows: {JUDGED_CYCLES} ring cycles at a {FINE_STEP * 1e12:g} ps step, each started "
+         f"from the final node voltages of its run; the equalizer cases after {updates} updates "
          f"of {UPDATE * 1e9:g} ns at a {COARSE_STEP * 1e12:g} ps step")
-    note("periods off: " + picoseconds(off["fine"][0]) + " ps")
-    note("periods on: " + picoseconds(on["fine"][0]) + " ps")
-    for case in ("on", "low", "high"):
+    for case in cases:
         result = results[case]
-        note(f"run {case}: coarse spread by update " + picoseconds(result["updates"]) + " ps; "
-             f"last update veq mean {result['veq_mv']:+.1f} mV and level mean {result['level_mv']:+.1f} mV "
-             "from vmid")
-    figure("spread_ps", 1e12 * on["fine"][1])
-    figure("spread_off_ps", 1e12 * off["fine"][1])
-    figure("rail_low_spread_ps", 1e12 * results["low"]["fine"][1])
-    figure("rail_high_spread_ps", 1e12 * results["high"]["fine"][1])
-    figure("rail_spread_ps", 1e12 * max(results["low"]["fine"][1], results["high"]["fine"][1]))
-    figure("ring_mhz_off", off["fine"][2] / 1e6)
-    figure("ring_mhz_on", on["fine"][2] / 1e6)
-    figure("veq_mean_mv", on["veq_mv"])
-    figure("rail_low_level_mv", results["low"]["level_mv"])
-    figure("rail_high_level_mv", results["high"]["level_mv"])
+        note(f"run {case}: periods " + picoseconds(result["fine"][0]) + " ps")
+        if case == "off":
+            continue
+        note(f"run {case}: coarse spread by update " + picoseconds(result["updates"]) + " ps")
+        for quantity in ("veq", "level"):
+            note(f"run {case}: {quantity} from vmid by update (mV) " + "; ".join(
+                " ".join(f"{v:+.0f}" for v in row) for row in result[f"{quantity}_by_update"]))
+    if "on" in cases:
+        figure("spread_ps", 1e12 * results["on"]["fine"][1])
+    if "off" in cases:
+        figure("spread_off_ps", 1e12 * results["off"]["fine"][1])
+    for side in ("low", "high"):
+        if side in cases:
+            figure(f"rail_{side}_spread_ps", 1e12 * results[side]["fine"][1])
+    if "low" in cases and "high" in cases:
+        figure("rail_spread_ps", 1e12 * max(results["low"]["fine"][1], results["high"]["fine"][1]))
+    if "off" in cases:
+        figure("ring_mhz_off", results["off"]["fine"][2] / 1e6)
+    for case in ("on", "low", "high"):
+        if case in cases:
+            prefix = "" if case == "on" else f"rail_{case}_"
+            figure(f"{prefix}ring_mhz_on", results[case]["fine"][2] / 1e6)
+            figure(f"{prefix}veq_mean_mv", results[case]["veq_mv"])
+            figure(f"{prefix}level_mean_mv", results[case]["level_mv"])
     if check_step:
-        figure("spread_coarse_ps", 1e12 * on["coarse"][1])
-        figure("spread_off_coarse_ps", 1e12 * off["coarse"][1])
+        for case in ("on", "off"):
+            if case in cases:
+                suffix = "" if case == "on" else "_off"
+                figure(f"spread{suffix}_coarse_ps", 1e12 * results[case]["coarse"][1])
     cpu = sum(runner.cpu.values())
     note(f"CPU {cpu:.0f} s in {len(runner.cpu)} ngspice runs, wall {time.time() - began:.0f} s, "
          f"at most {workers} at once; longest run " + max(runner.cpu, key=runner.cpu.get)
@@ -661,6 +682,8 @@ def main(argv=None):
     parser.add_argument("--updates", type=int, default=UPDATES)
     parser.add_argument("--check-step", action="store_true",
                         help="also read the off and on windows at the coarse step")
+    parser.add_argument("--cases", default=",".join(CASES),
+                        help="comma-separated subset of " + ", ".join(CASES))
     args = parser.parse_args(argv)
     if args.corner:
         corner = Corner.standalone(args.corner, args.out or ROOT / "build" / "spread" / args.corner)
@@ -669,7 +692,10 @@ def main(argv=None):
     else:
         parser.error("give --corner outside signoff")
     try:
-        return run_bench(corner, args.workers, args.updates, args.check_step)
+        cases = [case for case in CASES if case in args.cases.split(",")]
+        if not cases or set(args.cases.split(",")) - set(CASES):
+            parser.error(f"--cases takes a subset of {', '.join(CASES)}")
+        return run_bench(corner, args.workers, args.updates, args.check_step, cases)
     except (SimulationError, waveform.WaveformError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
