@@ -5,6 +5,7 @@
 """
 import argparse
 import hashlib
+import json
 import math
 import os
 import pathlib
@@ -668,6 +669,7 @@ def run_bench(corner, workers, updates, check_step, cases=CASES):
                 suffix = "" if case == "on" else "_off"
                 figure(f"spread{suffix}_coarse_ps", 1e12 * results[case]["coarse"][1])
     cpu = sum(runner.cpu.values())
+    (corner.workdir / "cpu.json").write_text(json.dumps(runner.cpu, indent=1))
     note(f"CPU {cpu:.0f} s in {len(runner.cpu)} ngspice runs, wall {time.time() - began:.0f} s, "
          f"at most {workers} at once; longest run " + max(runner.cpu, key=runner.cpu.get)
          + f" {max(runner.cpu.values()):.0f} s")
