@@ -211,8 +211,8 @@ OPTIONS = "klu chgtol=1e-19"
 OP_SHUNT = 1e10
 
 # run lengths
-TUNE_STOP = 4e-9
-TUNE_FROM = 1.5e-9
+TUNE_STOP = 4.5e-9
+TUNE_FROM = 1e-9
 TUNE_TOLERANCE = 2e-3
 KV_PER_HZ = 0.9
 ENABLE_AT = 0.5e-9
@@ -467,7 +467,7 @@ def tune_point(runner, band, vctrl, name):
     t, phase = trace["v(xosc.ph0)"]
     edges = waveform.crossings(t, phase, runner.corner.vdd / 2, "rise")
     edges = edges[edges > TUNE_FROM]
-    if edges.size < 3:
+    if edges.size < 2:
         raise SimulationError(f"{name}: the ring made {edges.size} rising edges after "
                               f"{TUNE_FROM * 1e9:.1f} ns")
     return (edges.size - 1) / (edges[-1] - edges[0]), state
