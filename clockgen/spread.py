@@ -676,6 +676,42 @@ def run_bench(corner, workers, updates, check_step, cases=CASES):
     return 0
 
 
+def dvvc_offsets(corner):
+    """The DVVC block bench on the five mismatched DVVC copies of the core.
+
+    The copies carry the same offsets as in the core, so the bench reads
+    each DVVC's own offset, with the pulses from ideal sources.
+    """
+    netlist, _ = corner.mismatched()
+    lines = (ROOT / "benches" / "dvvc.sp").read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith(".include") and "dvvc.sp" in line:
+            continue
+        match = re.match(r"^(Xdvvc(\d) .*) dvvc$", line)
+        if match:
+            line = f"{match.group(1)} {copy_name('dvvc', ['xeq', 'xdvvc' + match.group(2)])}"
+        if line.strip().lower() == ".endc":
+            for j in range(5):
+                body.append(f"let dvvc{j}_offset = offsets[{j}]")
+                body.append(f'echo "dvvc{j}_offset_ps = $&dvvc{j}_offset"')
+        body.append(line)
+    copies = sum(1 for line in body if re.search(r" dvvc__xeq__xdvvc\d$", line))
+    if copies != 5:
+        raise SimulationError(f"the DVVC bench has {copies} DVVC instances, not 5")
+    runner = Runner(corner, netlist, 1)
+    text = f"{lines[0]}\n{corner.header}.include {netlist}\n" + "\n".join(body) + "\n"
+    folder = runner.run("dvvc", text)
+    log = (folder / "run.log").read_text()
+    note(f"DVVC block bench (benches/dvvc.sp) on the five mismatched DVVC copies of {netlist}")
+    figures = re.findall(r"^(dvvc\w*) = (\S+)$", log, re.M)
+    if len(figures) < 11:
+        raise SimulationError(f"the DVVC bench printed {len(figures)} figures, 11 were due")
+    for name, value in figures:
+        figure(name, float(value))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="run outside signoff at this corner")
@@ -684,6 +720,8 @@ def main(argv=None):
     parser.add_argument("--updates", type=int, default=UPDATES)
     parser.add_argument("--check-step", action="store_true",
                         help="also read the off and on windows at the coarse step")
+    parser.add_argument("--dvvc-offsets", action="store_true",
+                        help="run the DVVC block bench on the mismatched DVVCs instead")
     parser.add_argument("--cases", default=",".join(CASES),
                         help="comma-separated subset of " + ", ".join(CASES))
     args = parser.parse_args(argv)
@@ -694,6 +732,8 @@ def main(argv=None):
     else:
         parser.error("give --corner outside signoff")
     try:
+        if args.dvvc_offsets:
+            return dvvc_offsets(corner)
         cases = [case for case in CASES if case in args.cases.split(",")]
         if not cases or set(args.cases.split(",")) - set(CASES):
             parser.error(f"--cases takes a subset of {', '.join(CASES)}")
