@@ -104,12 +104,14 @@ def copy_name(cell, path):
     return "__".join([cell] + path)
 
 
-def mismatch_hierarchy(subckts, top, seed, sigma=SIGMA):
+def mismatch_hierarchy(subckts, top, seed, sigma=SIGMA, keep=None):
     """A copy of every subcircuit instance below top, each device with its own delvtrand.
 
     A subcircuit used five times must carry five sets of offsets, so each
-    instance path gets its own copy of the definition. Returns the netlist
-    text, whose top copy keeps the name top, and {device path: offset}.
+    instance path gets its own copy of the definition. With keep (a regular
+    expression), only the devices whose path it matches keep their offset
+    and the rest get zero. Returns the netlist text, whose top copy keeps
+    the name top, and {device path: offset}.
     """
     offsets = {}
     blocks = []
@@ -128,6 +130,8 @@ def mismatch_hierarchy(subckts, top, seed, sigma=SIGMA):
                     raise ValueError(f"{cell}: {words[0]} already carries a delvtrand")
                 device = ".".join(path + [words[0].lower()])
                 offsets[device] = device_offset(seed, device, sigma)
+                if keep is not None and not re.search(keep, device):
+                    offsets[device] = 0.0
                 lines.append(f"{line} delvtrand={offsets[device]:.6e}")
             elif kind == "x":
                 child = words[-1].lower()
@@ -175,11 +179,11 @@ class Corner:
         return cls(name, corner["vdd"], params["rscale"], params["cscale"], workdir,
                    corner_deck.header(corner), cells)
 
-    def mismatched(self, seed_name=SEED_NAME):
+    def mismatched(self, seed_name=SEED_NAME, keep=None):
         """Write the mismatched copy of the core into the work folder; return its path and offsets."""
         levels = "".join((ROOT / "spice" / f"{level}.sp").read_text() + "\n" for level in LEVELS)
         subckts = parse_subckts(self.cells_text + "\n" + levels)
-        text, offsets = mismatch_hierarchy(subckts, TOP, seed_number(seed_name))
+        text, offsets = mismatch_hierarchy(subckts, TOP, seed_number(seed_name), keep=keep)
         self.workdir.mkdir(parents=True, exist_ok=True)
         path = self.workdir / "mismatched.sp"
         path.write_text(f"* {TOP} with a threshold offset on every device, seed {seed_name}; "
@@ -676,13 +680,13 @@ def run_bench(corner, workers, updates, check_step, cases=CASES):
     return 0
 
 
-def dvvc_offsets(corner):
+def dvvc_offsets(corner, keep=None):
     """The DVVC block bench on the five mismatched DVVC copies of the core.
 
     The copies carry the same offsets as in the core, so the bench reads
     each DVVC's own offset, with the pulses from ideal sources.
     """
-    netlist, _ = corner.mismatched()
+    netlist, _ = corner.mismatched(keep=keep)
     lines = (ROOT / "benches" / "dvvc.sp").read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -703,7 +707,8 @@ def dvvc_offsets(corner):
     text = f"{lines[0]}\n{corner.header}.include {netlist}\n" + "\n".join(body) + "\n"
     folder = runner.run("dvvc", text)
     log = (folder / "run.log").read_text()
-    note(f"DVVC block bench (benches/dvvc.sp) on the five mismatched DVVC copies of {netlist}")
+    kept = "" if keep is None else f", offsets kept only on devices matching {keep!r}"
+    note(f"DVVC block bench (benches/dvvc.sp) on the five mismatched DVVC copies of {netlist}{kept}")
     figures = re.findall(r"^(dvvc\w*) = (\S+)$", log, re.M)
     if len(figures) < 11:
         raise SimulationError(f"the DVVC bench printed {len(figures)} figures, 11 were due")
@@ -722,6 +727,8 @@ def main(argv=None):
                         help="also read the off and on windows at the coarse step")
     parser.add_argument("--dvvc-offsets", action="store_true",
                         help="run the DVVC block bench on the mismatched DVVCs instead")
+    parser.add_argument("--keep", help="with --dvvc-offsets, keep the offsets only on devices whose "
+                        "instance path matches this regular expression")
     parser.add_argument("--cases", default=",".join(CASES),
                         help="comma-separated subset of " + ", ".join(CASES))
     args = parser.parse_args(argv)
@@ -733,7 +740,7 @@ def main(argv=None):
         parser.error("give --corner outside signoff")
     try:
         if args.dvvc_offsets:
-            return dvvc_offsets(corner)
+            return dvvc_offsets(corner, args.keep)
         cases = [case for case in CASES if case in args.cases.split(",")]
         if not cases or set(args.cases.split(",")) - set(CASES):
             parser.error(f"--cases takes a subset of {', '.join(CASES)}")

@@ -123,3 +123,11 @@ def test_too_few_output_edges_is_an_error():
     out = edges_with_periods(np.full(5, 200e-12), 4)
     with pytest.raises(spread.SimulationError, match="are needed"):
         spread.period_spread(out, out[:1] - 1e-12, cycles=8)
+
+
+def test_keep_zeroes_the_other_offsets():
+    subckts = spread.parse_subckts(LEAF + PAIR)
+    text, offsets = spread.mismatch_hierarchy(subckts, "pair", seed=7, keep=r"\.np$")
+    assert offsets["xfirst.nn"] == 0 and offsets["xsecond.nn"] == 0
+    assert offsets["xfirst.np"] == spread.device_offset(7, "xfirst.np")
+    assert len(devices(text)) == 4
