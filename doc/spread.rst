@@ -92,3 +92,87 @@ case. The bench runs its cases side by side, at most three ngspice runs
 at once, and uses six updates so that a corner stays near 20 core-minutes.
 ``--updates`` and ``--cases`` run a longer settling, and ``--check-step``
 adds the off and on windows at the coarse step.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Longer settling at tt
+---------------------
+
+Six updates do not settle the equalizer under this seed, so the on case
+was also run for 40 updates at tt (1402 s of CPU)::
+
+   python3 -m clockgen.spread --corner tt --cases on --updates 40
+
+The coarse-step spread of each update rises from 3.7 ps to a peak of
+9.1 ps at update 12, and then falls slowly:
+
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Update   1      6      12     16     20     25     30     35     40
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+ps       3.73   6.90   9.09   8.30   7.20   6.78   6.10   5.31   5.26
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The judged window after 40 updates gives ``spread_ps`` = 5.69 ps, with
+the periods 202.42, 203.53, 201.85, 197.84 and 202.26 ps. The ring then
+runs at 992.2 MHz, 0.56% below the 997.8 MHz with the equalizer off, and
+the mean of ``veq[4:0]`` is 5.0 mV below ``vmid``. The ``level`` outputs
+still move by a few mV per update in a slow mode that takes some 40
+updates to swing, so 40 updates are not the end of the settling either.
+
+Cause of the spread
+-------------------
+
+The equalizer settles where every DVVC reads a zero period difference, so
+the spread it leaves is set by the DVVCs' own offsets. We ran the DVVC
+block bench on the five DVVC copies of the mismatched netlist, which
+carry the same offsets as in the core::
+
+   python3 -m clockgen.spread --corner tt --dvvc-offsets
+
+=====================================  =======
+Figure (tt, seed spread-a)             Value
+=====================================  =======
+DVVC gain (mV per ps per update)       1.53
+DVVC 0 offset (ps)                     -6.65
+DVVC 1 offset (ps)                     -3.43
+DVVC 2 offset (ps)                     -0.40
+DVVC 3 offset (ps)                     +2.84
+DVVC 4 offset (ps)                     -1.74
+Offset spread of the five (ps)         9.49
+=====================================  =======
+
+At nominal devices the spread of the five offsets is 0.52 ps (equalizer
+document, DVVC block bench). The mean of the offsets goes to the
+common-mode loop. Solving for the five periods that hold every DVVC at
+its offset (period ``j`` minus period ``j+3`` equal to the offset, less
+the mean) gives deviations of +1.58, +1.53, +0.11, -3.19 and -0.03 ps, a
+spread of 4.77 ps. The 40-update run has the same pattern (+0.84, +1.95,
++0.27, -3.74 and +0.68 ps from the mean), with period 3 short, and its
+5.69 ps is close to this figure. So the DVVC offsets under 10 mV
+threshold offsets, and not the averaging circuits, set the settled
+spread. They alone take most of the 6 ps budget and are above the 3 ps
+stretch goal.
+
+GROUPS
+
+The six-update figures are larger again because of the enable. While
+``eq_en`` is low, each ``level`` sits 40 to 60 mV from ``vmid`` (tt;
+-45, +10, +24, +58 and -39 mV), because the two-fin reset switch carries
+the mismatch current of its own y amplifier. The first updates pass these
+levels to the holds, the integrators run further out to between -100 and
++200 mV, and ``veq`` follows over several updates, so the spread grows
+for the first 12 updates before the loop pulls it back.
+
+The two suspicions from the review of the first loop were read from the
+same runs. The ``level`` outputs spread over about 300 mV in the first
+updates, far outside the roughly 130 mV over which the common-mode
+sense pairs are linear, and ``trim`` swings from 0.49 V to 0.65 V and
+back to 0.43 V within 15 updates. The ``veq`` mean, however, ends within
+5 mV of ``vmid`` after 40 updates, so the compressed mean does not leave
+a lasting error in this run. Rcouple is visible in the transient, where
+``veq3`` rose by 14 mV in the first six updates at tt while both of its
+DVVCs (1 and 4) were low. It carries no charge at DC, so it slows the
+settling rather than moving the settled periods.
