@@ -167,12 +167,14 @@ levels to the holds, the integrators run further out to between -100 and
 for the first 12 updates before the loop pulls it back.
 
 The two suspicions from the review of the first loop were read from the
-same runs. The ``level`` outputs spread over about 300 mV in the first
-updates, far outside the roughly 130 mV over which the common-mode
-sense pairs are linear, and ``trim`` swings from 0.49 V to 0.65 V and
-back to 0.43 V within 15 updates. The ``veq`` mean, however, ends within
+same runs. The ``level`` outputs spread over about 270 mV in the first
+updates, far outside the ±65 mV over which the common-mode sense pairs
+are linear, and ``trim`` swings from 0.49 V up to 0.65 V and down to
+0.41 V within 15 updates before it settles near 0.43 V. The ``veq`` mean, however, ends within
 5 mV of ``vmid`` after 40 updates, so the compressed mean does not leave
-a lasting error in this run. Rcouple is visible in the transient, where
-``veq3`` rose by 14 mV in the first six updates at tt while both of its
-DVVCs (1 and 4) were low. It carries no charge at DC, so it slows the
-settling rather than moving the settled periods.
+a lasting error in this run. Rcouple is visible in the transient.
+``veq3`` rose by 14 mV in the first six updates at tt, while the mean of
+its own DVVCs (1 and 4) was 31 mV below ``vmid``, because its sense gate
+follows ``level3``, which rose to 182 mV above ``vmid``. It carries no
+charge at DC, so it slows the settling rather than moving the settled
+periods.
