@@ -529,7 +529,8 @@ def settle(runner, name, band, vctrl, state, updates, rail=None):
 
 def window(runner, name, band, vctrl, state, enable, max_step):
     """Output periods over JUDGED_CYCLES ring cycles from state, at the given step."""
-    stop = WINDOW_LEAD + (JUDGED_CYCLES + 1.5) / TARGET
+    # The rail cases can leave the ring some 5% slow, hence the 10% margin
+    stop = WINDOW_LEAD + 1.1 * (JUDGED_CYCLES + 1.5) / TARGET
     body = bench_body(runner.corner, band, vctrl, enable) + start_from(state)
     body += transient(stop, max_step, ["v(xosc.ph0)", "v(clkout)"])
     folder = runner.run(name, runner.deck(f"{name}: judged window, step {max_step * 1e12:g} ps", body))
