@@ -29,6 +29,41 @@ TOP = "clockgen_osc"
 SEED_NAME = "spread-a"
 SIGMA = 0.010
 
+FREF = 125e6
+DIVIDE = 8
+TARGET = DIVIDE * FREF
+UPDATE = DIVIDE / TARGET
+OUTPUT_PERIOD = 1 / (5 * TARGET)
+SPINE_LOAD = 200e-15
+FB_LOAD = 0.3e-15
+BAND_STEP = 1.19
+FIRST_BAND = 3
+
+# vmid as the bias block presents it, two 10 kOhm resistors with 2 pF
+VMID_RESISTANCE = 5e3
+VMID_CAPACITANCE = 2e-12
+
+# steps and tolerances
+COARSE_STEP = 4e-12
+FINE_STEP = OUTPUT_PERIOD / 200
+# With a 10 ps step, a looser chgtol or rshunt in the transient, the
+# equalizer runs stopped with a time step too small at vmid. A run that
+# still stops that way is repeated once at half its step.
+OPTIONS = "klu chgtol=1e-19"
+OP_SHUNT = 1e10
+
+# run lengths
+TUNE_STOP = 4.5e-9
+TUNE_FROM = 1e-9
+TUNE_TOLERANCE = 2e-3
+KV_PER_HZ = 0.9
+ENABLE_AT = 0.5e-9
+RAIL_HOLD = 2e-9
+RAIL_MARGIN = 0.1
+UPDATES = 6
+JUDGED_CYCLES = 8
+WINDOW_LEAD = 0.3e-9
+
 
 class SimulationError(RuntimeError):
     pass
@@ -189,42 +224,6 @@ class Corner:
         path.write_text(f"* {TOP} with a threshold offset on every device, seed {seed_name}; "
                         "written by clockgen.spread\n" + text)
         return path, offsets
-
-
-FREF = 125e6
-DIVIDE = 8
-TARGET = DIVIDE * FREF
-UPDATE = DIVIDE / TARGET
-OUTPUT_PERIOD = 1 / (5 * TARGET)
-SPINE_LOAD = 200e-15
-FB_LOAD = 0.3e-15
-BAND_STEP = 1.19
-FIRST_BAND = 3
-
-# vmid as the bias block's divider presents it: two 10 kOhm resistors and 2 pF
-VMID_RESISTANCE = 5e3
-VMID_CAPACITANCE = 2e-12
-
-# steps and tolerances
-COARSE_STEP = 4e-12
-FINE_STEP = OUTPUT_PERIOD / 200
-# With a 10 ps step, a looser chgtol or rshunt in the transient, the
-# equalizer runs stopped with a time step too small at vmid. A run that
-# still stops that way is repeated once at half its step.
-OPTIONS = "klu chgtol=1e-19"
-OP_SHUNT = 1e10
-
-# run lengths
-TUNE_STOP = 4.5e-9
-TUNE_FROM = 1e-9
-TUNE_TOLERANCE = 2e-3
-KV_PER_HZ = 0.9
-ENABLE_AT = 0.5e-9
-RAIL_HOLD = 2e-9
-RAIL_MARGIN = 0.1
-UPDATES = 6
-JUDGED_CYCLES = 8
-WINDOW_LEAD = 0.3e-9
 
 
 class Runner:
@@ -529,7 +528,7 @@ def settle(runner, name, band, vctrl, state, updates, rail=None):
 
 def window(runner, name, band, vctrl, state, enable, max_step):
     """Output periods over JUDGED_CYCLES ring cycles from state, at the given step."""
-    # The rail cases can leave the ring some 5% slow, hence the 10% margin
+    # The rail cases can leave the ring some 5% slow, so the window has 10% to spare.
     stop = WINDOW_LEAD + 1.1 * (JUDGED_CYCLES + 1.5) / TARGET
     body = bench_body(runner.corner, band, vctrl, enable) + start_from(state)
     body += transient(stop, max_step, ["v(xosc.ph0)", "v(clkout)"])
