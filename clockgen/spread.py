@@ -194,7 +194,7 @@ class Corner:
         self.vdd = float(vdd)
         self.rscale = float(rscale)
         self.cscale = float(cscale)
-        self.workdir = pathlib.Path(workdir)
+        self.workdir = pathlib.Path(workdir).resolve()
         self.header = header
         self.cells_text = cells_text
 
