@@ -120,9 +120,12 @@ Longest run (s of CPU)          275       236       FF_LONG
 ==============================  ========  ========  ========
 
 The tt CPU time leaves out the two coarse windows of ``--check-step``
-(110 s). With three runs at once, the three settling runs of 216 to 275 s
-run side by side after some 100 s of tuning, so a corner takes about
-8 minutes of wall time, against 12 allowed.
+(110 s). These runs used one ngspice at a time and took 24 minutes (tt)
+and 21 minutes (ss) of wall time. With three at once, the bench runs the
+three settling runs of 216 to 275 s side by side after some 100 s of
+tuning, and the four judged windows of 75 to 93 s after them. From the
+CPU times of the runs we expect about 9 minutes of wall time a corner,
+against 12 allowed, but no corner has been run with three at once.
 
 ``spread_ps`` exceeds the 6 ps limit at every corner after six updates,
 and the rail figures stay under it. None of these is a settled figure.
