@@ -238,3 +238,22 @@ its own DVVCs (1 and 4) was 31 mV below ``vmid``, because its sense gate
 follows ``level3``, which rose to 182 mV above ``vmid``. It carries no
 charge at DC, so it slows the settling rather than moving the settled
 periods.
+
+Not run
+-------
+
+* One seed only. More seeds, which the row needs before the spread can be
+  called a property of the design rather than of ``spread-a``, are left
+  for a later make target. At about 20 core-minutes a seed and corner,
+  ten seeds at three corners take some ten core-hours.
+* The settled spread. The 40-update run at tt was the longest, and it had
+  not settled. No corner has been run to 64 updates, the settling time
+  that the architecture gives.
+* The rail cases beyond six updates. The equalizer bench at nominal
+  devices needed 16 updates from 0.1 V and 49 from 0.6 V before the
+  integrators' mean came back.
+* The bench with three ngspice runs at once, and under signoff (``signoff
+  sim``), which passes the corner through ``$SIGNOFF_HEADER`` and the cells
+  through ``$SIGNOFF_NETLIST``. Every run here used the corner header and
+  the cells that ``clockgen.deck`` writes from ``spice/``.
+* The DVVC offsets at ss and ff.
