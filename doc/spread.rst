@@ -253,7 +253,8 @@ Not run
   devices needed 16 updates from 0.1 V and 49 from 0.6 V before the
   integrators' mean came back.
 * The bench with three ngspice runs at once, and under signoff (``signoff
-  sim``), which passes the corner through ``$SIGNOFF_HEADER`` and the cells
-  through ``$SIGNOFF_NETLIST``. Every run here used the corner header and
-  the cells that ``clockgen.deck`` writes from ``spice/``.
+  sim``). Every run here used the corner header of ``clockgen.deck`` and
+  the cells from ``spice/``. The cells that signoff writes into
+  ``$SIGNOFF_NETLIST`` give the same mismatched netlist, line for line
+  (compared at tt), and its header differs only by ``.option seed=1``.
 * The DVVC offsets at ss and ff.
