@@ -8,31 +8,88 @@ Cmid vmid vss {2p*cscale}
 
 * Reference amplifier
 * The tail is a resistor rather than a mirror of the reference, so the
-* amplifier always conducts and the loop has no zero-current state.
-Nref_plus amp_diode ref amp_tail vss nmos_lvt nfin=2  $ lvt pair at vdd/2, tail near 0.13 V
-Nref_minus pgate vmid amp_tail vss nmos_lvt nfin=2  $ same as the plus side
-Nref_diode amp_diode amp_diode vdd vdd pmos_lvt nfin=1  $ 1 fin: 0.6 uA load
-Nref_mirror pgate amp_diode vdd vdd pmos_lvt nfin=1  $ 1 fin: 0.6 uA load
+* amplifier always conducts and the loop has no zero-current state. Each
+* input is four gates in parallel and each load sits on its own resistor,
+* because the amplifier's offset lands directly on the 0.35 V across Rref.
+Nplus0 amp_diode ref amp_tail vss nmos_lvt nfin=1  $ four 1-fin gates a side: offsets average
+Nplus1 amp_diode ref amp_tail vss nmos_lvt nfin=1  $ same
+Nplus2 amp_diode ref amp_tail vss nmos_lvt nfin=1  $ same
+Nplus3 amp_diode ref amp_tail vss nmos_lvt nfin=1  $ same
+Nminus0 ngate vmid amp_tail vss nmos_lvt nfin=1  $ same as the plus side
+Nminus1 ngate vmid amp_tail vss nmos_lvt nfin=1  $ same
+Nminus2 ngate vmid amp_tail vss nmos_lvt nfin=1  $ same
+Nminus3 ngate vmid amp_tail vss nmos_lvt nfin=1  $ same
+Rload_diode vdd load_diode {200k*rscale}
+Nload_diode amp_diode amp_diode load_diode vdd pmos_lvt nfin=1  $ 1 fin over 0.1 V of resistor: load offset counts a quarter
+Rload_mirror vdd load_mirror {200k*rscale}
+Nload_mirror ngate amp_diode load_mirror vdd pmos_lvt nfin=1  $ same as the diode
 Rtail amp_tail vss {120k*rscale}
-Cgate pgate vdd {2p*cscale}
+Cgate ngate vss {2p*cscale}
 
 * Reference current, vdd/2 across a filter-type resistor
-Npass_top ref pgate pass_mid vdd pmos_lvt nfin=8  $ 8 fins, two gates: 5.2 uA, matches the outputs
-Npass_bottom pass_mid pgate vdd vdd pmos_lvt nfin=8  $ second gate
-Rref ref vss {69.3k*rscale}
+* The pass device is four unit cells, each a two-gate nmos over 68 kOhm x
+* rscale (0.1 V), and every output is built from the same cell.
+Rref vdd ref {60k*rscale}
+Rpass0 pass_source0 vss {68k*rscale}
+Npass0_bottom pass_mid0 ngate pass_source0 vss nmos_lvt nfin=1  $ unit cell: 1.46 uA at tt
+Npass0_top ref ngate pass_mid0 vss nmos_lvt nfin=1  $ second gate
+Rpass1 pass_source1 vss {68k*rscale}
+Npass1_bottom pass_mid1 ngate pass_source1 vss nmos_lvt nfin=1  $ unit cell
+Npass1_top ref ngate pass_mid1 vss nmos_lvt nfin=1  $ second gate
+Rpass2 pass_source2 vss {68k*rscale}
+Npass2_bottom pass_mid2 ngate pass_source2 vss nmos_lvt nfin=1  $ unit cell
+Npass2_top ref ngate pass_mid2 vss nmos_lvt nfin=1  $ second gate
+Rpass3 pass_source3 vss {68k*rscale}
+Npass3_bottom pass_mid3 ngate pass_source3 vss nmos_lvt nfin=1  $ unit cell
+Npass3_top ref ngate pass_mid3 vss nmos_lvt nfin=1  $ second gate
 
-* Outputs
-Ncp_top ibcp pgate cp_mid vdd pmos_lvt nfin=8  $ 1:1, 5.2 uA into the pump
-Ncp_bottom cp_mid pgate vdd vdd pmos_lvt nfin=8  $ second gate
-Namp_top ibamp pgate amp_mid vdd pmos_lvt nfin=4  $ 1:2, 2.6 uA into cp_amp
-Namp_bottom amp_mid pgate vdd vdd pmos_lvt nfin=4  $ second gate
+* Pump output, 1:1, drawn from the pump's reference diode
+Rcp0 cp_source0 vss {68k*rscale}
+Ncp0_bottom cp_mid0 ngate cp_source0 vss nmos_lvt nfin=1  $ unit cell
+Ncp0_top ibcp ngate cp_mid0 vss nmos_lvt nfin=1  $ second gate
+Rcp1 cp_source1 vss {68k*rscale}
+Ncp1_bottom cp_mid1 ngate cp_source1 vss nmos_lvt nfin=1  $ unit cell
+Ncp1_top ibcp ngate cp_mid1 vss nmos_lvt nfin=1  $ second gate
+Rcp2 cp_source2 vss {68k*rscale}
+Ncp2_bottom cp_mid2 ngate cp_source2 vss nmos_lvt nfin=1  $ unit cell
+Ncp2_top ibcp ngate cp_mid2 vss nmos_lvt nfin=1  $ second gate
+Rcp3 cp_source3 vss {68k*rscale}
+Ncp3_bottom cp_mid3 ngate cp_source3 vss nmos_lvt nfin=1  $ unit cell
+Ncp3_top ibcp ngate cp_mid3 vss nmos_lvt nfin=1  $ second gate
+
+* Amplifier output, 1:2
+Ramp0 amp_source0 vss {68k*rscale}
+Namp0_bottom amp_mid0 ngate amp_source0 vss nmos_lvt nfin=1  $ unit cell
+Namp0_top ibamp ngate amp_mid0 vss nmos_lvt nfin=1  $ second gate
+Ramp1 amp_source1 vss {68k*rscale}
+Namp1_bottom amp_mid1 ngate amp_source1 vss nmos_lvt nfin=1  $ unit cell
+Namp1_top ibamp ngate amp_mid1 vss nmos_lvt nfin=1  $ second gate
 
 * Wire loads
 Cw_amp_diode amp_diode vss {cwire}
 Cw_amp_tail amp_tail vss {cwire}
-Cw_pgate pgate vss {cwire}
+Cw_load_diode load_diode vss {cwire}
+Cw_load_mirror load_mirror vss {cwire}
+Cw_ngate ngate vss {cwire}
 Cw_ref ref vss {cwire}
-Cw_pass_mid pass_mid vss {cwire}
-Cw_cp_mid cp_mid vss {cwire}
-Cw_amp_mid amp_mid vss {cwire}
+Cw_pass_source0 pass_source0 vss {cwire}
+Cw_pass_source1 pass_source1 vss {cwire}
+Cw_pass_source2 pass_source2 vss {cwire}
+Cw_pass_source3 pass_source3 vss {cwire}
+Cw_pass_mid0 pass_mid0 vss {cwire}
+Cw_pass_mid1 pass_mid1 vss {cwire}
+Cw_pass_mid2 pass_mid2 vss {cwire}
+Cw_pass_mid3 pass_mid3 vss {cwire}
+Cw_cp_source0 cp_source0 vss {cwire}
+Cw_cp_source1 cp_source1 vss {cwire}
+Cw_cp_source2 cp_source2 vss {cwire}
+Cw_cp_source3 cp_source3 vss {cwire}
+Cw_cp_mid0 cp_mid0 vss {cwire}
+Cw_cp_mid1 cp_mid1 vss {cwire}
+Cw_cp_mid2 cp_mid2 vss {cwire}
+Cw_cp_mid3 cp_mid3 vss {cwire}
+Cw_amp_source0 amp_source0 vss {cwire}
+Cw_amp_source1 amp_source1 vss {cwire}
+Cw_amp_mid0 amp_mid0 vss {cwire}
+Cw_amp_mid1 amp_mid1 vss {cwire}
 .ends bias

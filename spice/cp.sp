@@ -1,56 +1,222 @@
 * Current-steering charge pump
 .subckt cp up upb dn dnb icp0 icp1 icp2 icp3 ibias nbias vctrl vbuf vdd vss
 
-* Reference input
-Nin ibias ibias in_source vss nmos_lvt nfin=4  $ 4 fins: 1.3 uA a fin, the density of every code leg
-Nin_switch in_source vdd vss vss nmos_lvt nfin=4  $ always on: same drop as a code switch
+* Reference diode
+* ibias is drawn out of four unit cells. A cell is a two-gate pmos over
+* 55 kOhm x rscale, which drops 80 mV at 1.46 uA (tt). The resistor takes
+* most of a threshold offset, and it tracks the filter's R, so Icp x R
+* holds over the passive spread.
+Rdiode0 vdd diode_source0 {55k*rscale}
+Ndiode0_top diode_mid0 ibias diode_source0 vdd pmos_lvt nfin=1  $ unit cell: 1 fin keeps it out of weak inversion
+Ndiode0_bottom ibias ibias diode_mid0 vdd pmos_lvt nfin=1  $ second gate, for matching and flicker noise
+Rdiode1 vdd diode_source1 {55k*rscale}
+Ndiode1_top diode_mid1 ibias diode_source1 vdd pmos_lvt nfin=1  $ unit cell: 1 fin keeps it out of weak inversion
+Ndiode1_bottom ibias ibias diode_mid1 vdd pmos_lvt nfin=1  $ second gate, for matching and flicker noise
+Rdiode2 vdd diode_source2 {55k*rscale}
+Ndiode2_top diode_mid2 ibias diode_source2 vdd pmos_lvt nfin=1  $ unit cell: 1 fin keeps it out of weak inversion
+Ndiode2_bottom ibias ibias diode_mid2 vdd pmos_lvt nfin=1  $ second gate, for matching and flicker noise
+Rdiode3 vdd diode_source3 {55k*rscale}
+Ndiode3_top diode_mid3 ibias diode_source3 vdd pmos_lvt nfin=1  $ unit cell: 1 fin keeps it out of weak inversion
+Ndiode3_bottom ibias ibias diode_mid3 vdd pmos_lvt nfin=1  $ second gate, for matching and flicker noise
 
-* Code legs
-Nleg0 pbias ibias leg0 vss nmos_lvt nfin=2  $ 2 fins: 2.75 uA step
-Nleg1 pbias ibias leg1 vss nmos_lvt nfin=4  $ 4 fins: binary weight
-Nleg2 pbias ibias leg2 vss nmos_lvt nfin=8  $ 8 fins: binary weight
-Nleg3 pbias ibias leg3 vss nmos_lvt nfin=16  $ 16 fins: 22 uA at code 8
-Ncode0 leg0 icp0 vss vss nmos_lvt nfin=2  $ fins match the leg, so every leg sees the same drop
-Ncode1 leg1 icp1 vss vss nmos_lvt nfin=4  $ fins match the leg
-Ncode2 leg2 icp2 vss vss nmos_lvt nfin=8  $ fins match the leg
-Ncode3 leg3 icp3 vss vss nmos_lvt nfin=16  $ fins match the leg
+* Code switches
+* Each code bit connects the gates of its group of cells to ibias, or
+* pulls them to vdd. The switches carry no current, so they add no drop
+* to the cells' 0.2 V of headroom.
+Ninvert0_p code_n0 icp0 vdd vdd pmos_lvt nfin=1  $ minimum: static
+Ninvert0_n code_n0 icp0 vss vss nmos_lvt nfin=1  $ minimum: static
+Nselect0 gate0 code_n0 ibias vdd pmos_lvt nfin=1  $ minimum: no current
+Nrelease0 gate0 icp0 vdd vdd pmos_lvt nfin=1  $ minimum: no current
+Ninvert1_p code_n1 icp1 vdd vdd pmos_lvt nfin=1  $ minimum: static
+Ninvert1_n code_n1 icp1 vss vss nmos_lvt nfin=1  $ minimum: static
+Nselect1 gate1 code_n1 ibias vdd pmos_lvt nfin=1  $ minimum: no current
+Nrelease1 gate1 icp1 vdd vdd pmos_lvt nfin=1  $ minimum: no current
+Ninvert2_p code_n2 icp2 vdd vdd pmos_lvt nfin=1  $ minimum: static
+Ninvert2_n code_n2 icp2 vss vss nmos_lvt nfin=1  $ minimum: static
+Nselect2 gate2 code_n2 ibias vdd pmos_lvt nfin=1  $ minimum: no current
+Nrelease2 gate2 icp2 vdd vdd pmos_lvt nfin=1  $ minimum: no current
+Ninvert3_p code_n3 icp3 vdd vdd pmos_lvt nfin=1  $ minimum: static
+Ninvert3_n code_n3 icp3 vss vss nmos_lvt nfin=1  $ minimum: static
+Nselect3 gate3 code_n3 ibias vdd pmos_lvt nfin=1  $ minimum: no current
+Nrelease3 gate3 icp3 vdd vdd pmos_lvt nfin=1  $ minimum: no current
 
 * Up source
-Npbias_top pbias pbias pbias_mid vdd pmos_lvt nfin=32  $ 32 fins, two gates: near weak inversion, saturated with 0.2 V at ss
-Npbias_bottom pbias_mid pbias vdd vdd pmos_lvt nfin=32  $ second gate of the diode
-Nup_top tail_up pbias up_mid vdd pmos_lvt nfin=32  $ copy of the diode, 1:1
-Nup_bottom up_mid pbias vdd vdd pmos_lvt nfin=32  $ second gate, for matching and flicker noise
-Nup_out vctrl upb tail_up vdd pmos_slvt nfin=12  $ 12 fins slvt: 20 mV drop at the top of the window at ss
+* 1, 2, 4 and 8 unit cells, so Icp is the code times 1.46 uA at tt.
+Rup0_0 vdd up_source0_0 {55k*rscale}
+Nup0_0_top up_mid0_0 gate0 up_source0_0 vdd pmos_lvt nfin=1  $ same cell as the diode
+Nup0_0_bottom tail_up gate0 up_mid0_0 vdd pmos_lvt nfin=1  $ second gate
+Rup1_0 vdd up_source1_0 {55k*rscale}
+Nup1_0_top up_mid1_0 gate1 up_source1_0 vdd pmos_lvt nfin=1  $ unit cell
+Nup1_0_bottom tail_up gate1 up_mid1_0 vdd pmos_lvt nfin=1  $ second gate
+Rup1_1 vdd up_source1_1 {55k*rscale}
+Nup1_1_top up_mid1_1 gate1 up_source1_1 vdd pmos_lvt nfin=1  $ unit cell
+Nup1_1_bottom tail_up gate1 up_mid1_1 vdd pmos_lvt nfin=1  $ second gate
+Rup2_0 vdd up_source2_0 {55k*rscale}
+Nup2_0_top up_mid2_0 gate2 up_source2_0 vdd pmos_lvt nfin=1  $ unit cell
+Nup2_0_bottom tail_up gate2 up_mid2_0 vdd pmos_lvt nfin=1  $ second gate
+Rup2_1 vdd up_source2_1 {55k*rscale}
+Nup2_1_top up_mid2_1 gate2 up_source2_1 vdd pmos_lvt nfin=1  $ unit cell
+Nup2_1_bottom tail_up gate2 up_mid2_1 vdd pmos_lvt nfin=1  $ second gate
+Rup2_2 vdd up_source2_2 {55k*rscale}
+Nup2_2_top up_mid2_2 gate2 up_source2_2 vdd pmos_lvt nfin=1  $ unit cell
+Nup2_2_bottom tail_up gate2 up_mid2_2 vdd pmos_lvt nfin=1  $ second gate
+Rup2_3 vdd up_source2_3 {55k*rscale}
+Nup2_3_top up_mid2_3 gate2 up_source2_3 vdd pmos_lvt nfin=1  $ unit cell
+Nup2_3_bottom tail_up gate2 up_mid2_3 vdd pmos_lvt nfin=1  $ second gate
+Rup3_0 vdd up_source3_0 {55k*rscale}
+Nup3_0_top up_mid3_0 gate3 up_source3_0 vdd pmos_lvt nfin=1  $ unit cell
+Nup3_0_bottom tail_up gate3 up_mid3_0 vdd pmos_lvt nfin=1  $ second gate
+Rup3_1 vdd up_source3_1 {55k*rscale}
+Nup3_1_top up_mid3_1 gate3 up_source3_1 vdd pmos_lvt nfin=1  $ unit cell
+Nup3_1_bottom tail_up gate3 up_mid3_1 vdd pmos_lvt nfin=1  $ second gate
+Rup3_2 vdd up_source3_2 {55k*rscale}
+Nup3_2_top up_mid3_2 gate3 up_source3_2 vdd pmos_lvt nfin=1  $ unit cell
+Nup3_2_bottom tail_up gate3 up_mid3_2 vdd pmos_lvt nfin=1  $ second gate
+Rup3_3 vdd up_source3_3 {55k*rscale}
+Nup3_3_top up_mid3_3 gate3 up_source3_3 vdd pmos_lvt nfin=1  $ unit cell
+Nup3_3_bottom tail_up gate3 up_mid3_3 vdd pmos_lvt nfin=1  $ second gate
+Rup3_4 vdd up_source3_4 {55k*rscale}
+Nup3_4_top up_mid3_4 gate3 up_source3_4 vdd pmos_lvt nfin=1  $ unit cell
+Nup3_4_bottom tail_up gate3 up_mid3_4 vdd pmos_lvt nfin=1  $ second gate
+Rup3_5 vdd up_source3_5 {55k*rscale}
+Nup3_5_top up_mid3_5 gate3 up_source3_5 vdd pmos_lvt nfin=1  $ unit cell
+Nup3_5_bottom tail_up gate3 up_mid3_5 vdd pmos_lvt nfin=1  $ second gate
+Rup3_6 vdd up_source3_6 {55k*rscale}
+Nup3_6_top up_mid3_6 gate3 up_source3_6 vdd pmos_lvt nfin=1  $ unit cell
+Nup3_6_bottom tail_up gate3 up_mid3_6 vdd pmos_lvt nfin=1  $ second gate
+Rup3_7 vdd up_source3_7 {55k*rscale}
+Nup3_7_top up_mid3_7 gate3 up_source3_7 vdd pmos_lvt nfin=1  $ unit cell
+Nup3_7_bottom tail_up gate3 up_mid3_7 vdd pmos_lvt nfin=1  $ second gate
+Nup_out vctrl upb tail_up vdd pmos_slvt nfin=12  $ 12 fins slvt: 10 mV drop at the top of the window at ss
 Nup_idle vbuf up tail_up vdd pmos_slvt nfin=12  $ same as the output switch
 
 * Down bias
-* The fixed leg sets most of the down current. cp_amp adds or removes
+* One unit cell feeds the down-source diode. cp_amp adds or removes
 * current at nbias until the idle branch sits at vctrl, which can only
-* happen when down equals up, so threshold offsets in the two sources are
-* trimmed out too.
-Nfixed_top nbias pbias fixed_mid vdd pmos_lvt nfin=4  $ an eighth of the up source
-Nfixed_bottom fixed_mid pbias vdd vdd pmos_lvt nfin=4  $ second gate
-Nnbias_top nbias nbias nbias_mid vss nmos_rvt nfin=2  $ rvt diode: nbias near 0.38 V leaves cp_amp room on both halves
-Nnbias_bottom nbias_mid nbias vss vss nmos_rvt nfin=2  $ second gate
+* happen when down equals up, so every offset in the down path is
+* trimmed out.
+Rfeed vdd feed_source {55k*rscale}
+Nfeed_top feed_mid ibias feed_source vdd pmos_lvt nfin=1  $ unit cell: the diode gets one code step
+Nfeed_bottom nbias ibias feed_mid vdd pmos_lvt nfin=1  $ second gate
+Nnbias_top nbias nbias nbias_mid vss nmos_rvt nfin=1  $ rvt diode: nbias near 0.38 V leaves cp_amp room on both halves
+Nnbias_bottom nbias_mid nbias vss vss nmos_rvt nfin=1  $ second gate
+
+* Down code switches
+Nselect_dn0 gate_dn0 icp0 nbias vss nmos_lvt nfin=1  $ minimum: no current
+Nrelease_dn0 gate_dn0 code_n0 vss vss nmos_lvt nfin=1  $ minimum: no current
+Nselect_dn1 gate_dn1 icp1 nbias vss nmos_lvt nfin=1  $ minimum: no current
+Nrelease_dn1 gate_dn1 code_n1 vss vss nmos_lvt nfin=1  $ minimum: no current
+Nselect_dn2 gate_dn2 icp2 nbias vss nmos_lvt nfin=1  $ minimum: no current
+Nrelease_dn2 gate_dn2 code_n2 vss vss nmos_lvt nfin=1  $ minimum: no current
+Nselect_dn3 gate_dn3 icp3 nbias vss nmos_lvt nfin=1  $ minimum: no current
+Nrelease_dn3 gate_dn3 code_n3 vss vss nmos_lvt nfin=1  $ minimum: no current
 
 * Down source
-Ndn_out vctrl dn tail_dn vss nmos_slvt nfin=8  $ 8 fins slvt: 20 mV drop at the bottom of the window
+* 1, 2, 4 and 8 copies of the diode, so the trim needed at nbias stays
+* small at every code. No resistors here: the trim removes their offsets,
+* and the cells keep all of the 0.2 V at the bottom of the window.
+Ndn0_0_top tail_dn gate_dn0 dn_mid0_0 vss nmos_rvt nfin=1  $ same as the diode
+Ndn0_0_bottom dn_mid0_0 gate_dn0 vss vss nmos_rvt nfin=1  $ second gate
+Ndn1_0_top tail_dn gate_dn1 dn_mid1_0 vss nmos_rvt nfin=1  $ unit cell
+Ndn1_0_bottom dn_mid1_0 gate_dn1 vss vss nmos_rvt nfin=1  $ second gate
+Ndn1_1_top tail_dn gate_dn1 dn_mid1_1 vss nmos_rvt nfin=1  $ unit cell
+Ndn1_1_bottom dn_mid1_1 gate_dn1 vss vss nmos_rvt nfin=1  $ second gate
+Ndn2_0_top tail_dn gate_dn2 dn_mid2_0 vss nmos_rvt nfin=1  $ unit cell
+Ndn2_0_bottom dn_mid2_0 gate_dn2 vss vss nmos_rvt nfin=1  $ second gate
+Ndn2_1_top tail_dn gate_dn2 dn_mid2_1 vss nmos_rvt nfin=1  $ unit cell
+Ndn2_1_bottom dn_mid2_1 gate_dn2 vss vss nmos_rvt nfin=1  $ second gate
+Ndn2_2_top tail_dn gate_dn2 dn_mid2_2 vss nmos_rvt nfin=1  $ unit cell
+Ndn2_2_bottom dn_mid2_2 gate_dn2 vss vss nmos_rvt nfin=1  $ second gate
+Ndn2_3_top tail_dn gate_dn2 dn_mid2_3 vss nmos_rvt nfin=1  $ unit cell
+Ndn2_3_bottom dn_mid2_3 gate_dn2 vss vss nmos_rvt nfin=1  $ second gate
+Ndn3_0_top tail_dn gate_dn3 dn_mid3_0 vss nmos_rvt nfin=1  $ unit cell
+Ndn3_0_bottom dn_mid3_0 gate_dn3 vss vss nmos_rvt nfin=1  $ second gate
+Ndn3_1_top tail_dn gate_dn3 dn_mid3_1 vss nmos_rvt nfin=1  $ unit cell
+Ndn3_1_bottom dn_mid3_1 gate_dn3 vss vss nmos_rvt nfin=1  $ second gate
+Ndn3_2_top tail_dn gate_dn3 dn_mid3_2 vss nmos_rvt nfin=1  $ unit cell
+Ndn3_2_bottom dn_mid3_2 gate_dn3 vss vss nmos_rvt nfin=1  $ second gate
+Ndn3_3_top tail_dn gate_dn3 dn_mid3_3 vss nmos_rvt nfin=1  $ unit cell
+Ndn3_3_bottom dn_mid3_3 gate_dn3 vss vss nmos_rvt nfin=1  $ second gate
+Ndn3_4_top tail_dn gate_dn3 dn_mid3_4 vss nmos_rvt nfin=1  $ unit cell
+Ndn3_4_bottom dn_mid3_4 gate_dn3 vss vss nmos_rvt nfin=1  $ second gate
+Ndn3_5_top tail_dn gate_dn3 dn_mid3_5 vss nmos_rvt nfin=1  $ unit cell
+Ndn3_5_bottom dn_mid3_5 gate_dn3 vss vss nmos_rvt nfin=1  $ second gate
+Ndn3_6_top tail_dn gate_dn3 dn_mid3_6 vss nmos_rvt nfin=1  $ unit cell
+Ndn3_6_bottom dn_mid3_6 gate_dn3 vss vss nmos_rvt nfin=1  $ second gate
+Ndn3_7_top tail_dn gate_dn3 dn_mid3_7 vss nmos_rvt nfin=1  $ unit cell
+Ndn3_7_bottom dn_mid3_7 gate_dn3 vss vss nmos_rvt nfin=1  $ second gate
+Ndn_out vctrl dn tail_dn vss nmos_slvt nfin=8  $ 8 fins slvt: 10 mV drop at the bottom of the window
 Ndn_idle vbuf dnb tail_dn vss nmos_slvt nfin=8  $ same as the output switch
-Ndn_top tail_dn nbias dn_mid vss nmos_rvt nfin=16  $ 8 times the diode, two gates for matching and flicker noise
-Ndn_bottom dn_mid nbias vss vss nmos_rvt nfin=16  $ second gate
 
 * Wire loads
-Cw_in_source in_source vss {cwire}
-Cw_leg0 leg0 vss {cwire}
-Cw_leg1 leg1 vss {cwire}
-Cw_leg2 leg2 vss {cwire}
-Cw_leg3 leg3 vss {cwire}
-Cw_pbias pbias vss {cwire}
-Cw_pbias_mid pbias_mid vss {cwire}
-Cw_up_mid up_mid vss {cwire}
+Cw_diode_source0 diode_source0 vss {cwire}
+Cw_diode_mid0 diode_mid0 vss {cwire}
+Cw_diode_source1 diode_source1 vss {cwire}
+Cw_diode_mid1 diode_mid1 vss {cwire}
+Cw_diode_source2 diode_source2 vss {cwire}
+Cw_diode_mid2 diode_mid2 vss {cwire}
+Cw_diode_source3 diode_source3 vss {cwire}
+Cw_diode_mid3 diode_mid3 vss {cwire}
+Cw_code_n0 code_n0 vss {cwire}
+Cw_gate0 gate0 vss {cwire}
+Cw_gate_dn0 gate_dn0 vss {cwire}
+Cw_code_n1 code_n1 vss {cwire}
+Cw_gate1 gate1 vss {cwire}
+Cw_gate_dn1 gate_dn1 vss {cwire}
+Cw_code_n2 code_n2 vss {cwire}
+Cw_gate2 gate2 vss {cwire}
+Cw_gate_dn2 gate_dn2 vss {cwire}
+Cw_code_n3 code_n3 vss {cwire}
+Cw_gate3 gate3 vss {cwire}
+Cw_gate_dn3 gate_dn3 vss {cwire}
+Cw_up_source0_0 up_source0_0 vss {cwire}
+Cw_up_mid0_0 up_mid0_0 vss {cwire}
+Cw_up_source1_0 up_source1_0 vss {cwire}
+Cw_up_mid1_0 up_mid1_0 vss {cwire}
+Cw_up_source1_1 up_source1_1 vss {cwire}
+Cw_up_mid1_1 up_mid1_1 vss {cwire}
+Cw_up_source2_0 up_source2_0 vss {cwire}
+Cw_up_mid2_0 up_mid2_0 vss {cwire}
+Cw_up_source2_1 up_source2_1 vss {cwire}
+Cw_up_mid2_1 up_mid2_1 vss {cwire}
+Cw_up_source2_2 up_source2_2 vss {cwire}
+Cw_up_mid2_2 up_mid2_2 vss {cwire}
+Cw_up_source2_3 up_source2_3 vss {cwire}
+Cw_up_mid2_3 up_mid2_3 vss {cwire}
+Cw_up_source3_0 up_source3_0 vss {cwire}
+Cw_up_mid3_0 up_mid3_0 vss {cwire}
+Cw_up_source3_1 up_source3_1 vss {cwire}
+Cw_up_mid3_1 up_mid3_1 vss {cwire}
+Cw_up_source3_2 up_source3_2 vss {cwire}
+Cw_up_mid3_2 up_mid3_2 vss {cwire}
+Cw_up_source3_3 up_source3_3 vss {cwire}
+Cw_up_mid3_3 up_mid3_3 vss {cwire}
+Cw_up_source3_4 up_source3_4 vss {cwire}
+Cw_up_mid3_4 up_mid3_4 vss {cwire}
+Cw_up_source3_5 up_source3_5 vss {cwire}
+Cw_up_mid3_5 up_mid3_5 vss {cwire}
+Cw_up_source3_6 up_source3_6 vss {cwire}
+Cw_up_mid3_6 up_mid3_6 vss {cwire}
+Cw_up_source3_7 up_source3_7 vss {cwire}
+Cw_up_mid3_7 up_mid3_7 vss {cwire}
 Cw_tail_up tail_up vss {cwire}
-Cw_fixed_mid fixed_mid vss {cwire}
+Cw_feed_source feed_source vss {cwire}
+Cw_feed_mid feed_mid vss {cwire}
 Cw_nbias_mid nbias_mid vss {cwire}
+Cw_dn_mid0_0 dn_mid0_0 vss {cwire}
+Cw_dn_mid1_0 dn_mid1_0 vss {cwire}
+Cw_dn_mid1_1 dn_mid1_1 vss {cwire}
+Cw_dn_mid2_0 dn_mid2_0 vss {cwire}
+Cw_dn_mid2_1 dn_mid2_1 vss {cwire}
+Cw_dn_mid2_2 dn_mid2_2 vss {cwire}
+Cw_dn_mid2_3 dn_mid2_3 vss {cwire}
+Cw_dn_mid3_0 dn_mid3_0 vss {cwire}
+Cw_dn_mid3_1 dn_mid3_1 vss {cwire}
+Cw_dn_mid3_2 dn_mid3_2 vss {cwire}
+Cw_dn_mid3_3 dn_mid3_3 vss {cwire}
+Cw_dn_mid3_4 dn_mid3_4 vss {cwire}
+Cw_dn_mid3_5 dn_mid3_5 vss {cwire}
+Cw_dn_mid3_6 dn_mid3_6 vss {cwire}
+Cw_dn_mid3_7 dn_mid3_7 vss {cwire}
 Cw_tail_dn tail_dn vss {cwire}
-Cw_dn_mid dn_mid vss {cwire}
 .ends cp
