@@ -29,34 +29,30 @@ Cw_ibcp ibcp 0 {cwire}
 Cw_ibamp ibamp 0 {cwire}
 Cw_nbias nbias 0 {cwire}
 
-* Copies for up and down
-* Two more copies of the front end, identical to the first, each with
-* one current steered into vctrl. Their vctrl follows the idle copy's,
-* and their vbuf is held where the idle copy's vbuf sits, so the trim of
-* the down source is the one the idle state gives. One DC sweep then
-* reads up, down and the idle offset together.
-Xbias_up ibcp_up ibamp_up vmid_up vdd 0 bias
-Xcp_up vdd 0 0 vdd icp0 icp1 icp2 icp3 ibcp_up nbias_up vctrl_up vbuf_up vdd 0 cp
-Xamp_up vctrl_up vbuf_up nbias_up ibamp_up vdd 0 cp_amp
-Eforce_up vctrl_up 0 vctrl 0 1
-Ehold_up vbuf_up 0 vbuf 0 1
-Xbias_dn ibcp_dn ibamp_dn vmid_dn vdd 0 bias
-Xcp_dn 0 vdd vdd 0 icp0 icp1 icp2 icp3 ibcp_dn nbias_dn vctrl_dn vbuf_dn vdd 0 cp
-Xamp_dn vctrl_dn vbuf_dn nbias_dn ibamp_dn vdd 0 cp_amp
-Eforce_dn vctrl_dn 0 vctrl 0 1
-Ehold_dn vbuf_dn 0 vbuf 0 1
-Cw_ibcp_up ibcp_up 0 {cwire}
-Cw_ibamp_up ibamp_up 0 {cwire}
-Cw_nbias_up nbias_up 0 {cwire}
-Cw_ibcp_dn ibcp_dn 0 {cwire}
-Cw_ibamp_dn ibamp_dn 0 {cwire}
-Cw_nbias_dn nbias_dn 0 {cwire}
+* Measuring copy
+* A second copy of the front end, identical to the first, with one
+* current steered into vctrl at a time. Its vctrl follows the idle copy's,
+* and its vbuf is held where the idle copy's vbuf sits, so the trim of the
+* down source is the one the idle state gives. A third copy, so that up
+* and down are read in one sweep, stopped the operating point converging
+* at ff.
+Vmeasure_up measure_up 0 {vdd}
+Vmeasure_upb measure_upb 0 0
+Vmeasure_dn measure_dn 0 0
+Vmeasure_dnb measure_dnb 0 {vdd}
+Xbias_measure ibcp_measure ibamp_measure vmid_measure vdd 0 bias
+Xcp_measure measure_up measure_upb measure_dn measure_dnb icp0 icp1 icp2 icp3 ibcp_measure nbias_measure vctrl_measure vbuf_measure vdd 0 cp
+Xamp_measure vctrl_measure vbuf_measure nbias_measure ibamp_measure vdd 0 cp_amp
+Eforce_measure vctrl_measure 0 vctrl 0 1
+Ehold_measure vbuf_measure 0 vbuf 0 1
+Cw_ibcp_measure ibcp_measure 0 {cwire}
+Cw_ibamp_measure ibamp_measure 0 {cwire}
+Cw_nbias_measure nbias_measure 0 {cwire}
 
 .control
-* The operating point failed at the cold corners, and at ff with KLU. A
-* 100 GOhm shunt on every node, which draws under 10 pA, and the default
-* solver cure both.
-option itl1=1000 rshunt=1e11
+* The operating point failed at ff unless every node has a 1 GOhm shunt.
+* It draws under 0.7 nA, 0.05% of a unit cell's current.
+option itl1=3000 rshunt=1e9
 
 * Vectors live in the constant plot so that later analyses keep them
 let level_v = vector(29)
@@ -90,32 +86,60 @@ let icpr_v = 0
 * Steps of (vdd - 0.4)/20 from mid-supply out to four steps beyond each
 * end of the window, so that point 10 of each half is an end. Both halves
 * start at mid-supply, because a sweep started below the window did not
-* find its operating point at ff.
+* find its operating point at ff. Up is read first, then down.
 dc vforce $&vmd $&vbottom $&step_down
 if length(v(vctrl)) < 15
-  echo "Error: window sweep down stopped early"
+  echo "Error: window sweep of up, lower half, stopped early"
 end
 let bias_ua = -i(vbias_supply)[0]*1e6
 let k = 0
 while k < 15
   let level_v[14 - k] = v(force)[k]
-  let level_up[14 - k] = i(eforce_up)[k]*1e6
-  let level_dn[14 - k] = -i(eforce_dn)[k]*1e6
+  let level_up[14 - k] = i(eforce_measure)[k]*1e6
   let level_offset[14 - k] = (v(vbuf)[k] - v(vctrl)[k])*1e3
   let k = k + 1
 end
+destroy all
 dc vforce $&vmd $&vtop $&step
 if length(v(vctrl)) < 15
-  echo "Error: window sweep up stopped early"
+  echo "Error: window sweep of up, upper half, stopped early"
 end
 let k = 1
 while k < 15
   let level_v[14 + k] = v(force)[k]
-  let level_up[14 + k] = i(eforce_up)[k]*1e6
-  let level_dn[14 + k] = -i(eforce_dn)[k]*1e6
+  let level_up[14 + k] = i(eforce_measure)[k]*1e6
   let level_offset[14 + k] = (v(vbuf)[k] - v(vctrl)[k])*1e3
   let k = k + 1
 end
+destroy all
+alter vmeasure_up dc = 0
+alter vmeasure_upb dc = $&supply
+alter vmeasure_dn dc = $&supply
+alter vmeasure_dnb dc = 0
+dc vforce $&vmd $&vbottom $&step_down
+if length(v(vctrl)) < 15
+  echo "Error: window sweep of down, lower half, stopped early"
+end
+let k = 0
+while k < 15
+  let level_dn[14 - k] = -i(eforce_measure)[k]*1e6
+  let k = k + 1
+end
+destroy all
+dc vforce $&vmd $&vtop $&step
+if length(v(vctrl)) < 15
+  echo "Error: window sweep of down, upper half, stopped early"
+end
+let k = 1
+while k < 15
+  let level_dn[14 + k] = -i(eforce_measure)[k]*1e6
+  let k = k + 1
+end
+destroy all
+alter vmeasure_up dc = $&supply
+alter vmeasure_upb dc = 0
+alter vmeasure_dn dc = 0
+alter vmeasure_dnb dc = $&supply
 
 * Window figures
 let iup_lo_ua = level_up[4]
@@ -163,22 +187,22 @@ alter vcode1 dc = 0
 alter vcode2 dc = 0
 alter vcode3 dc = 0
 op
-let icp_bit[0] = i(eforce_up)*1e6
+let icp_bit[0] = i(eforce_measure)*1e6
 destroy all
 alter vcode0 dc = 0
 alter vcode1 dc = $&supply
 op
-let icp_bit[1] = i(eforce_up)*1e6
+let icp_bit[1] = i(eforce_measure)*1e6
 destroy all
 alter vcode1 dc = 0
 alter vcode2 dc = $&supply
 op
-let icp_bit[2] = i(eforce_up)*1e6
+let icp_bit[2] = i(eforce_measure)*1e6
 destroy all
 alter vcode2 dc = 0
 alter vcode3 dc = $&supply
 op
-let icp_bit[3] = i(eforce_up)*1e6
+let icp_bit[3] = i(eforce_measure)*1e6
 destroy all
 let k = 0
 while k < 15
