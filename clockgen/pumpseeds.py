@@ -25,12 +25,10 @@ SEEDS = {
 
 CONTROL = """\
 .control
-option itl1=1000 rshunt=1e11
-let step = (supply - 0.4)/20
-let vmd = supply/2
-let vlo = vmd - 10.5*step
-let vhi = vmd + 10.5*step
-let step_down = -step
+option itl1=3000 rshunt=1e9
+let step = (supply - 0.4)/10
+let vlo = 0.2
+let vhi = supply - 0.2 + step/2
 let up = vector(3)
 let down = vector(3)
 let offset = vector(3)
@@ -39,28 +37,30 @@ let idn_ua = 0
 let mismatch_pct = 0
 let offset_mv = 0
 
-dc vforce $&vmd $&vlo $&step_down
+dc vforce $&vlo $&vhi $&step
 if length(v(vctrl)) < 11
-  echo "Error: sweep down stopped early"
+  echo "Error: sweep of up stopped early"
 end
-let up[1] = i(eforce_up)[0]*1e6
-let down[1] = -i(eforce_dn)[0]*1e6
-let offset[1] = (v(vbuf)[0] - v(vctrl)[0])*1e3
-let up[0] = i(eforce_up)[10]*1e6
-let down[0] = -i(eforce_dn)[10]*1e6
-let offset[0] = vecmax(abs(v(vbuf) - v(vctrl)))*1e3
-dc vforce $&vmd $&vhi $&step
+let up[0] = i(eforce_measure)[0]*1e6
+let up[1] = i(eforce_measure)[5]*1e6
+let up[2] = i(eforce_measure)[10]*1e6
+let offset_mv = vecmax(abs(v(vbuf) - v(vctrl)))*1e3
+destroy all
+alter vmeasure_up dc = 0
+alter vmeasure_upb dc = $&supply
+alter vmeasure_dn dc = $&supply
+alter vmeasure_dnb dc = 0
+dc vforce $&vlo $&vhi $&step
 if length(v(vctrl)) < 11
-  echo "Error: sweep up stopped early"
+  echo "Error: sweep of down stopped early"
 end
-let up[2] = i(eforce_up)[10]*1e6
-let down[2] = -i(eforce_dn)[10]*1e6
-let offset[2] = vecmax(abs(v(vbuf) - v(vctrl)))*1e3
+let down[0] = -i(eforce_measure)[0]*1e6
+let down[1] = -i(eforce_measure)[5]*1e6
+let down[2] = -i(eforce_measure)[10]*1e6
 
 let iup_ua = up[1]
 let idn_ua = down[1]
 let mismatch_pct = vecmax(200*abs(up - down)/(up + down))
-let offset_mv = vecmax(abs(offset))
 echo "iup_ua = $&iup_ua"
 echo "idn_ua = $&idn_ua"
 echo "mismatch_pct = $&mismatch_pct"
