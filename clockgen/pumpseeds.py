@@ -106,7 +106,8 @@ def seed_deck(seed, code):
     """
     bench = (deck.ROOT / "benches" / "cp.sp").read_text()
     circuit = bench[:bench.index(".control")]
-    circuit = re.sub(r"^\.include \$ROOT/spice/\w+\.sp\n", "", circuit, flags=re.M)
+    for cell in CELLS:
+        circuit = circuit.replace(f".include $ROOT/spice/{cell}.sp\n", "")
     circuit = re.sub(r"^\.param code=\d+", f".param code={code}", circuit, flags=re.M)
     title, body = circuit.split("\n", 1)
     return f"{title}\n{cells(seed)}{body}{CONTROL}"
