@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop equalizer equalizer-rails band-hold loop-full bench plots clean
+.PHONY: setup lock test pytest signoff ring loop equalizer equalizer-rails band-hold loop-full pump-seeds bench plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,6 +40,10 @@ band-hold:
 
 loop-full:
 	$(PYTHON) -m clockgen.loopbench full --corner $(CORNER)
+
+# pump current over ten fixed mismatch seeds
+pump-seeds:
+	$(PYTHON) -m clockgen.pumpseeds --corner $(CORNER) --jobs 2
 
 bench:
 	$(PYTHON) -m clockgen.deck benches/$(B).sp --corner $(CORNER)
