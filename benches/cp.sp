@@ -2,7 +2,6 @@ cp: charge pump currents over the control window, with bias and amplifier
 .include $ROOT/spice/bias.sp
 .include $ROOT/spice/cp.sp
 .include $ROOT/spice/cp_amp.sp
-.include $ROOT/spice/lpf.sp
 
 .param code=7
 .csparam supply={vdd}
@@ -24,8 +23,6 @@ Vcode3 icp3 0 {vdd*(floor(code/8) % 2)}
 Xbias ibcp ibamp vmid vdd_bias 0 bias
 Xcp 0 vdd 0 vdd icp0 icp1 icp2 icp3 ibcp nbias vctrl vbuf vdd 0 cp
 Xamp vctrl vbuf nbias ibamp vdd 0 cp_amp
-Xlpf vctrl vmid preset vdd 0 lpf
-Vpreset preset 0 0
 Vforce force 0 0.35
 Rforce force vctrl 1
 Cw_ibcp ibcp 0 {cwire}
@@ -54,9 +51,7 @@ Cw_nbias_measure nbias_measure 0 {cwire}
 
 .control
 * The operating point failed at ff unless every node has a 1 GOhm shunt.
-* It draws under 0.7 nA, 0.05% of a unit cell's current. idle_leak_na is
-* the current the idle pump, amplifier and filter draw from vctrl, with
-* the shunts on vctrl and n1 taken out.
+* It draws under 0.7 nA, 0.05% of a unit cell's current.
 option itl1=3000 rshunt=1e9
 
 * Vectors live in the constant plot so that later analyses keep them
@@ -74,7 +69,6 @@ let step_down = -step
 let k = 0
 let icp_now = 0
 let bias_ua = 0
-let idle_leak_na = 0
 let iup_lo_ua = 0
 let iup_mid_ua = 0
 let iup_hi_ua = 0
@@ -98,7 +92,6 @@ if length(v(vctrl)) < 15
   echo "Error: window sweep of up, lower half, stopped early"
 end
 let bias_ua = -i(vbias_supply)[0]*1e6
-let idle_leak_na = (-i(vforce)[0] - (v(vctrl)[0] + v(xlpf.n1)[0])/1e9)*1e9
 let k = 0
 while k < 15
   let level_v[14 - k] = v(force)[k]
@@ -231,7 +224,6 @@ echo "window_lo_v = $&window_lo_v"
 echo "window_hi_v = $&window_hi_v"
 echo "amp_offset_mv = $&amp_offset_mv"
 echo "bias_ua = $&bias_ua"
-echo "idle_leak_na = $&idle_leak_na"
 let icp_now = icp_code[0]
 echo "icp1_ua = $&icp_now"
 let icp_now = icp_code[1]
