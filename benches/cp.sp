@@ -50,8 +50,9 @@ Cw_ibamp_measure ibamp_measure 0 {cwire}
 Cw_nbias_measure nbias_measure 0 {cwire}
 
 .control
-* The operating point failed at ff unless every node has a 1 GOhm shunt.
-* It draws under 0.7 nA, 0.05% of a unit cell's current.
+* The operating point failed at ff with 100 GOhm shunts and converged
+* with 1 GOhm on every node and 3000 iterations. A shunt draws under
+* 0.7 nA, 0.05% of a unit cell's current.
 option itl1=3000 rshunt=1e9
 
 * Vectors live in the constant plot so that later analyses keep them

@@ -227,13 +227,13 @@ The settling run of the loop bench showed -7.9 ps of PFD phase error at tt
 before its 100 ps step. We measured the three static sources on their own
 at tt, with the pump described here:
 
-=============================  ===============================  =================
-Source                         Run                              Offset
-=============================  ===============================  =================
-PFD asymmetry                  ``benches/pfd.sp``, net_0_ps     1.1 ps
-Up/down mismatch               ``benches/cp.sp``, at mid-supply  under 0.01 ps
-Leakage on ``vctrl``           ``benches/cp_leak.sp``           under 0.03 ps
-=============================  ===============================  =================
+=====================  ==================================  =============
+Source                 Run                                 Offset
+=====================  ==================================  =============
+PFD asymmetry          ``benches/pfd.sp``, net_0_ps        1.1 ps
+Up/down mismatch       ``benches/cp.sp``, at mid-supply    under 0.01 ps
+Leakage on ``vctrl``   ``benches/cp_leak.sp``              under 0.03 ps
+=====================  ==================================  =============
 
 The PFD gives up 1.14 ps narrower than dn at zero phase error, so the loop
 settles about 1.1 ps away to balance them. Mismatch moves the lock point by

@@ -20,7 +20,7 @@ Nminus1 ngate vmid amp_tail vss nmos_lvt nfin=1  $ same
 Nminus2 ngate vmid amp_tail vss nmos_lvt nfin=1  $ same
 Nminus3 ngate vmid amp_tail vss nmos_lvt nfin=1  $ same
 Rload_diode vdd load_diode {200k*rscale}
-Nload_diode amp_diode amp_diode load_diode vdd pmos_lvt nfin=1  $ 1 fin over 0.1 V of resistor: load offset counts a quarter
+Nload_diode amp_diode amp_diode load_diode vdd pmos_lvt nfin=1  $ 1 fin over about 0.1 V of resistor: its offset counts for about a quarter
 Rload_mirror vdd load_mirror {200k*rscale}
 Nload_mirror ngate amp_diode load_mirror vdd pmos_lvt nfin=1  $ same as the diode
 Rtail amp_tail vss {120k*rscale}

@@ -7,16 +7,16 @@
 * most of a threshold offset, and it tracks the filter's R, so Icp x R
 * holds over the passive spread.
 Rdiode0 vdd diode_source0 {55k*rscale}
-Ndiode0_top diode_mid0 ibias diode_source0 vdd pmos_lvt nfin=1  $ unit cell: 1 fin keeps it out of weak inversion
+Ndiode0_top diode_mid0 ibias diode_source0 vdd pmos_lvt nfin=1  $ unit cell: 1 fin, so the cell current sits as far above weak inversion as it can
 Ndiode0_bottom ibias ibias diode_mid0 vdd pmos_lvt nfin=1  $ second gate, for matching and flicker noise
 Rdiode1 vdd diode_source1 {55k*rscale}
-Ndiode1_top diode_mid1 ibias diode_source1 vdd pmos_lvt nfin=1  $ unit cell: 1 fin keeps it out of weak inversion
+Ndiode1_top diode_mid1 ibias diode_source1 vdd pmos_lvt nfin=1  $ unit cell: 1 fin, so the cell current sits as far above weak inversion as it can
 Ndiode1_bottom ibias ibias diode_mid1 vdd pmos_lvt nfin=1  $ second gate, for matching and flicker noise
 Rdiode2 vdd diode_source2 {55k*rscale}
-Ndiode2_top diode_mid2 ibias diode_source2 vdd pmos_lvt nfin=1  $ unit cell: 1 fin keeps it out of weak inversion
+Ndiode2_top diode_mid2 ibias diode_source2 vdd pmos_lvt nfin=1  $ unit cell: 1 fin, so the cell current sits as far above weak inversion as it can
 Ndiode2_bottom ibias ibias diode_mid2 vdd pmos_lvt nfin=1  $ second gate, for matching and flicker noise
 Rdiode3 vdd diode_source3 {55k*rscale}
-Ndiode3_top diode_mid3 ibias diode_source3 vdd pmos_lvt nfin=1  $ unit cell: 1 fin keeps it out of weak inversion
+Ndiode3_top diode_mid3 ibias diode_source3 vdd pmos_lvt nfin=1  $ unit cell: 1 fin, so the cell current sits as far above weak inversion as it can
 Ndiode3_bottom ibias ibias diode_mid3 vdd pmos_lvt nfin=1  $ second gate, for matching and flicker noise
 
 * Code switches
@@ -87,7 +87,7 @@ Nup3_6_bottom tail_up gate3 up_mid3_6 vdd pmos_lvt nfin=1  $ second gate
 Rup3_7 vdd up_source3_7 {55k*rscale}
 Nup3_7_top up_mid3_7 gate3 up_source3_7 vdd pmos_lvt nfin=1  $ unit cell
 Nup3_7_bottom tail_up gate3 up_mid3_7 vdd pmos_lvt nfin=1  $ second gate
-Nup_out vctrl upb tail_up vdd pmos_slvt nfin=12  $ 12 fins slvt: 10 mV drop at the top of the window at ss
+Nup_out vctrl upb tail_up vdd pmos_slvt nfin=12  $ 12 fins slvt: little drop at the top of the window, where headroom is short
 Nup_idle vbuf up tail_up vdd pmos_slvt nfin=12  $ same as the output switch
 
 * Down bias
@@ -145,7 +145,7 @@ Ndn3_6_top tail_dn gate_dn3 dn_mid3_6 vss nmos_rvt nfin=1  $ unit cell
 Ndn3_6_bottom dn_mid3_6 gate_dn3 vss vss nmos_rvt nfin=1  $ second gate
 Ndn3_7_top tail_dn gate_dn3 dn_mid3_7 vss nmos_rvt nfin=1  $ unit cell
 Ndn3_7_bottom dn_mid3_7 gate_dn3 vss vss nmos_rvt nfin=1  $ second gate
-Ndn_out vctrl dn tail_dn vss nmos_slvt nfin=8  $ 8 fins slvt: 10 mV drop at the bottom of the window
+Ndn_out vctrl dn tail_dn vss nmos_slvt nfin=8  $ 8 fins slvt: little drop at the bottom of the window
 Ndn_idle vbuf dnb tail_dn vss nmos_slvt nfin=8  $ same as the output switch
 
 * Wire loads

@@ -10,7 +10,7 @@ Nbias_n n_gate n_gate vss vss nmos_lvt nfin=2  $ diode for the nmos tail
 * Nmos input half
 Nn_sense n_diode vbuf n_tail vss nmos_lvt nfin=2  $ lvt pair: works from about 0.25 V up
 Nn_ref nbias vin n_tail vss nmos_lvt nfin=2  $ same as the sense side
-Nn_tail n_tail n_gate vss vss nmos_lvt nfin=2  $ 1:1, 2.9 uA: twice the down bias at code 7
+Nn_tail n_tail n_gate vss vss nmos_lvt nfin=2  $ 1:1, 2.9 uA: twice the down-source diode's current
 Nn_diode n_diode n_diode vdd vdd pmos_lvt nfin=1  $ 1 fin: n_diode near nbias
 Nn_mirror nbias n_diode vdd vdd pmos_lvt nfin=1  $ same as its diode
 
