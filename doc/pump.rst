@@ -65,10 +65,11 @@ single pair works from 0.2 V to vdd - 0.2 V at every corner. It compares
 ``vbuf`` with ``vctrl``. In the idle state both currents flow into
 ``vbuf``, which has 2 pF to vss and nothing else to hold it, so ``vbuf``
 settles at ``vctrl`` only when the down current equals the up current.
-Its tails are 2.9 uA each, set from ``ibamp`` through a pmos diode. The
-trim settles with a time constant of about 8 ns at tt, so after a long
-up or down pulse during acquisition the down current stays off its trimmed
-value for a few tens of nanoseconds.
+Its tails are 2.9 uA each, set from ``ibamp`` through a pmos diode. In a
+transient with 15 mV steps of ``vctrl`` near 0.2 V at tt (a run outside
+the benches), the trim settled with a time constant of about 8 ns, so
+after a long up or down pulse during acquisition the down current stays
+off its trimmed value for a few tens of nanoseconds.
 
 Filter
 ------
