@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails band-hold loop-full bench plots clean chgtol
+.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails band-hold loop-full bench plots clean chgtol pump-seeds
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -54,6 +54,10 @@ loop-full:
 # the transistor runs at the bench's charge tolerance and at a looser one
 chgtol:
 	$(PYTHON) -m clockgen.loopbench chgtol --corner $(CORNER)
+
+# pump current over ten fixed mismatch seeds
+pump-seeds:
+	$(PYTHON) -m clockgen.pumpseeds --corner $(CORNER) --jobs 2
 
 bench:
 	$(PYTHON) -m clockgen.deck benches/$(B).sp --corner $(CORNER)
