@@ -5,7 +5,9 @@ DVVC: sign, gain and offset of the five integrators on source-driven pulses
 
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
-Vmid vmid 0 {vdd/2}
+* In reset the joined levels rest on a mid-supply source, as the common-mode
+* loop would hold them
+Vbus level_bus 0 {vdd/2}
 * trim sits where its current into the integrator cancels Rtrim_bias, so
 * the bench reads the DVVC's own offset
 Vtrim trim 0 {0.66-0.186*vdd}
@@ -30,11 +32,11 @@ Rpulse3 drive3 pulse3 200
 Rpulse4 drive4 pulse4 200
 
 * DVVC j compares period j with period j+3, as in the equalizer
-Xdvvc0 pulse0 window0 window_b0 window_b1 window3 window_b3 phi1 eq_en vmid trim hold0a hold0b level0 vdd 0 dvvc
-Xdvvc1 pulse1 window1 window_b1 window_b2 window4 window_b4 phi1 eq_en vmid trim hold1a hold1b level1 vdd 0 dvvc
-Xdvvc2 pulse2 window2 window_b2 window_b3 window0 window_b0 phi1 eq_en vmid trim hold2a hold2b level2 vdd 0 dvvc
-Xdvvc3 pulse3 window3 window_b3 window_b4 window1 window_b1 phi1 eq_en vmid trim hold3a hold3b level3 vdd 0 dvvc
-Xdvvc4 pulse4 window4 window_b4 window_b0 window2 window_b2 phi1 eq_en vmid trim hold4a hold4b level4 vdd 0 dvvc
+Xdvvc0 pulse0 window0 window_b0 window_b1 window3 window_b3 phi1 eq_en level_bus sum_bus trim hold0a hold0b level0 vdd 0 dvvc
+Xdvvc1 pulse1 window1 window_b1 window_b2 window4 window_b4 phi1 eq_en level_bus sum_bus trim hold1a hold1b level1 vdd 0 dvvc
+Xdvvc2 pulse2 window2 window_b2 window_b3 window0 window_b0 phi1 eq_en level_bus sum_bus trim hold2a hold2b level2 vdd 0 dvvc
+Xdvvc3 pulse3 window3 window_b3 window_b4 window1 window_b1 phi1 eq_en level_bus sum_bus trim hold3a hold3b level3 vdd 0 dvvc
+Xdvvc4 pulse4 window4 window_b4 window_b0 window2 window_b2 phi1 eq_en level_bus sum_bus trim hold4a hold4b level4 vdd 0 dvvc
 
 * Loads
 * Each hold sees one share switch of an averaging circuit, held open here.
@@ -68,6 +70,7 @@ Cw_level2 level2 0 {cwire}
 Cw_level3 level3 0 {cwire}
 Cw_level4 level4 0 {cwire}
 Cw_eq_en eq_en 0 {cwire}
+Cw_sum_bus sum_bus 0 {cwire}
 
 * The window latches have no DC path, so they start with every window closed
 .ic v(window_b0)={vdd} v(window_b1)={vdd} v(window_b2)={vdd} v(window_b3)={vdd} v(window_b4)={vdd}

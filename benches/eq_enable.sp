@@ -8,7 +8,7 @@ Equalizer enable: steps of vmid and of the veq mean across the rise of eq_en
 
 * settle and after are counted in updates (8 ns each). shift moves pulse 1
 * late, so period 0 grows and period 1 shrinks by that much.
-.param ring_period=1n edge=25p width=100p shift=0 settle=12 after=6
+.param ring_period=1n edge=25p width=100p shift=0 settle=4 after=6
 .csparam settle_updates={settle}
 .csparam after_updates={after}
 
@@ -67,13 +67,8 @@ Cw_ibcp ibcp 0 {cwire}
 Cw_ibamp ibamp 0 {cwire}
 
 * Start
-* The window latches have no DC path and start closed. vmid, veq and the
-* stage filters start at mid-supply, where they rest.
-.ic v(xequalizer.window_b0)={vdd} v(xequalizer.window_b1)={vdd} v(xequalizer.window_b2)={vdd}
-.ic v(xequalizer.window_b3)={vdd} v(xequalizer.window_b4)={vdd}
-.ic v(vmid)={vdd/2} v(veq0)={vdd/2} v(veq1)={vdd/2} v(veq2)={vdd/2} v(veq3)={vdd/2} v(veq4)={vdd/2}
-.ic v(xstage0.eq_gate)={vdd/2} v(xstage1.eq_gate)={vdd/2} v(xstage2.eq_gate)={vdd/2}
-.ic v(xstage3.eq_gate)={vdd/2} v(xstage4.eq_gate)={vdd/2}
+* Every node starts from the operating point of the reset, in which the
+* windows are held closed and the common-mode loop holds the joined levels.
 .options klu
 .save v(vmid) v(veq0) v(veq1) v(veq2) v(veq3) v(veq4) v(eq_en) v(xequalizer.trim)
 .save v(xequalizer.level0) v(xequalizer.level1) v(xequalizer.level2) v(xequalizer.level3) v(xequalizer.level4)
@@ -81,7 +76,7 @@ Cw_ibamp ibamp 0 {cwire}
 .control
 let update_time = 8e-9
 let stop_time = update_time*(settle_updates + after_updates) + 0.5e-9
-tran 1p $&stop_time 0 5p uic
+tran 1p $&stop_time 0 5p
 let failed = 0
 let reached = time[length(time)-1] gt 0.999*stop_time
 if reached eq 0

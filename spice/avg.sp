@@ -1,5 +1,5 @@
 * Averaging circuit: shares two hold capacitors onto one stage's veq
-.subckt avg hold_a hold_b level phi2 phi3 eq_en vmid veq trim cm_mirror vdd vss
+.subckt avg hold_a hold_b level phi2 phi3 eq_en level_bus vmid veq trim cm_mirror vdd vss
 
 * Share and update
 * veq sees the 100 fF filter inside its ring stage once the filter settles,
@@ -12,7 +12,10 @@ Nupdate veq phi3 share vss nmos_slvt nfin=4  $ 4 fins: well below the 20 kohm of
 Cout veq vss {10f*cscale}
 
 * Reset
-Nreset veq eq_en vmid vdd pmos_slvt nfin=1  $ 1 fin: holds veq at vmid while eq_en is low
+* While eq_en is low veq joins the bus of the joined DVVC integrators, which
+* the common-mode loop holds at vmid. veq then has a DC path in reset, and
+* the stage's gate leakage is carried by the bus, not by vmid.
+Nrest veq eq_en level_bus vdd pmos_slvt nfin=1  $ 1 fin: carries only the leakage of the tuning pair
 
 * Common-mode share
 * The five shares join at cm_mirror and trim, so together they form one
@@ -42,12 +45,6 @@ Nmirror_out trim cm_mirror out_mid vdd pmos_lvt nfin=2  $ lower half of the outp
 Rzero trim cm_int {2.4meg*rscale}
 Cint_cm cm_int vss {100f*cscale}
 Ctrim trim vss {10f*cscale}
-
-* Integral path reset
-* The integral path is cleared to cm_mirror, the voltage at which the
-* balanced amplifier leaves trim. trim settles about 75 mV above vmid at
-* tt, and clearing to vmid made it slew that far after every enable.
-Nreset_cm cm_int eq_en cm_mirror vdd pmos_slvt nfin=1  $ 1 fin: clears the integral path while eq_en is low
 
 Cw_share share vss {cwire}
 Cw_sense_low sense_low vss {cwire}

@@ -1,10 +1,13 @@
 * Delay-variance voltage converter: integrates its own period against a reference period
-.subckt dvvc pulse window window_b next_b ref ref_b phi1 eq_en vmid trim hold_a hold_b level vdd vss
+.subckt dvvc pulse window window_b next_b ref ref_b phi1 eq_en level_bus sum_bus trim hold_a hold_b level vdd vss
 
 * Window latch
 * window_b is dynamic. It falls with this pulse and rises when the next
-* window starts, so the window spans one output period.
-Nset window_b pulse vss vss nmos_lvt nfin=2  $ 2 fins: pulls window_b low well inside the 100 ps pulse
+* window starts, so the window spans one output period. While eq_en is low
+* every window is held closed, so no steered current reaches the y side.
+Nset window_b pulse set_low vss nmos_lvt nfin=2  $ 2 fins: pulls window_b low well inside the 100 ps pulse
+Nset_enable set_low eq_en vss vss nmos_lvt nfin=4  $ 4 fins: twice Nset, so the stack adds little delay, and the same delay at both ends of a window
+Nhold window_b eq_en vdd vdd pmos_lvt nfin=1  $ 1 fin: holds the window closed in reset, off in operation
 Nclear window_b next_b vdd vdd pmos_lvt nfin=2  $ 2 fins: ends the window one gate after the next one starts
 Nwindow_p window window_b vdd vdd pmos_lvt nfin=4  $ 4 fins: keeps window within 3 ps of window_b, which sets the residual offset
 Nwindow_n window window_b vss vss nmos_lvt nfin=3  $ 3 fins: balanced against the 4-fin pull-up
@@ -48,13 +51,15 @@ Cint_y level sum_y {50f*cscale}
 
 * Sink feedback
 * Charge into sum_x lowers out_x, so the sink gate must rise when out_x
-* falls, and Ncmfb supplies that inversion. The divider to vmid cuts the
-* loop gain to keep it stable, and the large Cint_x keeps the ripple of
+* falls, and Ncmfb supplies that inversion. The divider to mid-supply cuts
+* the loop gain to keep it stable, and the large Cint_x keeps the ripple of
 * out_x, and so of the sink current, small. Holding out_x rather than the
 * mean of both outputs keeps sum_x still, which cuts the integrator leak
-* by 2.5 times.
-Rsense out_x cm_sense {170k*rscale}
-Rsense_ref vmid cm_sense {30k*rscale}
+* by 2.5 times. The divider has its own pair of resistors to the rails
+* because a path to vmid would load the 5 kOhm bias divider.
+Rsense out_x cm_sense {680k*rscale}
+Rsense_top vdd cm_sense {240k*rscale}
+Rsense_bottom cm_sense vss {240k*rscale}
 Ncmfb cm_gate cm_sense cm_degen vss nmos_lvt nfin=2  $ 2 fins: holds out_x near 0.35 V with 9 kohm below it
 Rcm_degen cm_degen vss {9k*rscale}
 Rcm_load vdd cm_gate {50k*rscale}
@@ -78,13 +83,16 @@ Cdrive_hi drive_hi vss {50f*cscale}
 Cdrive_lo drive_lo vss {50f*cscale}
 
 * Reset
-* The y integrator is cleared to vmid rather than shorted. Its input joins
-* sum_x, which the shorted x amplifier holds at the level where the y
-* amplifier carries its load current, so level leaves reset at vmid and
-* the holds rest there before the enable.
-Nreset_x out_x eq_en sum_x vdd pmos_slvt nfin=6  $ 6 fins: about 1 kohm, so the steered current leaves under 10 mV on Cint at release
-Nreset_sum sum_y eq_en sum_x vdd pmos_slvt nfin=6  $ 6 fins: carries the y steering current into the x side with under 10 mV across it
-Nreset_level level eq_en vmid vdd pmos_slvt nfin=2  $ 2 fins: only the mismatch of the two amplifiers flows here
+* While eq_en is low the five y integrators are joined into one, outputs on
+* level_bus and inputs on sum_bus. The differential modes are then cleared,
+* while the common mode keeps integrating under the common-mode loop as it
+* does in operation. At the enable only these switches and the window hold
+* open, so the mean of the levels carries on from where the loop holds it,
+* and nothing in the reset draws current from vmid. The windows stay closed
+* in reset because the steered pulses of one DVVC would otherwise flow
+* through these switches to the integrator of another.
+Nrest_level level eq_en level_bus vdd pmos_slvt nfin=1  $ 1 fin: carries only the nA of the trim paths, and its small channel charge keeps the release step well under 1 mV
+Nrest_sum sum_y eq_en sum_bus vdd pmos_slvt nfin=1  $ 1 fin: same as Nrest_level
 
 * Sample
 Nsample_a hold_a phi1 level vss nmos_slvt nfin=1  $ 1 fin: settles 15 fF from the driven output in well under phi1
@@ -99,6 +107,7 @@ Cw_gate_ny gate_ny vss {cwire}
 Cw_source_p source_p vss {cwire}
 Cw_source_n source_n vss {cwire}
 Cw_sink_low sink_low vss {cwire}
+Cw_set_low set_low vss {cwire}
 Cw_sum_x sum_x vss {cwire}
 Cw_sum_y sum_y vss {cwire}
 Cw_out_x out_x vss {cwire}
