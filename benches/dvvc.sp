@@ -10,7 +10,7 @@ Vground vss 0 0
 Vbus level_bus 0 {vdd/2}
 * trim sits where its current into the integrator cancels Rtrim_bias, so
 * the bench reads the DVVC's own offset
-Vtrim trim 0 {0.66-0.186*vdd}
+Vtrim trim 0 0.49
 
 * Enable after 40 ns, sample on the high half of a 125 MHz fb
 Ven eq_en_source 0 PULSE(0 {vdd} 40n {edge} {edge} 1 2)

@@ -66,11 +66,14 @@ Rcm_load vdd cm_gate {50k*rscale}
 Ccm_gate cm_gate vss {30f*cscale}
 
 * Common-mode trim from the averaging circuits
-* The outputs drift down by about 1 ps of period each cycle in the
-* equalizer. Rtrim_bias removes 50 nA from sum_y, so trim settles near
-* 0.45 V, where the amplifier in the averaging circuits has no offset.
-Rtrim trim sum_y {4meg*rscale}
-Rtrim_bias drive_lo sum_y {4meg*rscale}
+* The steering leaves about 30 nA on each sum_y in operation (tt) and none
+* in reset, where the windows are closed, so trim must move between the two
+* and the finite gain of the common-mode amplifier turns that move into a
+* step of the veq mean. The 2 MOhm trim path halves the move against the
+* former 4 MOhm. Rtrim_bias goes to vss rather than to the drivers' ladder,
+* which moves by 17 mV once the windows run.
+Rtrim trim sum_y {2meg*rscale}
+Rtrim_bias sum_y vss {4.1meg*rscale}
 
 * Bias
 Nbias bias_p bias_p vdd vdd pmos_lvt nfin=1  $ 1 fin: 4 uA reference for the source and the loads
@@ -94,6 +97,14 @@ Cdrive_lo drive_lo vss {50f*cscale}
 Nrest_level level eq_en level_bus vdd pmos_slvt nfin=1  $ 1 fin: carries only the nA of the trim paths, and its small channel charge keeps the release step well under 1 mV
 Nrest_sum sum_y eq_en sum_bus vdd pmos_slvt nfin=1  $ 1 fin: same as Nrest_level
 
+* Reset load
+* In operation the steering leaves about 36 nA on sum_y at a 1 GHz ring
+* (tt), which the closed windows do not give in reset. Rrest_feed supplies
+* that current while eq_en is low, so trim rests near where it works and
+* the veq mean steps less at the enable.
+Nrest_feed sum_y eq_en rest_feed vdd pmos_slvt nfin=1  $ 1 fin: far below the 10 MOhm in series
+Rrest_feed vdd rest_feed {10meg*rscale}
+
 * Sample
 Nsample_a hold_a phi1 level vss nmos_slvt nfin=1  $ 1 fin: settles 15 fF from the driven output in well under phi1
 Nsample_b hold_b phi1 level vss nmos_slvt nfin=1  $ 1 fin: same as Nsample_a
@@ -110,6 +121,7 @@ Cw_sink_low sink_low vss {cwire}
 Cw_set_low set_low vss {cwire}
 Cw_sum_x sum_x vss {cwire}
 Cw_sum_y sum_y vss {cwire}
+Cw_rest_feed rest_feed vss {cwire}
 Cw_out_x out_x vss {cwire}
 Cw_cm_sense cm_sense vss {cwire}
 Cw_cm_gate cm_gate vss {cwire}
