@@ -20,12 +20,12 @@ Ren eq_en_source eq_en {1k*rscale}
 Vfb fb_source 0 PULSE(0 {vdd} 0.5n 20p 20p {4n-20p} 8n)
 Rfb fb_source fb {1k*rscale}
 
-* Edge-detector pulses at 1 GHz
-Vpulse0 drive0 0 PULSE(0 {vdd} {0.2n} {edge} {edge} {width} {ring_period})
-Vpulse1 drive1 0 PULSE(0 {vdd} {0.4n+shift} {edge} {edge} {width} {ring_period})
-Vpulse2 drive2 0 PULSE(0 {vdd} {0.6n} {edge} {edge} {width} {ring_period})
-Vpulse3 drive3 0 PULSE(0 {vdd} {0.8n} {edge} {edge} {width} {ring_period})
-Vpulse4 drive4 0 PULSE(0 {vdd} {1.0n} {edge} {edge} {width} {ring_period})
+* Edge-detector pulses, equally spaced over the ring period
+Vpulse0 drive0 0 PULSE(0 {vdd} {0.2*ring_period} {edge} {edge} {width} {ring_period})
+Vpulse1 drive1 0 PULSE(0 {vdd} {0.4*ring_period+shift} {edge} {edge} {width} {ring_period})
+Vpulse2 drive2 0 PULSE(0 {vdd} {0.6*ring_period} {edge} {edge} {width} {ring_period})
+Vpulse3 drive3 0 PULSE(0 {vdd} {0.8*ring_period} {edge} {edge} {width} {ring_period})
+Vpulse4 drive4 0 PULSE(0 {vdd} {1.0*ring_period} {edge} {edge} {width} {ring_period})
 Rpulse0 drive0 pulse0 200
 Rpulse1 drive1 pulse1 200
 Rpulse2 drive2 pulse2 200
@@ -69,7 +69,9 @@ Cw_ibamp ibamp 0 {cwire}
 * Start
 * Every node starts from the operating point of the reset, in which the
 * windows are held closed and the common-mode loop holds the joined levels.
-.options klu
+* A 10 GOhm leak on every node lets the operating point converge at ff and
+* -40 C, where Newton otherwise fails. It draws 0.03 nA from sum_y.
+.options klu rshunt=1e10
 .save v(vmid) v(veq0) v(veq1) v(veq2) v(veq3) v(veq4) v(eq_en) v(xequalizer.trim)
 .save v(xequalizer.level0) v(xequalizer.level1) v(xequalizer.level2) v(xequalizer.level3) v(xequalizer.level4)
 
