@@ -8,7 +8,7 @@ Equalizer enable: steps of vmid and of the veq mean across the rise of eq_en
 
 * settle and after are counted in updates (8 ns each). shift moves pulse 1
 * late, so period 0 grows and period 1 shrinks by that much.
-.param ring_period=1n edge=25p width=100p shift=0 settle=4 after=6
+.param ring_period=1n edge=25p width=100p shift=0 settle=6 after=5
 .csparam settle_updates={settle}
 .csparam after_updates={after}
 

@@ -102,8 +102,8 @@ Nrest_sum sum_y eq_en sum_bus vdd pmos_slvt nfin=1  $ 1 fin: same as Nrest_level
 * (tt), which the closed windows do not give in reset. Rrest_feed supplies
 * that current while eq_en is low, so trim rests near where it works and
 * the veq mean steps less at the enable.
-Nrest_feed sum_y eq_en rest_feed vdd pmos_slvt nfin=1  $ 1 fin: far below the 10 MOhm in series
-Rrest_feed vdd rest_feed {10meg*rscale}
+Nrest_feed sum_y eq_en rest_feed vdd pmos_slvt nfin=1  $ 1 fin: far below the 9.1 MOhm in series
+Rrest_feed vdd rest_feed {9.1meg*rscale}
 
 * Sample
 Nsample_a hold_a phi1 level vss nmos_slvt nfin=1  $ 1 fin: settles 15 fF from the driven output in well under phi1
