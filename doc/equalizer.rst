@@ -22,13 +22,15 @@ phi2    low, first 1 ns     each averaging circuit joins its two holds to
 phi3    low, rest           each share capacitor updates its ``veq``
 ======  ==================  ===============================================
 
-While ``eq_en`` is low, every ``veq`` is held at ``vmid``, the x
-integrators are shorted across, and every ``level`` is tied to ``vmid``
-with its ``sum_y`` tied to ``sum_x``. The holds and the share capacitors
-keep running, so they also rest at ``vmid``. The common-mode integrator is
-cleared to ``cm_mirror``, near the value it holds in operation. The first
-update after ``eq_en`` rises therefore starts from the state that the
-equalizer keeps with equal periods.
+While ``eq_en`` is low, the equalizer is reset without touching ``vmid``.
+Every DVVC window is held closed, the five y integrators are joined into
+one (outputs on ``level_bus``, inputs on ``sum_bus``) and every ``veq`` is
+tied to ``level_bus``. The common-mode loop keeps running and holds the
+joined levels, and so every ``veq``, at ``vmid``. The differential modes are
+cleared, and the first update after ``eq_en`` rises starts from the state
+that the equalizer keeps with equal periods. ``vmid`` feeds only gates in
+the equalizer, so it no longer moves at the enable (failure note
+*Equalizer: the reset loaded vmid and the enable stepped the veq mean*).
 
 DVVC
 ----
@@ -48,14 +50,18 @@ because their output conductance at 0.7 V is a few uS. The y output,
 ``level``, carries the period difference, about 2 mV per ps per update at
 tt, and the holds sample it in phi1.
 
-The y integrator is reset to ``vmid`` rather than shorted. Its input is
-tied to ``sum_x``, where the shorted x amplifier sits at the voltage that
-carries the common load current, and its output is tied to ``vmid``. The
-y amplifier then carries its load current with ``level`` at ``vmid``, and
-it leaves the reset there. A shorted y integrator would rest at the
-virtual ground, about 28 mV below ``vmid`` at tt, and the holds would pass
-that level to ``veq`` during the reset (failure note *Equalizer: veq sat
-20 mV below vmid while eq_en was low*).
+In reset the windows stay closed, because the steered pulses of one DVVC
+would otherwise flow through the joining switches into the integrator of
+another. Once the windows run, the steering leaves about 36 nA of charge on
+each ``sum_y`` at tt with a 1 GHz ring, which ``trim`` must take up. A
+9.1 MOhm feed from vdd supplies that current in reset, so ``trim`` already
+sits near its working value when ``eq_en`` rises. The feed is a resistor,
+so it matches the steering only at tt (see Weak points).
+
+The sink feedback compares ``out_x`` with mid-supply through a divider of
+its own (680 kOhm from ``out_x``, 240 kOhm to each rail). An earlier
+divider to ``vmid`` drew a current from the bias block that changed with
+the reset.
 
 The two steering pairs are driven between the same two mid-rail levels
 (0.13 V and 0.53 V at tt). At the crossing of its two gates every device of
@@ -83,9 +89,21 @@ offsets between ``level`` and ``veq`` (charge injection of the sample,
 share and update switches, and the load of the ring stage) are then
 inside the loop. The DVVC offsets make all outputs drift together at a
 steady rate, so ``trim`` has a proportional path (Rzero) and an integral
-one (Cint_cm). ``trim`` returns to every DVVC through 4 MOhm into the y
-virtual ground, so the loop acts on the integrators themselves and holds
-their mean as well.
+one (Cint_cm). ``trim`` returns to every DVVC through an equal 2 MOhm resistor into the y
+virtual ground (``Rtrim``, with ``Rtrim_bias`` of 4.1 MOhm to vss), so the
+loop acts on the integrators themselves and holds their mean as well.
+
+Nothing else holds the mean of the five integrator capacitors, and an
+offset that all DVVCs share would ramp them together to a rail. The loop
+corrects exactly that. Because ``veq[n]`` is the mean of two levels, the
+mean of ``veq[4:0]`` is the mean of the five levels at DC, and the
+correction enters every integrator through the same resistor. We checked
+it with the enable bench at tt without the reset feed and with a 4 MOhm
+trim path (``--set settle=4 --set after=40``). When the windows start,
+the steering adds about 32 nA to every ``sum_y``, which alone would ramp
+all five levels together by some 5 mV per update, or 200 mV over the 40
+updates. The mean of the levels ended 12 mV below where it started, while
+``trim`` moved from 540 mV to 388 mV to carry the shared current.
 
 Wiring
 ------
@@ -104,6 +122,36 @@ describes the change. The wiring depends on the tuning pairs of
 
 Results
 -------
+
+The enable bench drives the equalizer with five equal pulses at 1 GHz and
+fb at 125 MHz, takes ``vmid`` from the bias block and loads every ``veq``
+with a parked ring stage. It starts from the operating point of the reset,
+lets the reset settle for six updates, raises ``eq_en`` just before an fb
+edge and reads five more. Each figure compares the mean over one update
+with the mean over the last update before the enable, and
+``veq_drift_before_mv`` is the change between the two updates before it::
+
+   python3 -m clockgen.deck benches/eq_enable.sp --corner tt
+
+=========================  ======  ======  ======
+Figure                     tt      ss      ff
+=========================  ======  ======  ======
+``vmid_step_mv``           0.0002  0.0002  0.0002
+``veq_step_mv``            0.39    0.65    1.91
+``veq_drift_before_mv``    -0.72   0.07    0.00
+``veq_rest_mv``            2.78    0.98    0.99
+CPU (s)                    115     96      112
+=========================  ======  ======  ======
+
+``veq_rest_mv`` is the ``veq`` mean against ``vmid`` before the enable. The
+same bench with ``--set ring_period=1.333n`` (a 750 MHz ring, tt, and a
+10 MOhm feed) gave a step of 0.29 mV against 0.42 mV at 1 GHz. Before the
+fix it gave a ``vmid`` step of 5.2 mV and a ``veq`` step of 9.7 mV at tt.
+
+The tables below were run before the reset change and have not been run
+again, except the DVVC bench at tt. With the 2 MOhm trim path it gives a
+gain of 2.14 mV per ps per update, an offset of -0.09 ps (mean) and
+0.76 ps (spread) and 69 uA per DVVC (``benches/dvvc.sp``, 123 s of CPU).
 
 Block benches, here at tt (``--corner ss`` and ``--corner ff`` give the
 other columns below)::
@@ -206,33 +254,36 @@ Figure                         0.1 V   0.6 V
 Weak points
 -----------
 
-* The integrators leak with a time constant of about 43 updates at tt (a DC
-  gain near 90 mV per ps), because the finite gain of their amplifiers
-  moves the y virtual ground with the output. The residual of a 4 ps stage
-  error is about 0.4 ps, most of it from this leak.
+* The ``veq`` mean still steps by 1.9 mV at ff. The reset feed is a
+  resistor sized at tt, and the charge that the steering leaves on
+  ``sum_y`` grows faster toward ff than the feed does. A 7.5 MOhm feed
+  brings ff to -2.3 mV but tt to +2.5 mV, so no resistor meets 1 mV at
+  every corner. A feed that tracks the steering, or a common-mode
+  amplifier with far more than its present DC gain of about 18, would
+  remove it. Neither has been built.
+* At tt the reset is still settling when ``eq_en`` rises (-0.7 mV in the
+  last update before it), so the tt figure depends on how long the reset
+  has run. The common-mode loop rings slowly in reset after the operating
+  point, and a longer run at tt (24 updates after the enable, 10 MOhm feed)
+  ended 1.4 mV below the reset value.
+* The integrators leak through the trim resistors, because the finite gain
+  of their amplifiers moves the y virtual ground with the output. The 2 MOhm
+  trim path and the 4.1 MOhm bias path load ``sum_y`` with 0.74 uS against
+  0.5 uS before, so the leak is about 1.5 times faster than the 43 updates
+  measured at tt with 4 MOhm on both, and the residual of a stage error
+  grows with it. The equalizer bench has not been run since.
 * Every run here is at nominal devices. The effect of the 10 mV threshold
   offsets has not been run. From the bench figures we expect a few tenths
   of a ps of offset per DVVC, from the mismatch of the two virtual grounds
-  (0.06 ps per mV) and of the window inverters.
-* The ``veq`` mean still moves by up to 19 mV in single updates after the
-  enable at tt, although every node of the equalizer now rests at ``vmid``
-  before it. The likely cause is ``trim``, which the Rtrim loads pull
-  toward the virtual ground during the reset while the integral path is
-  held at ``cm_mirror``. Tying ``trim`` to ``cm_int`` during the reset
-  should remove it but has not been run.
-* The common-mode amplifier has an input offset of about 1.7 mV at tt,
-  most of it the 125 nA it must drive into the five Rtrim loads. Sensing
-  ``veq`` removes the path offsets but not this one, so the ``veq`` mean
-  follows it.
-* The ring shift left at tt (-0.27%) is far more than the ``veq`` mean
-  of -0.5 mV explains. Most of it is expected from the correction itself,
-  because the stage delay is not linear in ``veq``, but no run with equal
-  stage delays has confirmed this.
-* The period error after 64 updates at tt is 0.88 ps, against 0.43 ps
-  before the reset and sense changes, and the rail case settles to the
-  same value from 0.1 V. The cause has not been found.
-* The window latches are dynamic and have no DC operating point. Every
-  deck that contains the equalizer must start them closed (``window_b`` at
-  vdd) with ``.ic``. The common-mode integrator is cleared to
-  ``cm_mirror`` while ``eq_en`` is low, so ``eq_en`` should stay low for a few ns after
-  the start.
+  (now about 0.06 ps per mV through the 2 MOhm path) and of the window
+  inverters.
+* The common-mode amplifier holds the ``veq`` mean 1 to 3 mV above ``vmid``
+  (``veq_rest_mv``), because it must drive the trim loads.
+* The ring shift at the enable has not been measured since the reset
+  change. The enable bench has no ring, and the equalizer bench with the
+  ring costs about an hour a corner. With about 5% of stage delay for
+  0.1 V of ``veq``, a 1 mV step of the mean moves the ring by about 0.05%.
+* The window latches are dynamic. In reset they are held closed, so a deck
+  that starts with ``eq_en`` low has a DC operating point, but a deck that
+  starts with ``eq_en`` high must start them closed (``window_b`` at vdd)
+  with ``.ic``.

@@ -60,18 +60,15 @@ Cint_y level sum_y {50f*cscale}
 Rsense out_x cm_sense {680k*rscale}
 Rsense_top vdd cm_sense {240k*rscale}
 Rsense_bottom cm_sense vss {240k*rscale}
-Ncmfb cm_gate cm_sense cm_degen vss nmos_lvt nfin=2  $ 2 fins: holds out_x near 0.35 V with 9 kohm below it
+Ncmfb cm_gate cm_sense cm_degen vss nmos_lvt nfin=2  $ 2 fins: holds out_x near 0.41 V with 9 kohm below it
 Rcm_degen cm_degen vss {9k*rscale}
 Rcm_load vdd cm_gate {50k*rscale}
 Ccm_gate cm_gate vss {30f*cscale}
 
 * Common-mode trim from the averaging circuits
-* The steering leaves about 30 nA on each sum_y in operation (tt) and none
-* in reset, where the windows are closed, so trim must move between the two
-* and the finite gain of the common-mode amplifier turns that move into a
-* step of the veq mean. The 2 MOhm trim path halves the move against the
-* former 4 MOhm. Rtrim_bias goes to vss rather than to the drivers' ladder,
-* which moves by 17 mV once the windows run.
+* trim reaches every integrator through an equal resistor, so the common-mode
+* loop corrects the five integrators together. Rtrim_bias goes to vss rather
+* than to drive_lo, which rises by 17 mV once the windows run.
 Rtrim trim sum_y {2meg*rscale}
 Rtrim_bias sum_y vss {4.1meg*rscale}
 
@@ -94,14 +91,15 @@ Cdrive_lo drive_lo vss {50f*cscale}
 * and nothing in the reset draws current from vmid. The windows stay closed
 * in reset because the steered pulses of one DVVC would otherwise flow
 * through these switches to the integrator of another.
-Nrest_level level eq_en level_bus vdd pmos_slvt nfin=1  $ 1 fin: carries only the nA of the trim paths, and its small channel charge keeps the release step well under 1 mV
+Nrest_level level eq_en level_bus vdd pmos_slvt nfin=1  $ 1 fin: carries only the nA of the trim paths, so its channel charge at the release stays small
 Nrest_sum sum_y eq_en sum_bus vdd pmos_slvt nfin=1  $ 1 fin: same as Nrest_level
 
-* Reset load
-* In operation the steering leaves about 36 nA on sum_y at a 1 GHz ring
-* (tt), which the closed windows do not give in reset. Rrest_feed supplies
-* that current while eq_en is low, so trim rests near where it works and
-* the veq mean steps less at the enable.
+* Reset feed
+* In operation the steering leaves about 36 nA on each sum_y at tt with a
+* 1 GHz ring, and the closed windows give none. Rrest_feed supplies that
+* current in reset, so trim already rests near its working value and the
+* finite gain of the common-mode amplifier does not turn its move into a
+* step of the veq mean. A resistor tracks the steering only at tt.
 Nrest_feed sum_y eq_en rest_feed vdd pmos_slvt nfin=1  $ 1 fin: far below the 9.1 MOhm in series
 Rrest_feed vdd rest_feed {9.1meg*rscale}
 
