@@ -148,10 +148,11 @@ same bench with ``--set ring_period=1.333n`` (a 750 MHz ring, tt, and a
 10 MOhm feed) gave a step of 0.29 mV against 0.42 mV at 1 GHz. Before the
 fix it gave a ``vmid`` step of 5.2 mV and a ``veq`` step of 9.7 mV at tt.
 
-The tables below were run before the reset change and have not been run
-again, except the DVVC bench at tt. With the 2 MOhm trim path it gives a
-gain of 2.14 mV per ps per update, an offset of -0.09 ps (mean) and
-0.76 ps (spread) and 69 uA per DVVC (``benches/dvvc.sp``, 123 s of CPU).
+The DVVC rows below come from the DVVC bench after the reset change (113
+to 123 s of CPU a corner). The other block rows and the tables of the
+equalizer bench were run before it and have not been run again. The new
+trim path moved the mean DVVC offset toward zero and widened the spread
+of the five from about 0.5 ps to 0.8 to 0.9 ps.
 
 Block benches, here at tt (``--corner ss`` and ``--corner ff`` give the
 other columns below)::
@@ -188,10 +189,10 @@ DVVCs reaches the output periods.
 ================================================  ======  ======  ======
 Figure                                            tt      ss      ff
 ================================================  ======  ======  ======
-DVVC gain (mV per ps per update)                  2.11    1.31    3.38
-DVVC offset, mean of five (ps)                    -0.43   -1.03   -1.67
-DVVC offset, spread of five (ps)                  0.52    0.44    0.50
-DVVC supply current, each (uA)                    66      54      88
+DVVC gain (mV per ps per update)                  2.14    1.28    3.34
+DVVC offset, mean of five (ps)                    -0.09   0.25    -0.78
+DVVC offset, spread of five (ps)                  0.76    0.78    0.90
+DVVC supply current, each (uA)                    69      56      91
 Equalizer supply current (uA)                     350     299     458
 phigen smallest gap, 10% levels (ps)              94      137     60
 phi2 width (ns)                                   1.16    1.43    0.82
