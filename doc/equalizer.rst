@@ -273,6 +273,10 @@ Weak points
   0.5 uS before, so the leak is about 1.5 times faster than the 43 updates
   measured at tt with 4 MOhm on both, and the residual of a stage error
   grows with it. The equalizer bench has not been run since.
+* The spread of the five DVVC offsets at nominal devices grew from about
+  0.5 ps to 0.8 to 0.9 ps with the 2 MOhm trim path. We have not separated
+  this from the faster leak, which makes the bench's rates depend on where
+  each level sits.
 * Every run here is at nominal devices. The effect of the 10 mV threshold
   offsets has not been run. From the bench figures we expect a few tenths
   of a ps of offset per DVVC, from the mismatch of the two virtual grounds

@@ -33,3 +33,8 @@ single updates, and the ten-cycle transistor run at tt still drifts by
 full run at tt (4436 s of CPU) swung to -284 ps and ended at 47.9 ps over
 the last 16 cycles, better than 176 ps but still over the 25 ps of the
 specification. The finding stays open in the pending list.
+
+The reset itself loaded vmid, and the common-mode loop could not hold the
+veq mean across the enable. Both are described, with the reset that
+replaced this one, in the failure note *Equalizer: the reset loaded vmid
+and the enable stepped the veq mean*.
