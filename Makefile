@@ -46,7 +46,7 @@ equalizer-rails:
 	$(PYTHON) -m clockgen.deck benches/equalizer.sp --corner $(CORNER) --set rail=0.6 --out build/bench/equalizer/rail_high_$(CORNER)
 
 band-hold:
-	$(PYTHON) -m clockgen.deck benches/band_hold.sp --corner $(CORNER)
+	$(PYTHON) -m clockgen.bandhold --corner $(CORNER)
 
 loop-full:
 	$(PYTHON) -m clockgen.loopbench full --corner $(CORNER)

@@ -148,8 +148,9 @@ def ring_body(corner, band, vctrl_wave):
     phases = " ".join(f"ph{k}" for k in range(10))
     lines = [f"vdd vdd 0 {vdd}", f"vc vctrl 0 {vctrl_wave}"]
     lines += [f"veq{k} veq{k} 0 {vdd / 2}" for k in range(5)]
+    lines += [f"vcoarse vcoarse 0 {vdd / 2}"]
     lines += [f"vth{k} th{k} 0 {vdd if k <= band else 0}" for k in range(1, 8)]
-    lines += [f"xring {phases} vctrl veq0 veq1 veq2 veq3 veq4 th1 th2 th3 th4 th5 th6 th7 vdd 0 ring",
+    lines += [f"xring {phases} vctrl vcoarse veq0 veq1 veq2 veq3 veq4 th1 th2 th3 th4 th5 th6 th7 vdd 0 ring",
               f"xmult {phases} pulse0 pulse1 pulse2 pulse3 pulse4 clkout vdd 0 mult",
               f"cspine clkout 0 {SPINE_LOAD * corner.cscale:g}"]
     lines += [f"xload{k} ph{k} vdd 0 div678_dummy" for k in range(10)]
@@ -285,8 +286,9 @@ def ring_noise_deck(corner, band, vlock, points):
     phases = " ".join(f"ph{k}" for k in range(10))
     lines = [f"vdd vdd 0 {vdd}", f"vc vctrl 0 {vlock:.6f}"]
     lines += [f"veq{k} veq{k} 0 {vdd / 2}" for k in range(5)]
+    lines += [f"vcoarse vcoarse 0 {vdd / 2}"]
     lines += [f"vth{k} th{k} 0 {vdd if k <= band else 0}" for k in range(1, 8)]
-    lines += [f"xring {phases} vctrl veq0 veq1 veq2 veq3 veq4 th1 th2 th3 th4 th5 th6 th7 vdd 0 ring"]
+    lines += [f"xring {phases} vctrl vcoarse veq0 veq1 veq2 veq3 veq4 th1 th2 th3 th4 th5 th6 th7 vdd 0 ring"]
     lines += [f"vp{k} ph{k} 0 dc {points[0][k]:.6f} ac 0" for k in range(10)]
     lines += ["hsense sense 0 vp0 1", NOISE_INPUT.strip()]
     control = [".control", "option rshunt=1e12", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]

@@ -57,7 +57,7 @@ def body(corner, band, end):
             f"vctrl vctrl 0 {vctrl(corner, end):.6f}\n"
             f"vmid vmid 0 {vdd / 2}\n"
             + thermometer +
-            f"xring {phases} vctrl {veq} {th} ring_vdd 0 ring\n"
+            f"xring {phases} vctrl vmid {veq} {th} ring_vdd 0 ring\n"
             f"xloads {phases} {veq} vmid vdd 0 ring_loads\n"
             # A tight charge tolerance keeps the detectors' small nodes under
             # truncation-error control. With the default the step jumps their edges.
