@@ -39,7 +39,7 @@ Ven eq_en_source 0 PWL(0 0 {enable_time} 0 {enable_time+20p} {enable*vdd})
 Ren eq_en_source eq_en {1k*rscale}
 
 * Ring and its loads
-Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vctrl veq0 veq1 veq2 veq3 veq4 th1 th2 th3 th4 th5 th6 th7 vdd 0 ring
+Xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vctrl vmid veq0 veq1 veq2 veq3 veq4 th1 th2 th3 th4 th5 th6 th7 vdd 0 ring
 Xmult ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 pulse0 pulse1 pulse2 pulse3 pulse4 clkout vdd 0 mult
 Cspine clkout 0 {200f*cscale}
 Xdivider ph0 nsel0 nsel1 fb vdd 0 div678
