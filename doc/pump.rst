@@ -161,7 +161,12 @@ reference period of PFD delay, puts the closed-loop bandwidth about 1.5
 times above that figure (5.1 MHz at tt against 3.3 MHz for the first
 pump's code 5). That gives an estimate of 3.5, 3.3 and 4.2 MHz, which
 sits near the middle of 2.5 to 6 MHz on a log scale with room for the
-mismatch below. The model bench, not this estimate, decides the row.
+mismatch below. The model bench, not this estimate, decides the row. One
+run of it at tt on this pump (``python3 -m clockgen.modelbench --corner
+tt`` with its pump code set to 7) gave 3.76, 3.34 and 3.37 MHz at N = 6,
+7 and 8, with 1.04 dB of peaking. Its Kv at lock was 785, 821 and 966
+MHz/V, so Kv/N varies by 12% between the bands at tt, less than one code
+step.
 
 =====  =====  =====  =====  =====  =====  =====  =====
 ICP0   ICP1   ICP2   ICP3   ICP4   ICP5   ICP6   ICP7
