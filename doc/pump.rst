@@ -152,30 +152,57 @@ Code  tt     ss     ff       Code  tt     ss     ff
 Pump code per band
 ------------------
 
-Kv is about 0.9 times the ring frequency per volt in every band, so Kv/N,
-and with it Icp x R x Kv/(2 pi N), is the same at N = 6, 7 and 8, and one
-code serves every band. At N = 8 the Kv measured at lock (971, 992 and
-1078 MHz/V at tt, ss and ff) and code 7 give Icp x R x Kv/(2 pi N) of 2.31,
-2.23 and 2.69 MHz. The design review's hand calculation, with half a
-reference period of PFD delay, puts the closed-loop bandwidth about 1.5
-times above that figure (5.1 MHz at tt against 3.3 MHz for the first
-pump's code 5). That gives an estimate of 3.5, 3.3 and 4.2 MHz, which
-sits near the middle of 2.5 to 6 MHz on a log scale with room for the
-mismatch below. The model bench, not this estimate, decides the row. One
-run of it at tt on this pump (``python3 -m clockgen.modelbench --corner
-tt`` with its pump code set to 7) gave 3.76, 3.34 and 3.37 MHz at N = 6,
-7 and 8, with 1.04 dB of peaking. Its Kv at lock was 785, 821 and 966
-MHz/V, so Kv/N varies by 12% between the bands at tt, less than one code
-step.
+The ring bench gives Kv of about 0.9 times the ring frequency per volt in
+every band, so Kv/N, and with it Icp x R x Kv/(2 pi N), would be the same
+at N = 6, 7 and 8 if Kv held across the window. At N = 8 the Kv measured at
+lock (971, 992 and 1078 MHz/V at tt, ss and ff) and code 7 give Icp x R x
+Kv/(2 pi N) of 2.31, 2.23 and 2.69 MHz. The design review's hand
+calculation, with half a reference period of PFD delay, puts the
+closed-loop bandwidth about 1.5 times above that figure (5.1 MHz at tt
+against 3.3 MHz for the first pump's code 5), which gives 3.5, 3.3 and
+4.2 MHz. That is why code 7 is the nominal code.
+
+The model bench then showed that the lock point moves within a band from
+corner to corner, and Kv falls near the top of the window. We ran it at
+each corner on this pump (``python3 -m clockgen.modelbench --corner tt``
+and the same at ss and ff, with its pump code set to 7):
+
+======  =====  ===========  ==========  =========  ===========
+Corner  N      Band         Kv (MHz/V)  vctrl (V)  Bandwidth
+======  =====  ===========  ==========  =========  ===========
+tt      6      4            785         0.309      3.76 MHz
+tt      7      3            821         0.284      3.34 MHz
+tt      8      3            966         0.404      3.37 MHz
+ss      6      2            525         0.427      2.18 MHz
+ss      7      1            692         0.389      2.57 MHz
+ss      8      0            932         0.343      3.13 MHz
+ff      6      7            827         0.304      4.15 MHz
+ff      7      7            687         0.442      2.83 MHz
+ff      8      6            1034        0.397      3.81 MHz
+======  =====  ===========  ==========  =========  ===========
+
+Peaking stayed between 0.85 and 1.59 dB. With one code, ss at N = 6 falls
+under 2.5 MHz, so each band gets its own code. The bandwidth follows the
+code almost in proportion (3/7 of the current gave 0.42 of the bandwidth
+at tt), so we scaled each band's code to bring its runs near 3.9 MHz, the
+middle of 2.5 to 6 MHz on a log scale. Band 7 holds two runs at ff and
+takes their geometric mean, and band 5, which no run used, takes its
+neighbours' code.
 
 =====  =====  =====  =====  =====  =====  =====  =====
 ICP0   ICP1   ICP2   ICP3   ICP4   ICP5   ICP6   ICP7
 =====  =====  =====  =====  =====  =====  =====  =====
-7      7      7      7      7      7      7      7
+9      10     12     8      7      7      7      8
 =====  =====  =====  =====  =====  =====  =====  =====
 
-A code step is 14% of the current at code 7, so a calibration that
-measures Kv per band can move the bandwidth in 14% steps.
+Scaled from the runs above, this table gives 3.2 to 4.7 MHz at the three
+corners, and with the seeds' 0.88 to 1.05 it stays within 2.8 to 5.0 MHz.
+These figures are scaled, not simulated with the table. The table only
+holds for the bands the model bench chose. A band can lock anywhere in its
+range at other supplies and temperatures, and in band 7 at ff Kv already
+differs by 20% between N = 6 and 7, so a calibration that measures Kv per
+band (the review's second option) is the lasting fix. A code step is 14%
+at code 7 and 8% at code 12.
 
 Mismatch
 --------
@@ -219,8 +246,7 @@ offset_max_mv       42.5   39.5   44.6
 
 The lowest seed is oak and the highest larch at every corner. The first
 pump gave 0.41 to 1.58 over the same kind of run. For the model, Icp at a
-corner lies within 0.88 to 1.05 times the nominal table, which moves the
-estimated bandwidth to 2.9 MHz at ss and 4.4 MHz at ff.
+corner lies within 0.88 to 1.05 times the nominal table.
 
 The worst mismatch sits at the ends of the window. There the idle offset
 (up to 45 mV, cp_amp's own offset) meets the sources' output conductance,
