@@ -12,6 +12,11 @@ WINDOW_MARGIN = 0.2
 BAND_STEP = 1.19
 BANDS = 8
 KV_PER_HZ = 0.9
+
+# Pump code of each band, as the logic's ICP registers reset. Kv falls as a
+# band nears the top of its window, where the slow corner's low bands lock,
+# so the low bands take more current (pump document, Pump code per band).
+PUMP_CODES = (9, 10, 12, 8, 7, 7, 7, 8)
 EDGE_TOLERANCE = 1e-9
 
 

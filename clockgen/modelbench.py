@@ -51,8 +51,6 @@ NOISE_PER_DECADE = 10
 # .noise needs an input with an AC value; this one drives nothing of the circuit
 NOISE_INPUT = "vinput input 0 dc 0 ac 1\nrinput input 0 1k\n"
 
-# pump
-PUMP_CODE = 5
 
 
 class SimulationError(RuntimeError):
@@ -361,10 +359,10 @@ def code_sources(vdd, code):
     return "".join(f"vicp{bit} icp{bit} 0 {vdd if code >> bit & 1 else 0}\n" for bit in range(4))
 
 
-def front_lines(corner):
+def front_lines(corner, code):
     """Bias, pump, amplifier and filter with vctrl held by vforce through 10 mOhm."""
     vdd = corner.vdd
-    return (f"vdd vdd 0 {vdd}\n" + code_sources(vdd, PUMP_CODE) +
+    return (f"vdd vdd 0 {vdd}\n" + code_sources(vdd, code) +
             "vpreset preset 0 0\n"
             "xbias ibcp ibamp vmid vdd 0 bias\n"
             "xcp up upb dn dnb icp0 icp1 icp2 icp3 ibcp nbias vctrl vbuf vdd 0 cp\n"
@@ -373,7 +371,7 @@ def front_lines(corner):
             "cw_ibcp ibcp 0 {cwire}\ncw_nbias nbias 0 {cwire}\ncw_vbuf vbuf 0 {cwire}\n")
 
 
-def pump_deck(corner, locks):
+def pump_deck(corner, locks, codes):
     """Pump currents at each lock point, driven by the PFD, and the PFD's reset overlap.
 
     The PFD is held cleared through the operating point, so that cp_amp
@@ -394,7 +392,7 @@ def pump_deck(corner, locks):
         return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
     stop = 11.5e-9
-    body = (front_lines(corner) +
+    body = (front_lines(corner, codes[0]) +
             "xamp vctrl vbuf nbias ibamp vdd 0 cp_amp\n"
             "cw_ibamp ibamp 0 {cwire}\n"
             "rhold vbuf hold 1\nchold hold 0 1u\n"
@@ -405,7 +403,8 @@ def pump_deck(corner, locks):
             "xpfd ref fb en up upb dn dnb vdd 0 pfd\n")
     # The pump's operating point needs the 100 GOhm shunt that its own bench uses.
     control = [".control", options(1e11).strip(), "save i(vforce) v(up) v(dn)"]
-    for k, vlock in enumerate(locks):
+    for k, (vlock, code) in enumerate(zip(locks, codes)):
+        control += [f"alter vicp{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
         control += [f"alter vforce dc = {vlock:.6f}",
                     f"tran 1p {stop:.12g} 0 2p",
                     f"wrdata pump{k}.txt i(vforce) v(up) v(dn)"]
@@ -452,7 +451,7 @@ def pump_result(corner, folder, locks, ref, fb, stop):
     return results
 
 
-def front_noise_deck(corner, vlock):
+def front_noise_deck(corner, vlock, code):
     """.noise of the current into vctrl held at lock, with the switches idle and with both on.
 
     vbuf is held at vctrl, where cp_amp holds it in lock. cp_amp stays in
@@ -460,7 +459,7 @@ def front_noise_deck(corner, vlock):
     still reach the down source.
     """
     vdd = corner.vdd
-    body = (front_lines(corner) +
+    body = (front_lines(corner, code) +
             "xamp vctrl vbuf nbias ibamp vdd 0 cp_amp\ncw_ibamp ibamp 0 {cwire}\n"
             f"vbuf vbuf 0 {vlock:.6f}\n"
             f"vforce vctrl 0 dc {vlock:.6f} ac 0\nhsense sense 0 vforce 1\n" + NOISE_INPUT +
@@ -585,7 +584,8 @@ def measure(corner, notes):
     isf_text, kicks, isf_stop = isf_deck(corner, bands[8], locks[8], 1 / f0)
     reference_text, _, _ = isf_deck(corner, bands[8], locks[8], 1 / f0, kicked=False)
     lock_list = [locks[n] for n in DIVIDES]
-    pump_text, ref, fb, pump_stop = pump_deck(corner, lock_list)
+    codes = [model.PUMP_CODES[bands[n]] for n in DIVIDES]
+    pump_text, ref, fb, pump_stop = pump_deck(corner, lock_list, codes)
     done = run_all(corner, [("isf", isf_text), ("isf_reference", reference_text), ("pump", pump_text)])
     cpu += sum(seconds for _, seconds in done.values())
     phases, sensitivity, period, isf_data = isf_result(corner, done["isf"][0], done["isf_reference"][0],
@@ -595,13 +595,14 @@ def measure(corner, notes):
                  f"{1e-6 / period:.2f} MHz, ISF from {sensitivity.min() * 1e-3:.3g} to "
                  f"{sensitivity.max() * 1e-3:.3g} ps/fC, {done['isf'][1] + done['isf_reference'][1]:.0f} s CPU")
     for n, pump in zip(DIVIDES, pumps):
-        notes.append(f"run pump: divide by {n} at {pump['vlock']:.4f} V, up {pump['icp_up_a'] * 1e6:.2f} uA, "
+        notes.append(f"run pump: divide by {n}, code {model.PUMP_CODES[bands[n]]}, at {pump['vlock']:.4f} V, "
+                     f"up {pump['icp_up_a'] * 1e6:.2f} uA, "
                      f"down {pump['icp_dn_a'] * 1e6:.2f} uA, reset overlap {pump['overlap_s'] * 1e12:.1f} ps")
 
     # device noise
     points = bias_points(corner, isf_data, period, ISF_SETTLE / f0)
     done = run_all(corner, [("ring_noise", ring_noise_deck(corner, bands[8], locks[8], points)),
-                            ("front_noise", front_noise_deck(corner, locks[8]))])
+                            ("front_noise", front_noise_deck(corner, locks[8], model.PUMP_CODES[bands[8]]))])
     cpu += sum(seconds for _, seconds in done.values())
     fits = []
     for m in range(BIAS_POINTS):
@@ -646,7 +647,7 @@ def step_params(corner, band, curve, n=8):
     vlock = v0 + (n * FREF - f0) / kv
     params["band_f_mid_hz"][band] = f0 + kv * (corner.vdd / 2 - v0)
     params["band_kv_hz_per_v"][band] = kv
-    text, ref, fb, stop = pump_deck(corner, [vlock])
+    text, ref, fb, stop = pump_deck(corner, [vlock], [model.PUMP_CODES[band]])
     folder, _ = simulate(corner, "step_pump", text)
     params["icp_a"] = pump_result(corner, folder, [vlock], ref, fb, stop)[0]["icp_a"]
     return params

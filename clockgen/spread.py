@@ -22,7 +22,7 @@ from clockgen import deck as corner_deck
 from clockgen import waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ["ring_stage", "dvvc", "avg", "phigen", "div678", "edge_det", "pulse_comb", "outbuf"]
+CELLS = ["ring_stage", "coarse_tune", "dvvc", "avg", "phigen", "div678", "edge_det", "pulse_comb", "outbuf"]
 LEVELS = ["ring", "mult", "equalizer", "clockgen"]
 TOP = "clockgen_osc"
 

@@ -172,7 +172,7 @@ Address     Register    Bits                                                Rese
 0x1         STATUS      [0] locked, [1] lol_sticky, [2] cal_fail,           0x08   read, write 1
                         [5:3] state                                                to bit 1
 0x2         BAND        [2:0] band                                          0x00   read
-0x8 to 0xF  ICP0..ICP7  [3:0] pump code of band 0 to 7                      0x05   read/write
+0x8 to 0xF  ICP0..ICP7  [3:0] pump code of band 0 to 7                      table  read/write
 ==========  ==========  ==================================================  =====  ==========
 
 Every write of CTRL restarts the sequencer from PRESET when enable is 1
@@ -184,8 +184,8 @@ loss in the same cycle wins. Other addresses read 0.
 
 The architecture places band[2:0] in STATUS, but with locked, lol_sticky,
 cal_fail and state[2:0] that makes nine bits, so band has its own register
-at 0x2. The pump codes reset to the design values, code 5 in every band
-today, from the one table ``ICP_DESIGN`` in ``clockgen_regs``. It is a flat
+at 0x2. The pump codes reset to the design values, 9, 10, 12, 8, 7, 7, 7 and 8
+for bands 0 to 7, from the one table ``ICP_DESIGN`` in ``clockgen_regs``. It is a flat
 32-bit vector with band 0 in the lowest four bits, because Icarus takes no
 array parameters.
 

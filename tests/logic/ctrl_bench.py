@@ -7,13 +7,12 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from plant import FREF, NSEL_DIVIDE, TREF, ModelPlant as Plant, band_distances, nearest_band
-from clockgen.model import parameters as corner_parameters
+from clockgen.model import PUMP_CODES, parameters as corner_parameters
 
 STATE = {"IDLE": 0, "PRESET": 1, "SEARCH": 2, "EQUALIZE": 3, "LOCKING": 4,
          "LOCKED": 5, "CAL_FAIL": 6}
 ADDR_CTRL, ADDR_STATUS, ADDR_BAND = 0x0, 0x1, 0x2
 CTRL_RESET = 0x0D
-ICP_RESET = 5
 LOL_STICKY = 0x02
 
 LOCK_BUDGET = 4000
@@ -199,14 +198,14 @@ async def registers(dut):
     ctrl = await loop.read(ADDR_CTRL)
     icp = [await loop.read(0x8 + band) for band in range(8)]
     status = await loop.read(ADDR_STATUS)
-    record("register_reset_values", ctrl == CTRL_RESET and icp == [ICP_RESET] * 8
+    record("register_reset_values", ctrl == CTRL_RESET and icp == list(PUMP_CODES)
            and status & 0x07 == 0,
            f"CTRL 0x{ctrl:02x}, ICP {icp}, STATUS 0x{status:02x}")
 
     await loop.write(0xD, 0x9)
     await loop.write(0x8, 0x3)
     written = [await loop.read(0xD), await loop.read(0x8), await loop.read(0xC)]
-    record("icp_write_read", written == [9, 3, ICP_RESET], f"ICP5, ICP0, ICP4 read {written}")
+    record("icp_write_read", written == [9, 3, PUMP_CODES[4]], f"ICP5, ICP0, ICP4 read {written}")
 
     unmapped = [await loop.read(addr) for addr in range(3, 8)]
     record("unmapped_reads_zero", unmapped == [0] * 5, f"0x3 to 0x7 read {unmapped}")
@@ -244,7 +243,7 @@ async def lock_case(dut, corner, divide):
     preset_off = loop.became("preset", 0)
     in_order = (len(equalizer_on) == 1 and len(pump_on) == 1 and preset_off == pump_on
                 and equalizer_on[0] < pump_on[0])
-    record(f"sequence_{corner}_n{divide}", in_order and loop.values["icp"] == ICP_RESET,
+    record(f"sequence_{corner}_n{divide}", in_order and loop.values["icp"] == PUMP_CODES[band],
            f"eq_en at {equalizer_on}, cp_en at {pump_on}, preset low at {preset_off}, "
            f"icp {loop.values['icp']}")
     return loop, band
