@@ -148,6 +148,16 @@ same bench with ``--set ring_period=1.333n`` (a 750 MHz ring, tt, and a
 10 MOhm feed) gave a step of 0.29 mV against 0.42 mV at 1 GHz. Before the
 fix it gave a ``vmid`` step of 5.2 mV and a ``veq`` step of 9.7 mV at tt.
 
+The loop bench at tt (``python3 -m clockgen.loopbench loop --corner tt``,
+1350 s of CPU, 725 s of it in the ten transistor cycles) starts the whole
+transistor deck in lock from the operating point of the reset and raises
+``eq_en`` 1 ns in, before the reset has settled. The PFD phase error of the
+ten cycles ran -10.0, 13.7, 32.3, 43.5, 47.3, 44.8, 37.3, 26.5, 13.6 and
+-0.5 ps, ``vctrl`` stayed within 0.6 mV, and the spur fit gave -38.3 dBc.
+The ``veq`` mean fell by 7.4 mV in the first update and came back to
+2.3 mV above its start by the tenth. Before the change the same ten cycles
+ran from 0 to -284 ps.
+
 The DVVC rows below come from the DVVC bench after the reset change (113
 to 123 s of CPU a corner). The other block rows and the tables of the
 equalizer bench were run before it and have not been run again. The new

@@ -68,3 +68,10 @@ in the last update before it). The feed was sized at tt, and a 10 MOhm
 feed gave -0.42, -0.79 and -3.35 mV while a 7.5 MOhm feed gave +2.54,
 +0.27 and -2.32 mV at tt, ss and ff, so no fixed resistor meets 1 mV at
 all three corners. The finding stays open at ff.
+
+The loop bench at tt (`python3 -m clockgen.loopbench loop --corner tt`)
+raises eq_en 1 ns after the operating point, before the reset has settled.
+With this fix its ten transistor cycles, started in lock, ran from -10 ps
+up to 47.3 ps and back to -0.5 ps, against 0 to -284 ps before, and the
+veq mean fell by 7.4 mV in the first update and recovered within the ten
+cycles.
