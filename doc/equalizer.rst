@@ -272,6 +272,13 @@ Weak points
   every corner. A feed that tracks the steering, or a common-mode
   amplifier with far more than its present DC gain of about 18, would
   remove it. Neither has been built.
+* In the loop bench the ``veq`` mean fell by 7.4 mV in the first update,
+  which the enable bench does not show even when ``eq_en`` rises two
+  updates after the operating point (1.5 mV). The likely cause is the ring
+  starting from its kick, whose tuning gates then kick charge back onto
+  ``veq`` while the parked stages of the enable bench do not. The largest
+  phase error of the ten cycles (47.3 ps) is still above the 25 ps of the
+  row short_held.
 * At tt the reset is still settling when ``eq_en`` rises (-0.7 mV in the
   last update before it), so the tt figure depends on how long the reset
   has run. The common-mode loop rings slowly in reset after the operating

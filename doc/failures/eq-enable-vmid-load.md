@@ -66,8 +66,9 @@ at ff, where the steering leaves more charge than the resistor feed
 supplies. At tt the reset had not quite settled when eq_en rose (0.7 mV
 in the last update before it). The feed was sized at tt, and a 10 MOhm
 feed gave -0.42, -0.79 and -3.35 mV while a 7.5 MOhm feed gave +2.54,
-+0.27 and -2.32 mV at tt, ss and ff, so no fixed resistor meets 1 mV at
-all three corners. The finding stays open at ff.
++0.27 and -2.32 mV at tt, ss and ff (read over six updates, after four to
+twelve updates of reset), so no fixed resistor meets 1 mV at all three
+corners. The finding stays open at ff.
 
 The loop bench at tt (`python3 -m clockgen.loopbench loop --corner tt`)
 raises eq_en 1 ns after the operating point, before the reset has settled.
