@@ -143,7 +143,11 @@ Figure                     tt      ss      ff
 CPU (s)                    115     96      112
 =========================  ======  ======  ======
 
-``veq_rest_mv`` is the ``veq`` mean against ``vmid`` before the enable. The
+``veq_rest_mv`` is the ``veq`` mean against ``vmid`` before the enable. At
+ff a reset of ten updates (``--set settle=10``) gives a step of 2.77 mV, so
+the ff figure depends on where the slow ringing of the reset stands. With
+pulse 1 moved 2 ps late (``--set shift=2p``, tt), the DVVCs ramp apart
+after the enable and the mean still steps by only 0.34 mV. The
 same bench with ``--set ring_period=1.333n`` (a 750 MHz ring, tt, and a
 10 MOhm feed) gave a step of 0.29 mV against 0.42 mV at 1 GHz. Before the
 fix it gave a ``vmid`` step of 5.2 mV and a ``veq`` step of 9.7 mV at tt.
@@ -265,7 +269,7 @@ Figure                         0.1 V   0.6 V
 Weak points
 -----------
 
-* The ``veq`` mean still steps by 1.9 mV at ff. The reset feed is a
+* The ``veq`` mean still steps by 1.9 to 2.8 mV at ff. The reset feed is a
   resistor sized at tt, and the charge that the steering leaves on
   ``sum_y`` grows faster toward ff than the feed does. A 7.5 MOhm feed
   brings ff to -2.3 mV but tt to +2.5 mV, so no resistor meets 1 mV at

@@ -62,7 +62,7 @@ The enable bench then gives (settle 6, read over 5 updates,
 | veq_drift_before_mv | -0.72 | 0.07 | 0.00 |
 
 vmid no longer moves. The veq mean stays within 1 mV at tt and ss but not
-at ff, where the steering leaves more charge than the resistor feed
+at ff (2.77 mV after a reset of ten updates), where the steering leaves more charge than the resistor feed
 supplies. At tt the reset had not quite settled when eq_en rose (0.7 mV
 in the last update before it). The feed was sized at tt, and a 10 MOhm
 feed gave -0.42, -0.79 and -3.35 mV while a 7.5 MOhm feed gave +2.54,
