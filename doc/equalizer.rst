@@ -143,10 +143,24 @@ Figure                     tt      ss      ff
 CPU (s)                    115     96      112
 =========================  ======  ======  ======
 
-``veq_rest_mv`` is the ``veq`` mean against ``vmid`` before the enable. The
+``veq_rest_mv`` is the ``veq`` mean against ``vmid`` before the enable. At
+ff a reset of ten updates (``--set settle=10``) gives a step of 2.77 mV, so
+the ff figure depends on where the slow ringing of the reset stands. With
+pulse 1 moved 2 ps late (``--set shift=2p``, tt), the DVVCs ramp apart
+after the enable and the mean still steps by only 0.34 mV. The
 same bench with ``--set ring_period=1.333n`` (a 750 MHz ring, tt, and a
 10 MOhm feed) gave a step of 0.29 mV against 0.42 mV at 1 GHz. Before the
 fix it gave a ``vmid`` step of 5.2 mV and a ``veq`` step of 9.7 mV at tt.
+
+The loop bench at tt (``python3 -m clockgen.loopbench loop --corner tt``,
+1350 s of CPU, 725 s of it in the ten transistor cycles) starts the whole
+transistor deck in lock from the operating point of the reset and raises
+``eq_en`` 1 ns in, before the reset has settled. The PFD phase error of the
+ten cycles ran -10.0, 13.7, 32.3, 43.5, 47.3, 44.8, 37.3, 26.5, 13.6 and
+-0.5 ps, ``vctrl`` stayed within 0.6 mV, and the spur fit gave -38.3 dBc.
+The ``veq`` mean fell by 7.4 mV in the first update and came back to
+2.3 mV above its start by the tenth. Before the change the same ten cycles
+ran from 0 to -284 ps.
 
 The DVVC rows below come from the DVVC bench after the reset change (113
 to 123 s of CPU a corner). The other block rows and the tables of the
@@ -255,13 +269,20 @@ Figure                         0.1 V   0.6 V
 Weak points
 -----------
 
-* The ``veq`` mean still steps by 1.9 mV at ff. The reset feed is a
+* The ``veq`` mean still steps by 1.9 to 2.8 mV at ff. The reset feed is a
   resistor sized at tt, and the charge that the steering leaves on
   ``sum_y`` grows faster toward ff than the feed does. A 7.5 MOhm feed
   brings ff to -2.3 mV but tt to +2.5 mV, so no resistor meets 1 mV at
   every corner. A feed that tracks the steering, or a common-mode
   amplifier with far more than its present DC gain of about 18, would
   remove it. Neither has been built.
+* In the loop bench the ``veq`` mean fell by 7.4 mV in the first update,
+  which the enable bench does not show even when ``eq_en`` rises two
+  updates after the operating point (1.5 mV). The likely cause is the ring
+  starting from its kick, whose tuning gates then kick charge back onto
+  ``veq`` while the parked stages of the enable bench do not. The largest
+  phase error of the ten cycles (47.3 ps) is still above the 25 ps of the
+  row short_held.
 * At tt the reset is still settling when ``eq_en`` rises (-0.7 mV in the
   last update before it), so the tt figure depends on how long the reset
   has run. The common-mode loop rings slowly in reset after the operating
