@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails band-hold loop-full bench plots clean chgtol pump-seeds
+.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails equalizer-enable band-hold loop-full bench plots clean chgtol pump-seeds
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -44,6 +44,10 @@ equalizer:
 equalizer-rails:
 	$(PYTHON) -m clockgen.deck benches/equalizer.sp --corner $(CORNER) --set rail=0.1 --out build/bench/equalizer/rail_low_$(CORNER)
 	$(PYTHON) -m clockgen.deck benches/equalizer.sp --corner $(CORNER) --set rail=0.6 --out build/bench/equalizer/rail_high_$(CORNER)
+
+# the equalizer's reset and enable on source-driven pulses
+equalizer-enable:
+	$(PYTHON) -m clockgen.deck benches/eq_enable.sp --corner $(CORNER)
 
 band-hold:
 	$(PYTHON) -m clockgen.bandhold --corner $(CORNER)

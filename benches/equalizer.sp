@@ -80,11 +80,11 @@ Ssum3 xequalizer.xdvvc3.sum_y xequalizer.xdvvc3.sum_x force_control 0 force_swit
 Ssum4 xequalizer.xdvvc4.sum_y xequalizer.xdvvc4.sum_x force_control 0 force_switch
 
 * Pump inputs seen by the bias block
-.subckt bias_load in vss
-Ndiode in in vss vss nmos_lvt nfin=2
+.subckt bias_load in vdd
+Ndiode in in vdd vdd pmos_lvt nfin=2
 .ends bias_load
-Xload_cp ibcp 0 bias_load
-Xload_amp ibamp 0 bias_load
+Xload_cp ibcp vdd bias_load
+Xload_amp ibamp vdd bias_load
 * The PFD input on fb
 Cfb fb 0 {0.3f*cscale}
 
