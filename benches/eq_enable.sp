@@ -37,11 +37,11 @@ Xbias ibcp ibamp vmid vdd 0 bias
 Xequalizer pulse0 pulse1 pulse2 pulse3 pulse4 fb eq_en vmid veq0 veq1 veq2 veq3 veq4 vdd 0 equalizer
 
 * Pump inputs seen by the bias block
-.subckt bias_load in vss
-Ndiode in in vss vss nmos_lvt nfin=2
+.subckt bias_load in vdd
+Ndiode in in vdd vdd pmos_lvt nfin=2
 .ends bias_load
-Xload_cp ibcp 0 bias_load
-Xload_amp ibamp 0 bias_load
+Xload_cp ibcp vdd bias_load
+Xload_amp ibamp vdd bias_load
 
 * Ring stages as veq loads
 * A ring_stage with its inputs parked presents the gate load and the
