@@ -155,24 +155,25 @@ reset. At tt it found the same fb edge as the former 15 ns pre-run to
 ten transistor cycles (row short_held). The figures of the two runs
 recorded under Time per corner are these:
 
-==================  ===========  ===========
-Figure              tt           ss
-==================  ===========  ===========
-lock_error_ps       13.83        14.20
-held_error_ps       242.33       90.58
-fb_count            10           10
-pump_gain_ua        14.78        11.99
-power_mw            4.938        3.233
-duty_min_pct        47.31        48.14
-duty_max_pct        47.96        48.73
-spur_dbc            none         none
-==================  ===========  ===========
+==================  ===========  ===========  ===========
+Figure              tt           ss           ff
+==================  ===========  ===========  ===========
+lock_error_ps       13.83        14.20        10.60
+held_error_ps       242.33       90.58        111.78
+fb_count            10           10           10
+pump_gain_ua        14.78        11.99        18.17
+power_mw            4.938        3.233        7.234
+duty_min_pct        47.31        48.14        45.84
+duty_max_pct        47.96        48.73        47.85
+spur_dbc            none         none         none
+==================  ===========  ===========  ===========
 
-The held error is far over its 25 ps at both corners, because the ten
+The held error is far over its 25 ps at every corner, because the ten
 cycles drift away from lock after the equalizer's enable (finding R3-1 of
 the design review). At tt the phase error runs from -10.0 ps to -242.3 ps,
-and at ss from -11.1 ps to +90.6 ps, and the spur fit finds the output at
-40.1004 and 39.9454 times the reference.
+at ss from -11.1 ps to +90.6 ps and at ff from -8.0 ps to -111.8 ps and
+back to +70.1 ps, and the spur fit finds no whole multiple of the
+reference at any corner.
 
 Charge tolerance
 ----------------
@@ -230,35 +231,37 @@ ff      137 s     171 s, shared slots   31 s + 11 s
 The former ring deck took 947 s of CPU at tt, all of it on one core.
 
 Loop bench (``CLOCKGEN_SLOTS=2 python3 -m clockgen.loopbench loop --corner
-tt``, and the same at ss). The tt run is of the bench as it stands. The ss
-run was made one step earlier, with the whole settling run ahead of the
-short run and a 15 ns pre-run, so its third step is estimated from those
-two runs (a third of the settling run, and the pre-run up to its fb edge
-at 7.66 ns).
+tt``, and the same at ss and ff). The tt and ff runs are of the bench as
+it stands. The ss run was made one step earlier, with the whole settling
+run ahead of the short run and a 15 ns pre-run, so its third step is
+estimated from those two runs (a third of the settling run, and the
+pre-run up to its fb edge at 7.66 ns).
 
-===========================================  ================  ================
-Step                                          tt: CPU, longest  ss: CPU, longest
-===========================================  ================  ================
-ring kick, then eight band counts             92 s, 16 + 19 s   105 s, 5 + 20 s
-six curve points with operating points        580 s, 135 s      470 s, 132 s
-settling run to its step, beside pre-run      105 s, 63 s       about 130 s, 75 s
-short run with operating point                662 s, 665 s      602 s, 638 s
-whole settling run, beside the short run      188 s             214 s
-whole bench                                   1626 s            about 1530 s
-critical path                                 898 s (15 min)    about 870 s (14.5 min)
-===========================================  ================  ================
+========================================  ================  =================  ================
+Step                                      tt: CPU, longest  ss: CPU, longest   ff: CPU, longest
+========================================  ================  =================  ================
+ring kick, then eight band counts         92 s, 16 + 19 s   105 s, 5 + 20 s    101 s, 22 + 13 s
+six curve points with operating points    580 s, 135 s      470 s, 132 s       531 s, 99 s
+settling run to its step, beside pre-run  105 s, 63 s       about 130 s, 75 s  166 s, 96 s
+short run with operating point            662 s, 665 s      602 s, 638 s       782 s, 782 s
+whole settling run, beside the short run  188 s             214 s              194 s
+whole bench                               1626 s            about 1530 s       1774 s
+critical path                             898 s (15 min)    about 870 s        1012 s (17 min)
+========================================  ================  =================  ================
 
 The ten transistor cycles are two fifths of the bench's CPU time and
 almost three quarters of its critical path (665 of 898 s at tt), and
-they cannot start before the locked state is known. The bench therefore needs about
-15 minutes at tt with enough free slots, against the 22.5 minutes that
-half of its 45-minute limit allows. The wall times as run were 28.7 minutes
-(tt) and 24.9 minutes (ss), because the two runs shared two slots with
-each other and with other work on the machine.
+they cannot start before the locked state is known. At ff the first fb
+edge after 4 ns came at 11.7 ns, so the pre-run and the short run are
+longest there. The bench therefore needs 15 to 17 minutes with enough
+free slots, against the 22.5 minutes that half of its 45-minute limit
+allows. The wall times as run were 28.7 minutes (tt), 24.9 minutes (ss)
+and 21.6 minutes (ff), because the runs shared two slots with each other
+and with other work on the machine.
 
 Started together, the ring and loop benches of all three corners need
-about 9 core-minutes for the ring and 78 core-minutes for the loop. The
+about 9 core-minutes for the ring and 82 core-minutes for the loop. The
 curve points of three corners (18 runs of up to two minutes) then share
 eight slots, which adds about three minutes to each loop bench, so we
-expect about 18 minutes at tt while the rest of CI runs. That has not
-been measured, since no whole CI run was made.
+expect about 18 minutes at tt and 20 minutes at ff while the rest of CI
+runs. That has not been measured, since no whole CI run was made.
