@@ -21,7 +21,7 @@ import time
 import numpy as np
 
 from clockgen import deck as corner_deck
-from clockgen import waveform
+from clockgen import sim, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["ring_stage", "coarse_tune", "edge_det"]
@@ -93,8 +93,9 @@ class Setup:
         (folder / ".spiceinit").write_text(corner_deck.spiceinit())
         (folder / "run.sp").write_text(text)
         (folder / "wave.txt").unlink(missing_ok=True)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        with sim.slot():
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         out = result.stdout
         (folder / "run.log").write_text(out)
         if result.returncode != 0 and "Timestep too small" not in out:

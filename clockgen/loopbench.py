@@ -6,8 +6,6 @@
     python3 -m clockgen.loopbench chgtol --corner tt  the transistor runs at two charge tolerances
 """
 import argparse
-import importlib
-import importlib.util
 import json
 import os
 import pathlib
@@ -17,11 +15,11 @@ import time
 
 import numpy as np
 
-from clockgen import measure, ringbench, sim, waveform
+from clockgen import measure, model, modelbench, ringbench, sim, waveform
 from clockgen.sim import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ["pfd", "cp", "cp_amp", "bias", "lpf", "ring_stage", "dvvc", "avg",
+CELLS = ["pfd", "cp", "cp_amp", "bias", "lpf", "ring_stage", "coarse_tune", "dvvc", "avg",
          "phigen", "div678", "edge_det", "pulse_comb", "outbuf"]
 LEVELS = ["ring", "mult", "equalizer", "clockgen"]
 
@@ -29,9 +27,6 @@ FREF = 125e6
 TREF = 1.0 / FREF
 DIVIDE = 8
 NSEL = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
-# Kv is about 0.9 f per volt in every band (ring bench), so Kv/N is about
-# 115 MHz/V at every N and one pump code serves every band: 5 x 2.75 uA.
-ICP_CODE = 5
 PHASE_STEP = 100e-12
 SPINE_LOAD = 200e-15
 
@@ -138,9 +133,9 @@ def nsel_sources(vdd):
     return f"vnsel0 nsel0 0 {low * vdd}\nvnsel1 nsel1 0 {high * vdd}\n"
 
 
-def icp_sources(vdd):
-    return "".join(f"vicp{bit} icp{bit} 0 {vdd if ICP_CODE >> bit & 1 else 0}\n"
-                   for bit in range(4))
+def icp_sources(vdd, band):
+    code = model.PUMP_CODES[band]
+    return "".join(f"vicp{bit} icp{bit} 0 {vdd if code >> bit & 1 else 0}\n" for bit in range(4))
 
 
 def pulse_train(edges, vdd, rise=20e-12, high=None):
@@ -291,18 +286,18 @@ def behavioural_osc(curve):
             ".ends osc_behav\n")
 
 
-def front_body(vdd, cp_en_at):
+def front_body(vdd, band, cp_en_at):
     """Supplies, pump controls and the reference's source resistor; cp_en rises at cp_en_at."""
     if cp_en_at is None:
         cp_en = "vcpen cp_en 0 0\n"
     else:
         cp_en = f"vcpen cp_en 0 pwl(0 0 {cp_en_at:.6g} 0 {cp_en_at + 50e-12:.6g} {vdd})\n"
     return (f"vdd vdd 0 {vdd}\n"
-            "vpreset preset 0 0\n" + cp_en + icp_sources(vdd) +
+            "vpreset preset 0 0\n" + cp_en + icp_sources(vdd, band) +
             "rref refsrc ref 1k\n")
 
 
-def settle(corner, curve, target, chgtol=CHGTOL, name="settle", step_cycles=STEP_CYCLES):
+def settle(corner, band, curve, target, chgtol=CHGTOL, name="settle", step_cycles=STEP_CYCLES):
     """Behavioural settling run: locked state and static offset, then the step's lock error.
 
     With step_cycles=0 the run ends just after the step, which gives the
@@ -316,7 +311,7 @@ def settle(corner, curve, target, chgtol=CHGTOL, name="settle", step_cycles=STEP
     stop = edges[-1] + TREF / 2
     # the first fb edge meets the first reference edge at the PFD
     phase0 = -(first + 30e-12) * target / DIVIDE
-    body = (front_body(vdd, ENABLE_AT) +
+    body = (front_body(vdd, band, ENABLE_AT) +
             f"vref refsrc 0 pwl({pulse_train(edges, vdd)})\n"
             "xfront ref fb vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd 0 clockgen_front\n"
             "xosc vctrl fb vdd 0 osc_behav\n"
@@ -349,7 +344,7 @@ def settle(corner, curve, target, chgtol=CHGTOL, name="settle", step_cycles=STEP
 def transistor_body(corner, band, ref_wave, cp_en_at=None):
     vdd = corner.vdd
     eq_en = f"veqen eq_en 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {vdd})\n"
-    return (front_body(vdd, cp_en_at) + eq_en + thermometer(band, vdd) + nsel_sources(vdd) +
+    return (front_body(vdd, band, cp_en_at) + eq_en + thermometer(band, vdd) + nsel_sources(vdd) +
             f"vref refsrc 0 {ref_wave}\n"
             "xcg ref fb clkout nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 "
             "icp0 icp1 icp2 icp3 preset cp_en eq_en vdd 0 clockgen\n"
@@ -498,7 +493,7 @@ def lock_in(corner, target):
     began = time.time()
     vlock = invert(curve, target)
     locked, probe = sim.together([
-        lambda: settle(corner, curve, target, name="locked", step_cycles=0),
+        lambda: settle(corner, band, curve, target, name="locked", step_cycles=0),
         lambda: first_fb_edge(corner, band, {"vctrl": vlock, "n1": vlock}, phases)])
     note(f"run locked (the settling run up to its step) and pre-run side by side: CPU {locked['cpu_s']:.0f} s "
          f"and {probe['cpu_s']:.0f} s, wall {time.time() - began:.0f} s; first fb edge at "
@@ -518,12 +513,18 @@ def settle_note(settled, locked):
          f"CPU {settled['cpu_s']:.0f} s")
 
 
-def step_agreement(corner, curve, locked):
-    """step_agree_pct of the phase-domain model on the settling run's step, where the model exists."""
-    if importlib.util.find_spec("clockgen.model") is None:
-        return None
-    model = importlib.import_module("clockgen.model")
-    return model.step_agree_pct(corner, curve, locked)
+def step_agreement(corner, band, curve, settled):
+    """The model's response to the settling run's step, from the same tuning curve and a pump run at lock."""
+    if "SIGNOFF_DIR" in os.environ:
+        step_corner = modelbench.Corner.from_signoff()
+    else:
+        step_corner = modelbench.Corner.standalone(corner.name, corner.workdir)
+    params = modelbench.step_params(step_corner, band, curve, DIVIDE)
+    # the model holds no static offset, so the run's own is taken off first
+    agreement = model.step_agreement(params, settled["errors_after"], PHASE_STEP, DIVIDE, band,
+                                     offset=settled["static_offset_ps"] * 1e-12)
+    predicted = model.step_errors(params, PHASE_STEP, len(settled["errors_after"]), DIVIDE, band)
+    return params, agreement, predicted
 
 
 def run_loop(corner):
@@ -542,14 +543,15 @@ def run_loop(corner):
         finally:
             started.set()
 
-    settled, short = sim.together([lambda: started.wait() and settle(corner, curve, target), short_run])
+    settled, short = sim.together([lambda: started.wait() and settle(corner, band, curve, target), short_run])
     settle_note(settled, locked)
     note(f"lock_error_ps from run settle, last {JUDGED_CYCLES} of {STEP_CYCLES} cycles after the step")
     figure("lock_error_ps", settled["lock_error_ps"])
-    agreement = step_agreement(corner, curve, settled)
-    if agreement is not None:
-        note("step_agree_pct from the phase-domain model against run settle")
-        figure("step_agree_pct", agreement)
+    params, agreement, predicted = step_agreement(corner, band, curve, settled)
+    note(f"run step_pump: Icp {params['icp_a'] * 1e6:.2f} uA at lock (code {model.PUMP_CODES[band]}), "
+         "model errors " + " ".join(f"{e * 1e12:.1f}" for e in predicted[::8]) + " ps every 8 cycles")
+    note("step_agree_pct from run settle against the phase-domain model, static offset taken off")
+    figure("step_agree_pct", agreement)
 
     errors = short["errors"]
     gain = pump_gain(errors, short["charge"])
@@ -597,7 +599,7 @@ def run_full(corner, cycles):
     target = DIVIDE * FREF
     band, curve, phases, locked, probe = lock_in(corner, target)
     settled, result = sim.together([
-        lambda: settle(corner, curve, target),
+        lambda: settle(corner, band, curve, target),
         lambda: transistor_run(corner, band, locked["state"], phases, probe, cycles, "full",
                                locked["static_offset_ps"] * 1e-12 + PHASE_STEP)])
     errors = result["errors"]
@@ -639,8 +641,8 @@ def run_chgtol(corner, candidate):
     band, curve, phases, locked, probe = lock_in(corner, target)
     phase_error = locked["static_offset_ps"] * 1e-12
     settled, trial_settle, reference, trial = sim.together([
-        lambda: settle(corner, curve, target),
-        lambda: settle(corner, curve, target, candidate, "settle_candidate"),
+        lambda: settle(corner, band, curve, target),
+        lambda: settle(corner, band, curve, target, candidate, "settle_candidate"),
         lambda: transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
                                phase_error),
         lambda: transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES,
@@ -681,7 +683,7 @@ def main(argv=None):
         if args.bench == "chgtol":
             return run_chgtol(corner, args.candidate)
         return run_full(corner, args.cycles)
-    except (SimulationError, waveform.WaveformError) as failure:
+    except (SimulationError, waveform.WaveformError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 

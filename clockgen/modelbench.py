@@ -17,7 +17,7 @@ import time
 import numpy as np
 
 from clockgen import deck as corner_deck
-from clockgen import model, waveform
+from clockgen import model, sim, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["pfd", "cp", "cp_amp", "bias", "lpf", "ring_stage", "edge_det", "pulse_comb", "outbuf"]
@@ -51,10 +51,7 @@ NOISE_PER_DECADE = 10
 # .noise needs an input with an AC value; this one drives nothing of the circuit
 NOISE_INPUT = "vinput input 0 dc 0 ac 1\nrinput input 0 1k\n"
 
-
-
-class SimulationError(RuntimeError):
-    pass
+SimulationError = sim.SimulationError
 
 
 class Corner:
@@ -96,7 +93,7 @@ def simulate(corner, name, text):
     (folder / "run.sp").write_text(text)
     for old in folder.glob("*.txt"):
         old.unlink()
-    with open(folder / "run.log", "w") as log_file:
+    with sim.slot(), open(folder / "run.log", "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
                                    stdout=log_file, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)

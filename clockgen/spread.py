@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from clockgen import deck as corner_deck
-from clockgen import waveform
+from clockgen import sim, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["ring_stage", "coarse_tune", "dvvc", "avg", "phigen", "div678", "edge_det", "pulse_comb", "outbuf"]
@@ -258,7 +258,7 @@ class Runner:
         (folder / "run.sp").write_text(text)
         for stale in folder.glob("*.txt"):
             stale.unlink()
-        with self.slots, open(folder / "run.log", "w") as log:
+        with self.slots, sim.slot(), open(folder / "run.log", "w") as log:
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
