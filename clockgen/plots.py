@@ -1,5 +1,4 @@
 """Plots for the README, made by `make plots` (tuning curves and lock transient at tt)."""
-import concurrent.futures
 import json
 import pathlib
 import sys
@@ -9,27 +8,26 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from clockgen import loopbench, measure, waveform
+from clockgen import loopbench, measure, ringbench, sim, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 WORK = ROOT / "build" / "plots"
 VCTRL = (0.2, 0.275, 0.35, 0.425, 0.5)
-# The slowest band runs near 400 MHz, so 20 ns leaves six cycles after the
-# start-up settling.
-TUNING_STOP = 20e-9
 
 
-def tuning_point(args):
-    band, vctrl = args
-    corner = loopbench.Corner.standalone("tt", WORK / "tuning")
-    return band, vctrl, loopbench.tune_point(corner, band, vctrl, f"{vctrl * 1000:.0f}mv", TUNING_STOP)
-
-
-def tuning(workers):
+def tuning():
+    corner = sim.Corner.standalone("tt", WORK / "tuning", loopbench.CELLS, loopbench.LEVELS)
+    ring = sim.Corner.standalone("tt", WORK / "tuning" / "ring", ringbench.CELLS, ringbench.LEVELS)
+    state, kick_period, _ = ringbench.kick(ring)
+    phases = {f"ph{k}": state[f"ph{k}"] for k in range(10)}
     points = [(band, vctrl) for band in range(8) for vctrl in VCTRL]
-    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
-        results = list(pool.map(tuning_point, points))
+    frequencies = sim.together([
+        lambda band=band, vctrl=vctrl: loopbench.tune_point(
+            corner, phases, band, vctrl, f"{vctrl * 1000:.0f}mv", loopbench.DIVIDE,
+            ringbench.period_guess(kick_period, band, "lo"))[0]
+        for band, vctrl in points])
+    results = [(band, vctrl, frequency) for (band, vctrl), frequency in zip(points, frequencies)]
     (WORK / "tuning.json").write_text(json.dumps(results))
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for band in range(8):
@@ -81,7 +79,7 @@ def main():
         print(f"error: no loop run in {runs}, run make lock first", file=sys.stderr)
         return 1
     lock(runs)
-    tuning(workers=4)
+    tuning()
     return 0
 
 
