@@ -216,7 +216,28 @@ threshold offsets, and not the averaging circuits, set the settled
 spread. They alone take most of the 6 ps budget and are above the 3 ps
 stretch goal.
 
-GROUPS
+To find which devices set the offsets, we ran the same block bench with
+the offsets kept on one group of DVVC devices at a time and the rest at
+zero (``--dvvc-offsets --keep REGEX``, tt):
+
+==================================================  ==================
+Devices that keep their offsets                     Offset spread (ps)
+==================================================  ==================
+all                                                 9.49
+integrator amplifiers and loads (``Namp``, ``Nload``)  6.12
+steering pairs (``Nsteer``)                         2.49
+source, sink, sink feedback, bias and reset          1.74
+window latch and steering drivers                   1.62
+==================================================  ==================
+
+The x and y integrator amplifiers and their loads dominate. They set the
+two virtual grounds, ``sum_x`` and ``sum_y``, and a difference between
+them changes the steered current on one side against the other. The
+equalizer document puts that at 0.06 ps per mV, and 10 mV offsets on the
+four devices move the two virtual grounds apart by tens of mV. A DVVC
+whose two amplifiers are matched by design, or one that compares its two
+windows on one virtual ground, would remove most of the spread. That is
+a change to ``spice/dvvc.sp``, which this bench leaves to the equalizer.
 
 The six-update figures are larger again because of the enable. While
 ``eq_en`` is low, each ``level`` sits 40 to 60 mV from ``vmid`` (tt;
