@@ -104,7 +104,8 @@ simulations beside it, one ngspice run at a time.
 ==============================  ========  ========  ========
 Figure                          tt        ss        ff
 ==============================  ========  ========  ========
-Band, ``vctrl`` (V)             3, 0.3916 0, 0.3325 6, 0.3884
+Band                            3         0         6
+``vctrl`` (V)                   0.3916    0.3325    0.3884
 ``spread_off_ps``               3.43      3.54      FF_OFF
 ``spread_ps``                   8.53      8.75      FF_ON
 ``rail_low_spread_ps``          5.41      5.74      FF_LOW
@@ -220,15 +221,15 @@ To find which devices set the offsets, we ran the same block bench with
 the offsets kept on one group of DVVC devices at a time and the rest at
 zero (``--dvvc-offsets --keep REGEX``, tt):
 
-==================================================  ==================
-Devices that keep their offsets                     Offset spread (ps)
-==================================================  ==================
-all                                                 9.49
-integrator amplifiers and loads (``Namp``, ``Nload``)  6.12
-steering pairs (``Nsteer``)                         2.49
-source, sink, sink feedback, bias and reset          1.74
-window latch and steering drivers                   1.62
-==================================================  ==================
+=======================================================  ==================
+Devices that keep their offsets                          Offset spread (ps)
+=======================================================  ==================
+all                                                      9.49
+integrator amplifiers and loads (``Namp``, ``Nload``)    6.12
+steering pairs (``Nsteer``)                              2.49
+source, sink, sink feedback, bias and reset              1.74
+window latch and steering drivers                        1.62
+=======================================================  ==================
 
 The x and y integrator amplifiers and their loads dominate. They set the
 two virtual grounds, ``sum_x`` and ``sum_y``, and a difference between
