@@ -552,7 +552,9 @@ def update_spreads(trace, vdd, updates):
     for u in range(updates):
         start = ENABLE_AT + u * UPDATE
         inside = ring_edges[(ring_edges >= start) & (ring_edges < start + UPDATE)]
-        cycles = inside.size - 1
+        following = out_edges.size - np.searchsorted(out_edges, inside[0]) if inside.size else 0
+        # The run can end before the output edges of the last ring cycle
+        cycles = min(inside.size - 1, (following - 1) // 5)
         if cycles < 1:
             raise SimulationError(f"no whole ring cycle in update {u}")
         spreads.append(period_spread(out_edges, inside, cycles)[1])
