@@ -193,29 +193,32 @@ carry the same offsets as in the core::
 
    python3 -m clockgen.spread --corner tt --dvvc-offsets
 
-=====================================  =======
-Figure (tt, seed spread-a)             Value
-=====================================  =======
-DVVC gain (mV per ps per update)       1.53
-DVVC 0 offset (ps)                     -6.65
-DVVC 1 offset (ps)                     -3.43
-DVVC 2 offset (ps)                     -0.40
-DVVC 3 offset (ps)                     +2.84
-DVVC 4 offset (ps)                     -1.74
-Offset spread of the five (ps)         9.49
-=====================================  =======
+=====================================  =======  =======
+Figure (seed spread-a)                 tt       ss
+=====================================  =======  =======
+DVVC gain (mV per ps per update)       1.53     0.98
+DVVC 0 offset (ps)                     -6.65    -9.54
+DVVC 1 offset (ps)                     -3.43    -3.39
+DVVC 2 offset (ps)                     -0.40    +0.91
+DVVC 3 offset (ps)                     +2.84    +6.33
+DVVC 4 offset (ps)                     -1.74    -3.79
+Offset spread of the five (ps)         9.49     15.87
+Spread that holds every DVVC (ps)      4.77     8.23
+=====================================  =======  =======
 
-At nominal devices the spread of the five offsets is 0.52 ps (equalizer
-document, DVVC block bench). The mean of the offsets goes to the
-common-mode loop. Solving for the five periods that hold every DVVC at
-its offset (period ``j`` minus period ``j+3`` equal to the offset, less
-the mean) gives deviations of +1.58, +1.53, +0.11, -3.19 and -0.03 ps, a
-spread of 4.77 ps. The 40-update run has the same pattern (+0.84, +1.95,
-+0.27, -3.74 and +0.68 ps from the mean), with period 3 short, and its
-5.69 ps is close to this figure. So the DVVC offsets under 10 mV
-threshold offsets, and not the averaging circuits, set the settled
-spread. They alone take most of the 6 ps budget and are above the 3 ps
-stretch goal.
+At nominal devices the spread of the five offsets is 0.52 ps at tt and
+0.44 ps at ss (equalizer document, DVVC block bench). The mean of the
+offsets goes to the common-mode loop. The last row solves for the five
+periods that hold every DVVC still, with period ``j`` minus period
+``j+3`` equal to the DVVC's offset less the mean. At tt that gives
+deviations of +1.58, +1.53, +0.11, -3.19 and -0.03 ps from the mean
+period. The 40-update run has the same pattern (+0.84, +1.95, +0.27,
+-3.74 and +0.68 ps), with period 3 short, and its 5.69 ps is close to
+4.77 ps. So the DVVC offsets under 10 mV threshold offsets, and not the
+averaging circuits, set the settled spread. At tt they take most of the
+6 ps budget and are above the 3 ps stretch goal. At ss, where the DVVC
+gain is lower and the same offsets weigh more, the settled spread would
+be about 8.2 ps, over the limit, even with the equalizer fully settled.
 
 To find which devices set the offsets, we ran the same block bench with
 the offsets kept on one group of DVVC devices at a time and the rest at
