@@ -97,36 +97,41 @@ Results
 -------
 
 Each column is one run of the bench with its defaults (six updates), made
-with ``python3 -m clockgen.spread --corner CORNER --workers 1``, and at tt
-also with ``--check-step``. Times are from this machine with other
-simulations beside it, one ngspice run at a time.
+with ``python3 -m clockgen.spread --corner CORNER``, with ``--workers 1``
+at tt and ss (tt also with ``--check-step``) and ``--workers 2`` at ff.
+The tt and ss runs were made before the judged windows got their 10%
+margin for a slowed ring, which does not change their figures, since a
+window always reads the first eight ring cycles after its lead. Times are
+from this machine with other simulations beside it.
 
 ==============================  ========  ========  ========
 Figure                          tt        ss        ff
 ==============================  ========  ========  ========
 Band                            3         0         6
 ``vctrl`` (V)                   0.3916    0.3325    0.3884
-``spread_off_ps``               3.43      3.54      FF_OFF
-``spread_ps``                   8.53      8.75      FF_ON
-``rail_low_spread_ps``          5.41      5.74      FF_LOW
-``rail_high_spread_ps``         4.12      4.93      FF_HIGH
-``rail_spread_ps``              5.41      5.74      FF_RAIL
-``ring_mhz_off``                998.1     995.3     FF_MOFF
-``ring_mhz_on``                 1006.4    995.2     FF_MON
-``veq_mean_mv``                 +21.2     +3.3      FF_VEQ
-Ring with the low rail (MHz)    951.0     953.1     FF_RLOW
-Ring with the high rail (MHz)   1047.4    1035.3    FF_RHIGH
-CPU (s)                         1192      1057      FF_CPU
-Longest run (s of CPU)          275       236       FF_LONG
+``spread_off_ps``               3.43      3.54      2.78
+``spread_ps``                   8.53      8.75      10.70
+``rail_low_spread_ps``          5.41      5.74      5.27
+``rail_high_spread_ps``         4.12      4.93      3.46
+``rail_spread_ps``              5.41      5.74      5.27
+``ring_mhz_off``                998.1     995.3     1002.3
+``ring_mhz_on``                 1006.4    995.2     1004.7
+``veq_mean_mv``                 +21.2     +3.3      +15.7
+Ring with the low rail (MHz)    951.0     953.1     948.3
+Ring with the high rail (MHz)   1047.4    1035.3    1055.7
+CPU (s)                         1192      1057      1278
+Longest run (s of CPU)          275       236       254
 ==============================  ========  ========  ========
 
 The tt CPU time leaves out the two coarse windows of ``--check-step``
-(110 s). These runs used one ngspice at a time and took 24 minutes (tt)
-and 21 minutes (ss) of wall time. With three at once, the bench runs the
-three settling runs of 216 to 275 s side by side after some 100 s of
-tuning, and the four judged windows of 75 to 93 s after them. From the
+(110 s). The ff run needed four tuning points, because band 3 was far too
+fast there, and went 78 s over the 20 core-minutes. The wall time was
+24 minutes at tt and 21 minutes at ss with one ngspice at a time, and
+12 minutes at ff with two. With three at once, the bench runs the three
+settling runs of 216 to 275 s side by side after some 100 to 150 s of
+tuning, and the four judged windows of 75 to 107 s after them. From the
 CPU times of the runs we expect about 9 minutes of wall time a corner,
-against 12 allowed, but no corner has been run with three at once.
+but no corner has been run with three at once.
 
 ``spread_ps`` exceeds the 6 ps limit at every corner after six updates,
 and the rail figures stay under it. None of these is a settled figure.
@@ -193,21 +198,23 @@ carry the same offsets as in the core::
 
    python3 -m clockgen.spread --corner tt --dvvc-offsets
 
-=====================================  =======  =======
-Figure (seed spread-a)                 tt       ss
-=====================================  =======  =======
-DVVC gain (mV per ps per update)       1.53     0.98
-DVVC 0 offset (ps)                     -6.65    -9.54
-DVVC 1 offset (ps)                     -3.43    -3.39
-DVVC 2 offset (ps)                     -0.40    +0.91
-DVVC 3 offset (ps)                     +2.84    +6.33
-DVVC 4 offset (ps)                     -1.74    -3.79
-Offset spread of the five (ps)         9.49     15.87
-Spread that holds every DVVC (ps)      4.77     8.23
-=====================================  =======  =======
+with ``--corner ss`` and ``--corner ff`` for the other columns.
+
+=====================================  =======  =======  =======
+Figure (seed spread-a)                 tt       ss       ff
+=====================================  =======  =======  =======
+DVVC gain (mV per ps per update)       1.53     0.98     2.42
+DVVC 0 offset (ps)                     -6.65    -9.54    -7.47
+DVVC 1 offset (ps)                     -3.43    -3.39    -5.11
+DVVC 2 offset (ps)                     -0.40    +0.91    -1.22
+DVVC 3 offset (ps)                     +2.84    +6.33    +1.48
+DVVC 4 offset (ps)                     -1.74    -3.79    -3.27
+Offset spread of the five (ps)         9.49     15.87    8.95
+Spread that holds every DVVC (ps)      4.77     8.23     4.60
+=====================================  =======  =======  =======
 
 At nominal devices the spread of the five offsets is 0.52 ps at tt and
-0.44 ps at ss (equalizer document, DVVC block bench). The mean of the
+0.44 ps at ss and 0.50 ps at ff (equalizer document, DVVC block bench). The mean of the
 offsets goes to the common-mode loop. The last row solves for the five
 periods that hold every DVVC still, with period ``j`` minus period
 ``j+3`` equal to the DVVC's offset less the mean. At tt that gives
@@ -282,4 +289,4 @@ Not run
   the cells from ``spice/``. The cells that signoff writes into
   ``$SIGNOFF_NETLIST`` give the same mismatched netlist, line for line
   (compared at tt), and its header differs only by ``.option seed=1``.
-* The DVVC offsets at ss and ff.
+* The DVVC offsets by device group at ss and ff.
