@@ -213,9 +213,9 @@ Offset spread of the five (ps)         9.49     15.87    8.95
 Spread that holds every DVVC (ps)      4.77     8.23     4.60
 =====================================  =======  =======  =======
 
-At nominal devices the spread of the five offsets is 0.52 ps at tt and
-0.44 ps at ss and 0.50 ps at ff (equalizer document, DVVC block bench). The mean of the
-offsets goes to the common-mode loop. The last row solves for the five
+At nominal devices the spread of the five offsets is 0.52, 0.44 and
+0.50 ps at tt, ss and ff (equalizer document, DVVC block bench). The mean
+of the offsets goes to the common-mode loop. The last row solves for the five
 periods that hold every DVVC still, with period ``j`` minus period
 ``j+3`` equal to the DVVC's offset less the mean. At tt that gives
 deviations of +1.58, +1.53, +0.11, -3.19 and -0.03 ps from the mean
@@ -223,9 +223,9 @@ period. The 40-update run has the same pattern (+0.84, +1.95, +0.27,
 -3.74 and +0.68 ps), with period 3 short, and its 5.69 ps is close to
 4.77 ps. So the DVVC offsets under 10 mV threshold offsets, and not the
 averaging circuits, set the settled spread. At tt they take most of the
-6 ps budget and are above the 3 ps stretch goal. At ss, where the DVVC
-gain is lower and the same offsets weigh more, the settled spread would
-be about 8.2 ps, over the limit, even with the equalizer fully settled.
+6 ps budget and are above the 3 ps stretch goal. At ss the offsets are
+larger still, and the settled spread would be about 8.2 ps, over the
+limit, even with the equalizer fully settled.
 
 To find which devices set the offsets, we ran the same block bench with
 the offsets kept on one group of DVVC devices at a time and the rest at
@@ -244,11 +244,11 @@ window latch and steering drivers                        1.62
 The x and y integrator amplifiers and their loads dominate. They set the
 two virtual grounds, ``sum_x`` and ``sum_y``, and a difference between
 them changes the steered current on one side against the other. The
-equalizer document puts that at 0.06 ps per mV, and 10 mV offsets on the
-four devices move the two virtual grounds apart by tens of mV. A DVVC
-whose two amplifiers are matched by design, or one that compares its two
-windows on one virtual ground, would remove most of the spread. That is
-a change to ``spice/dvvc.sp``, which this bench leaves to the equalizer.
+equalizer document puts that at 0.06 ps per mV, so the several ps seen
+here mean that the two virtual grounds sit tens of mV apart (not read
+directly). A DVVC whose two windows are compared on one virtual ground,
+or whose virtual grounds are trimmed, should remove most of the spread,
+but that is a change to ``spice/dvvc.sp`` and has not been run.
 
 The six-update figures are larger again because of the enable. While
 ``eq_en`` is low, each ``level`` sits 40 to 60 mV from ``vmid`` (tt;
@@ -262,9 +262,9 @@ The two suspicions from the review of the first loop were read from the
 same runs. The ``level`` outputs spread over about 270 mV in the first
 updates, far outside the ±65 mV over which the common-mode sense pairs
 are linear, and ``trim`` swings from 0.49 V up to 0.65 V and down to
-0.41 V within 15 updates before it settles near 0.43 V. The ``veq`` mean, however, ends within
-5 mV of ``vmid`` after 40 updates, so the compressed mean does not leave
-a lasting error in this run. Rcouple is visible in the transient.
+0.41 V within 15 updates before it settles near 0.43 V. The ``veq``
+mean, however, ends within 5 mV of ``vmid`` after 40 updates, so the
+compressed mean does not leave a lasting error in this run. Rcouple is visible in the transient.
 ``veq3`` rose by 14 mV in the first six updates at tt, while the mean of
 its own DVVCs (1 and 4) was 31 mV below ``vmid``, because its sense gate
 follows ``level3``, which rose to 182 mV above ``vmid``. It carries no
