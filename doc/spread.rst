@@ -97,35 +97,41 @@ Results
 -------
 
 Each column is one run of the bench with its defaults (six updates), made
-with ``python3 -m clockgen.spread --corner CORNER --workers 1``, and at tt
-also with ``--check-step``. Times are from this machine with other
-simulations beside it, one ngspice run at a time.
+with ``python3 -m clockgen.spread --corner CORNER``, with ``--workers 1``
+at tt and ss (tt also with ``--check-step``) and ``--workers 2`` at ff.
+The tt and ss runs were made before the judged windows got their 10%
+margin for a slowed ring, which does not change their figures, since a
+window always reads the first eight ring cycles after its lead. Times are
+from this machine with other simulations beside it.
 
 ==============================  ========  ========  ========
 Figure                          tt        ss        ff
 ==============================  ========  ========  ========
-Band, ``vctrl`` (V)             3, 0.3916 0, 0.3325 6, 0.3884
-``spread_off_ps``               3.43      3.54      FF_OFF
-``spread_ps``                   8.53      8.75      FF_ON
-``rail_low_spread_ps``          5.41      5.74      FF_LOW
-``rail_high_spread_ps``         4.12      4.93      FF_HIGH
-``rail_spread_ps``              5.41      5.74      FF_RAIL
-``ring_mhz_off``                998.1     995.3     FF_MOFF
-``ring_mhz_on``                 1006.4    995.2     FF_MON
-``veq_mean_mv``                 +21.2     +3.3      FF_VEQ
-Ring with the low rail (MHz)    951.0     953.1     FF_RLOW
-Ring with the high rail (MHz)   1047.4    1035.3    FF_RHIGH
-CPU (s)                         1192      1057      FF_CPU
-Longest run (s of CPU)          275       236       FF_LONG
+Band                            3         0         6
+``vctrl`` (V)                   0.3916    0.3325    0.3884
+``spread_off_ps``               3.43      3.54      2.78
+``spread_ps``                   8.53      8.75      10.70
+``rail_low_spread_ps``          5.41      5.74      5.27
+``rail_high_spread_ps``         4.12      4.93      3.46
+``rail_spread_ps``              5.41      5.74      5.27
+``ring_mhz_off``                998.1     995.3     1002.3
+``ring_mhz_on``                 1006.4    995.2     1004.7
+``veq_mean_mv``                 +21.2     +3.3      +15.7
+Ring with the low rail (MHz)    951.0     953.1     948.3
+Ring with the high rail (MHz)   1047.4    1035.3    1055.7
+CPU (s)                         1192      1057      1278
+Longest run (s of CPU)          275       236       254
 ==============================  ========  ========  ========
 
 The tt CPU time leaves out the two coarse windows of ``--check-step``
-(110 s). These runs used one ngspice at a time and took 24 minutes (tt)
-and 21 minutes (ss) of wall time. With three at once, the bench runs the
-three settling runs of 216 to 275 s side by side after some 100 s of
-tuning, and the four judged windows of 75 to 93 s after them. From the
+(110 s). The ff run needed four tuning points, because band 3 was far too
+fast there, and went 78 s over the 20 core-minutes. The wall time was
+24 minutes at tt and 21 minutes at ss with one ngspice at a time, and
+12 minutes at ff with two. With three at once, the bench runs the three
+settling runs of 216 to 275 s side by side after some 100 to 150 s of
+tuning, and the four judged windows of 75 to 107 s after them. From the
 CPU times of the runs we expect about 9 minutes of wall time a corner,
-against 12 allowed, but no corner has been run with three at once.
+but no corner has been run with three at once.
 
 ``spread_ps`` exceeds the 6 ps limit at every corner after six updates,
 and the rail figures stay under it. None of these is a settled figure.
@@ -192,31 +198,57 @@ carry the same offsets as in the core::
 
    python3 -m clockgen.spread --corner tt --dvvc-offsets
 
-=====================================  =======
-Figure (tt, seed spread-a)             Value
-=====================================  =======
-DVVC gain (mV per ps per update)       1.53
-DVVC 0 offset (ps)                     -6.65
-DVVC 1 offset (ps)                     -3.43
-DVVC 2 offset (ps)                     -0.40
-DVVC 3 offset (ps)                     +2.84
-DVVC 4 offset (ps)                     -1.74
-Offset spread of the five (ps)         9.49
-=====================================  =======
+with ``--corner ss`` and ``--corner ff`` for the other columns.
 
-At nominal devices the spread of the five offsets is 0.52 ps (equalizer
-document, DVVC block bench). The mean of the offsets goes to the
-common-mode loop. Solving for the five periods that hold every DVVC at
-its offset (period ``j`` minus period ``j+3`` equal to the offset, less
-the mean) gives deviations of +1.58, +1.53, +0.11, -3.19 and -0.03 ps, a
-spread of 4.77 ps. The 40-update run has the same pattern (+0.84, +1.95,
-+0.27, -3.74 and +0.68 ps from the mean), with period 3 short, and its
-5.69 ps is close to this figure. So the DVVC offsets under 10 mV
-threshold offsets, and not the averaging circuits, set the settled
-spread. They alone take most of the 6 ps budget and are above the 3 ps
-stretch goal.
+=====================================  =======  =======  =======
+Figure (seed spread-a)                 tt       ss       ff
+=====================================  =======  =======  =======
+DVVC gain (mV per ps per update)       1.53     0.98     2.42
+DVVC 0 offset (ps)                     -6.65    -9.54    -7.47
+DVVC 1 offset (ps)                     -3.43    -3.39    -5.11
+DVVC 2 offset (ps)                     -0.40    +0.91    -1.22
+DVVC 3 offset (ps)                     +2.84    +6.33    +1.48
+DVVC 4 offset (ps)                     -1.74    -3.79    -3.27
+Offset spread of the five (ps)         9.49     15.87    8.95
+Spread that holds every DVVC (ps)      4.77     8.23     4.60
+=====================================  =======  =======  =======
 
-GROUPS
+At nominal devices the spread of the five offsets is 0.52, 0.44 and
+0.50 ps at tt, ss and ff (equalizer document, DVVC block bench). The mean
+of the offsets goes to the common-mode loop. The last row solves for the five
+periods that hold every DVVC still, with period ``j`` minus period
+``j+3`` equal to the DVVC's offset less the mean. At tt that gives
+deviations of +1.58, +1.53, +0.11, -3.19 and -0.03 ps from the mean
+period. The 40-update run has the same pattern (+0.84, +1.95, +0.27,
+-3.74 and +0.68 ps), with period 3 short, and its 5.69 ps is close to
+4.77 ps. So the DVVC offsets under 10 mV threshold offsets, and not the
+averaging circuits, set the settled spread. At tt they take most of the
+6 ps budget and are above the 3 ps stretch goal. At ss the offsets are
+larger still, and the settled spread would be about 8.2 ps, over the
+limit, even with the equalizer fully settled.
+
+To find which devices set the offsets, we ran the same block bench with
+the offsets kept on one group of DVVC devices at a time and the rest at
+zero (``--dvvc-offsets --keep REGEX``, tt):
+
+=======================================================  ==================
+Devices that keep their offsets                          Offset spread (ps)
+=======================================================  ==================
+all                                                      9.49
+integrator amplifiers and loads (``Namp``, ``Nload``)    6.12
+steering pairs (``Nsteer``)                              2.49
+source, sink, sink feedback, bias and reset              1.74
+window latch and steering drivers                        1.62
+=======================================================  ==================
+
+The x and y integrator amplifiers and their loads dominate. They set the
+two virtual grounds, ``sum_x`` and ``sum_y``, and a difference between
+them changes the steered current on one side against the other. The
+equalizer document puts that at 0.06 ps per mV, so the several ps seen
+here mean that the two virtual grounds sit tens of mV apart (not read
+directly). A DVVC whose two windows are compared on one virtual ground,
+or whose virtual grounds are trimmed, should remove most of the spread,
+but that is a change to ``spice/dvvc.sp`` and has not been run.
 
 The six-update figures are larger again because of the enable. While
 ``eq_en`` is low, each ``level`` sits 40 to 60 mV from ``vmid`` (tt;
@@ -230,9 +262,9 @@ The two suspicions from the review of the first loop were read from the
 same runs. The ``level`` outputs spread over about 270 mV in the first
 updates, far outside the ±65 mV over which the common-mode sense pairs
 are linear, and ``trim`` swings from 0.49 V up to 0.65 V and down to
-0.41 V within 15 updates before it settles near 0.43 V. The ``veq`` mean, however, ends within
-5 mV of ``vmid`` after 40 updates, so the compressed mean does not leave
-a lasting error in this run. Rcouple is visible in the transient.
+0.41 V within 15 updates before it settles near 0.43 V. The ``veq``
+mean, however, ends within 5 mV of ``vmid`` after 40 updates, so the
+compressed mean does not leave a lasting error in this run. Rcouple is visible in the transient.
 ``veq3`` rose by 14 mV in the first six updates at tt, while the mean of
 its own DVVCs (1 and 4) was 31 mV below ``vmid``, because its sense gate
 follows ``level3``, which rose to 182 mV above ``vmid``. It carries no
@@ -257,4 +289,4 @@ Not run
   the cells from ``spice/``. The cells that signoff writes into
   ``$SIGNOFF_NETLIST`` give the same mismatched netlist, line for line
   (compared at tt), and its header differs only by ``.option seed=1``.
-* The DVVC offsets at ss and ff.
+* The DVVC offsets by device group at ss and ff.
