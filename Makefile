@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails equalizer-enable band-hold loop-full bench plots clean chgtol pump-seeds
+.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails equalizer-enable band-hold loop-full spread spread-long spread-dvvc bench plots clean chgtol pump-seeds
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -62,6 +62,16 @@ chgtol:
 # pump current over ten fixed mismatch seeds
 pump-seeds:
 	$(PYTHON) -m clockgen.pumpseeds --corner $(CORNER) --jobs 2
+
+# the spread bench with mismatch, its 40-update settling run and the DVVC offsets
+spread:
+	$(PYTHON) -m clockgen.spread --corner $(CORNER)
+
+spread-long:
+	$(PYTHON) -m clockgen.spread --corner $(CORNER) --cases on --updates 40 --out build/spread/long_$(CORNER)
+
+spread-dvvc:
+	$(PYTHON) -m clockgen.spread --corner $(CORNER) --dvvc-offsets --out build/spread/dvvc_$(CORNER)
 
 bench:
 	$(PYTHON) -m clockgen.deck benches/$(B).sp --corner $(CORNER)
