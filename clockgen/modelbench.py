@@ -125,8 +125,8 @@ def read_table(path, names):
     return data
 
 
-def options(shunt=1e12):
-    return (f"option rshunt={shunt:g} itl1=1000 chgtol=1e-19\n"
+def options(shunt=1e12, iterations=1000):
+    return (f"option rshunt={shunt:g} itl1={iterations} chgtol=1e-19\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n")
 
 
@@ -398,8 +398,10 @@ def pump_deck(corner, locks, codes):
             f"vref refsrc 0 pwl({train(ref)})\nrref refsrc ref 1k\ncw_ref ref 0 {{cwire}}\n"
             f"vfb fbsrc 0 pwl({train(fb)})\nrfb fbsrc fb 1k\ncw_fb fb 0 {{cwire}}\n"
             "xpfd ref fb en up upb dn dnb vdd 0 pfd\n")
-    # The pump's operating point needs the 100 GOhm shunt that its own bench uses.
-    control = [".control", options(1e11).strip(), "save i(vforce) v(up) v(dn)"]
+    # The pump's operating point needs the shunt and iterations of its own
+    # bench. At ff, code 8 low in the window fails with 100 GOhm; 1 GOhm
+    # leaks under 0.5 nA from any node, against microamperes of pump current.
+    control = [".control", options(1e9, 3000).strip(), "save i(vforce) v(up) v(dn)"]
     for k, (vlock, code) in enumerate(zip(locks, codes)):
         control += [f"alter vicp{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
         control += [f"alter vforce dc = {vlock:.6f}",
