@@ -3,9 +3,11 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in
 it. They worked concrete cases by hand and reported ten faults, DR1 to
-DR10. A second reading of the plan added R2-1 to R2-3. Each row gives the failing
-case, its severity, the fix and the test or run that covers it, or the part
-of the work that it still waits for.
+DR10. A second reading of the plan added R2-1 to R2-3, and the review of
+the first loop to lock on transistors added R3-1 to R3-5. Each row gives
+the failing case, its severity, the fix and the test or run that covers it,
+or the part of the work that it still waits for. Figures named "CI" come
+from the sign-off run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +26,10 @@ of the work that it still waits for.
      - R = 12 kOhm, C1 = 40 pF and C2 = 1.5 pF in ``lpf``. The pump runs at
        code 5 (13.75 uA at tt) because the ring's Kv came out 1.7 times the
        plan's (below).
-     - Not built yet: the model rows peaking, bandwidth_low and
-       bandwidth_high wait for the phase-domain model.
+     - Model bench rows peaking, bandwidth_low and bandwidth_high at every
+       corner (CI). Peaking stays under 1.4 dB and the bandwidth within
+       3.7 to 4.8 MHz over N = 6, 7 and 8, with the pump code set per band
+       (R3-2).
    * - DR2
      - Bands sized on the tt window have no margin. At ss the window is
        0.265 V wide, a band spans 10.6% against a 10.8% step, and band 0
@@ -59,7 +63,8 @@ of the work that it still waits for.
        step: 4436 s, so the loop bench uses the specification's two runs.
      - ``make loop-full``, recorded in the README. The same run ends with a
        lock error of 47.9 ps, because the equalizer's enable disturbs the
-       loop (DR9), so it does not yet stand in for the two runs.
+       loop (DR9), so it does not yet stand in for the two runs. It was not
+       run again in this round (R3-1).
    * - DR6
      - A binary band search never counts band 0 or band 7, and a 3-count
        cal_fail threshold can fail a covered target.
@@ -90,6 +95,9 @@ of the work that it still waits for.
        peak-to-peak of the five periods falls from 3.84 ps to 0.88 ps
        after 64 updates at tt (6.49 to 1.65 ps at ss, 2.29 to 0.15 ps at
        ff). A 2 ps late pulse moves the five veq apart (avg block bench).
+       Under 10 mV threshold offsets (spread bench, seed spread-a) the
+       DVVCs' own offsets hold the spread over the limit, so row spread is
+       open (see *Period spread with mismatch*).
    * - DR9
      - A leak to a bias turns an offset common to the DVVCs into ring
        frequency, up to 10% at a gain of 20.
@@ -100,28 +108,29 @@ of the work that it still waits for.
        vmid, so the holds and veq rest there before the enable.
      - Equalizer bench: the ring moves by -0.27% when the equalizer comes
        on at tt (+0.07% at ss, -0.54% at ff), and the mean of veq settles
-       -0.5 mV, +1.1 mV and -4.5 mV from vmid. The enable still moves the
-       veq mean by up to 19 mV in single updates, which the loop's
-       ten-cycle run sees as a frequency step. Listed as open.
+       -0.5 mV, +1.1 mV and -4.5 mV from vmid. The enable's step is
+       covered under R3-1.
    * - DR10
      - A ring of 0.8 to 1.4 mW gives 2.8 to 3.75 ps of thermal jitter at tt
        and up to 6.8 ps at ss.
      - major
      - The ring draws about 4 mW at tt and has two-gate tuning devices of
-       135 fins.
-     - Not built yet: the jitter row waits for the phase-domain model.
+       120 fins.
+     - Model bench row jitter at every corner (CI), from .noise at the
+       bias points and the ring's impulse sensitivity function. The ring's
+       share at tt is about 0.6 ps of the 2.5 ps total; the pump and the
+       filter resistor set the rest (*Phase-domain model*).
    * - R2-1
      - A typical die searched at 0.70 V and 25 C with the target between
        two bands sits half a step from the band centre. If the supply falls
        to 0.665 V and the die heats to 125 C, vctrl leaves its window and
        lock is lost.
      - blocker
-     - None yet. The ring moves about 1.3% per 1% of supply, and the window
-       ends move about 10% between the conditions, against 4 to 5% of room.
-       A wider band span with a lower pump code, or a regulated ring
-       supply, would close it.
-     - Band-hold bench (``make band-hold``): least margin -3.1% at tt,
-       -2.6% at ss and -1.8% at ff. Still open and listed.
+     - A slow second tuning path: a coarse tail pair in each ring stage,
+       driven from vctrl through a 4 MOhm and 16 pF low-pass (corner near
+       2.5 kHz) and held at vmid while the band is searched.
+     - Band-hold bench row band_hold at every corner (CI). Before the slow
+       path the least room was -3.1% at tt, -2.6% at ss and -1.8% at ff.
    * - R2-2
      - With vctrl railed and fb slipping one cycle in 357, the running
        count moves by at most 1 in 128 cycles, so lock is declared at the
@@ -135,8 +144,10 @@ of the work that it still waits for.
      - Logic bench: the railed case is never locked and ends in cal_fail
        after two searches (a lock attempt times out after 2048 cycles as a
        loss), a loss 1100 cycles into lock relocks, and a loss 200 cycles
-       into lock ends in cal_fail. The window comparator behind phase_ok
-       is not built yet and is listed.
+       into lock ends in cal_fail. The phase window behind phase_ok flags
+       pulses over 0.998 ns at tt, 1.067 ns at ss and 0.947 ns at ff
+       (``make bench B=phase_window``); it is not yet instanced in the
+       front end, which is listed.
    * - R2-3
      - If the common-mode loop held only veq, a 0.1 ps offset shared by
        the five DVVCs would ramp their integrators together and rail them
@@ -149,29 +160,101 @@ of the work that it still waits for.
        of the five integrators is back within 5 mV of its final value after
        16 updates from 0.1 V and 49 updates from 0.6 V, trim ends at its
        normal value, and the period error after 64 updates is 0.88 ps and
-       1.03 ps, against 0.88 ps from the normal start.
-       The spread bench will repeat the case with mismatch (not built yet).
+       1.03 ps, against 0.88 ps from the normal start. The spread bench
+       repeats the case with mismatch as row spread_rails at every corner
+       (CI), six updates from each rail. The reset of the R3-1 fix keeps
+       trim's path into every integrator.
+
+   * - R3-1
+     - The ten transistor cycles started in lock are not in lock. At tt
+       their phase error runs from 0 to -284 ps while vctrl falls 7 mV,
+       and the 64-cycle run ends at 47.9 ps. The DVVC reset paths load
+       vmid, so vmid, the veq mean and Icp step when eq_en rises.
+     - blocker
+     - The reset joins the five DVVC integrators on a bus under the running
+       common-mode loop, holds the windows closed and takes its divider to
+       the rails, so it no longer loads vmid (failure note *Equalizer: the
+       reset loaded vmid and the enable stepped the veq mean*).
+     - Enable bench (``make equalizer-enable``): vmid steps under 0.001 mV
+       at every corner, the veq mean 0.39 mV at tt, 0.65 mV at ss and 1.9
+       to 2.8 mV at ff. Row short_held at every corner (CI) is still not
+       met: the drift that remains comes from the lock point, which the
+       tuning points place with vctrl on an ideal source (failure note
+       *Loop: the ten cycles started in lock drift after the equalizer
+       fix*). Listed.
+       ``make loop-full`` was not run again.
+   * - R3-2
+     - Threshold offsets move the pump current from 0.41 to 1.58 times
+       nominal, which puts the bandwidth at 1.9 to 8.0 MHz, and ff sits
+       over 6 MHz even without mismatch.
+     - major
+     - Two mirrors of unit cells, each degenerated by resistors of the
+       filter's kind, and a pump code for each band (9, 10, 12, 8, 7, 7, 7
+       and 8 for bands 0 to 7) in the logic's ICP registers.
+     - ``make pump-seeds``: 0.88 to 1.05 times nominal over ten seeds at
+       every corner. Model bench rows bandwidth_low, bandwidth_high and
+       peaking at every corner (CI), with the pump measured at each lock
+       point with its band's code.
+   * - R3-3
+     - R2-1 stays open: a band chosen at 0.70 V and 25 C leaves too little
+       room at the supply and temperature extremes.
+     - blocker
+     - The slow tuning path of R2-1. Its doublet lies at 1.7 to 13.4 kHz
+       and costs 0.09 to 0.15 degrees of phase margin, and the fast-path
+       Kv at lock is within 1% of the former ring (*Band hold and the slow
+       tuning path*).
+     - Row band_hold at every corner (CI).
+   * - R3-4
+     - The settling run shows a static PFD offset of -7.9 ps at tt, and the
+       spur at ss was never measured.
+     - major
+     - Measured apart at tt: the PFD's asymmetry gives about 1.1 ps, the
+       pump's mismatch under 0.01 ps and leakage under 0.06 ps. The rest is
+       most likely the start of the settling run, whose window still holds
+       the filter zero's tail (*Charge pump, bias and loop filter*). A
+       static offset costs -91 dBc per ps at ss.
+     - Row ref_spur at ss waits for steady transistor cycles (R3-1) and is
+       listed.
+   * - R3-5
+     - CI failed its time on a clean clone: the ring bench and the loop
+       bench passed their limits, and CI took 164 minutes of CPU and 45 of
+       wall time.
+     - blocker
+     - Every ngspice run goes through a machine-wide pool of one slot a
+       core. Ring points and loop tuning points run side by side from an
+       oscillating start, the ring carries working copies of its loads, and
+       the pre-run stops at its fb edge (*Simulation runs*).
+     - CI's CPU and wall time, and each bench's time, recorded in the
+       README.
 
 Changes made during design
 --------------------------
 
-These change the plan and have not had an independent review yet, so they
-are listed as open until one is done.
+The changes below were made while the first loop was designed and were
+read in the review of the first loop:
 
-* The ring's bands step 19% and span about 31% (DR2, DR3). Kv is about 0.9
-  times the frequency per volt, so Kv/N is about 115 MHz/V and the pump
-  runs at code 5 in every band.
+* The ring's bands step 19% and span about 31% (DR2, DR3).
 * Each ring stage takes veq through 20 kOhm into 100 fF, because the tail's
   kickback rippled veq by 33 mV and slowed the ring by 2%.
 * ``cp_amp`` trims the down source until the idle branch equals vctrl, so
-  it also removes the pump's up/down mismatch (3.2% worst over ten seeds,
-  against up to 37% with a replica-biased pump).
+  it also removes the pump's up/down mismatch.
 * Averaging circuit n takes the DVVCs of the periods that contain stage
   n+1, and DVVC j compares period j with period j+3. The plan's wiring
   (stage n, period j+1) oscillated with the measured veq sensitivity.
 * The divider's dummy is a working copy of its input inverter, because
   tied-off devices left the operating point singular.
-* While eq_en is low every DVVC output is tied to vmid, and the
-  common-mode loop senses veq at DC and the DVVC outputs near its
-  crossover, because a shorted integrator left veq 20 mV below vmid before
-  the enable.
+* The common-mode loop senses veq at DC and the DVVC outputs near its
+  crossover.
+
+These came with the fixes of R3-1 to R3-3 and have not been read by a
+review yet:
+
+* The equalizer's reset joins the DVVC integrators instead of tying each
+  output to vmid (R3-1).
+* The pump is built from degenerated unit cells, the bias sinks its
+  currents, and each band has its own pump code (R3-2).
+* Each ring stage has a coarse tail pair on a slow path from vctrl, and its
+  vctrl pair has 120 fins in place of 135 (R3-3).
+* The control logic moves band[2:0] from STATUS to a BAND register at 0x2,
+  takes a phase_ok input from the phase window, and counts a lock attempt
+  that gets nowhere in 2048 cycles as a loss.
