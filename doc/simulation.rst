@@ -153,7 +153,10 @@ reset. At tt it found the same fb edge as the former 15 ns pre-run to
 
 ``held_error_ps`` is the largest magnitude of the PFD phase error over the
 ten transistor cycles (row short_held). The figures of the two runs
-recorded under Time per corner are these:
+recorded under Time per corner are below. They were taken before the
+equalizer's reset change, the pump rebuild and the slow tuning path, so
+they show the run times, not the design's figures, which the README gives
+from the sign-off run.
 
 ==================  ===========  ===========  ===========
 Figure              tt           ss           ff
