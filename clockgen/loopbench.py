@@ -671,6 +671,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=STEP_CYCLES)
     parser.add_argument("--candidate", type=float, default=1e-17, help="charge tolerance to compare (chgtol)")
     args = parser.parse_args(argv)
+    sim.PRIORITY = True
     if args.corner:
         corner = sim.Corner.standalone(args.corner, ROOT / "build" / f"loop-{args.bench}" / args.corner, CELLS, LEVELS)
     elif "SIGNOFF_DIR" in os.environ:

@@ -52,6 +52,10 @@ class Corner:
         return f"* {title}\n{self.header}{self.netlist}{levels}{body}.end\n"
 
 
+# set by the loop bench, whose runs may take the kept slots
+PRIORITY = False
+
+
 def slot_count():
     text = os.environ.get("CLOCKGEN_SLOTS")
     if text is None:
@@ -73,6 +77,11 @@ def slot_folder():
     return folder
 
 
+def kept_slots(count):
+    """Slots that only the loop bench may take: three of eight."""
+    return 3 * count // 8
+
+
 @contextlib.contextmanager
 def slot():
     """Hold one of the machine's slots while the block runs.
@@ -80,11 +89,17 @@ def slot():
     Each slot is an flock on its own file, so a bench that dies frees its
     slot with it and no count is ever left stale. Every process on the
     machine that shares the folder shares the slots.
+
+    The loop bench's ten transistor cycles are the longest run of CI and
+    start only after its tuning points, so its process sets PRIORITY and
+    may take the kept slots. Every other bench waits for the rest rather
+    than hold the loop back.
     """
     folder = slot_folder()
     count = slot_count()
+    first = 0 if PRIORITY else kept_slots(count)
     while True:
-        for index in random.sample(range(count), count):
+        for index in random.sample(range(first, count), count - first):
             handle = open(folder / f"slot{index}", "a")
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)

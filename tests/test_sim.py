@@ -1,4 +1,5 @@
 """Slot pool and run checks of clockgen.sim."""
+import contextlib
 import threading
 import time
 
@@ -59,6 +60,20 @@ def test_no_more_holders_than_slots(pool):
         thread.join()
     assert max(peak) == 2
     assert not held
+
+
+def test_other_benches_leave_the_kept_slots_to_the_loop(pool, monkeypatch):
+    monkeypatch.setenv("CLOCKGEN_SLOTS", "8")
+    assert sim.kept_slots(8) == 3 and sim.kept_slots(2) == 0
+    taken = []
+    with contextlib.ExitStack() as stack:
+        for _ in range(5):
+            taken.append(stack.enter_context(sim.slot()))
+        assert min(taken) >= 3
+        monkeypatch.setattr(sim, "PRIORITY", True)
+        for _ in range(3):
+            taken.append(stack.enter_context(sim.slot()))
+    assert sorted(taken) == list(range(8))
 
 
 def test_a_slot_is_free_again_after_an_exception(pool):
