@@ -40,4 +40,146 @@ chosen at start-up holds over supply and temperature. The phase window is
 designed and benched on its own and is not yet instanced in the front end
 (signoff/pending).
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below comes from one CI run (`bash .ci/run` with an empty HOME
+on a clean clone of commit 18b109e, on this 8-core machine), unless the
+Run column names another. "Schematic" means transistors in ngspice,
+"model" the phase-domain model fed by block benches at the same corner.
+Corners are the specification's with every wire load doubled (cwire =
+0.30 fF): tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff
+(0.735 V, -40 C, passives -20%). The unmet rows are listed with their
+reasons in signoff/pending.
+
+| Row | Limit | tt | ss | ff | Run | Kind | Status |
+|---|---|---|---|---|---|---|---|
+| ring_low (lowest ring frequency, MHz) | at most 750 | 395.4 | 249.3 | 700.1 | ring bench | schematic | met |
+| ring_high (highest ring frequency, MHz) | at least 1000 | 1820.8 | 1105.6 | 3161.0 | ring bench | schematic | met |
+| band_overlap (least overlap of neighbouring bands, %) | at least 10 | 31.6 | 13.6 | 36.5 | ring bench | schematic | met |
+| lock_typical, lock_corners (lock error after a 100 ps step, ps) | at most 25 | 15.1 | 14.9 | 11.7 | loop bench, settling run | schematic front end with a behavioural ring and divider fitted to the tuning runs | met |
+| short_count_low, short_count_high (fb edges in ten cycles) | exactly 10 | 10 | 10 | 10 | loop bench, ten transistor cycles | schematic | met |
+| short_correction (pump charge slope, uA) | at least 1 | 9.41 | 10.46 | 13.90 | loop bench, ten transistor cycles | schematic | met |
+| short_held (largest phase error, ps) | at most 25 | 63.0 | 132.6 | 20.4 | loop bench, ten transistor cycles | schematic | not met |
+| step_agreement (model against settling run, % of the step) | at most 20 | 1.96 | 2.00 | 2.81 | loop bench | model and schematic | met |
+| band_hold (least room of a band held over supply and temperature, %) | at least 0 | 7.13 | 9.85 | 5.52 | band-hold bench; ff from `python3 -m clockgen.bandhold --corner ff` on the same circuit, because the CI run ran out of time waiting for the run pool | schematic | met |
+| spread (output period spread, equalizer on, ps) | at most 6 | 6.28 | 8.37 | 3.52 | spread bench, six updates, seed spread-a | schematic | not met |
+| spread_unequalized (equalizer held in reset, ps) | stretch, no limit | 9.84 | 10.29 | 10.45 | spread bench | schematic | measured |
+| spread_rails (integrators started near a rail, ps) | at most 6 | 9.46 | 11.17 | 6.60 | spread bench | schematic | not met |
+| ref_spur (dBc) | at most -35, at ss | | no figure | (-43.9) | loop bench, ten transistor cycles | schematic | open |
+| power (mW) | at most 13, at tt | 4.94 | 3.24 | 7.26 | loop bench, ten transistor cycles | schematic | met |
+| duty_low, duty_high (output duty, %) | 42 to 58 | 47.4 to 48.1 | 48.2 to 49.0 | 46.1 to 48.4 | loop bench, ten transistor cycles | schematic | met |
+| jitter (10 kHz to 62.5 MHz, rms, ps) | at most 5 | 2.49 | 3.18 | 2.01 | model bench; tt from `python3 -m clockgen.modelbench --corner tt` on the same circuit, because the CI run ran out of time waiting for the run pool | model | met |
+| bandwidth_low, bandwidth_high (over N = 6, 7, 8, MHz) | 2.5 to 6 | 3.79 to 3.97 | 3.68 to 3.98 | 3.80 to 4.80 | model bench, tt as above | model | met |
+| peaking (dB) | at most 2 | 0.97 | 0.78 | 1.32 | model bench, tt as above | model | met |
+| cold_start (band search included, us) | stretch, at most 8 | 3.73 | 3.66 | 3.63 | model bench, tt as above | model | met |
+| logic_bench (failed checks of 53) | 0 | 0 | | | logic bench (`make logic`) | control logic in Icarus around the model's plant | met |
+| logic_reset (output bits unknown after reset) | 0 | 0 | | | logic bench, Icarus reset test | control logic | met |
+| flow_routing, flow_setup, flow_hold | | | | | not built | | open |
+
+The spur at ff is shown in brackets because the row is judged at ss only.
+Three planted faults go with the sign-off configuration: a pin slip on the
+band-3 switches of the ring stage, which the ring bench catches through
+band_overlap (-24.6% at tt, `python3 -m clockgen.ringbench --corner tt`
+on a patched copy), a stopped control-logic phase check, which the logic
+bench catches, and an open leg of the pump's up source, which must fail
+bandwidth_low in the model bench (1.41 MHz at tt on a patched copy, run
+with code 7 in every band before the codes were set per band). In the
+recorded CI run the ring and logic faults were caught; the pump fault was
+not judged, because the model bench at tt ran out of time in the same run.
+
+The pump current spreads 0.88 to 1.05 times nominal over ten mismatch
+seeds at every corner (`make pump-seeds`, schematic), against 0.41 to 1.58
+before the pump was rebuilt. The equalizer's reset now moves vmid by under
+0.001 mV when eq_en rises (`make equalizer-enable`). The ten transistor
+cycles still drift out of lock at tt and ss; the cause found so far is the
+lock point, which the tuning points place with vctrl on an ideal source
+(failure note "Loop: the ten cycles started in lock drift after the
+equalizer fix"). The spread rows fail because the DVVCs' own offsets under
+mismatch are several picoseconds ("Period spread with mismatch").
+
+The loop at tt (`python3 -m clockgen.loopbench loop --corner tt`, then
+`clockgen.plots.lock` on its folder): the settling run with its 100 ps step
+and the ten transistor cycles.
+
+![Lock at tt](doc/lock_tt.png)
+
+The ring's tuning curves at tt, from before the slow tuning path was added
+(`make plots` of the first loop, schematic):
+
+![Ring tuning at tt](doc/tuning_tt.png)
+
+The phase noise by source at tt (`python3 -m clockgen.modelbench --plot
+tests/cases/model_params_tt.json doc/phase_noise.png`, model, from the
+parameters written before the pump codes were set per band):
+
+![Phase noise at tt](doc/phase_noise.png)
+
+## CI time
+
+The recorded CI run took 31 min 26 s of wall time and 11,103 s (185 min)
+of CPU on 8 cores. The loop bench took 22.9 min (tt), 21.7 min (ss) and
+26.5 min (ff) of its 45, the spread bench 7.3 to 16.0 min of its 25, the
+model bench 5.4 and 6.8 min at ss and ff, the ring bench under 2 min and
+the faults 4.7 min. So CI is over its 30 minutes, the loop bench at ff is
+over half of its limit, and the model bench at tt (12 min) and the
+band-hold bench at ff (6 min) ran out of time while their runs waited for
+the pool. Two changes followed that run and have not had a whole CI run of
+their own: three of the pool's eight slots are now kept for the loop
+bench, whose ten transistor cycles are the longest run, so that its tuning
+points no longer queue behind the other benches (they waited 8 to 9 min in
+that run, against 1.5 min alone); and the model and band-hold benches got
+30 and 20 minutes, because alone they take 3 to 4 and under 2 minutes a
+corner but wait for slots in CI. The whole transistor loop over 64 cycles
+(`make loop-full`) was not run again in this round; its last record is
+47.9 ps after 4436 s of CPU at tt, before the equalizer's reset change.
+
+## Set-up and use
+
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`,
+Python 3.11 with the packages in requirements.txt (NumPy, SciPy, cocotb,
+pytest, Matplotlib), Icarus Verilog for the logic bench, and `signoff`, the
+sign-off tool that the project relies on. `.ci/run` installs Icarus with
+apt where it is missing, then runs `make test`:
+
+    make lock     # the loop bench at tt: tuning, settling run and transistor run, with its figures
+    make test     # the pytest cases, then signoff run on the configuration (CI runs this)
+
+`signoff run signoff/clockgen.toml` ends with one verdict line, and only
+SIGNOFF PASS is signed off. Until every row is built and met the verdict is
+SIGNOFF OPEN, and signoff/pending, which `make test` prints first, lists
+everything that is still open with its figure and reason.
+
+Every ngspice run goes through one pool of slots, one a core on the
+machine (*Simulation runs*), so the benches of all three corners share the
+cores without crowding them. `CLOCKGEN_SLOTS` sets another count.
+
+Other targets:
+
+| Target | Runs |
+|---|---|
+| `make ring CORNER=ss` | the ring bench at one corner |
+| `make loop CORNER=ff` | the loop bench at one corner |
+| `make model CORNER=ss` | the model bench at one corner |
+| `make model-params` | the model bench at every corner, writing tests/cases/model_params_*.json |
+| `make logic` | the control logic's reset test and cocotb bench |
+| `make band-hold CORNER=tt` | the band-hold bench at one corner |
+| `make spread CORNER=tt` | the spread bench with mismatch at one corner |
+| `make spread-long`, `make spread-dvvc` | the spread bench's 40-update run, and the DVVC offsets under mismatch |
+| `make pump-seeds CORNER=tt` | the pump current over ten named mismatch seeds |
+| `make equalizer`, `make equalizer-rails`, `make equalizer-enable` | the equalizer bench, its rail starts, and the reset and enable |
+| `make chgtol` | the loop's transistor runs at chgtol 1e-19 and 1e-17 |
+| `make loop-full` | the whole transistor loop for 64 reference cycles, with its CPU time |
+| `make bench B=phase_window CORNER=tt` | any block bench in benches/ |
+| `make plots` | the PNG plots in doc/ |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| spice/ | one subcircuit a block, and the levels ring, mult, equalizer and clockgen |
+| benches/ | ngspice benches, one a block |
+| rtl/ | the control logic in SystemVerilog, one module a file |
+| clockgen/ | the bench scripts (ring, loop, model, band hold, spread, logic, pump seeds), the phase-domain model, the run pool and measurement code |
+| tests/ | pytest cases, the logic's tests in tests/logic/, inputs and planted faults in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | block ports, design notes, the review's findings and design failures |
