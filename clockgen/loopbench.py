@@ -45,9 +45,10 @@ JUDGED_CYCLES = 16
 
 # transistor runs
 ENABLE_AT = 1e-9
-FIRST_EDGE_AFTER = 4e-9
-PRE_STOP = 15e-9
-PROBE_EDGE = 1e-9
+PRE_UPDATES = 3
+PRE_SAVED = 2.5 * TREF
+PROBE_EDGE = 0.5e-9
+MIN_LEAD = 2.5e-9
 SHORT_CYCLES = 10
 MAX_STEP = 4e-12
 MIN_ERROR_SPREAD = 2e-12
@@ -78,14 +79,19 @@ def signal(data, name):
     return data[name]
 
 
-def control(stop, max_step, vectors, chgtol=CHGTOL, breaks=""):
-    """Transient with uic and its waves; breaks are ngspice lines that stop and resume it."""
+def control(stop, max_step, vectors, chgtol=CHGTOL):
+    """Transient from the .ic node voltages, and its waves.
+
+    The run starts from an operating point with every .ic node held, not
+    with uic. The device models' internal nodes have no name that .ic can
+    set, and uic starts them at 0 V, which moved vctrl by about 1 mV in the
+    first 50 ps of a restarted whole deck.
+    """
     names = " ".join(vectors)
     return (".control\n"
             f"option rshunt={TRAN_SHUNT:g} chgtol={chgtol:g}\n"
             f"save {names}\n"
-            f"tran 1p {stop:.12g} 0 {max_step:.6g} uic\n"
-            + breaks +
+            f"tran 1p {stop:.12g} 0 {max_step:.6g}\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"wrdata wave.txt {names}\n"
             ".endc\n")
@@ -97,7 +103,7 @@ def initial_state(corner, name, body, clamps):
     The dynamic TSPC nodes and the equalizer's capacitors float at DC, so the
     operating point needs a leak on every node. That leak would discharge
     those nodes in the transient, so the transient starts from these values
-    with uic and a far smaller leak. The ring is held by one phase pair,
+    held and a far smaller leak. The ring is held by one phase pair,
     which also breaks its metastable operating point.
     """
     held = " ".join(f"v({node})={value:.6f}" for node, value in clamps.items())
@@ -220,6 +226,12 @@ def tune_points(corner, phases, points):
             sum(cpu for _, cpu in results))
 
 
+def lock_guess(corner, at_mid, target):
+    """The band nearest the target, and the lock voltage that its count and the usual gain predict."""
+    band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
+    return band, corner.vdd / 2 + (target - at_mid[band]) / (KV_PER_HZ * at_mid[band])
+
+
 def tuning_curve(corner, phases, at_mid, target):
     """Measure the curve of the band nearest the target around lock.
 
@@ -235,10 +247,8 @@ def tuning_curve(corner, phases, at_mid, target):
     vdd = corner.vdd
     low, mid, high = 0.2, vdd / 2, vdd - 0.2
     half_window = ringbench.WINDOW_RATIO ** 0.5
-    band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
-
+    band, guess = lock_guess(corner, at_mid, target)
     period = 1 / at_mid[band]
-    guess = mid + (target - at_mid[band]) / (KV_PER_HZ * at_mid[band])
     near = [min(high, max(low, guess + k * NEAR_STEP)) for k in (-1.5, -0.5, 0.5, 1.5)]
     points = [(band, low, "low", DIVIDE, period * half_window),
               (band, high, "high", DIVIDE, period / half_window)]
@@ -341,9 +351,13 @@ def settle(corner, band, curve, target, chgtol=CHGTOL, name="settle", step_cycle
 
 # transistor runs
 
-def transistor_body(corner, band, ref_wave, cp_en_at=None):
+def transistor_body(corner, band, ref_wave, cp_en_at=None, enabled=False):
+    """The whole deck; eq_en rises at ENABLE_AT, or is high throughout once enabled."""
     vdd = corner.vdd
-    eq_en = f"veqen eq_en 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {vdd})\n"
+    if enabled:
+        eq_en = f"veqen eq_en 0 {vdd}\n"
+    else:
+        eq_en = f"veqen eq_en 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {vdd})\n"
     return (front_body(vdd, band, cp_en_at) + eq_en + thermometer(band, vdd) + nsel_sources(vdd) +
             f"vref refsrc 0 {ref_wave}\n"
             "xcg ref fb clkout nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 "
@@ -351,68 +365,84 @@ def transistor_body(corner, band, ref_wave, cp_en_at=None):
             f"cspine clkout 0 {SPINE_LOAD}\n")
 
 
-def locked_start(corner, band, filter_state, phases, name):
-    """Operating point with the filter at its locked state and the ring in oscillation."""
-    held = held_nodes(corner.vdd, "xcg.xosc.", phases, filter_state)
-    state = initial_state(corner, name, transistor_body(corner, band, "0"), held)
-    return start_from(state, held)
+def open_prerun(corner, band, vstart, phases):
+    """Whole deck with the pump off, the filter started at vstart, through PRE_UPDATES equalizer updates.
 
-
-def first_fb_edge(corner, band, filter_state, phases):
-    """Pre-run: when fb first rises after FIRST_EDGE_AFTER, and how late the reference reaches the PFD.
-
-    The run stops at that fb edge. The probe edge of the reference comes
-    first, while cp_en still holds the PFD in reset, so it cannot disturb
-    the loop.
+    The filter floats, so vctrl takes the charge that the starting ring
+    moves through its tuning gates, and the equalizer runs its first
+    updates as it does once enabled. The ring frequency over the last fb
+    period is what the whole deck gives at this vctrl. Only the last
+    PRE_SAVED of the run is kept, and the node voltages at its end start the
+    short run. The reference's probe edge comes while cp_en holds the PFD in
+    reset, so it cannot disturb the loop.
     """
     vdd = corner.vdd
-    start = locked_start(corner, band, filter_state, phases, "prerun")
-    wave = f"pwl({pulse_train([PROBE_EDGE], vdd)})"
-    half = vdd / 2
-    # Stopped at FIRST_EDGE_AFTER, the run goes on until fb is low, then
-    # until it rises. Each stop must be deleted before the run resumes.
-    breaks = ("delete all\n"
-              "let fb_now = v(fb)[length(time) - 1]\n"
-              f"if fb_now > {half:g}\n"
-              f"  stop when v(fb) < {half:g}\n"
-              "  resume\n"
-              "  delete all\n"
-              "end\n"
-              f"stop when v(fb) > {half:g}\n"
-              "resume\n")
-    body = transistor_body(corner, band, wave) + start + \
-        f".control\nstop when time > {FIRST_EDGE_AFTER:g}\n.endc\n" + \
-        control(PRE_STOP, MAX_STEP, ["v(ref)", "v(fb)"], breaks=breaks)
-    folder, cpu = ngspice(corner, "prerun", corner.deck("transistor pre-run", body))
+    held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": vstart, "n1": vstart})
+    state = initial_state(corner, "prerun", transistor_body(corner, band, "0"), held)
+    nodes = sorted(state)
+    stop = ENABLE_AT + (PRE_UPDATES + 0.5) * TREF
+    saved_from = stop - PRE_SAVED
+    wave = f"pwl({pulse_train([saved_from + PROBE_EDGE], vdd)})"
+    body = (transistor_body(corner, band, wave) + start_from(state, held) +
+            ".control\n"
+            f"option rshunt={TRAN_SHUNT:g} chgtol={CHGTOL:g}\n"
+            f"tran 1p {stop:.12g} {saved_from:.12g} {MAX_STEP:.6g}\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+            "wrdata wave.txt v(ref) v(fb) v(xcg.vctrl)\n"
+            + sim.state_lines(nodes) +
+            ".endc\n")
+    folder, cpu = ngspice(corner, "prerun", corner.deck("transistor pre-run, pump off", body))
+    end = sim.printed_state(folder, stop, nodes)
     data = waveform.read_wrdata(folder / sim.WAVE)
     t, fb = signal(data, "v(fb)")
     _, ref = signal(data, "v(ref)")
-    rises = waveform.crossings(t, fb, half, "rise")
-    rises = rises[rises > FIRST_EDGE_AFTER]
-    if not len(rises):
-        raise SimulationError(f"fb never rose after {FIRST_EDGE_AFTER * 1e9:g} ns in the pre-run "
-                              f"(it ran to {t[-1] * 1e9:.3f} ns)")
-    ref_rises = waveform.crossings(t, ref, half, "rise")
+    rises = waveform.crossings(t, fb, vdd / 2, "rise")
+    if len(rises) < 2:
+        raise SimulationError(f"fb rose {len(rises)} times in the last {PRE_SAVED * 1e9:g} ns of the pre-run")
+    ref_rises = waveform.crossings(t, ref, vdd / 2, "rise")
     if not len(ref_rises):
         raise SimulationError("the reference probe edge never reached the PFD")
-    return {"fb_first": float(rises[0]), "ref_delay": float(ref_rises[0] - PROBE_EDGE), "cpu_s": cpu,
-            "stop": float(t[-1])}
+    period = float(rises[-1] - rises[-2])
+    return {"state": end, "stop": stop, "fb_last": float(rises[-1]), "fb_period": period,
+            "frequency": DIVIDE / period, "vstart": vstart,
+            "ref_delay": float(ref_rises[0] - saved_from - PROBE_EDGE), "cpu_s": cpu}
 
 
-def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_error, chgtol=CHGTOL,
+def locked_start(probe, curve, target):
+    """The pre-run's end state with vctrl and n1 moved to the target, and when fb will next rise.
+
+    The whole deck runs at a frequency that the tuning curve puts at some
+    other vctrl, because its vctrl sits on the filter and its equalizer
+    runs. Both filter nodes move by the step along the curve from that
+    frequency to the target, which keeps the charge already on C2. Once
+    moved, the ring runs at the target with the same share of its divider
+    cycle left.
+    """
+    step = invert(curve, target) - invert(curve, probe["frequency"])
+    state = dict(probe["state"])
+    for node in ("xcg.vctrl", "xcg.xfront.xlpf.n1"):
+        state[node] += step
+    left = (probe["fb_last"] + probe["fb_period"] - probe["stop"]) / probe["fb_period"]
+    period = DIVIDE / target
+    fb_next = left * period
+    while fb_next < MIN_LEAD:
+        fb_next += period
+    return start_from(state, {}), fb_next, step
+
+
+def transistor_run(corner, band, start, fb_next, ref_delay, cycles, name, phase_error, chgtol=CHGTOL,
                    started=None):
-    """The whole deck from the locked state, with its first fb edge phase_error late."""
+    """The whole deck from a locked start, whose next fb edge at fb_next comes phase_error late."""
     vdd = corner.vdd
-    initial = locked_start(corner, band, locked, phases, f"{name}_start")
-    first = probe["fb_first"] - phase_error - probe["ref_delay"]
+    first = fb_next - phase_error - ref_delay
     edges = [first + k * TREF for k in range(cycles + 1)]
     stop = edges[-1] + 0.5e-9
     vectors = ["v(ref)", "v(fb)", "v(clkout)", "v(xcg.vctrl)", "v(xcg.xfront.xlpf.n1)", "i(vdd)"]
     vectors += [f"v(xcg.xosc.veq{n})" for n in range(5)]
     # The pump is enabled after the fb edge before the first reference edge,
     # so that edge cannot start a down pulse.
-    body = transistor_body(corner, band, f"pwl({pulse_train(edges, vdd)})", first - 1e-9) + initial + \
-        control(stop, MAX_STEP, vectors, chgtol)
+    body = transistor_body(corner, band, f"pwl({pulse_train(edges, vdd)})", first - 1e-9, enabled=True) + \
+        start + control(stop, MAX_STEP, vectors, chgtol)
     began = time.time()
     data, cpu = ngspice(corner, name, corner.deck(f"transistor loop, {cycles} reference cycles", body), stop,
                         started)
@@ -426,7 +456,7 @@ def transistor_run(corner, band, locked, phases, probe, cycles, name, phase_erro
     _, supply = signal(data, "i(vdd)")
     ref_edges = waveform.crossings(t, ref, vdd / 2, "rise")[:cycles]
     fb_edges = waveform.crossings(t, fb, vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > FIRST_EDGE_AFTER]
+    fb_edges = fb_edges[fb_edges > first - TREF / 2]
     window = (ref_edges[0], ref_edges[0] + cycles * TREF)
     errors = measure.pfd_phase_error(ref_edges, fb_edges)
     in_window = fb_edges[(fb_edges > window[0] - TREF / 2) & (fb_edges < window[1] - TREF / 2)]
@@ -474,33 +504,39 @@ def figure(name, value):
 
 
 def lock_in(corner, target):
-    """Tuning points, then the settling run up to its step beside the transistor pre-run.
+    """Band counts, then the transistor pre-run beside the tuning points and the settling run up to its step.
 
-    The pre-run holds the filter at the lock voltage of the tuning fit, since
-    the locked state is not known yet. At tt the two differed by 7 uV, far
-    too little to move the first fb edge. The whole settling run is left to
-    go beside the transistor runs.
+    The pre-run starts the filter at the lock voltage that the band count
+    predicts, since the tuning curve is not known yet. The whole settling
+    run is left to go beside the transistor runs.
     """
     began = time.time()
     phases, at_mid, ring_cpu = band_counts(corner)
-    band, curve, tune_cpu = tuning_curve(corner, phases, at_mid, target)
+    band, guess = lock_guess(corner, at_mid, target)
+    guess = min(corner.vdd - 0.2, max(0.2, guess))
+
+    def curve_and_lock():
+        band, curve, tune_cpu = tuning_curve(corner, phases, at_mid, target)
+        return band, curve, tune_cpu, settle(corner, band, curve, target, name="locked", step_cycles=0)
+
+    (band, curve, tune_cpu, locked), probe = sim.together([
+        curve_and_lock, lambda: open_prerun(corner, band, guess, phases)])
+    vlock = invert(curve, target)
+    start, fb_next, step = locked_start(probe, curve, target)
     note(f"run tuning: band {band} chosen from counts at vmid on the ring's working-copy loads, "
          + ", ".join(f"band {b} {f / 1e6:.2f} MHz" for b, f in sorted(at_mid.items())))
     note("run tuning: " + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in sorted(curve.items())))
-    note(f"run tuning: {len(at_mid) + len(curve)} points, CPU {ring_cpu + tune_cpu:.0f} s, "
-         f"wall {time.time() - began:.0f} s")
-
-    began = time.time()
-    vlock = invert(curve, target)
-    locked, probe = sim.together([
-        lambda: settle(corner, band, curve, target, name="locked", step_cycles=0),
-        lambda: first_fb_edge(corner, band, {"vctrl": vlock, "n1": vlock}, phases)])
-    note(f"run locked (the settling run up to its step) and pre-run side by side: CPU {locked['cpu_s']:.0f} s "
-         f"and {probe['cpu_s']:.0f} s, wall {time.time() - began:.0f} s; first fb edge at "
-         f"{probe['fb_first'] * 1e9:.4f} ns, pre-run stopped at {probe['stop'] * 1e9:.3f} ns, reference delay "
-         f"{probe['ref_delay'] * 1e12:.1f} ps, locked vctrl {(locked['state']['vctrl'] - vlock) * 1e3:+.3f} mV "
-         "from the fit")
-    return band, curve, phases, locked, probe
+    note(f"run tuning: {len(at_mid) + len(curve)} points, CPU {ring_cpu + tune_cpu:.0f} s")
+    note(f"run locked (the settling run up to its step): CPU {locked['cpu_s']:.0f} s, locked vctrl "
+         f"{(locked['state']['vctrl'] - vlock) * 1e3:+.3f} mV from the fit, static offset "
+         f"{locked['static_offset_ps']:.2f} ps")
+    note(f"run prerun (every block on transistors, pump off, {PRE_UPDATES} equalizer updates, filter "
+         f"started at {guess:.4f} V from the band count): ring at {probe['frequency'] / 1e6:.3f} MHz over "
+         f"the last fb period, so vctrl and n1 move {step * 1e3:+.3f} mV for the short run, whose next "
+         f"fb edge is due {fb_next * 1e9:.4f} ns after its start; reference delay "
+         f"{probe['ref_delay'] * 1e12:.1f} ps, CPU {probe['cpu_s']:.0f} s; all of the above in "
+         f"{time.time() - began:.0f} s of wall time")
+    return band, curve, locked, probe, start, fb_next
 
 
 def settle_note(settled, locked):
@@ -529,7 +565,7 @@ def step_agreement(corner, band, curve, settled):
 
 def run_loop(corner):
     target = DIVIDE * FREF
-    band, curve, phases, locked, probe = lock_in(corner, target)
+    band, curve, locked, probe, start, fb_next = lock_in(corner, target)
 
     # In lock, the first fb edge carries the settling run's static offset. The
     # short run is the longest, so the whole settling run waits until it holds
@@ -538,7 +574,7 @@ def run_loop(corner):
 
     def short_run():
         try:
-            return transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
+            return transistor_run(corner, band, start, fb_next, probe["ref_delay"], SHORT_CYCLES, "short",
                                   locked["static_offset_ps"] * 1e-12, started=started)
         finally:
             started.set()
@@ -597,10 +633,10 @@ def held_error(errors):
 def run_full(corner, cycles):
     """The whole transistor deck over the full run, with its CPU time."""
     target = DIVIDE * FREF
-    band, curve, phases, locked, probe = lock_in(corner, target)
+    band, curve, locked, probe, start, fb_next = lock_in(corner, target)
     settled, result = sim.together([
         lambda: settle(corner, band, curve, target),
-        lambda: transistor_run(corner, band, locked["state"], phases, probe, cycles, "full",
+        lambda: transistor_run(corner, band, start, fb_next, probe["ref_delay"], cycles, "full",
                                locked["static_offset_ps"] * 1e-12 + PHASE_STEP)])
     errors = result["errors"]
     summary = {
@@ -638,14 +674,14 @@ def run_chgtol(corner, candidate):
     same locked state and pre-run.
     """
     target = DIVIDE * FREF
-    band, curve, phases, locked, probe = lock_in(corner, target)
+    band, curve, locked, probe, start, fb_next = lock_in(corner, target)
     phase_error = locked["static_offset_ps"] * 1e-12
     settled, trial_settle, reference, trial = sim.together([
         lambda: settle(corner, band, curve, target),
         lambda: settle(corner, band, curve, target, candidate, "settle_candidate"),
-        lambda: transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES, "short",
+        lambda: transistor_run(corner, band, start, fb_next, probe["ref_delay"], SHORT_CYCLES, "short",
                                phase_error),
-        lambda: transistor_run(corner, band, locked["state"], phases, probe, SHORT_CYCLES,
+        lambda: transistor_run(corner, band, start, fb_next, probe["ref_delay"], SHORT_CYCLES,
                                "short_candidate", phase_error, candidate)])
 
     rows = {"chgtol": (CHGTOL, candidate),

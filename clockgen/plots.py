@@ -55,7 +55,7 @@ def lock(folder):
         _, fb = data["v(fb)"]
         rises = waveform.crossings(t, ref, vdd / 2)
         fb_rises = waveform.crossings(t, fb, vdd / 2)
-        fb_rises = fb_rises[fb_rises > loopbench.FIRST_EDGE_AFTER if name == "short" else fb_rises > 0]
+        fb_rises = fb_rises[fb_rises > rises[0] - loopbench.TREF / 2]
         errors = measure.pfd_phase_error(rises[:-1], fb_rises)
         top.plot(rises[:-1] * 1e9, errors * 1e12, marker=".", label=label)
         key = "v(vctrl)" if name == "settle" else "v(xcg.vctrl)"

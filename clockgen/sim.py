@@ -4,6 +4,7 @@ import fcntl
 import os
 import pathlib
 import random
+import re
 import subprocess
 import tempfile
 import threading
@@ -206,6 +207,32 @@ def node_voltages(path, row=0):
         state[node.lower()] = value
     if not state:
         raise SimulationError(f"{path}: the file holds no node voltages")
+    return state
+
+
+def state_lines(nodes):
+    """Control lines that print each node's voltage at the last time point of a transient."""
+    lines = ["set numdgt=12", "let last = length(time) - 1", "print time[last]"]
+    lines += [f"print v({node})[last]" for node in nodes]
+    return "\n".join(lines) + "\n"
+
+
+def printed_state(folder, stop, nodes):
+    """Node voltages that state_lines printed into run.log, checked for the stop time and every node."""
+    log = (pathlib.Path(folder) / "run.log").read_text(errors="replace")
+    end = re.search(r"^time\[last\] = (\S+)$", log, re.M)
+    if end is None or float(end.group(1)) < stop * (1 - 1e-6):
+        reached = "nothing" if end is None else f"{float(end.group(1)) * 1e9:.3f} ns"
+        raise SimulationError(f"{folder}: reached {reached} of {stop * 1e9:.3f} ns")
+    found = dict(re.findall(r"^v\((\S+)\)\[last\] = (\S+)$", log, re.M))
+    state = {}
+    for node in nodes:
+        if node not in found:
+            raise SimulationError(f"{folder}: no final value of {node}")
+        value = float(found[node])
+        if value != value or abs(value) == float("inf"):
+            raise SimulationError(f"{folder}: {node} ends at {found[node]}")
+        state[node] = value
     return state
 
 

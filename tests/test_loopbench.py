@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from clockgen.loopbench import (SimulationError, control, held_error, held_nodes, invert, pump_gain,
-                                snapshot)
+from clockgen.loopbench import (SimulationError, control, held_error, held_nodes, invert, locked_start,
+                                pump_gain, snapshot)
 
 PS = 1e-12
 FC = 1e-15
@@ -102,11 +102,35 @@ def test_snapshot_rejects_bad_files(tmp_path, body):
         snapshot(write(tmp_path / "op.txt", body))
 
 
-# pre-run
+# transient
 
-def test_breaks_follow_the_transient():
-    text = control(15e-9, 4e-12, ["v(fb)"], breaks="delete all\nresume\n")
+def test_transient_starts_from_held_nodes():
+    text = control(15e-9, 4e-12, ["v(fb)"])
     lines = text.splitlines()
-    assert lines.index("delete all") == lines.index("tran 1p 1.5e-08 0 4e-12 uic") + 1
-    assert lines.index("resume") < next(k for k, line in enumerate(lines) if line.startswith("wrdata"))
+    assert "tran 1p 1.5e-08 0 4e-12" in lines
+    assert "uic" not in text
+    assert lines.index("tran 1p 1.5e-08 0 4e-12") < next(k for k, line in enumerate(lines)
+                                                          if line.startswith("wrdata"))
     assert "chgtol=1e-19" in text
+
+
+# locked start
+
+def test_locked_start_moves_both_filter_nodes_along_the_curve():
+    curve = {0.38: 980e6, 0.40: 1000e6, 0.42: 1020e6}
+    probe = {"state": {"xcg.vctrl": 0.401, "xcg.xfront.xlpf.n1": 0.4005, "xcg.xosc.ph0": 0.7},
+             "frequency": 1002e6, "fb_last": 20e-9, "fb_period": 7.99e-9, "stop": 25e-9}
+    start, fb_next, step = locked_start(probe, curve, 1000e6)
+    assert step == pytest.approx(-0.002, abs=1e-9)
+    assert ".ic v(xcg.vctrl)=3.990000e-01" in start
+    assert ".ic v(xcg.xfront.xlpf.n1)=3.985000e-01" in start
+    assert ".ic v(xcg.xosc.ph0)=7.000000e-01" in start
+    assert fb_next == pytest.approx((27.99e-9 - 25e-9) / 7.99e-9 * 8e-9)
+
+
+def test_locked_start_leaves_room_before_the_next_fb_edge():
+    curve = {0.38: 980e6, 0.42: 1020e6}
+    probe = {"state": {"xcg.vctrl": 0.4, "xcg.xfront.xlpf.n1": 0.4}, "frequency": 1000e6,
+             "fb_last": 24e-9, "fb_period": 8e-9, "stop": 31e-9}
+    _, fb_next, _ = locked_start(probe, curve, 1000e6)
+    assert fb_next == pytest.approx(9e-9)
