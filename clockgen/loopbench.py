@@ -569,7 +569,8 @@ def run_loop(corner):
 
     # In lock, the first fb edge carries the settling run's static offset. The
     # short run is the longest, so the whole settling run waits until it holds
-    # its slot and never takes the last free one from it.
+    # its slot, and it and the model's pump run leave the kept slots to the
+    # other corners' pre-runs and short runs.
     started = threading.Event()
 
     def short_run():
@@ -579,11 +580,16 @@ def run_loop(corner):
         finally:
             started.set()
 
-    settled, short = sim.together([lambda: started.wait() and settle(corner, band, curve, target), short_run])
+    def settle_and_model():
+        started.wait()
+        with sim.yielding():
+            settled = settle(corner, band, curve, target)
+            return settled, step_agreement(corner, band, curve, settled)
+
+    (settled, (params, agreement, predicted)), short = sim.together([settle_and_model, short_run])
     settle_note(settled, locked)
     note(f"lock_error_ps from run settle, last {JUDGED_CYCLES} of {STEP_CYCLES} cycles after the step")
     figure("lock_error_ps", settled["lock_error_ps"])
-    params, agreement, predicted = step_agreement(corner, band, curve, settled)
     note(f"run step_pump: Icp {params['icp_a'] * 1e6:.2f} uA at lock (code {model.PUMP_CODES[band]}), "
          "model errors " + " ".join(f"{e * 1e12:.1f}" for e in predicted[::8]) + " ps every 8 cycles")
     note("step_agree_pct from run settle against the phase-domain model, static offset taken off")
@@ -634,8 +640,12 @@ def run_full(corner, cycles):
     """The whole transistor deck over the full run, with its CPU time."""
     target = DIVIDE * FREF
     band, curve, locked, probe, start, fb_next = lock_in(corner, target)
+    def settle_yielding():
+        with sim.yielding():
+            return settle(corner, band, curve, target)
+
     settled, result = sim.together([
-        lambda: settle(corner, band, curve, target),
+        settle_yielding,
         lambda: transistor_run(corner, band, start, fb_next, probe["ref_delay"], cycles, "full",
                                locked["static_offset_ps"] * 1e-12 + PHASE_STEP)])
     errors = result["errors"]

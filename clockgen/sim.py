@@ -55,6 +55,7 @@ class Corner:
 
 # set by the loop bench, whose runs may take the kept slots
 PRIORITY = False
+_thread = threading.local()
 
 
 def slot_count():
@@ -78,6 +79,20 @@ def slot_folder():
     return folder
 
 
+@contextlib.contextmanager
+def yielding():
+    """Runs started in this thread leave the kept slots to the bench's critical runs."""
+    before = getattr(_thread, "priority", None)
+    _thread.priority = False
+    try:
+        yield
+    finally:
+        if before is None:
+            del _thread.priority
+        else:
+            _thread.priority = before
+
+
 def kept_slots(count):
     """Slots that only the loop bench may take: three of eight."""
     return 3 * count // 8
@@ -94,11 +109,12 @@ def slot():
     The loop bench's ten transistor cycles are the longest run of CI and
     start only after its tuning points, so its process sets PRIORITY and
     may take the kept slots. Every other bench waits for the rest rather
-    than hold the loop back.
+    than hold the loop back, and so do the loop bench's own runs that
+    nothing waits for, which it starts under yielding().
     """
     folder = slot_folder()
     count = slot_count()
-    first = 0 if PRIORITY else kept_slots(count)
+    first = 0 if getattr(_thread, "priority", PRIORITY) else kept_slots(count)
     while True:
         for index in random.sample(range(first, count), count - first):
             handle = open(folder / f"slot{index}", "a")

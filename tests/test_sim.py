@@ -76,6 +76,20 @@ def test_other_benches_leave_the_kept_slots_to_the_loop(pool, monkeypatch):
     assert sorted(taken) == list(range(8))
 
 
+def test_yielding_runs_of_the_loop_leave_the_kept_slots(pool, monkeypatch):
+    monkeypatch.setenv("CLOCKGEN_SLOTS", "8")
+    monkeypatch.setattr(sim, "PRIORITY", True)
+    taken = []
+    with contextlib.ExitStack() as stack:
+        with sim.yielding():
+            for _ in range(5):
+                taken.append(stack.enter_context(sim.slot()))
+        assert min(taken) >= 3
+        for _ in range(3):
+            taken.append(stack.enter_context(sim.slot()))
+    assert sorted(taken) == list(range(8))
+
+
 def test_a_slot_is_free_again_after_an_exception(pool):
     with pytest.raises(KeyError):
         with sim.slot():
