@@ -174,15 +174,19 @@ from the sign-off run recorded in the README.
      - The reset joins the five DVVC integrators on a bus under the running
        common-mode loop, holds the windows closed and takes its divider to
        the rails, so it no longer loads vmid (failure note *Equalizer: the
-       reset loaded vmid and the enable stepped the veq mean*).
+       reset loaded vmid and the enable stepped the veq mean*). The loop
+       bench starts the ten cycles from an open-loop pre-run of the whole
+       deck, three equalizer updates long, with the filter moved along the
+       tuning curve to the target, and every transient starts from held
+       nodes instead of ``uic``, whose start of the models' internal nodes
+       at 0 V kicked vctrl by 1.2 mV (*Simulation runs*).
      - Enable bench (``make equalizer-enable``): vmid steps under 0.001 mV
-       at every corner, the veq mean 0.39 mV at tt, 0.65 mV at ss and 1.9
-       to 2.8 mV at ff. Row short_held at every corner (CI) is still not
-       met: the drift that remains comes from the lock point, which the
-       tuning points place with vctrl on an ideal source (failure note
-       *Loop: the ten cycles started in lock drift after the equalizer
-       fix*). Listed.
-       ``make loop-full`` was not run again.
+       at every corner. Row short_held at every corner (CI) is met at ff
+       only: with the ring running, the mean of veq[4:0] still moves after
+       the enable (-9 mV at ss) and the equalizer is still settling when
+       the ten cycles start (failure note *Loop: the ten cycles started in
+       lock drift after the equalizer fix*). Listed. ``make loop-full`` at
+       tt is recorded in the README.
    * - R3-2
      - Threshold offsets move the pump current from 0.41 to 1.58 times
        nominal, which puts the bandwidth at 1.9 to 8.0 MHz, and ff sits

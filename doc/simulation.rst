@@ -112,27 +112,53 @@ The loop bench (``make loop``, or ``python3 -m clockgen.loopbench loop
 1. One kick of the ring on its working copies, as in the ring bench, and
    from its state all eight bands at ``vmid``, side by side. These counts
    only choose the band nearest 1 GHz, so the cheaper deck serves.
-2. Six points of the chosen band on the whole oscillator core, side by
-   side: both ends of the window and four points 15 mV apart around the
-   lock voltage that the band count and a gain of one f per volt predict
-   (993 MHz/V was measured at the 1 GHz lock at tt). The lock then falls
-   between two points at most 15 mV apart, where the curve is straight to
-   far better than the 0.3 mV that the settling run needs. Only if it does
-   not are secant points added, one at a time.
-3. The behavioural settling run up to its 100 ps step, which gives the
-   locked state of the filter and the static phase offset, beside the
-   transistor pre-run. The pre-run finds the first fb edge after 4 ns and
-   the reference's delay to the PFD, and it stops at that fb edge.
-4. The ten transistor reference cycles started in lock, beside the whole
-   settling run that gives ``lock_error_ps``.
+2. Side by side, the transistor pre-run and the tuning points of the
+   chosen band followed by the behavioural settling run up to its 100 ps
+   step. The tuning points are both ends of the window and four points
+   15 mV apart around the lock voltage that the band count and a gain of
+   one f per volt predict, so the lock falls between two points at most
+   15 mV apart, where the curve is straight to far better than the 0.3 mV
+   that the settling run needs. Only if it does not are secant points
+   added, one at a time. The settling run up to its step gives the static
+   phase offset.
+3. The ten transistor reference cycles started in lock, beside the whole
+   settling run that gives ``lock_error_ps`` and the model's pump run for
+   ``step_agree_pct``.
 
-Every transistor run starts with the ring already oscillating. The
-operating point is solved with the ten phases held at the kicked ring's
-values, which also breaks the ring's metastable point, and the transient
-starts from those values with ``uic``. The nodes held this way are listed
-in one place, ``held_nodes()`` in the loop bench, for the tuning points and
-for the locked start alike, so a new slow node (a coarse tuning node, say)
-is added there once.
+The pre-run is the whole deck with ``cp_en`` low, so the filter floats,
+started at the lock voltage that the band count predicts. ``eq_en`` rises
+at 1 ns, and the run goes on for three equalizer updates and half a
+divider cycle more. The fb period before its end gives the frequency that
+the whole deck runs at with the equalizer running and ``vctrl`` on the
+filter. The tuning curve, measured on the oscillator core with ``vctrl``
+from a source and the equalizer in reset, puts that frequency at some
+other voltage, and the short run moves both filter nodes by the step along
+the curve from there to the target (``locked_start()``). Everything else
+starts where the pre-run ended: the node voltages printed at its last time
+point are the short run's ``.ic`` lines, and the next fb edge is placed
+from the share of the divider cycle that was left. The reference's probe
+edge, which gives its delay to the PFD (10.1 ps), comes 0.5 ns into the
+kept part of the pre-run, while ``cp_en`` still holds the PFD in reset.
+
+Every transient starts from an operating point with every ``.ic`` node
+held, not with ``uic``. The BSIM-CMG devices have internal nodes (669
+``#di`` and 669 ``#t`` nodes in the whole deck) that ``.ic`` cannot name,
+and ``uic`` starts them at 0 V. A restart from printed node voltages with
+``uic`` moved ``vctrl`` by 1.2 mV in its first 50 ps and each ``veq`` by
+about 1 mV. With the same lines and no ``uic``, ``vctrl`` stayed within
+0.01 mV of its value and each ``veq`` within 0.1 mV (the short run at tt,
+restarted for 2 ns both ways). The same start moved the tuning points of
+band 3 at tt by -0.1% (999.93 to 998.91 MHz at 0.3986 V). The ring,
+band-hold, model and spread benches still start with ``uic``. Their
+figures come from runs that discard their first cycles, or (spread) from
+restarts whose kick has not been measured yet.
+
+The first transistor runs of each bench start with the ring already
+oscillating. The operating point is solved with the ten phases held at
+the kicked ring's values, which also breaks the ring's metastable point.
+The nodes held this way are listed in one place, ``held_nodes()`` in the
+loop bench, for the tuning points and for the pre-run alike, so a new slow
+node (a coarse tuning node, say) is added there once.
 
 Each curve point counts one whole divider cycle (eight ring cycles) after
 its second rising edge. With the equalizer off its switches still run
@@ -141,42 +167,33 @@ swings by about 0.6% over each divider cycle. Timed over five cycles, a
 point read 947.6 or 948.7 MHz depending on where the divider cycle began,
 and over eight cycles 949.0 and 949.2 MHz (band 3 at ``vmid``, tt).
 
-The pre-run needs the filter's locked state, which is not known yet, so it
-holds both filter nodes at the lock voltage of the tuning fit. At tt the
-settling run's locked ``vctrl`` came out 0.007 mV from that voltage, which
-moves the first fb edge by far less than a picosecond. The pre-run stops
-itself at the fb edge (ngspice ``stop when`` and ``resume``), and its
-reference probe edge comes at 1 ns, while ``cp_en`` still holds the PFD in
-reset. At tt it found the same fb edge as the former 15 ns pre-run to
-0.1 ps and the same reference delay (10.1 ps), in 37 s of CPU instead of
-123 s. The settling run cut at its step took 66 s instead of 198 s.
-
 ``held_error_ps`` is the largest magnitude of the PFD phase error over the
-ten transistor cycles (row short_held). The figures of the two runs
-recorded under Time per corner are below. They were taken before the
-equalizer's reset change, the pump rebuild and the slow tuning path, so
-they show the run times, not the design's figures, which the README gives
-from the sign-off run.
+ten transistor cycles (row short_held). The figures of the three runs
+recorded under Time per corner are below. They are of the design with the
+equalizer's reset of the first loop review, before the DVVC was rebuilt
+against threshold offsets, so the README's figures from the sign-off run
+supersede them.
 
 ==================  ===========  ===========  ===========
 Figure              tt           ss           ff
 ==================  ===========  ===========  ===========
-lock_error_ps       13.83        14.20        10.60
-held_error_ps       242.33       90.58        111.78
+lock_error_ps       15.08        15.54        11.65
+step_agree_pct      2.02         1.72         2.89
+held_error_ps       41.08        170.18       21.65
 fb_count            10           10           10
-pump_gain_ua        14.78        11.99        18.17
-power_mw            4.938        3.233        7.234
-duty_min_pct        47.31        48.14        45.84
-duty_max_pct        47.96        48.73        47.85
+pump_gain_ua        10.77        11.03        11.72
+power_mw            4.938        3.254        7.260
+duty_min_pct        47.38        48.20        46.16
+duty_max_pct        48.16        48.93        48.40
 spur_dbc            none         none         none
 ==================  ===========  ===========  ===========
 
-The held error is far over its 25 ps at every corner, because the ten
-cycles drift away from lock after the equalizer's enable (finding R3-1 of
-the design review). At tt the phase error runs from -10.0 ps to -242.3 ps,
-at ss from -11.1 ps to +90.6 ps and at ff from -8.0 ps to -111.8 ps and
-back to +70.1 ps, and the spur fit finds no whole multiple of the
-reference at any corner.
+The held error is met at ff only. At tt the phase error runs from -11.7 ps
+to -41.1 ps and at ss from -14.7 ps to -170.2 ps, because the equalizer
+is still settling three updates after its enable (failure note *Loop: the
+ten cycles started in lock drift after the equalizer fix*). The spur fit
+needs the output to be a whole multiple of the reference over the window,
+which none of the three runs is.
 
 Charge tolerance
 ----------------
@@ -233,38 +250,31 @@ ff      137 s     171 s, shared slots   31 s + 11 s
 
 The former ring deck took 947 s of CPU at tt, all of it on one core.
 
-Loop bench (``CLOCKGEN_SLOTS=2 python3 -m clockgen.loopbench loop --corner
-tt``, and the same at ss and ff). The tt and ff runs are of the bench as
-it stands. The ss run was made one step earlier, with the whole settling
-run ahead of the short run and a 15 ns pre-run, so its third step is
-estimated from those two runs (a third of the settling run, and the
-pre-run up to its fb edge at 7.66 ns).
+Loop bench (``python3 -m clockgen.loopbench loop --corner tt``, and the
+same at ss and ff, the three started together while three other ngspice
+runs shared the machine). The figures are CPU time and the longest single
+run of each step:
 
 ========================================  ================  =================  ================
-Step                                      tt: CPU, longest  ss: CPU, longest   ff: CPU, longest
+Step                                      tt                ss                 ff
 ========================================  ================  =================  ================
-ring kick, then eight band counts         92 s, 16 + 19 s   105 s, 5 + 20 s    101 s, 22 + 13 s
-six curve points with operating points    580 s, 135 s      470 s, 132 s       531 s, 99 s
-settling run to its step, beside pre-run  105 s, 63 s       about 130 s, 75 s  166 s, 96 s
-short run with operating point            662 s, 665 s      602 s, 638 s       782 s, 782 s
-whole settling run, beside the short run  188 s             214 s              194 s
-whole bench                               1626 s            about 1530 s       1774 s
-critical path                             898 s (15 min)    about 870 s        1012 s (17 min)
+ring kick, then eight band counts         70 s, 11 s        78 s, 14 s         66 s, 14 s
+pre-run, beside the curve points          245 s, 234 s      196 s, 186 s       277 s, 268 s
+six curve points                          376 s, 65 s       327 s, 53 s        402 s, 67 s
+settling run to its step                  124 s             113 s              122 s
+short run with operating point            771 s, 772 s      614 s, 615 s       884 s, 886 s
+whole settling run, beside the short run  365 s             367 s              368 s
+whole bench                               1951 s            1696 s             2119 s
+wall time as run                          1203 s (20 min)   960 s (16 min)     1322 s (22 min)
 ========================================  ================  =================  ================
 
-The ten transistor cycles are two fifths of the bench's CPU time and
-almost three quarters of its critical path (665 of 898 s at tt), and
-they cannot start before the locked state is known. At ff the first fb
-edge after 4 ns came at 11.7 ns, so the pre-run and the short run are
-longest there. The bench therefore needs 15 to 17 minutes with enough
-free slots, against the 22.5 minutes that half of its 45-minute limit
-allows. The wall times as run were 28.7 minutes (tt), 24.9 minutes (ss)
-and 21.6 minutes (ff), because the runs shared two slots with each other
-and with other work on the machine.
-
-Started together, the ring and loop benches of all three corners need
-about 9 core-minutes for the ring and 82 core-minutes for the loop. The
-curve points of three corners (18 runs of up to two minutes) then share
-eight slots, which adds about three minutes to each loop bench, so we
-expect about 18 minutes at tt and 20 minutes at ff while the rest of CI
-runs. That has not been measured, since no whole CI run was made.
+The ten transistor cycles are two fifths of the bench's CPU time and two
+thirds of its wall time, and their cost per nanosecond (8.8 s at tt, 10.2 s
+at ff) is set by the number of devices, not by the solver: KLU in place of
+Sparse 1.3 took 142 s against 144 s for the first 15 ns at ff. At ff the
+pre-run waited 100 s for a slot behind the curve points, which is why the
+settling runs and the model's pump run now leave the pool's kept slots to
+the pre-runs and short runs of the other corners. Without that wait the
+bench needs about 20 minutes at ff, against the 22.5 minutes that half of
+its 45-minute limit allows, and each equalizer update added to the
+pre-run would cost 50 to 90 s more.

@@ -2,30 +2,60 @@
 
 ## Failure
 With the equalizer's reset no longer loading vmid, the pump current per band and
-the slow tuning path in place, the loop bench's ten transistor cycles at tt
-still leave lock. Their phase error runs -9.0, -20.0, -26.0 and on to
--63.0 ps, and the output runs at 40.028 times the reference, so held_error_ps
-is 63.0 against the specification's 25 ps (`make loop CORNER=tt`). With the
-equalizer enabled at 3.5 ns in place of 1 ns, just before the first fb edge,
-the same run gives -9.0 to -51.8 ps. The drift starts in the first cycle in
-both runs, before the equalizer's first update, so the enable is no longer
-its main cause.
+the slow tuning path in place, the loop bench's ten transistor cycles still
+left lock. At tt their phase error ran from -9.0 to -63.0 ps and the output
+ran at 40.028 times the reference, so held_error_ps was 63.0 against the
+specification's 25 ps. The CI run gave 63.0 (tt), 132.6 (ss) and 20.4 ps (ff).
 
-## Cause
-The tuning points drive vctrl from an ideal source. In the whole deck vctrl
-is the filter's node. One tuning point at tt with vctrl on the filter
-(`lpf` with preset low, fed from the same voltage through 100 MOhm) and
-otherwise the same deck ran at 1000.85 MHz against 1000.00 MHz from the
-ideal source, while the mean of vctrl rose 0.8 mV over the eight counted
-cycles. The ring's switching moves charge into vctrl through the gates of
-its tuning pairs, and the filter's 1.5 pF does not hold it. So the locked
-state taken from the tuning curve is 0.085% fast for the whole deck, which
-is the drift seen.
+## Causes
+Two causes were found, each with its own run.
+
+The restart kicked the circuit. Every transient started from printed node
+voltages with `uic`. The BSIM-CMG devices have internal nodes (669 `#di` and
+669 `#t` in the whole deck) that `.ic` cannot name, and `uic` starts them at
+0 V. In the first 50 ps of the run vctrl rose 1.2 mV and each veq about 1 mV,
+and the filter then took tens of ns to spread that charge into C1. Started
+from the same node voltages without `uic`, vctrl moved under 0.01 mV (the
+short run at tt, restarted for 2 ns both ways). This kick, not the ring's
+switching, is what an earlier run read as 0.085% of extra frequency with
+vctrl on the filter.
+
+The equalizer is still settling when the ten cycles start. Open-loop runs of
+the whole deck (pump off, the filter floating at the lock voltage, eq_en
+rising at 1 ns, 150 ns at tt and ss, 60 ns at ff, still with `uic`) show the
+ring frequency over each fb period after the enable:
+
+| Corner | Updates 1 to 3 (MHz) | Updates 4 to 7 (MHz) | Later |
+|---|---|---|---|
+| tt | 1001.44, 1000.91, 1000.87 | 1001.04, 1001.25, 1001.39, 1001.42 | 1001.20 to 1001.34 up to update 18 |
+| ss | 997.61, 995.54, 995.81 | 996.25, 996.71, 997.19, 997.65 | rising 0.45 MHz an update, 1000.33 at update 18 |
+| ff | 1002.19, 1001.26, 1000.77 | 1000.36, 999.96, 999.65, 999.57 | not run |
+
+At ss the mean of veq[4:0] falls from 332.6 mV to 323.3 mV in the first
+update and climbs back by under 1 mV an update, and the slow common-mode
+path of the averaging circuits sets that rate. The enable bench, whose ring
+stages are parked, shows a step of only 0.65 mV at ss, so it misses this.
 
 ## Fix
-Not done yet. The tuning points that place the lock point must see the
-filter's impedance on vctrl, or the ten cycles must start from the node
-voltages of a whole-deck run that has already settled. Whether the charge
-is a start-up transient or a lasting current also decides whether the loop
-keeps a static phase offset in lock, so a longer whole-deck run is needed
-either way. Listed in signoff/pending under short_held.
+The short run now starts from an open-loop pre-run of the whole deck that
+runs three equalizer updates and half a divider cycle. Both filter nodes
+then move along the tuning curve by the step from the pre-run's last fb
+period to the target, and every other node keeps the pre-run's last value.
+Every transient of the loop bench starts from an operating point with the
+`.ic` nodes held, without `uic`. Runs of this bench at the three corners side
+by side (`python3 -m clockgen.loopbench loop --corner tt`, and ss, ff):
+
+| Corner | Step of the filter nodes | Phase errors (ps) | held_error_ps |
+|---|---|---|---|
+| tt | -7.22 mV | -11.7, -15.9, -21.0 ... -39.5, -41.1 | 41.1 |
+| ss | +5.78 mV | -14.7, -25.6, -39.4 ... -151.9, -170.2 | 170.2 |
+| ff | -2.74 mV | -4.7, 0.1, 6.5 ... 21.6, 21.3 | 21.6 |
+
+The row is met at ff only. At tt and ss the drift follows the equalizer's
+settling in the table above. Starting the ten cycles after six updates
+would cut the tt drift to the 0.01% wobble seen after update 7, but each
+update adds 50 to 90 s of CPU to the bench's critical path, and at ff the
+bench already needs about 20 minutes of its 22.5. The design fix is an
+enable after which the mean of veq[4:0] stays within 1 mV with the ring
+running, which the equalizer work on the DVVC and the averaging circuit
+takes up. Until then short_held stays in signoff/pending with these figures.
