@@ -3,11 +3,9 @@
 
 * Window latch
 * window_b is dynamic. It falls with this pulse and rises when the next
-* window starts, so the window spans one output period. While eq_en is low
-* every window is held closed, so no steered current reaches the y side.
-Nset window_b pulse set_low vss nmos_lvt nfin=2  $ 2 fins: pulls window_b low well inside the 100 ps pulse
-Nset_enable set_low eq_en vss vss nmos_lvt nfin=4  $ 4 fins: twice Nset, so the stack adds little delay, and the same delay at both ends of a window
-Nhold window_b eq_en vdd vdd pmos_lvt nfin=1  $ 1 fin: holds the window closed in reset, off in operation
+* window starts, so the window spans one output period. The windows also
+* run in reset (see Reset below).
+Nset window_b pulse vss vss nmos_lvt nfin=2  $ 2 fins: pulls window_b low well inside the 100 ps pulse
 Nclear window_b next_b vdd vdd pmos_lvt nfin=2  $ 2 fins: ends the window one gate after the next one starts
 Nwindow_p window window_b vdd vdd pmos_lvt nfin=4  $ 4 fins: keeps window within 3 ps of window_b, which sets the residual offset
 Nwindow_n window window_b vss vss nmos_lvt nfin=3  $ 3 fins: balanced against the 4-fin pull-up
@@ -110,22 +108,18 @@ Ccasc_p casc_p vss {20f*cscale}
 * While eq_en is low the five y integrators are joined into one, outputs on
 * level_bus and inputs on sum_bus. The differential modes are then cleared,
 * while the common mode keeps integrating under the common-mode loop as it
-* does in operation. At the enable only these switches and the window hold
-* open, so the mean of the levels carries on from where the loop holds it,
-* and nothing in the reset draws current from vmid. The windows stay closed
-* in reset because the steered pulses of one DVVC would otherwise flow
-* through these switches to the integrator of another.
+* does in operation. At the enable only these switches open, so the mean
+* of the levels carries on from where the loop holds it, and nothing in
+* the reset draws current from vmid.
+* The windows keep running in reset. The five period differences sum to
+* zero around the ring, so the joined integrator receives only the charge
+* that the steering leaves in common, the same charge that trim takes up
+* in operation at every corner. trim then rests at its working value
+* before the enable. A fixed feed in its place (9.1 MOhm from vdd) matched
+* the steering only at tt.
 Nrest_level level eq_en level_bus vdd pmos_slvt nfin=1  $ 1 fin: carries only the nA of the trim paths, so its channel charge at the release stays small
 Nrest_sum sum_y eq_en sum_bus vdd pmos_slvt nfin=1  $ 1 fin: same as Nrest_level
 
-* Reset feed
-* In operation the steering leaves about 36 nA on each sum_y at tt with a
-* 1 GHz ring, and the closed windows give none. Rrest_feed supplies that
-* current in reset, so trim already rests near its working value and the
-* finite gain of the common-mode amplifier does not turn its move into a
-* step of the veq mean. A resistor tracks the steering only at tt.
-Nrest_feed sum_y eq_en rest_feed vdd pmos_slvt nfin=1  $ 1 fin: far below the 9.1 MOhm in series
-Rrest_feed vdd rest_feed {9.1meg*rscale}
 
 * Sample
 Nsample_a hold_a phi1 level vss nmos_slvt nfin=1  $ 1 fin: settles 15 fF from the driven output in well under phi1
@@ -148,10 +142,8 @@ Cw_bias_top bias_top vss {cwire}
 Cw_casc_p casc_p vss {cwire}
 Cw_casc_n casc_n vss {cwire}
 Cw_sink_low sink_low vss {cwire}
-Cw_set_low set_low vss {cwire}
 Cw_sum_x sum_x vss {cwire}
 Cw_sum_y sum_y vss {cwire}
-Cw_rest_feed rest_feed vss {cwire}
 Cw_out_x out_x vss {cwire}
 Cw_cm_sense cm_sense vss {cwire}
 Cw_cm_gate cm_gate vss {cwire}
