@@ -7,7 +7,10 @@ Equalizer enable: steps of vmid and of the veq mean across the rise of eq_en
 .include $ROOT/spice/ring_stage.sp
 
 * settle and after are counted in updates (8 ns each). shift moves pulse 1
-* late, so period 0 grows and period 1 shrinks by that much.
+* late, so period 0 grows and period 1 shrinks by that much. The operating
+* point has no steered charge, and the common-mode loop needs about 20
+* updates of reset to take it up, so the enable waits 24 updates. In the
+* product the reset lasts the band search, some microseconds.
 .param ring_period=1n edge=25p width=100p shift=0 settle=24 after=6
 .csparam settle_updates={settle}
 .csparam after_updates={after}
@@ -68,8 +71,8 @@ Cw_ibcp ibcp 0 {cwire}
 Cw_ibamp ibamp 0 {cwire}
 
 * Start
-* Every node starts from the operating point of the reset, in which the
-* windows are held closed and the common-mode loop holds the joined levels.
+* Every node starts from the DC operating point, in which the pulses are
+* low and the common-mode loop holds the joined levels.
 * A 10 GOhm leak on every node lets the operating point converge at ff and
 * -40 C, where Newton otherwise fails. It draws 0.03 nA from sum_y.
 .options klu rshunt=1e10
