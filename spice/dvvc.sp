@@ -6,6 +6,9 @@
 * window starts, so the window spans one output period. The windows also
 * run in reset (see Reset below).
 Nset window_b pulse vss vss nmos_lvt nfin=2  $ 2 fins: pulls window_b low well inside the 100 ps pulse
+* Rkeep gives window_b a DC path, so that a deck has an operating point
+* with every window closed. It lifts window_b by about 15 mV over a window.
+Rkeep vdd window_b {10meg*rscale}
 Nclear window_b next_b vdd vdd pmos_lvt nfin=2  $ 2 fins: ends the window one gate after the next one starts
 Nwindow_p window window_b vdd vdd pmos_lvt nfin=4  $ 4 fins: keeps window within 3 ps of window_b, which sets the residual offset
 Nwindow_n window window_b vss vss nmos_lvt nfin=3  $ 3 fins: balanced against the 4-fin pull-up
