@@ -66,6 +66,8 @@ Namp_y_c level sum_y vss vss nmos_rvt nfin=4  $ same as Namp_x_c
 Namp_y_d level sum_y vss vss nmos_rvt nfin=4  $ same as Namp_x_d
 Nload_y level bias_p load_y_top vdd pmos_lvt nfin=4  $ same as Nload_x
 Rload_y vdd load_y_top {5k*rscale}
+* Cint_y sets the DVVC gain. At 50 fF the equalizer took more than six
+* updates to pull the spread in after the enable.
 Cint_y level sum_y {25f*cscale}
 
 * Sink feedback
