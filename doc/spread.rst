@@ -29,8 +29,8 @@ and the levels above them from ``spice/``. A subcircuit used five times
 must carry five sets of offsets, so the bench writes a copy of the
 hierarchy into its run folder (``mismatched.sp``) with one copy of each
 subcircuit for every instance path, and appends ``delvtrand`` to each
-device line. The bench names that file in its output. The 470 devices of
-the core get offsets with a mean of 0.2 mV and a standard deviation of
+device line. The bench names that file in its output. The 509 devices of
+the core get offsets with a mean of 0.1 mV and a standard deviation of
 9.4 mV.
 
 Operating point
@@ -99,6 +99,10 @@ Results
 Each column is one run of the bench with its defaults (six updates), made
 with ``python3 -m clockgen.spread --corner CORNER --workers 1``, the three
 corners side by side on this machine with other simulations beside them.
+These runs had a 25 fF ``Cint_y`` in the DVVC, twice the present gain.
+The DVVC was returned to 50 fF afterwards because the enable bench
+stepped by 2.66 mV at tt with 25 fF (equalizer document), and the bench
+has not been run at every corner since.
 
 ==============================  ========  ========  ========
 Figure                          tt        ss        ff
@@ -141,14 +145,16 @@ y amplifiers fight through the one-fin joining switches. The first
 updates spend their correction on that start. With the equalizer of the
 earlier CI run the figures were 6.28, 8.37 and 3.52 ps.
 
-With three ngspice runs at once an earlier tt run of this bench (50 fF
-integrator) took 1112 s of CPU and 475 s of wall time.
 
-The DVVC's y integrator is 25 fF. With 50 fF (half the gain) the on case
-alone gave 7.45 ps at tt, and its coarse spread fell by only about 0.4 ps
-an update, from 9.5 ps to 7.7 ps. With the windows held closed in reset
-and the fixed reset feed, the on case gave 7.52 ps at tt (50 fF). Both
-were run with ``--cases on`` on a copy of the DVVC.
+
+With the present 50 fF ``Cint_y`` the on case alone gave 7.45 ps at tt,
+and its coarse spread fell by only about 0.4 ps an update, from 9.5 ps to
+7.7 ps. With the windows held closed in reset and the fixed reset feed
+it gave 7.52 ps. Both were run with ``--cases on`` on a copy of the DVVC
+before the window keeper was added, and the full tt run of the
+same design (three runs at once, 1112 s of CPU, 475 s of wall time) gave
+7.44 ps, with 9.93 ps off and 11.29 and 7.80 ps for the low and high
+rails.
 
 Coarse and fine step
 --------------------
@@ -176,6 +182,10 @@ bench runs on the five DVVC copies of the mismatched netlist, which carry
 the same offsets as in the core::
 
    make spread-dvvc CORNER=tt
+
+The offsets below were read on the DVVC with the 25 fF ``Cint_y``. The
+offsets are charge ratios, so they hardly depend on it. Before the reset
+change, with 50 fF, the offset spreads were 3.39, 5.58 and 3.62 ps.
 
 =====================================  =======  =======  =======
 Figure (seed spread-a)                 tt       ss       ff

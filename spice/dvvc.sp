@@ -7,8 +7,9 @@
 * run in reset (see Reset below).
 Nset window_b pulse vss vss nmos_lvt nfin=2  $ 2 fins: pulls window_b low well inside the 100 ps pulse
 * Rkeep gives window_b a DC path, so that a deck has an operating point
-* with every window closed. It lifts window_b by about 15 mV over a window.
-Rkeep vdd window_b {10meg*rscale}
+* with every window closed. At 10 MOhm the enable bench's operating point
+* failed at ff.
+Rkeep vdd window_b {100meg*rscale}
 Nclear window_b next_b vdd vdd pmos_lvt nfin=2  $ 2 fins: ends the window one gate after the next one starts
 Nwindow_p window window_b vdd vdd pmos_lvt nfin=4  $ 4 fins: keeps window within 3 ps of window_b, which sets the residual offset
 Nwindow_n window window_b vss vss nmos_lvt nfin=3  $ 3 fins: balanced against the 4-fin pull-up
@@ -66,9 +67,7 @@ Namp_y_c level sum_y vss vss nmos_rvt nfin=4  $ same as Namp_x_c
 Namp_y_d level sum_y vss vss nmos_rvt nfin=4  $ same as Namp_x_d
 Nload_y level bias_p load_y_top vdd pmos_lvt nfin=4  $ same as Nload_x
 Rload_y vdd load_y_top {5k*rscale}
-* Cint_y sets the DVVC gain. At 50 fF the equalizer took more than six
-* updates to pull the spread in after the enable.
-Cint_y level sum_y {25f*cscale}
+Cint_y level sum_y {50f*cscale}
 
 * Sink feedback
 * Charge into sum_x lowers out_x, so the sink gate must rise when out_x

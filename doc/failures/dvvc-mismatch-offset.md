@@ -72,12 +72,14 @@ cascode per DVVC, with six resistors and two 20 fF capacitors, and the
 supply current falls from 64 to 49 uA at tt. Steering pairs of one or two
 fins were worse, because the source then left saturation.
 
-With the windows running in reset and a 25 fF `Cint_y`, the same bench
-(`make spread-dvvc`) reads offset spreads of 2.98, 5.55 and 3.03 ps at tt,
-ss and ff, which hold settled spreads of 1.75, 4.42 and 1.52 ps (spread
-document). The spread bench's six-update figures stay over 6 ps (6.29,
-7.71 and 6.62 ps), because six updates do not pull in the unequalized
-spread, so the spread rows remain open.
+With the 50 fF `Cint_y`, before the reset change, the same bench
+(`make spread-dvvc`) read offset spreads of 3.39, 5.58 and 3.62 ps at tt,
+ss and ff. With the windows running in reset and a trial 25 fF `Cint_y`
+it read 2.98, 5.55 and 3.03 ps, which hold settled spreads of 1.75, 4.42
+and 1.52 ps (spread document). The spread bench's six-update figures stay
+over 6 ps (6.29, 7.71 and 6.62 ps with 25 fF, 7.44 ps at tt with 50 fF),
+because six updates do not pull in the unequalized spread, so the spread
+rows remain open.
 
 The enable no longer passes reset levels to `veq`, because the reset now
 joins the five integrators (failure note *Equalizer: the reset loaded

@@ -83,7 +83,7 @@ The windows now run in reset, and the reset feed is gone. The five period
 differences sum to zero around the ring, so with the integrators joined
 only the charge that the steering leaves in common reaches them, which is
 what `trim` takes up in operation. `trim` therefore rests at its working
-value at every corner, and a Rkeep of 10 MOhm gives each window latch the
+value at every corner, and a keeper of 100 MOhm (Rkeep) gives each window latch the
 DC path that the window hold used to give. The operating point of the
 enable bench has no steered charge, so the bench now lets the reset run
 24 updates before the enable (`make equalizer-enable CORNER=...`, read over
