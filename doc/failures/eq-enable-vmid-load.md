@@ -94,8 +94,10 @@ six updates):
 | vmid_step_mv | 0.0001 | 0.0000 | 0.0001 |
 | veq_step_mv | 0.085 | 0.080 | 0.24 |
 | veq_drift_before_mv | 0.15 | 0.50 | 0.01 |
-| veq_rest_mv | 0.54 | -2.17 | 3.00 |
+| veq_rest_mv | 0.54 | -2.17 | 2.98 |
 
 With the DVVC of that time and the old reset (feed in place, six updates of
-reset) the same bench gave 0.42, 2.04 and 2.25 mV.
+reset) the same bench gave 0.42, 2.04 and 2.25 mV. A 10 MOhm keeper made the
+operating point fail at ff, so Rkeep is 100 MOhm. A trial 25 fF `Cint_y`
+stepped the mean by 2.66 mV at tt, with the reset still ringing.
 
