@@ -137,7 +137,7 @@ ff      10.17  9.55   8.35   8.00   7.53   6.75
 
 The six-update figure is therefore set by how fast the equalizer pulls in
 the 10 ps of unequalized spread, and not by the DVVC offsets (next
-section), which would hold a spread of 1.5 to 4.4 ps. Two things slow it.
+section), which would hold a spread of 1.7 to 5.4 ps. Two things slow it.
 Each averaging circuit moves its ``veq`` only part of the way to its
 holds in one update, and under mismatch the five levels leave the reset
 40 to 100 mV apart (tt: -65, -26, +35, +38 and -10 mV), because the five
@@ -183,21 +183,24 @@ the same offsets as in the core::
 
    make spread-dvvc CORNER=tt
 
-The offsets below were read on the DVVC with the 25 fF ``Cint_y``. The
-offsets are charge ratios, so they hardly depend on it. Before the reset
-change, with 50 fF, the offset spreads were 3.39, 5.58 and 3.62 ps.
+The offsets below were read on the present DVVC. With the trial 25 fF
+``Cint_y`` the offset spreads were 2.98, 5.55 and 3.03 ps, and with 50 fF
+before the reset change (window set device still stacked, no keeper)
+3.39, 5.58 and 3.62 ps. The rise at ss to 7.72 ps comes mostly from
+DVVC 3 and has not been traced.
 
 =====================================  =======  =======  =======
 Figure (seed spread-a)                 tt       ss       ff
 =====================================  =======  =======  =======
-DVVC gain (mV per ps per update)       2.19     1.35     3.57
-DVVC 0 offset (ps)                     -3.60    +5.66    -2.18
-DVVC 1 offset (ps)                     -3.58    +1.32    -2.75
-DVVC 2 offset (ps)                     -1.37    +2.21    -0.35
-DVVC 3 offset (ps)                     -0.62    +6.87    +0.27
-DVVC 4 offset (ps)                     -2.68    +4.21    -1.14
-Offset spread of the five (ps)         2.98     5.55     3.03
-Spread that holds every DVVC (ps)      1.75     4.42     1.52
+DVVC gain (mV per ps per update)       1.26     0.87     1.99
+DVVC supply current, each (uA)         50.9     42.0     66.8
+DVVC 0 offset (ps)                     -2.32    +5.82    -1.77
+DVVC 1 offset (ps)                     -2.32    +2.05    -2.16
+DVVC 2 offset (ps)                     -0.60    +3.09    +0.01
+DVVC 3 offset (ps)                     +0.79    +9.77    +0.87
+DVVC 4 offset (ps)                     -1.65    +4.76    -1.01
+Offset spread of the five (ps)         3.11     7.72     3.03
+Spread that holds every DVVC (ps)      2.01     5.40     1.68
 Before the fix: offset spread (ps)     10.90    17.58    8.95
 Before the fix: spread that holds      4.77     8.23     4.60
 =====================================  =======  =======  =======

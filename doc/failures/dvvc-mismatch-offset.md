@@ -72,7 +72,11 @@ cascode per DVVC, with six resistors and two 20 fF capacitors, and the
 supply current falls from 64 to 49 uA at tt. Steering pairs of one or two
 fins were worse, because the source then left saturation.
 
-With the 50 fF `Cint_y`, before the reset change, the same bench
+The final DVVC (50 fF `Cint_y`, windows running in reset) reads 3.11,
+7.72 and 3.03 ps at tt, ss and ff, which hold settled spreads of 2.01,
+5.40 and 1.68 ps. The ss figure rose with the last reset change, mostly
+in DVVC 3, and has not been traced. With the 50 fF `Cint_y`, before the
+reset change, the same bench
 (`make spread-dvvc`) read offset spreads of 3.39, 5.58 and 3.62 ps at tt,
 ss and ff. With the windows running in reset and a trial 25 fF `Cint_y`
 it read 2.98, 5.55 and 3.03 ps, which hold settled spreads of 1.75, 4.42
