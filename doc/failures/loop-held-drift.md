@@ -51,11 +51,17 @@ by side (`python3 -m clockgen.loopbench loop --corner tt`, and ss, ff):
 | ss | +5.78 mV | -14.7, -25.6, -39.4 ... -151.9, -170.2 | 170.2 |
 | ff | -2.74 mV | -4.7, 0.1, 6.5 ... 21.6, 21.3 | 21.6 |
 
-The row is met at ff only. At tt and ss the drift follows the equalizer's
-settling in the table above. Starting the ten cycles after six updates
-would cut the tt drift to the 0.01% wobble seen after update 7, but each
-update adds 50 to 90 s of CPU to the bench's critical path, and at ff the
-bench already needs about 20 minutes of its 22.5. The design fix is an
-enable after which the mean of veq[4:0] stays within 1 mV with the ring
-running, which the equalizer work on the DVVC and the averaging circuit
-takes up. Until then short_held stays in signoff/pending with these figures.
+The row is met at ff only. At tt the errors flatten near -41 ps, which is
+where the whole transistor loop settles in lock (failure note *Loop: the
+whole transistor loop locks with a -43 ps phase offset*), so the tt figure
+is that offset more than a drift. At ss the drift follows the equalizer's
+settling in the table above. Starting the ten cycles after more updates
+would cut that drift, but each update adds 50 to 90 s of CPU to the
+bench's critical path, and at ff the bench already needs about 20 minutes
+of its 22.5. With the DVVC rebuilt against threshold offsets, whose
+windows run in reset, the same bench gave 94.5 ps at tt and 67.5 ps at ss
+(its trial version with a 10 MOhm window keeper), because the reset's
+common-mode loop now takes some 20 updates to settle from an operating
+point, and the pre-run starts from one. Until the equalizer settles within
+the pre-run's updates and the locked offset is traced, short_held stays in
+signoff/pending with the CI figures.
