@@ -7,11 +7,8 @@ Equalizer enable: steps of vmid and of the veq mean across the rise of eq_en
 .include $ROOT/spice/ring_stage.sp
 
 * settle and after are counted in updates (8 ns each). shift moves pulse 1
-* late, so period 0 grows and period 1 shrinks by that much. The operating
-* point has no steered charge, and the common-mode loop needs about 20
-* updates of reset to take it up, so the enable waits 24 updates. In the
-* product the reset lasts the band search, some microseconds.
-.param ring_period=1n edge=25p width=100p shift=0 settle=24 after=6
+* late, so period 0 grows and period 1 shrinks by that much.
+.param ring_period=1n edge=25p width=100p shift=0 settle=6 after=5
 .csparam settle_updates={settle}
 .csparam after_updates={after}
 
@@ -52,12 +49,11 @@ Xload_amp ibamp vdd bias_load
 Vparked_hi parked_hi 0 {vdd}
 Vparked_lo parked_lo 0 0
 Vctrl vctrl 0 0.41
-Vcoarse vcoarse 0 0.41
-Xstage0 parked_hi parked_lo out0p out0n vctrl vcoarse veq0 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
-Xstage1 parked_hi parked_lo out1p out1n vctrl vcoarse veq1 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
-Xstage2 parked_hi parked_lo out2p out2n vctrl vcoarse veq2 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
-Xstage3 parked_hi parked_lo out3p out3n vctrl vcoarse veq3 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
-Xstage4 parked_hi parked_lo out4p out4n vctrl vcoarse veq4 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
+Xstage0 parked_hi parked_lo out0p out0n vctrl veq0 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
+Xstage1 parked_hi parked_lo out1p out1n vctrl veq1 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
+Xstage2 parked_hi parked_lo out2p out2n vctrl veq2 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
+Xstage3 parked_hi parked_lo out3p out3n vctrl veq3 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
+Xstage4 parked_hi parked_lo out4p out4n vctrl veq4 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
 
 Cw_veq0 veq0 0 {cwire}
 Cw_veq1 veq1 0 {cwire}
@@ -71,8 +67,8 @@ Cw_ibcp ibcp 0 {cwire}
 Cw_ibamp ibamp 0 {cwire}
 
 * Start
-* Every node starts from the DC operating point, in which the pulses are
-* low and the common-mode loop holds the joined levels.
+* Every node starts from the operating point of the reset, in which the
+* windows are held closed and the common-mode loop holds the joined levels.
 * A 10 GOhm leak on every node lets the operating point converge at ff and
 * -40 C, where Newton otherwise fails. It draws 0.03 nA from sum_y.
 .options klu rshunt=1e10

@@ -29,8 +29,8 @@ and the levels above them from ``spice/``. A subcircuit used five times
 must carry five sets of offsets, so the bench writes a copy of the
 hierarchy into its run folder (``mismatched.sp``) with one copy of each
 subcircuit for every instance path, and appends ``delvtrand`` to each
-device line. The bench names that file in its output. The 509 devices of
-the core get offsets with a mean of 0.1 mV and a standard deviation of
+device line. The bench names that file in its output. The 470 devices of
+the core get offsets with a mean of 0.2 mV and a standard deviation of
 9.4 mV.
 
 Operating point
@@ -86,81 +86,72 @@ small at ``vmid`` in eight of nine tries, with ``chgtol`` from 1e-17 to
 finished. A run whose step still collapses is repeated once at half its
 step, and the bench says so.
 
-The full core costs about 5 s of CPU a nanosecond at the coarse step, so
-one update costs about 40 s per case. The bench runs its cases side by
-side, at most three ngspice runs at once, and uses six updates so that a
-corner stays under 20 core-minutes. ``--updates`` and ``--cases`` run a
-longer settling, and ``--check-step`` adds the off and on windows at the
-coarse step.
+The full core costs about 6 s of CPU a nanosecond at the coarse step and
+7 s at the fine step on this machine, so one update costs about 50 s per
+case. The bench runs its cases side by side, at most three ngspice runs
+at once, and uses six updates so that a corner stays near 20 core-minutes.
+``--updates`` and ``--cases`` run a longer settling, and ``--check-step``
+adds the off and on windows at the coarse step.
 
 Results
 -------
 
 Each column is one run of the bench with its defaults (six updates), made
-with ``python3 -m clockgen.spread --corner CORNER --workers 1``, the three
-corners side by side on this machine with other simulations beside them.
-These runs had a 25 fF ``Cint_y`` in the DVVC, twice the present gain.
-The DVVC was returned to 50 fF afterwards because the enable bench
-stepped by 2.66 mV at tt with 25 fF (equalizer document), and the bench
-has not been run at every corner since.
+with ``python3 -m clockgen.spread --corner CORNER``, with ``--workers 1``
+at tt and ss (tt also with ``--check-step``) and ``--workers 2`` at ff.
+The tt and ss runs were made before the judged windows got their 10%
+margin for a slowed ring, which does not change their figures, since a
+window always reads the first eight ring cycles after its lead. Times are
+from this machine with other simulations beside it.
 
 ==============================  ========  ========  ========
 Figure                          tt        ss        ff
 ==============================  ========  ========  ========
 Band                            3         0         6
-``vctrl`` (V)                   0.4076    0.3353    0.3941
-``spread_off_ps``               9.99      10.35     10.65
-``spread_ps``                   6.29      7.71      6.62
-``rail_low_spread_ps``          8.40      10.64     6.80
-``rail_high_spread_ps``         7.31      8.30      6.90
-``rail_spread_ps``              8.40      10.64     6.90
-``ring_mhz_off``                996.0     993.7     1000.9
-``ring_mhz_on``                 999.0     990.7     1001.6
-``veq_mean_mv``                 -7.6      -13.8     -8.8
-Ring with the low rail (MHz)    966.0     954.5     983.4
-Ring with the high rail (MHz)   1042.1    1031.3    1033.7
-CPU (s)                         1180      1064      1357
-Longest run (s of CPU)          240       214       264
+``vctrl`` (V)                   0.3916    0.3325    0.3884
+``spread_off_ps``               3.43      3.54      2.78
+``spread_ps``                   8.53      8.75      10.70
+``rail_low_spread_ps``          5.41      5.74      5.27
+``rail_high_spread_ps``         4.12      4.93      3.46
+``rail_spread_ps``              5.41      5.74      5.27
+``ring_mhz_off``                998.1     995.3     1002.3
+``ring_mhz_on``                 1006.4    995.2     1004.7
+``veq_mean_mv``                 +21.2     +3.3      +15.7
+Ring with the low rail (MHz)    951.0     953.1     948.3
+Ring with the high rail (MHz)   1047.4    1035.3    1055.7
+CPU (s)                         1192      1057      1278
+Longest run (s of CPU)          275       236       254
 ==============================  ========  ========  ========
 
-``spread_ps`` is over the 6 ps limit at every corner, and so is
-``rail_spread_ps``. Neither is a settled figure. The coarse-step spread of
-each update in the on case still falls at every update:
+The tt CPU time leaves out the two coarse windows of ``--check-step``
+(110 s). The ff run needed four tuning points, because band 3 was far too
+fast there, and went 78 s over the 20 core-minutes. The wall time was
+24 minutes at tt and 21 minutes at ss with one ngspice at a time, and
+12 minutes at ff with two. With three at once, the bench runs the three
+settling runs of 216 to 275 s side by side after some 100 to 150 s of
+tuning, and the four judged windows of 75 to 107 s after them. From the
+CPU times of the runs we expect about 9 minutes of wall time a corner,
+but no corner has been run with three at once.
 
-======  =====  =====  =====  =====  =====  =====
-Corner  1      2      3      4      5      6
-======  =====  =====  =====  =====  =====  =====
-tt      9.50   9.37   8.68   8.18   7.22   6.94
-ss      10.16  10.08  9.78   9.42   8.99   8.48
-ff      10.17  9.55   8.35   8.00   7.53   6.75
-======  =====  =====  =====  =====  =====  =====
+``spread_ps`` exceeds the 6 ps limit at every corner after six updates,
+and the rail figures stay under it. None of these is a settled figure.
+The spread grows over the first 12 updates after the enable (next
+section), so the six-update figure depends on where the enable falls in
+the divider's cycle. An earlier tt run whose tuning points ran 4.0 ns
+instead of 4.5 ns started the enable 0.5 ns later in that cycle and gave
+7.44 ps for ``spread_ps``, 3.97 ps and 3.70 ps for the rails, and 3.42 ps
+with the equalizer off.
 
-The six-update figure is therefore set by how fast the equalizer pulls in
-the 10 ps of unequalized spread, and not by the DVVC offsets (next
-section), which would hold a spread of 1.7 to 5.4 ps. Two things slow it.
-Each averaging circuit moves its ``veq`` only part of the way to its
-holds in one update, and under mismatch the five levels leave the reset
-40 to 100 mV apart (tt: -65, -26, +35, +38 and -10 mV), because the five
-y amplifiers fight through the one-fin joining switches. The first
-updates spend their correction on that start. With the equalizer of the
-earlier CI run the figures were 6.28, 8.37 and 3.52 ps.
-
-
-
-With the present 50 fF ``Cint_y`` the on case alone gave 7.45 ps at tt,
-and its coarse spread fell by only about 0.4 ps an update, from 9.5 ps to
-7.7 ps. With the windows held closed in reset and the fixed reset feed
-it gave 7.52 ps. Both were run with ``--cases on`` on a copy of the DVVC
-before the window keeper was added, and the full tt run of the
-same design (three runs at once, 1112 s of CPU, 475 s of wall time) gave
-7.44 ps, with 9.93 ps off and 11.29 and 7.80 ps for the low and high
-rails.
+The rail starts move the ring by -4.7% and +4.9% at tt after six updates,
+because the common-mode loop has not yet brought the ``veq`` mean back
+(-82 mV and +99 mV from ``vmid``). That is far more than the band margin,
+so the loop would lose lock if the integrators ever drifted to a rail.
 
 Coarse and fine step
 --------------------
 
-A tt run of an earlier design with ``--check-step`` also read both judged
-windows at the coarse step, from the same node voltages:
+The tt run with ``--check-step`` also read both judged windows at the
+coarse step, from the same node voltages:
 
 ===================  ===========  ===========  ==========
 Window               4 ps step    1 ps step    Difference
@@ -173,81 +164,129 @@ Both differences are well under the 6 ps limit, so the settling runs at
 the coarse step do not move the figure by much. The judged windows stay
 at the fine step.
 
-DVVC offsets
-------------
+Longer settling at tt
+---------------------
+
+Six updates do not settle the equalizer under this seed, so the on case
+was also run for 40 updates at tt (1402 s of CPU)::
+
+   python3 -m clockgen.spread --corner tt --cases on --updates 40
+
+The coarse-step spread of each update rises from 3.7 ps to a peak of
+9.1 ps at update 12, and then falls slowly:
+
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Update   1      6      12     16     20     25     30     35     40
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+ps       3.73   6.90   9.09   8.30   7.20   6.78   6.10   5.31   5.26
+=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The judged window after 40 updates gives ``spread_ps`` = 5.69 ps, with
+the periods 202.42, 203.53, 201.85, 197.84 and 202.26 ps. The ring then
+runs at 992.2 MHz, 0.56% below the 997.8 MHz with the equalizer off, and
+the mean of ``veq[4:0]`` is 5.0 mV below ``vmid``. The ``level`` outputs
+still move by a few mV per update in a slow mode that takes some 40
+updates to swing, so 40 updates are not the end of the settling either.
+
+Cause of the spread
+-------------------
 
 The equalizer settles where every DVVC reads a zero period difference, so
-the spread it leaves is set by the DVVCs' own offsets. The DVVC block
-bench runs on the five DVVC copies of the mismatched netlist, which carry
-the same offsets as in the core::
+the spread it leaves is set by the DVVCs' own offsets. We ran the DVVC
+block bench on the five DVVC copies of the mismatched netlist, which
+carry the same offsets as in the core::
 
-   make spread-dvvc CORNER=tt
+   python3 -m clockgen.spread --corner tt --dvvc-offsets
 
-The offsets below were read on the present DVVC. With the trial 25 fF
-``Cint_y`` the offset spreads were 2.98, 5.55 and 3.03 ps, and with 50 fF
-before the reset change (window set device still stacked, no keeper)
-3.39, 5.58 and 3.62 ps. The rise at ss to 7.72 ps comes mostly from
-DVVC 3 and has not been traced.
+with ``--corner ss`` and ``--corner ff`` for the other columns.
 
 =====================================  =======  =======  =======
 Figure (seed spread-a)                 tt       ss       ff
 =====================================  =======  =======  =======
-DVVC gain (mV per ps per update)       1.26     0.87     1.99
-DVVC supply current, each (uA)         50.9     42.0     66.8
-DVVC 0 offset (ps)                     -2.32    +5.82    -1.77
-DVVC 1 offset (ps)                     -2.32    +2.05    -2.16
-DVVC 2 offset (ps)                     -0.60    +3.09    +0.01
-DVVC 3 offset (ps)                     +0.79    +9.77    +0.87
-DVVC 4 offset (ps)                     -1.65    +4.76    -1.01
-Offset spread of the five (ps)         3.11     7.72     3.03
-Spread that holds every DVVC (ps)      2.01     5.40     1.68
-Before the fix: offset spread (ps)     10.90    17.58    8.95
-Before the fix: spread that holds      4.77     8.23     4.60
+DVVC gain (mV per ps per update)       1.53     0.98     2.42
+DVVC 0 offset (ps)                     -6.65    -9.54    -7.47
+DVVC 1 offset (ps)                     -3.43    -3.39    -5.11
+DVVC 2 offset (ps)                     -0.40    +0.91    -1.22
+DVVC 3 offset (ps)                     +2.84    +6.33    +1.48
+DVVC 4 offset (ps)                     -1.74    -3.79    -3.27
+Offset spread of the five (ps)         9.49     15.87    8.95
+Spread that holds every DVVC (ps)      4.77     8.23     4.60
 =====================================  =======  =======  =======
 
-The mean of the offsets goes to the common-mode loop, and only their
-spread reaches the periods. The row "spread that holds every DVVC" solves
-for the five periods at which every DVVC stands still, with period ``j``
-minus period ``j+3`` equal to the DVVC's offset less the mean. The
-earlier values of that row (and the ff offset spread) come from the
-design before the last reset change. Before the fix the same bench read a spread
-of 10.9 ps at tt and 17.6 ps at ss. The cause was the output conductance
-of the DVVC's source and sink. The two virtual grounds differ by the
-offsets of their amplifiers, and each steering pair's offset moves the
-node it switches, so the steered current differed between the two sides
-(0.2 ps per mV of virtual-ground difference). The source and the sink are
-now cascoded, and the amplifiers, their loads and the sink feedback were
-changed to hold the two virtual grounds closer. The failure note *DVVC:
-threshold offsets gave each DVVC several ps of offset* lists every
-attempt with its figure.
+At nominal devices the spread of the five offsets is 0.52, 0.44 and
+0.50 ps at tt, ss and ff (equalizer document, DVVC block bench). The mean
+of the offsets goes to the common-mode loop. The last row solves for the five
+periods that hold every DVVC still, with period ``j`` minus period
+``j+3`` equal to the DVVC's offset less the mean. At tt that gives
+deviations of +1.58, +1.53, +0.11, -3.19 and -0.03 ps from the mean
+period. The 40-update run has the same pattern (+0.84, +1.95, +0.27,
+-3.74 and +0.68 ps), with period 3 short, and its 5.69 ps is close to
+4.77 ps. So the DVVC offsets under 10 mV threshold offsets, and not the
+averaging circuits, set the settled spread. At tt they take most of the
+6 ps budget and are above the 3 ps stretch goal. At ss the offsets are
+larger still, and the settled spread would be about 8.2 ps, over the
+limit, even with the equalizer fully settled.
 
-With a 40-update run of the earlier design at tt
-(``make spread-long CORNER=tt``) the spread peaked at 9.1 ps at update 12
-and was 5.69 ps after 40 updates, close to the 4.8 ps that its DVVC
-offsets predicted, so the offsets set the settled spread.
+To find which devices set the offsets, we ran the same block bench with
+the offsets kept on one group of DVVC devices at a time and the rest at
+zero (``--dvvc-offsets --keep REGEX``, tt):
 
-Rail starts
------------
+=======================================================  ==================
+Devices that keep their offsets                          Offset spread (ps)
+=======================================================  ==================
+all                                                      9.49
+integrator amplifiers and loads (``Namp``, ``Nload``)    6.12
+steering pairs (``Nsteer``)                              2.49
+source, sink, sink feedback, bias and reset              1.74
+window latch and steering drivers                        1.62
+=======================================================  ==================
 
-In the rail cases the common-mode loop brings the levels back by about
-20 mV an update, and the ``veq`` mean is still 40 to 80 mV off
-``vmid`` after six updates, so the ring runs 2 to 5% off 1 GHz (table
-above). The low rail is the worse one at tt and ss, and there the spread
-first grows for three updates before it falls (tt: 9.92, 10.52, 10.84,
-10.76, 10.32 and 9.71 ps). A start-up gear, in which the sequencer keeps
-the common-mode loop fast for the first updates after ``eq_en`` (for
-example a smaller trim resistor switched in), should bring the levels
-back within the six updates. It has not been built or run.
+The x and y integrator amplifiers and their loads dominate. They set the
+two virtual grounds, ``sum_x`` and ``sum_y``, and a difference between
+them changes the steered current on one side against the other. The
+equalizer document puts that at 0.06 ps per mV, so the several ps seen
+here mean that the two virtual grounds sit tens of mV apart (not read
+directly). A DVVC whose two windows are compared on one virtual ground,
+or whose virtual grounds are trimmed, should remove most of the spread,
+but that is a change to ``spice/dvvc.sp`` and has not been run.
+
+The six-update figures are larger again because of the enable. While
+``eq_en`` is low, each ``level`` sits 40 to 60 mV from ``vmid`` (tt;
+-45, +10, +24, +58 and -39 mV), because the two-fin reset switch carries
+the mismatch current of its own y amplifier. The first updates pass these
+levels to the holds, the integrators run further out to between -100 and
++200 mV, and ``veq`` follows over several updates, so the spread grows
+for the first 12 updates before the loop pulls it back.
+
+The two suspicions from the review of the first loop were read from the
+same runs. The ``level`` outputs spread over about 270 mV in the first
+updates, far outside the ±65 mV over which the common-mode sense pairs
+are linear, and ``trim`` swings from 0.49 V up to 0.65 V and down to
+0.41 V within 15 updates before it settles near 0.43 V. The ``veq``
+mean, however, ends within 5 mV of ``vmid`` after 40 updates, so the
+compressed mean does not leave a lasting error in this run. Rcouple is visible in the transient.
+``veq3`` rose by 14 mV in the first six updates at tt, while the mean of
+its own DVVCs (1 and 4) was 31 mV below ``vmid``, because its sense gate
+follows ``level3``, which rose to 182 mV above ``vmid``. It carries no
+charge at DC, so it slows the settling rather than moving the settled
+periods.
 
 Not run
 -------
 
 * One seed only. More seeds, which the row needs before the spread can be
   called a property of the design rather than of ``spread-a``, are left
-  for a later make target.
-* The settled spread with this design. No run has gone past six updates,
-  and the six-update figure is still falling at every update.
-* The bench under signoff (``signoff sim``). Every run here used the corner
-  header of ``clockgen.deck`` and the cells from ``spice/``.
-* The DVVC offsets by device group for this design. The groups of the
-  attempts are in the failure note.
+  for a later make target. At about 20 core-minutes a seed and corner,
+  ten seeds at three corners take some ten core-hours.
+* The settled spread. The 40-update run at tt was the longest, and it had
+  not settled. No corner has been run to 64 updates, the settling time
+  that the architecture gives.
+* The rail cases beyond six updates. The equalizer bench at nominal
+  devices needed 16 updates from 0.1 V and 49 from 0.6 V before the
+  integrators' mean came back.
+* The bench with three ngspice runs at once, and under signoff (``signoff
+  sim``). Every run here used the corner header of ``clockgen.deck`` and
+  the cells from ``spice/``. The cells that signoff writes into
+  ``$SIGNOFF_NETLIST`` give the same mismatched netlist, line for line
+  (compared at tt), and its header differs only by ``.option seed=1``.
+* The DVVC offsets by device group at ss and ff.

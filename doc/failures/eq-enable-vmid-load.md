@@ -76,28 +76,3 @@ With this fix its ten transistor cycles, started in lock, ran from -10 ps
 up to 47.3 ps and back to -0.5 ps, against 0 to -284 ps before, and the
 veq mean fell by 7.4 mV in the first update and recovered within the ten
 cycles.
-
-## Later fix of the ff step
-
-The windows now run in reset, and the reset feed is gone. The five period
-differences sum to zero around the ring, so with the integrators joined
-only the charge that the steering leaves in common reaches them, which is
-what `trim` takes up in operation. `trim` therefore rests at its working
-value at every corner, and a keeper of 100 MOhm (Rkeep) gives each window latch the
-DC path that the window hold used to give. The operating point of the
-enable bench has no steered charge, so the bench now lets the reset run
-24 updates before the enable (`make equalizer-enable CORNER=...`, read over
-six updates):
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| vmid_step_mv | 0.0001 | 0.0000 | 0.0001 |
-| veq_step_mv | 0.085 | 0.080 | 0.24 |
-| veq_drift_before_mv | 0.15 | 0.50 | 0.01 |
-| veq_rest_mv | 0.54 | -2.17 | 2.98 |
-
-With the DVVC of that time and the old reset (feed in place, six updates of
-reset) the same bench gave 0.42, 2.04 and 2.25 mV. A 10 MOhm keeper made the
-operating point fail at ff, so Rkeep is 100 MOhm. A trial 25 fF `Cint_y`
-stepped the mean by 2.66 mV at tt, with the reset still ringing.
-
