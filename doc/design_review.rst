@@ -225,11 +225,14 @@ from the sign-off run recorded in the README.
        wall time.
      - blocker
      - Every ngspice run goes through a machine-wide pool of one slot a
-       core. Ring points and loop tuning points run side by side from an
+       core, with three slots kept for the loop bench's pre-runs and short
+       runs. Ring points and loop tuning points run side by side from an
        oscillating start, the ring carries working copies of its loads, and
-       the pre-run stops at its fb edge (*Simulation runs*).
+       the short run starts where its pre-run ended (*Simulation runs*).
      - CI's CPU and wall time, and each bench's time, recorded in the
-       README.
+       README. Not met: CI takes more than 30 minutes, and the loop and
+       model benches more than half of their former limits, which were
+       raised (README, CI time).
 
 Changes made during design
 --------------------------

@@ -169,10 +169,8 @@ and over eight cycles 949.0 and 949.2 MHz (band 3 at ``vmid``, tt).
 
 ``held_error_ps`` is the largest magnitude of the PFD phase error over the
 ten transistor cycles (row short_held). The figures of the three runs
-recorded under Time per corner are below. They are of the design with the
-equalizer's reset of the first loop review, before the DVVC was rebuilt
-against threshold offsets, so the README's figures from the sign-off run
-supersede them.
+recorded under Time per corner are below, on the design as it stands. The
+README's figures come from the sign-off run of the same design.
 
 ==================  ===========  ===========  ===========
 Figure              tt           ss           ff

@@ -58,10 +58,10 @@ is that offset more than a drift. At ss the drift follows the equalizer's
 settling in the table above. Starting the ten cycles after more updates
 would cut that drift, but each update adds 50 to 90 s of CPU to the
 bench's critical path, and at ff the bench already needs about 20 minutes
-of its 22.5. With the DVVC rebuilt against threshold offsets, whose
-windows run in reset, the same bench gave 94.5 ps at tt and 67.5 ps at ss
-(its trial version with a 10 MOhm window keeper), because the reset's
-common-mode loop now takes some 20 updates to settle from an operating
-point, and the pre-run starts from one. Until the equalizer settles within
+of its 22.5. A DVVC rebuilt against threshold offsets, whose windows run
+in reset, was tried and not adopted: the same bench gave 94.6, 67.3 and
+90.8 ps at tt, ss and ff in a CI run, because that reset's common-mode
+loop takes some 20 updates to settle from an operating point, and the
+pre-run starts from one. Until the equalizer settles within
 the pre-run's updates and the locked offset is traced, short_held stays in
 signoff/pending with the CI figures.

@@ -9,8 +9,7 @@ cycle 22, and then lies flat at -42.4 to -42.9 ps over the last twenty
 cycles, so lock_error_ps (the last 16 cycles) is 42.9 ps against the
 specification's 25 ps lock error. The output runs at 40.0102 times the
 reference over the window, so the spur fit gives no figure. The run took
-4876 s of CPU for the 64 cycles and 240 s for its pre-run, on the design
-before the DVVC was rebuilt against threshold offsets.
+4876 s of CPU for the 64 cycles and 240 s for its pre-run.
 
 ## What is known
 The offset is static: the last twenty errors move by under 0.5 ps. fb leads
