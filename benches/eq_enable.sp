@@ -49,11 +49,12 @@ Xload_amp ibamp vdd bias_load
 Vparked_hi parked_hi 0 {vdd}
 Vparked_lo parked_lo 0 0
 Vctrl vctrl 0 0.41
-Xstage0 parked_hi parked_lo out0p out0n vctrl veq0 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
-Xstage1 parked_hi parked_lo out1p out1n vctrl veq1 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
-Xstage2 parked_hi parked_lo out2p out2n vctrl veq2 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
-Xstage3 parked_hi parked_lo out3p out3n vctrl veq3 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
-Xstage4 parked_hi parked_lo out4p out4n vctrl veq4 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
+Vcoarse vcoarse 0 0.41
+Xstage0 parked_hi parked_lo out0p out0n vctrl vcoarse veq0 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
+Xstage1 parked_hi parked_lo out1p out1n vctrl vcoarse veq1 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
+Xstage2 parked_hi parked_lo out2p out2n vctrl vcoarse veq2 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
+Xstage3 parked_hi parked_lo out3p out3n vctrl vcoarse veq3 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
+Xstage4 parked_hi parked_lo out4p out4n vctrl vcoarse veq4 parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo parked_lo vdd 0 ring_stage
 
 Cw_veq0 veq0 0 {cwire}
 Cw_veq1 veq1 0 {cwire}
