@@ -43,7 +43,7 @@ designed and benched on its own and is not yet instanced in the front end
 ## Results
 
 Every figure below comes from one CI run (`bash .ci/run` with an empty HOME
-on a clean clone of commit 18b109e, on this 8-core machine), unless the
+on a clean clone of commit 6e8ed8a, on this 8-core machine), unless the
 Run column names another. "Schematic" means transistors in ngspice,
 "model" the phase-domain model fed by block benches at the same corner.
 Corners are the specification's with every wire load doubled (cwire =
@@ -56,50 +56,68 @@ reasons in signoff/pending.
 | ring_low (lowest ring frequency, MHz) | at most 750 | 395.4 | 249.3 | 700.1 | ring bench | schematic | met |
 | ring_high (highest ring frequency, MHz) | at least 1000 | 1820.8 | 1105.6 | 3161.0 | ring bench | schematic | met |
 | band_overlap (least overlap of neighbouring bands, %) | at least 10 | 31.6 | 13.6 | 36.5 | ring bench | schematic | met |
-| lock_typical, lock_corners (lock error after a 100 ps step, ps) | at most 25 | 15.1 | 14.9 | 11.7 | loop bench, settling run | schematic front end with a behavioural ring and divider fitted to the tuning runs | met |
+| lock_typical, lock_corners (lock error after a 100 ps step, ps) | at most 25 | 15.1 | 15.5 | 11.7 | loop bench, settling run | schematic front end with a behavioural ring and divider fitted to the tuning runs | met |
 | short_count_low, short_count_high (fb edges in ten cycles) | exactly 10 | 10 | 10 | 10 | loop bench, ten transistor cycles | schematic | met |
-| short_correction (pump charge slope, uA) | at least 1 | 9.41 | 10.46 | 13.90 | loop bench, ten transistor cycles | schematic | met |
-| short_held (largest phase error, ps) | at most 25 | 63.0 | 132.6 | 20.4 | loop bench, ten transistor cycles | schematic | not met |
-| step_agreement (model against settling run, % of the step) | at most 20 | 1.96 | 2.00 | 2.81 | loop bench | model and schematic | met |
-| band_hold (least room of a band held over supply and temperature, %) | at least 0 | 7.13 | 9.85 | 5.52 | band-hold bench; ff from `python3 -m clockgen.bandhold --corner ff` on the same circuit, because the CI run ran out of time waiting for the run pool | schematic | met |
+| short_correction (pump charge slope, uA) | at least 1 | 10.77 | 11.03 | 11.72 | loop bench, ten transistor cycles | schematic | met |
+| short_held (largest phase error, ps) | at most 25 | 41.1 | 170.2 | 21.6 | loop bench, ten transistor cycles | schematic | not met |
+| step_agreement (model against settling run, % of the step) | at most 20 | 2.02 | 1.72 | 2.89 | loop bench | model and schematic | met |
+| band_hold (least room of a band held over supply and temperature, %) | at least 0 | 7.13 | 9.85 | 5.52 | band-hold bench | schematic | met |
 | spread (output period spread, equalizer on, ps) | at most 6 | 6.28 | 8.37 | 3.52 | spread bench, six updates, seed spread-a | schematic | not met |
 | spread_unequalized (equalizer held in reset, ps) | stretch, no limit | 9.84 | 10.29 | 10.45 | spread bench | schematic | measured |
 | spread_rails (integrators started near a rail, ps) | at most 6 | 9.46 | 11.17 | 6.60 | spread bench | schematic | not met |
-| ref_spur (dBc) | at most -35, at ss | | no figure | (-43.9) | loop bench, ten transistor cycles | schematic | open |
-| power (mW) | at most 13, at tt | 4.94 | 3.24 | 7.26 | loop bench, ten transistor cycles | schematic | met |
-| duty_low, duty_high (output duty, %) | 42 to 58 | 47.4 to 48.1 | 48.2 to 49.0 | 46.1 to 48.4 | loop bench, ten transistor cycles | schematic | met |
-| jitter (10 kHz to 62.5 MHz, rms, ps) | at most 5 | 2.49 | 3.18 | 2.01 | model bench; tt from `python3 -m clockgen.modelbench --corner tt` on the same circuit, because the CI run ran out of time waiting for the run pool | model | met |
-| bandwidth_low, bandwidth_high (over N = 6, 7, 8, MHz) | 2.5 to 6 | 3.79 to 3.97 | 3.68 to 3.98 | 3.80 to 4.80 | model bench, tt as above | model | met |
-| peaking (dB) | at most 2 | 0.97 | 0.78 | 1.32 | model bench, tt as above | model | met |
-| cold_start (band search included, us) | stretch, at most 8 | 3.73 | 3.66 | 3.63 | model bench, tt as above | model | met |
+| ref_spur (dBc) | at most -35, at ss | | no figure | | loop bench, ten transistor cycles | schematic | open |
+| power (mW) | at most 13, at tt | 4.94 | 3.25 | 7.26 | loop bench, ten transistor cycles | schematic | met |
+| duty_low, duty_high (output duty, %) | 42 to 58 | 47.4 to 48.2 | 48.2 to 48.9 | 46.2 to 48.4 | loop bench, ten transistor cycles | schematic | met |
+| jitter (10 kHz to 62.5 MHz, rms, ps) | at most 5 | 2.54 | 3.18 | 2.01 | model bench | model | met |
+| bandwidth_low, bandwidth_high (over N = 6, 7, 8, MHz) | 2.5 to 6 | 3.79 to 3.97 | 3.68 to 3.98 | 3.80 to 4.80 | model bench | model | met |
+| peaking (dB) | at most 2 | 0.97 | 0.78 | 1.32 | model bench | model | met |
+| cold_start (band search included, us) | stretch, at most 8 | 3.73 | 3.66 | 3.63 | model bench | model | met |
 | logic_bench (failed checks of 53) | 0 | 0 | | | logic bench (`make logic`) | control logic in Icarus around the model's plant | met |
 | logic_reset (output bits unknown after reset) | 0 | 0 | | | logic bench, Icarus reset test | control logic | met |
 | flow_routing, flow_setup, flow_hold | | | | | not built | | open |
 
-The spur at ff is shown in brackets because the row is judged at ss only.
 Three planted faults go with the sign-off configuration: a pin slip on the
 band-3 switches of the ring stage, which the ring bench catches through
 band_overlap (-24.6% at tt, `python3 -m clockgen.ringbench --corner tt`
 on a patched copy), a stopped control-logic phase check, which the logic
 bench catches, and an open leg of the pump's up source, which must fail
 bandwidth_low in the model bench (1.41 MHz at tt on a patched copy, run
-with code 7 in every band before the codes were set per band). In the
-recorded CI run the ring and logic faults were caught; the pump fault was
-not judged, because the model bench at tt ran out of time in the same run.
+with code 7 in every band before the codes were set per band). All three were
+caught in the recorded CI run, which ended SIGNOFF OPEN.
 
 The pump current spreads 0.88 to 1.05 times nominal over ten mismatch
 seeds at every corner (`make pump-seeds`, schematic), against 0.41 to 1.58
-before the pump was rebuilt. The equalizer's reset now moves vmid by under
-0.001 mV when eq_en rises (`make equalizer-enable`). The ten transistor
-cycles still drift out of lock at tt and ss; the cause found so far is the
-lock point, which the tuning points place with vctrl on an ideal source
-(failure note "Loop: the ten cycles started in lock drift after the
-equalizer fix"). The spread rows fail because the DVVCs' own offsets under
-mismatch are several picoseconds ("Period spread with mismatch").
+before the pump was rebuilt. The equalizer's reset moves vmid by under
+0.001 mV when eq_en rises (`make equalizer-enable`).
 
-The loop at tt (`python3 -m clockgen.loopbench loop --corner tt`, then
-`clockgen.plots.lock` on its folder): the settling run with its 100 ps step
-and the ten transistor cycles.
+The ten transistor cycles start from an open-loop pre-run of the whole
+deck, three equalizer updates after the enable, with both filter nodes
+moved along the tuning curve to the target, and every transient of the
+loop bench starts from held nodes rather than with `uic`, which started
+the device models' internal nodes at 0 V and kicked vctrl by 1.2 mV
+(*Simulation runs*). Row short_held is met at ff only. The equalizer is
+still settling when the ten cycles start (at ss the ring's frequency
+rises 0.45 MHz an update), and at tt the whole transistor loop settles
+with a static phase offset of -43 ps that is not traced yet (failure notes
+"Loop: the ten cycles started in lock drift after the equalizer fix" and
+"Loop: the whole transistor loop locks with a -43 ps phase offset"). The
+spread rows fail because the DVVCs' own offsets under mismatch are several
+picoseconds and six updates do not settle the equalizer ("Period spread
+with mismatch"). A DVVC rebuilt against those offsets cut them to a third,
+but with its reset it settled more slowly in the whole deck and was not
+adopted (signoff/pending).
+
+The whole transistor loop over 64 reference cycles at tt (`make
+loop-full`, on commit a516d84, whose circuit is the one above) took
+4876 s of CPU, and 240 s more for its pre-run. It ends at a lock error of
+42.9 ps, over the 25 ps: after the 100 ps step its phase error crosses
+zero at cycle 8, reaches -58.6 ps at cycle 22 and then lies flat at -42.4
+to -42.9 ps, a static offset where the behavioural settling run has
+-9.3 ps. The cause is in the failure note named above.
+
+The loop at tt in the recorded CI run (`clockgen.plots.lock` on the loop
+bench's tt folder): the settling run with its 100 ps step and the ten
+transistor cycles, which start from the pre-run.
 
 ![Lock at tt](doc/lock_tt.png)
 
@@ -116,22 +134,29 @@ parameters written before the pump codes were set per band):
 
 ## CI time
 
-The recorded CI run took 31 min 26 s of wall time and 11,103 s (185 min)
-of CPU on 8 cores. The loop bench took 22.9 min (tt), 21.7 min (ss) and
-26.5 min (ff) of its 45, the spread bench 7.3 to 16.0 min of its 25, the
-model bench 5.4 and 6.8 min at ss and ff, the ring bench under 2 min and
-the faults 4.7 min. So CI is over its 30 minutes, the loop bench at ff is
-over half of its limit, and the model bench at tt (12 min) and the
-band-hold bench at ff (6 min) ran out of time while their runs waited for
-the pool. Two changes followed that run and have not had a whole CI run of
-their own: three of the pool's eight slots are now kept for the loop
-bench, whose ten transistor cycles are the longest run, so that its tuning
-points no longer queue behind the other benches (they waited 8 to 9 min in
-that run, against 1.5 min alone); and the model and band-hold benches got
-30 and 20 minutes, because alone they take 3 to 4 and under 2 minutes a
-corner but wait for slots in CI. The whole transistor loop over 64 cycles
-(`make loop-full`) was not run again in this round; its last record is
-47.9 ps after 4436 s of CPU at tt, before the equalizer's reset change.
+The recorded CI run took 40 min 20 s of wall time and 15,355 s (256 min) of CPU on this
+8-core machine, against the 30 minutes it should take. signoff starts
+each bench and corner as a job of its own and runs only some at once,
+and every job's ngspice runs share the pool's eight slots. The
+specification check took 32 min, and then the three faults 8 min (485 s).
+
+| Bench | Limit (min) | Started after (min) | Took (min), tt / ss / ff |
+|---|---|---|---|
+| ring | 30 | 0 | 6.9 / 7.3 / 5.7 |
+| loop | 60 | 0 | 30.7 / 25.0 / 28.7 |
+| model | 45 | 7, 7, 25 | 19.9 / 17.4 / 5.0 |
+| band_hold | 20 | 0, 0, 3 | 3.5 / 4.7 / 3.7 |
+| spread | 45 | 4, 5, 7 | 27.3 / 19.7 / 21.4 |
+
+Every run ended within its limit, so the run is green, but CI is over its
+30 minutes and the loop, model and spread benches are over half of the
+limits they had (45, 30 and 25 minutes). Those limits were raised after the
+first CI run of this design, in which the spread bench at tt was still in
+its last case at 25 minutes. Raising a limit is not a fix: the benches
+together need more CPU than eight cores give in 30 minutes. Alone, the
+loop bench takes 16 to 22 minutes a corner, of which the ten transistor
+cycles are 10 to 15 (*Simulation runs*), the spread bench about 20
+minutes of CPU a corner and the model bench 3 to 4 minutes.
 
 ## Set-up and use
 
