@@ -230,9 +230,9 @@ from the sign-off run recorded in the README.
        oscillating start, the ring carries working copies of its loads, and
        the short run starts where its pre-run ended (*Simulation runs*).
      - CI's CPU and wall time, and each bench's time, recorded in the
-       README. Not met: CI takes more than 30 minutes, and the loop and
-       model benches more than half of their former limits, which were
-       raised (README, CI time).
+       README. Not met: CI took 40 minutes, and the loop, model and spread
+       benches more than half of their former limits, which were raised
+       (README, CI time).
 
 Changes made during design
 --------------------------
