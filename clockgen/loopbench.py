@@ -368,8 +368,7 @@ def transistor_body(corner, band, ref_wave, cp_en_at=None, enabled=False):
 def open_prerun(corner, band, vstart, phases):
     """Whole deck with the pump off, the filter started at vstart, through PRE_UPDATES equalizer updates.
 
-    The filter floats, so vctrl takes the charge that the starting ring
-    moves through its tuning gates, and the equalizer runs its first
+    The filter floats as it does in lock, and the equalizer runs its first
     updates as it does once enabled. The ring frequency over the last fb
     period is what the whole deck gives at this vctrl. Only the last
     PRE_SAVED of the run is kept, and the node voltages at its end start the
