@@ -4,6 +4,7 @@
     python3 -m clockgen.loopbench loop --corner tt  outside signoff
     python3 -m clockgen.loopbench full --corner tt  the whole transistor loop over 64 cycles
     python3 -m clockgen.loopbench chgtol --corner tt  the transistor runs at two charge tolerances
+    python3 -m clockgen.loopbench settle-step --corner tt  the settling run at two largest steps
 """
 import argparse
 import json
@@ -37,11 +38,13 @@ KV_PER_HZ = 1.0
 NEAR_STEP = 15e-3
 BRACKET = 20e-3
 REFINE_POINTS = 3
+WINDOW_MARGIN = 0.2
 
 # behavioural settling run
 SETTLE_CYCLES = 32
 STEP_CYCLES = 64
 JUDGED_CYCLES = 16
+SETTLE_MAX_STEP = 8e-12
 
 # transistor runs
 ENABLE_AT = 1e-9
@@ -240,35 +243,49 @@ def tuning_curve(corner, phases, at_mid, target):
     each divider cycle (tt). Every point therefore counts one whole divider
     cycle of ring cycles, which is also what the loop sees.
 
-    The points lie around the lock voltage that the band count and the
-    usual gain predict, so that the lock falls between two close points.
-    Only when it does not are further points run, one at a time.
+    Two points NEAR_STEP apart lie around the lock voltage that the band
+    count and the usual gain predict, so that the lock falls between them.
+    Only when it does not are further points run, one at a time, each on
+    the secant of the two points nearest the target. The settling run and
+    the short run's start use the curve only within a few mV of lock, and
+    the window's ends come from the ring bench.
     """
     vdd = corner.vdd
-    low, mid, high = 0.2, vdd / 2, vdd - 0.2
-    half_window = ringbench.WINDOW_RATIO ** 0.5
+    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
     band, guess = lock_guess(corner, at_mid, target)
-    period = 1 / at_mid[band]
-    near = [min(high, max(low, guess + k * NEAR_STEP)) for k in (-1.5, -0.5, 0.5, 1.5)]
-    points = [(band, low, "low", DIVIDE, period * half_window),
-              (band, high, "high", DIVIDE, period / half_window)]
-    points += [(band, v, f"near{k}", DIVIDE, 1 / target) for k, v in enumerate(near)]
+    guess = min(high - NEAR_STEP / 2, max(low + NEAR_STEP / 2, guess))
+    points = [(band, guess + k * NEAR_STEP, f"near{n}", DIVIDE, 1 / target) for n, k in enumerate((-0.5, 0.5))]
     curve, cpu = tune_points(corner, phases, points)
     curve = {vctrl: frequency for (_, vctrl), frequency in curve.items()}
-    if not min(curve.values()) <= target <= max(curve.values()):
-        raise SimulationError(f"band {band} does not reach {target / 1e6:.1f} MHz: "
-                              + ", ".join(f"{v:.3f} V {f / 1e6:.1f} MHz" for v, f in sorted(curve.items())))
 
     # secant steps until the lock lies between two close points
-    for step in range(REFINE_POINTS):
-        estimate = invert(curve, target)
-        below = max(v for v in curve if v <= estimate)
-        above = min(v for v in curve if v >= estimate)
-        if above - below <= BRACKET:
+    for step in range(REFINE_POINTS + 1):
+        if min(curve.values()) <= target <= max(curve.values()):
+            estimate = invert(curve, target)
+            below = max(v for v in curve if v <= estimate)
+            above = min(v for v in curve if v >= estimate)
+            if above - below <= BRACKET:
+                return band, curve, cpu
+        else:
+            estimate = secant(curve, target)
+        if step == REFINE_POINTS:
+            break
+        estimate = min(high, max(low, estimate))
+        if estimate in curve:
             break
         curve[estimate], spent = tune_point(corner, phases, band, estimate, f"refine{step}", DIVIDE, 1 / target)
         cpu += spent
-    return band, curve, cpu
+    raise SimulationError(f"band {band}: no two points within {BRACKET * 1e3:g} mV around "
+                          f"{target / 1e6:.1f} MHz after {REFINE_POINTS} further points: "
+                          + ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in sorted(curve.items())))
+
+
+def secant(curve, target):
+    """vctrl where the line through the two points nearest the target in frequency meets it."""
+    (v0, f0), (v1, f1) = sorted(curve.items(), key=lambda item: abs(item[1] - target))[:2]
+    if f1 == f0:
+        raise SimulationError(f"the tuning points at {v0:.4f} and {v1:.4f} V give one frequency")
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
 
 
 def invert(curve, target):
@@ -279,6 +296,23 @@ def invert(curve, target):
         if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
             return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
     raise SimulationError("the tuning curve is not monotonic around the target")
+
+
+def extended(curve, vdd):
+    """The measured curve with its end segments carried on to the window's ends.
+
+    The measured points span only a few tens of mV around lock, and the
+    behavioural ring's pwl() would hold its end values beyond them.
+    """
+    volts = sorted(curve)
+    out = dict(curve)
+    (v0, v1), (w0, w1) = volts[:2], volts[-2:]
+    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    if low < v0:
+        out[low] = curve[v0] + (low - v0) * (curve[v1] - curve[v0]) / (v1 - v0)
+    if high > w1:
+        out[high] = curve[w1] + (high - w1) * (curve[w1] - curve[w0]) / (w1 - w0)
+    return out
 
 
 # behavioural settling run
@@ -307,7 +341,8 @@ def front_body(vdd, band, cp_en_at):
             "rref refsrc ref 1k\n")
 
 
-def settle(corner, band, curve, target, chgtol=CHGTOL, name="settle", step_cycles=STEP_CYCLES):
+def settle(corner, band, curve, target, chgtol=CHGTOL, name="settle", step_cycles=STEP_CYCLES,
+           max_step=SETTLE_MAX_STEP):
     """Behavioural settling run: locked state and static offset, then the step's lock error.
 
     With step_cycles=0 the run ends just after the step, which gives the
@@ -325,11 +360,11 @@ def settle(corner, band, curve, target, chgtol=CHGTOL, name="settle", step_cycle
             f"vref refsrc 0 pwl({pulse_train(edges, vdd)})\n"
             "xfront ref fb vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd 0 clockgen_front\n"
             "xosc vctrl fb vdd 0 osc_behav\n"
-            + behavioural_osc(curve))
+            + behavioural_osc(extended(curve, vdd)))
     held = {"vctrl": vlock, "xfront.xlpf.n1": vlock, "xosc.phase": phase0}
     start = initial_state(corner, name, body, held)
     body += start_from(start, held) + \
-        control(stop, MAX_STEP, ["v(ref)", "v(fb)", "v(vctrl)", "v(xfront.xlpf.n1)"], chgtol)
+        control(stop, max_step, ["v(ref)", "v(fb)", "v(vctrl)", "v(xfront.xlpf.n1)"], chgtol)
     data, cpu = ngspice(corner, name, corner.deck("behavioural settling run", body), stop)
     t, ref = signal(data, "v(ref)")
     _, fb = signal(data, "v(fb)")
@@ -709,12 +744,38 @@ def run_chgtol(corner, candidate):
     return 0
 
 
+def run_settle_step(corner, candidates):
+    """The settling run's figures at its largest step and at each candidate, from the same tuning curve."""
+    target = DIVIDE * FREF
+    phases, at_mid, _ = band_counts(corner)
+    band, curve, _ = tuning_curve(corner, phases, at_mid, target)
+    steps = [SETTLE_MAX_STEP] + list(candidates)
+    runs = sim.together([
+        lambda step=step: settle(corner, band, curve, target, name=f"settle_{step * 1e12:g}ps", max_step=step)
+        for step in steps])
+    present = runs[0]
+    rows = {"max_step_ps": [step * 1e12 for step in steps],
+            "lock_error_ps": [run["lock_error_ps"] for run in runs],
+            "static_offset_ps": [run["static_offset_ps"] for run in runs],
+            "locked_vctrl_v": [run["state"]["vctrl"] for run in runs],
+            "cpu_s": [run["cpu_s"] for run in runs],
+            "error_shift_max_ps": [1e12 * float(max(np.abs(run["errors_before"] - present["errors_before"]).max(),
+                                                    np.abs(run["errors_after"] - present["errors_after"]).max()))
+                                   for run in runs]}
+    (corner.workdir / "settle_step.json").write_text(json.dumps(rows, indent=1))
+    for name, values in rows.items():
+        print(f"{name:20s} " + " ".join(f"{value:12.6g}" for value in values), flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["loop", "full", "chgtol"])
+    parser.add_argument("bench", choices=["loop", "full", "chgtol", "settle-step"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--cycles", type=int, default=STEP_CYCLES)
     parser.add_argument("--candidate", type=float, default=1e-17, help="charge tolerance to compare (chgtol)")
+    parser.add_argument("--steps", default="2e-12,8e-12,20e-12",
+                        help="largest steps to compare with the settling run's own (settle-step)")
     args = parser.parse_args(argv)
     sim.PRIORITY = True
     if args.corner:
@@ -728,6 +789,8 @@ def main(argv=None):
             return run_loop(corner)
         if args.bench == "chgtol":
             return run_chgtol(corner, args.candidate)
+        if args.bench == "settle-step":
+            return run_settle_step(corner, [float(step) for step in args.steps.split(",")])
         return run_full(corner, args.cycles)
     except (SimulationError, waveform.WaveformError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)

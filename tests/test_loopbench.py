@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from clockgen.loopbench import (SimulationError, control, held_error, held_nodes, invert, locked_start,
-                                pump_gain, snapshot)
+from clockgen.loopbench import (SimulationError, control, extended, held_error, held_nodes, invert, locked_start,
+                                pump_gain, secant, snapshot)
 
 PS = 1e-12
 FC = 1e-15
@@ -134,3 +134,30 @@ def test_locked_start_leaves_room_before_the_next_fb_edge():
              "fb_last": 24e-9, "fb_period": 8e-9, "stop": 31e-9}
     _, fb_next, _ = locked_start(probe, curve, 1000e6)
     assert fb_next == pytest.approx(9e-9)
+
+
+def test_secant_meets_the_target_beyond_the_points():
+    curve = {0.40: 1000e6, 0.415: 1015e6}
+    assert secant(curve, 1030e6) == pytest.approx(0.43, abs=1e-9)
+    assert secant(curve, 990e6) == pytest.approx(0.39, abs=1e-9)
+
+
+def test_secant_takes_the_two_points_nearest_the_target():
+    curve = {0.2: 500e6, 0.40: 1000e6, 0.415: 1015e6}
+    assert secant(curve, 1030e6) == pytest.approx(0.43, abs=1e-9)
+
+
+def test_secant_fails_on_a_flat_pair():
+    with pytest.raises(SimulationError):
+        secant({0.40: 1000e6, 0.415: 1000e6}, 1030e6)
+
+
+def test_extended_carries_the_end_segments_to_the_window():
+    curve = {0.40: 1000e6, 0.415: 1015e6}
+    out = extended(curve, 0.7)
+    assert out[0.40] == curve[0.40] and out[0.415] == curve[0.415]
+    volts = sorted(out)
+    assert volts[0] == pytest.approx(0.2) and volts[-1] == pytest.approx(0.5)
+    assert out[volts[0]] == pytest.approx(800e6, rel=1e-9)
+    assert out[volts[-1]] == pytest.approx(1100e6, rel=1e-9)
+    assert invert(out, 1050e6) == pytest.approx(0.45, abs=1e-9)
