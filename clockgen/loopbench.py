@@ -34,8 +34,8 @@ SPINE_LOAD = 200e-15
 # tuning runs
 TUNE_STEP = 2e-12
 TUNE_MARGIN = 1.15
-KV_PER_HZ = 1.0
 NEAR_STEP = 15e-3
+GAIN_STEP = 20e-3
 BRACKET = 20e-3
 REFINE_POINTS = 3
 WINDOW_MARGIN = 0.2
@@ -48,6 +48,7 @@ SETTLE_MAX_STEP = 8e-12
 
 # transistor runs
 ENABLE_AT = 1e-9
+PRE_ENABLE_AT = 10e-12
 PRE_UPDATES = 3
 PRE_SAVED = 2.5 * TREF
 PROBE_EDGE = 0.5e-9
@@ -158,11 +159,15 @@ def pulse_train(edges, vdd, rise=20e-12, high=None):
 
 # tuning curve
 
-def band_counts(corner):
-    """Every band at vmid on the ring's working-copy loads, and the phases of a ring in oscillation.
+def band_counts(corner, target):
+    """Every band at vmid on the ring's working-copy loads, the two gains of the chosen band, and a ring state.
 
-    The counts only choose the band, so the cheaper ring bench deck serves.
-    Returns the phases, {band: frequency} and the CPU time.
+    The counts only choose the band and guess the lock voltages, so the
+    cheaper ring bench deck serves. The band nearest the target is then run
+    with vctrl and with vcoarse GAIN_STEP above vmid, which gives its fine
+    gain Kf and its coarse gain Kc. Returns the phases of a ring in
+    oscillation, {band: frequency at vmid}, the chosen band, (Kf, Kc) and
+    the CPU time.
     """
     ring_corner = sim.Corner(corner.name, corner.vdd, corner.cscale, corner.workdir / "ring",
                              corner.header, corner.netlist, ringbench.LEVELS)
@@ -170,7 +175,18 @@ def band_counts(corner):
     results = ringbench.tuning_points(ring_corner, state, kick_period, [(band, "mid") for band in range(8)])
     phases = {f"ph{k}": state[f"ph{k}"] for k in range(10)}
     at_mid = {band: result["frequency"] for (band, _), result in results.items()}
-    return phases, at_mid, kick_job.cpu_s + sum(result["cpu_s"] for result in results.values())
+    band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
+    mid = corner.vdd / 2
+    fine, coarse = sim.together([
+        lambda: ringbench.tuning_point(ring_corner, state, kick_period, band, mid + GAIN_STEP, mid, f"b{band}_fine"),
+        lambda: ringbench.tuning_point(ring_corner, state, kick_period, band, mid, mid + GAIN_STEP,
+                                       f"b{band}_coarse")])
+    gains = ((fine["frequency"] - at_mid[band]) / GAIN_STEP, (coarse["frequency"] - at_mid[band]) / GAIN_STEP)
+    if not min(gains) > 0:
+        raise SimulationError(f"band {band}: the ring's gains from vctrl and vcoarse are {gains[0] / 1e6:.1f} "
+                              f"and {gains[1] / 1e6:.1f} MHz/V, not both positive")
+    cpu = kick_job.cpu_s + sum(result["cpu_s"] for result in list(results.values()) + [fine, coarse])
+    return phases, at_mid, band, gains, cpu
 
 
 def held_nodes(vdd, osc, phases, filter_state=None):
@@ -180,7 +196,10 @@ def held_nodes(vdd, osc, phases, filter_state=None):
     phases of a ring already in oscillation, which also breaks its
     metastable operating point. The DVVCs' window latches start closed, as
     they must for the equalizer's first update. filter_state, where given,
-    holds vctrl and the filter's n1 at their locked values.
+    holds vctrl, the filter's n1 and vcoarse at their locked values, and
+    vmid at the bias block's unloaded value: with eq_en low the coarse
+    node's hold switch joins vcoarse to vmid, and only holding both keeps
+    that path from pulling vmid at the operating point.
     """
     held = {f"{osc}{node}": value for node, value in phases.items()}
     held.update({f"{osc}xeq.window_b{n}": vdd for n in range(5)})
@@ -188,6 +207,8 @@ def held_nodes(vdd, osc, phases, filter_state=None):
         front = osc.rsplit("xosc.", 1)[0]
         held[f"{front}vctrl"] = filter_state["vctrl"]
         held[f"{front}xfront.xlpf.n1"] = filter_state["n1"]
+        held[f"{osc}vcoarse"] = filter_state["vcoarse"]
+        held[f"{front}vmid"] = vdd / 2
     return held
 
 
@@ -229,13 +250,29 @@ def tune_points(corner, phases, points):
             sum(cpu for _, cpu in results))
 
 
-def lock_guess(corner, at_mid, target):
-    """The band nearest the target, and the lock voltage that its count and the usual gain predict."""
-    band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
-    return band, corner.vdd / 2 + (target - at_mid[band]) / (KV_PER_HZ * at_mid[band])
+def lock_guess(corner, frequency, gain, target):
+    """vctrl that a band count at vmid and a gain predict for the target, kept inside the window."""
+    guess = corner.vdd / 2 + (target - frequency) / gain
+    return min(corner.vdd - WINDOW_MARGIN, max(WINDOW_MARGIN, guess))
 
 
-def tuning_curve(corner, phases, at_mid, target):
+def settled_curve(curve, vmid, ratio, target):
+    """The fast path's curve once vcoarse has followed vctrl to the lock.
+
+    The tuning runs hold vcoarse at vmid, as the band search does. Once
+    eq_en is high, vcoarse follows vctrl through its low-pass and the loop
+    hands the target's offset from the band centre over to the coarse
+    path: with Kc = ratio * Kf the lock moves from the curve's vlock to
+    (vlock + ratio * vmid) / (1 + ratio). Far above the low-pass the loop
+    sees the fast path alone, so in lock the ring follows the measured
+    curve shifted by that move. Returns the shifted curve and the move.
+    """
+    vlock = invert(curve, target)
+    move = (vmid - vlock) * ratio / (1 + ratio)
+    return {v + move: f for v, f in curve.items()}, move
+
+
+def tuning_curve(corner, phases, band, guess, target):
     """Measure the curve of the band nearest the target around lock.
 
     With the equalizer off its switches still run once per divider cycle and
@@ -243,8 +280,8 @@ def tuning_curve(corner, phases, at_mid, target):
     each divider cycle (tt). Every point therefore counts one whole divider
     cycle of ring cycles, which is also what the loop sees.
 
-    Two points NEAR_STEP apart lie around the lock voltage that the band
-    count and the usual gain predict, so that the lock falls between them.
+    Two points NEAR_STEP apart lie around the lock voltage guessed from the
+    band count and the fine gain, so that the lock falls between them.
     Only when it does not are further points run, one at a time, each on
     the secant of the two points nearest the target. The settling run and
     the short run's start use the curve only within a few mV of lock, and
@@ -252,7 +289,6 @@ def tuning_curve(corner, phases, at_mid, target):
     """
     vdd = corner.vdd
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-    band, guess = lock_guess(corner, at_mid, target)
     guess = min(high - NEAR_STEP / 2, max(low + NEAR_STEP / 2, guess))
     points = [(band, guess + k * NEAR_STEP, f"near{n}", DIVIDE, 1 / target) for n, k in enumerate((-0.5, 0.5))]
     curve, cpu = tune_points(corner, phases, points)
@@ -265,7 +301,7 @@ def tuning_curve(corner, phases, at_mid, target):
             below = max(v for v in curve if v <= estimate)
             above = min(v for v in curve if v >= estimate)
             if above - below <= BRACKET:
-                return band, curve, cpu
+                return curve, cpu
         else:
             estimate = secant(curve, target)
         if step == REFINE_POINTS:
@@ -386,13 +422,13 @@ def settle(corner, band, curve, target, chgtol=CHGTOL, name="settle", step_cycle
 
 # transistor runs
 
-def transistor_body(corner, band, ref_wave, cp_en_at=None, enabled=False):
-    """The whole deck; eq_en rises at ENABLE_AT, or is high throughout once enabled."""
+def transistor_body(corner, band, ref_wave, cp_en_at=None, enabled=False, enable_at=ENABLE_AT):
+    """The whole deck; eq_en rises at enable_at, or is high throughout once enabled."""
     vdd = corner.vdd
     if enabled:
         eq_en = f"veqen eq_en 0 {vdd}\n"
     else:
-        eq_en = f"veqen eq_en 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 50e-12} {vdd})\n"
+        eq_en = f"veqen eq_en 0 pwl(0 0 {enable_at} 0 {enable_at + 50e-12} {vdd})\n"
     return (front_body(vdd, band, cp_en_at) + eq_en + thermometer(band, vdd) + nsel_sources(vdd) +
             f"vref refsrc 0 {ref_wave}\n"
             "xcg ref fb clkout nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 "
@@ -401,23 +437,30 @@ def transistor_body(corner, band, ref_wave, cp_en_at=None, enabled=False):
 
 
 def open_prerun(corner, band, vstart, phases):
-    """Whole deck with the pump off, the filter started at vstart, through PRE_UPDATES equalizer updates.
+    """Whole deck with the pump off, the filter and vcoarse started at vstart, through PRE_UPDATES updates.
 
     The filter floats as it does in lock, and the equalizer runs its first
-    updates as it does once enabled. The ring frequency over the last fb
+    updates as it does once enabled. vcoarse starts where it settles in
+    lock, at vctrl, rather than at vmid where the band search leaves it: its
+    low-pass (64 us at tt) would otherwise carry it towards vctrl all
+    through the short run, and the loop would track that ramp with a phase
+    error of its own (some 40 ps at tt). eq_en rises PRE_ENABLE_AT after
+    the operating point, so that the coarse hold switch, which joins
+    vcoarse to vmid while eq_en is low, has no time to move either. The
+    ring frequency over the last fb
     period is what the whole deck gives at this vctrl. Only the last
     PRE_SAVED of the run is kept, and the node voltages at its end start the
     short run. The reference's probe edge comes while cp_en holds the PFD in
     reset, so it cannot disturb the loop.
     """
     vdd = corner.vdd
-    held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": vstart, "n1": vstart})
-    state = initial_state(corner, "prerun", transistor_body(corner, band, "0"), held)
+    held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": vstart, "n1": vstart, "vcoarse": vstart})
+    state = initial_state(corner, "prerun", transistor_body(corner, band, "0", enable_at=PRE_ENABLE_AT), held)
     nodes = sorted(state)
-    stop = ENABLE_AT + (PRE_UPDATES + 0.5) * TREF
+    stop = PRE_ENABLE_AT + (PRE_UPDATES + 0.5) * TREF
     saved_from = stop - PRE_SAVED
     wave = f"pwl({pulse_train([saved_from + PROBE_EDGE], vdd)})"
-    body = (transistor_body(corner, band, wave) + start_from(state, held) +
+    body = (transistor_body(corner, band, wave, enable_at=PRE_ENABLE_AT) + start_from(state, held) +
             ".control\n"
             f"option rshunt={TRAN_SHUNT:g} chgtol={CHGTOL:g}\n"
             f"tran 1p {stop:.12g} {saved_from:.12g} {MAX_STEP:.6g}\n"
@@ -442,19 +485,22 @@ def open_prerun(corner, band, vstart, phases):
             "ref_delay": float(ref_rises[0] - saved_from - PROBE_EDGE), "cpu_s": cpu}
 
 
-def locked_start(probe, curve, target):
-    """The pre-run's end state with vctrl and n1 moved to the target, and when fb will next rise.
+def locked_start(probe, curve, target, ratio):
+    """The pre-run's end state with vctrl, n1 and vcoarse moved to the target, and when fb will next rise.
 
     The whole deck runs at a frequency that the tuning curve puts at some
-    other vctrl, because its vctrl sits on the filter and its equalizer
-    runs. Both filter nodes move by the step along the curve from that
-    frequency to the target, which keeps the charge already on C2. Once
-    moved, the ring runs at the target with the same share of its divider
-    cycle left.
+    other vctrl, because its vctrl sits on the filter, its equalizer runs
+    and vcoarse is not at vmid. Both filter nodes and vcoarse move by one
+    step, so that vcoarse stays at vctrl and the ring reaches the target
+    through both paths (gain Kf + Kc = (1 + ratio) Kf), which keeps the
+    charge already on C2. Once moved, the ring runs at the target with the
+    same share of its divider cycle left.
     """
-    step = invert(curve, target) - invert(curve, probe["frequency"])
+    step = (invert(curve, target) - invert(curve, probe["frequency"])) / (1 + ratio)
     state = dict(probe["state"])
-    for node in ("xcg.vctrl", "xcg.xfront.xlpf.n1"):
+    for node in ("xcg.vctrl", "xcg.xfront.xlpf.n1", "xcg.xosc.vcoarse"):
+        if node not in state:
+            raise SimulationError(f"the pre-run printed no value for {node}")
         state[node] += step
     left = (probe["fb_last"] + probe["fb_period"] - probe["stop"]) / probe["fb_period"]
     period = DIVIDE / target
@@ -540,37 +586,46 @@ def figure(name, value):
 def lock_in(corner, target):
     """Band counts, then the transistor pre-run beside the tuning points and the settling run up to its step.
 
-    The pre-run starts the filter at the lock voltage that the band count
-    predicts, since the tuning curve is not known yet. The whole settling
-    run is left to go beside the transistor runs.
+    The pre-run starts the filter and vcoarse at the lock voltage that the
+    band count and both gains predict, since the tuning curve is not known
+    yet. The behavioural runs use the tuning curve as it stands once the
+    coarse path has settled (settled_curve). The whole settling run is left
+    to go beside the transistor runs.
     """
     began = time.time()
-    phases, at_mid, ring_cpu = band_counts(corner)
-    band, guess = lock_guess(corner, at_mid, target)
-    guess = min(corner.vdd - 0.2, max(0.2, guess))
+    vmid = corner.vdd / 2
+    phases, at_mid, band, (fine, coarse), ring_cpu = band_counts(corner, target)
+    ratio = coarse / fine
+    fast_guess = lock_guess(corner, at_mid[band], fine, target)
+    settled_guess = lock_guess(corner, at_mid[band], fine + coarse, target)
 
     def curve_and_lock():
-        band, curve, tune_cpu = tuning_curve(corner, phases, at_mid, target)
-        return band, curve, tune_cpu, settle(corner, band, curve, target, name="locked", step_cycles=0)
+        curve, tune_cpu = tuning_curve(corner, phases, band, fast_guess, target)
+        settled, move = settled_curve(curve, vmid, ratio, target)
+        return curve, settled, move, tune_cpu, settle(corner, band, settled, target, name="locked", step_cycles=0)
 
-    (band, curve, tune_cpu, locked), probe = sim.together([
-        curve_and_lock, lambda: open_prerun(corner, band, guess, phases)])
+    (curve, settled, move, tune_cpu, locked), probe = sim.together([
+        curve_and_lock, lambda: open_prerun(corner, band, settled_guess, phases)])
     vlock = invert(curve, target)
-    start, fb_next, step = locked_start(probe, curve, target)
+    start, fb_next, step = locked_start(probe, curve, target, ratio)
     note(f"run tuning: band {band} chosen from counts at vmid on the ring's working-copy loads, "
          + ", ".join(f"band {b} {f / 1e6:.2f} MHz" for b, f in sorted(at_mid.items())))
-    note("run tuning: " + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in sorted(curve.items())))
-    note(f"run tuning: {len(at_mid) + len(curve)} points, CPU {ring_cpu + tune_cpu:.0f} s")
-    note(f"run locked (the settling run up to its step): CPU {locked['cpu_s']:.0f} s, locked vctrl "
-         f"{(locked['state']['vctrl'] - vlock) * 1e3:+.3f} mV from the fit, static offset "
+    note(f"run tuning: band {band} on the working copies, Kf {fine / 1e6:.1f} MHz/V from vctrl and Kc "
+         f"{coarse / 1e6:.1f} MHz/V from vcoarse ({GAIN_STEP * 1e3:g} mV above vmid), Kc/Kf {ratio:.3f}")
+    note("run tuning: " + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in sorted(curve.items()))
+         + f" with vcoarse at vmid; lock at {vlock:.4f} V, and at {vlock + move:.4f} V once vcoarse has "
+         "followed vctrl")
+    note(f"run tuning: {len(at_mid) + 2 + len(curve)} points, CPU {ring_cpu + tune_cpu:.0f} s")
+    note(f"run locked (the settling run up to its step, on the settled curve): CPU {locked['cpu_s']:.0f} s, "
+         f"locked vctrl {(locked['state']['vctrl'] - vlock - move) * 1e3:+.3f} mV from the fit, static offset "
          f"{locked['static_offset_ps']:.2f} ps")
-    note(f"run prerun (every block on transistors, pump off, {PRE_UPDATES} equalizer updates, filter "
-         f"started at {guess:.4f} V from the band count): ring at {probe['frequency'] / 1e6:.3f} MHz over "
-         f"the last fb period, so vctrl and n1 move {step * 1e3:+.3f} mV for the short run, whose next "
-         f"fb edge is due {fb_next * 1e9:.4f} ns after its start; reference delay "
-         f"{probe['ref_delay'] * 1e12:.1f} ps, CPU {probe['cpu_s']:.0f} s; all of the above in "
-         f"{time.time() - began:.0f} s of wall time")
-    return band, curve, locked, probe, start, fb_next
+    note(f"run prerun (every block on transistors, pump off, {PRE_UPDATES} equalizer updates, filter and "
+         f"vcoarse started at {settled_guess:.4f} V from the band count and both gains): ring at "
+         f"{probe['frequency'] / 1e6:.3f} MHz over the last fb period, so vctrl, n1 and vcoarse move "
+         f"{step * 1e3:+.3f} mV for the short run (vctrl {probe['state']['xcg.vctrl'] + step:.4f} V), whose next fb edge is due {fb_next * 1e9:.4f} ns after its "
+         f"start; reference delay {probe['ref_delay'] * 1e12:.1f} ps, CPU {probe['cpu_s']:.0f} s; all of the "
+         f"above in {time.time() - began:.0f} s of wall time")
+    return band, settled, locked, probe, start, fb_next
 
 
 def settle_note(settled, locked):
@@ -747,8 +802,9 @@ def run_chgtol(corner, candidate):
 def run_settle_step(corner, candidates):
     """The settling run's figures at its largest step and at each candidate, from the same tuning curve."""
     target = DIVIDE * FREF
-    phases, at_mid, _ = band_counts(corner)
-    band, curve, _ = tuning_curve(corner, phases, at_mid, target)
+    phases, at_mid, band, (fine, coarse), _ = band_counts(corner, target)
+    curve, _ = tuning_curve(corner, phases, band, lock_guess(corner, at_mid[band], fine, target), target)
+    curve, _ = settled_curve(curve, corner.vdd / 2, coarse / fine, target)
     steps = [SETTLE_MAX_STEP] + list(candidates)
     runs = sim.together([
         lambda step=step: settle(corner, band, curve, target, name=f"settle_{step * 1e12:g}ps", max_step=step)

@@ -38,15 +38,19 @@ MAX_STEP = 4e-12
 STEPS_PER_CYCLE = 60
 ATTEMPTS = 3
 
-SOURCES = {"vdd", "ring_vdd", "vctrl", "vmid"} | {f"th{k}" for k in range(1, 8)}
+SOURCES = {"vdd", "ring_vdd", "vctrl", "vmid", "vcoarse"} | {f"th{k}" for k in range(1, 8)}
 PHASES = [f"ph{k}" for k in range(10)]
 
 
 def vctrl(corner, end):
+    """vctrl at an end of the window ("lo", "mid", "hi"), or the given voltage."""
+    if not isinstance(end, str):
+        return float(end)
     return {"lo": WINDOW_MARGIN, "mid": corner.vdd / 2, "hi": corner.vdd - WINDOW_MARGIN}[end]
 
 
-def body(corner, band, end):
+def body(corner, band, end, coarse=None):
+    """The ring on its working copies; vcoarse sits at vmid, as in the band search, unless given."""
     vdd = corner.vdd
     thermometer = "".join(f"vth{k} th{k} 0 {vdd if k <= band else 0}\n" for k in range(1, 8))
     phases = " ".join(PHASES)
@@ -56,8 +60,9 @@ def body(corner, band, end):
             f"vload vdd 0 {vdd}\n"
             f"vctrl vctrl 0 {vctrl(corner, end):.6f}\n"
             f"vmid vmid 0 {vdd / 2}\n"
+            + (f"vcoarse vcoarse 0 {coarse:.6f}\n" if coarse is not None else "")
             + thermometer +
-            f"xring {phases} vctrl vmid {veq} {th} ring_vdd 0 ring\n"
+            f"xring {phases} vctrl {'vmid' if coarse is None else 'vcoarse'} {veq} {th} ring_vdd 0 ring\n"
             f"xloads {phases} {veq} vmid vdd 0 ring_loads\n"
             # A tight charge tolerance keeps the detectors' small nodes under
             # truncation-error control. With the default the step jumps their edges.
@@ -106,16 +111,19 @@ def kick(corner):
 
 def period_guess(kick_period, band, end):
     guess = kick_period * BAND_STEP ** (band - KICK_BAND)
+    if not isinstance(end, str):
+        end = "mid"
     return guess * {"lo": WINDOW_RATIO, "mid": WINDOW_RATIO ** 0.5, "hi": 1.0}[end]
 
 
-def point_job(corner, state, band, end, period, finer):
+def point_job(corner, state, band, end, period, finer, coarse=None, name=None):
     step = min(MAX_STEP, period / STEPS_PER_CYCLE) * 0.6 ** finer
     stop = (SKIP_RISES + COUNTED + 1) * period * STOP_MARGIN
     vectors = [f"v({phase})" for phase in PHASES] + ["i(vring)"]
-    text = corner.deck(f"ring tuning point, band {band}, {end} end of the window",
-                       body(corner, band, end) + initial(state) + control(stop, step, vectors))
-    name = f"b{band}_{end}"
+    title = (f"ring tuning point, band {band}, {end} end of the window" if isinstance(end, str) else
+             f"ring tuning point, band {band}, vctrl {end:.4f} V, vcoarse {coarse:.4f} V")
+    text = corner.deck(title, body(corner, band, end, coarse) + initial(state) + control(stop, step, vectors))
+    name = name or f"b{band}_{end}"
     return sim.Run(name, text, corner.workdir / name, stop)
 
 
@@ -146,14 +154,14 @@ def judge(corner, job):
     return {"frequency": frequency, "ring_current": ring_current, "in_order": in_order}, rises
 
 
-def tuning_point(corner, state, kick_period, band, end):
+def tuning_point(corner, state, kick_period, band, end, coarse=None, name=None):
     """One point, repeated with a finer step when it fails and longer when it shows too few cycles."""
     period = period_guess(kick_period, band, end)
     failures = []
     cpu = 0.0
     finer = 0
     for _ in range(ATTEMPTS):
-        job = point_job(corner, state, band, end, period, finer)
+        job = point_job(corner, state, band, end, period, finer, coarse, name)
         try:
             sim.run(job)
         except SimulationError as failure:

@@ -114,13 +114,18 @@ The loop bench (``make loop``, or ``python3 -m clockgen.loopbench loop
    only choose the band nearest 1 GHz, so the cheaper deck serves.
 2. Side by side, the transistor pre-run and the tuning points of the
    chosen band followed by the behavioural settling run up to its 100 ps
-   step. The tuning points are both ends of the window and four points
-   15 mV apart around the lock voltage that the band count and a gain of
-   one f per volt predict, so the lock falls between two points at most
-   15 mV apart, where the curve is straight to far better than the 0.3 mV
-   that the settling run needs. Only if it does not are secant points
-   added, one at a time. The settling run up to its step gives the static
-   phase offset.
+   step. The tuning points are two points 15 mV apart around the lock
+   voltage that the band count and a gain of one f per volt predict, so
+   the lock falls between two points at most 15 mV apart, where the curve
+   is straight to far better than the 0.3 mV that the settling run needs.
+   Only if it does not are points added, one at a time, on the secant of
+   the two points nearest the target. The behavioural ring carries the
+   end segments on to the window's ends, which the settling run never
+   reaches. The settling run up to its step gives the static phase
+   offset. Until CI time was cut the curve had four points around lock
+   and both ends of the window; the settle-step run below, with two
+   points, gave the same lock error to 0.01 ps as the CI run with six
+   (15.08 ps at tt).
 3. The ten transistor reference cycles started in lock, beside the whole
    settling run that gives ``lock_error_ps`` and the model's pump run for
    ``step_agree_pct``.
@@ -224,6 +229,35 @@ The looser tolerance makes the short run 1.4 times faster and leaves the
 pump, power, duty and count figures where they were, but it moves the
 phase errors by up to 3.9 ps. That is a sixth of the 25 ps that row
 short_held allows, so we keep 1e-19.
+
+Largest step of the settling run
+--------------------------------
+
+The behavioural settling run puts the PFD, pump, bias and filter on
+transistors, and between the reference edges nothing in it moves fast, so
+its cost is set by its largest step. ``python3 -m clockgen.loopbench
+settle-step --corner tt --steps 2e-12,8e-12,12e-12,20e-12`` runs it from
+one tuning curve at each step beside the former 4 ps (the bench of
+commit 91b81f5, whose circuit is that of the CI run of 6e8ed8a):
+
+=========================  =========  =========  =========  =========  =========
+Largest step               4 ps       2 ps       8 ps       12 ps      20 ps
+=========================  =========  =========  =========  =========  =========
+lock_error_ps              15.080     15.084     14.927     14.796     14.212
+static offset (ps)         -9.252     -9.254     -9.166     -9.058     -8.820
+locked vctrl (V)           0.399659   0.399659   0.399658   0.399660   0.399660
+largest shift of an error  reference  0.05 ps    0.18 ps    0.36 ps    1.05 ps
+CPU                        344 s      643 s      190 s      144 s      111 s
+=========================  =========  =========  =========  =========  =========
+
+The 2 ps run agrees with the 4 ps run to 0.005 ps, so 4 ps had converged.
+At 8 ps the lock error moves by 0.15 ps (1% of the figure, 0.6% of the
+25 ps limit) and no phase error by more than 0.18 ps, which is 0.18% of
+the 100 ps step that step_agree_pct compares; at 12 and 20 ps the moves
+grow to 0.28 and 0.87 ps. The bench uses 8 ps (``SETTLE_MAX_STEP``),
+which saves 150 s of CPU on the whole settling run and about 60 s on the
+run to its step, per corner. The figures it feeds move by the amounts
+above and are stated with them.
 
 Time per corner
 ---------------

@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from clockgen.loopbench import (SimulationError, control, extended, held_error, held_nodes, invert, locked_start,
-                                pump_gain, secant, snapshot)
+from clockgen.loopbench import (SimulationError, control, extended, held_error, held_nodes, invert, lock_guess,
+                                locked_start, pump_gain, secant, settled_curve, snapshot)
 
 PS = 1e-12
 FC = 1e-15
@@ -72,9 +72,11 @@ def test_held_nodes_of_a_tuning_point():
 
 
 def test_held_nodes_of_the_locked_start():
-    held = held_nodes(0.7, "xcg.xosc.", {"ph0": 0.1}, {"vctrl": 0.41, "n1": 0.405})
+    held = held_nodes(0.7, "xcg.xosc.", {"ph0": 0.1}, {"vctrl": 0.41, "n1": 0.405, "vcoarse": 0.402})
     assert held["xcg.vctrl"] == 0.41
     assert held["xcg.xfront.xlpf.n1"] == 0.405
+    assert held["xcg.xosc.vcoarse"] == 0.402
+    assert held["xcg.vmid"] == pytest.approx(0.35)
     assert held["xcg.xosc.ph0"] == 0.1
 
 
@@ -116,23 +118,26 @@ def test_transient_starts_from_held_nodes():
 
 # locked start
 
-def test_locked_start_moves_both_filter_nodes_along_the_curve():
+def test_locked_start_moves_the_filter_nodes_and_vcoarse_along_both_paths():
     curve = {0.38: 980e6, 0.40: 1000e6, 0.42: 1020e6}
-    probe = {"state": {"xcg.vctrl": 0.401, "xcg.xfront.xlpf.n1": 0.4005, "xcg.xosc.ph0": 0.7},
+    probe = {"state": {"xcg.vctrl": 0.401, "xcg.xfront.xlpf.n1": 0.4005, "xcg.xosc.vcoarse": 0.4008,
+                       "xcg.xosc.ph0": 0.7},
              "frequency": 1002e6, "fb_last": 20e-9, "fb_period": 7.99e-9, "stop": 25e-9}
-    start, fb_next, step = locked_start(probe, curve, 1000e6)
-    assert step == pytest.approx(-0.002, abs=1e-9)
-    assert ".ic v(xcg.vctrl)=3.990000e-01" in start
-    assert ".ic v(xcg.xfront.xlpf.n1)=3.985000e-01" in start
+    # Kc = 1.5 Kf: the 2 MHz come back through both paths, 0.8 mV each
+    start, fb_next, step = locked_start(probe, curve, 1000e6, 1.5)
+    assert step == pytest.approx(-0.0008, abs=1e-9)
+    assert ".ic v(xcg.vctrl)=4.002000e-01" in start
+    assert ".ic v(xcg.xfront.xlpf.n1)=3.997000e-01" in start
+    assert ".ic v(xcg.xosc.vcoarse)=4.000000e-01" in start
     assert ".ic v(xcg.xosc.ph0)=7.000000e-01" in start
     assert fb_next == pytest.approx((27.99e-9 - 25e-9) / 7.99e-9 * 8e-9)
 
 
 def test_locked_start_leaves_room_before_the_next_fb_edge():
     curve = {0.38: 980e6, 0.42: 1020e6}
-    probe = {"state": {"xcg.vctrl": 0.4, "xcg.xfront.xlpf.n1": 0.4}, "frequency": 1000e6,
-             "fb_last": 24e-9, "fb_period": 8e-9, "stop": 31e-9}
-    _, fb_next, _ = locked_start(probe, curve, 1000e6)
+    probe = {"state": {"xcg.vctrl": 0.4, "xcg.xfront.xlpf.n1": 0.4, "xcg.xosc.vcoarse": 0.4},
+             "frequency": 1000e6, "fb_last": 24e-9, "fb_period": 8e-9, "stop": 31e-9}
+    _, fb_next, _ = locked_start(probe, curve, 1000e6, 2.5)
     assert fb_next == pytest.approx(9e-9)
 
 
@@ -161,3 +166,27 @@ def test_extended_carries_the_end_segments_to_the_window():
     assert out[volts[0]] == pytest.approx(800e6, rel=1e-9)
     assert out[volts[-1]] == pytest.approx(1100e6, rel=1e-9)
     assert invert(out, 1050e6) == pytest.approx(0.45, abs=1e-9)
+
+
+def test_locked_start_needs_vcoarse_from_the_pre_run():
+    probe = {"state": {"xcg.vctrl": 0.4, "xcg.xfront.xlpf.n1": 0.4}, "frequency": 1000e6,
+             "fb_last": 24e-9, "fb_period": 8e-9, "stop": 31e-9}
+    with pytest.raises(SimulationError):
+        locked_start(probe, {0.38: 980e6, 0.42: 1020e6}, 1000e6, 2.5)
+
+
+def test_settled_curve_hands_the_offset_over_to_the_coarse_path():
+    curve = {0.40: 1000e6, 0.42: 1020e6}
+    shifted, move = settled_curve(curve, 0.35, 2.5, 1000e6)
+    # lock at 0.40 V with vcoarse at vmid, and at (0.40 + 2.5 * 0.35) / 3.5 once it follows
+    assert move == pytest.approx((0.40 + 2.5 * 0.35) / 3.5 - 0.40)
+    assert invert(shifted, 1000e6) == pytest.approx(0.40 + move)
+    assert sorted(shifted.values()) == sorted(curve.values())
+
+
+def test_lock_guess_stays_inside_the_window():
+    class Corner:
+        vdd = 0.7
+    assert lock_guess(Corner, 950e6, 1e9, 1000e6) == pytest.approx(0.40)
+    assert lock_guess(Corner, 500e6, 1e9, 1000e6) == pytest.approx(0.5)
+    assert lock_guess(Corner, 1500e6, 1e9, 1000e6) == pytest.approx(0.2)
