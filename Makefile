@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails equalizer-enable band-hold loop-full spread spread-long spread-dvvc bench plots clean chgtol pump-seeds
+.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails equalizer-enable band-hold loop-full spread spread-long spread-dvvc bench plots clean chgtol settle-step loop-open pump-seeds
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -58,6 +58,14 @@ loop-full:
 # the transistor runs at the bench's charge tolerance and at a looser one
 chgtol:
 	$(PYTHON) -m clockgen.loopbench chgtol --corner $(CORNER)
+
+# the behavioural settling run at its largest step and at finer and coarser ones
+settle-step:
+	$(PYTHON) -m clockgen.loopbench settle-step --corner $(CORNER) --steps 2e-12,4e-12,12e-12,20e-12
+
+# the pre-run's open loop over eight equalizer updates
+loop-open:
+	$(PYTHON) -m clockgen.loopbench open --corner $(CORNER) --updates 8
 
 # pump current over ten fixed mismatch seeds
 pump-seeds:

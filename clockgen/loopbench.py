@@ -5,6 +5,7 @@
     python3 -m clockgen.loopbench full --corner tt  the whole transistor loop over 64 cycles
     python3 -m clockgen.loopbench chgtol --corner tt  the transistor runs at two charge tolerances
     python3 -m clockgen.loopbench settle-step --corner tt  the settling run at two largest steps
+    python3 -m clockgen.loopbench open --corner tt  the pre-run's open loop over more updates
 """
 import argparse
 import json
@@ -824,11 +825,43 @@ def run_settle_step(corner, candidates):
     return 0
 
 
+def run_open(corner, updates):
+    """The pre-run's open loop over more updates: the ring and the mean of veq[4:0] over each fb period."""
+    target = DIVIDE * FREF
+    vdd = corner.vdd
+    phases, at_mid, band, (fine, coarse), _ = band_counts(corner, target)
+    vstart = lock_guess(corner, at_mid[band], fine + coarse, target)
+    held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": vstart, "n1": vstart, "vcoarse": vstart})
+    body = transistor_body(corner, band, "0", enable_at=PRE_ENABLE_AT)
+    state = initial_state(corner, "open", body, held)
+    stop = PRE_ENABLE_AT + (updates + 0.5) * TREF
+    vectors = ["v(fb)", "v(xcg.vmid)", "v(xcg.vctrl)"] + [f"v(xcg.xosc.veq{n})" for n in range(5)]
+    data, cpu = ngspice(corner, "open", corner.deck("open loop from the pre-run's start", body + start_from(
+        state, held) + control(stop, MAX_STEP, vectors)), stop)
+    t, fb = signal(data, "v(fb)")
+    rises = waveform.crossings(t, fb, vdd / 2, "rise")
+    if len(rises) < 2:
+        raise SimulationError(f"fb rose {len(rises)} times in {stop * 1e9:.1f} ns")
+    spans = list(zip(rises[:-1], rises[1:]))
+
+    def means(name):
+        tv, v = signal(data, name)
+        return np.array([np.mean(v[(tv > a) & (tv < b)]) for a, b in spans])
+    veq = np.mean([means(f"v(xcg.xosc.veq{n})") for n in range(5)], axis=0) - means("v(xcg.vmid)")
+    note(f"run open: band {band}, vctrl, n1 and vcoarse started at {vstart:.4f} V, eq_en at "
+         f"{PRE_ENABLE_AT * 1e12:g} ps, pump off, {updates} updates, CPU {cpu:.0f} s")
+    print("ring_mhz " + " ".join(f"{DIVIDE / (b - a) / 1e6:.3f}" for a, b in spans), flush=True)
+    print("veq_mean_from_vmid_mv " + " ".join(f"{v * 1e3:+.2f}" for v in veq), flush=True)
+    print("vctrl_mv " + " ".join(f"{v * 1e3:.2f}" for v in means("v(xcg.vctrl)")), flush=True)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["loop", "full", "chgtol", "settle-step"])
+    parser.add_argument("bench", choices=["loop", "full", "chgtol", "settle-step", "open"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--cycles", type=int, default=STEP_CYCLES)
+    parser.add_argument("--updates", type=int, default=8, help="equalizer updates of the open loop (open)")
     parser.add_argument("--candidate", type=float, default=1e-17, help="charge tolerance to compare (chgtol)")
     parser.add_argument("--steps", default="2e-12,8e-12,20e-12",
                         help="largest steps to compare with the settling run's own (settle-step)")
@@ -845,6 +878,8 @@ def main(argv=None):
             return run_loop(corner)
         if args.bench == "chgtol":
             return run_chgtol(corner, args.candidate)
+        if args.bench == "open":
+            return run_open(corner, args.updates)
         if args.bench == "settle-step":
             return run_settle_step(corner, [float(step) for step in args.steps.split(",")])
         return run_full(corner, args.cycles)

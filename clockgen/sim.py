@@ -55,6 +55,9 @@ class Corner:
 
 # set by the loop bench, whose runs may take the kept slots
 PRIORITY = False
+# set by the spread bench, whose long runs also leave one more slot to the
+# short runs of the other benches
+BULK = False
 _thread = threading.local()
 
 
@@ -98,6 +101,14 @@ def kept_slots(count):
     return 3 * count // 8
 
 
+def first_slot(count):
+    """The lowest slot that a run of this process and thread may take."""
+    if getattr(_thread, "priority", PRIORITY):
+        return 0
+    kept = kept_slots(count)
+    return kept + 1 if BULK and count - kept > 1 else kept
+
+
 @contextlib.contextmanager
 def slot():
     """Hold one of the machine's slots while the block runs.
@@ -110,11 +121,14 @@ def slot():
     start only after its tuning points, so its process sets PRIORITY and
     may take the kept slots. Every other bench waits for the rest rather
     than hold the loop back, and so do the loop bench's own runs that
-    nothing waits for, which it starts under yielding().
+    nothing waits for, which it starts under yielding(). The spread bench's
+    runs are the longest besides the loop's, and nothing in another bench
+    waits for them, so its process sets BULK and leaves one slot more to the
+    short runs of the model, ring and band-hold benches.
     """
     folder = slot_folder()
     count = slot_count()
-    first = 0 if getattr(_thread, "priority", PRIORITY) else kept_slots(count)
+    first = first_slot(count)
     while True:
         for index in random.sample(range(first, count), count - first):
             handle = open(folder / f"slot{index}", "a")

@@ -734,6 +734,7 @@ def main(argv=None):
     parser.add_argument("--cases", default=",".join(CASES),
                         help="comma-separated subset of " + ", ".join(CASES))
     args = parser.parse_args(argv)
+    sim.BULK = True
     if args.corner:
         corner = Corner.standalone(args.corner, args.out or ROOT / "build" / "spread" / args.corner)
     elif "SIGNOFF_DIR" in os.environ:

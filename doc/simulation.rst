@@ -31,6 +31,13 @@ Variable              Meaning                                     Default
                                                                   ``/tmp/clockgen-slots-<uid>``
 ===================== =========================================== ==========================================
 
+Three of the eight slots are kept for the loop bench's pre-runs and short
+runs, the longest chain of CI. The spread bench's runs, the longest
+besides those, leave one slot more (``BULK``), so that the short runs of
+the model, ring and band-hold benches do not wait behind them: in the CI
+run of 4e765c8, without that tier, the model bench's 290 s of CPU a corner
+took 16 minutes of wall time at tt and ss.
+
 Note that the pool only knows the runs that go through it. Benches that
 signoff runs as plain decks take cores of their own, so while those run
 the benches here can see fewer free cores than slots.
@@ -111,7 +118,10 @@ The loop bench (``make loop``, or ``python3 -m clockgen.loopbench loop
 
 1. One kick of the ring on its working copies, as in the ring bench, and
    from its state all eight bands at ``vmid``, side by side. These counts
-   only choose the band nearest 1 GHz, so the cheaper deck serves.
+   choose the band nearest 1 GHz. The chosen band is then run twice more,
+   with ``vctrl`` and with ``vcoarse`` 20 mV above ``vmid``, for its fine
+   gain Kf and its coarse gain Kc. The counts and gains only guess the
+   lock voltages, so the cheaper deck serves.
 2. Side by side, the transistor pre-run and the tuning points of the
    chosen band followed by the behavioural settling run up to its 100 ps
    step. The tuning points are two points 15 mV apart around the lock
@@ -130,15 +140,28 @@ The loop bench (``make loop``, or ``python3 -m clockgen.loopbench loop
    settling run that gives ``lock_error_ps`` and the model's pump run for
    ``step_agree_pct``.
 
-The pre-run is the whole deck with ``cp_en`` low, so the filter floats,
-started at the lock voltage that the band count predicts. ``eq_en`` rises
-at 1 ns, and the run goes on for three equalizer updates and half a
-divider cycle more. The fb period before its end gives the frequency that
-the whole deck runs at with the equalizer running and ``vctrl`` on the
-filter. The tuning curve, measured on the oscillator core with ``vctrl``
-from a source and the equalizer in reset, puts that frequency at some
-other voltage, and the short run moves both filter nodes by the step along
-the curve from there to the target (``locked_start()``). Everything else
+The pre-run is the whole deck with ``cp_en`` low, so the filter floats.
+It starts in the state that the loop reaches once the slow path has
+settled: ``vctrl``, the filter's ``n1`` and ``vcoarse`` all at the lock
+voltage that the band count and Kf + Kc predict, and ``vmid`` held at the
+operating point at its unloaded value. A start with ``vcoarse`` at
+``vmid``, where the band search leaves it, made the short run and
+``make loop-full`` track the slow path's hand-over, a ramp that the loop
+follows with some 40 ps of phase error at tt (failure note *Loop: the
+whole transistor loop locks with a -43 ps phase offset*). ``eq_en`` rises
+10 ps into the run, so the coarse node's hold switch has no time to move
+``vcoarse`` or ``vmid``, and the run goes on for three equalizer updates
+and half a divider cycle more. The fb period before its end gives the
+frequency that the whole deck runs at with the equalizer running. The
+tuning curve, measured on the oscillator core with ``vctrl`` from a
+source, ``vcoarse`` at ``vmid`` and the equalizer in reset, puts that
+frequency at some other voltage, and the short run moves both filter
+nodes and ``vcoarse`` by one step, the step along the curve from there to
+the target divided by 1 + Kc/Kf, since both paths move the ring
+(``locked_start()``). The behavioural settling runs use the tuning curve
+shifted to the lock that the loop holds once ``vcoarse`` has followed
+``vctrl`` (``settled_curve()``), (vlock + (Kc/Kf) vmid) / (1 + Kc/Kf),
+since the loop sees only the fast path in lock. Everything else
 starts where the pre-run ended: the node voltages printed at its last time
 point are the short run's ``.ic`` lines, and the next fb edge is placed
 from the share of the divider cycle that was left. The reference's probe
@@ -180,23 +203,27 @@ README's figures come from the sign-off run of the same design.
 ==================  ===========  ===========  ===========
 Figure              tt           ss           ff
 ==================  ===========  ===========  ===========
-lock_error_ps       15.08        15.54        11.65
-step_agree_pct      2.02         1.72         2.89
-held_error_ps       41.08        170.18       21.65
+lock_error_ps       14.15        14.43        11.36
+step_agree_pct      2.13         2.10         2.95
+held_error_ps       36.98        144.31       24.76
 fb_count            10           10           10
-pump_gain_ua        10.77        11.03        11.72
-power_mw            4.938        3.254        7.260
-duty_min_pct        47.38        48.20        46.16
-duty_max_pct        48.16        48.93        48.40
+pump_gain_ua        11.85        10.57        11.55
+power_mw            4.938        3.253        7.260
+duty_min_pct        47.04        48.26        46.13
+duty_max_pct        48.44        48.89        48.31
 spur_dbc            none         none         none
 ==================  ===========  ===========  ===========
 
-The held error is met at ff only. At tt the phase error runs from -11.7 ps
-to -41.1 ps and at ss from -14.7 ps to -170.2 ps, because the equalizer
+The held error is met at ff only. At tt the phase error runs from -12.3 ps
+to -37.0 ps and at ss from -14.1 ps to -144.3 ps, because the equalizer
 is still settling three updates after its enable (failure note *Loop: the
 ten cycles started in lock drift after the equalizer fix*). The spur fit
 needs the output to be a whole multiple of the reference over the window,
-which none of the three runs is.
+which none of the three runs is. The lock error and the step agreement
+now come from the settled curve, whose lock lies 35 mV (tt), 0.2 mV (ss)
+and 11 mV (ff) from the curve's own. They moved by -0.9, -1.1 and -0.3 ps
+from the CI run of 6e8ed8a, whose settling runs used the unshifted curve
+and a 4 ps step.
 
 Charge tolerance
 ----------------
@@ -237,8 +264,11 @@ The behavioural settling run puts the PFD, pump, bias and filter on
 transistors, and between the reference edges nothing in it moves fast, so
 its cost is set by its largest step. ``python3 -m clockgen.loopbench
 settle-step --corner tt --steps 2e-12,8e-12,12e-12,20e-12`` runs it from
-one tuning curve at each step beside the former 4 ps (the bench of
-commit 91b81f5, whose circuit is that of the CI run of 6e8ed8a):
+one tuning curve at each step beside the bench's own step, which was then
+4 ps (the bench of commit 91b81f5 before ``SETTLE_MAX_STEP`` became 8 ps,
+whose circuit is that of the CI run of 6e8ed8a, and whose settling runs
+still had ``vcoarse`` at ``vmid``). ``make settle-step`` now runs the
+bench's 8 ps beside 2, 4, 12 and 20 ps:
 
 =========================  =========  =========  =========  =========  =========
 Largest step               4 ps       2 ps       8 ps       12 ps      20 ps
@@ -283,30 +313,32 @@ ff      137 s     171 s, shared slots   31 s + 11 s
 The former ring deck took 947 s of CPU at tt, all of it on one core.
 
 Loop bench (``python3 -m clockgen.loopbench loop --corner tt``, and the
-same at ss and ff, the three started together while three other ngspice
-runs shared the machine). The figures are CPU time and the longest single
-run of each step:
+same at ss and ff, the three started together on an otherwise idle
+machine, on 4e765c8). The figures are CPU time and the longest single run
+of each step:
 
 ========================================  ================  =================  ================
 Step                                      tt                ss                 ff
 ========================================  ================  =================  ================
-ring kick, then eight band counts         70 s, 11 s        78 s, 14 s         66 s, 14 s
-pre-run, beside the curve points          245 s, 234 s      196 s, 186 s       277 s, 268 s
-six curve points                          376 s, 65 s       327 s, 53 s        402 s, 67 s
-settling run to its step                  124 s             113 s              122 s
-short run with operating point            771 s, 772 s      614 s, 615 s       884 s, 886 s
-whole settling run, beside the short run  365 s             367 s              368 s
-whole bench                               1951 s            1696 s             2119 s
-wall time as run                          1203 s (20 min)   960 s (16 min)     1322 s (22 min)
+ring kick, eight band counts, two gains   81 s              87 s               80 s
+pre-run, beside the curve points          211 s, 202 s      183 s, 172 s       233 s, 224 s
+two curve points                          113 s             105 s              127 s
+settling run to its step (8 ps)           67 s              66 s               70 s
+short run with operating point            689 s             541 s              755 s
+whole settling run, beside the short run  198 s             198 s              210 s
+whole bench (without the model's pump)    1359 s            1181 s             1474 s
+wall time as run                          937 s (16 min)    762 s (13 min)     1026 s (17 min)
 ========================================  ================  =================  ================
 
-The ten transistor cycles are two fifths of the bench's CPU time and two
-thirds of its wall time, and their cost per nanosecond (8.8 s at tt, 10.2 s
-at ff) is set by the number of devices, not by the solver: KLU in place of
-Sparse 1.3 took 142 s against 144 s for the first 15 ns at ff. At ff the
-pre-run waited 100 s for a slot behind the curve points, which is why the
-settling runs and the model's pump run now leave the pool's kept slots to
-the pre-runs and short runs of the other corners. Without that wait the
-bench needs about 20 minutes at ff, against the 22.5 minutes that half of
-its 45-minute limit allows, and each equalizer update added to the
-pre-run would cost 50 to 90 s more.
+The former bench, with six curve points and the settling runs at 4 ps,
+took 1951, 1696 and 2119 s of CPU and 20, 16 and 22 minutes of wall time
+at the three corners with three other ngspice runs beside it. The ten
+transistor cycles are now half of the bench's CPU time and three quarters
+of its wall time, and their cost per nanosecond (8 to 9 s) is set by the
+number of devices, not by the solver: KLU in place of Sparse 1.3 took
+142 s against 144 s for the first 15 ns at ff. The bench's critical path
+is the ring runs (about 45 s), the pre-run and the short run, which hold
+the pool's kept slots. The curve points, the settling run to its step and
+the whole settling run run beside them and end well before them. Each
+equalizer update added to the pre-run would cost 50 to 80 s more on that
+path.

@@ -90,6 +90,20 @@ def test_yielding_runs_of_the_loop_leave_the_kept_slots(pool, monkeypatch):
     assert sorted(taken) == list(range(8))
 
 
+def test_bulk_runs_leave_one_more_slot_to_the_short_runs(pool, monkeypatch):
+    monkeypatch.setenv("CLOCKGEN_SLOTS", "8")
+    monkeypatch.setattr(sim, "BULK", True)
+    assert sim.first_slot(8) == 4 and sim.first_slot(4) == 2 and sim.first_slot(1) == 0
+    taken = []
+    with contextlib.ExitStack() as stack:
+        for _ in range(4):
+            taken.append(stack.enter_context(sim.slot()))
+        assert min(taken) >= 4
+        monkeypatch.setattr(sim, "BULK", False)
+        taken.append(stack.enter_context(sim.slot()))
+        assert taken[-1] == 3
+
+
 def test_a_slot_is_free_again_after_an_exception(pool):
     with pytest.raises(KeyError):
         with sim.slot():

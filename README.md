@@ -193,6 +193,8 @@ Other targets:
 | `make pump-seeds CORNER=tt` | the pump current over ten named mismatch seeds |
 | `make equalizer`, `make equalizer-rails`, `make equalizer-enable` | the equalizer bench, its rail starts, and the reset and enable |
 | `make chgtol` | the loop's transistor runs at chgtol 1e-19 and 1e-17 |
+| `make settle-step CORNER=tt` | the behavioural settling run at four largest steps beside its own |
+| `make loop-open CORNER=tt` | the pre-run's open loop over eight equalizer updates |
 | `make loop-full` | the whole transistor loop for 64 reference cycles, with its CPU time |
 | `make bench B=phase_window CORNER=tt` | any block bench in benches/ |
 | `make plots` | the PNG plots in doc/ |

@@ -65,3 +65,41 @@ loop takes some 20 updates to settle from an operating point, and the
 pre-run starts from one. Until the equalizer settles within
 the pre-run's updates and the locked offset is traced, short_held stays in
 signoff/pending with the CI figures.
+
+## A start-up gear, tried and not adopted
+With vcoarse started at vctrl (failure note *Loop: the whole transistor
+loop locks with a -43 ps phase offset*) the loop bench gave 37.0, 144.3 and
+24.8 ps at tt, ss and ff, and the pump's charge per cycle still grew at
+every corner. Open-loop runs of the whole deck from that start (pump off,
+filter floating, eq_en rising 10 ps in, eight updates; `make loop-open`
+at each corner on the code of 4e765c8) show where the ring is after each
+update:
+
+| Corner | Ring over fb periods 1 to 7 (MHz) | Mean of veq[4:0] from vmid (mV) |
+|---|---|---|
+| tt | 1000.05, 999.75, 999.87, 1000.11, 1000.33, 1000.46, 1000.50 | +1.8, +1.8, +2.1, +2.5, +2.9, +3.1, +3.1 |
+| ss | 994.98, 994.97, 995.41, 995.88, 996.34, 996.77, 997.16 | -8.2, -7.3, -6.4, -5.5, -4.7, -4.0, -3.3 |
+| ff | 1001.27, 1000.80, 1000.57, 1000.26, 999.93, 999.70, 999.68 | +1.6, +1.2, +0.9, +0.5, +0.1, -0.2, -0.2 |
+
+The ring follows the mean of veq, which steps at the enable (-8.1 mV at ss)
+and comes back by about a ninth of its distance an update. The first guess
+was that Rcouple and Ccouple (150 ns) in the averaging circuits set that
+rate, so a switch with a resistor beside Rcouple, closed by a new eq_fast
+line during the first 48 cycles of EQUALIZE, was tried in a working copy, with the same open-loop runs (a script
+beside the repository, not kept, since the gear was taken out). Against
+that copy's own run with the gear off (ss 995.02 to 997.19 MHz over the
+same periods, veq mean -8.1 mV in the first), 150 kOhm closed for two
+updates gave 995.41, 995.51, 995.91, 996.44, 997.01, 997.56 and
+998.07 MHz at ss, 150 kOhm for five updates 995.41 to 998.43 MHz, and
+400 kOhm for two updates 995.22 to 997.72 MHz; at tt two updates gave
+999.79 to 1000.28 MHz against 1000.09 to 1000.54 MHz. The mean of veq came back at the same rate in every
+case, because the common-mode loop already holds the sense gates near vmid
+within an update (-1.8 mV at ss): what sets the rate is the share and
+update path from the levels to veq, not the common-mode loop. The gear was
+taken out again, with its logic.
+
+In the product the EQUALIZE state runs 64 updates before the pump starts,
+which brings the 8 mV step at ss down to well under 0.1 mV, so the drift
+is the bench's: its pre-run runs three updates, and each further update
+costs 50 to 80 s on the loop bench's critical path. The step at the enable
+itself is the open finding eq_common_mode in signoff/pending.
