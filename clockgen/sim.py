@@ -109,6 +109,68 @@ def first_slot(count):
     return kept + 1 if BULK and count - kept > 1 else kept
 
 
+def rank():
+    """Order of this run's class in the queue: the loop's critical runs, other runs, the spread bench's."""
+    if getattr(_thread, "priority", PRIORITY):
+        return 0
+    return 2 if BULK else 1
+
+
+def live(path):
+    """Whether the waiter of a ticket still waits; a ticket left by a process that ended is removed."""
+    try:
+        handle = open(path, "a")
+    except FileNotFoundError:
+        return False
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return True
+    try:
+        path.unlink(missing_ok=True)
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+    return False
+
+
+@contextlib.contextmanager
+def ticket(folder, order):
+    """A ticket in the pool's folder, locked for as long as this run waits for a slot.
+
+    The name carries the class and the time, so tickets sort in the order
+    they are served. The ticket is locked under a private name first and
+    then renamed, so no other waiter can take it for a stale one.
+    """
+    stamp = f"{order}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    private = folder / f"new-{stamp}"
+    handle = open(private, "w")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    path = folder / f"wait-{stamp}"
+    os.rename(private, path)
+    try:
+        yield path.name
+    finally:
+        path.unlink(missing_ok=True)
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
+def served_before(name, other):
+    """Whether the waiter of ticket other goes before the waiter of ticket name."""
+    order, other_order = int(name.split("-")[1]), int(other.split("-")[1])
+    if other_order != order:
+        return other_order < order
+    return order > 0 and other < name
+
+
+def ahead(folder, name):
+    """Whether a live waiter goes before this one."""
+    return any(path.name != name and served_before(name, path.name) and live(path)
+               for path in folder.glob("wait-*"))
+
+
 @contextlib.contextmanager
 def slot():
     """Hold one of the machine's slots while the block runs.
@@ -125,25 +187,37 @@ def slot():
     runs are the longest besides the loop's, and nothing in another bench
     waits for them, so its process sets BULK and leaves one slot more to the
     short runs of the model, ring and band-hold benches.
+
+    Waiters are served in order: the loop's critical runs first, then the
+    other runs oldest first, and the spread bench's runs only when no other
+    run waits. Each waiter holds a locked ticket in the folder (ticket()),
+    so a short run of the ring or model bench is never starved by the
+    spread bench's runs of several minutes.
     """
     folder = slot_folder()
     count = slot_count()
     first = first_slot(count)
-    while True:
-        for index in random.sample(range(first, count), count - first):
-            handle = open(folder / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(POLL)
+    with ticket(folder, rank()) as name:
+        while True:
+            if not ahead(folder, name):
+                for index in random.sample(range(first, count), count - first):
+                    handle = open(folder / f"slot{index}", "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    break
+                else:
+                    handle = None
+                if handle is not None:
+                    break
+            time.sleep(POLL)
+    try:
+        yield index
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
 
 
 class Run:

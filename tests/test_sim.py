@@ -6,6 +6,7 @@ import time
 import pytest
 
 from clockgen import sim
+from clockgen.sim import served_before
 
 RC_DECK = """* rc step
 v1 in 0 pwl(0 0 1n 1)
@@ -102,6 +103,45 @@ def test_bulk_runs_leave_one_more_slot_to_the_short_runs(pool, monkeypatch):
         monkeypatch.setattr(sim, "BULK", False)
         taken.append(stack.enter_context(sim.slot()))
         assert taken[-1] == 3
+
+
+def test_tickets_are_served_by_class_then_age():
+    loop, ring, older_ring, spread = ("wait-0-00000000000000000005-1-1", "wait-1-00000000000000000004-1-2",
+                                      "wait-1-00000000000000000002-1-3", "wait-2-00000000000000000001-1-4")
+    assert served_before(spread, ring) and served_before(spread, loop)
+    assert served_before(ring, older_ring) and not served_before(older_ring, ring)
+    assert served_before(ring, loop) and not served_before(loop, ring)
+    assert not served_before(loop, "wait-0-00000000000000000001-1-9")
+
+
+def test_a_stale_ticket_is_removed_and_a_live_one_kept(pool):
+    folder = sim.slot_folder()
+    stale = folder / "wait-1-00000000000000000001-99-1"
+    stale.write_text("")
+    with sim.ticket(folder, 1) as name:
+        assert sim.live(folder / name)
+        assert not sim.live(stale) and not stale.exists()
+    assert not (folder / name).exists()
+
+
+def test_bulk_runs_wait_while_another_run_waits(pool, monkeypatch):
+    monkeypatch.setenv("CLOCKGEN_SLOTS", "2")
+    folder = sim.slot_folder()
+    order = []
+
+    def bulk():
+        monkeypatch.setattr(sim, "BULK", True)
+        with sim.slot():
+            order.append("bulk")
+
+    with sim.ticket(folder, 1):
+        thread = threading.Thread(target=bulk)
+        thread.start()
+        time.sleep(3 * sim.POLL)
+        assert order == []
+        order.append("other")
+    thread.join(timeout=5)
+    assert order == ["other", "bulk"]
 
 
 def test_a_slot_is_free_again_after_an_exception(pool):
