@@ -601,9 +601,13 @@ def lock_in(corner, target):
     settled_guess = lock_guess(corner, at_mid[band], fine + coarse, target)
 
     def curve_and_lock():
-        curve, tune_cpu = tuning_curve(corner, phases, band, fast_guess, target)
-        settled, move = settled_curve(curve, vmid, ratio, target)
-        return curve, settled, move, tune_cpu, settle(corner, band, settled, target, name="locked", step_cycles=0)
+        # The curve and the run to the step take less time than the pre-run
+        # beside them, so they leave the kept slots to the pre-runs.
+        with sim.yielding():
+            curve, tune_cpu = tuning_curve(corner, phases, band, fast_guess, target)
+            settled, move = settled_curve(curve, vmid, ratio, target)
+            return curve, settled, move, tune_cpu, settle(corner, band, settled, target, name="locked",
+                                                          step_cycles=0)
 
     (curve, settled, move, tune_cpu, locked), probe = sim.together([
         curve_and_lock, lambda: open_prerun(corner, band, settled_guess, phases)])

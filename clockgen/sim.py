@@ -157,6 +157,12 @@ def ticket(folder, order):
         handle.close()
 
 
+def slot_order(first, count):
+    """Slots in the order a run tries them: a run that may take the kept slots tries those first."""
+    kept = kept_slots(count) if first == 0 else first
+    return random.sample(range(first, kept), kept - first) + random.sample(range(kept, count), count - kept)
+
+
 def served_before(name, other):
     """Whether the waiter of ticket other goes before the waiter of ticket name."""
     order, other_order = int(name.split("-")[1]), int(other.split("-")[1])
@@ -180,10 +186,11 @@ def slot():
     machine that shares the folder shares the slots.
 
     The loop bench's ten transistor cycles are the longest run of CI and
-    start only after its tuning points, so its process sets PRIORITY and
-    may take the kept slots. Every other bench waits for the rest rather
-    than hold the loop back, and so do the loop bench's own runs that
-    nothing waits for, which it starts under yielding(). The spread bench's
+    start only after its pre-run, so its process sets PRIORITY and may take
+    the kept slots, which it tries first. Every other bench waits for the
+    rest rather than hold the loop back, and so do the loop bench's own
+    runs that the pre-run and the short run do not wait for, which it
+    starts under yielding(). The spread bench's
     runs are the longest besides the loop's, and nothing in another bench
     waits for them, so its process sets BULK and leaves one slot more to the
     short runs of the model, ring and band-hold benches.
@@ -200,7 +207,7 @@ def slot():
     with ticket(folder, rank()) as name:
         while True:
             if not ahead(folder, name):
-                for index in random.sample(range(first, count), count - first):
+                for index in slot_order(first, count):
                     handle = open(folder / f"slot{index}", "a")
                     try:
                         fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
@@ -352,13 +359,20 @@ def together(calls):
     results = [None] * len(calls)
     failures = []
     lock = threading.Lock()
+    inherited = getattr(_thread, "priority", None)
 
     def attempt(index):
+        # the calls run in threads of their own, which keep the caller's class
+        if inherited is not None:
+            _thread.priority = inherited
         try:
             results[index] = calls[index]()
         except Exception as failure:
             with lock:
                 failures.append(failure)
+        finally:
+            if inherited is not None:
+                del _thread.priority
 
     with ThreadPoolExecutor(max_workers=len(calls)) as workers:
         list(workers.map(attempt, range(len(calls))))

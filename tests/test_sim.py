@@ -144,6 +144,22 @@ def test_bulk_runs_wait_while_another_run_waits(pool, monkeypatch):
     assert order == ["other", "bulk"]
 
 
+def test_the_loop_tries_the_kept_slots_first(monkeypatch):
+    for _ in range(20):
+        order = sim.slot_order(0, 8)
+        assert sorted(order[:3]) == [0, 1, 2] and sorted(order) == list(range(8))
+        order = sim.slot_order(3, 8)
+        assert sorted(order) == list(range(3, 8))
+
+
+def test_together_keeps_the_callers_class(monkeypatch):
+    monkeypatch.setattr(sim, "PRIORITY", True)
+    with sim.yielding():
+        ranks = sim.together([sim.rank, sim.rank])
+    assert ranks == [1, 1]
+    assert sim.together([sim.rank]) == [0]
+
+
 def test_a_slot_is_free_again_after_an_exception(pool):
     with pytest.raises(KeyError):
         with sim.slot():
