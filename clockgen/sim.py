@@ -164,11 +164,17 @@ def slot_order(first, count):
 
 
 def served_before(name, other):
-    """Whether the waiter of ticket other goes before the waiter of ticket name."""
+    """Whether the waiter of ticket other goes before the waiter of ticket name.
+
+    The loop's critical runs go first; every other run waits its turn by
+    the time it asked, whatever its bench.
+    """
     order, other_order = int(name.split("-")[1]), int(other.split("-")[1])
-    if other_order != order:
-        return other_order < order
-    return order > 0 and other < name
+    if order == 0:
+        return False
+    if other_order == 0:
+        return True
+    return other.split("-")[2] < name.split("-")[2]
 
 
 def ahead(folder, name):
@@ -195,11 +201,9 @@ def slot():
     waits for them, so its process sets BULK and leaves one slot more to the
     short runs of the model, ring and band-hold benches.
 
-    Waiters are served in order: the loop's critical runs first, then the
-    other runs oldest first, and the spread bench's runs only when no other
-    run waits. Each waiter holds a locked ticket in the folder (ticket()),
-    so a short run of the ring or model bench is never starved by the
-    spread bench's runs of several minutes.
+    Waiters are served in order: the loop's critical runs first, then every
+    other run oldest first. Each waiter holds a locked ticket in the folder
+    (ticket()), so no run is starved by the luck of the poll.
     """
     folder = slot_folder()
     count = slot_count()

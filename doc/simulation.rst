@@ -31,26 +31,25 @@ Variable              Meaning                                     Default
                                                                   ``/tmp/clockgen-slots-<uid>``
 ===================== =========================================== ==========================================
 
-Three of the eight slots are kept for the loop bench's pre-runs and short
-runs, the longest chain of CI. The spread bench's runs, the longest
-besides those, leave one slot more (``BULK``). Waiters are served in
-order: each holds a locked ticket file in the pool's folder while it
-waits, whose name carries its class and the time. The loop's critical
-runs go first, then the other runs oldest first, and the spread bench's
-runs only when no other run waits; a ticket whose process has ended is no
-longer locked and is removed by the next waiter that reads it. Before the
-order, every waiter tried the slots at random each 0.25 s. In the CI run
-of 4e765c8 the model bench's 290 s of CPU a corner then took 16 minutes
-of wall time at tt and ss, and in that of 654fcc3 the ring bench's 145 s
-at tt took 19 minutes, behind spread runs of several minutes each; both
-pushed the benches that signoff starts after them, and with them the
-whole of CI, past 30 minutes. In a first CI run with the order (446f2dd, stopped after
-seven minutes) the loop bench's curve points and runs to the step still
-ran in its first class, and with the three pre-runs they held all eight
-slots for the first five minutes while the ring and band-hold points
-waited. Now only the band counts, the pre-run and the short run take the
-first class, and they try the kept slots first; the loop's other runs
-wait in order with the other benches'.
+Three of the eight slots are kept for the loop bench's critical runs, its
+band counts, pre-run and short run, which try those slots first. The
+spread bench's runs, the longest besides those, leave one slot more
+(``BULK``). Waiters are served in order: each holds a locked ticket file
+in the pool's folder while it waits, whose name carries its class and the
+time it asked. The loop's critical runs go first, and every other run
+waits its turn by that time; a ticket whose process has ended is no
+longer locked and is removed by the next waiter that reads it.
+
+Before the order, every waiter tried the slots at random each 0.25 s. In
+the CI run of 4e765c8 the model bench's 290 s of CPU a corner then took
+16 minutes of wall time at tt and ss, and in that of 654fcc3 the ring
+bench's 145 s at tt took 19 minutes, behind spread runs of several
+minutes each; both delayed the benches that signoff starts after them.
+Two orders were tried in CI runs that were stopped early. With the
+loop's curve points in the first class (446f2dd), the loop held all
+eight slots for the first five minutes. With the spread bench's runs
+served only when no other run waited (5e5e070), its tuning points ended
+13 minutes after it started, and the spread bench ran last.
 
 Note that the pool only knows the runs that go through it. Benches that
 signoff runs as plain decks take cores of their own, so while those run

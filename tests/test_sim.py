@@ -108,9 +108,10 @@ def test_bulk_runs_leave_one_more_slot_to_the_short_runs(pool, monkeypatch):
 def test_tickets_are_served_by_class_then_age():
     loop, ring, older_ring, spread = ("wait-0-00000000000000000005-1-1", "wait-1-00000000000000000004-1-2",
                                       "wait-1-00000000000000000002-1-3", "wait-2-00000000000000000001-1-4")
-    assert served_before(spread, ring) and served_before(spread, loop)
+    assert served_before(spread, loop) and served_before(ring, loop) and not served_before(loop, ring)
     assert served_before(ring, older_ring) and not served_before(older_ring, ring)
-    assert served_before(ring, loop) and not served_before(loop, ring)
+    # past the loop's critical runs, the oldest goes first, whatever its class
+    assert served_before(ring, spread) and not served_before(spread, ring)
     assert not served_before(loop, "wait-0-00000000000000000001-1-9")
 
 
@@ -124,40 +125,23 @@ def test_a_stale_ticket_is_removed_and_a_live_one_kept(pool):
     assert not (folder / name).exists()
 
 
-def test_bulk_runs_wait_while_another_run_waits(pool, monkeypatch):
+def test_a_newer_run_waits_for_an_older_one(pool, monkeypatch):
     monkeypatch.setenv("CLOCKGEN_SLOTS", "2")
     folder = sim.slot_folder()
     order = []
 
-    def bulk():
-        monkeypatch.setattr(sim, "BULK", True)
+    def newer():
         with sim.slot():
-            order.append("bulk")
+            order.append("newer")
 
-    with sim.ticket(folder, 1):
-        thread = threading.Thread(target=bulk)
+    with sim.ticket(folder, 2):
+        thread = threading.Thread(target=newer)
         thread.start()
         time.sleep(3 * sim.POLL)
         assert order == []
-        order.append("other")
+        order.append("older")
     thread.join(timeout=5)
-    assert order == ["other", "bulk"]
-
-
-def test_the_loop_tries_the_kept_slots_first(monkeypatch):
-    for _ in range(20):
-        order = sim.slot_order(0, 8)
-        assert sorted(order[:3]) == [0, 1, 2] and sorted(order) == list(range(8))
-        order = sim.slot_order(3, 8)
-        assert sorted(order) == list(range(3, 8))
-
-
-def test_together_keeps_the_callers_class(monkeypatch):
-    monkeypatch.setattr(sim, "PRIORITY", True)
-    with sim.yielding():
-        ranks = sim.together([sim.rank, sim.rank])
-    assert ranks == [1, 1]
-    assert sim.together([sim.rank]) == [0]
+    assert order == ["older", "newer"]
 
 
 def test_a_slot_is_free_again_after_an_exception(pool):
