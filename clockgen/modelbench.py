@@ -705,6 +705,7 @@ def main(argv=None):
     parser.add_argument("--plot", nargs=2, type=pathlib.Path, metavar=("PARAMS", "PNG"),
                         help="plot the phase noise of a parameter file and stop")
     args = parser.parse_args(argv)
+    sim.LATE = True
     if args.plot:
         plot(model.load_parameters(args.plot[0]), args.plot[1])
         return 0

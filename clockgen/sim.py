@@ -58,6 +58,11 @@ PRIORITY = False
 # set by the spread bench, whose long runs also leave one more slot to the
 # short runs of the other benches
 BULK = False
+# set by the model bench, whose short chain of runs has the most time to spare
+LATE = False
+
+# Classes of runs, served in this order (see slot())
+CRITICAL, FEEDING, LONG, SPARE = range(4)
 _thread = threading.local()
 
 
@@ -83,17 +88,21 @@ def slot_folder():
 
 
 @contextlib.contextmanager
-def yielding():
-    """Runs started in this thread leave the kept slots to the bench's critical runs."""
-    before = getattr(_thread, "priority", None)
-    _thread.priority = False
+def yielding(order=None):
+    """Runs started in this thread leave the kept slots to the bench's critical runs.
+
+    By default they go in the class of the runs that the critical ones wait
+    for; with order=SPARE, in the last class.
+    """
+    before = getattr(_thread, "rank", None)
+    _thread.rank = FEEDING if order is None else order
     try:
         yield
     finally:
         if before is None:
-            del _thread.priority
+            del _thread.rank
         else:
-            _thread.priority = before
+            _thread.rank = before
 
 
 def kept_slots(count):
@@ -103,17 +112,30 @@ def kept_slots(count):
 
 def first_slot(count):
     """The lowest slot that a run of this process and thread may take."""
-    if getattr(_thread, "priority", PRIORITY):
+    if rank() == CRITICAL:
         return 0
     kept = kept_slots(count)
     return kept + 1 if BULK and count - kept > 1 else kept
 
 
 def rank():
-    """Order of this run's class in the queue: the loop's critical runs, other runs, the spread bench's."""
-    if getattr(_thread, "priority", PRIORITY):
-        return 0
-    return 2 if BULK else 1
+    """The class of this thread's runs in the queue.
+
+    CRITICAL: the loop bench's band counts, pre-run and short run, the
+    longest chain of CI. FEEDING: the runs that those wait for (the loop's
+    curve points and run to the step), and the ring and band-hold benches,
+    whose jobs hold signoff's places until they end. LONG: the spread
+    bench, the longest chain after the loop's. SPARE: the model bench and
+    the loop's settling and pump runs, short chains with time to spare.
+    """
+    local = getattr(_thread, "rank", None)
+    if local is not None:
+        return local
+    if PRIORITY:
+        return CRITICAL
+    if BULK:
+        return LONG
+    return SPARE if LATE else FEEDING
 
 
 def live(path):
@@ -166,15 +188,13 @@ def slot_order(first, count):
 def served_before(name, other):
     """Whether the waiter of ticket other goes before the waiter of ticket name.
 
-    The loop's critical runs go first; every other run waits its turn by
-    the time it asked, whatever its bench.
+    A lower class goes first, and within a class the older ticket; the
+    loop's critical runs never wait for one another.
     """
     order, other_order = int(name.split("-")[1]), int(other.split("-")[1])
-    if order == 0:
-        return False
-    if other_order == 0:
-        return True
-    return other.split("-")[2] < name.split("-")[2]
+    if other_order != order:
+        return other_order < order
+    return order != CRITICAL and other < name
 
 
 def ahead(folder, name):
@@ -201,9 +221,9 @@ def slot():
     waits for them, so its process sets BULK and leaves one slot more to the
     short runs of the model, ring and band-hold benches.
 
-    Waiters are served in order: the loop's critical runs first, then every
-    other run oldest first. Each waiter holds a locked ticket in the folder
-    (ticket()), so no run is starved by the luck of the poll.
+    Waiters are served in order, by class (rank()) and then oldest first.
+    Each waiter holds a locked ticket in the folder (ticket()), so no run
+    is starved by the luck of the poll.
     """
     folder = slot_folder()
     count = slot_count()
@@ -363,12 +383,12 @@ def together(calls):
     results = [None] * len(calls)
     failures = []
     lock = threading.Lock()
-    inherited = getattr(_thread, "priority", None)
+    inherited = getattr(_thread, "rank", None)
 
     def attempt(index):
         # the calls run in threads of their own, which keep the caller's class
         if inherited is not None:
-            _thread.priority = inherited
+            _thread.rank = inherited
         try:
             results[index] = calls[index]()
         except Exception as failure:
@@ -376,7 +396,7 @@ def together(calls):
                 failures.append(failure)
         finally:
             if inherited is not None:
-                del _thread.priority
+                del _thread.rank
 
     with ThreadPoolExecutor(max_workers=len(calls)) as workers:
         list(workers.map(attempt, range(len(calls))))

@@ -176,17 +176,23 @@ from the sign-off run recorded in the README.
        the rails, so it no longer loads vmid (failure note *Equalizer: the
        reset loaded vmid and the enable stepped the veq mean*). The loop
        bench starts the ten cycles from an open-loop pre-run of the whole
-       deck, three equalizer updates long, with the filter moved along the
-       tuning curve to the target, and every transient starts from held
-       nodes instead of ``uic``, whose start of the models' internal nodes
-       at 0 V kicked vctrl by 1.2 mV (*Simulation runs*).
+       deck, three equalizer updates long, with vctrl, n1 and vcoarse at
+       the lock that the loop holds once the slow path has settled, moved
+       together to the target, and every transient starts from held nodes
+       instead of ``uic``, whose start of the models' internal nodes at
+       0 V kicked vctrl by 1.2 mV (*Simulation runs*). The -43 ps that
+       ``make loop-full`` held at tt was the loop tracking the slow path's
+       hand-over from a start with vcoarse at vmid (failure note *Loop: the
+       whole transistor loop locks with a -43 ps phase offset*).
      - Enable bench (``make equalizer-enable``): vmid steps under 0.001 mV
        at every corner. Row short_held at every corner (CI) is met at ff
-       only: with the ring running, the mean of veq[4:0] still moves after
-       the enable (-9 mV at ss) and the equalizer is still settling when
-       the ten cycles start (failure note *Loop: the ten cycles started in
-       lock drift after the equalizer fix*). Listed. ``make loop-full`` at
-       tt is recorded in the README.
+       only (37.0, 144.3 and 24.8 ps): with the ring running, the mean of
+       veq[4:0] steps at the enable (-8.2 mV at ss, ``make loop-open``) and
+       comes back by about a ninth an update, so the equalizer is still
+       settling when the ten cycles start (failure note *Loop: the ten
+       cycles started in lock drift after the equalizer fix*, which also
+       records a start-up gear that was tried and taken out). Listed.
+       ``make loop-full`` at tt is recorded in the README.
    * - R3-2
      - Threshold offsets move the pump current from 0.41 to 1.58 times
        nominal, which puts the bandwidth at 1.9 to 8.0 MHz, and ff sits

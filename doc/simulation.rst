@@ -33,12 +33,24 @@ Variable              Meaning                                     Default
 
 Three of the eight slots are kept for the loop bench's critical runs, its
 band counts, pre-run and short run, which try those slots first. The
-spread bench's runs, the longest besides those, leave one slot more
-(``BULK``). Waiters are served in order: each holds a locked ticket file
-in the pool's folder while it waits, whose name carries its class and the
-time it asked. The loop's critical runs go first, and every other run
-waits its turn by that time; a ticket whose process has ended is no
-longer locked and is removed by the next waiter that reads it.
+spread bench's runs leave one slot more (``BULK``). Waiters are served in
+order: each holds a locked ticket file in the pool's folder while it
+waits, whose name carries its class and the time it asked, and a lower
+class goes first, then the older ticket. A ticket whose process has ended
+is no longer locked and is removed by the next waiter that reads it. The
+classes follow the chains of runs that CI waits for, longest first:
+
+============  ===========================================================
+Class         Runs
+============  ===========================================================
+critical      the loop bench's band counts, pre-run and short run
+feeding       the loop's curve points and run to its step, which the short
+              run waits for, and the ring and band-hold benches, whose
+              jobs hold signoff's places until they end
+long          the spread bench, the longest chain after the loop's
+spare         the model bench and the loop's whole settling run and pump
+              run, short chains with minutes to spare
+============  ===========================================================
 
 Before the order, every waiter tried the slots at random each 0.25 s. In
 the CI run of 4e765c8 the model bench's 290 s of CPU a corner then took
@@ -49,7 +61,10 @@ Two orders were tried in CI runs that were stopped early. With the
 loop's curve points in the first class (446f2dd), the loop held all
 eight slots for the first five minutes. With the spread bench's runs
 served only when no other run waited (5e5e070), its tuning points ended
-13 minutes after it started, and the spread bench ran last.
+13 minutes after it started, and the spread bench ran last. With every run past the loop's critical ones served
+oldest first (fddc04b), the spread bench at ff, which signoff starts only
+once a band-hold job ends, still ran last: its three tuning points, one
+after another, each waited their turn behind the model bench's runs.
 
 Note that the pool only knows the runs that go through it. Benches that
 signoff runs as plain decks take cores of their own, so while those run

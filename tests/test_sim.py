@@ -106,13 +106,32 @@ def test_bulk_runs_leave_one_more_slot_to_the_short_runs(pool, monkeypatch):
 
 
 def test_tickets_are_served_by_class_then_age():
-    loop, ring, older_ring, spread = ("wait-0-00000000000000000005-1-1", "wait-1-00000000000000000004-1-2",
-                                      "wait-1-00000000000000000002-1-3", "wait-2-00000000000000000001-1-4")
+    loop, ring, older_ring, spread, model = (
+        "wait-0-00000000000000000005-1-1", "wait-1-00000000000000000004-1-2",
+        "wait-1-00000000000000000002-1-3", "wait-2-00000000000000000001-1-4", "wait-3-00000000000000000000-1-5")
     assert served_before(spread, loop) and served_before(ring, loop) and not served_before(loop, ring)
     assert served_before(ring, older_ring) and not served_before(older_ring, ring)
-    # past the loop's critical runs, the oldest goes first, whatever its class
-    assert served_before(ring, spread) and not served_before(spread, ring)
+    assert served_before(spread, ring) and not served_before(ring, spread)
+    assert served_before(model, spread) and not served_before(spread, model)
     assert not served_before(loop, "wait-0-00000000000000000001-1-9")
+
+
+def test_each_bench_has_its_class(monkeypatch):
+    assert sim.rank() == sim.FEEDING
+    monkeypatch.setattr(sim, "LATE", True)
+    assert sim.rank() == sim.SPARE
+    monkeypatch.setattr(sim, "LATE", False)
+    monkeypatch.setattr(sim, "BULK", True)
+    assert sim.rank() == sim.LONG
+    monkeypatch.setattr(sim, "BULK", False)
+    monkeypatch.setattr(sim, "PRIORITY", True)
+    assert sim.rank() == sim.CRITICAL
+    with sim.yielding():
+        assert sim.rank() == sim.FEEDING
+        with sim.yielding(sim.SPARE):
+            assert sim.rank() == sim.SPARE
+        assert sim.rank() == sim.FEEDING
+    assert sim.rank() == sim.CRITICAL
 
 
 def test_a_stale_ticket_is_removed_and_a_live_one_kept(pool):
@@ -134,7 +153,7 @@ def test_a_newer_run_waits_for_an_older_one(pool, monkeypatch):
         with sim.slot():
             order.append("newer")
 
-    with sim.ticket(folder, 2):
+    with sim.ticket(folder, sim.FEEDING):
         thread = threading.Thread(target=newer)
         thread.start()
         time.sleep(3 * sim.POLL)
