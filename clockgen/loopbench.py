@@ -676,7 +676,7 @@ def run_loop(corner):
 
     def settle_and_model():
         started.wait()
-        with sim.yielding(sim.SPARE):
+        with sim.yielding():
             settled = settle(corner, band, curve, target)
             return settled, step_agreement(corner, band, curve, settled)
 
@@ -735,7 +735,7 @@ def run_full(corner, cycles):
     target = DIVIDE * FREF
     band, curve, locked, probe, start, fb_next = lock_in(corner, target)
     def settle_yielding():
-        with sim.yielding(sim.SPARE):
+        with sim.yielding():
             return settle(corner, band, curve, target)
 
     settled, result = sim.together([

@@ -125,8 +125,10 @@ def rank():
     longest chain of CI. FEEDING: the runs that those wait for (the loop's
     curve points and run to the step), and the ring and band-hold benches,
     whose jobs hold signoff's places until they end. LONG: the spread
-    bench, the longest chain after the loop's. SPARE: the model bench and
-    the loop's settling and pump runs, short chains with time to spare.
+    bench, the longest chain after the loop's. SPARE: the model bench, a
+    short chain with time to spare. The loop's whole settling run and pump
+    run go with the feeding runs, since the loop bench ends only after
+    them.
     """
     local = getattr(_thread, "rank", None)
     if local is not None:

@@ -236,9 +236,12 @@ from the sign-off run recorded in the README.
        oscillating start, the ring carries working copies of its loads, and
        the short run starts where its pre-run ended (*Simulation runs*).
      - CI's CPU and wall time, and each bench's time, recorded in the
-       README. Not met: CI took 40 minutes, and the loop, model and spread
-       benches more than half of their former limits, which were raised
-       (README, CI time).
+       README. Not met: two tuning points, the settling runs at 8 ps and a
+       pool that serves its waiters by class cut CI's CPU from 15,355 s to
+       10,232 to 12,103 s, but CI took 28.8, 39.1 and 33.0 minutes in three
+       whole runs of the same design, and in the recorded one the loop
+       bench took 25.7 minutes, over half of its 45. The model and spread
+       benches keep limits raised to 45 minutes (README, CI time).
 
 Changes made during design
 --------------------------

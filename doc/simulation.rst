@@ -45,11 +45,11 @@ Class         Runs
 ============  ===========================================================
 critical      the loop bench's band counts, pre-run and short run
 feeding       the loop's curve points and run to its step, which the short
-              run waits for, and the ring and band-hold benches, whose
-              jobs hold signoff's places until they end
+              run waits for, its whole settling run and pump run, which
+              the bench waits for, and the ring and band-hold benches,
+              whose jobs hold signoff's places until they end
 long          the spread bench, the longest chain after the loop's
-spare         the model bench and the loop's whole settling run and pump
-              run, short chains with minutes to spare
+spare         the model bench, a short chain with minutes to spare
 ============  ===========================================================
 
 Before the order, every waiter tried the slots at random each 0.25 s. In

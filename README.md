@@ -43,7 +43,7 @@ designed and benched on its own and is not yet instanced in the front end
 ## Results
 
 Every figure below comes from one CI run (`bash .ci/run` with an empty HOME
-on a clean clone of commit 6e8ed8a, on this 8-core machine), unless the
+on a clean clone of commit ca4f3db, on this 8-core machine), unless the
 Run column names another. "Schematic" means transistors in ngspice,
 "model" the phase-domain model fed by block benches at the same corner.
 Corners are the specification's with every wire load doubled (cwire =
@@ -56,18 +56,18 @@ reasons in signoff/pending.
 | ring_low (lowest ring frequency, MHz) | at most 750 | 395.4 | 249.3 | 700.1 | ring bench | schematic | met |
 | ring_high (highest ring frequency, MHz) | at least 1000 | 1820.8 | 1105.6 | 3161.0 | ring bench | schematic | met |
 | band_overlap (least overlap of neighbouring bands, %) | at least 10 | 31.6 | 13.6 | 36.5 | ring bench | schematic | met |
-| lock_typical, lock_corners (lock error after a 100 ps step, ps) | at most 25 | 15.1 | 15.5 | 11.7 | loop bench, settling run | schematic front end with a behavioural ring and divider fitted to the tuning runs | met |
+| lock_typical, lock_corners (lock error after a 100 ps step, ps) | at most 25 | 14.2 | 14.4 | 11.4 | loop bench, settling run | schematic front end with a behavioural ring and divider fitted to the tuning runs, at the lock that vcoarse settles to | met |
 | short_count_low, short_count_high (fb edges in ten cycles) | exactly 10 | 10 | 10 | 10 | loop bench, ten transistor cycles | schematic | met |
-| short_correction (pump charge slope, uA) | at least 1 | 10.77 | 11.03 | 11.72 | loop bench, ten transistor cycles | schematic | met |
-| short_held (largest phase error, ps) | at most 25 | 41.1 | 170.2 | 21.6 | loop bench, ten transistor cycles | schematic | not met |
-| step_agreement (model against settling run, % of the step) | at most 20 | 2.02 | 1.72 | 2.89 | loop bench | model and schematic | met |
+| short_correction (pump charge slope, uA) | at least 1 | 11.85 | 10.57 | 11.55 | loop bench, ten transistor cycles | schematic | met |
+| short_held (largest phase error, ps) | at most 25 | 37.0 | 144.3 | 24.8 | loop bench, ten transistor cycles | schematic | not met |
+| step_agreement (model against settling run, % of the step) | at most 20 | 2.13 | 2.10 | 2.95 | loop bench | model and schematic | met |
 | band_hold (least room of a band held over supply and temperature, %) | at least 0 | 7.13 | 9.85 | 5.52 | band-hold bench | schematic | met |
 | spread (output period spread, equalizer on, ps) | at most 6 | 6.28 | 8.37 | 3.52 | spread bench, six updates, seed spread-a | schematic | not met |
 | spread_unequalized (equalizer held in reset, ps) | stretch, no limit | 9.84 | 10.29 | 10.45 | spread bench | schematic | measured |
 | spread_rails (integrators started near a rail, ps) | at most 6 | 9.46 | 11.17 | 6.60 | spread bench | schematic | not met |
 | ref_spur (dBc) | at most -35, at ss | | no figure | | loop bench, ten transistor cycles | schematic | open |
 | power (mW) | at most 13, at tt | 4.94 | 3.25 | 7.26 | loop bench, ten transistor cycles | schematic | met |
-| duty_low, duty_high (output duty, %) | 42 to 58 | 47.4 to 48.2 | 48.2 to 48.9 | 46.2 to 48.4 | loop bench, ten transistor cycles | schematic | met |
+| duty_low, duty_high (output duty, %) | 42 to 58 | 47.0 to 48.4 | 48.3 to 48.9 | 46.1 to 48.3 | loop bench, ten transistor cycles | schematic | met |
 | jitter (10 kHz to 62.5 MHz, rms, ps) | at most 5 | 2.54 | 3.18 | 2.01 | model bench | model | met |
 | bandwidth_low, bandwidth_high (over N = 6, 7, 8, MHz) | 2.5 to 6 | 3.79 to 3.97 | 3.68 to 3.98 | 3.80 to 4.80 | model bench | model | met |
 | peaking (dB) | at most 2 | 0.97 | 0.78 | 1.32 | model bench | model | met |
@@ -91,29 +91,39 @@ before the pump was rebuilt. The equalizer's reset moves vmid by under
 0.001 mV when eq_en rises (`make equalizer-enable`).
 
 The ten transistor cycles start from an open-loop pre-run of the whole
-deck, three equalizer updates after the enable, with both filter nodes
-moved along the tuning curve to the target, and every transient of the
-loop bench starts from held nodes rather than with `uic`, which started
-the device models' internal nodes at 0 V and kicked vctrl by 1.2 mV
-(*Simulation runs*). Row short_held is met at ff only. The equalizer is
-still settling when the ten cycles start (at ss the ring's frequency
-rises 0.45 MHz an update), and at tt the whole transistor loop settles
-with a static phase offset of -43 ps that is not traced yet (failure notes
-"Loop: the ten cycles started in lock drift after the equalizer fix" and
-"Loop: the whole transistor loop locks with a -43 ps phase offset"). The
-spread rows fail because the DVVCs' own offsets under mismatch are several
-picoseconds and six updates do not settle the equalizer ("Period spread
-with mismatch"). A DVVC rebuilt against those offsets cut them to a third,
-but with its reset it settled more slowly in the whole deck and was not
-adopted (signoff/pending).
+deck, three equalizer updates after the enable, in the state that the
+loop holds once the slow path has settled: vctrl, the filter's n1 and
+vcoarse at the lock voltage that the band count and both of the band's
+gains predict, then moved together by one step to the target. Every
+transient of the loop bench starts from held nodes rather than with
+`uic`, which started the device models' internal nodes at 0 V and kicked
+vctrl by 1.2 mV (*Simulation runs*). Row short_held is met at ff only.
+The equalizer is still settling when the ten cycles start: with the ring
+running, the mean of veq[4:0] steps at the enable (-8.2 mV at ss) and
+comes back by about a ninth an update, so at ss the ring runs 0.45 MHz
+faster each update (`make loop-open`, failure note "Loop: the ten cycles
+started in lock drift after the equalizer fix"). In the product the
+sequencer's EQUALIZE state runs 64 updates before the pump starts; the
+bench's pre-run can afford three. A start-up gear beside the
+common-mode loop's coupling resistor was tried and did not speed the
+settling, because the share and update path sets the rate, and it was
+taken out. The spread rows fail because the DVVCs' own offsets under
+mismatch are several picoseconds and six updates do not settle the
+equalizer ("Period spread with mismatch"). A DVVC rebuilt against those
+offsets cut them to a third, but with its reset it settled more slowly in
+the whole deck and was not adopted (signoff/pending).
 
 The whole transistor loop over 64 reference cycles at tt (`make
-loop-full`, on commit a516d84, whose circuit is the one above) took
-4876 s of CPU, and 240 s more for its pre-run. It ends at a lock error of
-42.9 ps, over the 25 ps: after the 100 ps step its phase error crosses
-zero at cycle 8, reaches -58.6 ps at cycle 22 and then lies flat at -42.4
-to -42.9 ps, a static offset where the behavioural settling run has
--9.3 ps. The cause is in the failure note named above.
+loop-full`, on commit a516d84, with vcoarse started at vmid) took 4876 s
+of CPU, and 240 s more for its pre-run. It ended at a lock error of
+42.9 ps, over the 25 ps: after the 100 ps step its phase error lay flat at
+-42.4 to -42.9 ps, where the behavioural settling run has -9.3 ps. The
+cause was the slow path's hand-over, which a start with vcoarse at vmid
+makes the loop track as a ramp (failure note "Loop: the whole transistor
+loop locks with a -43 ps phase offset"); the loop bench now starts with
+vcoarse settled. A run of `make loop-full` on that start was begun in this session and
+had not ended when its figures were written here, so the whole loop's lock
+error with the settled start is not measured yet.
 
 The loop at tt in the recorded CI run (`clockgen.plots.lock` on the loop
 bench's tt folder): the settling run with its 100 ps step and the ten
@@ -134,29 +144,52 @@ parameters written before the pump codes were set per band):
 
 ## CI time
 
-The recorded CI run took 40 min 20 s of wall time and 15,355 s (256 min) of CPU on this
-8-core machine, against the 30 minutes it should take. signoff starts
-each bench and corner as a job of its own and runs only some at once,
-and every job's ngspice runs share the pool's eight slots. The
-specification check took 32 min, and then the three faults 8 min (485 s).
+The recorded CI run (commit ca4f3db) took 33 min 0 s of wall time and
+11,964 s (199 min) of CPU on this 8-core machine, against the 30 minutes
+it should take: the specification check took 25.5 minutes and the three
+faults 7.0 (422 s). signoff starts each bench and corner as a job of its
+own, eight at once, in the order of the rows, and every job's ngspice runs
+share the pool's eight slots, served by class (*Simulation runs*).
 
-| Bench | Limit (min) | Started after (min) | Took (min), tt / ss / ff |
+| Bench | Limit (min) | Started after (min), tt / ss / ff | Took (min), tt / ss / ff |
 |---|---|---|---|
-| ring | 30 | 0 | 6.9 / 7.3 / 5.7 |
-| loop | 60 | 0 | 30.7 / 25.0 / 28.7 |
-| model | 45 | 7, 7, 25 | 19.9 / 17.4 / 5.0 |
-| band_hold | 20 | 0, 0, 3 | 3.5 / 4.7 / 3.7 |
-| spread | 45 | 4, 5, 7 | 27.3 / 19.7 / 21.4 |
+| ring | 30 | 0 / 0 / 0 | 1.7 / 1.3 / 2.1 |
+| loop | 45 | 0 / 0 / 0 | 24.6 / 25.7 / 24.9 |
+| model | 45 | 4.6 / 5.0 / 14.4 | 18.9 / 19.9 / 10.7 |
+| band_hold | 20 | 0 / 0 / 1.3 | 4.3 / 4.6 / 3.7 |
+| spread | 45 | 1.7 / 2.2 / 4.3 | 14.5 / 12.2 / 21.2 |
+| logic | 3 | 16.2 | 0.3 |
 
-Every run ended within its limit, so the run is green, but CI is over its
-30 minutes and the loop, model and spread benches are over half of the
-limits they had (45, 30 and 25 minutes). Those limits were raised after the
-first CI run of this design, in which the spread bench at tt was still in
-its last case at 25 minutes. Raising a limit is not a fix: the benches
-together need more CPU than eight cores give in 30 minutes. Alone, the
-loop bench takes 16 to 22 minutes a corner, of which the ten transistor
-cycles are 10 to 15 (*Simulation runs*), the spread bench about 20
-minutes of CPU a corner and the model bench 3 to 4 minutes.
+The same design's figures came out identical in four CI runs of this
+session, whose times show how far CI still sits from its target and how
+much it moves with the machine and the pool's order:
+
+| Commit | Pool order | Wall (min) | CPU (s) | Loop / model / spread, longest (min) |
+|---|---|---|---|---|
+| 4e765c8 | at random | 28.8 | 10,232 | 21.7 / 16.3 / 18.8 |
+| 654fcc3 | at random, spread one slot short | 39.1 | 12,103 | 23.6 / 10.3 / 18.8 |
+| fddc04b | oldest first | stopped at 21 | | spread at ff projected last |
+| ca4f3db | by class, then oldest | 33.0 | 11,964 | 25.7 / 19.9 / 21.2 |
+
+The same ngspice runs took 18% more CPU in the run of 654fcc3 than in
+that of 4e765c8 (the short run at tt 874 s against 721 s), so the machine
+itself ran slower then. Part 1 of the CI time is therefore not met: one
+run of four ended under 30 minutes, and in the recorded run the loop
+bench took 25.7 minutes at ss, over half of its 45. There, the loop's
+whole settling run and pump run waited in the last class behind the
+spread bench, although the loop bench ends only after them; the commit
+after ca4f3db moves them into the feeding class, and that commit has not
+been run in CI. The model and spread benches keep limits of 45 minutes
+(from 30 and 25): their own CPU is 5 minutes and 14 to 21 minutes a
+corner, and the rest of their time is waiting for slots behind the loop
+bench. Raising a limit is not a fix; the benches need less CPU, and the
+largest part is the whole deck's 8 to 10 s of CPU a nanosecond, for the
+pre-run's three updates and the ten cycles (*Simulation runs*).
+
+This session cut CI's CPU from 15,355 s to 10,232 to 12,103 s: two
+tuning points in place of six, the behavioural settling runs at an 8 ps
+largest step (*Simulation runs*, which gives the fine-step comparison)
+and the ordered pool.
 
 ## Set-up and use
 
