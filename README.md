@@ -122,8 +122,9 @@ cause was the slow path's hand-over, which a start with vcoarse at vmid
 makes the loop track as a ramp (failure note "Loop: the whole transistor
 loop locks with a -43 ps phase offset"); the loop bench now starts with
 vcoarse settled. A run of `make loop-full` on that start was begun in this session and
-had not ended when its figures were written here, so the whole loop's lock
-error with the settled start is not measured yet.
+stopped at 471 ns of its 520, behind the CI runs it shared the machine
+with, so the whole loop's lock error with the settled start is not
+measured yet.
 
 The loop at tt in the recorded CI run (`clockgen.plots.lock` on the loop
 bench's tt folder): the settling run with its 100 ps step and the ten
@@ -160,7 +161,7 @@ share the pool's eight slots, served by class (*Simulation runs*).
 | spread | 45 | 1.7 / 2.2 / 4.3 | 14.5 / 12.2 / 21.2 |
 | logic | 3 | 16.2 | 0.3 |
 
-The same design's figures came out identical in four CI runs of this
+The same design's figures came out identical in the CI runs of this
 session, whose times show how far CI still sits from its target and how
 much it moves with the machine and the pool's order:
 
@@ -170,16 +171,19 @@ much it moves with the machine and the pool's order:
 | 654fcc3 | at random, spread one slot short | 39.1 | 12,103 | 23.6 / 10.3 / 18.8 |
 | fddc04b | oldest first | stopped at 21 | | spread at ff projected last |
 | ca4f3db | by class, then oldest | 33.0 | 11,964 | 25.7 / 19.9 / 21.2 |
+| c6d7cd5 | by class, the loop's settling runs feeding | 35.6 | 13,166 | 25.0 / 21.8 / 23.1 |
 
 The same ngspice runs took 18% more CPU in the run of 654fcc3 than in
 that of 4e765c8 (the short run at tt 874 s against 721 s), so the machine
 itself ran slower then. Part 1 of the CI time is therefore not met: one
-run of four ended under 30 minutes, and in the recorded run the loop
+of the four whole runs ended under 30 minutes, and in the recorded run the loop
 bench took 25.7 minutes at ss, over half of its 45. There, the loop's
 whole settling run and pump run waited in the last class behind the
-spread bench, although the loop bench ends only after them; the commit
-after ca4f3db moves them into the feeding class, and that commit has not
-been run in CI. The model and spread benches keep limits of 45 minutes
+spread bench, although the loop bench ends only after them; commit
+c6d7cd5 moves them into the feeding class. Its CI run (clean clone, empty
+HOME, SIGNOFF OPEN, faults caught) took 35.6 minutes and 13,166 s of CPU,
+with a `make loop-full` run at the lowest priority beside it, so it gives
+no better time. The model and spread benches keep limits of 45 minutes
 (from 30 and 25): their own CPU is 5 minutes and 14 to 21 minutes a
 corner, and the rest of their time is waiting for slots behind the loop
 bench. Raising a limit is not a fix; the benches need less CPU, and the
