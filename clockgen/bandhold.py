@@ -5,7 +5,7 @@
     python3 -m clockgen.bandhold --corner tt --every-end --fine
     python3 -m clockgen.bandhold gains --corner tt      fine and coarse gain at the 5 GHz lock point
     python3 -m clockgen.bandhold kv --corner tt --band 3 --vctrl 0.424
-                                                        Kv of clockgen_osc with eq_en low
+                                                        Kv of clockgen_osc with preset high
 """
 import argparse
 import concurrent.futures
@@ -229,8 +229,8 @@ def coarse_level(setup, point):
     forced = {"ph0": 0, "ph5": vdd, "ph6": vdd, "ph1": 0, "ph2": 0, "ph7": vdd,
               "ph8": vdd, "ph3": 0, "ph4": 0, "ph9": vdd}
     body = (ring_body(vdd, point.band, point.vctrl)
-            + f"veq_en eq_en 0 {vdd}\n"
-            + "xcoarse vctrl vmid eq_en vcoarse vdd 0 coarse_tune\n"
+            + "vpreset preset 0 0\n"
+            + "xcoarse vctrl vmid preset vcoarse vdd 0 coarse_tune\n"
             + "".join(f"vforce_{node} {node} 0 {value}\n" for node, value in forced.items())
             + ".control\n"
             f"option temp={point.temp:g}\n"
@@ -521,7 +521,7 @@ OSC_LAST_RISE = 14
 
 
 def osc_frequency(setup, band, vctrl, vdd, temp, guess_mhz):
-    """clockgen_osc with eq_en low, as the loop bench's tuning runs use it."""
+    """clockgen_osc with preset high and eq_en low, as the loop bench's tuning runs use it."""
     held = kick(vdd, "xosc.")
     held.update({f"xosc.xeq.window_b{n}": vdd for n in range(5)})
 
@@ -529,9 +529,9 @@ def osc_frequency(setup, band, vctrl, vdd, temp, guess_mhz):
     # longer than the run, so it starts at vmid.
     held["xosc.vcoarse"] = vdd / 2
     body = (f"vsupply vdd 0 {vdd}\nvctrl vctrl 0 {vctrl:.6f}\n"
-            f"vmidsrc midsrc 0 {vdd / 2}\nrmid midsrc vmid 5k\nveq_en eq_en 0 0\n"
+            f"vmidsrc midsrc 0 {vdd / 2}\nrmid midsrc vmid 5k\nveq_en eq_en 0 0\nvpreset preset 0 {vdd}\n"
             + thermometer(band, vdd) + f"vnsel0 nsel0 0 0\nvnsel1 nsel1 0 {vdd}\n"
-            "xosc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd 0 clockgen_osc\n"
+            "xosc vctrl vmid preset eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd 0 clockgen_osc\n"
             f"cspine clkout 0 {SPINE_LOAD}\n" + initial(held))
     stop = 1e-6 / guess_mhz * 1.1 * (OSC_LAST_RISE + 1)
     name = f"osc_b{band}_{1e3 * vctrl:.1f}"

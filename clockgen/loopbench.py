@@ -220,9 +220,9 @@ def tune_point(corner, phases, band, vctrl, tag, count, period):
     body = (f"vdd vdd 0 {vdd}\n"
             f"vc vctrl 0 {vctrl:.6f}\n"
             f"vmid vmidsrc 0 {vdd / 2}\nrmid vmidsrc vmid 5k\n"
-            f"veq eq_en 0 0\n"
+            f"veq eq_en 0 0\nvpreset preset 0 {vdd}\n"
             + thermometer(band, vdd) + nsel_sources(vdd) +
-            "xosc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd 0 clockgen_osc\n"
+            "xosc vctrl vmid preset eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd 0 clockgen_osc\n"
             f"cspine clkout 0 {SPINE_LOAD}\n")
     held = held_nodes(vdd, "xosc.", phases)
     state = initial_state(corner, name, body, held)

@@ -322,12 +322,13 @@ def bench_body(corner, band, vctrl, enable, rail=None):
         f"rmid vmid_source vmid {VMID_RESISTANCE * corner.rscale:g}",
         f"cmid vmid 0 {VMID_CAPACITANCE * corner.cscale:g}",
         f"veq_en eq_en 0 {eq_en}",
+        f"vpreset preset 0 {vdd}",
         "vnsel0 nsel0 0 0",
         f"vnsel1 nsel1 0 {vdd}",
     ]
     lines += [f"vth{k} th{k} 0 {vdd if k <= band else 0}" for k in range(1, 8)]
     lines += [
-        f"xosc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd 0 {TOP}",
+        f"xosc vctrl vmid preset eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd 0 {TOP}",
         f"cspine clkout 0 {SPINE_LOAD * corner.cscale:g}",
         f"cfb fb 0 {FB_LOAD * corner.cscale:g}",
         "cw_fb fb 0 {cwire}",

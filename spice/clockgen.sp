@@ -33,9 +33,9 @@ Cw_clk_dummy clk_dummy vss {cwire}
 * Ring, coarse tuning, divider, multiplier and equalizer
 * ph0 clocks the divider; the other nine phases carry its dummy so that
 * every stage sees the same load. vcoarse is the coarse tail control, held at
-* vmid while eq_en is low.
-.subckt clockgen_osc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd vss
-xcoarse vctrl vmid eq_en vcoarse vdd vss coarse_tune
+* vmid while preset is high.
+.subckt clockgen_osc vctrl vmid preset eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd vss
+xcoarse vctrl vmid preset vcoarse vdd vss coarse_tune
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vctrl vcoarse veq0 veq1 veq2 veq3 veq4
 + th1 th2 th3 th4 th5 th6 th7 vdd vss ring
 xmult ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 pulse0 pulse1 pulse2 pulse3 pulse4 clkout vdd vss mult
@@ -78,7 +78,7 @@ Cw_vcoarse vcoarse vss {cwire}
 .subckt clockgen ref fb clkout nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7
 + icp0 icp1 icp2 icp3 preset cp_en eq_en vdd vss
 xfront ref fb vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd vss clockgen_front
-xosc vctrl vmid eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd vss clockgen_osc
+xosc vctrl vmid preset eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd vss clockgen_osc
 
 Cw_vctrl vctrl vss {cwire}
 Cw_vmid vmid vss {cwire}
