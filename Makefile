@@ -23,8 +23,18 @@ signoff:
 	@echo "== signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 	signoff run $(CONFIG)
 
-ring loop model:
+ring model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The loop's rows are set at N = 8, so another divide ratio runs the script
+# outside signoff.
+N ?= 8
+loop:
+ifeq ($(N),8)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/sim/loop_$(CORNER)
+else
+	$(PYTHON) -m clockgen.loopbench loop --corner $(CORNER) --divide $(N)
+endif
 
 # the logic bench's plant parameters, one corner after the other
 model-params:
@@ -53,19 +63,23 @@ band-hold:
 	$(PYTHON) -m clockgen.bandhold --corner $(CORNER)
 
 loop-full:
-	$(PYTHON) -m clockgen.loopbench full --corner $(CORNER)
+	$(PYTHON) -m clockgen.loopbench full --corner $(CORNER) --divide $(N)
 
 # the transistor runs at the bench's charge tolerance and at a looser one
 chgtol:
-	$(PYTHON) -m clockgen.loopbench chgtol --corner $(CORNER)
+	$(PYTHON) -m clockgen.loopbench chgtol --corner $(CORNER) --divide $(N)
 
 # the behavioural settling run at its largest step and at finer and coarser ones
 settle-step:
-	$(PYTHON) -m clockgen.loopbench settle-step --corner $(CORNER) --steps 2e-12,4e-12,12e-12,20e-12
+	$(PYTHON) -m clockgen.loopbench settle-step --corner $(CORNER) --divide $(N) --steps 2e-12,4e-12,12e-12,20e-12
 
-# the pre-run's open loop over eight equalizer updates
+# the pre-run at its own settings and at the transistor runs' fine ones
+prerun-step:
+	$(PYTHON) -m clockgen.loopbench prerun-step --corner $(CORNER) --divide $(N)
+
+# the pre-run's open loop over 24 equalizer updates
 loop-open:
-	$(PYTHON) -m clockgen.loopbench open --corner $(CORNER) --updates 8
+	$(PYTHON) -m clockgen.loopbench open --corner $(CORNER) --divide $(N) --updates 24
 
 # pump current over ten fixed mismatch seeds
 pump-seeds:

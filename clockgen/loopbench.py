@@ -1,18 +1,19 @@
 """Closed-loop benches of clockgen at one corner.
 
     python3 -m clockgen.loopbench loop              under signoff, as a command bench
-    python3 -m clockgen.loopbench loop --corner tt  outside signoff
+    python3 -m clockgen.loopbench loop --corner ss --divide 7
+                                                    outside signoff, at one corner and divide ratio
     python3 -m clockgen.loopbench full --corner tt  the whole transistor loop over 64 cycles
     python3 -m clockgen.loopbench chgtol --corner tt  the transistor runs at two charge tolerances
-    python3 -m clockgen.loopbench settle-step --corner tt  the settling run at two largest steps
-    python3 -m clockgen.loopbench open --corner tt  the pre-run's open loop over more updates
+    python3 -m clockgen.loopbench settle-step --corner tt  the settling run at several largest steps
+    python3 -m clockgen.loopbench prerun-step --corner tt  the pre-run at its own step and at the fine one
+    python3 -m clockgen.loopbench open --corner tt  the pre-run's open loop, update by update
 """
 import argparse
 import json
 import os
 import pathlib
 import sys
-import threading
 import time
 
 import numpy as np
@@ -21,7 +22,7 @@ from clockgen import measure, model, modelbench, ringbench, sim, waveform
 from clockgen.sim import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ["pfd", "cp", "cp_amp", "bias", "lpf", "ring_stage", "coarse_tune", "dvvc", "avg",
+CELLS = ["pfd", "phase_window", "cp", "cp_amp", "bias", "lpf", "ring_stage", "coarse_tune", "dvvc", "avg",
          "phigen", "div678", "edge_det", "pulse_comb", "outbuf"]
 LEVELS = ["ring", "mult", "equalizer", "clockgen"]
 
@@ -35,10 +36,7 @@ SPINE_LOAD = 200e-15
 # tuning runs
 TUNE_STEP = 2e-12
 TUNE_MARGIN = 1.15
-NEAR_STEP = 15e-3
 GAIN_STEP = 20e-3
-BRACKET = 20e-3
-REFINE_POINTS = 3
 WINDOW_MARGIN = 0.2
 
 # behavioural settling run
@@ -46,13 +44,18 @@ SETTLE_CYCLES = 32
 STEP_CYCLES = 64
 JUDGED_CYCLES = 16
 SETTLE_MAX_STEP = 8e-12
+QUIET = 0.75
+
+# pre-run
+PRE_ENABLE_AT = 10e-12
+PRE_UPDATES = 12
+PRE_SAVED = 2.5 * TREF
+PRE_MAX_STEP = 4e-12
+PRE_CHGTOL = 1e-16
+SETTLED_MOVE = 0.2e-3
 
 # transistor runs
 ENABLE_AT = 1e-9
-PRE_ENABLE_AT = 10e-12
-PRE_UPDATES = 3
-PRE_SAVED = 2.5 * TREF
-PROBE_EDGE = 0.5e-9
 MIN_LEAD = 2.5e-9
 SHORT_CYCLES = 10
 MAX_STEP = 4e-12
@@ -61,13 +64,38 @@ OP_SHUNTS = (1e10, 1e9)
 TRAN_SHUNT = 1e12
 CHGTOL = 1e-19
 
+# phase window
+SAMPLE_LEAD = 0.1e-9
+WINDOW_SURE = 0.5e-9
 
-def ngspice(corner, name, text, expect_stop=None, started=None):
-    """Run one deck in its own folder; with expect_stop, return its waves checked to that time.
+# The pre-run's level above the oscillator core. With cp_en low the pump, its
+# amplifier and the phase window hold still, so they are left out and the
+# short run's operating point sets them. The PFD stays as the load on fb and
+# the bias block drives vmid, as in clockgen.
+OPEN_LEVEL = """\
+.subckt open_front ref fb vctrl vmid preset cp_en vdd vss
+xpfd ref fb cp_en up upb dn dnb vdd vss pfd
+xbias ibcp ibamp vmid vdd vss bias
+xlpf vctrl vmid preset vdd vss lpf
+.ends open_front
+.subckt clockgen_open ref fb clkout nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 preset cp_en eq_en vdd vss
+xfront ref fb vctrl vmid preset cp_en vdd vss open_front
+xosc vctrl vmid preset eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd vss clockgen_osc
+Cw_vctrl vctrl vss {cwire}
+Cw_vmid vmid vss {cwire}
+Cw_fb fb vss {cwire}
+.ends clockgen_open
+"""
 
-    started, a threading.Event, is set once the run holds its slot.
-    """
-    job = sim.run(sim.Run(name, text, corner.workdir / name, expect_stop, started))
+# the control logic's input on phase_ok, a 1-fin inverter like its first flop
+LOGIC_LOAD = ("Nmp_logic logic_in phase_ok vdd vdd pmos_lvt nfin=1\n"
+              "Nmn_logic logic_in phase_ok 0 0 nmos_lvt nfin=1\n"
+              "Cw_logic_in logic_in 0 {cwire}\n")
+
+
+def ngspice(corner, name, text, expect_stop=None):
+    """Run one deck in its own folder; with expect_stop, return its waves checked to that time."""
+    job = sim.run(sim.Run(name, text, corner.workdir / name, expect_stop))
     if expect_stop is None:
         return job.folder, job.cpu_s
     return job.data, job.cpu_s
@@ -84,21 +112,24 @@ def signal(data, name):
     return data[name]
 
 
-def control(stop, max_step, vectors, chgtol=CHGTOL):
-    """Transient from the .ic node voltages, and its waves.
+def control(stop, max_step, vectors, chgtol=CHGTOL, start=0.0, state=None):
+    """Transient from the .ic node voltages, and its waves from start on.
 
     The run starts from an operating point with every .ic node held, not
     with uic. The device models' internal nodes have no name that .ic can
     set, and uic starts them at 0 V, which moved vctrl by about 1 mV in the
-    first 50 ps of a restarted whole deck.
+    first 50 ps of a restarted whole deck. With state, a list of nodes,
+    every node is kept and each one's voltage at the last time point is
+    printed, for a later run to start from.
     """
     names = " ".join(vectors)
     return (".control\n"
             f"option rshunt={TRAN_SHUNT:g} chgtol={chgtol:g}\n"
-            f"save {names}\n"
-            f"tran 1p {stop:.12g} 0 {max_step:.6g}\n"
+            + ("" if state is not None else f"save {names}\n") +
+            f"tran 1p {stop:.12g} {start:.12g} {max_step:.6g}\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"wrdata wave.txt {names}\n"
+            + ("" if state is None else sim.state_lines(state)) +
             ".endc\n")
 
 
@@ -111,10 +142,9 @@ def initial_state(corner, name, body, clamps):
     held and a far smaller leak. The ring is held by one phase pair,
     which also breaks its metastable operating point.
     """
-    held = " ".join(f"v({node})={value:.6f}" for node, value in clamps.items())
     failures = []
     for shunt in OP_SHUNTS:
-        text = corner.deck(f"{name} operating point", body + (f".ic {held}\n" if held else "") +
+        text = corner.deck(f"{name} operating point", body + start_from(clamps, {}) +
                            ".control\n"
                            f"option rshunt={shunt:g}\n"
                            "tran 1p 10p\n"
@@ -139,8 +169,10 @@ def thermometer(band, vdd):
     return "".join(f"vth{k} th{k} 0 {vdd if k <= band else 0}\n" for k in range(1, 8))
 
 
-def nsel_sources(vdd):
-    low, high = NSEL[DIVIDE]
+def nsel_sources(vdd, divide=DIVIDE):
+    if divide not in NSEL:
+        raise ValueError(f"the divider takes N = 6, 7 or 8, not {divide}")
+    low, high = NSEL[divide]
     return f"vnsel0 nsel0 0 {low * vdd}\nvnsel1 nsel1 0 {high * vdd}\n"
 
 
@@ -158,17 +190,15 @@ def pulse_train(edges, vdd, rise=20e-12, high=None):
     return " ".join(f"{t:.15g} {v:.6g}" for t, v in points)
 
 
-# tuning curve
+# tuning
 
 def band_counts(corner, target):
     """Every band at vmid on the ring's working-copy loads, the two gains of the chosen band, and a ring state.
 
-    The counts only choose the band and guess the lock voltages, so the
-    cheaper ring bench deck serves. The band nearest the target is then run
-    with vctrl and with vcoarse GAIN_STEP above vmid, which gives its fine
-    gain Kf and its coarse gain Kc. Returns the phases of a ring in
-    oscillation, {band: frequency at vmid}, the chosen band, (Kf, Kc) and
-    the CPU time.
+    The band nearest the target is run again with vctrl and with vcoarse
+    GAIN_STEP above vmid, which gives its fine gain Kf and its coarse gain
+    Kc. Returns the phases of a ring in oscillation, {band: frequency at
+    vmid}, the chosen band, (Kf, Kc) and the CPU time.
     """
     ring_corner = sim.Corner(corner.name, corner.vdd, corner.cscale, corner.workdir / "ring",
                              corner.header, corner.netlist, ringbench.LEVELS)
@@ -190,6 +220,25 @@ def band_counts(corner, target):
     return phases, at_mid, band, gains, cpu
 
 
+def settled_line(corner, frequency, fine, coarse, target):
+    """The fast path's tuning line about the lock that a band count at vmid and both gains predict.
+
+    The counts and gains are taken with vcoarse at vmid, where the band
+    search leaves it. In lock vcoarse has followed vctrl through its
+    low-pass, so the ring reaches the target through both paths, at
+    vmid + (target - frequency) / (Kf + Kc). The loop's own bandwidth lies
+    far above that low-pass and sees the fast path alone, so about that
+    point the ring tunes by Kf. Returns the line at the window's ends, which
+    the behavioural ring follows, and the lock voltage.
+    """
+    low, high = WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
+    vlock = corner.vdd / 2 + (target - frequency) / (fine + coarse)
+    if not low < vlock < high:
+        raise SimulationError(f"the band's lock for {target / 1e6:.1f} MHz falls at {vlock:.4f} V, outside "
+                              f"the window {low:.3f} to {high:.3f} V")
+    return {low: target + fine * (low - vlock), high: target + fine * (high - vlock)}, vlock
+
+
 def held_nodes(vdd, osc, phases, filter_state=None):
     """Nodes held through the operating point and set again at the start of the transient.
 
@@ -197,10 +246,9 @@ def held_nodes(vdd, osc, phases, filter_state=None):
     phases of a ring already in oscillation, which also breaks its
     metastable operating point. The DVVCs' window latches start closed, as
     they must for the equalizer's first update. filter_state, where given,
-    holds vctrl, the filter's n1 and vcoarse at their locked values, and
-    vmid at the bias block's unloaded value: with eq_en low the coarse
-    node's hold switch joins vcoarse to vmid, and only holding both keeps
-    that path from pulling vmid at the operating point.
+    holds vctrl, the filter's n1 and vcoarse at their locked values; with
+    preset low the coarse node's hold switch is open, so vcoarse keeps its
+    own value.
     """
     held = {f"{osc}{node}": value for node, value in phases.items()}
     held.update({f"{osc}xeq.window_b{n}": vdd for n in range(5)})
@@ -209,19 +257,23 @@ def held_nodes(vdd, osc, phases, filter_state=None):
         held[f"{front}vctrl"] = filter_state["vctrl"]
         held[f"{front}xfront.xlpf.n1"] = filter_state["n1"]
         held[f"{osc}vcoarse"] = filter_state["vcoarse"]
-        held[f"{front}vmid"] = vdd / 2
     return held
 
 
-def tune_point(corner, phases, band, vctrl, tag, count, period):
-    """Ring frequency over count cycles from the second rising edge; period sizes the run."""
+def window_latches(front, vdd):
+    """The phase window's flag and output flip-flop start cleared, with phase_ok high."""
+    return {f"{front}xwindow.late": 0.0, f"{front}xwindow.master": vdd, f"{front}xwindow.slave": 0.0}
+
+
+def tune_point(corner, phases, band, vctrl, tag, count, period, divide=DIVIDE):
+    """Ring frequency of the oscillator core over count cycles from the second rising edge; period sizes the run."""
     vdd = corner.vdd
     name = f"tune_b{band}_{tag}"
     body = (f"vdd vdd 0 {vdd}\n"
             f"vc vctrl 0 {vctrl:.6f}\n"
             f"vmid vmidsrc 0 {vdd / 2}\nrmid vmidsrc vmid 5k\n"
             f"veq eq_en 0 0\nvpreset preset 0 {vdd}\n"
-            + thermometer(band, vdd) + nsel_sources(vdd) +
+            + thermometer(band, vdd) + nsel_sources(vdd, divide) +
             "xosc vctrl vmid preset eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd 0 clockgen_osc\n"
             f"cspine clkout 0 {SPINE_LOAD}\n")
     held = held_nodes(vdd, "xosc.", phases)
@@ -240,91 +292,6 @@ def tune_point(corner, phases, band, vctrl, tag, count, period):
                           f"at band {band}, vctrl {vctrl:.3f} V")
 
 
-def tune_points(corner, phases, points):
-    """Tuning points side by side: {(band, vctrl): frequency}, and their CPU time.
-
-    Each point is (band, vctrl, tag, count, period).
-    """
-    calls = [lambda point=point: tune_point(corner, phases, *point) for point in points]
-    results = sim.together(calls)
-    return ({point[:2]: frequency for point, (frequency, _) in zip(points, results)},
-            sum(cpu for _, cpu in results))
-
-
-def lock_guess(corner, frequency, gain, target):
-    """vctrl that a band count at vmid and a gain predict for the target, kept inside the window."""
-    guess = corner.vdd / 2 + (target - frequency) / gain
-    return min(corner.vdd - WINDOW_MARGIN, max(WINDOW_MARGIN, guess))
-
-
-def settled_curve(curve, vmid, ratio, target):
-    """The fast path's curve once vcoarse has followed vctrl to the lock.
-
-    The tuning runs hold vcoarse at vmid, as the band search does. Once
-    eq_en is high, vcoarse follows vctrl through its low-pass and the loop
-    hands the target's offset from the band centre over to the coarse
-    path: with Kc = ratio * Kf the lock moves from the curve's vlock to
-    (vlock + ratio * vmid) / (1 + ratio). Far above the low-pass the loop
-    sees the fast path alone, so in lock the ring follows the measured
-    curve shifted by that move. Returns the shifted curve and the move.
-    """
-    vlock = invert(curve, target)
-    move = (vmid - vlock) * ratio / (1 + ratio)
-    return {v + move: f for v, f in curve.items()}, move
-
-
-def tuning_curve(corner, phases, band, guess, target):
-    """Measure the curve of the band nearest the target around lock.
-
-    With the equalizer off its switches still run once per divider cycle and
-    disturb veq, and the ring's period swings by about half a percent over
-    each divider cycle (tt). Every point therefore counts one whole divider
-    cycle of ring cycles, which is also what the loop sees.
-
-    Two points NEAR_STEP apart lie around the lock voltage guessed from the
-    band count and the fine gain, so that the lock falls between them.
-    Only when it does not are further points run, one at a time, each on
-    the secant of the two points nearest the target. The settling run and
-    the short run's start use the curve only within a few mV of lock, and
-    the window's ends come from the ring bench.
-    """
-    vdd = corner.vdd
-    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-    guess = min(high - NEAR_STEP / 2, max(low + NEAR_STEP / 2, guess))
-    points = [(band, guess + k * NEAR_STEP, f"near{n}", DIVIDE, 1 / target) for n, k in enumerate((-0.5, 0.5))]
-    curve, cpu = tune_points(corner, phases, points)
-    curve = {vctrl: frequency for (_, vctrl), frequency in curve.items()}
-
-    # secant steps until the lock lies between two close points
-    for step in range(REFINE_POINTS + 1):
-        if min(curve.values()) <= target <= max(curve.values()):
-            estimate = invert(curve, target)
-            below = max(v for v in curve if v <= estimate)
-            above = min(v for v in curve if v >= estimate)
-            if above - below <= BRACKET:
-                return curve, cpu
-        else:
-            estimate = secant(curve, target)
-        if step == REFINE_POINTS:
-            break
-        estimate = min(high, max(low, estimate))
-        if estimate in curve:
-            break
-        curve[estimate], spent = tune_point(corner, phases, band, estimate, f"refine{step}", DIVIDE, 1 / target)
-        cpu += spent
-    raise SimulationError(f"band {band}: no two points within {BRACKET * 1e3:g} mV around "
-                          f"{target / 1e6:.1f} MHz after {REFINE_POINTS} further points: "
-                          + ", ".join(f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in sorted(curve.items())))
-
-
-def secant(curve, target):
-    """vctrl where the line through the two points nearest the target in frequency meets it."""
-    (v0, f0), (v1, f1) = sorted(curve.items(), key=lambda item: abs(item[1] - target))[:2]
-    if f1 == f0:
-        raise SimulationError(f"the tuning points at {v0:.4f} and {v1:.4f} V give one frequency")
-    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-
-
 def invert(curve, target):
     """vctrl where the piecewise-linear tuning curve meets the target."""
     volts = sorted(curve)
@@ -332,31 +299,14 @@ def invert(curve, target):
     for (v0, f0), (v1, f1) in zip(zip(volts, freqs), zip(volts[1:], freqs[1:])):
         if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
             return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-    raise SimulationError("the tuning curve is not monotonic around the target")
-
-
-def extended(curve, vdd):
-    """The measured curve with its end segments carried on to the window's ends.
-
-    The measured points span only a few tens of mV around lock, and the
-    behavioural ring's pwl() would hold its end values beyond them.
-    """
-    volts = sorted(curve)
-    out = dict(curve)
-    (v0, v1), (w0, w1) = volts[:2], volts[-2:]
-    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
-    if low < v0:
-        out[low] = curve[v0] + (low - v0) * (curve[v1] - curve[v0]) / (v1 - v0)
-    if high > w1:
-        out[high] = curve[w1] + (high - w1) * (curve[w1] - curve[w0]) / (w1 - w0)
-    return out
+    raise SimulationError(f"the tuning curve does not reach {target / 1e6:.3f} MHz")
 
 
 # behavioural settling run
 
-def behavioural_osc(curve):
+def behavioural_osc(curve, divide=DIVIDE):
     """Ring and divider as one phase integrator, in divided cycles."""
-    pairs = ", ".join(f"{v:.6f}, {f / DIVIDE:.9e}" for v, f in sorted(curve.items()))
+    pairs = ", ".join(f"{v:.6f}, {f / divide:.9e}" for v, f in sorted(curve.items()))
     return (".subckt osc_behav vctrl fb vdd vss\n"
             f"bfreq vss phase i=pwl(v(vctrl), {pairs})\n"
             "cphase phase vss 1\n"
@@ -367,10 +317,16 @@ def behavioural_osc(curve):
             ".ends osc_behav\n")
 
 
-def front_body(vdd, band, cp_en_at):
-    """Supplies, pump controls and the reference's source resistor; cp_en rises at cp_en_at."""
+def front_body(vdd, band, cp_en_at=None):
+    """Supplies, pump controls and the reference's source resistor.
+
+    cp_en rises at cp_en_at, is high throughout when cp_en_at is 0, and
+    stays low when it is None.
+    """
     if cp_en_at is None:
         cp_en = "vcpen cp_en 0 0\n"
+    elif cp_en_at == 0:
+        cp_en = f"vcpen cp_en 0 {vdd}\n"
     else:
         cp_en = f"vcpen cp_en 0 pwl(0 0 {cp_en_at:.6g} 0 {cp_en_at + 50e-12:.6g} {vdd})\n"
     return (f"vdd vdd 0 {vdd}\n"
@@ -378,155 +334,271 @@ def front_body(vdd, band, cp_en_at):
             "rref refsrc ref 1k\n")
 
 
-def settle(corner, band, curve, target, chgtol=CHGTOL, name="settle", step_cycles=STEP_CYCLES,
-           max_step=SETTLE_MAX_STEP):
-    """Behavioural settling run: locked state and static offset, then the step's lock error.
+def settle_front():
+    """clockgen_front with the phase window's input gates in place of the whole window.
 
-    With step_cycles=0 the run ends just after the step, which gives the
-    locked state in a third of the time.
+    phase_ok acts on nothing in these runs, and the window's clear pulse
+    and delay line after every falling edge of ref took half again the CPU
+    time of the front end alone (run locked at tt). The copy is made from
+    spice/clockgen.sp each time, so it follows the front end.
+    """
+    text = (ROOT / "spice" / "clockgen.sp").read_text()
+    try:
+        begin = text.index(".subckt clockgen_front ")
+        end = text.index(".ends clockgen_front", begin)
+    except ValueError:
+        raise SimulationError("spice/clockgen.sp defines no clockgen_front") from None
+    front = text[begin:end] + ".ends settle_front\n"
+    for old, new in ((".subckt clockgen_front ref fb phase_ok vctrl", ".subckt settle_front ref fb vctrl"),
+                     ("xwindow ref up upb dn dnb phase_ok vdd vss phase_window\n",
+                      "xwindow ref up upb dn dnb vdd vss phase_window_inputs\n")):
+        if old not in front:
+            raise SimulationError(f"clockgen_front no longer holds '{old.strip()}', which the settling run replaces")
+        front = front.replace(old, new)
+    return front
+
+
+def settle_body(corner, band, curve, edges, divide, cp_en_at):
+    vdd = corner.vdd
+    return (front_body(vdd, band, cp_en_at) +
+            f"vref refsrc 0 pwl({pulse_train(edges, vdd)})\n"
+            "xfront ref fb vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd 0 settle_front\n"
+            "xosc vctrl fb vdd 0 osc_behav\n"
+            + settle_front() + behavioural_osc(curve, divide))
+
+
+def settle_locked(corner, band, curve, target, divide=DIVIDE, chgtol=CHGTOL, name="locked",
+                  max_step=SETTLE_MAX_STEP):
+    """Behavioural settling run up to its step: the locked state, the static offset and the reference delay.
+
+    The run ends in the quiet quarter of the last reference cycle before the
+    step, where both clocks are low and the pump is idle, and prints every
+    node there for settle_after() to go on from. The reference delay is the
+    time from the start of each source edge to ref crossing vdd/2 at the
+    PFD, whose loads are those of the transistor runs.
     """
     vdd = corner.vdd
     vlock = invert(curve, target)
     first = 2e-9
     edges = [first + k * TREF for k in range(SETTLE_CYCLES)]
-    edges += [first + k * TREF - PHASE_STEP for k in range(SETTLE_CYCLES, SETTLE_CYCLES + step_cycles + 1)]
-    stop = edges[-1] + TREF / 2
+    stop = edges[-1] + QUIET * TREF
     # the first fb edge meets the first reference edge at the PFD
-    phase0 = -(first + 30e-12) * target / DIVIDE
-    body = (front_body(vdd, band, ENABLE_AT) +
-            f"vref refsrc 0 pwl({pulse_train(edges, vdd)})\n"
-            "xfront ref fb vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd 0 clockgen_front\n"
-            "xosc vctrl fb vdd 0 osc_behav\n"
-            + behavioural_osc(extended(curve, vdd)))
+    phase0 = -(first + 30e-12) * target / divide
+    body = settle_body(corner, band, curve, edges, divide, ENABLE_AT)
     held = {"vctrl": vlock, "xfront.xlpf.n1": vlock, "xosc.phase": phase0}
     start = initial_state(corner, name, body, held)
-    body += start_from(start, held) + \
-        control(stop, max_step, ["v(ref)", "v(fb)", "v(vctrl)", "v(xfront.xlpf.n1)"], chgtol)
-    data, cpu = ngspice(corner, name, corner.deck("behavioural settling run", body), stop)
+    nodes = sorted(start)
+    body += start_from(start, held) + control(stop, max_step, ["v(ref)", "v(fb)", "v(vctrl)", "v(xfront.xlpf.n1)"],
+                                              chgtol, state=nodes)
+    data, cpu = ngspice(corner, name, corner.deck("behavioural settling run up to its step", body), stop)
+    end = sim.printed_state(corner.workdir / name, stop, nodes)
+
+    t, ref = signal(data, "v(ref)")
+    _, fb = signal(data, "v(fb)")
+    ref_rises = waveform.crossings(t, ref, vdd / 2, "rise")
+    if len(ref_rises) != len(edges):
+        raise SimulationError(f"{name}: ref crossed vdd/2 {len(ref_rises)} times for {len(edges)} edges")
+    errors = measure.pfd_phase_error(ref_rises, waveform.crossings(t, fb, vdd / 2, "rise"))
+    at = edges[-1] + TREF / 2
+    state = {"vctrl": float(np.interp(at, t, signal(data, "v(vctrl)")[1])),
+             "n1": float(np.interp(at, t, signal(data, "v(xfront.xlpf.n1)")[1]))}
+    return {"vlock_fit": vlock, "errors_before": errors, "state": state, "end": end, "first": first,
+            "stop": stop, "cpu_s": cpu, "ref_delay": float(np.median(ref_rises - np.array(edges))),
+            "static_offset_ps": float(np.mean(errors[-JUDGED_CYCLES:])) * 1e12}
+
+
+def settle_after(corner, band, curve, target, locked, divide=DIVIDE, chgtol=CHGTOL, name="settle",
+                 max_step=SETTLE_MAX_STEP, step_cycles=STEP_CYCLES):
+    """The settling run from where settle_locked() ended: the step and the lock error after it."""
+    vdd = corner.vdd
+    origin = locked["stop"]
+    edges = [locked["first"] + k * TREF - PHASE_STEP - origin
+             for k in range(SETTLE_CYCLES, SETTLE_CYCLES + step_cycles + 1)]
+    stop = edges[-1] + TREF / 2
+    body = (settle_body(corner, band, curve, edges, divide, 0) + start_from(locked["end"], {}) +
+            control(stop, max_step, ["v(ref)", "v(fb)"], chgtol))
+    data, cpu = ngspice(corner, name, corner.deck("behavioural settling run from its step", body), stop)
     t, ref = signal(data, "v(ref)")
     _, fb = signal(data, "v(fb)")
     errors = measure.pfd_phase_error(waveform.crossings(t, ref, vdd / 2, "rise"),
                                      waveform.crossings(t, fb, vdd / 2, "rise"))
-    before = errors[:SETTLE_CYCLES]
-    after = errors[SETTLE_CYCLES:]
-    # locked state, sampled half a reference period before the step
-    at = edges[SETTLE_CYCLES] - TREF / 2
-    state = {"vctrl": float(np.interp(at, t, signal(data, "v(vctrl)")[1])),
-             "n1": float(np.interp(at, t, signal(data, "v(xfront.xlpf.n1)")[1]))}
-    result = {"vlock_fit": vlock, "errors_before": before, "errors_after": after,
-              "state": state, "cpu_s": cpu,
-              "static_offset_ps": float(np.mean(before[-JUDGED_CYCLES:])) * 1e12}
-    if step_cycles:
-        result["lock_error_ps"] = measure.lock_error(after, JUDGED_CYCLES) * 1e12
-    return result
+    if len(errors) != len(edges):
+        raise SimulationError(f"{name}: {len(errors)} phase errors for {len(edges)} reference edges")
+    return {"errors_after": errors, "cpu_s": cpu,
+            "lock_error_ps": measure.lock_error(errors, JUDGED_CYCLES) * 1e12}
+
+
+def settle(corner, band, curve, target, divide=DIVIDE, chgtol=CHGTOL, name="settle", max_step=SETTLE_MAX_STEP):
+    """The whole settling run, both parts one after the other."""
+    locked = settle_locked(corner, band, curve, target, divide, chgtol, f"{name}_locked", max_step)
+    after = settle_after(corner, band, curve, target, locked, divide, chgtol, name, max_step)
+    return locked, after
 
 
 # transistor runs
 
-def transistor_body(corner, band, ref_wave, cp_en_at=None, enabled=False, enable_at=ENABLE_AT):
+def transistor_body(corner, band, ref_wave, cp_en_at=None, enabled=False, enable_at=ENABLE_AT, divide=DIVIDE):
     """The whole deck; eq_en rises at enable_at, or is high throughout once enabled."""
     vdd = corner.vdd
     if enabled:
         eq_en = f"veqen eq_en 0 {vdd}\n"
     else:
         eq_en = f"veqen eq_en 0 pwl(0 0 {enable_at} 0 {enable_at + 50e-12} {vdd})\n"
-    return (front_body(vdd, band, cp_en_at) + eq_en + thermometer(band, vdd) + nsel_sources(vdd) +
+    return (front_body(vdd, band, cp_en_at) + eq_en + thermometer(band, vdd) + nsel_sources(vdd, divide) +
             f"vref refsrc 0 {ref_wave}\n"
-            "xcg ref fb clkout nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 "
+            "xcg ref fb phase_ok clkout nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 "
             "icp0 icp1 icp2 icp3 preset cp_en eq_en vdd 0 clockgen\n"
-            f"cspine clkout 0 {SPINE_LOAD}\n")
+            f"cspine clkout 0 {SPINE_LOAD}\n" + LOGIC_LOAD)
 
 
-def open_prerun(corner, band, vstart, phases):
-    """Whole deck with the pump off, the filter and vcoarse started at vstart, through PRE_UPDATES updates.
+def prerun_body(corner, band, divide=DIVIDE):
+    """The oscillator core with the filter and the front end's static part; eq_en rises at PRE_ENABLE_AT.
 
-    The filter floats as it does in lock, and the equalizer runs its first
-    updates as it does once enabled. vcoarse starts where it settles in
-    lock, at vctrl, rather than at vmid where the band search leaves it: its
-    low-pass (64 us at tt) would otherwise carry it towards vctrl all
-    through the short run, and the loop would track that ramp with a phase
-    error of its own (some 40 ps at tt). eq_en rises PRE_ENABLE_AT after
-    the operating point, so that the coarse hold switch, which joins
-    vcoarse to vmid while eq_en is low, has no time to move either. The
-    ring frequency over the last fb
-    period is what the whole deck gives at this vctrl. Only the last
-    PRE_SAVED of the run is kept, and the node voltages at its end start the
-    short run. The reference's probe edge comes while cp_en holds the PFD in
-    reset, so it cannot disturb the loop.
+    ref sits on a source of its own, since a still node behind 1 kOhm and
+    a few gates made the coarse step fail with 'timestep too small'.
+    """
+    vdd = corner.vdd
+    return (f"vdd vdd 0 {vdd}\n"
+            "vpreset preset 0 0\nvcpen cp_en 0 0\nvref ref 0 0\n"
+            f"veqen eq_en 0 pwl(0 0 {PRE_ENABLE_AT} 0 {PRE_ENABLE_AT + 50e-12} {vdd})\n"
+            + thermometer(band, vdd) + nsel_sources(vdd, divide) +
+            "xcg ref fb clkout nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 preset cp_en eq_en vdd 0 clockgen_open\n"
+            f"cspine clkout 0 {SPINE_LOAD}\n" + OPEN_LEVEL)
+
+
+def carried(state):
+    """The pre-run's node voltages that the whole deck shares: all but the front end's, the filter's kept."""
+    return {node: value for node, value in state.items()
+            if not node.startswith("xcg.xfront.") or node.startswith("xcg.xfront.xlpf.")}
+
+
+def update_moves(t, waves, end, period):
+    """How far each wave moved over the last update: its value at end against one period before (V)."""
+    if not t[0] <= end - period < end <= t[-1]:
+        raise waveform.WaveformError(f"the waves from {t[0]:.6g} to {t[-1]:.6g} s do not hold the update "
+                                     f"from {end - period:.6g} to {end:.6g} s")
+    return [abs(float(np.interp(end, t, v) - np.interp(end - period, t, v))) for v in waves]
+
+
+def open_prerun(corner, band, vstart, phases, divide=DIVIDE, updates=PRE_UPDATES, max_step=PRE_MAX_STEP,
+                chgtol=PRE_CHGTOL, name="prerun", whole=False):
+    """The oscillator core, pump off, from the settled lock through the equalizer's first updates.
+
+    The filter floats as it does in lock, and vcoarse starts at vctrl, where
+    it settles in lock. eq_en rises PRE_ENABLE_AT after the operating point,
+    so that the equalizer starts from its reset, as it does when the
+    sequencer enters EQUALIZE. The run is sized in updates, one a divider
+    cycle, and goes at the looser PRE_CHGTOL, since no figure is judged on
+    it (make prerun-step compares it with the fine settings and with the
+    whole deck, which whole selects). Only the last PRE_SAVED is kept. Its
+    last fb period gives the frequency that the core runs at with this
+    vctrl and the equalizer running, the largest move of a veq over that
+    period tells whether the equalizer has settled, and the node voltages
+    at the end start the short run.
     """
     vdd = corner.vdd
     held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": vstart, "n1": vstart, "vcoarse": vstart})
-    state = initial_state(corner, "prerun", transistor_body(corner, band, "0", enable_at=PRE_ENABLE_AT), held)
+    if whole:
+        body = transistor_body(corner, band, "0", enable_at=PRE_ENABLE_AT, divide=divide)
+        held.update(window_latches("xcg.xfront.", vdd))
+    else:
+        body = prerun_body(corner, band, divide)
+    state = initial_state(corner, name, body, held)
     nodes = sorted(state)
-    stop = PRE_ENABLE_AT + (PRE_UPDATES + 0.5) * TREF
-    saved_from = stop - PRE_SAVED
-    wave = f"pwl({pulse_train([saved_from + PROBE_EDGE], vdd)})"
-    body = (transistor_body(corner, band, wave, enable_at=PRE_ENABLE_AT) + start_from(state, held) +
-            ".control\n"
-            f"option rshunt={TRAN_SHUNT:g} chgtol={CHGTOL:g}\n"
-            f"tran 1p {stop:.12g} {saved_from:.12g} {MAX_STEP:.6g}\n"
-            "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-            "wrdata wave.txt v(ref) v(fb) v(xcg.vctrl)\n"
-            + sim.state_lines(nodes) +
-            ".endc\n")
-    folder, cpu = ngspice(corner, "prerun", corner.deck("transistor pre-run, pump off", body))
-    end = sim.printed_state(folder, stop, nodes)
-    data = waveform.read_wrdata(folder / sim.WAVE)
+    stop = PRE_ENABLE_AT + (updates + 0.5) * TREF
+    veq = [f"v(xcg.xosc.veq{n})" for n in range(5)]
+    text = body + start_from(state, held) + control(stop, max_step, ["v(fb)"] + veq, chgtol,
+                                                    start=stop - PRE_SAVED, state=nodes)
+    data, cpu = ngspice(corner, name, corner.deck("oscillator core pre-run, pump off", text), stop)
+    end = sim.printed_state(corner.workdir / name, stop, nodes)
     t, fb = signal(data, "v(fb)")
-    _, ref = signal(data, "v(ref)")
     rises = waveform.crossings(t, fb, vdd / 2, "rise")
     if len(rises) < 2:
         raise SimulationError(f"fb rose {len(rises)} times in the last {PRE_SAVED * 1e9:g} ns of the pre-run")
-    ref_rises = waveform.crossings(t, ref, vdd / 2, "rise")
-    if not len(ref_rises):
-        raise SimulationError("the reference probe edge never reached the PFD")
     period = float(rises[-1] - rises[-2])
-    return {"state": end, "stop": stop, "fb_last": float(rises[-1]), "fb_period": period,
-            "frequency": DIVIDE / period, "vstart": vstart,
-            "ref_delay": float(ref_rises[0] - saved_from - PROBE_EDGE), "cpu_s": cpu}
+    moves = update_moves(t, [signal(data, vector)[1] for vector in veq], float(t[-1]), period)
+    return {"state": carried(end), "stop": stop, "fb_last": float(rises[-1]), "fb_period": period,
+            "frequency": divide / period, "vstart": vstart, "updates": updates, "veq_moves": moves,
+            "veq_end": [end[f"xcg.xosc.veq{n}"] for n in range(5)], "cpu_s": cpu}
 
 
-def locked_start(probe, curve, target, ratio):
+def locked_start(probe, target, gain, divide=DIVIDE):
     """The pre-run's end state with vctrl, n1 and vcoarse moved to the target, and when fb will next rise.
 
-    The whole deck runs at a frequency that the tuning curve puts at some
-    other vctrl, because its vctrl sits on the filter, its equalizer runs
-    and vcoarse is not at vmid. Both filter nodes and vcoarse move by one
-    step, so that vcoarse stays at vctrl and the ring reaches the target
-    through both paths (gain Kf + Kc = (1 + ratio) Kf), which keeps the
-    charge already on C2. Once moved, the ring runs at the target with the
-    same share of its divider cycle left.
+    gain is Kf + Kc: the three nodes move by one step, so that vcoarse stays
+    at vctrl and the ring reaches the target through both paths, which
+    keeps the charge already on C2. The step is taken on the line through
+    the pre-run's own point, so a pre-run that lands away from the predicted
+    lock is still carried to the target. Once moved, the ring runs at the
+    target with the same share of its divider cycle left.
     """
-    step = (invert(curve, target) - invert(curve, probe["frequency"])) / (1 + ratio)
+    step = (target - probe["frequency"]) / gain
     state = dict(probe["state"])
     for node in ("xcg.vctrl", "xcg.xfront.xlpf.n1", "xcg.xosc.vcoarse"):
         if node not in state:
             raise SimulationError(f"the pre-run printed no value for {node}")
         state[node] += step
     left = (probe["fb_last"] + probe["fb_period"] - probe["stop"]) / probe["fb_period"]
-    period = DIVIDE / target
+    period = divide / target
     fb_next = left * period
     while fb_next < MIN_LEAD:
         fb_next += period
-    return start_from(state, {}), fb_next, step
+    return state, fb_next, step
+
+
+def phase_flags(t, phase_ok, times, vdd):
+    """Samples of phase_ok at the given times that read low; a sample between 10% and 90% of vdd fails."""
+    values = np.interp(times, t, phase_ok)
+    if not len(values):
+        raise waveform.WaveformError("phase_ok was not sampled")
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise waveform.WaveformError("a phase_ok sample lies outside the run")
+    unclean = (values > 0.1 * vdd) & (values < 0.9 * vdd)
+    if np.any(unclean):
+        first = int(np.flatnonzero(unclean)[0])
+        raise waveform.WaveformError(f"phase_ok sits at {values[first]:.3f} V at {times[first]:.6g} s, "
+                                     "neither high nor low")
+    return int(np.sum(values < vdd / 2))
+
+
+def pulse_widths(t, v, level, window):
+    """Width of every pulse of v above level that starts and ends inside the window (s)."""
+    rises = waveform.crossings(t, v, level, "rise", window)
+    falls = waveform.crossings(t, v, level, "fall", window)
+    if not len(rises):
+        raise waveform.WaveformError("no pulse starts in the window")
+    index = np.searchsorted(falls, rises)
+    whole = index < len(falls)
+    if not np.any(whole):
+        raise waveform.WaveformError("no pulse ends in the window")
+    return falls[index[whole]] - rises[whole]
 
 
 def transistor_run(corner, band, start, fb_next, ref_delay, cycles, name, phase_error, chgtol=CHGTOL,
-                   started=None):
-    """The whole deck from a locked start, whose next fb edge at fb_next comes phase_error late."""
+                   divide=DIVIDE):
+    """The whole deck from a locked start, whose next fb edge at fb_next comes phase_error late.
+
+    start holds the pre-run's node voltages. The pump, its amplifier and
+    the phase window were not in the pre-run, so an operating point with
+    those voltages held sets them first.
+    """
     vdd = corner.vdd
     first = fb_next - phase_error - ref_delay
     edges = [first + k * TREF for k in range(cycles + 1)]
     stop = edges[-1] + 0.5e-9
-    vectors = ["v(ref)", "v(fb)", "v(clkout)", "v(xcg.vctrl)", "v(xcg.xfront.xlpf.n1)", "i(vdd)"]
+    vectors = ["v(ref)", "v(fb)", "v(clkout)", "v(xcg.vctrl)", "v(xcg.xfront.xlpf.n1)", "i(vdd)", "v(phase_ok)",
+               "v(xcg.xfront.up)", "v(xcg.xfront.dn)", "v(xcg.xfront.xwindow.ramp)"]
     vectors += [f"v(xcg.xosc.veq{n})" for n in range(5)]
     # The pump is enabled after the fb edge before the first reference edge,
     # so that edge cannot start a down pulse.
-    body = transistor_body(corner, band, f"pwl({pulse_train(edges, vdd)})", first - 1e-9, enabled=True) + \
-        start + control(stop, MAX_STEP, vectors, chgtol)
+    body = transistor_body(corner, band, f"pwl({pulse_train(edges, vdd)})", first - 1e-9, enabled=True,
+                           divide=divide)
+    held = dict(start)
+    held.update(window_latches("xcg.xfront.", vdd))
+    state = initial_state(corner, name, body, held)
+    body += start_from(state, held) + control(stop, MAX_STEP, vectors, chgtol)
     began = time.time()
-    data, cpu = ngspice(corner, name, corner.deck(f"transistor loop, {cycles} reference cycles", body), stop,
-                        started)
+    data, cpu = ngspice(corner, name, corner.deck(f"transistor loop, {cycles} reference cycles", body), stop)
     wall = time.time() - began
 
     t, ref = signal(data, "v(ref)")
@@ -535,7 +607,10 @@ def transistor_run(corner, band, start, fb_next, ref_delay, cycles, name, phase_
     _, vctrl = signal(data, "v(xcg.vctrl)")
     _, n1 = signal(data, "v(xcg.xfront.xlpf.n1)")
     _, supply = signal(data, "i(vdd)")
-    ref_edges = waveform.crossings(t, ref, vdd / 2, "rise")[:cycles]
+    ref_all = waveform.crossings(t, ref, vdd / 2, "rise")
+    if len(ref_all) < cycles + 1:
+        raise SimulationError(f"{name}: ref crossed vdd/2 {len(ref_all)} times for {cycles + 1} edges")
+    ref_edges = ref_all[:cycles]
     fb_edges = waveform.crossings(t, fb, vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > first - TREF / 2]
     window = (ref_edges[0], ref_edges[0] + cycles * TREF)
@@ -548,18 +623,30 @@ def transistor_run(corner, band, start, fb_next, ref_delay, cycles, name, phase_
     # R only moves charge between C1 and C2, so their sum counts the pump.
     c1, c2 = 40e-12 * corner.cscale, 1.5e-12 * corner.cscale
     quiet = np.append(ref_edges - TREF / 2, ref_edges[-1] + TREF / 2)
-    held = c1 * np.interp(quiet, t, n1) + c2 * np.interp(quiet, t, vctrl)
-    charge = np.diff(held)
+    held_charge = c1 * np.interp(quiet, t, n1) + c2 * np.interp(quiet, t, vctrl)
+    charge = np.diff(held_charge)
     try:
         spur = measure.spur_dbc(clk_edges, FREF)
     except waveform.WaveformError as failure:
         spur = None
         note(f"run {name}: no spur figure, {failure}")
+
+    # The window reports each cycle's pulses after the falling edge of ref,
+    # so the sample before the next rising edge covers that cycle.
+    _, phase_ok = signal(data, "v(phase_ok)")
+    _, ramp = signal(data, "v(xcg.xfront.xwindow.ramp)")
+    pump_window = (ref_edges[0] - TREF / 2, window[1] - TREF / 2)
+    widths = {side: pulse_widths(t, signal(data, f"v(xcg.xfront.{side})")[1], vdd / 2, pump_window)
+              for side in ("up", "dn")}
+    inside = (t >= window[0]) & (t <= window[1])
     return {
         "errors": errors, "charge": charge, "fb_count": len(in_window), "clk_count": len(clk_edges),
         "clk_edges": clk_edges,
         "duty_min_pct": duty.minimum, "duty_max_pct": duty.maximum, "spur_dbc": spur,
         "power_mw": measure.power_mw(t, supply, vdd, window),
+        "phase_flagged": phase_flags(t, phase_ok, ref_all[1:cycles + 1] - SAMPLE_LEAD, vdd),
+        "up_ps": widths["up"] * 1e12, "dn_ps": widths["dn"] * 1e12,
+        "ramp_peak_mv": float(np.max(ramp[inside])) * 1e3,
         "cpu_s": cpu, "wall_s": wall, "window": window,
         "veq_mv": [1e3 * float(np.interp(window[1], t, signal(data, f"v(xcg.xosc.veq{n})")[1]))
                    for n in range(5)],
@@ -576,6 +663,13 @@ def pump_gain(errors, charge):
     return float(np.sum(centred * (charge - charge.mean())) / np.sum(centred ** 2))
 
 
+def held_error(errors):
+    """Largest PFD phase error of a run started in lock (s)."""
+    if not len(errors):
+        raise SimulationError("no phase error was measured")
+    return float(np.max(np.abs(errors)))
+
+
 def note(text):
     print(f"# {text}".replace("=", ":"), flush=True)
 
@@ -584,104 +678,84 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def lock_in(corner, target):
-    """Band counts, then the transistor pre-run beside the tuning points and the settling run up to its step.
+def lock_in(corner, divide, updates):
+    """Band counts, then the pre-run beside the settling run up to its step, and the short run's start.
 
-    The pre-run starts the filter and vcoarse at the lock voltage that the
-    band count and both gains predict, since the tuning curve is not known
-    yet. The behavioural runs use the tuning curve as it stands once the
-    coarse path has settled (settled_curve). The whole settling run is left
-    to go beside the transistor runs.
+    The settling runs use the line that the band count and both gains
+    predict (settled_line), and the pre-run starts at its lock. The
+    settling run after the step is left to go beside the transistor runs.
     """
     began = time.time()
-    vmid = corner.vdd / 2
+    target = divide * FREF
     phases, at_mid, band, (fine, coarse), ring_cpu = band_counts(corner, target)
-    ratio = coarse / fine
-    fast_guess = lock_guess(corner, at_mid[band], fine, target)
-    settled_guess = lock_guess(corner, at_mid[band], fine + coarse, target)
+    curve, vlock = settled_line(corner, at_mid[band], fine, coarse, target)
 
-    def curve_and_lock():
-        # The curve and the run to the step take less time than the pre-run
-        # beside them, so they leave the kept slots to the pre-runs.
+    def locked_run():
+        # It takes less time than the pre-run beside it, so it leaves the
+        # kept slots to the pre-runs.
         with sim.yielding():
-            curve, tune_cpu = tuning_curve(corner, phases, band, fast_guess, target)
-            settled, move = settled_curve(curve, vmid, ratio, target)
-            return curve, settled, move, tune_cpu, settle(corner, band, settled, target, name="locked",
-                                                          step_cycles=0)
+            return settle_locked(corner, band, curve, target, divide)
 
-    (curve, settled, move, tune_cpu, locked), probe = sim.together([
-        curve_and_lock, lambda: open_prerun(corner, band, settled_guess, phases)])
-    vlock = invert(curve, target)
-    start, fb_next, step = locked_start(probe, curve, target, ratio)
+    locked, probe = sim.together([locked_run,
+                                  lambda: open_prerun(corner, band, vlock, phases, divide, updates)])
+    start, fb_next, step = locked_start(probe, target, fine + coarse, divide)
     note(f"run tuning: band {band} chosen from counts at vmid on the ring's working-copy loads, "
          + ", ".join(f"band {b} {f / 1e6:.2f} MHz" for b, f in sorted(at_mid.items())))
     note(f"run tuning: band {band} on the working copies, Kf {fine / 1e6:.1f} MHz/V from vctrl and Kc "
-         f"{coarse / 1e6:.1f} MHz/V from vcoarse ({GAIN_STEP * 1e3:g} mV above vmid), Kc/Kf {ratio:.3f}")
-    note("run tuning: " + ", ".join(f"{v:.4f} V {f / 1e6:.3f} MHz" for v, f in sorted(curve.items()))
-         + f" with vcoarse at vmid; lock at {vlock:.4f} V, and at {vlock + move:.4f} V once vcoarse has "
-         "followed vctrl")
-    note(f"run tuning: {len(at_mid) + 2 + len(curve)} points, CPU {ring_cpu + tune_cpu:.0f} s")
-    note(f"run locked (the settling run up to its step, on the settled curve): CPU {locked['cpu_s']:.0f} s, "
-         f"locked vctrl {(locked['state']['vctrl'] - vlock - move) * 1e3:+.3f} mV from the fit, static offset "
-         f"{locked['static_offset_ps']:.2f} ps")
-    note(f"run prerun (every block on transistors, pump off, {PRE_UPDATES} equalizer updates, filter and "
-         f"vcoarse started at {settled_guess:.4f} V from the band count and both gains): ring at "
-         f"{probe['frequency'] / 1e6:.3f} MHz over the last fb period, so vctrl, n1 and vcoarse move "
-         f"{step * 1e3:+.3f} mV for the short run (vctrl {probe['state']['xcg.vctrl'] + step:.4f} V), whose next fb edge is due {fb_next * 1e9:.4f} ns after its "
-         f"start; reference delay {probe['ref_delay'] * 1e12:.1f} ps, CPU {probe['cpu_s']:.0f} s; all of the "
-         f"above in {time.time() - began:.0f} s of wall time")
-    return band, settled, locked, probe, start, fb_next
+         f"{coarse / 1e6:.1f} MHz/V from vcoarse ({GAIN_STEP * 1e3:g} mV above vmid), Kc/Kf "
+         f"{coarse / fine:.3f}; lock at {vlock:.4f} V with vcoarse at vctrl; CPU {ring_cpu:.0f} s")
+    note(f"run locked (the settling run up to its step, behavioural ring on Kf about that lock): "
+         f"CPU {locked['cpu_s']:.0f} s, locked vctrl {(locked['state']['vctrl'] - vlock) * 1e3:+.3f} mV "
+         f"from the fit, static offset {locked['static_offset_ps']:.2f} ps, reference delay "
+         f"{locked['ref_delay'] * 1e12:.1f} ps")
+    moves = probe["veq_moves"]
+    note(f"run prerun (oscillator core, pump off, {probe['updates']} equalizer updates at a {PRE_MAX_STEP * 1e12:g} "
+         f"ps largest step and chgtol {PRE_CHGTOL:g}, filter and vcoarse started at {vlock:.4f} V): ring at "
+         f"{probe['frequency'] / 1e6:.3f} MHz over the last fb period, veq "
+         + " ".join(f"{v * 1e3:.2f}" for v in probe["veq_end"]) + " mV at the end, moving "
+         + " ".join(f"{m * 1e3:.3f}" for m in moves) + f" mV over the last update; vctrl, n1 and vcoarse "
+         f"move {step * 1e3:+.3f} mV for the short run (vctrl {start['xcg.vctrl']:.4f} V), whose next fb edge "
+         f"is due {fb_next * 1e9:.4f} ns after its start; CPU {probe['cpu_s']:.0f} s; all of the above in "
+         f"{time.time() - began:.0f} s of wall time")
+    if max(moves) >= SETTLED_MOVE:
+        note(f"warning: the equalizer has not settled in the pre-run: a veq moved {max(moves) * 1e3:.3f} mV "
+             f"over its last update, against {SETTLED_MOVE * 1e3:g} mV, so the short run starts on an "
+             "equalizer still moving")
+    return band, curve, locked, probe, start, fb_next, (fine, coarse)
 
 
-def settle_note(settled, locked):
-    note("run settle (behavioural ring and divider fitted to the tuning runs, PFD, pump, bias "
-         f"and filter on transistors): locked at vctrl {settled['state']['vctrl']:.5f} V, "
-         f"n1 {settled['state']['n1']:.5f} V ({(settled['state']['vctrl'] - locked['state']['vctrl']) * 1e6:+.1f} "
-         f"uV from run locked), static offset {settled['static_offset_ps']:.2f} ps, "
-         f"{PHASE_STEP * 1e12:.0f} ps step, then errors "
-         + " ".join(f"{e * 1e12:.1f}" for e in settled["errors_after"][::8]) + " ps every 8 cycles, "
-         f"CPU {settled['cpu_s']:.0f} s")
-
-
-def step_agreement(corner, band, curve, settled):
-    """The model's response to the settling run's step, from the same tuning curve and a pump run at lock."""
+def step_agreement(corner, band, curve, locked, settled, divide=DIVIDE):
+    """The model's response to the settling run's step, from the same tuning line and a pump run at lock."""
     if "SIGNOFF_DIR" in os.environ:
         step_corner = modelbench.Corner.from_signoff()
     else:
         step_corner = modelbench.Corner.standalone(corner.name, corner.workdir)
-    params = modelbench.step_params(step_corner, band, curve, DIVIDE)
+    params = modelbench.step_params(step_corner, band, curve, divide)
     # the model holds no static offset, so the run's own is taken off first
-    agreement = model.step_agreement(params, settled["errors_after"], PHASE_STEP, DIVIDE, band,
-                                     offset=settled["static_offset_ps"] * 1e-12)
-    predicted = model.step_errors(params, PHASE_STEP, len(settled["errors_after"]), DIVIDE, band)
+    agreement = model.step_agreement(params, settled["errors_after"], PHASE_STEP, divide, band,
+                                     offset=locked["static_offset_ps"] * 1e-12)
+    predicted = model.step_errors(params, PHASE_STEP, len(settled["errors_after"]), divide, band)
     return params, agreement, predicted
 
 
-def run_loop(corner):
-    target = DIVIDE * FREF
-    band, curve, locked, probe, start, fb_next = lock_in(corner, target)
+def run_loop(corner, divide, updates):
+    target = divide * FREF
+    band, curve, locked, probe, start, fb_next, _ = lock_in(corner, divide, updates)
 
-    # In lock, the first fb edge carries the settling run's static offset. The
-    # short run is the longest, so the whole settling run waits until it holds
-    # its slot, and it and the model's pump run leave the kept slots to the
-    # other corners' pre-runs and short runs.
-    started = threading.Event()
-
-    def short_run():
-        try:
-            return transistor_run(corner, band, start, fb_next, probe["ref_delay"], SHORT_CYCLES, "short",
-                                  locked["static_offset_ps"] * 1e-12, started=started)
-        finally:
-            started.set()
-
+    # In lock, the first fb edge carries the settling run's static offset.
     def settle_and_model():
-        started.wait()
         with sim.yielding():
-            settled = settle(corner, band, curve, target)
-            return settled, step_agreement(corner, band, curve, settled)
+            settled = settle_after(corner, band, curve, target, locked, divide)
+            return settled, step_agreement(corner, band, curve, locked, settled, divide)
 
-    (settled, (params, agreement, predicted)), short = sim.together([settle_and_model, short_run])
-    settle_note(settled, locked)
+    (settled, (params, agreement, predicted)), short = sim.together([
+        settle_and_model,
+        lambda: transistor_run(corner, band, start, fb_next, locked["ref_delay"], SHORT_CYCLES, "short",
+                               locked["static_offset_ps"] * 1e-12, divide=divide)])
+    note(f"run settle (behavioural ring and divider fitted to the gain runs, PFD, phase window, pump, bias "
+         f"and filter on transistors, from the end of run locked): {PHASE_STEP * 1e12:.0f} ps step, then "
+         "errors " + " ".join(f"{e * 1e12:.1f}" for e in settled["errors_after"][::8]) + " ps every 8 cycles, "
+         f"CPU {settled['cpu_s']:.0f} s")
     note(f"lock_error_ps from run settle, last {JUDGED_CYCLES} of {STEP_CYCLES} cycles after the step")
     figure("lock_error_ps", settled["lock_error_ps"])
     note(f"run step_pump: Icp {params['icp_a'] * 1e6:.2f} uA at lock (code {model.PUMP_CODES[band]}), "
@@ -691,14 +765,18 @@ def run_loop(corner):
 
     errors = short["errors"]
     gain = pump_gain(errors, short["charge"])
-    note(f"run short ({SHORT_CYCLES} reference cycles, every block on transistors, started in lock): "
-         "errors " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps, pump charge "
+    note(f"run short ({SHORT_CYCLES} reference cycles, every block on transistors, started in lock at "
+         f"N = {divide}): errors " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps, pump charge "
          + " ".join(f"{q * 1e15:.3f}" for q in short["charge"]) + " fC")
     note(f"run short: {short['fb_count']} fb edges, {short['clk_count']} output edges, veq "
          + " ".join(f"{v:.1f}" for v in short["veq_mv"]) + f" mV at the end, "
          f"CPU {short['cpu_s']:.0f} s, wall {short['wall_s']:.0f} s")
-    note("held_error_ps, fb_count, pump_gain_ua, power_mw, duty_min_pct, duty_max_pct and spur_dbc "
-         "from run short")
+    note(f"run short: up pulses {short['up_ps'].min():.1f} to {short['up_ps'].max():.1f} ps, dn pulses "
+         f"{short['dn_ps'].min():.1f} to {short['dn_ps'].max():.1f} ps, phase window timer peak "
+         f"{short['ramp_peak_mv']:.1f} mV")
+    note("veq_move_mv from run prerun; held_error_ps, fb_count, pump_gain_ua, power_mw, duty_min_pct, "
+         "duty_max_pct, spur_dbc and phase_flagged from run short")
+    figure("veq_move_mv", max(probe["veq_moves"]) * 1e3)
     figure("held_error_ps", held_error(errors) * 1e12)
     figure("fb_count", short["fb_count"])
     figure("pump_gain_ua", gain * 1e6)
@@ -707,54 +785,53 @@ def run_loop(corner):
     figure("duty_max_pct", short["duty_max_pct"])
     if short["spur_dbc"] is not None:
         figure("spur_dbc", short["spur_dbc"])
+    figure("phase_flagged", short["phase_flagged"])
 
     wrong = []
     if len(errors) != SHORT_CYCLES:
         wrong.append(f"{len(errors)} phase errors where {SHORT_CYCLES} were due")
     if short["fb_count"] != SHORT_CYCLES:
         wrong.append(f"fb rose {short['fb_count']} times in {SHORT_CYCLES} reference cycles")
-    expected_edges = SHORT_CYCLES * DIVIDE * 5
+    expected_edges = SHORT_CYCLES * divide * 5
     if abs(short["clk_count"] - expected_edges) > 1:
         wrong.append(f"{short['clk_count']} output edges where {expected_edges} were due")
     if not gain > 0:
         wrong.append(f"the pump's charge falls as fb gets later ({gain * 1e6:.2f} uA)")
+    if short["phase_flagged"] and held_error(errors) < WINDOW_SURE:
+        wrong.append(f"the phase window flagged {short['phase_flagged']} cycles whose phase errors all stayed "
+                     f"under {WINDOW_SURE * 1e9:g} ns")
     for line in wrong:
         print(f"error: {line}", file=sys.stderr)
     return 1 if wrong else 0
 
 
-def held_error(errors):
-    """Largest PFD phase error of a run started in lock (s)."""
-    if not len(errors):
-        raise SimulationError("no phase error was measured")
-    return float(np.max(np.abs(errors)))
-
-
-def run_full(corner, cycles):
+def run_full(corner, cycles, divide, updates):
     """The whole transistor deck over the full run, with its CPU time."""
-    target = DIVIDE * FREF
-    band, curve, locked, probe, start, fb_next = lock_in(corner, target)
+    target = divide * FREF
+    band, curve, locked, probe, start, fb_next, _ = lock_in(corner, divide, updates)
+
     def settle_yielding():
         with sim.yielding():
-            return settle(corner, band, curve, target)
+            return settle_after(corner, band, curve, target, locked, divide)
 
     settled, result = sim.together([
         settle_yielding,
-        lambda: transistor_run(corner, band, start, fb_next, probe["ref_delay"], cycles, "full",
-                               locked["static_offset_ps"] * 1e-12 + PHASE_STEP)])
+        lambda: transistor_run(corner, band, start, fb_next, locked["ref_delay"], cycles, "full",
+                               locked["static_offset_ps"] * 1e-12 + PHASE_STEP, divide=divide)])
     errors = result["errors"]
     summary = {
-        "corner": corner.name, "cycles": cycles, "max_step_ps": MAX_STEP * 1e12,
-        "cpu_s": result["cpu_s"], "prerun_cpu_s": probe["cpu_s"], "wall_s": result["wall_s"],
+        "corner": corner.name, "divide": divide, "cycles": cycles, "max_step_ps": MAX_STEP * 1e12,
+        "cpu_s": result["cpu_s"], "prerun_cpu_s": probe["cpu_s"], "prerun_updates": updates,
+        "veq_move_mv": max(probe["veq_moves"]) * 1e3, "wall_s": result["wall_s"],
         "lock_error_ps": measure.lock_error(errors, JUDGED_CYCLES) * 1e12,
         "errors_ps": [e * 1e12 for e in errors],
         "power_mw": result["power_mw"], "duty_min_pct": result["duty_min_pct"],
         "duty_max_pct": result["duty_max_pct"], "spur_dbc": result["spur_dbc"],
-        "veq_mv": result["veq_mv"],
+        "phase_flagged": result["phase_flagged"], "veq_mv": result["veq_mv"],
         "settle_lock_error_ps": settled["lock_error_ps"], "band": band,
     }
     (corner.workdir / "summary.json").write_text(json.dumps(summary, indent=1))
-    for name in ("cpu_s", "lock_error_ps", "power_mw", "duty_min_pct", "duty_max_pct"):
+    for name in ("cpu_s", "lock_error_ps", "power_mw", "duty_min_pct", "duty_max_pct", "phase_flagged"):
         figure(name, summary[name])
     return 0
 
@@ -765,28 +842,28 @@ def short_figures(short):
                "pump_gain_ua": pump_gain(short["errors"], short["charge"]) * 1e6,
                "power_mw": short["power_mw"],
                "duty_min_pct": short["duty_min_pct"], "duty_max_pct": short["duty_max_pct"],
-               "cpu_s": short["cpu_s"]}
+               "phase_flagged": short["phase_flagged"], "cpu_s": short["cpu_s"]}
     if short["spur_dbc"] is not None:
         figures["spur_dbc"] = short["spur_dbc"]
     return figures
 
 
-def run_chgtol(corner, candidate):
+def run_chgtol(corner, candidate, divide, updates):
     """Every figure that the transistor runs feed, at the bench's charge tolerance and at candidate.
 
-    Both settling runs start from the same fit, and both short runs from the
-    same locked state and pre-run.
+    Both settling runs use the same line, and both short runs start from the
+    same pre-run.
     """
-    target = DIVIDE * FREF
-    band, curve, locked, probe, start, fb_next = lock_in(corner, target)
+    target = divide * FREF
+    band, curve, locked, probe, start, fb_next, _ = lock_in(corner, divide, updates)
     phase_error = locked["static_offset_ps"] * 1e-12
-    settled, trial_settle, reference, trial = sim.together([
-        lambda: settle(corner, band, curve, target),
-        lambda: settle(corner, band, curve, target, candidate, "settle_candidate"),
-        lambda: transistor_run(corner, band, start, fb_next, probe["ref_delay"], SHORT_CYCLES, "short",
-                               phase_error),
-        lambda: transistor_run(corner, band, start, fb_next, probe["ref_delay"], SHORT_CYCLES,
-                               "short_candidate", phase_error, candidate)])
+    (_, settled), (_, trial_settle), reference, trial = sim.together([
+        lambda: settle(corner, band, curve, target, divide),
+        lambda: settle(corner, band, curve, target, divide, candidate, "settle_candidate"),
+        lambda: transistor_run(corner, band, start, fb_next, locked["ref_delay"], SHORT_CYCLES, "short",
+                               phase_error, divide=divide),
+        lambda: transistor_run(corner, band, start, fb_next, locked["ref_delay"], SHORT_CYCLES,
+                               "short_candidate", phase_error, candidate, divide)])
 
     rows = {"chgtol": (CHGTOL, candidate),
             "lock_error_ps": (settled["lock_error_ps"], trial_settle["lock_error_ps"]),
@@ -804,44 +881,75 @@ def run_chgtol(corner, candidate):
     return 0
 
 
-def run_settle_step(corner, candidates):
-    """The settling run's figures at its largest step and at each candidate, from the same tuning curve."""
-    target = DIVIDE * FREF
-    phases, at_mid, band, (fine, coarse), _ = band_counts(corner, target)
-    curve, _ = tuning_curve(corner, phases, band, lock_guess(corner, at_mid[band], fine, target), target)
-    curve, _ = settled_curve(curve, corner.vdd / 2, coarse / fine, target)
+def run_settle_step(corner, candidates, divide):
+    """The settling run's figures at its largest step and at each candidate, from the same tuning line."""
+    target = divide * FREF
+    _, at_mid, band, (fine, coarse), _ = band_counts(corner, target)
+    curve, _ = settled_line(corner, at_mid[band], fine, coarse, target)
     steps = [SETTLE_MAX_STEP] + list(candidates)
     runs = sim.together([
-        lambda step=step: settle(corner, band, curve, target, name=f"settle_{step * 1e12:g}ps", max_step=step)
+        lambda step=step: settle(corner, band, curve, target, divide, name=f"settle_{step * 1e12:g}ps",
+                                 max_step=step)
         for step in steps])
-    present = runs[0]
+    present_locked, present = runs[0]
     rows = {"max_step_ps": [step * 1e12 for step in steps],
-            "lock_error_ps": [run["lock_error_ps"] for run in runs],
-            "static_offset_ps": [run["static_offset_ps"] for run in runs],
-            "locked_vctrl_v": [run["state"]["vctrl"] for run in runs],
-            "cpu_s": [run["cpu_s"] for run in runs],
-            "error_shift_max_ps": [1e12 * float(max(np.abs(run["errors_before"] - present["errors_before"]).max(),
-                                                    np.abs(run["errors_after"] - present["errors_after"]).max()))
-                                   for run in runs]}
+            "lock_error_ps": [after["lock_error_ps"] for _, after in runs],
+            "static_offset_ps": [locked["static_offset_ps"] for locked, _ in runs],
+            "locked_vctrl_v": [locked["state"]["vctrl"] for locked, _ in runs],
+            "cpu_s": [locked["cpu_s"] + after["cpu_s"] for locked, after in runs],
+            "error_shift_max_ps": [
+                1e12 * float(max(np.abs(locked["errors_before"] - present_locked["errors_before"]).max(),
+                                 np.abs(after["errors_after"] - present["errors_after"]).max()))
+                for locked, after in runs]}
     (corner.workdir / "settle_step.json").write_text(json.dumps(rows, indent=1))
     for name, values in rows.items():
         print(f"{name:20s} " + " ".join(f"{value:12.6g}" for value in values), flush=True)
     return 0
 
 
-def run_open(corner, updates):
-    """The pre-run's open loop over more updates: the ring and the mean of veq[4:0] over each fb period."""
-    target = DIVIDE * FREF
+def run_prerun_step(corner, divide, updates):
+    """The pre-run at its own settings, at the transistor runs' fine ones, and as the whole deck, from one start."""
+    target = divide * FREF
+    phases, at_mid, band, (fine, coarse), _ = band_counts(corner, target)
+    _, vlock = settled_line(corner, at_mid[band], fine, coarse, target)
+    settings = [(PRE_MAX_STEP, PRE_CHGTOL, False), (MAX_STEP, CHGTOL, False), (MAX_STEP, CHGTOL, True)]
+    probes = sim.together([
+        lambda step=step, tolerance=tolerance, whole=whole: open_prerun(
+            corner, band, vlock, phases, divide, updates, step, tolerance,
+            f"prerun_{'whole' if whole else 'core'}_{step * 1e12:g}ps_{tolerance:g}", whole)
+        for step, tolerance, whole in settings])
+    starts = [locked_start(probe, target, fine + coarse, divide) for probe in probes]
+    filters = ("xcg.vctrl", "xcg.xfront.xlpf.n1", "xcg.xosc.vcoarse", "xcg.vmid")
+    rows = {"whole_deck": [int(whole) for _, _, whole in settings],
+            "max_step_ps": [step * 1e12 for step, _, _ in settings],
+            "chgtol": [tolerance for _, tolerance, _ in settings],
+            "ring_mhz": [probe["frequency"] / 1e6 for probe in probes],
+            "veq_move_mv": [max(probe["veq_moves"]) * 1e3 for probe in probes],
+            "short_step_mv": [step * 1e3 for _, _, step in starts],
+            "fb_next_ns": [fb_next * 1e9 for _, fb_next, _ in starts],
+            "cpu_s": [probe["cpu_s"] for probe in probes]}
+    rows.update({f"veq{n}_mv": [probe["veq_end"][n] * 1e3 for probe in probes] for n in range(5)})
+    rows.update({f"{node.split('.')[-1]}_mv": [probe["state"][node] * 1e3 for probe in probes] for node in filters})
+    (corner.workdir / "prerun_step.json").write_text(json.dumps(rows, indent=1))
+    for name, values in rows.items():
+        print(f"{name:16s} " + " ".join(f"{value:14.8g}" for value in values), flush=True)
+    return 0
+
+
+def run_open(corner, divide, updates):
+    """The pre-run's open loop over more updates: the ring, the mean of veq[4:0] and its largest move each fb period."""
+    target = divide * FREF
     vdd = corner.vdd
     phases, at_mid, band, (fine, coarse), _ = band_counts(corner, target)
-    vstart = lock_guess(corner, at_mid[band], fine + coarse, target)
+    _, vstart = settled_line(corner, at_mid[band], fine, coarse, target)
     held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": vstart, "n1": vstart, "vcoarse": vstart})
-    body = transistor_body(corner, band, "0", enable_at=PRE_ENABLE_AT)
+    body = prerun_body(corner, band, divide)
     state = initial_state(corner, "open", body, held)
     stop = PRE_ENABLE_AT + (updates + 0.5) * TREF
-    vectors = ["v(fb)", "v(xcg.vmid)", "v(xcg.vctrl)"] + [f"v(xcg.xosc.veq{n})" for n in range(5)]
+    veq = [f"v(xcg.xosc.veq{n})" for n in range(5)]
     data, cpu = ngspice(corner, "open", corner.deck("open loop from the pre-run's start", body + start_from(
-        state, held) + control(stop, MAX_STEP, vectors)), stop)
+        state, held) + control(stop, PRE_MAX_STEP, ["v(fb)", "v(xcg.vmid)", "v(xcg.vctrl)"] + veq,
+                               PRE_CHGTOL)), stop)
     t, fb = signal(data, "v(fb)")
     rises = waveform.crossings(t, fb, vdd / 2, "rise")
     if len(rises) < 2:
@@ -851,42 +959,53 @@ def run_open(corner, updates):
     def means(name):
         tv, v = signal(data, name)
         return np.array([np.mean(v[(tv > a) & (tv < b)]) for a, b in spans])
-    veq = np.mean([means(f"v(xcg.xosc.veq{n})") for n in range(5)], axis=0) - means("v(xcg.vmid)")
-    note(f"run open: band {band}, vctrl, n1 and vcoarse started at {vstart:.4f} V, eq_en at "
+    mean = np.mean([means(vector) for vector in veq], axis=0) - means("v(xcg.vmid)")
+    moves = [max(update_moves(t, [signal(data, vector)[1] for vector in veq], b, b - a)) for a, b in spans]
+    note(f"run open: band {band}, N = {divide}, vctrl, n1 and vcoarse started at {vstart:.4f} V, eq_en at "
          f"{PRE_ENABLE_AT * 1e12:g} ps, pump off, {updates} updates, CPU {cpu:.0f} s")
-    print("ring_mhz " + " ".join(f"{DIVIDE / (b - a) / 1e6:.3f}" for a, b in spans), flush=True)
-    print("veq_mean_from_vmid_mv " + " ".join(f"{v * 1e3:+.2f}" for v in veq), flush=True)
+    print("ring_mhz " + " ".join(f"{divide / (b - a) / 1e6:.3f}" for a, b in spans), flush=True)
+    print("veq_mean_from_vmid_mv " + " ".join(f"{v * 1e3:+.2f}" for v in mean), flush=True)
+    print("veq_move_mv " + " ".join(f"{m * 1e3:.3f}" for m in moves), flush=True)
     print("vctrl_mv " + " ".join(f"{v * 1e3:.2f}" for v in means("v(xcg.vctrl)")), flush=True)
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["loop", "full", "chgtol", "settle-step", "open"])
+    parser.add_argument("bench", choices=["loop", "full", "chgtol", "settle-step", "prerun-step", "open"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--divide", type=int, choices=sorted(NSEL), default=DIVIDE,
+                        help="divide ratio N; sign-off runs N = 8")
+    parser.add_argument("--updates", type=int, default=PRE_UPDATES, help="equalizer updates of the pre-run")
     parser.add_argument("--cycles", type=int, default=STEP_CYCLES)
-    parser.add_argument("--updates", type=int, default=8, help="equalizer updates of the open loop (open)")
     parser.add_argument("--candidate", type=float, default=1e-17, help="charge tolerance to compare (chgtol)")
-    parser.add_argument("--steps", default="2e-12,8e-12,20e-12",
+    parser.add_argument("--steps", default="2e-12,4e-12,12e-12,20e-12",
                         help="largest steps to compare with the settling run's own (settle-step)")
+    parser.add_argument("--out", type=pathlib.Path, help="run folder outside signoff")
     args = parser.parse_args(argv)
+    if args.updates < 2:
+        parser.error("the pre-run needs at least two updates")
     sim.PRIORITY = True
     if args.corner:
-        corner = sim.Corner.standalone(args.corner, ROOT / "build" / f"loop-{args.bench}" / args.corner, CELLS, LEVELS)
+        folder = args.corner if args.divide == DIVIDE else f"{args.corner}_n{args.divide}"
+        workdir = args.out or ROOT / "build" / f"loop-{args.bench}" / folder
+        corner = sim.Corner.standalone(args.corner, workdir, CELLS, LEVELS)
     elif "SIGNOFF_DIR" in os.environ:
         corner = sim.Corner.from_signoff(LEVELS)
     else:
         parser.error("give --corner outside signoff")
     try:
         if args.bench == "loop":
-            return run_loop(corner)
+            return run_loop(corner, args.divide, args.updates)
         if args.bench == "chgtol":
-            return run_chgtol(corner, args.candidate)
+            return run_chgtol(corner, args.candidate, args.divide, args.updates)
         if args.bench == "open":
-            return run_open(corner, args.updates)
+            return run_open(corner, args.divide, args.updates)
         if args.bench == "settle-step":
-            return run_settle_step(corner, [float(step) for step in args.steps.split(",")])
-        return run_full(corner, args.cycles)
+            return run_settle_step(corner, [float(step) for step in args.steps.split(",")], args.divide)
+        if args.bench == "prerun-step":
+            return run_prerun_step(corner, args.divide, args.updates)
+        return run_full(corner, args.cycles, args.divide, args.updates)
     except (SimulationError, waveform.WaveformError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1

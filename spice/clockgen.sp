@@ -1,8 +1,9 @@
 * clockgen top level: loop front end, oscillator core and the whole IP
 
-* PFD, pump, bias and filter
-.subckt clockgen_front ref fb vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd vss
+* PFD, phase window, pump, bias and filter
+.subckt clockgen_front ref fb phase_ok vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd vss
 xpfd ref fb cp_en up upb dn dnb vdd vss pfd
+xwindow ref up upb dn dnb phase_ok vdd vss phase_window
 xcp up upb dn dnb icp0 icp1 icp2 icp3 ibcp nbias vctrl vbuf vdd vss cp
 xamp vctrl vbuf nbias ibamp vdd vss cp_amp
 xbias ibcp ibamp vmid vdd vss bias
@@ -75,12 +76,13 @@ Cw_vcoarse vcoarse vss {cwire}
 .ends clockgen_osc
 
 * Whole IP
-.subckt clockgen ref fb clkout nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7
+.subckt clockgen ref fb phase_ok clkout nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7
 + icp0 icp1 icp2 icp3 preset cp_en eq_en vdd vss
-xfront ref fb vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd vss clockgen_front
+xfront ref fb phase_ok vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd vss clockgen_front
 xosc vctrl vmid preset eq_en nsel0 nsel1 th1 th2 th3 th4 th5 th6 th7 fb clkout vdd vss clockgen_osc
 
 Cw_vctrl vctrl vss {cwire}
 Cw_vmid vmid vss {cwire}
 Cw_fb fb vss {cwire}
+Cw_phase_ok phase_ok vss {cwire}
 .ends clockgen

@@ -2,11 +2,20 @@
 import numpy as np
 import pytest
 
-from clockgen.loopbench import (SimulationError, control, extended, held_error, held_nodes, invert, lock_guess,
-                                locked_start, pump_gain, secant, settled_curve, snapshot)
+from clockgen import loopbench
+from clockgen.loopbench import (SimulationError, carried, control, front_body, held_error, held_nodes, invert,
+                                locked_start, nsel_sources, phase_flags, pulse_widths, pump_gain, settle_front,
+                                settled_line, snapshot, update_moves, window_latches)
+from clockgen.waveform import WaveformError
 
 PS = 1e-12
+NS = 1e-9
 FC = 1e-15
+MV = 1e-3
+
+
+class Corner:
+    vdd = 0.7
 
 
 # pump correction
@@ -31,7 +40,7 @@ def test_steady_phase_error_cannot_judge_the_pump():
         pump_gain(errors, errors * 13e-6)
 
 
-# tuning curve
+# tuning line
 
 def test_invert_finds_the_lock_voltage():
     curve = {0.2: 800e6, 0.35: 950e6, 0.5: 1100e6}
@@ -50,11 +59,31 @@ def test_invert_fails_outside_the_curve():
         invert({0.2: 800e6, 0.5: 900e6}, 1000e6)
 
 
+def test_settled_line_locks_through_both_paths_and_tunes_by_the_fine_gain():
+    # 950 MHz at vmid, Kf 1 GHz/V, Kc 1.5 GHz/V: the 50 MHz come from both paths, 20 mV
+    line, vlock = settled_line(Corner, 950e6, 1e9, 1.5e9, 1000e6)
+    assert vlock == pytest.approx(0.37, abs=1e-12)
+    assert sorted(line) == pytest.approx([0.2, 0.5])
+    assert invert(line, 1000e6) == pytest.approx(0.37, abs=1e-12)
+    assert invert(line, 1010e6) == pytest.approx(0.38, abs=1e-12)
+
+
+def test_settled_line_falls_with_a_fast_band():
+    _, vlock = settled_line(Corner, 1040e6, 1e9, 1.5e9, 1000e6)
+    assert vlock == pytest.approx(0.334, abs=1e-12)
+
+
+def test_settled_line_fails_when_the_lock_leaves_the_window():
+    with pytest.raises(SimulationError, match="outside"):
+        settled_line(Corner, 500e6, 1e9, 1.5e9, 1000e6)
+
+
 # held lock
 
 def test_held_error_is_the_largest_magnitude():
     errors = np.array([-7.9, -3.0, 12.5, -31.0, 4.0]) * PS
     assert held_error(errors) == pytest.approx(31.0 * PS)
+    assert held_error(errors[::-1]) == pytest.approx(31.0 * PS)
 
 
 def test_held_error_needs_errors():
@@ -76,8 +105,64 @@ def test_held_nodes_of_the_locked_start():
     assert held["xcg.vctrl"] == 0.41
     assert held["xcg.xfront.xlpf.n1"] == 0.405
     assert held["xcg.xosc.vcoarse"] == 0.402
-    assert held["xcg.vmid"] == pytest.approx(0.35)
     assert held["xcg.xosc.ph0"] == 0.1
+    assert "xcg.vmid" not in held
+
+
+def test_window_latches_start_with_phase_ok_high():
+    held = window_latches("xcg.xfront.", 0.7)
+    # late low, master high, so the slave and with it phase_ok's inverse are low
+    assert held == {"xcg.xfront.xwindow.late": 0.0, "xcg.xfront.xwindow.master": 0.7,
+                    "xcg.xfront.xwindow.slave": 0.0}
+
+
+def test_carried_keeps_the_core_and_filter_but_not_the_front_end():
+    state = {"xcg.xosc.ph0": 0.7, "xcg.vctrl": 0.4, "xcg.vmid": 0.35, "xcg.xfront.xlpf.n1": 0.4,
+             "xcg.xfront.xpfd.up_n": 0.7, "xcg.xfront.ibcp": 0.0, "fb": 0.0}
+    assert carried(state) == {"xcg.xosc.ph0": 0.7, "xcg.vctrl": 0.4, "xcg.vmid": 0.35,
+                              "xcg.xfront.xlpf.n1": 0.4, "fb": 0.0}
+
+
+# divide ratio and sources
+
+@pytest.mark.parametrize("divide, low, high", [(6, 0.0, 0.0), (7, 0.7, 0.0), (8, 0.0, 0.7)])
+def test_nsel_sources_select_the_divide_ratio(divide, low, high):
+    assert nsel_sources(0.7, divide) == f"vnsel0 nsel0 0 {low}\nvnsel1 nsel1 0 {high}\n"
+
+
+def test_nsel_sources_refuse_another_ratio():
+    with pytest.raises(ValueError):
+        nsel_sources(0.7, 5)
+
+
+def test_front_body_drives_cp_en_low_high_or_rising():
+    assert "vcpen cp_en 0 0\n" in front_body(0.7, 3)
+    assert "vcpen cp_en 0 0.7\n" in front_body(0.7, 3, 0)
+    assert "vcpen cp_en 0 pwl(0 0 1e-09 0 1.05e-09 0.7)\n" in front_body(0.7, 3, 1e-9)
+
+
+# settling run's front end
+
+def test_settle_front_swaps_the_window_for_its_input_gates():
+    front = settle_front()
+    assert front.startswith(".subckt settle_front ref fb vctrl vmid ")
+    assert "xwindow ref up upb dn dnb vdd vss phase_window_inputs\n" in front
+    assert "phase_ok" not in front
+    assert "xpfd ref fb cp_en up upb dn dnb vdd vss pfd\n" in front
+    assert front.rstrip().endswith(".ends settle_front")
+
+
+def test_settle_front_fails_when_the_front_end_changes(tmp_path, monkeypatch):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "clockgen.sp").write_text(
+        ".subckt clockgen_front ref fb phase_ok vctrl vmid preset cp_en icp0 icp1 icp2 icp3 vdd vss\n"
+        "xpfd ref fb cp_en up upb dn dnb vdd vss pfd\n.ends clockgen_front\n")
+    monkeypatch.setattr(loopbench, "ROOT", tmp_path)
+    with pytest.raises(SimulationError, match="xwindow"):
+        settle_front()
+    (tmp_path / "spice" / "clockgen.sp").write_text("* nothing\n")
+    with pytest.raises(SimulationError, match="no clockgen_front"):
+        settle_front()
 
 
 # operating point
@@ -111,82 +196,137 @@ def test_transient_starts_from_held_nodes():
     lines = text.splitlines()
     assert "tran 1p 1.5e-08 0 4e-12" in lines
     assert "uic" not in text
+    assert "save v(fb)" in lines
     assert lines.index("tran 1p 1.5e-08 0 4e-12") < next(k for k, line in enumerate(lines)
                                                           if line.startswith("wrdata"))
     assert "chgtol=1e-19" in text
 
 
+def test_transient_that_prints_its_end_state_keeps_every_node():
+    text = control(100e-9, 4e-12, ["v(fb)"], 1e-17, start=80e-9, state=["xcg.vctrl", "fb"])
+    lines = text.splitlines()
+    assert "tran 1p 1e-07 8e-08 4e-12" in lines
+    assert "chgtol=1e-17" in text
+    assert not any(line.startswith("save") for line in lines)
+    assert lines.index("wrdata wave.txt v(fb)") < lines.index("print v(xcg.vctrl)[last]")
+    assert "print v(fb)[last]" in lines
+
+
+# pre-run
+
+def test_update_moves_reads_each_wave_over_one_period():
+    t = np.linspace(0, 20 * NS, 2001)
+    rising = 0.30 + 0.5 * MV * t / (8 * NS)
+    falling = 0.40 - 2.0 * MV * t / (8 * NS)
+    still = np.full_like(t, 0.35)
+    moves = update_moves(t, [rising, falling, still], 20 * NS, 8 * NS)
+    assert moves == pytest.approx([0.5 * MV, 2.0 * MV, 0.0], abs=1e-9)
+    assert max(update_moves(t, [falling, rising], 20 * NS, 8 * NS)) == pytest.approx(2.0 * MV)
+
+
+def test_update_moves_needs_the_whole_update():
+    t = np.linspace(12 * NS, 20 * NS, 101)
+    with pytest.raises(WaveformError):
+        update_moves(t, [np.zeros_like(t)], 20 * NS, 10 * NS)
+    with pytest.raises(WaveformError):
+        update_moves(t, [np.zeros_like(t)], 21 * NS, 8 * NS)
+
+
 # locked start
 
+def probe_at(frequency, state=None):
+    state = state or {"xcg.vctrl": 0.401, "xcg.xfront.xlpf.n1": 0.4005, "xcg.xosc.vcoarse": 0.4008,
+                      "xcg.xosc.ph0": 0.7}
+    return {"state": state, "frequency": frequency, "fb_last": 20e-9, "fb_period": 7.99e-9, "stop": 25e-9}
+
+
 def test_locked_start_moves_the_filter_nodes_and_vcoarse_along_both_paths():
-    curve = {0.38: 980e6, 0.40: 1000e6, 0.42: 1020e6}
-    probe = {"state": {"xcg.vctrl": 0.401, "xcg.xfront.xlpf.n1": 0.4005, "xcg.xosc.vcoarse": 0.4008,
-                       "xcg.xosc.ph0": 0.7},
-             "frequency": 1002e6, "fb_last": 20e-9, "fb_period": 7.99e-9, "stop": 25e-9}
-    # Kc = 1.5 Kf: the 2 MHz come back through both paths, 0.8 mV each
-    start, fb_next, step = locked_start(probe, curve, 1000e6, 1.5)
-    assert step == pytest.approx(-0.0008, abs=1e-9)
-    assert ".ic v(xcg.vctrl)=4.002000e-01" in start
-    assert ".ic v(xcg.xfront.xlpf.n1)=3.997000e-01" in start
-    assert ".ic v(xcg.xosc.vcoarse)=4.000000e-01" in start
-    assert ".ic v(xcg.xosc.ph0)=7.000000e-01" in start
+    # Kf 1 GHz/V and Kc 1.5 GHz/V: the 2 MHz come back through both paths, 0.8 mV each
+    start, fb_next, step = locked_start(probe_at(1002e6), 1000e6, 2.5e9)
+    assert step == pytest.approx(-0.0008, abs=1e-12)
+    assert start["xcg.vctrl"] == pytest.approx(0.4002)
+    assert start["xcg.xfront.xlpf.n1"] == pytest.approx(0.3997)
+    assert start["xcg.xosc.vcoarse"] == pytest.approx(0.4000)
+    assert start["xcg.xosc.ph0"] == 0.7
     assert fb_next == pytest.approx((27.99e-9 - 25e-9) / 7.99e-9 * 8e-9)
 
 
-def test_locked_start_leaves_room_before_the_next_fb_edge():
-    curve = {0.38: 980e6, 0.42: 1020e6}
+def test_locked_start_carries_a_pre_run_far_from_the_predicted_lock():
+    _, _, step = locked_start(probe_at(970e6), 1000e6, 2.5e9)
+    assert step == pytest.approx(0.012, abs=1e-12)
+
+
+def test_locked_start_times_fb_at_the_divide_ratio():
     probe = {"state": {"xcg.vctrl": 0.4, "xcg.xfront.xlpf.n1": 0.4, "xcg.xosc.vcoarse": 0.4},
-             "frequency": 1000e6, "fb_last": 24e-9, "fb_period": 8e-9, "stop": 31e-9}
-    _, fb_next, _ = locked_start(probe, curve, 1000e6, 2.5)
+             "frequency": 875e6, "fb_last": 24e-9, "fb_period": 8e-9, "stop": 31e-9}
+    _, fb_next, _ = locked_start(probe, 875e6, 2.5e9, 7)
     assert fb_next == pytest.approx(9e-9)
 
 
-def test_secant_meets_the_target_beyond_the_points():
-    curve = {0.40: 1000e6, 0.415: 1015e6}
-    assert secant(curve, 1030e6) == pytest.approx(0.43, abs=1e-9)
-    assert secant(curve, 990e6) == pytest.approx(0.39, abs=1e-9)
-
-
-def test_secant_takes_the_two_points_nearest_the_target():
-    curve = {0.2: 500e6, 0.40: 1000e6, 0.415: 1015e6}
-    assert secant(curve, 1030e6) == pytest.approx(0.43, abs=1e-9)
-
-
-def test_secant_fails_on_a_flat_pair():
-    with pytest.raises(SimulationError):
-        secant({0.40: 1000e6, 0.415: 1000e6}, 1030e6)
-
-
-def test_extended_carries_the_end_segments_to_the_window():
-    curve = {0.40: 1000e6, 0.415: 1015e6}
-    out = extended(curve, 0.7)
-    assert out[0.40] == curve[0.40] and out[0.415] == curve[0.415]
-    volts = sorted(out)
-    assert volts[0] == pytest.approx(0.2) and volts[-1] == pytest.approx(0.5)
-    assert out[volts[0]] == pytest.approx(800e6, rel=1e-9)
-    assert out[volts[-1]] == pytest.approx(1100e6, rel=1e-9)
-    assert invert(out, 1050e6) == pytest.approx(0.45, abs=1e-9)
-
-
 def test_locked_start_needs_vcoarse_from_the_pre_run():
-    probe = {"state": {"xcg.vctrl": 0.4, "xcg.xfront.xlpf.n1": 0.4}, "frequency": 1000e6,
-             "fb_last": 24e-9, "fb_period": 8e-9, "stop": 31e-9}
+    probe = probe_at(1000e6, {"xcg.vctrl": 0.4, "xcg.xfront.xlpf.n1": 0.4})
     with pytest.raises(SimulationError):
-        locked_start(probe, {0.38: 980e6, 0.42: 1020e6}, 1000e6, 2.5)
+        locked_start(probe, 1000e6, 2.5e9)
 
 
-def test_settled_curve_hands_the_offset_over_to_the_coarse_path():
-    curve = {0.40: 1000e6, 0.42: 1020e6}
-    shifted, move = settled_curve(curve, 0.35, 2.5, 1000e6)
-    # lock at 0.40 V with vcoarse at vmid, and at (0.40 + 2.5 * 0.35) / 3.5 once it follows
-    assert move == pytest.approx((0.40 + 2.5 * 0.35) / 3.5 - 0.40)
-    assert invert(shifted, 1000e6) == pytest.approx(0.40 + move)
-    assert sorted(shifted.values()) == sorted(curve.values())
+# phase window
+
+def phase_ok_wave(low_cycles, cycles=10, vdd=0.7):
+    """phase_ok high, low for the given reference cycles, changing 40 ps after each ref fall."""
+    t = [0.0]
+    v = [vdd]
+    for k in range(cycles):
+        change = k * 8 * NS + 4 * NS + 40 * PS
+        level = 0.0 if k in low_cycles else vdd
+        t += [change, change + 10 * PS]
+        v += [v[-1], level]
+    t.append(cycles * 8 * NS)
+    v.append(v[-1])
+    return np.array(t), np.array(v)
 
 
-def test_lock_guess_stays_inside_the_window():
-    class Corner:
-        vdd = 0.7
-    assert lock_guess(Corner, 950e6, 1e9, 1000e6) == pytest.approx(0.40)
-    assert lock_guess(Corner, 500e6, 1e9, 1000e6) == pytest.approx(0.5)
-    assert lock_guess(Corner, 1500e6, 1e9, 1000e6) == pytest.approx(0.2)
+def test_phase_flags_count_the_low_cycles():
+    t, v = phase_ok_wave({3, 7})
+    samples = np.arange(1, 11) * 8 * NS - 0.1 * NS
+    assert phase_flags(t, v, samples, 0.7) == 2
+    t, v = phase_ok_wave(set())
+    assert phase_flags(t, v, samples, 0.7) == 0
+
+
+def test_phase_flags_fail_on_a_sample_mid_edge():
+    t, v = phase_ok_wave({3})
+    with pytest.raises(WaveformError, match="neither"):
+        phase_flags(t, v, np.array([3 * 8 * NS + 4 * NS + 45 * PS]), 0.7)
+
+
+def test_phase_flags_fail_outside_the_run_or_with_no_sample():
+    t, v = phase_ok_wave(set())
+    with pytest.raises(WaveformError):
+        phase_flags(t, v, np.array([81 * NS]), 0.7)
+    with pytest.raises(WaveformError):
+        phase_flags(t, v, np.array([]), 0.7)
+
+
+def pulses(starts, widths, stop, vdd=0.7, edge=5 * PS):
+    t, v = [0.0], [0.0]
+    for start, width in zip(starts, widths):
+        t += [start, start + edge, start + width, start + width + edge]
+        v += [0.0, vdd, vdd, 0.0]
+    t.append(stop)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+def test_pulse_widths_read_each_whole_pulse():
+    t, v = pulses([1 * NS, 9 * NS, 17 * NS], [60 * PS, 1100 * PS, 95 * PS], 24 * NS)
+    widths = pulse_widths(t, v, 0.35, (0.5 * NS, 24 * NS))
+    assert widths == pytest.approx([60 * PS, 1100 * PS, 95 * PS], abs=0.01 * PS)
+
+
+def test_pulse_widths_leave_out_a_pulse_cut_by_the_window():
+    t, v = pulses([1 * NS, 9 * NS], [60 * PS, 80 * PS], 24 * NS)
+    assert pulse_widths(t, v, 0.35, (0.5 * NS, 9.05 * NS)) == pytest.approx([60 * PS], abs=0.01 * PS)
+    with pytest.raises(WaveformError, match="ends"):
+        pulse_widths(t, v, 0.35, (1.03 * NS, 9.05 * NS))
+    with pytest.raises(WaveformError, match="starts"):
+        pulse_widths(t, v, 0.35, (2 * NS, 8 * NS))
