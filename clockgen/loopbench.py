@@ -13,6 +13,7 @@ import argparse
 import json
 import os
 import pathlib
+import re
 import sys
 import time
 
@@ -51,7 +52,7 @@ PRE_ENABLE_AT = 10e-12
 PRE_UPDATES = 12
 PRE_SAVED = 2.5 * TREF
 PRE_MAX_STEP = 4e-12
-PRE_CHGTOL = 1e-16
+PRE_CHGTOL = 1e-17
 SETTLED_MOVE = 0.2e-3
 
 # transistor runs
@@ -118,9 +119,8 @@ def control(stop, max_step, vectors, chgtol=CHGTOL, start=0.0, state=None):
     The run starts from an operating point with every .ic node held, not
     with uic. The device models' internal nodes have no name that .ic can
     set, and uic starts them at 0 V, which moved vctrl by about 1 mV in the
-    first 50 ps of a restarted whole deck. With state, a list of nodes,
-    every node is kept and each one's voltage at the last time point is
-    printed, for a later run to start from.
+    first 50 ps of a restarted whole deck. With state, control lines that
+    print node voltages for a later run to start from, every node is kept.
     """
     names = " ".join(vectors)
     return (".control\n"
@@ -129,7 +129,7 @@ def control(stop, max_step, vectors, chgtol=CHGTOL, start=0.0, state=None):
             f"tran 1p {stop:.12g} {start:.12g} {max_step:.6g}\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
             f"wrdata wave.txt {names}\n"
-            + ("" if state is None else sim.state_lines(state)) +
+            + ("" if state is None else state) +
             ".endc\n")
 
 
@@ -192,31 +192,60 @@ def pulse_train(edges, vdd, rise=20e-12, high=None):
 
 # tuning
 
-def band_counts(corner, target):
-    """Every band at vmid on the ring's working-copy loads, the two gains of the chosen band, and a ring state.
+def uncounted_neighbours(counted, target, bands=8):
+    """Bands next to the nearest counted one that are not counted yet, so the nearest of all is found."""
+    nearest = min(counted, key=lambda b: abs(counted[b] - target))
+    return [b for b in (nearest - 1, nearest + 1) if 0 <= b < bands and b not in counted]
 
-    The band nearest the target is run again with vctrl and with vcoarse
-    GAIN_STEP above vmid, which gives its fine gain Kf and its coarse gain
-    Kc. Returns the phases of a ring in oscillation, {band: frequency at
-    vmid}, the chosen band, (Kf, Kc) and the CPU time.
+
+def band_counts(corner, target):
+    """The bands around the target at vmid on the ring's working-copy loads, the chosen band's two gains, and a ring state.
+
+    The kick's period and the nominal band step guess the band nearest the
+    target. That band and its neighbours are counted, together with the
+    guessed band's fine gain Kf (vctrl GAIN_STEP above vmid) and coarse gain
+    Kc (vcoarse GAIN_STEP above vmid). Further bands are counted only while
+    the nearest count lies at the edge of those counted, and the gains are
+    run again only when the chosen band is not the guessed one. Returns the
+    phases of a ring in oscillation, {band: frequency at vmid}, the chosen
+    band, (Kf, Kc) and the CPU time.
     """
     ring_corner = sim.Corner(corner.name, corner.vdd, corner.cscale, corner.workdir / "ring",
                              corner.header, corner.netlist, ringbench.LEVELS)
     state, kick_period, kick_job = ringbench.kick(ring_corner)
-    results = ringbench.tuning_points(ring_corner, state, kick_period, [(band, "mid") for band in range(8)])
     phases = {f"ph{k}": state[f"ph{k}"] for k in range(10)}
-    at_mid = {band: result["frequency"] for (band, _), result in results.items()}
-    band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
     mid = corner.vdd / 2
-    fine, coarse = sim.together([
-        lambda: ringbench.tuning_point(ring_corner, state, kick_period, band, mid + GAIN_STEP, mid, f"b{band}_fine"),
-        lambda: ringbench.tuning_point(ring_corner, state, kick_period, band, mid, mid + GAIN_STEP,
-                                       f"b{band}_coarse")])
+    cpu = kick_job.cpu_s
+
+    def count(bands, gain_band=None):
+        calls = [lambda band=band: ringbench.tuning_point(ring_corner, state, kick_period, band, "mid")
+                 for band in bands]
+        if gain_band is not None:
+            calls += [lambda: ringbench.tuning_point(ring_corner, state, kick_period, gain_band, mid + GAIN_STEP,
+                                                     mid, f"b{gain_band}_fine"),
+                      lambda: ringbench.tuning_point(ring_corner, state, kick_period, gain_band, mid,
+                                                     mid + GAIN_STEP, f"b{gain_band}_coarse")]
+        return sim.together(calls)
+
+    guesses = {band: 1 / ringbench.period_guess(kick_period, band, "mid") for band in range(8)}
+    guess = min(guesses, key=lambda b: abs(guesses[b] - target))
+    first = [b for b in (guess - 1, guess, guess + 1) if 0 <= b < 8]
+    results = count(first, guess)
+    cpu += sum(result["cpu_s"] for result in results)
+    at_mid = {band: result["frequency"] for band, result in zip(first, results)}
+    fine, coarse = results[len(first):]
+    while more := uncounted_neighbours(at_mid, target):
+        results = count(more)
+        cpu += sum(result["cpu_s"] for result in results)
+        at_mid.update({band: result["frequency"] for band, result in zip(more, results)})
+    band = min(at_mid, key=lambda b: abs(at_mid[b] - target))
+    if band != guess:
+        fine, coarse = count([], band)
+        cpu += fine["cpu_s"] + coarse["cpu_s"]
     gains = ((fine["frequency"] - at_mid[band]) / GAIN_STEP, (coarse["frequency"] - at_mid[band]) / GAIN_STEP)
     if not min(gains) > 0:
         raise SimulationError(f"band {band}: the ring's gains from vctrl and vcoarse are {gains[0] / 1e6:.1f} "
                               f"and {gains[1] / 1e6:.1f} MHz/V, not both positive")
-    cpu = kick_job.cpu_s + sum(result["cpu_s"] for result in list(results.values()) + [fine, coarse])
     return phases, at_mid, band, gains, cpu
 
 
@@ -389,7 +418,7 @@ def settle_locked(corner, band, curve, target, divide=DIVIDE, chgtol=CHGTOL, nam
     start = initial_state(corner, name, body, held)
     nodes = sorted(start)
     body += start_from(start, held) + control(stop, max_step, ["v(ref)", "v(fb)", "v(vctrl)", "v(xfront.xlpf.n1)"],
-                                              chgtol, state=nodes)
+                                              chgtol, state=sim.state_lines(nodes))
     data, cpu = ngspice(corner, name, corner.deck("behavioural settling run up to its step", body), stop)
     end = sim.printed_state(corner.workdir / name, stop, nodes)
 
@@ -480,6 +509,31 @@ def update_moves(t, waves, end, period):
     return [abs(float(np.interp(end, t, v) - np.interp(end - period, t, v))) for v in waves]
 
 
+def restart_lines(nodes, level, lead):
+    """Control lines that print each node's voltage lead before the last rising fb edge.
+
+    The short run then starts lead before an fb edge, whatever the phase of
+    the divider at the end of the pre-run.
+    """
+    lines = ["set numdgt=12", f"let level = {level:.6g}", "let last = length(time) - 1", "let found = 0",
+             "while found = 0", "  if last < 2", "    let found = 2", "  else",
+             "    if v(fb)[last] >= level & v(fb)[last - 1] < level", "      let found = 1", "    else",
+             "      let last = last - 1", "    end", "  end", "end",
+             f"let restart = time[last] - {lead:.6g}", "while time[last] > restart & last > 0",
+             "  let last = last - 1", "end", "print time[last]"]
+    lines += [f"print v({node})[last]" for node in nodes]
+    return "\n".join(lines) + "\n"
+
+
+def printed_time(folder):
+    """The time[last] that restart_lines() printed into run.log."""
+    found = re.search(r"^time\[last\] = (\S+)$", (pathlib.Path(folder) / "run.log").read_text(errors="replace"),
+                      re.M)
+    if found is None:
+        raise SimulationError(f"{folder}: the restart time was not printed")
+    return float(found.group(1))
+
+
 def open_prerun(corner, band, vstart, phases, divide=DIVIDE, updates=PRE_UPDATES, max_step=PRE_MAX_STEP,
                 chgtol=PRE_CHGTOL, name="prerun", whole=False):
     """The oscillator core, pump off, from the settled lock through the equalizer's first updates.
@@ -494,7 +548,7 @@ def open_prerun(corner, band, vstart, phases, divide=DIVIDE, updates=PRE_UPDATES
     last fb period gives the frequency that the core runs at with this
     vctrl and the equalizer running, the largest move of a veq over that
     period tells whether the equalizer has settled, and the node voltages
-    at the end start the short run.
+    MIN_LEAD before its last fb edge start the short run.
     """
     vdd = corner.vdd
     held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": vstart, "n1": vstart, "vcoarse": vstart})
@@ -507,30 +561,36 @@ def open_prerun(corner, band, vstart, phases, divide=DIVIDE, updates=PRE_UPDATES
     nodes = sorted(state)
     stop = PRE_ENABLE_AT + (updates + 0.5) * TREF
     veq = [f"v(xcg.xosc.veq{n})" for n in range(5)]
-    text = body + start_from(state, held) + control(stop, max_step, ["v(fb)"] + veq, chgtol,
-                                                    start=stop - PRE_SAVED, state=nodes)
+    saved_from = stop - PRE_SAVED
+    text = body + start_from(state, held) + control(stop, max_step, ["v(fb)"] + veq, chgtol, start=saved_from,
+                                                    state=restart_lines(nodes, vdd / 2, MIN_LEAD))
     data, cpu = ngspice(corner, name, corner.deck("oscillator core pre-run, pump off", text), stop)
-    end = sim.printed_state(corner.workdir / name, stop, nodes)
+    end = sim.printed_state(corner.workdir / name, saved_from, nodes)
+    restart = printed_time(corner.workdir / name)
     t, fb = signal(data, "v(fb)")
     rises = waveform.crossings(t, fb, vdd / 2, "rise")
     if len(rises) < 2:
         raise SimulationError(f"fb rose {len(rises)} times in the last {PRE_SAVED * 1e9:g} ns of the pre-run")
+    lead = float(rises[-1]) - restart
+    if not MIN_LEAD <= lead < MIN_LEAD + 0.1e-9:
+        raise SimulationError(f"{name}: the state was printed {lead * 1e9:.4f} ns before the last fb edge, "
+                              f"not {MIN_LEAD * 1e9:g} ns")
     period = float(rises[-1] - rises[-2])
-    moves = update_moves(t, [signal(data, vector)[1] for vector in veq], float(t[-1]), period)
-    return {"state": carried(end), "stop": stop, "fb_last": float(rises[-1]), "fb_period": period,
+    moves = update_moves(t, [signal(data, vector)[1] for vector in veq], restart, period)
+    return {"state": carried(end), "fb_next": lead, "fb_period": period, "restart": restart,
             "frequency": divide / period, "vstart": vstart, "updates": updates, "veq_moves": moves,
             "veq_end": [end[f"xcg.xosc.veq{n}"] for n in range(5)], "cpu_s": cpu}
 
 
-def locked_start(probe, target, gain, divide=DIVIDE):
+def locked_start(probe, target, gain):
     """The pre-run's end state with vctrl, n1 and vcoarse moved to the target, and when fb will next rise.
 
     gain is Kf + Kc: the three nodes move by one step, so that vcoarse stays
     at vctrl and the ring reaches the target through both paths, which
     keeps the charge already on C2. The step is taken on the line through
     the pre-run's own point, so a pre-run that lands away from the predicted
-    lock is still carried to the target. Once moved, the ring runs at the
-    target with the same share of its divider cycle left.
+    lock is still carried to the target. The state lies a little over
+    MIN_LEAD before an fb edge, which the step hardly moves.
     """
     step = (target - probe["frequency"]) / gain
     state = dict(probe["state"])
@@ -538,12 +598,10 @@ def locked_start(probe, target, gain, divide=DIVIDE):
         if node not in state:
             raise SimulationError(f"the pre-run printed no value for {node}")
         state[node] += step
-    left = (probe["fb_last"] + probe["fb_period"] - probe["stop"]) / probe["fb_period"]
-    period = divide / target
-    fb_next = left * period
-    while fb_next < MIN_LEAD:
-        fb_next += period
-    return state, fb_next, step
+    if not probe["fb_next"] >= MIN_LEAD:
+        raise SimulationError(f"the next fb edge is due {probe['fb_next'] * 1e9:.3f} ns after the start, "
+                              f"under {MIN_LEAD * 1e9:g} ns")
+    return state, probe["fb_next"], step
 
 
 def phase_flags(t, phase_ok, times, vdd):
@@ -698,7 +756,7 @@ def lock_in(corner, divide, updates):
 
     locked, probe = sim.together([locked_run,
                                   lambda: open_prerun(corner, band, vlock, phases, divide, updates)])
-    start, fb_next, step = locked_start(probe, target, fine + coarse, divide)
+    start, fb_next, step = locked_start(probe, target, fine + coarse)
     note(f"run tuning: band {band} chosen from counts at vmid on the ring's working-copy loads, "
          + ", ".join(f"band {b} {f / 1e6:.2f} MHz" for b, f in sorted(at_mid.items())))
     note(f"run tuning: band {band} on the working copies, Kf {fine / 1e6:.1f} MHz/V from vctrl and Kc "
@@ -712,8 +770,8 @@ def lock_in(corner, divide, updates):
     note(f"run prerun (oscillator core, pump off, {probe['updates']} equalizer updates at a {PRE_MAX_STEP * 1e12:g} "
          f"ps largest step and chgtol {PRE_CHGTOL:g}, filter and vcoarse started at {vlock:.4f} V): ring at "
          f"{probe['frequency'] / 1e6:.3f} MHz over the last fb period, veq "
-         + " ".join(f"{v * 1e3:.2f}" for v in probe["veq_end"]) + " mV at the end, moving "
-         + " ".join(f"{m * 1e3:.3f}" for m in moves) + f" mV over the last update; vctrl, n1 and vcoarse "
+         + " ".join(f"{v * 1e3:.2f}" for v in probe["veq_end"]) + " mV where the short run starts, moving "
+         + " ".join(f"{m * 1e3:.3f}" for m in moves) + f" mV over the update before; vctrl, n1 and vcoarse "
          f"move {step * 1e3:+.3f} mV for the short run (vctrl {start['xcg.vctrl']:.4f} V), whose next fb edge "
          f"is due {fb_next * 1e9:.4f} ns after its start; CPU {probe['cpu_s']:.0f} s; all of the above in "
          f"{time.time() - began:.0f} s of wall time")
@@ -918,7 +976,7 @@ def run_prerun_step(corner, divide, updates):
             corner, band, vlock, phases, divide, updates, step, tolerance,
             f"prerun_{'whole' if whole else 'core'}_{step * 1e12:g}ps_{tolerance:g}", whole)
         for step, tolerance, whole in settings])
-    starts = [locked_start(probe, target, fine + coarse, divide) for probe in probes]
+    starts = [locked_start(probe, target, fine + coarse) for probe in probes]
     filters = ("xcg.vctrl", "xcg.xfront.xlpf.n1", "xcg.xosc.vcoarse", "xcg.vmid")
     rows = {"whole_deck": [int(whole) for _, _, whole in settings],
             "max_step_ps": [step * 1e12 for step, _, _ in settings],

@@ -2,10 +2,12 @@
 import numpy as np
 import pytest
 
-from clockgen import loopbench
+from clockgen import loopbench, sim
 from clockgen.loopbench import (SimulationError, carried, control, front_body, held_error, held_nodes, invert,
-                                locked_start, nsel_sources, phase_flags, pulse_widths, pump_gain, settle_front,
-                                settled_line, snapshot, update_moves, window_latches)
+                                locked_start, nsel_sources, phase_flags, printed_time, pulse_widths, pump_gain,
+                                restart_lines, settle_front,
+                                settled_line, snapshot, uncounted_neighbours, update_moves,
+                                window_latches)
 from clockgen.waveform import WaveformError
 
 PS = 1e-12
@@ -57,6 +59,16 @@ def test_invert_uses_the_nearest_points_in_any_insertion_order():
 def test_invert_fails_outside_the_curve():
     with pytest.raises(SimulationError):
         invert({0.2: 800e6, 0.5: 900e6}, 1000e6)
+
+
+def test_uncounted_neighbours_follow_the_nearest_count():
+    counted = {2: 1133e6, 3: 947e6, 4: 790e6}
+    assert uncounted_neighbours(counted, 1000e6) == []
+    # 800 MHz is nearest band 4, whose slower neighbour is not counted yet
+    assert uncounted_neighbours(counted, 800e6) == [5]
+    assert uncounted_neighbours(dict(reversed(list(counted.items()))), 800e6) == [5]
+    assert uncounted_neighbours({0: 1600e6, 1: 1352e6}, 1700e6) == []
+    assert uncounted_neighbours({6: 549e6, 7: 458e6}, 400e6) == []
 
 
 def test_settled_line_locks_through_both_paths_and_tunes_by_the_fine_gain():
@@ -203,7 +215,7 @@ def test_transient_starts_from_held_nodes():
 
 
 def test_transient_that_prints_its_end_state_keeps_every_node():
-    text = control(100e-9, 4e-12, ["v(fb)"], 1e-17, start=80e-9, state=["xcg.vctrl", "fb"])
+    text = control(100e-9, 4e-12, ["v(fb)"], 1e-17, start=80e-9, state=sim.state_lines(["xcg.vctrl", "fb"]))
     lines = text.splitlines()
     assert "tran 1p 1e-07 8e-08 4e-12" in lines
     assert "chgtol=1e-17" in text
@@ -234,10 +246,10 @@ def test_update_moves_needs_the_whole_update():
 
 # locked start
 
-def probe_at(frequency, state=None):
+def probe_at(frequency, state=None, fb_next=2.503e-9):
     state = state or {"xcg.vctrl": 0.401, "xcg.xfront.xlpf.n1": 0.4005, "xcg.xosc.vcoarse": 0.4008,
                       "xcg.xosc.ph0": 0.7}
-    return {"state": state, "frequency": frequency, "fb_last": 20e-9, "fb_period": 7.99e-9, "stop": 25e-9}
+    return {"state": state, "frequency": frequency, "fb_next": fb_next}
 
 
 def test_locked_start_moves_the_filter_nodes_and_vcoarse_along_both_paths():
@@ -248,7 +260,7 @@ def test_locked_start_moves_the_filter_nodes_and_vcoarse_along_both_paths():
     assert start["xcg.xfront.xlpf.n1"] == pytest.approx(0.3997)
     assert start["xcg.xosc.vcoarse"] == pytest.approx(0.4000)
     assert start["xcg.xosc.ph0"] == 0.7
-    assert fb_next == pytest.approx((27.99e-9 - 25e-9) / 7.99e-9 * 8e-9)
+    assert fb_next == pytest.approx(2.503e-9)
 
 
 def test_locked_start_carries_a_pre_run_far_from_the_predicted_lock():
@@ -256,11 +268,24 @@ def test_locked_start_carries_a_pre_run_far_from_the_predicted_lock():
     assert step == pytest.approx(0.012, abs=1e-12)
 
 
-def test_locked_start_times_fb_at_the_divide_ratio():
-    probe = {"state": {"xcg.vctrl": 0.4, "xcg.xfront.xlpf.n1": 0.4, "xcg.xosc.vcoarse": 0.4},
-             "frequency": 875e6, "fb_last": 24e-9, "fb_period": 8e-9, "stop": 31e-9}
-    _, fb_next, _ = locked_start(probe, 875e6, 2.5e9, 7)
-    assert fb_next == pytest.approx(9e-9)
+def test_locked_start_needs_room_before_the_next_fb_edge():
+    with pytest.raises(SimulationError, match="under"):
+        locked_start(probe_at(1000e6, fb_next=1.9e-9), 1000e6, 2.5e9)
+
+
+def test_restart_lines_step_back_from_the_last_fb_edge():
+    lines = restart_lines(["xcg.vctrl"], 0.35, 2.5e-9).splitlines()
+    assert "if v(fb)[last] >= level & v(fb)[last - 1] < level" in [line.strip() for line in lines]
+    assert "let restart = time[last] - 2.5e-09" in lines
+    assert lines[-2:] == ["print time[last]", "print v(xcg.vctrl)[last]"]
+
+
+def test_printed_time_reads_the_restart_and_fails_without_it(tmp_path):
+    (tmp_path / "run.log").write_text("noise\ntime[last] = 9.712500000000e-08\nv(fb)[last] = 1.0e-03\n")
+    assert printed_time(tmp_path) == pytest.approx(97.125e-9)
+    (tmp_path / "run.log").write_text("noise\n")
+    with pytest.raises(SimulationError):
+        printed_time(tmp_path)
 
 
 def test_locked_start_needs_vcoarse_from_the_pre_run():
