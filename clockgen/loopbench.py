@@ -57,7 +57,8 @@ SETTLED_MOVE = 0.2e-3
 
 # transistor runs
 ENABLE_AT = 1e-9
-MIN_LEAD = 2.5e-9
+LEAD = 2.5e-9
+LEAD_TOLERANCE = 0.1e-9
 SHORT_CYCLES = 10
 MAX_STEP = 4e-12
 MIN_ERROR_SPREAD = 2e-12
@@ -548,7 +549,7 @@ def open_prerun(corner, band, vstart, phases, divide=DIVIDE, updates=PRE_UPDATES
     last fb period gives the frequency that the core runs at with this
     vctrl and the equalizer running, the largest move of a veq over that
     period tells whether the equalizer has settled, and the node voltages
-    MIN_LEAD before its last fb edge start the short run.
+    LEAD before its last fb edge start the short run.
     """
     vdd = corner.vdd
     held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": vstart, "n1": vstart, "vcoarse": vstart})
@@ -563,7 +564,7 @@ def open_prerun(corner, band, vstart, phases, divide=DIVIDE, updates=PRE_UPDATES
     veq = [f"v(xcg.xosc.veq{n})" for n in range(5)]
     saved_from = stop - PRE_SAVED
     text = body + start_from(state, held) + control(stop, max_step, ["v(fb)"] + veq, chgtol, start=saved_from,
-                                                    state=restart_lines(nodes, vdd / 2, MIN_LEAD))
+                                                    state=restart_lines(nodes, vdd / 2, LEAD))
     data, cpu = ngspice(corner, name, corner.deck("oscillator core pre-run, pump off", text), stop)
     end = sim.printed_state(corner.workdir / name, saved_from, nodes)
     restart = printed_time(corner.workdir / name)
@@ -572,9 +573,9 @@ def open_prerun(corner, band, vstart, phases, divide=DIVIDE, updates=PRE_UPDATES
     if len(rises) < 2:
         raise SimulationError(f"fb rose {len(rises)} times in the last {PRE_SAVED * 1e9:g} ns of the pre-run")
     lead = float(rises[-1]) - restart
-    if not MIN_LEAD <= lead < MIN_LEAD + 0.1e-9:
+    if not abs(lead - LEAD) < LEAD_TOLERANCE:
         raise SimulationError(f"{name}: the state was printed {lead * 1e9:.4f} ns before the last fb edge, "
-                              f"not {MIN_LEAD * 1e9:g} ns")
+                              f"not {LEAD * 1e9:g} ns")
     period = float(rises[-1] - rises[-2])
     moves = update_moves(t, [signal(data, vector)[1] for vector in veq], restart, period)
     return {"state": carried(end), "fb_next": lead, "fb_period": period, "restart": restart,
@@ -589,8 +590,8 @@ def locked_start(probe, target, gain):
     at vctrl and the ring reaches the target through both paths, which
     keeps the charge already on C2. The step is taken on the line through
     the pre-run's own point, so a pre-run that lands away from the predicted
-    lock is still carried to the target. The state lies a little over
-    MIN_LEAD before an fb edge, which the step hardly moves.
+    lock is still carried to the target. The state lies LEAD before an fb
+    edge, to within a time step, and the step hardly moves that edge.
     """
     step = (target - probe["frequency"]) / gain
     state = dict(probe["state"])
@@ -598,9 +599,9 @@ def locked_start(probe, target, gain):
         if node not in state:
             raise SimulationError(f"the pre-run printed no value for {node}")
         state[node] += step
-    if not probe["fb_next"] >= MIN_LEAD:
+    if not probe["fb_next"] > LEAD - LEAD_TOLERANCE:
         raise SimulationError(f"the next fb edge is due {probe['fb_next'] * 1e9:.3f} ns after the start, "
-                              f"under {MIN_LEAD * 1e9:g} ns")
+                              f"under {(LEAD - LEAD_TOLERANCE) * 1e9:g} ns")
     return state, probe["fb_next"], step
 
 

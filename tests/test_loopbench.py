@@ -246,7 +246,7 @@ def test_update_moves_needs_the_whole_update():
 
 # locked start
 
-def probe_at(frequency, state=None, fb_next=2.503e-9):
+def probe_at(frequency, state=None, fb_next=2.498e-9):
     state = state or {"xcg.vctrl": 0.401, "xcg.xfront.xlpf.n1": 0.4005, "xcg.xosc.vcoarse": 0.4008,
                       "xcg.xosc.ph0": 0.7}
     return {"state": state, "frequency": frequency, "fb_next": fb_next}
@@ -260,7 +260,7 @@ def test_locked_start_moves_the_filter_nodes_and_vcoarse_along_both_paths():
     assert start["xcg.xfront.xlpf.n1"] == pytest.approx(0.3997)
     assert start["xcg.xosc.vcoarse"] == pytest.approx(0.4000)
     assert start["xcg.xosc.ph0"] == 0.7
-    assert fb_next == pytest.approx(2.503e-9)
+    assert fb_next == pytest.approx(2.498e-9)
 
 
 def test_locked_start_carries_a_pre_run_far_from_the_predicted_lock():
@@ -270,7 +270,7 @@ def test_locked_start_carries_a_pre_run_far_from_the_predicted_lock():
 
 def test_locked_start_needs_room_before_the_next_fb_edge():
     with pytest.raises(SimulationError, match="under"):
-        locked_start(probe_at(1000e6, fb_next=1.9e-9), 1000e6, 2.5e9)
+        locked_start(probe_at(1000e6, fb_next=2.3e-9), 1000e6, 2.5e9)
 
 
 def test_restart_lines_step_back_from_the_last_fb_edge():
