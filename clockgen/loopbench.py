@@ -591,7 +591,10 @@ def locked_start(probe, target, gain):
     keeps the charge already on C2. The step is taken on the line through
     the pre-run's own point, so a pre-run that lands away from the predicted
     lock is still carried to the target. The state lies LEAD before an fb
-    edge, to within a time step, and the step hardly moves that edge.
+    edge, to within a time step. Once moved, the ring runs at the target
+    with the same share of its divider cycle left, so that edge comes
+    earlier by the ratio of the two frequencies (30 ps of the 2.5 ns at
+    N = 6 and ff, where the pre-run ran 1.2% slow).
     """
     step = (target - probe["frequency"]) / gain
     state = dict(probe["state"])
@@ -602,7 +605,7 @@ def locked_start(probe, target, gain):
     if not probe["fb_next"] > LEAD - LEAD_TOLERANCE:
         raise SimulationError(f"the next fb edge is due {probe['fb_next'] * 1e9:.3f} ns after the start, "
                               f"under {(LEAD - LEAD_TOLERANCE) * 1e9:g} ns")
-    return state, probe["fb_next"], step
+    return state, probe["fb_next"] * probe["frequency"] / target, step
 
 
 def phase_flags(t, phase_ok, times, vdd):
@@ -658,8 +661,18 @@ def transistor_run(corner, band, start, fb_next, ref_delay, cycles, name, phase_
     body += start_from(state, held) + control(stop, MAX_STEP, vectors, chgtol)
     began = time.time()
     data, cpu = ngspice(corner, name, corner.deck(f"transistor loop, {cycles} reference cycles", body), stop)
-    wall = time.time() - began
+    result = transistor_figures(corner, data, first, cycles, name)
+    result.update({"cpu_s": cpu, "wall_s": time.time() - began})
+    return result
 
+
+def transistor_figures(corner, data, first, cycles, name):
+    """Phase errors, pump charge, count, duty, power, spur and the phase window's readings of a transistor run.
+
+    first is the first reference edge of the source, which only has to
+    separate the run's fb edges from any before it.
+    """
+    vdd = corner.vdd
     t, ref = signal(data, "v(ref)")
     _, fb = signal(data, "v(fb)")
     _, clk = signal(data, "v(clkout)")
@@ -694,7 +707,8 @@ def transistor_run(corner, band, start, fb_next, ref_delay, cycles, name, phase_
     # so the sample before the next rising edge covers that cycle.
     _, phase_ok = signal(data, "v(phase_ok)")
     _, ramp = signal(data, "v(xcg.xfront.xwindow.ramp)")
-    pump_window = (ref_edges[0] - TREF / 2, window[1] - TREF / 2)
+    # cp_en holds the PFD cleared until 1 ns before the first reference edge
+    pump_window = (ref_edges[0] - 0.5e-9, window[1] - TREF / 2)
     widths = {side: pulse_widths(t, signal(data, f"v(xcg.xfront.{side})")[1], vdd / 2, pump_window)
               for side in ("up", "dn")}
     inside = (t >= window[0]) & (t <= window[1])
@@ -705,8 +719,7 @@ def transistor_run(corner, band, start, fb_next, ref_delay, cycles, name, phase_
         "power_mw": measure.power_mw(t, supply, vdd, window),
         "phase_flagged": phase_flags(t, phase_ok, ref_all[1:cycles + 1] - SAMPLE_LEAD, vdd),
         "up_ps": widths["up"] * 1e12, "dn_ps": widths["dn"] * 1e12,
-        "ramp_peak_mv": float(np.max(ramp[inside])) * 1e3,
-        "cpu_s": cpu, "wall_s": wall, "window": window,
+        "ramp_peak_mv": float(np.max(ramp[inside])) * 1e3, "window": window,
         "veq_mv": [1e3 * float(np.interp(window[1], t, signal(data, f"v(xcg.xosc.veq{n})")[1]))
                    for n in range(5)],
     }

@@ -5,7 +5,7 @@ import pytest
 from clockgen import loopbench, sim
 from clockgen.loopbench import (SimulationError, carried, control, front_body, held_error, held_nodes, invert,
                                 locked_start, nsel_sources, phase_flags, printed_time, pulse_widths, pump_gain,
-                                restart_lines, settle_front,
+                                restart_lines, settle_front, transistor_figures,
                                 settled_line, snapshot, uncounted_neighbours, update_moves,
                                 window_latches)
 from clockgen.waveform import WaveformError
@@ -260,7 +260,14 @@ def test_locked_start_moves_the_filter_nodes_and_vcoarse_along_both_paths():
     assert start["xcg.xfront.xlpf.n1"] == pytest.approx(0.3997)
     assert start["xcg.xosc.vcoarse"] == pytest.approx(0.4000)
     assert start["xcg.xosc.ph0"] == 0.7
-    assert fb_next == pytest.approx(2.498e-9)
+    # 2 MHz fast in the pre-run, so the edge comes 0.2% later at the target
+    assert fb_next == pytest.approx(2.498e-9 * 1.002)
+
+
+def test_locked_start_brings_the_next_fb_edge_forward_when_the_pre_run_ran_slow():
+    _, fb_next, _ = locked_start(probe_at(741.081e6), 750e6, 3.26e9)
+    assert fb_next == pytest.approx(2.498e-9 * 741.081 / 750)
+    assert 2.498e-9 - fb_next == pytest.approx(29.7 * PS, abs=0.1 * PS)
 
 
 def test_locked_start_carries_a_pre_run_far_from_the_predicted_lock():
@@ -355,3 +362,54 @@ def test_pulse_widths_leave_out_a_pulse_cut_by_the_window():
         pulse_widths(t, v, 0.35, (1.03 * NS, 9.05 * NS))
     with pytest.raises(WaveformError, match="starts"):
         pulse_widths(t, v, 0.35, (2 * NS, 8 * NS))
+
+
+# transistor run figures
+
+class TinyCorner:
+    vdd = 0.7
+    cscale = 1.0
+
+
+def trapezoids(grid, rises, width, vdd=0.7, edge=10 * PS):
+    """Pulses of the given width (50% to 50%) whose rising edges cross vdd/2 at the given times."""
+    t, v = [grid[0]], [0.0]
+    for rise in rises:
+        t += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
+        v += [0.0, vdd, vdd, 0.0]
+    t.append(grid[-1])
+    v.append(0.0)
+    return np.interp(grid, t, v)
+
+
+def run_waves(stop=27.5 * NS, errors=(-10 * PS, -12 * PS, -14 * PS)):
+    grid = np.arange(0, stop, 1 * PS)
+    ref = 2.5 * NS + np.arange(4) * 8 * NS
+    fb = ref[:3] + np.array(errors)
+    clk = 2.5 * NS + np.arange(3 * 40 + 1) * 200 * PS
+    data = {"v(ref)": trapezoids(grid, ref, 4 * NS), "v(fb)": trapezoids(grid, fb, 4 * NS),
+            "v(clkout)": trapezoids(grid, clk, 96 * PS),
+            "v(xcg.vctrl)": np.full_like(grid, 0.364), "v(xcg.xfront.xlpf.n1)": np.full_like(grid, 0.364),
+            "i(vdd)": np.full_like(grid, -7e-3), "v(phase_ok)": np.full_like(grid, 0.7),
+            "v(xcg.xfront.up)": trapezoids(grid, ref[:3], 60 * PS),
+            "v(xcg.xfront.dn)": trapezoids(grid, fb, 60 * PS - np.array(errors).min()),
+            "v(xcg.xfront.xwindow.ramp)": np.full_like(grid, 0.02)}
+    data.update({f"v(xcg.xosc.veq{n})": np.full_like(grid, 0.35) for n in range(5)})
+    return {name: (grid, wave) for name, wave in data.items()}
+
+
+def test_transistor_figures_read_a_run_that_starts_soon_after_zero():
+    result = transistor_figures(TinyCorner, run_waves(), 2.49 * NS, 3, "short")
+    assert result["errors"] == pytest.approx([-10 * PS, -12 * PS, -14 * PS], abs=0.01 * PS)
+    assert result["fb_count"] == 3
+    assert result["clk_count"] == 121
+    assert result["duty_min_pct"] == pytest.approx(48.0, abs=0.05)
+    assert result["power_mw"] == pytest.approx(4.9, rel=1e-6)
+    assert result["phase_flagged"] == 0
+    assert result["up_ps"] == pytest.approx([60, 60, 60], abs=0.05)
+    assert result["ramp_peak_mv"] == pytest.approx(20.0)
+
+
+def test_transistor_figures_fail_on_a_truncated_run():
+    with pytest.raises((SimulationError, WaveformError)):
+        transistor_figures(TinyCorner, run_waves(stop=20 * NS), 2.49 * NS, 3, "short")
