@@ -3,7 +3,7 @@
     python3 -m clockgen.bandhold                        under signoff, as a command bench
     python3 -m clockgen.bandhold --corner tt            outside signoff
     python3 -m clockgen.bandhold --corner tt --every-end --fine
-    python3 -m clockgen.bandhold gains --corner tt      fine and coarse gain at the 5 GHz lock point
+    python3 -m clockgen.bandhold gains --corner tt      both gains and the slow path at the 5 GHz lock point
     python3 -m clockgen.bandhold kv --corner tt --band 3 --vctrl 0.424
                                                         Kv of clockgen_osc with preset high
 """
@@ -16,6 +16,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -31,26 +32,29 @@ OSC_LEVELS = LEVELS + ["mult", "equalizer"]
 
 WORKERS = 3
 TARGETS_MHZ = {6: 750.0, 7: 875.0, 8: 1000.0}
+SEARCH_WINDOW = 64
 BAND_STEP = 1.19
-FIRST_BANDS = (3,)
+FIRST_BAND = 3
 WINDOW_MARGIN = 0.2
 SPINE_LOAD = 200e-15
 
-# supply and temperature of the search and of the two far conditions
+# supply and temperature of the three conditions, each a search and a hold
 CONDITIONS = {"A": (0.700, 25.0), "B": (0.665, 125.0), "C": (0.735, -40.0)}
 
 # counted cycles
-# The ring settles within 0.03% some 3.5 ns after its kick at any speed, so
-# counting starts at a time, not at a cycle.
-SETTLE_TIME = 3.5e-9
-MIN_FIRST_RISE = 2
-COUNTED = 2
+# The first cycle after the kick runs some 7% slow and the second within
+# 0.15% of the settled period (0.05% at the top of the window, always on the
+# slow side), so the second is the one counted.
+SKIPPED = 1
+COUNTED = 1
+FIRST_RISE = 0.2e-9
+RUN_MARGIN = 1.15
 MAX_STEP = 3e-12
 ATTEMPTS = 3
 
-# guesses of each end as a share of the band centre, on the slow side, so
-# that a run is seldom too short
-GUESS = {"centre": 0.9, "top": 1.0, "bottom": 0.28}
+# guesses of each end as a share of the band centre at the same condition,
+# on the slow side, so that a run is seldom too short
+GUESS = {"centre": 0.9, "top": 1.15, "bottom": 0.3}
 
 
 class SimulationError(RuntimeError):
@@ -69,6 +73,8 @@ class Setup:
         self.workdir = pathlib.Path(workdir)
         self.header = header
         self.cells = cells
+        self.levels = {}
+        self.lock = threading.Lock()
 
     @classmethod
     def from_signoff(cls):
@@ -87,7 +93,7 @@ class Setup:
         return f"* {title}\n{self.header}{self.cells}{included}{body}.end\n"
 
     def run(self, name, text):
-        """One ngspice run in its own folder; returns its stdout."""
+        """One ngspice run in its own folder; returns the folder and its stdout."""
         folder = self.workdir / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(corner_deck.spiceinit())
@@ -162,21 +168,20 @@ def transient(stop, temp, vectors, step=None):
 
 
 def period_of(folder, vdd, stop, vector="v(ph0)"):
-    """Mean period over the counted cycles, and the last period seen if too few."""
+    """Period of the counted cycles, and the last period seen if the run was too short."""
     data = waveform.read_wrdata(folder / "wave.txt")
     t, v = data[vector]
     if t[-1] < stop * (1 - 1e-5):
         raise SimulationError(f"{folder.name}: stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     rises = waveform.crossings(t, v, vdd / 2, "rise")
-    first = max(MIN_FIRST_RISE - 1, int(np.searchsorted(rises, SETTLE_TIME)))
-    if len(rises) <= first + COUNTED:
-        early = rises[-1] - rises[-2] if len(rises) >= 3 else None
+    if len(rises) <= SKIPPED + COUNTED:
+        early = rises[-1] - rises[-2] if len(rises) >= 2 else None
         return None, early
-    return (rises[first + COUNTED] - rises[first]) / COUNTED, None
+    return (rises[SKIPPED + COUNTED] - rises[SKIPPED]) / COUNTED, None
 
 
 def run_length(period):
-    return max(SETTLE_TIME + (COUNTED + 1.5) * period, (MIN_FIRST_RISE + COUNTED + 1) * period)
+    return FIRST_RISE + (SKIPPED + COUNTED) * period * RUN_MARGIN
 
 
 def settled_frequency(setup, name, make_deck, vdd, period_guess):
@@ -195,7 +200,7 @@ def settled_frequency(setup, name, make_deck, vdd, period_guess):
         period, early = period_of(folder, vdd, stop)
         if period:
             return 1.0 / period
-        stop = run_length(1.3 * early) if early else 2 * stop
+        stop = run_length(1.2 * early) if early else 2 * stop
     raise SimulationError(f"{name}: the ring did not reach its counted cycles in {ATTEMPTS} runs")
 
 
@@ -223,15 +228,30 @@ class Point:
         return f"b{self.band}_{self.condition}_{self.end}_{1e3 * self.vctrl:.1f}_{1e3 * (self.coarse or 0):.1f}"
 
 
-def coarse_level(setup, point):
-    """DC level of vcoarse with the ring stopped, gate leakage across Rcoarse included."""
-    vdd = point.vdd
+def stopped_ring(vdd):
     forced = {"ph0": 0, "ph5": vdd, "ph6": vdd, "ph1": 0, "ph2": 0, "ph7": vdd,
               "ph8": vdd, "ph3": 0, "ph4": 0, "ph9": vdd}
-    body = (ring_body(vdd, point.band, point.vctrl)
+    return "".join(f"vforce_{node} {node} 0 {value}\n" for node, value in forced.items())
+
+
+def coarse_level(setup, point):
+    """DC level of vcoarse with preset low and the ring stopped, its gate leakage included.
+
+    The band loads carry no DC current, so one level serves every band at a
+    supply, temperature and vctrl.
+    """
+    key = (point.vdd, point.temp, round(point.vctrl, 6))
+    with setup.lock:
+        if key not in setup.levels:
+            setup.levels[key] = operating_level(setup, point)
+        return setup.levels[key]
+
+
+def operating_level(setup, point):
+    body = (ring_body(point.vdd, point.band, point.vctrl)
             + "vpreset preset 0 0\n"
             + "xcoarse vctrl vmid preset vcoarse vdd 0 coarse_tune\n"
-            + "".join(f"vforce_{node} {node} 0 {value}\n" for node, value in forced.items())
+            + stopped_ring(point.vdd)
             + ".control\n"
             f"option temp={point.temp:g}\n"
             "op\n"
@@ -245,7 +265,7 @@ def coarse_level(setup, point):
 
 
 def measure(setup, point, centre_guess_mhz):
-    """Ring frequency at the point, and how far the coarse node sits below vctrl.
+    """Ring frequency at the point, and the coarse node's level there.
 
     In the transient the coarse node is driven at its level by a source. Its
     time constant is thousands of runs long, and the ring's kickback onto
@@ -266,41 +286,10 @@ def measure(setup, point, centre_guess_mhz):
 
     guess = 1e-6 / (centre_guess_mhz * GUESS.get(point.end, GUESS["centre"]))
     frequency = settled_frequency(setup, point.name, make_deck, vdd, guess) / 1e6
-    return {"mhz": frequency, "coarse_drop_mv": 1e3 * (point.vctrl - level)}
+    return {"mhz": frequency, "vcoarse": level}
 
 
-# band choice and the worst targets
-
-def choose(centres):
-    """Band of each target, by the nearest centre as the search picks it."""
-    return {n: min(centres, key=lambda band: abs(centres[band] - target)) for n, target in TARGETS_MHZ.items()}
-
-
-def worst_targets(band, centres, chosen):
-    """Highest and lowest target that the band can be chosen for.
-
-    A target can sit anywhere up to midway to a neighbour's centre. The end
-    bands have no neighbour on one side, so there the real targets and the
-    centre bound it.
-    """
-    mine = [TARGETS_MHZ[n] for n, k in chosen.items() if k == band]
-    if band - 1 in centres:
-        upper = (centres[band] + centres[band - 1]) / 2
-    else:
-        upper = max([centres[band]] + mine)
-    if band + 1 in centres:
-        lower = (centres[band] + centres[band + 1]) / 2
-    else:
-        lower = min([centres[band]] + mine)
-    return upper, lower
-
-
-def needed_centres(chosen):
-    bands = set()
-    for band in chosen.values():
-        bands |= {k for k in (band - 1, band, band + 1) if 0 <= k <= 7}
-    return bands
-
+# the search
 
 def predicted(measured):
     """Centres of every band from the measured ones, at the nominal band step."""
@@ -313,79 +302,174 @@ def predicted(measured):
     return centres
 
 
-def hold(setup, every_end):
-    """Centres at A, then the window ends of every chosen band at B and C."""
-    results = {}
-    pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
-    running = {}
+def brackets(centres):
+    """For every target, the slowest band at or above it and the fastest below it."""
+    bands = set()
+    for target in TARGETS_MHZ.values():
+        above = [band for band, mhz in centres.items() if mhz >= target]
+        below = [band for band, mhz in centres.items() if mhz < target]
+        if above:
+            bands.add(max(above))
+        if below:
+            bands.add(min(below))
+    return bands
 
-    def start(point, centre_guess):
-        if point.name not in results and point.name not in running:
-            running[point.name] = (point, pool.submit(measure, setup, point, centre_guess))
 
-    def finish():
-        for name, (point, job) in list(running.items()):
-            results[name] = (point, job.result())
-            del running[name]
+def count_error(mhz, target):
+    """Distance of a band's count of fb edges from the search window, in counts."""
+    return abs(SEARCH_WINDOW * mhz / target - SEARCH_WINDOW)
 
-    def centres():
-        return {p.band: r["mhz"] for p, r in results.values() if p.end == "centre"}
 
-    try:
-        for band in FIRST_BANDS:
-            start(Point(band, "A", "centre"), 900.0)
-        finish()
-        while True:
-            guess = predicted(centres())
-            chosen = choose(guess)
+def choose(centres, target):
+    """The band with the nearest count, and every band that the search can pick instead.
 
-            # the slow bottom ends first, so that they overlap the rest
-            ends = [("C", "bottom"), ("B", "top")]
-            if every_end:
-                ends = [("B", "bottom")] + ends + [("C", "top")]
-            for condition, end in ends:
-                for band in sorted(set(chosen.values())):
-                    start(Point(band, condition, end), guess[band])
-            for band in sorted(needed_centres(chosen)):
-                start(Point(band, "A", "centre"), guess[band])
-            if not running:
-                break
-            finish()
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
-    return results, centres(), choose(centres())
+    The logic counts whole fb edges, so a count can come out one lower or
+    higher than its fraction suggests, depending on where the window starts
+    in the fb cycle. A band whose least whole error can reach the nearest
+    band's largest one can win the search, and it is held as well.
+    """
+    errors = {band: count_error(mhz, target) for band, mhz in centres.items()}
+    nearest = min(errors, key=errors.get)
+    reach = math.floor(errors[nearest]) + 1
+    return nearest, sorted(band for band, error in errors.items() if math.floor(error) <= reach)
+
+
+# the hold
+
+def hold_end(band, target, centres):
+    """The end of the window that the loop moves towards to reach the target at a hold condition."""
+    return "top" if target > predicted(centres)[band] else "bottom"
+
+
+def room_pct(end, mhz, target):
+    """How far the ring can move past the target before vctrl reaches the window end, in %."""
+    return 100 * (mhz / target - 1) if end == "top" else 100 * (1 - mhz / target)
+
+
+class Runner:
+    """Points side by side, each measured once."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
+        self.results = {}
+        self.running = {}
+
+    def start(self, point, guess):
+        if point.name not in self.results and point.name not in self.running:
+            self.running[point.name] = (point, self.pool.submit(measure, self.setup, point, guess))
+
+    def finish(self):
+        for name, (point, job) in list(self.running.items()):
+            self.results[name] = (point, job.result())
+            del self.running[name]
+
+    def close(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+    def centres(self, condition):
+        return {point.band: result["mhz"] for point, result in self.results.values()
+                if point.end == "centre" and point.condition == condition}
+
+
+def search(runner):
+    """Centres at every condition, until both bands around each target are counted.
+
+    The first guesses at B and C come from the centres at A, which lie
+    within 10% of theirs.
+    """
+    runner.start(Point(FIRST_BAND, "A", "centre"), 900.0)
+    runner.finish()
+    while True:
+        for condition in CONDITIONS:
+            guess = predicted(runner.centres(condition) or runner.centres("A"))
+            for band in sorted(brackets(guess)):
+                runner.start(Point(band, condition, "centre"), guess[band])
+        if not runner.running:
+            break
+        runner.finish()
+    return {condition: runner.centres(condition) for condition in CONDITIONS}
+
+
+def holds(centres, every_end):
+    """Every (band, hold condition, end) that the searches need, with the cases that need it."""
+    cases = []
+    for searched in CONDITIONS:
+        for n, target in TARGETS_MHZ.items():
+            nearest, bands = choose(centres[searched], target)
+            for band in bands:
+                for held in CONDITIONS:
+                    if held == searched:
+                        continue
+                    end = hold_end(band, target, centres[held])
+                    ends = ("top", "bottom") if every_end else (end,)
+                    cases += [(searched, n, band, held, each) for each in ends]
+    return cases
+
+
+def rooms(cases, ends):
+    """Least room of each (search, N, hold), over the bands the search can pick and the ends measured."""
+    least = {}
+    for searched, n, band, held, end in cases:
+        room = room_pct(end, ends[(band, held, end)]["mhz"], TARGETS_MHZ[n])
+        key = (searched, n, held)
+        if key not in least or room < least[key][0]:
+            least[key] = (room, band, end)
+    return least
+
+
+def worst_case(least):
+    """The (search, N, hold) with the least room, and that room."""
+    key = min(least, key=lambda k: least[k][0])
+    return key, least[key]
 
 
 def run_hold(setup, every_end):
     began = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results, centres, chosen = hold(setup, every_end)
+    runner = Runner(setup)
+    try:
+        centres = search(runner)
+        cases = holds(centres, every_end)
+        for searched, n, band, held, end in cases:
+            runner.start(Point(band, held, end), predicted(centres[held])[band])
+        runner.finish()
+    finally:
+        runner.close()
+    ends = {(p.band, p.condition, p.end): r for p, r in runner.results.values() if p.end != "centre"}
+    least = rooms(cases, ends)
+    (searched, n, held), (margin, band, end) = worst_case(least)
+
     figures = []
-    least = None
-    for band in sorted(set(chosen.values())):
-        upper, lower = worst_targets(band, centres, chosen)
-        ends = {(p.condition, p.end): r for p, r in results.values() if p.band == band and p.end != "centre"}
-        rooms = []
-        for (condition, end), result in sorted(ends.items()):
-            if end == "top":
-                room = 100 * (result["mhz"] / upper - 1)
-            else:
-                room = 100 * (1 - result["mhz"] / lower)
-            rooms.append(room)
-            figures += [(f"b{band}_{condition}_{end}_mhz", result["mhz"]),
-                        (f"b{band}_{condition}_{end}_room_pct", room),
-                        (f"b{band}_{condition}_{end}_coarse_drop_mv", result["coarse_drop_mv"])]
-        figures += [(f"b{band}_upper_target_mhz", upper), (f"b{band}_lower_target_mhz", lower)]
-        worst = min(rooms)
-        least = worst if least is None else min(least, worst)
-    for band, mhz in sorted(centres.items()):
-        figures.append((f"b{band}_A_centre_mhz", mhz))
-    for n, band in sorted(chosen.items()):
-        figures.append((f"band_{n}", band))
-    figures += [("cpu_s", cpu_since(before)), ("wall_s", time.time() - began), ("margin_pct", least)]
+    for condition in CONDITIONS:
+        for b, mhz in sorted(centres[condition].items()):
+            figures.append((f"centre_{condition}_b{b}_mhz", mhz))
+    for (b, condition, which), result in sorted(ends.items()):
+        figures += [(f"b{b}_{condition}_{which}_mhz", result["mhz"]),
+                    (f"b{b}_{condition}_{which}_vcoarse_v", result["vcoarse"])]
+    for s in CONDITIONS:
+        for count_n, target in TARGETS_MHZ.items():
+            nearest, bands = choose(centres[s], target)
+            figures.append((f"band_{s}_n{count_n}", nearest))
+            if len(bands) > 1:
+                note(f"search at {s} for N of {count_n}: bands {', '.join(map(str, bands))} can be picked, "
+                     "all are held")
+            for h in CONDITIONS:
+                if h != s:
+                    figures.append((f"room_{s}_n{count_n}_{h}_pct", least[(s, count_n, h)][0]))
+    vdd_s, temp_s = CONDITIONS[searched]
+    vdd_h, temp_h = CONDITIONS[held]
+    note(f"least room {margin:.2f}%: band {band} for N of {n}, searched at {searched} ({vdd_s:g} V, {temp_s:g} C), "
+         f"held at {held} ({vdd_h:g} V, {temp_h:g} C), {end} of the window")
+    figures += [("worst_band", band), ("worst_n", n), ("cpu_s", cpu_since(before)),
+                ("wall_s", time.time() - began), ("margin_pct", margin)]
     for name, value in figures:
         print(f"{name} = {value:.6g}", flush=True)
     return 0
+
+
+def note(text):
+    print(f"# {text}".replace("=", ":"), flush=True)
 
 
 def cpu_since(before):
@@ -398,7 +482,7 @@ def cpu_since(before):
 def lock_band(setup, supply, target):
     """Band of the target at this supply and temperature, from centres with vcoarse at vmid."""
     measured = {}
-    wanted = FIRST_BANDS
+    wanted = [FIRST_BAND]
     while True:
         if measured:
             guess = predicted(measured)
@@ -412,25 +496,84 @@ def lock_band(setup, supply, target):
             measured.update({k: job.result()["mhz"] for k, job in jobs.items()})
 
 
+def transconductor(setup, supply, band, level):
+    """Current of the slow path into vcoarse held at level, over vctrl around vmid.
+
+    The ring is stopped on its stages, so the coarse gates' leakage is part of
+    the current. Returns the vctrl offset from vmid at which the current is
+    zero (where the slow path rests), its transconductance and its output
+    conductance there.
+    """
+    vdd, temp = supply
+    mid = vdd / 2
+    span, step, nudge = 0.04, 0.002, 0.01
+    body = (ring_body(vdd, band, mid) + "vpreset preset 0 0\n"
+            + f"vlevel vcoarse 0 {level:.6f}\n"
+            + "xcoarse vctrl vmid preset vcoarse vdd 0 coarse_tune\n" + stopped_ring(vdd)
+            + ".control\n"
+            f"option temp={temp:g}\n"
+            f"dc vctrl {mid - span:.6f} {mid + span:.6f} {step}\n"
+            "print i(vlevel)\n"
+            f"alter vlevel dc={level + nudge:.6f}\n"
+            f"dc vctrl {mid - span:.6f} {mid + span:.6f} {step}\n"
+            "print i(vlevel)\n"
+            ".endc\n")
+    _, out = setup.run(f"transconductor_b{band}", setup.deck("slow path transconductor", body, ["ring"]))
+    sweeps = [re.findall(r"^\d+\s+(\S+)\s+(\S+)\s*$", block, re.M) for block in out.split("Index")[1:]]
+    if len(sweeps) != 2 or not all(sweeps) or len(sweeps[0]) != len(sweeps[1]):
+        raise SimulationError(f"transconductor_b{band}: the two sweeps of i(vlevel) were not printed whole")
+    vctrl = np.array([float(v) for v, _ in sweeps[0]])
+    current = [np.array([float(i) for _, i in sweep]) for sweep in sweeps]
+    return transconductor_figures(vctrl, current[0], current[1], nudge, mid)
+
+
+def transconductor_figures(vctrl, current, nudged, nudge, mid):
+    """Rest offset, gm and output conductance from the slow path's current at two coarse levels.
+
+    current is what the cell sources into vcoarse, which rises with vctrl.
+    """
+    rising = np.flatnonzero((current[:-1] < 0) & (current[1:] >= 0))
+    if len(rising) != 1:
+        raise SimulationError(f"the slow path's current crosses zero {len(rising)} times over vctrl, not once")
+    k = int(rising[0])
+    gm = (current[k + 1] - current[k]) / (vctrl[k + 1] - vctrl[k])
+    rest = vctrl[k] - current[k] / gm
+    fraction = (rest - vctrl[k]) / (vctrl[k + 1] - vctrl[k])
+    at_nudge = nudged[k] + fraction * (nudged[k + 1] - nudged[k])
+    g_out = -at_nudge / nudge
+    if not (gm > 0 and g_out > 0):
+        raise SimulationError(f"slow path gm {gm:.3g} S and output conductance {g_out:.3g} S, not both positive")
+    return {"rest": rest - mid, "gm": gm, "g_out": g_out}
+
+
 def run_gains(setup, supply, rscale, cscale):
     target = TARGETS_MHZ[8]
     vdd, _ = supply
     mid = vdd / 2
     band, centres = lock_band(setup, supply, target)
-    toward = 0.05 if target > centres[band] else -0.05
-    second = measure(setup, Point(band, "corner", "fine", mid + toward, mid, supply), centres[band])["mhz"]
-    vlock = mid + toward * (target - centres[band]) / (second - centres[band])
+
+    # vcoarse that holds the target with vctrl back at vmid
+    toward = 0.03 if target > centres[band] else -0.03
+    second = measure(setup, Point(band, "corner", "coarse", mid, mid + toward, supply), centres[band])["mhz"]
+    level = mid + toward * (target - centres[band]) / (second - centres[band])
+
     step = 0.01
-    points = {"lock": (vlock, mid), "fine": (vlock + step, mid), "coarse": (vlock, mid + step)}
+    points = {"lock": (mid, level), "fine": (mid + step, level), "coarse": (mid, level + step)}
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         jobs = {key: pool.submit(measure, setup, Point(band, "corner", key, v, c, supply), target)
                 for key, (v, c) in points.items()}
+        cell = pool.submit(transconductor, setup, supply, band, level)
         mhz = {key: job.result()["mhz"] for key, job in jobs.items()}
+        slow = cell.result()
     kf = (mhz["fine"] - mhz["lock"]) / step * 1e6
     kc = (mhz["coarse"] - mhz["lock"]) / step * 1e6
-    figures = [("band", band), ("centre_mhz", centres[band]), ("vlock_v", vlock), ("lock_mhz", mhz["lock"]),
-               ("kf_mhz_per_v", kf / 1e6), ("kc_mhz_per_v", kc / 1e6), ("kc_over_kf", kc / kf)]
-    figures += loop_figures(kf, kc, vdd, rscale, cscale, target * 1e6)
+    capacitance = CCOARSE * cscale
+    figures = [("band", band), ("centre_mhz", centres[band]), ("vcoarse_lock_v", level), ("lock_mhz", mhz["lock"]),
+               ("kf_mhz_per_v", kf / 1e6), ("kc_mhz_per_v", kc / 1e6), ("kc_over_kf", kc / kf),
+               ("rest_offset_mv", 1e3 * slow["rest"]), ("gm_us", 1e6 * slow["gm"]),
+               ("gout_ns", 1e9 * slow["g_out"]), ("dc_gain", slow["gm"] / slow["g_out"]),
+               ("unity_khz", slow["gm"] / (2 * np.pi * capacitance) / 1e3)]
+    figures += loop_figures(kf, kc, slow["gm"], slow["g_out"], vdd, rscale, cscale, target * 1e6)
     for name, value in figures:
         print(f"{name} = {value:.6g}", flush=True)
     return 0
@@ -442,7 +585,7 @@ FREF = 125e6
 DIVIDE = 8
 ICP_TT = 13.75e-6
 VDD_TT = 0.7
-RCOARSE, CCOARSE = 4e6, 16e-12
+CCOARSE = 16e-12
 FILTER = (12e3, 40e-12, 1.5e-12)
 
 
@@ -450,36 +593,45 @@ def loop_values(vdd, rscale, cscale):
     """Pump current of code 5 and the filter at the corner; Icp follows vdd/2 over Rref."""
     r, c1, c2 = FILTER
     return {"icp": ICP_TT * vdd / VDD_TT / rscale, "r": r * rscale, "c1": c1 * cscale, "c2": c2 * cscale,
-            "tau": RCOARSE * rscale * CCOARSE * cscale}
+            "c": CCOARSE * cscale}
 
 
-def open_loop(frequency, kf, kc, values):
+def slow_path(frequency, gm, g_out, values):
+    """vcoarse over vctrl: the transconductor into Ccoarse."""
+    return gm / (2j * np.pi * frequency * values["c"] + g_out)
+
+
+def open_loop(frequency, kf, kc, gm, g_out, values):
     s = 2j * np.pi * frequency
     r, c1, c2 = values["r"], values["c1"], values["c2"]
     filter_z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
-    kv = 2 * np.pi * (kf + kc / (1 + s * values["tau"]))
+    kv = 2 * np.pi * (kf + kc * slow_path(frequency, gm, g_out, values))
     return values["icp"] / (2 * np.pi) * filter_z * kv / (s * DIVIDE) * np.exp(-s / FREF / 2)
 
 
-def crossover(kf, kc, values):
-    grid = np.logspace(3, 8, 20001)
-    gain = open_loop(grid, kf, kc, values)
+def crossover(kf, kc, gm, g_out, values):
+    grid = np.logspace(4, 8, 20001)
+    gain = open_loop(grid, kf, kc, gm, g_out, values)
     index = int(np.argmax(np.abs(gain) < 1))
     return grid[index], 180 + np.degrees(np.angle(gain[index]))
 
 
-def phase_response(kf, kc, values, step, start, stop):
+def phase_response(kf, kc, gm, g_out, values, step, start, stop):
     """Phase error at the PFD (s of reference time) after a reference phase step
     or, with start set, after the coarse node is released from vmid with
-    vctrl start volts away from it."""
+    vctrl start volts away from it.
+
+    The transconductor is taken as linear. Its current saturates at some
+    10 nA, so the real hand-over is slower and its ramp smaller.
+    """
     from scipy.integrate import solve_ivp
-    icp, r, c1, c2, tau = (values[key] for key in ("icp", "r", "c1", "c2", "tau"))
+    icp, r, c1, c2, c = (values[key] for key in ("icp", "r", "c1", "c2", "c"))
 
     def slope(_, y):
-        error, x, n1, c = y
+        error, x, n1, coarse = y
         current = icp * error / (2 * np.pi)
-        return [-2 * np.pi * (kf * x + kc * c) / DIVIDE, (current - (x - n1) / r) / c2,
-                (x - n1) / r / c1, (x + start - c) / tau]
+        return [-2 * np.pi * (kf * x + kc * coarse) / DIVIDE, (current - (x - n1) / r) / c2,
+                (x - n1) / r / c1, (gm * (x + start) - g_out * coarse) / c]
 
     first = [2 * np.pi * FREF * step, 0, 0, 0]
     times = np.linspace(0, stop, 40001)
@@ -490,30 +642,28 @@ def phase_response(kf, kc, values, step, start, stop):
     return times, solved.y[0] / (2 * np.pi * FREF)
 
 
-def loop_figures(kf, kc, vdd, rscale, cscale, f_target):
+def loop_figures(kf, kc, gm, g_out, vdd, rscale, cscale, f_target):
     values = loop_values(vdd, rscale, cscale)
-    fc_fine, pm_fine = crossover(kf, 0.0, values)
-    fc_both, pm_both = crossover(kf, kc, values)
-    pole = 1 / (2 * np.pi * values["tau"])
-    zero = pole * (1 + kc / kf)
+    fc_fine, pm_fine = crossover(kf, 0.0, gm, g_out, values)
+    fc_both, pm_both = crossover(kf, kc, gm, g_out, values)
+    pole = g_out / (2 * np.pi * values["c"])
+    zero = pole * (1 + gm / g_out * kc / kf)
     figures = [("crossover_fine_mhz", fc_fine / 1e6), ("crossover_mhz", fc_both / 1e6),
                ("phase_margin_fine_deg", pm_fine), ("phase_margin_deg", pm_both),
-               ("doublet_pole_khz", pole / 1e3), ("doublet_zero_khz", zero / 1e3)]
+               ("slow_pole_hz", pole), ("slow_zero_khz", zero / 1e3)]
 
     # tail of a 100 ps step, against the loop without the slow path
-    stop = 10 * values["tau"]
-    times, with_coarse = phase_response(kf, kc, values, 100e-12, 0.0, stop)
-    _, fine_only = phase_response(kf, 0.0, values, 100e-12, 0.0, stop)
+    stop = 10 / (2 * np.pi * zero)
+    times, with_coarse = phase_response(kf, kc, gm, g_out, values, 100e-12, 0.0, stop)
+    _, fine_only = phase_response(kf, 0.0, gm, g_out, values, 100e-12, 0.0, stop)
     late = times > 2e-6
     figures.append(("step_tail_ps", 1e12 * float(np.max(np.abs(with_coarse - fine_only)[late]))))
 
-    # release after lock with a target midway between bands
+    # release after the search with a target midway between bands
     offset = (math.sqrt(BAND_STEP) - 1) * f_target / kf
-    _, glide = phase_response(kf, kc, values, 0.0, offset, stop)
+    _, glide = phase_response(kf, kc, gm, g_out, values, 0.0, offset, stop)
     figures += [("release_offset_mv", 1e3 * offset), ("release_error_ps", 1e12 * float(np.max(np.abs(glide))))]
     return figures
-
-
 # Kv of the whole oscillator
 
 OSC_FIRST_RISE = 12
@@ -560,20 +710,20 @@ def run_kv(setup, supply, band, vctrl):
 
 
 def main(argv=None):
-    global WORKERS, MAX_STEP, SETTLE_TIME, COUNTED
+    global WORKERS, MAX_STEP, SKIPPED, COUNTED
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", nargs="?", default="hold", choices=["hold", "gains", "kv"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--every-end", action="store_true", help="also the far ends of each band")
+    parser.add_argument("--every-end", action="store_true", help="both ends of each band at every hold")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
-    parser.add_argument("--fine", action="store_true", help="half the time step and later, longer counts")
+    parser.add_argument("--fine", action="store_true", help="half the time step, and later and longer counts")
     parser.add_argument("--band", type=int, help="kv: the band")
     parser.add_argument("--vctrl", type=float, help="kv: the lock point")
     parser.add_argument("--out", type=pathlib.Path)
     args = parser.parse_args(argv)
     WORKERS = args.workers
     if args.fine:
-        MAX_STEP, SETTLE_TIME, COUNTED = MAX_STEP / 2, 2 * SETTLE_TIME, 2 * COUNTED
+        MAX_STEP, SKIPPED, COUNTED = MAX_STEP / 2, 2 * SKIPPED, 2 * COUNTED
     if args.corner:
         corner = corner_deck.corners()[args.corner]
         setup = Setup.standalone(args.corner, args.out or ROOT / "build" / f"bandhold-{args.bench}" / args.corner)
