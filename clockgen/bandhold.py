@@ -546,6 +546,52 @@ def transconductor_figures(vctrl, current, nudged, nudge, mid):
     return {"rest": rest - mid, "gm": gm, "g_out": g_out}
 
 
+NOISE_POINTS_HZ = (1e3, 1e4, 1e5, 1e6)
+
+
+def slow_noise(setup, supply, rest):
+    """Noise density at vcoarse, and referred to vctrl, with vctrl where the slow path rests.
+
+    ngspice's KLU solver breaks .noise, so this deck keeps the default one.
+    """
+    vdd, temp = supply
+    mid = vdd / 2
+    body = (f"vsupply vdd 0 {vdd}\nvmid vmid 0 {mid}\nvpreset preset 0 0\n"
+            f"vctrl vctrl 0 dc {mid + rest:.6f} ac 1\n"
+            "xcoarse vctrl vmid preset vcoarse vdd 0 coarse_tune\n"
+            ".control\n"
+            f"option temp={temp:g}\n"
+            "noise v(vcoarse) vctrl dec 10 100 10meg\n"
+            "setplot noise1\n"
+            "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
+            "wrdata noise.txt onoise_spectrum inoise_spectrum\n"
+            ".endc\n")
+    folder, _ = setup.run("slow_noise", setup.deck("slow path noise", body, []))
+    return noise_figures(folder / "noise.txt")
+
+
+def noise_figures(path):
+    """Output and input noise densities at NOISE_POINTS_HZ from a wrdata file of the noise plot."""
+    try:
+        lines = pathlib.Path(path).read_text().split("\n")
+        names = lines[0].split()
+        rows = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except (OSError, ValueError, IndexError) as failure:
+        raise SimulationError(f"{path}: no readable noise spectrum ({failure})") from None
+    if names[:3] != ["frequency", "onoise_spectrum", "inoise_spectrum"] or rows.ndim != 2 \
+            or rows.shape[1] != 3 or len(rows) < 2:
+        raise SimulationError(f"{path}: not a noise spectrum of vcoarse and vctrl")
+    frequency = rows[:, 0]
+    figures = []
+    for point in NOISE_POINTS_HZ:
+        if not frequency[0] <= point <= frequency[-1]:
+            raise SimulationError(f"{path}: the spectrum does not reach {point:g} Hz")
+        for column, label in ((1, "vcoarse"), (2, "vctrl")):
+            density = np.exp(np.interp(np.log(point), np.log(frequency), np.log(rows[:, column])))
+            figures.append((f"noise_{label}_{point / 1e3:g}k_nv", 1e9 * density))
+    return figures
+
+
 def run_gains(setup, supply, rscale, cscale):
     target = TARGETS_MHZ[8]
     vdd, _ = supply
@@ -574,6 +620,7 @@ def run_gains(setup, supply, rscale, cscale):
                ("gout_ns", 1e9 * slow["g_out"]), ("dc_gain", slow["gm"] / slow["g_out"]),
                ("unity_khz", slow["gm"] / (2 * np.pi * capacitance) / 1e3)]
     figures += loop_figures(kf, kc, slow["gm"], slow["g_out"], vdd, rscale, cscale, target * 1e6)
+    figures += slow_noise(setup, supply, slow["rest"])
     for name, value in figures:
         print(f"{name} = {value:.6g}", flush=True)
     return 0

@@ -3,11 +3,12 @@
 
 * Transconductor
 * Its output current charges Ccoarse, so in lock vcoarse moves until vctrl
-* sits back at vmid, and the coarse tail takes up every drift of the ring.
-* A weak-inversion pair on a resistor tail gives a unity gain near 2.5 kHz
-* with Ccoarse (1.5 to 4.5 kHz over the corners), far below the loop filter's
-* zero near 330 kHz. Every device is two gates in series for a DC gain of 10
-* to 20, and the output swings to within a few tens of mV of either rail.
+* sits back near vmid, and the coarse tail takes up every drift of the ring.
+* A weak-inversion pair on a resistor tail gives a unity gain near 2.6 kHz
+* with Ccoarse (1.6 to 4.7 kHz over the corners), far below the loop filter's
+* zero near 330 kHz. Every device is two gates in series, for a DC gain of 8
+* to 40, and the output swings to within 12 mV of the supply and 0.05 to
+* 0.17 V of ground.
 Nplus_top diode vctrl plus_mid vss nmos_lvt nfin=1  $ 1 fin, two in series: some 7 nA a side keeps the pair in weak inversion
 Nplus_bottom plus_mid vctrl tail vss nmos_lvt nfin=1  $ 1 fin: lower half of the vctrl input
 Nminus_top vcoarse vmid minus_mid vss nmos_lvt nfin=1  $ 1 fin: same as Nplus_top

@@ -154,3 +154,30 @@ def test_slow_zero_sits_above_its_pole_by_the_dc_gain_times_the_gain_ratio():
     assert figures["slow_pole_hz"] == pytest.approx(12.5e-9 / (2 * np.pi * 16e-12))
     assert figures["slow_zero_khz"] * 1e3 == pytest.approx(figures["slow_pole_hz"] * (1 + 20 * 2.5))
     assert figures["crossover_mhz"] == pytest.approx(figures["crossover_fine_mhz"], rel=1e-2)
+
+
+def write_noise(path, slope):
+    frequency = np.logspace(2, 7, 51)
+    out = 1e-7 * (1e4 / frequency) ** slope
+    lines = ["frequency onoise_spectrum inoise_spectrum"] + [f"{f:.8e} {o:.8e} 3.6e-07" for f, o in zip(frequency, out)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_noise_densities_are_read_at_their_frequencies(tmp_path):
+    write_noise(tmp_path / "noise.txt", 1.0)
+    figures = dict(bandhold.noise_figures(tmp_path / "noise.txt"))
+    assert figures["noise_vcoarse_10k_nv"] == pytest.approx(100.0, rel=1e-6)
+    assert figures["noise_vcoarse_100k_nv"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["noise_vcoarse_1k_nv"] == pytest.approx(1000.0, rel=1e-6)
+    assert figures["noise_vctrl_1000k_nv"] == pytest.approx(360.0, rel=1e-6)
+
+
+def test_a_short_or_garbled_noise_spectrum_fails(tmp_path):
+    with pytest.raises(bandhold.SimulationError):
+        bandhold.noise_figures(tmp_path / "noise.txt")
+    (tmp_path / "noise.txt").write_text("frequency onoise_spectrum inoise_spectrum\n1e2 1e-7 3e-7\n1e4 1e-8\n")
+    with pytest.raises(bandhold.SimulationError):
+        bandhold.noise_figures(tmp_path / "noise.txt")
+    (tmp_path / "noise.txt").write_text("frequency onoise_spectrum inoise_spectrum\n1e2 1e-7 3e-7\n1e5 1e-8 3e-7\n")
+    with pytest.raises(bandhold.SimulationError):
+        bandhold.noise_figures(tmp_path / "noise.txt")
