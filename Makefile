@@ -52,6 +52,10 @@ equalizer-enable:
 band-hold:
 	$(PYTHON) -m clockgen.bandhold --corner $(CORNER)
 
+# both gains, the slow path and its loop figures at the 5 GHz lock point
+band-hold-gains:
+	$(PYTHON) -m clockgen.bandhold gains --corner $(CORNER)
+
 loop-full:
 	$(PYTHON) -m clockgen.loopbench full --corner $(CORNER)
 

@@ -2,13 +2,16 @@ Band hold and the slow tuning path
 ==================================
 
 The band search runs once, at whatever supply and temperature the die has
-at start-up, and the loop must then hold lock while the supply moves by 5%
-and the die between -40 C and 125 C. With vctrl as the only tuning input,
-the ends of a band moved by about 10% between 0.70 V, 25 C and the far
-conditions, more than the room a band had left (the design-failure note on
-band hold). We therefore gave the ring a second, slow tuning path. It
-leaves the loop's fast path as it was and moves each band's DC tuning range
-far enough that a band chosen at start-up holds at every condition.
+when it starts, and the loop must then hold lock while the supply moves by
+5% and the die between -40 C and 125 C. No band is ever stepped while the
+loop is locked. The search can therefore run at 0.735 V and -40 C and the
+loop must still hold that band at 0.665 V and 125 C, where the same band
+runs some 16% slower at the same bias. With vctrl as the only tuning input
+a band reaches about 10% either way, which is not enough (the design-failure
+notes on band hold). The ring therefore has a second, slow tuning path. It
+leaves the loop's fast path as it is and moves each band's DC range far
+enough that a band chosen at any supply and temperature of the range holds
+at every other.
 
 Design
 ------
@@ -24,218 +27,256 @@ Pair                Gate                   Role
 ``Ncoarse``         ``vcoarse``            slow path, 300 fins
 ==================  =====================  ====================================
 
-``Ncoarse`` replaces the former fixed tail device (``Nfixed``, gate on
-vdd). At ``vcoarse`` = vmid it carries about the same current, so the band
-centres at 0.70 V and 25 C stay within about 1% of where they were. In
-one-off runs of the ring at tt, a saturated coarse pair in place of the
-fixed device, which ran in triode, raised the vctrl pair's gain by 15 to
-20%, so we trimmed the pair from 135 to 120 fins to bring Kv at lock back
-to its former value (see Kv at lock below).
+At ``vcoarse`` = vmid the coarse pair carries the current of the former
+fixed tail, so the band centres that the search counts are those of the
+ring bench. The coarse gain Kc is about 2.47 times the fast gain Kf.
 
 ``vcoarse`` comes from ``coarse_tune`` (``spice/coarse_tune.sp``), which
-sits in ``clockgen_osc`` as ``xcoarse``. It is a low-pass from ``vctrl``
-with a hold switch to vmid.
+sits in ``clockgen_osc`` as ``xcoarse``.
 
 ===========  =========  ==============================================
 Port         Direction  Function
 ===========  =========  ==============================================
 ``vctrl``    in         loop filter voltage
 ``vmid``     in         vdd/2 from the bias block
-``eq_en``    in         high once the band search is over
+``preset``   in         high while the loop is open and the band searched
 ``vcoarse``  out        coarse tail control of the five ring stages
 ===========  =========  ==============================================
 
-``Rcoarse`` is 4 MOhm x rscale and ``Ccoarse`` 16 pF x cscale, a time
-constant of 64 us at tt (92 us at ss, 41 us at ff) and a corner near
-2.5 kHz, more than two decades below the filter zero near 330 kHz. While
-``eq_en`` is low, a transmission gate (4 lvt fins each side) holds
-``vcoarse`` at vmid. The sequencer keeps ``eq_en`` low during the search
-and raises it as it releases preset, so every band count sees the coarse
-pair at its centre and the slow path only acts once the loop runs. In a
-one-off transient of the cell from 0 V, with vmid behind its 5 kOhm, the
-node came within 1 mV of vmid in 0.46 to 0.84 us over the three corners,
-sooner than the filter's ``n1`` after a cold start.
+The cell is an integrator. A transconductor compares ``vctrl`` with vmid
+and charges ``Ccoarse`` (16 pF x cscale) with its current. Once the
+loop runs, ``vcoarse`` keeps moving until ``vctrl`` is back near vmid, so
+the slow path takes up every drift of the ring and the fast path keeps its
+whole window for the loop. The transconductor is an nmos pair with a pmos mirror load, in weak
+inversion on a 16 MOhm tail at some 7 nA a side, and every device is two
+gates in series for output resistance. Its output swings to within 12 mV
+of the supply, and to 0.05 V (at -40 C) to 0.17 V (at 125 C) of ground.
+At the top of the window the ring is then limited by its pull-ups and
+pull-downs rather than by the tail, and the top of a band at 0.665 V and
+125 C lies 5% to 6% above what the former low-pass reached with
+``vcoarse`` at ``vctrl``.
 
-``Ccoarse`` carries no DC current, so in lock ``vcoarse`` settles at
-``vctrl``, less a small drop from gate leakage (below). The DC tuning curve
-of a band is then that of both pairs together, about 3.5 times as steep as
-the fast path alone. For example, a drift that the fast path alone would
-follow with 85 mV of ``vctrl`` now leaves ``vctrl`` only about 24 mV from
-where it started. The window ends (0.2 V and vdd - 0.2 V) therefore reach
-much further, and the loop's fast path still sees only ``Nctrl``.
+While ``preset`` is high, an 8-fin nmos holds ``vcoarse`` at vmid. The
+sequencer keeps ``preset`` high through the preset wait, the search and
+EQUALIZE, so every band count sees the coarse pair at its centre, whatever
+the equalizer enable does. The hold is a single nmos because ``vcoarse``
+reaches the supply in lock, where a pmos beside it would sit at zero gate
+drive and leak into vmid at 125 C. With vmid behind its 5 kOhm, one-off
+transients of the cell (commit 59e577d) brought ``vcoarse`` within 1 mV of
+vmid 0.59 to 1.05 us after preset rose, from 0 V, from 0.15 V and from
+10 mV below the supply, at tt (0.70 V, 25 C) and at ss (0.665 V, 125 C and
+0.735 V, -40 C). The long preset wait of 192 reference
+cycles (1.54 us) covers that. The short wait of a first start (16 cycles)
+does not, so a first start from power-up must also take the long wait.
 
-Gate leakage
-------------
+Slow path and the loop
+----------------------
 
-The ten coarse devices draw gate current through ``Rcoarse``, so
-``vcoarse`` sits a little below ``vctrl``. At the top of the window at
-0.665 V and 125 C this is 4.9 mV at tt, 5.8 mV at ss and 3.9 mV at ff,
-which costs about 1% of frequency at that end. The bench takes it from
-an operating point of the ring with ``coarse_tune`` and counts it in every
-margin. A larger ``Rcoarse`` would lower the corner further, but it would
-also raise this drop in proportion.
+Near the lock point the cell is linear:
 
-During the search the coarse pair sits at vmid, so an error in vmid moves
-every band centre by Kc times that error, about 2.4 MHz per mV at tt. The
-bench holds vmid ideal. The equalizer's reset pulls vmid a few millivolts
-low while ``eq_en`` is low, which lowers the centres that the search counts
-and so adds to the room at the top end, where the margin is least.
+    vcoarse - v0 = gm / (s Ccoarse + gout) x (vctrl - vmid - rest)
 
-Nodes for other benches
------------------------
+and the ring's gain from ``vctrl`` becomes
 
-The coarse node is ``vcoarse`` inside ``clockgen_osc``, that is
-``xosc.vcoarse`` (``xcg.xosc.vcoarse`` in the loop bench's whole deck). Its
-centre value is vmid. With ``eq_en`` low the cell holds it there, so a run
-that starts from an operating point needs no clamp. A run that starts with
-``uic`` must set it at vmid with ``.ic``, because from 0 V the hold switch
-needs some 0.1 us to bring it up. Once ``eq_en`` is high the node moves
-with a time constant thousands of times longer than any transient of the
-loop, so it stays at its start value. The ring subcircuit has ``vcoarse``
-as a port after ``vctrl``, and a bench that instantiates the ring alone
-ties it to vmid.
+    Kv(s) = Kf + Kc gm / (s Ccoarse + gout)
+
+This is a pole-zero doublet. Its pole lies at gout / (2 pi Ccoarse), a
+few hundred hertz, and its zero at about (Kc/Kf) times the integrator's
+unity gain gm / (2 pi Ccoarse), some 4 to 12 kHz. Far above the zero the
+loop sees Kf alone, so its crossover and bandwidth stay where they were.
+Between the pole and the zero the loop is of type 3. In lock ``vctrl`` rests
+at vmid + rest, where rest holds the transconductor's own offset and the
+coarse gates' leakage, plus (vcoarse - v0) gout / gm as ``vcoarse`` moves
+away from the level v0 where rest was taken. The model takes the path in
+this form, with the figures below.
+
+``python3 -m clockgen.bandhold gains --corner CORNER`` (``make
+band-hold-gains``) finds the band of the 5 GHz target at the corner's own
+supply and temperature, the level of ``vcoarse`` that holds 1000 MHz with
+``vctrl`` at vmid, and Kf and Kc there from 10 mV steps. It measures gm,
+gout and rest by two DC sweeps of the cell with the ring stopped (gate
+leakage included), and feeds them to a linear model of the loop with pump
+code 5, the corner's filter and half a reference period of PFD delay. Each
+figure is from transistors except the loop columns, which come from that
+linear model. Runs on commit 29e2235, one ngspice process at a time, 25 to
+38 s of CPU a corner.
+
+======  ====  =======  ======  ======  =====  =====  =====  =====  ======  =====  =====
+Corner  Band  vcoarse  Kf      Kc      Kc/Kf  gm     gout   DC     Unity   Pole   Zero
+              at lock  MHz/V   MHz/V          uS     nS     gain   kHz     Hz     kHz
+======  ====  =======  ======  ======  =====  =====  =====  =====  ======  =====  =====
+tt      3     0.3708   992     2454    2.47   0.262  9.60   27.3   2.61    95     6.55
+ss      0     0.3317   952     2335    2.45   0.187  23.0   8.1    1.55    191    4.00
+ff      6     0.3743   1115    2749    2.47   0.380  9.98   38.0   4.72    124    11.77
+======  ====  =======  ======  ======  =====  =====  =====  =====  ======  =====  =====
+
+======  ========  =========  ==============  =====  ===============
+Corner  rest      Crossover  Phase margin    Tail   Release
+        mV        MHz        without, with   fs     mV, ps
+======  ========  =========  ==============  =====  ===============
+tt      -3.9      3.00       61.26, 61.14    3.6    91.6, 83.5
+ss      -17.3     2.65       58.62, 58.54    3.5    95.5, 78.3
+ff      -3.4      3.63       62.45, 62.26    6.4    81.5, 81.3
+======  ========  =========  ==============  =====  ===============
+
+The doublet costs 0.08 to 0.19 degrees of phase margin and leaves the
+crossover where it was, so the slow path needs no change to the pump code
+or the filter. The fast path's Kf at this lock point lies within 1% of the
+Kf that the former low-pass gave at its own lock point (981, 947 and 1117
+MHz/V at tt, ss and ff).
+
+The tail is the largest difference, after 2 us, between the phase error
+after a 100 ps reference step with and without the slow path. The release
+is the hand-over after the search. The loop first locks on the fast path
+with ``vcoarse`` at vmid, offset from vmid by up to 96 mV for a target
+midway between two bands, and the slow path then brings ``vctrl`` back over
+some tens of microseconds. The loop tracks that ramp with a phase error of
+78 to 84 ps at most, far inside the lock detector's 1 ns window. The model
+takes the transconductor as linear. Its current saturates at about 10 nA,
+so the real hand-over is slower and its error smaller.
+
+Leakage and noise
+-----------------
+
+``vcoarse`` is a high-impedance node. The ten coarse gates draw 0.37 nA from
+it at vmid and 4.5 nA at 10 mV below the supply, at 125 C and every process
+corner (one-off operating points of the stopped ring, band 3, on commit
+29e2235), and 0.12 and 1.9 nA at -40 C. At lock this moves rest by about
+2 mV. At the top of the window the transconductor still sources 12 nA or
+more against those 4.5 nA, which is why the ceiling stays within 12 mV of
+the supply. The hold nmos is off with its gate 0.33 V or more below both
+its source and its drain. The bench and the gains runs take the leakage
+from the stopped ring, whose gate bias differs a little from a running one.
+
+The slow path adds its own noise at ``vcoarse``. From ``.noise`` in the
+gains runs, with ``vctrl`` at vmid + rest:
+
+======  =================  ==================  ===================  ==================
+Corner  at 1 kHz, nV/rtHz  at 10 kHz, nV/rtHz  at 100 kHz, nV/rtHz  referred to vctrl
+======  =================  ==================  ===================  ==================
+tt      1091               94.3                9.26                 361 (100 kHz)
+ss      940                81.5                8.01                 530 (100 kHz)
+ff      1439               127.8               12.61                269 (100 kHz)
+======  =================  ==================  ===================  ==================
+
+For comparison, the former 4 MOhm low-pass gave about 62 nV/rtHz at 10 kHz
+and 6.4 nV/rtHz at 100 kHz at tt (hand calculation from 4kTR). Through Kc
+the 94 nV/rtHz at 10 kHz is some 230 Hz/rtHz of ring frequency, far inside
+the loop bandwidth, where the loop removes it. The jitter model must still
+take it as a source on the slow path.
 
 Band-hold bench
 ---------------
 
 ``clockgen/bandhold.py`` is a command bench (``band_hold``). It takes the
-models, rscale, cscale and cwire of the corner from ``$SIGNOFF_HEADER``
-and sets the supply and temperature itself, with literal supply sources
-and ``option temp`` before each transient.
+models, rscale, cscale and cwire of the corner from ``$SIGNOFF_HEADER`` and
+sets the supply and temperature itself, with literal supply sources and
+``option temp`` before each run. There are three conditions:
 
-1. It counts band centres at 0.70 V and 25 C with ``vctrl`` and
-   ``vcoarse`` at vmid, starting with band 3 and then every band next to
-   the ones the targets of 750, 875 and 1000 MHz choose (nearest centre,
-   as the search picks them).
-2. A target can sit anywhere up to midway to a neighbour's centre, so the
-   worst targets of a band are those two midpoints. The end bands have no
-   neighbour on one side, and there the real targets and the centre bound
-   the range instead.
-3. For each chosen band it measures the top of the window at 0.665 V and
-   125 C and the bottom at 0.735 V and -40 C, with ``vcoarse`` at its DC
-   level from the operating point.
-4. The room is the distance from the worst target to the window end, as a
-   share of the target, and ``margin_pct`` is the least room of all.
+=========  ======  ===========
+Condition  Supply  Temperature
+=========  ======  ===========
+A          0.700   25 C
+B          0.665   125 C
+C          0.735   -40 C
+=========  ======  ===========
 
-Each transient runs the ring with its real loads (five edge detectors and
-a copy of the divider's input on every phase), every ``veq`` tied to vmid
-as the equalizer's reset holds it, and the coarse node driven at its level.
-The combiner, spine buffer and divider counter sit behind those inputs. In
-a one-off comparison at tt (band 3, its centre and both far ends) they moved
-the ring by under 0.005%, so we left them out, which halves each run.
+1. At each condition it counts band centres with ``vctrl`` and ``vcoarse``
+   at vmid, as the search does. It starts with band 3 at A, takes its first
+   guesses at B and C from the centres at A, and goes on until the bands
+   on both sides of each target (750, 875 and 1000 MHz) are counted.
+2. For each condition and N, the search picks the band whose count of fb
+   edges over 64 reference cycles (64 x centre / target) lies nearest to
+   64. The logic counts whole edges, and a count can come out one higher
+   or lower depending on where its window starts, so a band whose least
+   whole error can reach the nearest band's largest one can also win. The
+   bench holds every such band.
+3. Each picked band is held at the two other conditions. At each, the loop
+   moves towards the end of the window on the target's side of the band's
+   centre there. The bench runs that end with ``vctrl`` at 0.2 V or at
+   vdd - 0.2 V and ``vcoarse`` at its DC level, taken from an operating
+   point of the cell with the ring stopped.
+4. The room is the distance from the target to that end, as a share of the
+   target. ``margin_pct`` is the least room of all, and the bench prints
+   the band, N, search and hold conditions of that case.
 
-Each run starts from a kick, and the period is the mean of two cycles after
-3.5 ns, with a 3 ps step. At -40 C a 4 ps step made ngspice give up on some
-bottom ends. A run that stops on too small a time step is repeated with
-half the step.
+Each run holds the ring with its real loads (five edge detectors and a copy
+of the divider's input on every phase), every ``veq`` tied to vmid, and
+``vcoarse`` driven at its level. With the equalizer on, its common-mode
+loop holds the mean of ``veq`` at vmid, and with the equalizer off in CTRL
+its reset holds every ``veq`` there, so the figures cover both. Each run
+starts from a kick and times the second cycle, at a 3 ps largest step. The
+first cycle runs some 7% slow and the second is within 0.15% of the
+settled period (0.05% at the top of the window), always on the slow side,
+so a top end reads a little low. A run that stops on too small a time step
+is repeated with half the step.
 
-The far ends (the bottom at 0.665 V and 125 C and the top at 0.735 V and
--40 C) lie much further from any target, and ``--every-end`` measures them
-too. ``--fine`` halves the step and doubles the settling time and the
-count. At tt both moved the margin by 0.005%:
-
-===================================  ========  =======================
-Run (tt)                             margin    far ends, least room
-===================================  ========  =======================
-``--corner tt``                      7.127%    not run
-``--corner tt --every-end --fine``   7.132%    40.2% (top at -40 C)
-===================================  ========  =======================
+The other end at each hold lies beyond the band's centre, and
+``--every-end`` runs it too. ``--fine`` halves the step and times the third
+and fourth cycles. At tt (commit 29e2235, 499 s of CPU) both together gave a margin of
+9.756% against 9.682% by default, with every other end at least 23.3% from
+its target.
 
 Results
 -------
 
-``python3 -m clockgen.bandhold --corner CORNER --workers 2`` at each
-corner. B is 0.665 V and 125 C, and C is 0.735 V and -40 C.
+``python3 -m clockgen.bandhold --corner CORNER --workers 1`` on commit
+59e577d, one ngspice process at a time (schematic). The margin at every
+corner comes from a search at C held at B, at the top of the window.
 
-======  ==============  ===================  ============  ==========  ======  =====
-Corner  Bands for       Least room, top      Least room,   margin_pct  CPU     Wall
-        N = 6, 7, 8     at B                 bottom at C               (s)     (s)
-======  ==============  ===================  ============  ==========  ======  =====
-tt      4, 3, 3         7.13% (band 4)       63.3%         7.13        117     83
-ss      2, 1, 0         9.85% (band 2)       64.2%         9.85        135     89
-ff      7, 6, 5         5.52% (band 7)       61.7%         5.52        153     97
-======  ==============  ===================  ============  ==========  ======  =====
+======  ===================  ===================  ===================  ====  ==========  =====
+Corner  Bands at A, N 6 7 8  Bands at B, N 6 7 8  Bands at C, N 6 7 8  Band  margin_pct  CPU s
+======  ===================  ===================  ===================  ====  ==========  =====
+tt      4, 3 (or 4), 3       4, 3, 2 (or 3)       5, 4, 3              5     9.68        110
+ss      2, 1, 0              2, 1, 0              3 (or 2), 2, 1       3     4.51        129
+ff      7, 6, 5              7, 6, 5              7, 7, 6              7     2.57        78
+======  ===================  ===================  ===================  ====  ==========  =====
 
-The least room is always at the top of the window at B, the slow end. For
-example, at ff band 7 is chosen for 750 MHz, and a target midway to band 6
-would be 803 MHz. At B the top of band 7 reaches 848 MHz, which leaves
-5.5%. The same band with the fast path alone fell 1.8% short of the real
-750 MHz target.
+For example, at ff the search at C finds band 7 at 821.5 MHz for N = 7,
+3.9 counts slow against band 6 at 981.6 MHz, 7.8 counts fast. At B the
+same band reaches 897.5 MHz at the top of the window with ``vcoarse`` at
+0.658 V, which leaves 2.6% above 875 MHz.
 
-These runs had two ngspice runs side by side on a loaded machine. Under
-signoff the bench runs three, and its limit is 6 minutes.
+The same bench with the former low-pass in place of the cell (an export of
+commit 29e2235 with ``coarse_tune.sp`` of commit 0eb2034, 79 to 113 s of
+CPU a corner) gave 3.24% at tt,
+-2.08% at ss and -3.17% at ff, each from a search at C held at B
+(failure note "Ring: a band searched cold does not hold hot").
 
-Loop dynamics
--------------
+The former bench counted centres at A only, measured the worst target
+midway to a neighbour's centre, and took 117 to 153 s of CPU a corner with
+two runs side by side. This one takes 78 to 129 s.
 
-The ring's gain from ``vctrl`` is now Kf + Kc/(1 + s tau), which is a
-pole-zero doublet. Its pole lies at 1/(2 pi tau) and its zero at
-(1 + Kc/Kf) times that. Far above the zero the loop sees Kf alone, so the
-crossover and the bandwidth do not move. ``python3 -m clockgen.bandhold
-gains --corner CORNER`` measures Kf and Kc at the 5 GHz lock point at the
-corner's own supply and temperature (``vcoarse`` held for Kf), and feeds
-them to a linear model of the loop with pump code 5, the corner's filter,
-and half a reference period of PFD delay:
+Nodes for other benches
+-----------------------
 
-======  ====  ======  ======  ======  =====  ==============  =========  ==============  =====  ==============
-Corner  Band  vctrl   Kf      Kc      Kc/Kf  Pole, zero      Crossover  Phase margin    Tail   Release
-                      MHz/V   MHz/V          kHz             MHz        without, with   fs     mV, ps
-======  ====  ======  ======  ======  =====  ==============  =========  ==============  =====  ==============
-tt      3     0.400   981     2438    2.48   2.49, 8.67      2.97       61.41, 61.29    4      93, 79
-ss      0     0.331   947     2330    2.46   1.73, 5.98      2.64       58.70, 58.61    3      96, 86
-ff      6     0.384   1117    2747    2.46   3.89, 13.44     3.63       62.42, 62.27    6      81, 66
-======  ====  ======  ======  ======  =====  ==============  =========  ==============  =====  ==============
-
-The doublet costs 0.09 to 0.15 degrees of phase margin and leaves the
-crossover where it was, so the slow path needs no change to the pump code
-or the filter.
-
-The step tail is the largest difference, after 2 us, between the phase
-error after a 100 ps reference step with and without the slow path. It is
-a few femtoseconds because the coarse node hardly moves during a 1 us
-settling.
-
-The one visible effect is the hand-over after the search. The loop locks
-with ``vcoarse`` at vmid, and the fast path takes up the target's offset
-from the band centre (81 to 96 mV for a target midway between bands, the
-release offset above). Once ``eq_en`` is high, ``vcoarse`` follows
-``vctrl`` over some tens of microseconds and the loop moves ``vctrl`` back
-towards vmid. Tracking this slow ramp costs a static phase error at the PFD
-of 66 to 86 ps at most (the release error), which fades as the hand-over
-ends. That is far inside the lock detector's 1 ns window, and no cycle is
-slipped.
-
-Kv at lock
-----------
-
-``python3 -m clockgen.bandhold kv --corner CORNER --band BAND --vctrl V``
-runs ``clockgen_osc`` with ``eq_en`` low, as the loop bench's tuning runs
-do, at the corner's own supply and temperature, 5 mV either side of the
-lock point, and counts cycles 12 to 14. We measured the former ring with
-the same script in an export of the commit before the slow path (c3b661d),
-with an empty ``coarse_tune.sp`` in place of the cell. Every point lies
-within 5 MHz of 1000 MHz.
-
-======  ====  ===================  ===================  ======
-Corner  Band  Former ring          This ring            Change
-======  ====  ===================  ===================  ======
-tt      3     0.407 V, 951 MHz/V   0.416 V, 946 MHz/V   -0.5%
-ss      0     0.363 V, 942 MHz/V   0.361 V, 952 MHz/V   +1.0%
-ff      6     0.390 V, 1103 MHz/V  0.386 V, 1103 MHz/V  0.0%
-======  ====  ===================  ===================  ======
-
-These Kv values differ from the Kf of the gains runs above by up to 4%,
-because the ring of those runs sees an ideal vmid and no equalizer. The
-loop figures hardly depend on that difference.
+The coarse node is ``vcoarse`` inside ``clockgen_osc``, that is
+``xosc.vcoarse`` (``xcg.xosc.vcoarse`` in the loop bench's whole deck). With
+``preset`` high the cell holds it at vmid, so a tuning run that starts from
+an operating point needs no clamp. A run that starts with ``uic`` must set
+it at vmid with ``.ic``, because from 0 V the hold takes 0.6 to 0.8 us.
+Once ``preset`` is low, the node moves at gm / Ccoarse times the offset of
+``vctrl`` from its rest, 0.3 mV per us for 20 mV at tt, so within any
+transient of the loop it stays at its start value. In the product's lock
+``vctrl`` sits at vmid + rest and ``vcoarse`` at the level that the gains
+runs give, not at ``vctrl``. The ring subcircuit has ``vcoarse`` as a port
+after ``vctrl``, and a bench that instantiates the ring alone ties it to
+vmid.
 
 Open points
 -----------
 
-* ``eq_en`` also switches the equalizer. If the register keeps the
-  equalizer off, ``vcoarse`` stays at vmid and a band holds only as far as
-  the fast path reaches, as before.
-* The coarse pair replaces the fixed tail's noise with its own. It runs
-  nearer its threshold than ``Nfixed`` did, so its current noise per unit
-  current is higher, and the jitter model must take it from the pair's
-  ``.noise`` figures. The 4 MOhm resistor's noise on ``vcoarse`` lies mostly
-  below 10 kHz, where the loop removes it.
+* The margins hold for the targets of N = 6, 7 and 8. A target midway
+  between two band centres at C would leave -0.45% at ff (band 7 at B
+  reaches 897.5 MHz against 901.6 MHz), +1.3% at tt and +3.8% at ss, so the
+  design has little to spare beyond its three targets. The tops at B are
+  limited by the stage, not by the slow path. Holding ``vcoarse`` a few
+  tens of mV below vmid during the search would move every search to a
+  slower point of its band and add room at the top, at the cost of room
+  at the bottom, where there is over 23% to spare. It is not built,
+  because every bench that counts bands at vmid would have to follow.
+* The transconductor's offset under mismatch was not run. With 10 mV on
+  each of its eight devices, its rest is expected to spread by some tens of
+  mV, which moves where ``vctrl`` rests in its window but not the rooms.
+* The coarse pair's current noise, which replaced the fixed tail's, and the
+  slow path's noise above must enter the jitter model from ``.noise``.
