@@ -105,3 +105,8 @@ code (Kv per unit frequency about 1.7 times higher, so more pump and filter
 noise at the ring), a regulated ring supply (a new block with its own noise
 and dropout) and a supply-independent bias for Nfixed and vmid (not enough
 on its own).
+
+The low-pass covered a search at 0.70 V and 25 C only. A search at
+0.735 V and -40 C held at 0.665 V and 125 C still failed at ss and ff, and
+the low-pass was replaced by an integrator (failure note "Ring: a band
+searched cold does not hold hot").
