@@ -220,17 +220,19 @@ its target.
 Results
 -------
 
-``python3 -m clockgen.bandhold --corner CORNER --workers 1`` on commit
-59e577d, one ngspice process at a time (schematic). The margin at every
-corner comes from a search at C held at B, at the top of the window.
+``signoff sim signoff/clockgen.toml band_hold --corner CORNER`` on commit
+2ca5b1d, the three corners started together on a pool of two slots
+(``CLOCKGEN_SLOTS=2``), schematic. Every row was met. The margin at every
+corner comes from a search at C held at B, at the top of the window. The
+same figures came out of runs one corner at a time on commit 59e577d.
 
-======  ===================  ===================  ===================  ====  ==========  =====
-Corner  Bands at A, N 6 7 8  Bands at B, N 6 7 8  Bands at C, N 6 7 8  Band  margin_pct  CPU s
-======  ===================  ===================  ===================  ====  ==========  =====
-tt      4, 3 (or 4), 3       4, 3, 2 (or 3)       5, 4, 3              5     9.68        110
-ss      2, 1, 0              2, 1, 0              3 (or 2), 2, 1       3     4.51        129
-ff      7, 6, 5              7, 6, 5              7, 7, 6              7     2.57        78
-======  ===================  ===================  ===================  ====  ==========  =====
+======  ===================  ===================  ===================  ====  ==========  =====  ======
+Corner  Bands at A, N 6 7 8  Bands at B, N 6 7 8  Bands at C, N 6 7 8  Band  margin_pct  CPU s  Wall s
+======  ===================  ===================  ===================  ====  ==========  =====  ======
+tt      4, 3 (or 4), 3       4, 3, 2 (or 3)       5, 4, 3              5     9.68        110    157
+ss      2, 1, 0              2, 1, 0              3 (or 2), 2, 1       3     4.51        126    163
+ff      7, 6, 5              7, 6, 5              7, 7, 6              7     2.57        77     129
+======  ===================  ===================  ===================  ====  ==========  =====  ======
 
 For example, at ff the search at C finds band 7 at 821.5 MHz for N = 7,
 3.9 counts slow against band 6 at 981.6 MHz, 7.8 counts fast. At B the
@@ -245,7 +247,7 @@ CPU a corner) gave 3.24% at tt,
 
 The former bench counted centres at A only, measured the worst target
 midway to a neighbour's centre, and took 117 to 153 s of CPU a corner with
-two runs side by side. This one takes 78 to 129 s.
+two runs side by side. This one takes 77 to 126 s.
 
 Nodes for other benches
 -----------------------
