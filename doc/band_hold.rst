@@ -47,13 +47,13 @@ The cell is an integrator. A transconductor compares ``vctrl`` with vmid
 and charges ``Ccoarse`` (16 pF x cscale) with its current. Once the
 loop runs, ``vcoarse`` keeps moving until ``vctrl`` is back near vmid, so
 the slow path takes up every drift of the ring and the fast path keeps its
-whole window for the loop. The transconductor is an nmos pair with a pmos mirror load, in weak
-inversion on a 16 MOhm tail at some 7 nA a side, and every device is two
-gates in series for output resistance. Its output swings to within 12 mV
+whole window for the loop. The transconductor is an nmos pair with a
+pmos mirror load, in weak inversion on a 16 MOhm tail at some 7 nA a side,
+and every device is two gates in series for output resistance. Its output swings to within 12 mV
 of the supply, and to 0.05 V (at -40 C) to 0.17 V (at 125 C) of ground.
 At the top of the window the ring is then limited by its pull-ups and
 pull-downs rather than by the tail, and the top of a band at 0.665 V and
-125 C lies 5% to 6% above what the former low-pass reached with
+125 C lies about 6% above what the former low-pass reached with
 ``vcoarse`` at ``vctrl``.
 
 While ``preset`` is high, an 8-fin nmos holds ``vcoarse`` at vmid. The
@@ -275,7 +275,7 @@ Open points
   limited by the stage, not by the slow path. Holding ``vcoarse`` a few
   tens of mV below vmid during the search would move every search to a
   slower point of its band and add room at the top, at the cost of room
-  at the bottom, where there is over 23% to spare. It is not built,
+  at the bottom, where every corner has over 33% to spare. It is not built,
   because every bench that counts bands at vmid would have to follow.
 * The transconductor's offset under mismatch was not run. With 10 mV on
   each of its eight devices, its rest is expected to spread by some tens of
