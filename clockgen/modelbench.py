@@ -20,7 +20,7 @@ from clockgen import deck as corner_deck
 from clockgen import model, sim, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ["pfd", "cp", "cp_amp", "bias", "lpf", "ring_stage", "edge_det", "pulse_comb", "outbuf"]
+CELLS = ["pfd", "cp", "cp_amp", "bias", "lpf", "coarse_tune", "ring_stage", "edge_det", "pulse_comb", "outbuf"]
 LEVELS = ["ring", "mult", "clockgen"]
 DIVIDES = (6, 7, 8)
 FREF = model.FREF
@@ -32,10 +32,17 @@ TUNE_START = 3
 TUNE_SETTLE = 2
 TUNE_MEASURE = 4
 TUNE_STEP = 2e-12
-TUNE_OFFSET = 0.03
+TUNE_MARGIN = 0.01
+TUNE_SPAN = 0.03
+COARSE_STEP = 0.02
+
+# preset and slow path
+SWEEP_STEP = 0.01
+SLOW_START = 10
+SLOW_STOP = 1e6
 
 # ISF run
-KICKS = 20
+KICKS = 14
 KICK_GAP = 2
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
@@ -109,6 +116,11 @@ def simulate(corner, name, text):
     return folder, cpu
 
 
+def set_workers(count):
+    global WORKERS
+    WORKERS = count
+
+
 def run_all(corner, jobs):
     """Run (name, text) jobs side by side, at most WORKERS at once."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -132,18 +144,19 @@ def options(shunt=1e12, iterations=1000):
 
 # ring with its loads
 
-def ring_body(corner, band, vctrl_wave):
+def ring_body(corner, band, vctrl_wave, vcoarse_wave=None):
     """Ring, multiplier and spine load, with a divider's input copy on every phase.
 
     The equalizer is left out and veq[4:0] sit at vdd/2, where the equalizer
     holds them during the band search. The divider itself is replaced by its
     dummy on ph0, since the dummy matches its clock charge within 0.2%.
+    vcoarse sits at vdd/2, as during the search, unless a wave is given.
     """
     vdd = corner.vdd
     phases = " ".join(f"ph{k}" for k in range(10))
     lines = [f"vdd vdd 0 {vdd}", f"vc vctrl 0 {vctrl_wave}"]
     lines += [f"veq{k} veq{k} 0 {vdd / 2}" for k in range(5)]
-    lines += [f"vcoarse vcoarse 0 {vdd / 2}"]
+    lines += [f"vcoarse vcoarse 0 {vdd / 2 if vcoarse_wave is None else vcoarse_wave}"]
     lines += [f"vth{k} th{k} 0 {vdd if k <= band else 0}" for k in range(1, 8)]
     lines += [f"xring {phases} vctrl vcoarse veq0 veq1 veq2 veq3 veq4 th1 th2 th3 th4 th5 th6 th7 vdd 0 ring",
               f"xmult {phases} pulse0 pulse1 pulse2 pulse3 pulse4 clkout vdd 0 mult",
@@ -162,18 +175,20 @@ def rising_edges(data, node, level):
 
 
 def tuning_deck(corner, band, points, period):
-    """One transient that holds vctrl at each point for a settle and a measuring span."""
+    """One transient that holds (vctrl, vcoarse) at each point for a settle and a measuring span."""
     settles = [TUNE_START] + [TUNE_SETTLE] * (len(points) - 1)
     bounds = [0.0]
     for settle in settles:
         bounds.append(bounds[-1] + (settle + TUNE_MEASURE) * period)
-    wave = [(0.0, points[0])]
-    for k, v in enumerate(points[1:], start=1):
-        wave += [(bounds[k], points[k - 1]), (bounds[k] + 50e-12, v)]
+    waves = []
+    for side in (0, 1):
+        wave = [(0.0, points[0][side])]
+        for k, point in enumerate(points[1:], start=1):
+            wave += [(bounds[k], points[k - 1][side]), (bounds[k] + 50e-12, point[side])]
+        waves.append("pwl(" + " ".join(f"{t:.9g} {v:.6f}" for t, v in wave) + ")")
     windows = [(begin + settle * period, end) for begin, end, settle in zip(bounds[:-1], bounds[1:], settles)]
     stop = bounds[-1]
-    pwl = " ".join(f"{t:.9g} {v:.6f}" for t, v in wave)
-    body = ring_body(corner, band, f"pwl({pwl})") + (
+    body = ring_body(corner, band, *waves) + (
         ".control\n" + options() +
         "save v(ph0)\n"
         f"tran 1p {stop:.12g} 0 {TUNE_STEP:.3g}\n"
@@ -189,17 +204,18 @@ def tuning_result(corner, folder, points, windows, stop):
         raise SimulationError(f"{folder.name}: stopped at {t[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     edges = rising_edges(data, "v(ph0)", corner.vdd / 2)
     frequencies = []
-    for v, (begin, end) in zip(points, windows):
+    for (v, c), (begin, end) in zip(points, windows):
         inside = edges[(edges > begin) & (edges < end)]
         if len(inside) < TUNE_MEASURE - 1:
-            raise SimulationError(f"{folder.name}: {len(inside)} ring edges at vctrl {v:.3f} V")
+            raise SimulationError(f"{folder.name}: {len(inside)} ring edges at vctrl {v:.3f} V, "
+                                  f"vcoarse {c:.3f} V")
         frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
     return frequencies
 
 
 # ISF run
 
-def isf_deck(corner, band, vlock, period, kicked=True):
+def isf_deck(corner, band, vlock, period, kicked=True, vcoarse=None):
     """The ring at lock with small charge kicks into ph0, each later in the cycle than the last.
 
     The same deck without kicks gives the reference edges, which also takes
@@ -214,7 +230,8 @@ def isf_deck(corner, band, vlock, period, kicked=True):
         points += [(at - KICK_WIDTH / 2, 0.0), (at, peak), (at + KICK_WIDTH / 2, 0.0)]
     pwl = " ".join(f"{t:.9g} {i:.6g}" for t, i in points)
     phases = " ".join(f"v(ph{k})" for k in range(10))
-    body = ring_body(corner, band, f"{vlock:.6f}") + f"ikick 0 ph0 pwl({pwl})\n" + (
+    coarse = None if vcoarse is None else f"{vcoarse:.6f}"
+    body = ring_body(corner, band, f"{vlock:.6f}", coarse) + f"ikick 0 ph0 pwl({pwl})\n" + (
         ".control\n" + options() +
         f"save {phases}\n"
         f"tran 1p {stop:.12g} 0 {ISF_STEP:.3g}\n"
@@ -275,13 +292,13 @@ def bias_points(corner, data, period, start):
     return points
 
 
-def ring_noise_deck(corner, band, vlock, points):
+def ring_noise_deck(corner, band, vlock, points, vcoarse):
     """.noise of the current into ph0 with every phase held at each bias point."""
     vdd = corner.vdd
     phases = " ".join(f"ph{k}" for k in range(10))
     lines = [f"vdd vdd 0 {vdd}", f"vc vctrl 0 {vlock:.6f}"]
     lines += [f"veq{k} veq{k} 0 {vdd / 2}" for k in range(5)]
-    lines += [f"vcoarse vcoarse 0 {vdd / 2}"]
+    lines += [f"vcoarse vcoarse 0 {vcoarse:.6f}"]
     lines += [f"vth{k} th{k} 0 {vdd if k <= band else 0}" for k in range(1, 8)]
     lines += [f"xring {phases} vctrl vcoarse veq0 veq1 veq2 veq3 veq4 th1 th2 th3 th4 th5 th6 th7 vdd 0 ring"]
     lines += [f"vp{k} ph{k} 0 dc {points[0][k]:.6f} ac 0" for k in range(10)]
@@ -490,45 +507,276 @@ def equalizer_noise(corner, f0):
     return {"veq_v2": veq_v2}, EQ_SENSITIVITY * f0 * f0
 
 
+# preset path and slow path
+
+def preset_deck(corner):
+    """DC sweeps of the preset switches and of vmid, and the slow path's AC response.
+
+    vmid is held at vdd/2 while vctrl, through the filter, and vcoarse, at
+    the coarse hold, are swept over the window and past it, so each switch
+    current is read against vdd/2. The slow path's input is tied to its
+    output there, so its own path carries no current. The bias block alone
+    takes a current into vmid for its source resistance. With preset low,
+    an AC source on the slow path's input gives its transfer and the load
+    it puts on vctrl, and an AC current into its output the node's
+    capacitance.
+    """
+    vdd = corner.vdd
+    body = (f"vdd vdd 0 {vdd}\nvpreset preset 0 {vdd}\nvref vref 0 {vdd / 2}\n"
+            f"vsweep drive 0 {vdd / 2}\n"
+            "vm_lpf drive vctrl 0\nvm_hold drive vcoarse 0\nvm_in drive hold_in 0\n"
+            "xlpf vctrl vref preset vdd 0 lpf\n"
+            "xhold hold_in vref preset vcoarse vdd 0 coarse_tune\n"
+            "xbias ibcp ibamp vmid vdd 0 bias\nimid 0 vmid dc 0\n"
+            "rload_cp ibcp vdd 10k\nrload_amp ibamp vdd 10k\n"
+            f"vslow slow_in 0 dc {vdd / 2} ac 1\nvslow_preset slow_preset 0 0\n"
+            "xslow slow_in vref slow_preset slow_out vdd 0 coarse_tune\n"
+            "islow 0 slow_out dc 0 ac 0\n")
+    low, high = model.WINDOW_MARGIN - 2 * SWEEP_STEP, vdd - model.WINDOW_MARGIN + 2 * SWEEP_STEP
+    control = [".control", options(1e12, 3000).strip(),
+               f"dc vsweep {low:.4f} {high:.4f} {SWEEP_STEP:g}",
+               "wrdata switches.txt i(vm_lpf) i(vm_hold) v(xlpf.n1)",
+               "dc imid -20u 20u 5u",
+               "wrdata vmid.txt v(vmid)",
+               f"ac dec 10 {SLOW_START:g} {SLOW_STOP:g}",
+               "let transfer_re = real(v(slow_out) / v(slow_in))",
+               "let transfer_im = imag(v(slow_out) / v(slow_in))",
+               "let load_re = real(-i(vslow) / v(slow_in))",
+               "let load_im = imag(-i(vslow) / v(slow_in))",
+               "wrdata transfer.txt transfer_re transfer_im load_re load_im",
+               "alter vslow acmag = 0", "alter islow acmag = 1",
+               f"ac dec 10 {SLOW_START:g} {SLOW_STOP:g}",
+               "let node_re = real(1 / v(slow_out))",
+               "let node_im = imag(1 / v(slow_out))",
+               "wrdata node.txt node_re node_im",
+               ".endc"]
+    return corner.deck("preset switches, vmid and the slow path", body + "\n".join(control) + "\n")
+
+
+def read_columns(path, scale, names):
+    """Columns of a wrdata table whose first column is the sweep's scale."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: not written")
+    lines = path.read_text().splitlines()
+    header = lines[0].split() if lines else []
+    if header != [scale] + names:
+        raise SimulationError(f"{path}: header {' '.join(header)!r}, not {' '.join([scale] + names)!r}")
+    try:
+        table = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise SimulationError(f"{path}: a line is not numeric") from None
+    if table.ndim != 2 or table.shape[0] < 3 or table.shape[1] != len(names) + 1:
+        raise SimulationError(f"{path}: too few rows or a short row")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: a value is not finite")
+    return table
+
+
+def switch_tables(corner, folder):
+    """Current from vctrl, n1 and vcoarse into vmid through each preset switch, against the node voltage.
+
+    The vctrl and n1 switches are the same device with 2 and 8 fins, so the
+    n1 switch carries four times the vctrl switch's current at the same
+    voltages. The filter's current into vctrl is the vctrl switch's plus
+    R1's, which n1's switch carries on.
+    """
+    table = read_columns(folder / "switches.txt", "v-sweep", ["i(vm_lpf)", "i(vm_hold)", "v(xlpf.n1)"])
+    v, into_vctrl, into_hold, n1 = table.T
+    r1 = 12e3 * corner.rscale
+    vctrl_switch = into_vctrl - (v - n1) / r1
+    centre = corner.vdd / 2
+    tables = {"v": v, "n1_switch_a": 4 * vctrl_switch, "vctrl_switch_a": vctrl_switch, "hold_a": into_hold}
+    for key in ("n1_switch_a", "vctrl_switch_a", "hold_a"):
+        tables[key] = tables[key] - np.interp(centre, v, tables[key])
+        rising = np.diff(tables[key])
+        if not np.all(rising > 0):
+            raise SimulationError(f"{folder.name}: the {key[:-2].replace('_', ' ')} current does not rise with "
+                                  "its node voltage")
+
+    # n1's own current checks the fin ratio where n1 is clear of vmid
+    clear = np.abs(n1 - centre) > 5e-3
+    own = (v - n1)[clear] / r1
+    ratio = own / np.interp(n1[clear], v, tables["n1_switch_a"])
+    if not np.all(np.abs(ratio - 1) < 0.15):
+        raise SimulationError(f"{folder.name}: n1's switch carries {ratio.min():.2f} to {ratio.max():.2f} times "
+                              "four times the vctrl switch's current")
+    return {key: value.tolist() for key, value in tables.items()}, float(ratio.min()), float(ratio.max())
+
+
+def vmid_source(folder):
+    table = read_columns(folder / "vmid.txt", "i-sweep", ["v(vmid)"])
+    current, vmid = table.T
+    slope, _ = np.polyfit(current, vmid, 1)
+    # the current source pushes into vmid, so vmid rises with it
+    if not slope > 0:
+        raise SimulationError(f"{folder.name}: vmid falls as current is pushed into it")
+    return float(slope)
+
+
+def slow_path(folder):
+    """The slow path as g / (s + p) from vctrl to vcoarse, its load on vctrl and its node's capacitance."""
+    table = read_columns(folder / "transfer.txt", "frequency", ["transfer_re", "transfer_im", "load_re", "load_im"])
+    f = table[:, 0]
+    omega = 2 * np.pi * f
+    transfer = table[:, 1] + 1j * table[:, 2]
+    load = table[:, 3] + 1j * table[:, 4]
+    inverse = 1 / transfer
+    gain = float(np.sum(omega ** 2) / np.sum(omega * inverse.imag))
+    pole = float(gain * np.mean(inverse.real))
+    fitted = gain / (1j * omega + pole)
+    if not gain > 0 or np.max(np.abs(fitted - transfer) / np.abs(transfer)) > 0.02:
+        raise SimulationError(f"{folder.name}: the slow path is not a first-order low-pass or integrator")
+
+    node = read_columns(folder / "node.txt", "frequency", ["node_re", "node_im"])
+    capacitance = float(np.median(node[:, 2] / (2 * np.pi * node[:, 0])))
+    if not capacitance > 0:
+        raise SimulationError(f"{folder.name}: the coarse node shows no capacitance")
+
+    if np.max(np.abs(load)) < 1e-13:
+        path = model.integrating_path(gain / (2 * np.pi), capacitance, max(pole, 0.0) / (2 * np.pi))
+    else:
+        resistance = (1 - transfer) / load
+        r = float(np.median(resistance.real))
+        if np.max(np.abs(resistance / r - 1)) > 0.02:
+            raise SimulationError(f"{folder.name}: the slow path's load on vctrl is not its series resistor")
+        path = {"form": "lowpass" if abs(pole / gain - 1) < 0.02 else "leaky",
+                "gain_hz": gain / (2 * np.pi), "pole_hz": pole / (2 * np.pi), "load_ohm": r, "c_f": capacitance}
+    return path
+
+
 # bench
 
+def quadratic(points):
+    """Coefficients of the parabola through three or more (vctrl, frequency) points."""
+    v, f = np.array(points).T
+    return np.polyfit(v, f, 2)
+
+
+def root_near(coefficients, target, near, span):
+    """The vctrl within span of near where the parabola meets the target."""
+    shifted = np.array(coefficients, dtype=float)
+    shifted[-1] -= target
+    roots = [r.real for r in np.roots(shifted) if abs(r.imag) < 1e-12 and abs(r.real - near) <= span]
+    if not roots:
+        raise SimulationError(f"the tuning curve does not reach {target / 1e6:.2f} MHz within "
+                              f"{span * 1e3:.0f} mV of {near:.4f} V")
+    return min(roots, key=lambda r: abs(r - near))
+
+
 def planned_points(params, bands_for):
-    """Two vctrl points for every target, around its estimated lock point."""
-    vdd = params["vdd"]
+    """Tuning points of every band the targets use, their owners and coarse points.
+
+    Each target gets three points with vcoarse at vmid, from TUNE_MARGIN
+    below to TUNE_MARGIN above both lock points that the band's line
+    predicts. Each band gets one more point with vcoarse moved as well, at
+    the settled vctrl of its target furthest from vmid, for the coarse gain.
+    Returns the points, {n: (band, indexes of its three points)} and
+    {band: index of the coarse point}.
+    """
+    centre = params["vdd"] / 2
     low, high = params["window_v"]
-    plans = {}
-    for n, band in bands_for.items():
-        estimate = vdd / 2 + (n * FREF - params["band_f_mid_hz"][band]) / params["band_kv_hz_per_v"][band]
-        estimate = min(max(estimate, low + TUNE_OFFSET), high - TUNE_OFFSET)
-        plans.setdefault(band, []).extend([estimate - TUNE_OFFSET, estimate + TUNE_OFFSET])
-    return {band: sorted(points) for band, points in plans.items()}
+    plans, owners, furthest = {}, {}, {}
+    for n, band in sorted(bands_for.items()):
+        handover = model.lock_point(params, n, "handover", band)["vctrl_v"]
+        settled, coarse = model.settled_voltages(params, n, band)
+        first = max(min(handover, settled) - TUNE_MARGIN, low)
+        last = min(max(handover, settled) + TUNE_MARGIN, high)
+        if last - first < TUNE_SPAN:
+            middle = min(max((first + last) / 2, low + TUNE_SPAN / 2), high - TUNE_SPAN / 2)
+            first, last = middle - TUNE_SPAN / 2, middle + TUNE_SPAN / 2
+        points = plans.setdefault(band, [])
+        owners[n] = (band, list(range(len(points), len(points) + 3)))
+        points += [(first, centre), ((first + last) / 2, centre), (last, centre)]
+        settled = min(max(settled, first), last)
+        if band not in furthest or abs(coarse - centre) > abs(furthest[band][1] - centre):
+            furthest[band] = (settled, coarse)
+    coarse_points = {}
+    for band, (settled, coarse) in furthest.items():
+        if abs(coarse - centre) < COARSE_STEP:
+            coarse = centre + COARSE_STEP if coarse >= centre else centre - COARSE_STEP
+        coarse_points[band] = len(plans[band])
+        plans[band].append((settled, coarse))
+    return plans, owners, coarse_points
 
 
-def local_line(curve, target):
-    """Frequency and slope of the measured pair that brackets the target, or else the nearest pair."""
-    pairs = list(zip(curve[:-1], curve[1:]))
-    for (v0, f0), (v1, f1) in pairs:
-        if min(f0, f1) <= target <= max(f0, f1):
-            return v0, f0, (f1 - f0) / (v1 - v0)
-    (v0, f0), (v1, f1) = min(pairs, key=lambda pair: abs((pair[0][1] + pair[1][1]) / 2 - target))
-    return v0, f0, (f1 - f0) / (v1 - v0)
+def lock_analysis(params, measured, owners, coarse_points):
+    """Both lock points of every target from its band's tuning points.
+
+    The three vmid points of a target give a parabola, which meets N x Fref
+    at the hand-over point, and the band's coarse point gives Kc against
+    that parabola. The settled point is where the parabola plus Kc times
+    vcoarse - vmid meets N x Fref, with vcoarse where the slow path rests.
+    Kf there is read on the vmid parabola, so it carries the ring's gain at
+    a tail current Kc (vcoarse - vmid) / Kf lower than in lock.
+    """
+    centre = params["vdd"] / 2
+    path = params["slow_path"]
+    fits = {n: quadratic([measured[band][k][::2] for k in indexes]) for n, (band, indexes) in owners.items()}
+    kc_of = {}
+    for band, index in coarse_points:
+        v, coarse, f = measured[band][index]
+        # against the parabola of the target whose points span this vctrl
+        spans = {n: [measured[band][k][0] for k in indexes] for n, (b, indexes) in owners.items() if b == band}
+        inside = [n for n, volts in spans.items() if min(volts) - 1e-9 <= v <= max(volts) + 1e-9]
+        if not inside:
+            continue
+        kc = (f - np.polyval(fits[inside[0]], v)) / (coarse - centre)
+        if not kc > 0:
+            raise SimulationError(f"band {band}: the coarse gain is {kc / 1e6:.1f} MHz/V, not positive")
+        kc_of.setdefault(band, kc)
+    lacking = sorted({band for band, _ in owners.values()} - set(kc_of))
+    if lacking:
+        raise SimulationError(f"bands {lacking}: no coarse point inside a target's tuning points")
+
+    locks = {}
+    for n, (band, indexes) in owners.items():
+        target = n * FREF
+        fit = fits[n]
+        volts = [measured[band][k][0] for k in indexes]
+        span = max(volts) - min(volts)
+        near = sum(volts) / len(volts)
+        handover = root_near(fit, target, near, span)
+        kc = kc_of[band]
+        if path["pole_hz"] > 0:
+            ratio = path["gain_hz"] / path["pole_hz"]
+            line = np.array(fit, dtype=float)
+            line[1] += kc * ratio
+            line[2] -= kc * ratio * centre
+            settled = root_near(line, target, near, span)
+            coarse = centre + ratio * (settled - centre)
+        else:
+            settled = centre
+            coarse = centre + (target - np.polyval(fit, centre)) / kc
+        derivative = np.polyder(fit)
+        locks[n] = {
+            "handover": {"band": band, "vctrl_v": float(handover), "vcoarse_v": centre,
+                         "kf_hz_per_v": float(np.polyval(derivative, handover)), "kc_hz_per_v": float(kc)},
+            "settled": {"band": band, "vctrl_v": float(settled), "vcoarse_v": float(coarse),
+                        "kf_hz_per_v": float(np.polyval(derivative, settled)), "kc_hz_per_v": float(kc)},
+        }
+    return locks, kc_of
 
 
-def fill_bands(params, measured):
-    """Measured bands from their pair nearest mid-window, the others stepped 19% from the nearest one."""
+def fill_bands(params, measured, kc_of=None):
+    """Measured bands from their vmid pair nearest mid-window, the others stepped 19% from the nearest one."""
     vdd = params["vdd"]
+    centre = vdd / 2
     for band, curve in measured.items():
-        pair = min(zip(curve[:-1], curve[1:]), key=lambda pair: abs(pair[0][0] + pair[1][0] - vdd))
+        at_mid = sorted((v, f) for v, c, f in curve if abs(c - centre) < 1e-9)
+        pair = min(zip(at_mid[:-1], at_mid[1:]), key=lambda pair: abs(pair[0][0] + pair[1][0] - vdd))
         (v0, f0), (v1, f1) = pair
         kv = (f1 - f0) / (v1 - v0)
-        params["band_f_mid_hz"][band] = f0 + kv * (vdd / 2 - v0)
+        params["band_f_mid_hz"][band] = f0 + kv * (centre - v0)
         params["band_kv_hz_per_v"][band] = kv
+        if kc_of and band in kc_of:
+            params["band_kc_hz_per_v"][band] = kc_of[band]
     for band in range(model.BANDS):
         if band not in measured:
             nearest = min(measured, key=lambda b: abs(b - band))
             ratio = model.BAND_STEP ** (nearest - band)
-            params["band_f_mid_hz"][band] = params["band_f_mid_hz"][nearest] * ratio
-            params["band_kv_hz_per_v"][band] = params["band_kv_hz_per_v"][nearest] * ratio
+            for key in ("band_f_mid_hz", "band_kv_hz_per_v", "band_kc_hz_per_v"):
+                params[key][band] = params[key][nearest] * ratio
     params["measured_bands"] = sorted(measured)
     return params
 
@@ -540,49 +788,81 @@ def measure(corner, notes):
                    "window_v": [model.WINDOW_MARGIN, corner.vdd - model.WINDOW_MARGIN],
                    "r_ohm": 12e3 * corner.rscale, "c1_f": 40e-12 * corner.cscale,
                    "c2_f": 1.5e-12 * corner.cscale})
+    centre = corner.vdd / 2
     cpu = 0.0
 
-    # tuning runs, again for any band that the measured ones point to
+    # preset switches, vmid and the slow path
+    folder, seconds = simulate(corner, "preset", preset_deck(corner))
+    cpu += seconds
+    tables, low_ratio, high_ratio = switch_tables(corner, folder)
+    params["preset"] = {**tables, "vmid_ohm": vmid_source(folder), "vmid_f": 2e-12 * corner.cscale}
+    params["slow_path"] = slow_path(folder)
+    path = params["slow_path"]
+    notes.append(f"run preset: vmid source {params['preset']['vmid_ohm'] / 1e3:.2f} kOhm, switches at vmid "
+                 + ", ".join(f"{name} {1 / model.Table(tables['v'], tables[key])(centre)[1] / 1e3:.2f} kOhm"
+                             for name, key in (("n1", "n1_switch_a"), ("vctrl", "vctrl_switch_a"),
+                                               ("hold", "hold_a")))
+                 + f", n1's own current {low_ratio:.3f} to {high_ratio:.3f} of four vctrl switches; slow path "
+                 f"{path['form']}, g {path['gain_hz']:.4g} Hz, p {path['pole_hz']:.4g} Hz, load "
+                 + (f"{path['load_ohm'] / 1e6:.3f} MOhm" if path["load_ohm"] else "none")
+                 + f", node {path['c_f'] * 1e12:.2f} pF, {seconds:.1f} s CPU")
+
+    # tuning runs, again for any target whose band the measured ones move
     measured = {}
-    for _ in range(4):
+    owners, coarse_points = {}, []
+    for round_ in range(4):
         wanted = {n: model.band_for(params, n) for n in DIVIDES}
-        missing = {n: b for n, b in wanted.items() if b not in measured}
+        missing = {n: b for n, b in wanted.items() if owners.get(n, (None,))[0] != b}
         if not missing:
             break
-        plans = planned_points(params, missing)
+        if round_ == 3:
+            raise SimulationError("the band choice did not settle after three rounds of tuning runs")
+        plans, new_owners, new_coarse = planned_points(params, missing)
         jobs, shapes = [], {}
         for band, points in plans.items():
             period = 1 / params["band_f_mid_hz"][band]
             text, windows, stop = tuning_deck(corner, band, points, period)
-            jobs.append((f"tune_b{band}", text))
-            shapes[band] = (points, windows, stop)
+            name = f"tune_b{band}" + (f"_{round_}" if round_ else "")
+            jobs.append((name, text))
+            shapes[name] = (band, points, windows, stop)
         for name, (folder, seconds) in run_all(corner, jobs).items():
-            band = int(name.split("_b")[1])
-            points, windows, stop = shapes[band]
+            band, points, windows, stop = shapes[name]
             frequencies = tuning_result(corner, folder, points, windows, stop)
-            measured[band] = sorted(measured.get(band, []) + list(zip(points, frequencies)))
+            offset = len(measured.setdefault(band, []))
+            measured[band] += [(v, c, f) for (v, c), f in zip(points, frequencies)]
+            for n, (owner, indexes) in new_owners.items():
+                if owner == band:
+                    owners[n] = (band, [offset + k for k in indexes])
+            coarse_points.append((band, offset + new_coarse[band]))
             cpu += seconds
             notes.append(f"run {name}: band {band}, " + ", ".join(
-                f"{v:.4f} V {f / 1e6:.2f} MHz" for v, f in measured[band]) + f", {seconds:.0f} s CPU")
+                f"{v:.4f} V / {c:.4f} V {f / 1e6:.2f} MHz" for v, c, f in measured[band][offset:])
+                + f" (vctrl / vcoarse), {seconds:.0f} s CPU")
         fill_bands(params, measured)
-    else:
-        raise SimulationError("the band choice did not settle after three rounds of tuning runs")
 
-    bands = {n: model.band_for(params, n) for n in DIVIDES}
-    locks, slopes = {}, {}
-    for n, band in bands.items():
-        v0, f0, kv = local_line(measured[band], n * FREF)
-        locks[n] = v0 + (n * FREF - f0) / kv
-        slopes[n] = kv
-        if not params["window_v"][0] <= locks[n] <= params["window_v"][1]:
-            raise SimulationError(f"divide by {n}: band {band} locks at {locks[n]:.3f} V, outside the window")
-        notes.append(f"divide by {n}: band {band}, Kv {kv / 1e6:.1f} MHz/V, lock at vctrl {locks[n]:.4f} V")
+    bands = {n: owners[n][0] for n in DIVIDES}
+    locks, kc_of = lock_analysis(params, measured, owners, coarse_points)
+    fill_bands(params, measured, kc_of)
+    low, high = params["window_v"]
+    for n in DIVIDES:
+        for which, point in locks[n].items():
+            if not low <= point["vctrl_v"] <= high:
+                raise SimulationError(f"divide by {n}: band {bands[n]} locks at {point['vctrl_v']:.3f} V at the "
+                                      f"{which} point, outside the window")
+        handover, settled = locks[n]["handover"], locks[n]["settled"]
+        notes.append(f"divide by {n}: band {bands[n]}, hand-over at vctrl {handover['vctrl_v']:.4f} V with Kf "
+                     f"{handover['kf_hz_per_v'] / 1e6:.1f} MHz/V, settled at vctrl {settled['vctrl_v']:.4f} V "
+                     f"and vcoarse {settled['vcoarse_v']:.4f} V with Kf {settled['kf_hz_per_v'] / 1e6:.1f} MHz/V, "
+                     f"Kc {settled['kc_hz_per_v'] / 1e6:.1f} MHz/V (Kc/Kf "
+                     f"{settled['kc_hz_per_v'] / settled['kf_hz_per_v']:.2f})")
 
-    # ISF and pump currents
+    # ISF and pump currents at the settled points
     f0 = 8 * FREF
-    isf_text, kicks, isf_stop = isf_deck(corner, bands[8], locks[8], 1 / f0)
-    reference_text, _, _ = isf_deck(corner, bands[8], locks[8], 1 / f0, kicked=False)
-    lock_list = [locks[n] for n in DIVIDES]
+    at8 = locks[8]["settled"]
+    isf_text, kicks, isf_stop = isf_deck(corner, bands[8], at8["vctrl_v"], 1 / f0, vcoarse=at8["vcoarse_v"])
+    reference_text, _, _ = isf_deck(corner, bands[8], at8["vctrl_v"], 1 / f0, kicked=False,
+                                    vcoarse=at8["vcoarse_v"])
+    lock_list = [locks[n]["settled"]["vctrl_v"] for n in DIVIDES]
     codes = [model.PUMP_CODES[bands[n]] for n in DIVIDES]
     pump_text, ref, fb, pump_stop = pump_deck(corner, lock_list, codes)
     done = run_all(corner, [("isf", isf_text), ("isf_reference", reference_text), ("pump", pump_text)])
@@ -597,11 +877,16 @@ def measure(corner, notes):
         notes.append(f"run pump: divide by {n}, code {model.PUMP_CODES[bands[n]]}, at {pump['vlock']:.4f} V, "
                      f"up {pump['icp_up_a'] * 1e6:.2f} uA, "
                      f"down {pump['icp_dn_a'] * 1e6:.2f} uA, reset overlap {pump['overlap_s'] * 1e12:.1f} ps")
+    for n, pump in zip(DIVIDES, pumps):
+        for point in locks[n].values():
+            point["icp_a"] = pump["icp_a"]
 
     # device noise
     points = bias_points(corner, isf_data, period, ISF_SETTLE / f0)
-    done = run_all(corner, [("ring_noise", ring_noise_deck(corner, bands[8], locks[8], points)),
-                            ("front_noise", front_noise_deck(corner, locks[8], model.PUMP_CODES[bands[8]]))])
+    done = run_all(corner, [("ring_noise", ring_noise_deck(corner, bands[8], at8["vctrl_v"], points,
+                                                           at8["vcoarse_v"])),
+                            ("front_noise", front_noise_deck(corner, at8["vctrl_v"],
+                                                             model.PUMP_CODES[bands[8]]))])
     cpu += sum(seconds for _, seconds in done.values())
     fits = []
     for m in range(BIAS_POINTS):
@@ -623,9 +908,9 @@ def measure(corner, notes):
         "equalizer": eq_noise,
     }
     params["isf"] = {"phase": phases.tolist(), "s_per_c": sensitivity.tolist()}
-    params["lock_v"] = {str(n): v for n, v in locks.items()}
-    params["kv_lock_hz_per_v"] = {str(n): kv for n, kv in slopes.items()}
+    params["lock"] = {str(n): point for n, point in locks.items()}
     params["bands_used"] = {str(n): b for n, b in bands.items()}
+    params["tuning"] = {str(band): [list(point) for point in curve] for band, curve in measured.items()}
     notes.append(f"run ring_noise and front_noise: white {fits[0][0]:.3g} to {max(w for w, _ in fits):.3g} A2/Hz "
                  f"at ph0, pump duty {duty * 100:.2f}%, filter {idle[0]:.3g} A2/Hz at {f[0]:.0f} Hz")
     return params, cpu
@@ -635,13 +920,17 @@ def step_params(corner, band, curve, n=8):
     """Model parameters for a step run fitted to a measured tuning curve {vctrl: frequency}.
 
     The pump is measured at the curve's lock point, so the model's step
-    response rests on the same corner's blocks as the run it is compared with.
+    response rests on the same corner's blocks as the run it is compared
+    with. The settling run's behavioural ring has no slow path, and its
+    front has no coarse node on vctrl, so the model leaves both out.
     """
     params = model.parameters(corner.name if corner.name in model.DEFAULTS else "tt")
     params.update({"corner": corner.name, "generator": "clockgen.modelbench", "vdd": corner.vdd,
                    "window_v": [model.WINDOW_MARGIN, corner.vdd - model.WINDOW_MARGIN],
                    "r_ohm": 12e3 * corner.rscale, "c1_f": 40e-12 * corner.cscale,
                    "c2_f": 1.5e-12 * corner.cscale})
+    params["band_kc_hz_per_v"] = [0.0] * model.BANDS
+    params["slow_path"] = dict(params["slow_path"], load_ohm=None)
     v0, f0, kv = local_line(sorted(curve.items()), n * FREF)
     vlock = v0 + (n * FREF - f0) / kv
     params["band_f_mid_hz"][band] = f0 + kv * (corner.vdd / 2 - v0)
@@ -652,20 +941,30 @@ def step_params(corner, band, curve, n=8):
     return params
 
 
+def local_line(curve, target):
+    """Frequency and slope of the measured pair that brackets the target, or else the nearest pair."""
+    pairs = list(zip(curve[:-1], curve[1:]))
+    for (v0, f0), (v1, f1) in pairs:
+        if min(f0, f1) <= target <= max(f0, f1):
+            return v0, f0, (f1 - f0) / (v1 - v0)
+    (v0, f0), (v1, f1) = min(pairs, key=lambda pair: abs((pair[0][1] + pair[1][1]) / 2 - target))
+    return v0, f0, (f1 - f0) / (v1 - v0)
+
+
+LOCK_POINTS = ("handover", "settled")
+
+
 def figures(params):
-    """Bandwidth and peaking over N = 6, 7, 8, jitter at 5 GHz and cold start."""
-    results = {"bandwidth": {}, "peaking": {}, "coldstart": {}}
+    """Bandwidth and peaking over N = 6, 7, 8 at both lock points, jitter at 5 GHz and cold start."""
+    results = {"bandwidth": {}, "peaking": {}, "jitter": {}, "coldstart": {}}
     for n in DIVIDES:
-        band = model.band_for(params, n)
-        at_lock = dict(params, band_kv_hz_per_v=list(params["band_kv_hz_per_v"]))
-        at_lock["icp_a"] = params.get("icp_lock_a", {}).get(str(n), params["icp_a"])
-        at_lock["band_kv_hz_per_v"][band] = params.get("kv_lock_hz_per_v", {}).get(
-            str(n), params["band_kv_hz_per_v"][band])
-        results["bandwidth"][n] = model.bandwidth(at_lock, n, band)
-        results["peaking"][n] = model.peaking(at_lock, n, band)
-        results["coldstart"][n] = model.cold_start(params, n)[0]
-        if n == 8:
-            results["jitter"] = model.jitter(at_lock, 8, band)
+        for which in LOCK_POINTS:
+            local, point = model.at_point(params, n, which)
+            results["bandwidth"][n, which] = model.bandwidth(local, n, point["band"])
+            results["peaking"][n, which] = model.peaking(local, n, point["band"])
+            if n == 8:
+                results["jitter"][which] = model.jitter(local, 8, point["band"])
+        results["coldstart"][n] = model.cold_start(params, n)
     return results
 
 
@@ -698,17 +997,32 @@ def plot(params, path):
     figure_.savefig(path)
 
 
+def handover_run(params, n=8, step=100e-12, cycles=64):
+    """The model's errors after a phase step from the hand-over point and from the settled point."""
+    return {which: model.step_errors(params, step, cycles, n, start=which) for which in LOCK_POINTS}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--write", type=pathlib.Path, help="also write the parameters here")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at once")
     parser.add_argument("--plot", nargs=2, type=pathlib.Path, metavar=("PARAMS", "PNG"),
                         help="plot the phase noise of a parameter file and stop")
+    parser.add_argument("--handover", type=pathlib.Path, metavar="PARAMS",
+                        help="print the model's 100 ps step at N = 8 from both lock points of a parameter file")
     args = parser.parse_args(argv)
     sim.LATE = True
     if args.plot:
         plot(model.load_parameters(args.plot[0]), args.plot[1])
         return 0
+    if args.handover:
+        for which, errors in handover_run(model.load_parameters(args.handover)).items():
+            print(f"{which}: " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps")
+        return 0
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    set_workers(args.jobs)
     if args.corner:
         corner = Corner.standalone(args.corner, ROOT / "build" / "model" / args.corner)
     elif "SIGNOFF_DIR" in os.environ:
@@ -740,16 +1054,22 @@ def main(argv=None):
         args.write.write_text(text + "\n")
 
     for n in DIVIDES:
-        note(f"model, divide by {n}: bandwidth {results['bandwidth'][n] / 1e6:.3f} MHz, peaking "
-             f"{results['peaking'][n]:.3f} dB, cold start {results['coldstart'][n] * 1e6:.3f} us")
-    note("model jitter at 5 GHz by source: " + ", ".join(
-        f"{name} {value * 1e12:.3f} ps" for name, value in results["jitter"].items()))
+        start = results["coldstart"][n]
+        note(f"model, divide by {n}: bandwidth {results['bandwidth'][n, 'handover'] / 1e6:.3f} MHz at the "
+             f"hand-over and {results['bandwidth'][n, 'settled'] / 1e6:.3f} MHz settled, peaking "
+             f"{results['peaking'][n, 'handover']:.3f} and {results['peaking'][n, 'settled']:.3f} dB, cold start "
+             f"{start.time_s * 1e6:.3f} us in band {start.band} ("
+             + ", ".join(f"{state} {count}" for state, count in start.cycles.items()) + " cycles)")
+    for which, result in results["jitter"].items():
+        note(f"model jitter at 5 GHz by source, {which}: " + ", ".join(
+            f"{name} {value * 1e12:.3f} ps" for name, value in result.items()))
     note(f"block runs {cpu:.0f} s CPU, bench {time.time() - began:.0f} s wall")
-    figure("jitter_ps", results["jitter"]["total"] * 1e12)
+    note("each figure is the worse of the hand-over and settled points")
+    figure("jitter_ps", max(result["total"] for result in results["jitter"].values()) * 1e12)
     figure("bw_min_mhz", min(results["bandwidth"].values()) / 1e6)
     figure("bw_max_mhz", max(results["bandwidth"].values()) / 1e6)
     figure("peaking_db", max(results["peaking"].values()))
-    figure("coldstart_us", max(results["coldstart"].values()) * 1e6)
+    figure("coldstart_us", max(start.time_s for start in results["coldstart"].values()) * 1e6)
     return 0
 
 
