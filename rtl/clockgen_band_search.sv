@@ -27,6 +27,10 @@ module clockgen_band_search #(
 
   localparam int TIMER_WIDTH = $clog2(WINDOW);
 
+  // The binary search starts on the top bit, at the middle band, which is
+  // also where the band output resets.
+  localparam logic [2:0] FIRST_BAND = 3'd4;
+
   phase_t                 phase;
   logic                   was_running, binary_stage;
   logic [1:0]             bit_index;
@@ -76,7 +80,7 @@ module clockgen_band_search #(
       measured     <= 8'd0;
       snapshot     <= '0;
       timer        <= '0;
-      band         <= 3'd0;
+      band         <= FIRST_BAND;
       done         <= 1'b0;
       fail         <= 1'b0;
     end else begin
@@ -97,7 +101,7 @@ module clockgen_band_search #(
             best_error   <= '1;
             measured     <= 8'd0;
             timer        <= '0;
-            band         <= 3'd4;
+            band         <= FIRST_BAND;
             fail         <= 1'b0;
           end
         end

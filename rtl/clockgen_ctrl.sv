@@ -26,6 +26,11 @@ module clockgen_ctrl (
 
   localparam int COUNT_WIDTH = 10;
 
+  // The band register resets to the band that the search counts first, and
+  // never to band 0: the fastest band can run the ring well above the
+  // divider's range at ff.
+  localparam logic [2:0] FIRST_BAND = 3'd4;
+
   logic                   ref_rst_n, phase_ok_sync;
   logic [COUNT_WIDTH-1:0] fb_count;
   logic                   enable, eq_allowed, band_override, restart;
@@ -100,7 +105,7 @@ module clockgen_ctrl (
   );
 
   // registers
-  clockgen_regs regs (
+  clockgen_regs #(.RESET_BAND(FIRST_BAND)) regs (
     .clk           (ref_clk),
     .rst_n         (ref_rst_n),
     .addr          (addr),
@@ -126,8 +131,10 @@ module clockgen_ctrl (
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      band <= 3'd0;
-      th   <= 7'd0;
+      band <= FIRST_BAND;
+      for (int k = 1; k <= 7; k++) begin
+        th[k] <= FIRST_BAND >= 3'(k);
+      end
     end else begin
       band <= band_next;
       for (int k = 1; k <= 7; k++) begin

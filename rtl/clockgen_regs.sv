@@ -1,5 +1,7 @@
 // Register block on the ref clock
-module clockgen_regs (
+module clockgen_regs #(
+  parameter logic [2:0] RESET_BAND = 3'd4
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [3:0] addr,
@@ -73,7 +75,7 @@ module clockgen_regs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rdata <= 8'd0;
-      icp   <= ICP_DESIGN[3:0];
+      icp   <= ICP_DESIGN[4*RESET_BAND +: 4];
     end else begin
       icp <= icp_code[band];
 

@@ -5,7 +5,7 @@
 // and a second one before lock has held for HOLD_CYCLES ends in CAL_FAIL,
 // which only a write of CTRL leaves.
 module clockgen_sequencer #(
-  parameter int PRESET_CYCLES   = 192,
+  parameter int PRESET_CYCLES   = 256,
   parameter int START_CYCLES    = 16,
   parameter int EQUALIZE_CYCLES = 64,
   parameter int LOCK_TIMEOUT    = 2048,
@@ -49,11 +49,14 @@ module clockgen_sequencer #(
   assign failure = (state == LOCKING && timer == TIMER_WIDTH'(LOCK_TIMEOUT - 1))
                  || (state == LOCKED && lock_lost);
 
-  // After the pump has run, the preset wait brings vctrl back from a rail to
-  // within a third of one count of vmid before the first window. The path is
-  // vmid's 5 kOhm and the 1.6 kOhm switch into C1, 380 ns at ss, so 192
-  // cycles give four time constants. Otherwise vctrl is still at vmid, and
-  // the short wait only lets the synchronisers and the ring settle.
+  // Once the pump may have run, the preset wait must bring vctrl and vcoarse
+  // back from a rail to within a third of one count of vmid before the first
+  // window. C1 and Ccoarse discharge into vmid's 5 kOhm through switches that
+  // run weak near the top rail, and the tail of that settling is about 500 ns
+  // at ss, so the wait is 256 cycles. A reset can come at any time, so it
+  // counts as a release of vctrl. Only a restart before the pump has run
+  // since the last full wait takes the short one, which lets the
+  // synchronisers and the ring settle.
   assign preset_done = timer == TIMER_WIDTH'((vctrl_released ? PRESET_CYCLES : START_CYCLES) - 1);
 
   // next state
@@ -106,7 +109,7 @@ module clockgen_sequencer #(
       state          <= PRESET;
       timer          <= '0;
       lost_once      <= 1'b0;
-      vctrl_released <= 1'b0;
+      vctrl_released <= 1'b1;
       searching      <= 1'b0;
       loss           <= 1'b0;
     end else begin

@@ -7,7 +7,7 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from plant import FREF, NSEL_DIVIDE, TREF, ModelPlant as Plant, band_distances, nearest_band
-from clockgen.model import PUMP_CODES, parameters as corner_parameters
+from clockgen.model import PUMP_CODES, sequencer_timing, parameters as corner_parameters
 
 STATE = {"IDLE": 0, "PRESET": 1, "SEARCH": 2, "EQUALIZE": 3, "LOCKING": 4,
          "LOCKED": 5, "CAL_FAIL": 6}
@@ -16,9 +16,14 @@ CTRL_RESET = 0x0D
 LOL_STICKY = 0x02
 
 LOCK_BUDGET = 4000
-PRESET_AFTER_PUMP = 192
+PRESET_WAIT = sequencer_timing()["preset"]
+FIRST_BAND = 4
+COUNTING = 2
 HOLD = 1100
-FINAL_PHASE_PS = 50
+RAMP_SHARE = 0.1
+RAMP_FLOOR_PS = 2
+COUNT_BUDGET = 1 / 3
+RESET_CASES = (("tt", "high"), ("ss", "high"), ("ff", "high"), ("ss", "low"))
 
 CORNERS = ("tt", "ss", "ff")
 DIVIDES = (6, 7, 8)
@@ -35,6 +40,7 @@ EXPECTED_CHECKS = (
     + ["railed_never_locked", "railed_searched_twice", "railed_cal_fail"]
     + ["loss_detected", "preset_wait_after_loss", "loss_relock", "lol_write_clear",
        "losses_forgotten", "second_loss_cal_fail"]
+    + ["band_reset_first"] + [f"reset_in_lock_{corner}_{rail}" for corner, rail in RESET_CASES]
 )
 
 
@@ -75,6 +81,8 @@ class Loop:
         self.values = {}
         self.changes = []
         self.thermometer_errors = 0
+        self.counting_since = None
+        self.windows = []
 
         dut.ref_clk.value = 0
         dut.fb.value = 0
@@ -108,6 +116,15 @@ class Loop:
         self.values = values
         if dut.th.value.integer != thermometer(values["band"]):
             self.thermometer_errors += 1
+
+        # the plant's own fb cycles over each count window of the search
+        counting = dut.band_search.phase.value.integer == COUNTING
+        if counting and self.counting_since is None:
+            self.counting_since = (self.cycle, self.plant.phase, values["band"])
+        elif not counting and self.counting_since is not None:
+            begin, phase, band = self.counting_since
+            self.windows.append((begin, band, self.plant.phase - phase))
+            self.counting_since = None
         self.plant.set_controls(values["band"], values["icp"], values["preset"],
                                 values["cp_en"], dut.nsel.value.integer, values["eq_en"])
 
@@ -144,6 +161,11 @@ class Loop:
         await self.run(4)
         self.dut.rst_n.value = 1
         await self.run(4)
+
+    async def pulse_reset(self, cycles):
+        self.dut.rst_n.value = 0
+        await self.run(cycles)
+        self.dut.rst_n.value = 1
 
     async def write(self, addr, data):
         self.dut.addr.value = addr
@@ -231,12 +253,14 @@ async def lock_case(dut, corner, divide):
     if locked_at is not None:
         await loop.run(HOLD, until=lambda values: not values["locked"])
     error = loop.plant.phase_error
+    ramp = loop.plant.model.ramp_error(band)
     held = locked_at is not None and loop.values["locked"] == 1 and not loop.ever("lol", 1)
-    steady = error is not None and abs(error) * 1e12 < FINAL_PHASE_PS
+    steady = error is not None and abs(error - ramp) * 1e12 < RAMP_SHARE * abs(ramp) * 1e12 + RAMP_FLOOR_PS
     record(f"lock_{corner}_n{divide}", held and steady,
            f"locked {locked_at} cycles after the CTRL write "
            f"({(locked_at or 0) * TREF * 1e6:.2f} us) and {acquired} after cp_en, held {HOLD} cycles, "
-           f"phase error {error * 1e12 if error is not None else float('nan'):.1f} ps")
+           f"phase error {error * 1e12 if error is not None else float('nan'):.1f} ps against "
+           f"{ramp * 1e12:.1f} ps for the slow path's drift")
 
     equalizer_on = loop.became("eq_en")
     pump_on = loop.became("cp_en")
@@ -385,6 +409,9 @@ async def railed_loop(dut):
     centre = top / (1 + narrow * half_window)
     params["band_f_mid_hz"] = [centre * 1.19 ** (3 - band) for band in range(8)]
     params["band_kv_hz_per_v"] = [narrow * f for f in params["band_f_mid_hz"]]
+    # The slow path would lift the ring to the target within some 100 us, so
+    # it is taken as already at the end of its own range.
+    params["band_kc_hz_per_v"] = [0.0] * 8
     loop = await start(dut, params)
     await loop.run(LOCK_BUDGET, until=lambda values: values["cp_en"] == 1)
     await loop.run(200, until=pump_off)
@@ -423,7 +450,7 @@ async def loss_and_recovery(dut):
     await loop.run(LOCK_BUDGET, until=locked_now)
     searched = loop.became("state", STATE["SEARCH"], since)
     wait = searched[0] - lost_at if searched else None
-    record("preset_wait_after_loss", wait is not None and wait >= PRESET_AFTER_PUMP,
+    record("preset_wait_after_loss", wait is not None and wait >= PRESET_WAIT,
            f"search began {wait} cycles after locked fell")
 
     record("loss_relock", loop.values["locked"] == 1 and loop.values["band"] == band,
@@ -451,3 +478,44 @@ async def loss_and_recovery(dut):
     record("second_loss_cal_fail", loop.values["cal_fail"] == 1 and loop.values["preset"] == 1,
            f"a loss 200 cycles after relock: cal_fail {loop.values['cal_fail']}, "
            f"preset {loop.values['preset']}")
+
+
+@cocotb.test()
+async def reset_in_lock(dut):
+    loop = Loop(dut, corner_parameters("tt"))
+    await loop.reset()
+    first = [v for _, name, v in loop.changes if name == "band"][:1]
+    record("band_reset_first", first == [FIRST_BAND] and loop.thermometer_errors == 0
+           and loop.values["icp"] == PUMP_CODES[FIRST_BAND],
+           f"band {first} in and after reset, icp {loop.values['icp']}, "
+           f"{loop.thermometer_errors} cycles with th not matching band")
+
+    # A short reset in lock, with both filter nodes and vcoarse at a rail, as
+    # after a loop that had railed for long. The first count of the search
+    # that follows must come within a third of a count of the settled one.
+    # The reset also puts nsel back to N = 8.
+    for corner, rail in RESET_CASES:
+        params = corner_parameters(corner)
+        loop = await start(dut, params)
+        await loop.run(LOCK_BUDGET, until=locked_now)
+        locked = loop.values["locked"] == 1
+        plant = loop.plant.model
+        level = plant.high if rail == "high" else plant.low
+        plant.vctrl = plant.n1 = plant.vcoarse = level
+        await loop.pulse_reset(2)
+        released = loop.cycle
+        loop.windows = []
+        await loop.run(PRESET_WAIT + 200, until=lambda values: bool(loop.windows))
+        searched = loop.became("state", STATE["SEARCH"], released)
+        wait = searched[0] - released if searched else None
+        if loop.windows:
+            begin, band, counted = loop.windows[0]
+            settled = 64 * plant.frequency(band, plant.centre, plant.centre) / (loop.plant.divide * FREF)
+            gap = counted - settled
+        else:
+            band, counted, settled, gap = None, float("nan"), float("nan"), float("nan")
+        record(f"reset_in_lock_{corner}_{rail}",
+               locked and wait is not None and wait >= PRESET_WAIT and abs(gap) <= COUNT_BUDGET,
+               f"reset in lock with vctrl, n1 and vcoarse at {level:.3f} V: search {wait} cycles after the "
+               f"release, first count in band {band} {counted:.3f} against {settled:.3f} settled "
+               f"({gap:+.3f})")
