@@ -37,6 +37,8 @@ TUNE_SPAN = 0.03
 COARSE_STEP = 0.02
 
 # preset and slow path
+PRESET_CHECK_CYCLES = 400
+PRESET_CHECK_AT = (4, 24, 100, 200, 300, 400)
 SWEEP_STEP = 0.01
 SLOW_START = 10
 SLOW_STOP = 1e6
@@ -645,6 +647,68 @@ def slow_path(folder):
     return path
 
 
+def preset_transient_deck(corner, rail):
+    """The real preset path from vctrl, n1 and vcoarse at a rail, preset rising 1 ns in."""
+    vdd = corner.vdd
+    body = (f"vdd vdd 0 {vdd}\nvpreset preset 0 pwl(0 0 1n 0 1.02n {vdd})\n"
+            "xbias ibcp ibamp vmid vdd 0 bias\nrload_cp ibcp vdd 10k\nrload_amp ibamp vdd 10k\n"
+            "xlpf vctrl vmid preset vdd 0 lpf\nxcoarse vctrl vmid preset vcoarse vdd 0 coarse_tune\n"
+            f".ic v(vctrl)={rail:.4f} v(xlpf.n1)={rail:.4f} v(vcoarse)={rail:.4f}\n")
+    stop = 1e-9 + PRESET_CHECK_CYCLES / FREF
+    control = [".control", options(1e12, 3000).strip(), f"tran 1n {stop:.6g} 0 1n",
+               "wrdata wave.txt v(vctrl) v(xlpf.n1) v(vcoarse) v(vmid)", ".endc"]
+    return corner.deck(f"preset path from {rail:.3f} V", body + "\n".join(control) + "\n"), stop
+
+
+def preset_check(corner):
+    """Transistor preset runs from both rails against the plant, with the first count's error after the wait.
+
+    Returns lines of text. The plant takes the switch tables of this
+    corner's own preset deck, and the first count is band 4 at N = 8.
+    """
+    folder, _ = simulate(corner, "preset", preset_deck(corner))
+    tables, _, _ = switch_tables(corner, folder)
+    params = model.parameters(corner.name if corner.name in model.DEFAULTS else "tt")
+    params["preset"] = {**tables, "vmid_ohm": vmid_source(folder), "vmid_f": 2e-12 * corner.cscale}
+    params["slow_path"] = slow_path(folder)
+    timing = model.sequencer_timing()
+    band, n = 4, 8
+    lines = []
+    for rail in params["window_v"][::-1]:
+        text, stop = preset_transient_deck(corner, rail)
+        run, _ = simulate(corner, f"preset_from_{rail:.3f}", text)
+        data = read_table(run / "wave.txt", ["v(vctrl)", "v(xlpf.n1)", "v(vcoarse)", "v(vmid)"])
+        t, _ = data["v(vctrl)"]
+        if t[-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{run.name}: stopped at {t[-1] * 1e9:.1f} ns of {stop * 1e9:.1f} ns")
+        plant = model.Plant(params)
+        plant.vctrl = plant.n1 = plant.vcoarse = rail
+        for cycle in range(PRESET_CHECK_CYCLES + 1):
+            if cycle in PRESET_CHECK_AT:
+                at = 1e-9 + cycle / FREF
+                schematic = [float(np.interp(at, *data[node])) for node in
+                             ("v(vctrl)", "v(xlpf.n1)", "v(vcoarse)", "v(vmid)")]
+                lines.append(f"from {rail:.3f} V, cycle {cycle}: vctrl, n1, vcoarse, vmid "
+                             + " ".join(f"{v * 1e3:.1f}" for v in schematic) + " mV on transistors, "
+                             + " ".join(f"{v * 1e3:.1f}" for v in (plant.vctrl, plant.n1, plant.vcoarse,
+                                                                   plant.vmid)) + " mV in the plant")
+            if cycle < PRESET_CHECK_CYCLES:
+                plant.step(band, n, True, False, False)
+
+        # the first window after the reset synchroniser, the wait and the settle
+        plant = model.Plant(params)
+        plant.vctrl = plant.n1 = plant.vcoarse = rail
+        for _ in range(model.SYNCHRONISER + timing["preset"] + timing["settle"]):
+            plant.step(band, n, True, False, False)
+        before = plant.divided_phase
+        for _ in range(timing["window"]):
+            plant.step(band, n, True, False, False)
+        settled = timing["window"] * plant.frequency(band, plant.centre, plant.centre) / (n * FREF)
+        lines.append(f"from {rail:.3f} V: first count {plant.divided_phase - before - settled:+.3f} from the "
+                     f"settled {settled:.2f} after a {timing['preset']}-cycle wait (plant)")
+    return lines
+
+
 # bench
 
 def quadratic(points):
@@ -1009,6 +1073,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at once")
     parser.add_argument("--plot", nargs=2, type=pathlib.Path, metavar=("PARAMS", "PNG"),
                         help="plot the phase noise of a parameter file and stop")
+    parser.add_argument("--preset-check", action="store_true",
+                        help="with --corner, the preset path from each rail on transistors and in the plant")
     parser.add_argument("--handover", type=pathlib.Path, metavar="PARAMS",
                         help="print the model's 100 ps step at N = 8 from both lock points of a parameter file")
     args = parser.parse_args(argv)
@@ -1023,6 +1089,17 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     set_workers(args.jobs)
+    if args.preset_check:
+        if not args.corner:
+            parser.error("--preset-check needs --corner")
+        corner = Corner.standalone(args.corner, ROOT / "build" / "model" / f"preset_{args.corner}")
+        try:
+            for line in preset_check(corner):
+                print(line)
+        except (SimulationError, waveform.WaveformError) as failure:
+            print(f"error: {failure}", file=sys.stderr)
+            return 1
+        return 0
     if args.corner:
         corner = Corner.standalone(args.corner, ROOT / "build" / "model" / args.corner)
     elif "SIGNOFF_DIR" in os.environ:
