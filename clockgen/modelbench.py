@@ -660,11 +660,12 @@ def preset_transient_deck(corner, rail):
     return corner.deck(f"preset path from {rail:.3f} V", body + "\n".join(control) + "\n"), stop
 
 
-def preset_check(corner):
-    """Transistor preset runs from both rails against the plant, with the first count's error after the wait.
+def preset_check(corner, waits=None):
+    """Transistor preset runs from both rails against the plant, with the first count's error after each wait.
 
     Returns lines of text. The plant takes the switch tables of this
-    corner's own preset deck, and the first count is band 4 at N = 8.
+    corner's own preset deck, and the first count is band 4 at N = 8. The
+    waits default to the sequencer's own.
     """
     folder, _ = simulate(corner, "preset", preset_deck(corner))
     tables, _, _ = switch_tables(corner, folder)
@@ -672,6 +673,7 @@ def preset_check(corner):
     params["preset"] = {**tables, "vmid_ohm": vmid_source(folder), "vmid_f": 2e-12 * corner.cscale}
     params["slow_path"] = slow_path(folder)
     timing = model.sequencer_timing()
+    waits = [timing["preset"]] if waits is None else waits
     band, n = 4, 8
     lines = []
     for rail in params["window_v"][::-1]:
@@ -696,16 +698,17 @@ def preset_check(corner):
                 plant.step(band, n, True, False, False)
 
         # the first window after the reset synchroniser, the wait and the settle
-        plant = model.Plant(params)
-        plant.vctrl = plant.n1 = plant.vcoarse = rail
-        for _ in range(model.SYNCHRONISER + timing["preset"] + timing["settle"]):
-            plant.step(band, n, True, False, False)
-        before = plant.divided_phase
-        for _ in range(timing["window"]):
-            plant.step(band, n, True, False, False)
-        settled = timing["window"] * plant.frequency(band, plant.centre, plant.centre) / (n * FREF)
-        lines.append(f"from {rail:.3f} V: first count {plant.divided_phase - before - settled:+.3f} from the "
-                     f"settled {settled:.2f} after a {timing['preset']}-cycle wait (plant)")
+        for wait in waits:
+            plant = model.Plant(params)
+            plant.vctrl = plant.n1 = plant.vcoarse = rail
+            for _ in range(model.SYNCHRONISER + wait + timing["settle"]):
+                plant.step(band, n, True, False, False)
+            before = plant.divided_phase
+            for _ in range(timing["window"]):
+                plant.step(band, n, True, False, False)
+            settled = timing["window"] * plant.frequency(band, plant.centre, plant.centre) / (n * FREF)
+            lines.append(f"from {rail:.3f} V: first count {plant.divided_phase - before - settled:+.3f} from the "
+                         f"settled {settled:.2f} after a {wait}-cycle wait (plant)")
     return lines
 
 
@@ -1075,6 +1078,7 @@ def main(argv=None):
                         help="plot the phase noise of a parameter file and stop")
     parser.add_argument("--preset-check", action="store_true",
                         help="with --corner, the preset path from each rail on transistors and in the plant")
+    parser.add_argument("--waits", help="with --preset-check, preset waits in cycles, such as 16,192,256")
     parser.add_argument("--handover", type=pathlib.Path, metavar="PARAMS",
                         help="print the model's 100 ps step at N = 8 from both lock points of a parameter file")
     args = parser.parse_args(argv)
@@ -1094,7 +1098,8 @@ def main(argv=None):
             parser.error("--preset-check needs --corner")
         corner = Corner.standalone(args.corner, ROOT / "build" / "model" / f"preset_{args.corner}")
         try:
-            for line in preset_check(corner):
+            waits = [int(w) for w in args.waits.split(",")] if args.waits else None
+            for line in preset_check(corner, waits):
                 print(line)
         except (SimulationError, waveform.WaveformError) as failure:
             print(f"error: {failure}", file=sys.stderr)

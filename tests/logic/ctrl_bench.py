@@ -7,7 +7,7 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from plant import FREF, NSEL_DIVIDE, TREF, ModelPlant as Plant, band_distances, nearest_band
-from clockgen.model import PUMP_CODES, sequencer_timing, parameters as corner_parameters
+from clockgen.model import PUMP_CODES, ROOT, load_parameters, sequencer_timing
 
 STATE = {"IDLE": 0, "PRESET": 1, "SEARCH": 2, "EQUALIZE": 3, "LOCKING": 4,
          "LOCKED": 5, "CAL_FAIL": 6}
@@ -42,6 +42,11 @@ EXPECTED_CHECKS = (
        "losses_forgotten", "second_loss_cal_fail"]
     + ["band_reset_first"] + [f"reset_in_lock_{corner}_{rail}" for corner, rail in RESET_CASES]
 )
+
+
+def corner_parameters(corner):
+    """The model bench's figures of a corner, as make model-params recorded them."""
+    return load_parameters(ROOT / "tests" / "cases" / f"model_params_{corner}.json")
 
 
 def record(name, passed, detail=""):
@@ -240,11 +245,12 @@ async def lock_case(dut, corner, divide):
     begin = loop.cycle
     await loop.run(LOCK_BUDGET, until=locked_now)
 
-    # The counter reads whole edges, so a band within one count of the
-    # nearest is an equal choice.
+    # Each count reads whole edges, so it lies within one edge of the ring's
+    # own count, and a band less than two counts further than the nearest is
+    # an equal choice (tt at N = 7 sits between bands 3 and 4).
     band = loop.values["band"]
     chosen = band_distances(params, divide)[band]
-    record(f"band_{corner}_n{divide}", chosen <= distance + 1,
+    record(f"band_{corner}_n{divide}", chosen < distance + 2,
            f"band {band} at {chosen:.1f} counts from 64 at vdd/2, nearest band {expected} at {distance:.1f}")
 
     locked_at = loop.cycle - begin if loop.values["locked"] else None
