@@ -21,8 +21,8 @@ Module                      Function
 ==========================  ====================================================
 
 ``yosys -p "read_slang rtl/*.sv; synth -top clockgen_ctrl"`` reads and
-maps it with no warning from the reader, to about 1000 generic cells and
-220 flip-flops.
+maps it with no warning from the reader, to 1038 generic cells and 222
+flip-flops, none of them a latch (commit 3155a64).
 
 Ports
 -----
@@ -66,8 +66,9 @@ through the states below. The state code is readable in STATUS.
 Code  State       preset  cp_en  eq_en  Leaves
 ====  ==========  ======  =====  =====  =================================================
 0     IDLE        1       0      0      on a write of CTRL with enable 1
-1     PRESET      1       0      0      after 192 cycles if the pump has run, else
-                                        16, to SEARCH (EQUALIZE with band_override)
+1     PRESET      1       0      0      after 256 cycles after a reset or once the pump
+                                        has run, else 16, to SEARCH (EQUALIZE with
+                                        band_override)
 2     SEARCH      1       0      0      when the search ends, to EQUALIZE, or to
                                         CAL_FAIL when no band is near enough
 3     EQUALIZE    1       0      1      after 64 cycles, to LOCKING
@@ -77,16 +78,22 @@ Code  State       preset  cp_en  eq_en  Leaves
 6     CAL_FAIL    1       0      0      only on a write of CTRL
 ====  ==========  ======  =====  =====  =================================================
 
-eq_en is also gated by the eq_en bit of CTRL. Once the pump has run, the
-preset wait must bring vctrl back from a rail to within a few mV of vmid
-before the first count. The preset path is the 5 kOhm of vmid and the
-1.6 kOhm switch into C1, which is 380 ns at ss, and 192 cycles give four
-time constants. After reset, or when the pump has not run since the last
-full wait, vctrl is still at vmid and 16 cycles let the synchronisers and
-the ring settle. The equalizer is
-switched on while preset still holds vctrl, and it gets 64 updates
-(512 ns) to settle, so it is running well before the lock judgement and
-before the pump starts.
+eq_en is also gated by the eq_en bit of CTRL. The preset wait must bring
+vctrl and vcoarse back from a rail to within a third of a count of vmid
+before the first count. With preset high, C1 and the 16 pF of the coarse
+node discharge into vmid's 5 kOhm through NMOS switches that run weak near
+the top rail, and vmid itself is pulled up by some 90 mV at first. The tail
+of that settling is about 360 ns at tt and 510 ns at ss, and every mV left
+on vcoarse moves the count some 2.5 times more than a mV on vctrl. The wait
+is therefore 256 cycles (2.05 us), after which the first count of band 4 is
+at most 0.15 counts off at ss from either rail (design failure note
+"Logic: a reset in operation searched before vctrl was back at vmid").
+rst_n can be pulsed in operation, so a reset always takes the long wait.
+Only a restart by a CTRL write before the pump has run since the last full
+wait takes 16 cycles, which let the synchronisers and the ring settle. The
+equalizer is switched on while preset still holds vctrl, and it gets 64
+updates (512 ns) to settle, so it is running well before the lock judgement
+and before the pump starts.
 
 A loss of lock, or 2048 cycles in LOCKING without lock, sets lol_sticky.
 The first one sends the sequencer back to PRESET and a fresh search. A
@@ -95,16 +102,17 @@ is final: preset stays high, the pump and equalizer stay off and locked
 stays low until software writes CTRL again. The lock timeout matters
 because a railed loop is never declared locked (below), and without it
 the sequencer would wait in LOCKING forever. In a bench run of a copy
-with the timeout raised to 65536 cycles, the railed case ended 13,580
-cycles after reset with one search, no loss and no cal_fail.
+with the timeout raised to 65536 cycles, made before the plant carried the
+slow path, the railed case ended 13,580 cycles after reset with one
+search, no loss and no cal_fail.
 
 From the CTRL write after reset to locked, the sequence takes 2 cycles to
-register the write, 16 cycles of preset, three or four search windows of
+register the write, 256 cycles of preset, three or four search windows of
 72 cycles, 64 cycles of equalizing, the loop's acquisition and the
-128-cycle lock window. In the bench's plant this is 474 to 619 cycles (3.8
-to 5.0 us) over the three corners and the three divide ratios, of which
-the pump runs for 175 to 248 cycles. A restart after a loss of lock takes
-176 cycles more for the longer preset wait.
+128-cycle lock window. In the bench's plant this is 684 to 860 cycles (5.5
+to 6.9 us) over the three corners and the three divide ratios, of which
+the pump runs for 138 to 249 cycles. A restart after a loss of lock takes
+as long.
 
 rst_n must be held until the bias has started, because vmid and the
 filter need 1.0 to 2.3 us from a cold supply (*Charge pump, bias and loop
@@ -124,7 +132,10 @@ search first runs a binary search on band[2:0]. It starts at band 4 and keeps a
 bit whenever the count is 64 or more (the ring is fast enough, so a slower
 band may be nearer). That search never counts band 0, so it then counts
 whichever of its result and the two bands next to it were not counted yet,
-and picks the band whose count is nearest 64 among everything it measured.
+and picks the band whose count is nearest 64 among everything it measured,
+the first one counted on a tie. The band output, the band register and the
+pump code reset to band 4, where the search starts, and never to band 0,
+whose ring would run near 2.7 GHz at ff, far above the divider's range.
 
 For example, at tt with N = 8 the ring must run at 1000 MHz. Band 4 counts
 50 (too slow), band 2 counts 71 and band 3 counts 60, so the binary search
@@ -171,7 +182,7 @@ Address     Register    Bits                                                Rese
                         [4] band_override, [7:5] band_manual
 0x1         STATUS      [0] locked, [1] lol_sticky, [2] cal_fail,           0x08   read, write 1
                         [5:3] state                                                to bit 1
-0x2         BAND        [2:0] band                                          0x00   read
+0x2         BAND        [2:0] band                                          0x04   read
 0x8 to 0xF  ICP0..ICP7  [3:0] pump code of band 0 to 7                      table  read/write
 ==========  ==========  ==================================================  =====  ==========
 
@@ -211,65 +222,103 @@ it. It prints ``reset_unknown_bits``, the number of bits that were X or Z
 in any sample.
 
 The self-checking bench (``tests/logic/ctrl_bench.py``) runs in cocotb
-with Icarus and closes the loop around a phase-domain plant
-(``tests/logic/plant.py``). The plant has a tri-state PFD, the pump with
-its code, the second-order filter solved exactly between edges, the ring
-with a linear tuning curve per band that stops at the window ends, and the
-divider. It reads band, icp, preset, cp_en and nsel from the logic every
-cycle, drives ref, fb and phase_ok, and advances from edge to edge, so a
-run of 1000 reference cycles takes well under a second. Its numbers come
-from the project's recorded figures:
+with Icarus and closes the loop around the phase-domain model's cycle
+plant (``Plant`` in ``clockgen/model.py``, wrapped by
+``tests/logic/plant.py``). The plant has a tri-state PFD, the pump with the
+band's measured current, the second-order filter solved exactly between
+edges, the slow path into vcoarse, the ring with a straight tuning line per
+band in vctrl and vcoarse that stops at the window ends, and the divider.
+With preset high the filter, vcoarse and vmid settle through the preset
+switches as measured at the corner, which agrees with transistors within
+0.8 mV from 100 cycles on (*Phase-domain model*, Preset path). The plant
+reads band, icp, preset, cp_en and nsel from the logic every cycle, drives
+ref, fb and phase_ok, and advances from edge to edge, so a run of 1000
+reference cycles takes about a second. Its numbers are the model bench's,
+as ``make model-params`` recorded them in
+``tests/cases/model_params_{tt,ss,ff}.json``:
 
-=====================  ======  ======  ======  =================================================
-Parameter              tt      ss      ff      Source
-=====================  ======  ======  ======  =================================================
-vdd (V)                0.700   0.665   0.735   corners of the specification's limits
-band 0 at vdd/2 (MHz)  1572    960     2716    ring bench fmax, less half a band's span
-band 7 at vdd/2 (MHz)  465     284     804     band 0 over seven 19% steps
-Kv / f (1/V)           1.01    1.05    0.88    span of a band from fmax / fmin and the steps
-Icp at code 5 (uA)     13.76   11.09   18.15   pump bench, five eighths of icp8
-R (kOhm)               12.0    14.4    9.6     filter design value times rscale
-C1 (pF)                40.0    48.0    32.0    filter design value times cscale
-C2 (pF)                1.50    1.80    1.20    filter design value times cscale
-=====================  ======  ======  ======  =================================================
+=============================  ==========  ==========  ==========
+Parameter                      tt          ss          ff
+=============================  ==========  ==========  ==========
+band 0 at vdd/2 (MHz)          1594        1001        2789
+band 7 at vdd/2 (MHz)          468         294         822
+Kv / f of the measured bands   1.18        0.89, 0.91  1.16, 1.17
+(1/V)
+Kc / Kv                        2.63, 2.67  2.37 to     2.27, 2.38
+                                           2.47
+Icp at lock, N = 6, 7, 8 (uA)  9.98,       13.34,      14.99,
+                               11.41,      11.17,      14.91,
+                               11.36       10.09       13.07
+R, C1, C2                      12 kOhm,    14.4 kOhm,  9.6 kOhm,
+                               40 pF,      48 pF,      32 pF,
+                               1.5 pF      1.8 pF      1.2 pF
+Slow path (R, C)               4.0 MOhm,   4.8 MOhm,   3.2 MOhm,
+                               16 pF       19.2 pF     12.8 pF
+vmid source (kOhm)             5.0         6.0         4.0
+n1 switch at vmid, at the top  1.7, 15.6   2.5, 13.0   1.1, 14.8
+rail (kOhm)
+=============================  ==========  ==========  ==========
 
 Each check prints its name with pass or miss and the figures behind it.
-The results below come from ``python3 -m clockgen.logicbench`` and from
-``signoff sim signoff/clockgen.toml logic``. All 53 checks pass
-(failures = 0) and reset_unknown_bits is 0. The bench takes 12 s of CPU
-on one core, and 11 to 19 s of wall time depending on the machine's
-load.
+The results below come from ``python3 -m clockgen.logicbench`` on commit
+3155a64. All 58 checks pass (failures = 0) and
+reset_unknown_bits is 0. The bench takes 18 s of CPU on one core.
 
 =======================  ==========================================================  ================================
 Case                     Checks                                                      Result
 =======================  ==========================================================  ================================
 registers                register_reset_values, icp_write_read,                      pass
                          unmapped_reads_zero
-lock at every corner     band, lock and sequence for each corner and N = 6, 7, 8     pass, locked 474 to 619 cycles
+lock at every corner     band, lock and sequence for each corner and N = 6, 7, 8     pass, locked 684 to 860 cycles
                          (27 checks), end_band_0 (ss, N = 8),                        after the CTRL write, phase
-                         end_band_7 (ff, N = 6), thermometer_decode                  error under 1 ps after 1100
+                         end_band_7 (ff, N = 6), thermometer_decode                  error within 1.4 ps of the
+                                                                                     slow path's drift after 1100
                                                                                      cycles of lock
 band override            band_override_lock, icp_follows_band                        pass, band 2 with ICP2 = 6,
                                                                                      no search
 CTRL writes              enable_off_idle, enable_on_relock, equalizer_disabled,      pass, the band holds still
                          restart_during_search                                       through the preset wait after
                                                                                      a restart
-ring too slow            cal_fail_no_band, search_reaches_band_0, cal_fail_final,    pass, cal_fail at cycle 316,
+ring too slow            cal_fail_no_band, search_reaches_band_0, cal_fail_final,    pass, cal_fail at cycle 556,
                          cal_fail_restart                                            held 3000 more, restarted by a
                                                                                      CTRL write
 gap between bands        cal_fail_gap                                                pass, counts 55.2 and 74.2
 railed loop              railed_never_locked, railed_searched_twice,                 pass, fb slips one cycle in
-                         railed_cal_fail                                             357, never locked, cal_fail
+                         railed_cal_fail                                             356, never locked, cal_fail
                                                                                      after two searches
 loss and recovery        loss_detected, preset_wait_after_loss, loss_relock,         pass, loss 7 cycles after three
-                         lol_write_clear, losses_forgotten, second_loss_cal_fail     missed fb edges, search 192
+                         lol_write_clear, losses_forgotten, second_loss_cal_fail     missed fb edges, search 256
                                                                                      cycles after the loss
+reset in lock            band_reset_first, reset_in_lock_tt_high, _ss_high,          pass, band 4 in reset; first
+                         _ff_high, _ss_low                                           count +0.045, +0.146, +0.001
+                                                                                     and -0.107 from the settled
+                                                                                     one
 =======================  ==========================================================  ================================
 
 The band check takes the band whose count at vdd/2 is nearest 64 in the
-plant, or any band within one count of it, since the counter reads whole
-edges. The sequence check asks that eq_en rise before cp_en, that preset
-fall in the same cycle as cp_en rises, and that icp show the band's code.
+plant, or any band less than two counts further. Each count reads whole
+edges, so it lies within one edge of the ring's own, and two counts can
+swap. Note that tt at N = 7 sits between bands 3 (5.2 counts off) and 4
+(6.3), so the logic can pick either, depending on where the divided phase
+stands when the window opens. The sequence check asks that eq_en rise
+before cp_en, that preset fall in the same cycle as cp_en rises, and that
+icp show the band's code.
+
+Once locked, the phase error is not zero, because the slow path is still
+handing over from the search: vcoarse climbs from vmid towards vctrl, and
+the loop tracks the ring's drift with a steady error of up to some 45 ps
+(ss, N = 6). The lock check asks that the error after 1100 cycles of lock
+lie within 10% and 2 ps of what the plant's ``ramp_error`` gives for that
+drift, and that lock held throughout.
+
+The reset cases lock at N = 8, put vctrl, n1 and vcoarse of the plant at a
+rail, as after a loop that had railed for long, and pulse rst_n for two
+cycles. They check that the search starts after the long wait and that its
+first count, the plant's own fb cycles over the window, lies within a third
+of a count of band 4's count with every node at vmid. In the railed case
+the slow path's gain is set to zero, as if vcoarse were at the end of its
+own range, because the slow path would otherwise bring a band 0.28% short
+onto the target within some 100 us.
 
 The same bench was also run once on the netlist that yosys's ``synth``
 makes, written out as Verilog in place of ``rtl/`` on a copy of the
@@ -282,16 +331,17 @@ Planted fault
 
 ``tests/cases/faults/logic_lock_without_phase.patch`` drops phase_ok from
 the lock judgement, so the running count alone decides. On a patched copy
-the bench gives failures = 1: railed_never_locked misses, with lock
-declared at cycles 509 and 1529 of the railed case. The sign-off
+the bench gives failures = 1 (commit 3155a64): railed_never_locked misses, with
+lock declared at cycles 749 and 1791 of the railed case. The sign-off
 configuration lists it as a fault on the row logic_bench.
 
 Limitations
 -----------
 
-The plant stands in for the project's phase-domain model until that model
-can drive this bench. Its preset sets vctrl to vmid at once, it has no
-noise, and it leaves out the equalizer, so eq_en is checked only for its
-place in the sequence. The window comparator behind phase_ok is an
-assumption of the logic and has no circuit yet. The stock OpenROAD flow
-and the timing at slow and fast corners are not part of this bench.
+The plant's ring is a straight line in vctrl and vcoarse for each band,
+with the gains of the model bench's points nearest mid-window, and it has
+no noise. The equalizer's common-mode loop holds the mean of veq, so eq_en
+does not move the plant's ring, and eq_en is checked only for its place in
+the sequence. phase_ok comes from the plant's own phase error, since the
+transistor phase window is not yet in the front end. The stock OpenROAD
+flow and the timing at slow and fast corners are not part of this bench.
