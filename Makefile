@@ -32,6 +32,11 @@ model-params:
 	  $(PYTHON) -m clockgen.modelbench --corner $$corner --write tests/cases/model_params_$$corner.json || exit 1; \
 	done
 
+# the preset path from each rail on transistors beside the plant, and the
+# first count after three preset waits
+preset-check:
+	$(PYTHON) -m clockgen.modelbench --preset-check --corner $(CORNER) --waits 16,192,256
+
 # control logic: Icarus reset test and the cocotb bench, no corners
 logic:
 	$(PYTHON) -m clockgen.logicbench

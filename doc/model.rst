@@ -3,78 +3,206 @@ Phase-domain model
 
 The model describes the loop in terms of phase. The PFD and pump turn the
 phase error into charge on the filter, the filter turns it into
-``vctrl``, the ring integrates its frequency into phase, and the divider
-brings the phase back to the PFD once every reference cycle. Every
-parameter comes from block runs at the same corner, made by the model bench
-(``clockgen/modelbench.py``), and the model itself is ``clockgen/model.py``.
-It gives the loop bandwidth and peaking, the random jitter by source, the
-response to a phase step and the cold-start time with the control logic's
-search in the loop. All of these are model figures, not schematic ones.
+``vctrl``, and the ring integrates its frequency into phase. The ring's
+frequency has two inputs: the fast path from ``vctrl`` and the slow path,
+``coarse_tune``, which carries ``vctrl`` into ``vcoarse`` far below the loop
+bandwidth. The divider brings the phase back to the PFD once every
+reference cycle. The equalizer trims the five stage delays through its own
+sampled loop. Every parameter comes from block runs at the same corner,
+made by the model bench (``clockgen/modelbench.py``), and the model itself
+is ``clockgen/model.py``. It gives the loop bandwidth and peaking at both
+lock points, the random jitter by source, the response to a phase step,
+the equalizer's contraction and period spread update by update, and the
+cold-start time through the control logic's states. All of these are model
+figures, not schematic ones.
 
 Loop equations
 --------------
 
-With the pump current Icp, the filter's R, C1 and C2, the chosen band's
-Kv (Hz/V), the divide ratio N and the reference period Tref, the open loop
-is
+With the pump current Icp, the filter's R, C1 and C2, the band's fast and
+coarse gains Kf and Kc (Hz/V), the slow path's transfer H(s) and load Y(s),
+the divide ratio N and the reference period Tref, the open loop is
 
 .. math::
 
-   A(s) = \frac{I_{cp}}{2\pi} \cdot Z(s) \cdot \frac{2\pi K_v}{s} \cdot
+   A(s) = \frac{I_{cp}}{2\pi} \cdot Z'(s) \cdot
+          \frac{2\pi \left(K_f + K_c H(s)\right)}{s} \cdot
           \frac{1}{N} \cdot e^{-s T_{ref}/2}
 
-   Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2)\left(1 + s R \frac{C_1 C_2}{C_1 + C_2}\right)}
+   Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2)\left(1 + s R \frac{C_1 C_2}{C_1 + C_2}\right)},
+   \qquad Z'(s) = \frac{1}{1/Z(s) + Y(s)}
 
 The delay of half a reference period stands for the PFD, which samples the
 phase once a cycle. The closed loop from reference phase to output phase,
 divided by N, is A/(1 + A). The bandwidth is the frequency at which it falls
 3 dB below its low-frequency value, and the peaking is its largest gain in
-dB. Both are read on a grid of 4000 points from 1 kHz to Fref/2. With C2
-and the delay taken out, the model gives the textbook type-II loop
-exactly, and the unit tests check it against the closed forms.
+dB. Both are read on a grid of 4000 points from 1 kHz to Fref/2. With the
+slow path, C2 and the delay taken out, the model gives the textbook
+type-II loop exactly, and the unit tests check it against the closed forms.
 
-Each N is judged in the band that the control logic picks for it, with the
-Kv measured around its own lock point and the pump current at that
-``vctrl``.
+Slow path
+---------
 
-Equalizer path
---------------
+The slow path is a first-order block from ``vctrl`` to ``vcoarse``,
+H(s) = g / (s + p), with a load Y(s) on ``vctrl`` and a capacitance on its
+output node, and both forms that the design may take are parameters of the
+same dictionary (``slow_path``):
 
-The equalizer enters as a second path into the ring's delay. The common
-mode of ``veq[4:0]`` moves the ring's frequency by K_eq (Hz/V), and that
-common mode follows its sources through the pole of the common-mode sense
-(1.5 MOhm and 100 fF, 1.06 MHz). The DVVCs compare two output periods of
-the same ring cycle, so a change of the ring's frequency that is common to
-all stages gives them no input. The path therefore carries no loop signal
-and does not change the bandwidth or the step response. It carries the
+============  =======================  ============================================
+Form          Made by                  Meaning
+============  =======================  ============================================
+lowpass       ``lowpass_path(R, C)``   g = p = 1/(2 pi R C), Y = (1 - H)/R, today's
+                                       4 MOhm and 16 pF
+integrating   ``integrating_path(fu,   ``vcoarse`` integrates ``vctrl`` - vmid with
+              C, leak)``               unity gain at fu, p = leak (0 by default),
+                                       no load
+============  =======================  ============================================
+
+The model bench measures it rather than reading the netlist. An AC source
+on the slow path's input, with preset low, gives H and Y, and an AC current
+into ``vcoarse`` gives the node's capacitance. The bench fits g and p and
+fails when the fit is off by more than 2% anywhere from 10 Hz to 1 MHz, so
+a path of higher order stops the bench rather than being modelled wrong.
+Today's fit returns the netlist's R and C exactly at every corner.
+
+The ring's gain from ``vctrl`` is Kf + Kc H(s), a doublet. For the lowpass
+its pole is 1/(2 pi R C) and its zero (1 + Kc/Kf) times that: 2.49 and 9.0
+to 10.0 kHz at tt, 1.73 and 5.6 to 6.5 kHz at ss, 3.89 and 12.6 to
+14.3 kHz at ff. Far above the zero the loop sees Kf alone, so the slow path
+moves the bandwidth by under 1% and the doublet shows only in the slow tail
+of the step response and in the hand-over below.
+
+Lock points
+-----------
+
+After the search the pump starts with ``vcoarse`` still at vmid, and the
+loop locks where the band's fast curve meets N x Fref. This is the
+hand-over point. The slow path then pulls ``vcoarse`` towards ``vctrl``,
+and the loop moves ``vctrl`` the other way, until both rest at the settled
+point (``vcoarse`` = ``vctrl`` for the lowpass, ``vctrl`` = vmid for an
+integrating path). The two points have their own Kf, because the fast
+curve bends, so bandwidth and peaking are computed at both, each with its
+own Kf, Kc and Icp, and the rows take the worse. ``lock_point(params, n,
+which)`` returns a point and ``at_point`` the parameters whose band line
+passes through it with its own gains.
+
+The model bench finds both points from the ring's tuning with ``vcoarse``
+moved. Each target gets three points with ``vcoarse`` at vmid, from 10 mV
+below to 10 mV above both lock points that the band's line predicts, and a
+parabola through them. It meets N x Fref at the hand-over point. Each
+band's run gets one more point at the predicted settled ``vctrl``, with
+``vcoarse`` moved as well, and its frequency against the parabola gives Kc.
+The settled point is where the parabola plus Kc (``vcoarse`` - vmid) meets
+N x Fref. Kf there is read on the parabola, at a tail current some
+Kc (``vcoarse`` - vmid) lower than in lock, which is 3% of the ring's
+frequency at worst.
+
+Lock points from the model bench at each corner (the runs of *Results per
+corner*, model, Kf and Kc in MHz/V, Icp in uA at the settled point, used at
+both):
+
+======  ===  ====  =============================  =============================  ====  =====
+Corner  N    Band  Hand-over vctrl, Kf            Settled vctrl = vcoarse, Kf    Kc    Icp
+======  ===  ====  =============================  =============================  ====  =====
+tt      6    4     0.3075 V, 896                  0.3384 V, 930                  2443  9.98
+tt      7    3     0.2838 V, 985                  0.3326 V, 1128                 2972  11.41
+tt      8    3     0.4005 V, 998                  0.3632 V, 1103                 2972  11.36
+ss      6    2     0.4107 V, 537                  0.3549 V, 655                  1484  13.34
+ss      7    1     0.3761 V, 728                  0.3453 V, 786                  1829  11.17
+ss      8    0     0.3314 V, 901                  0.3322 V, 902                  2226  10.09
+ff      6    7     0.2910 V, 873                  0.3448 V, 975                  2190  14.99
+ff      7    7     0.4260 V, 816                  0.3843 V, 952                  2190  14.91
+ff      8    6     0.3830 V, 1127                 0.3721 V, 1153                 2720  13.07
+======  ===  ====  =============================  =============================  ====  =====
+
+Kc/Kf lies between 2.25 and 2.70. Kf moves by up to 22% between the two
+points (ss, N = 6), so the bandwidth at the settled point is up to 21%
+higher than at the hand-over (ss, N = 6). The pump is measured at the
+settled ``vctrl`` only, and its current moves by about 2% over 120 mV of
+``vctrl``, so its share of the difference between the points is about 1%.
+
+Equalizer
+---------
+
+The equalizer is a sampled loop with one update per divider cycle. Its
+state is each DVVC's integrator level, its two holds, each averaging
+circuit's share and each stage's veq, all in mV from vmid. In one update:
+
+1. DVVC j adds K (period j - period k + offset j) to its level, with K in
+   mV/ps and k the period it compares with;
+2. phi1 copies the level onto both holds;
+3. phi2 moves each share beta of the way to the mean of its two holds;
+4. phi3 moves each veq alpha of the way to its share;
+
+and the five output periods are base + S veq, where S is the 5 x 5
+sensitivity in ps/mV (row: output period, column: veq). With K > 0, a
+higher veq must shorten its periods (S < 0) for the loop to correct.
+``equalizer_wiring()`` reads the wiring from ``spice/equalizer.sp``: DVVC
+j compares period j with period j + 3 and feeds averaging circuits 2j and
+2j + 1 (mod 5), matched by the names of the hold nodes, so a change of the
+netlist reaches the model.
+
+``equalizer_update(eq)`` gives the update as x' = A x + B u.
+``equalizer_radius(eq)`` is the largest magnitude among its modes, the
+slowest mode's contraction an update. One mode is left out: the rows of
+the comparison sum to zero and so do its columns, so the sum of the levels
+only integrates the DVVC offsets and stays at 1, and the common-mode loop
+of the averaging circuits, outside this update, holds it.
+``spread_updates(eq, base, offsets, n)`` gives the peak-to-peak of the
+five periods before the first update and after each of n. The unit tests
+hold these known answers:
+
+* alpha = beta = 1, a diagonal S (0.1 ps/mV) and each DVVC comparing its
+  period with the ring's mean and feeding its own stage: radius |1 - g|
+  exactly, with g = 0.1 K;
+* the netlist's wiring with an S that undoes it: radius 0.4 at g = 0.6, and
+  the same with the two holds of every DVVC swapped;
+* beta = 1: a complex pair at exactly sqrt(1 - alpha), 0.9 at alpha = 0.19,
+  the architecture's bound; alpha = 1 and beta = 0.7: sqrt(0.3) = 0.548;
+* alpha = 0.19 and beta = 0.5: no K gives a radius under 0.9;
+* a deadbeat update settles the spread in one update, to the spread of the
+  DVVC offsets, and half the gain halves the period error each update.
+
+The model bench does not run this part yet. It needs, at its corner and
+from functions that go through the run pool as its own decks do: alpha,
+beta, K (``dvvc_gain_mv_per_ps``), S on the ring with the multiplier near
+1 GHz, and for the spread prediction the five periods with every veq at
+vmid and the five DVVC offsets under the spread bench's seed. Until those
+benches land, the equalizer's common mode stays in the model as before: the
 switch noise of the averaging circuits, kT/C of the 60 fF that each update
-shares, sampled once per reference cycle and averaged over the five stages.
-K_eq is 0.1 ps of period per mV of common ``veq``, measured on the ring at
-band 3 and tt (*Blocks and ports*, Ring phases), and is not measured again
-at each corner.
+shares, reaches the ring through the 1.06 MHz pole of the common-mode
+sense (1.5 MOhm and 100 fF) and K_eq, 0.1 ps of period per mV of common
+veq, measured on the ring at band 3 and tt and typed in. The DVVCs compare
+two periods of the same ring cycle, so a common change of the ring's
+frequency gives them no input, and the equalizer carries no loop signal.
 
 Cycle-by-cycle plant
 --------------------
 
 ``Plant`` steps the loop one reference cycle at a time, which is what the
-control logic's bench needs. Inside a cycle the pump current is constant
-between PFD events, so the filter voltages and the ring's phase follow
-closed forms over sub-steps of 0.5 ns, and every fb edge is found by root
+control logic's bench needs. The ring runs at f_mid + Kf (``vctrl`` -
+vdd/2) + Kc (``vcoarse`` - vdd/2) of its band. With the pump running, its
+current is constant between PFD events, so the filter voltages and the
+ring's phase follow closed forms over sub-steps of 0.5 ns, the slow path
+moves on each sub-step's mean ``vctrl``, and every fb edge is found by root
 search. The PFD is the usual tri-state machine, and ``cp_en`` low holds it
 cleared. The pump stops pushing ``vctrl`` at the ends of the window (0.2 V
 to vdd - 0.2 V), where its sources leave saturation, so a loop whose band
-cannot reach the target slips cycles.
+cannot reach the target slips cycles. ``ramp_error(band)`` gives the steady
+phase error with which the loop tracks the slow path's present drift.
 
 ===========  =========  ==========================================================
 Signal       Direction  Meaning
 ===========  =========  ==========================================================
 band         in         band[2:0], 0 to 7
 n            in         divide ratio, 6, 7 or 8
-preset       in         holds ``vctrl`` and the filter node at vdd/2, pump off
+preset       in         joins ``vctrl``, the filter's n1 and ``vcoarse`` to vmid
+                        through the preset switches, pump off
 cp_en        in         enables the PFD and pump
-eq_en        in         moves the ring by the equalizer's shift (zero by default)
+eq_en        in         no effect on the ring (the common-mode loop holds veq)
 fb_edges     out        fb rising edges in this reference cycle
-phase_error  out        fb edge minus ref edge (s), read from the divided phase at the ref edge
+phase_error  out        fb edge minus ref edge (s), read from the divided phase at
+                        the ref edge
 ===========  =========  ==========================================================
 
 A testbench drives it once per reference edge, for example at ss::
@@ -88,33 +216,90 @@ A testbench drives it once per reference edge, for example at ss::
 
 ``Plant(params, railed="low")`` (or ``"high"``) holds ``vctrl`` at that
 end of the window, which gives the railed loop that slips one cycle in
-many. At tt with typed defaults, a railed top end in band 3 at N = 8 runs
-432 fb edges in 400 reference cycles.
+many.
+
+Preset path
+-----------
+
+With preset high, C1 (through its 8-fin switch), C2 (2 fins) and the coarse
+node (the hold's 4 + 4 fins) discharge into vmid, a 5 kOhm x rscale source
+with 2 pF x cscale. The switches are far from linear: the NMOS ones have
+vmid on their source near the top rail, and the n1 switch's 1.7 kOhm at
+vmid becomes some 16 kOhm at 0.5 V (tt). The model bench's preset run
+sweeps each node with vmid held at vdd/2 and tabulates the current into
+vmid against the node's voltage. The plant takes the current between a
+node at x and vmid at m as h(x) - h(m), as for a symmetric device, and
+makes one linearised implicit step a sub-step, since vmid and ``vctrl``
+settle within a few ns. The n1 switch's table is four times the ``vctrl``
+switch's (8 fins against 2), which the sweep checks against n1's own
+current within 1.5%.
+
+``make preset-check CORNER=C`` (``python3 -m clockgen.modelbench
+--preset-check --corner C``) runs the
+transistor preset path (bias, filter and slow path) from each rail beside
+the plant. Over 400 cycles at tt, ss and ff (commit 3155a64), ``vctrl``,
+n1, ``vcoarse`` and vmid agree within 2.7 mV at cycle 4, 1.5 mV at cycle 24
+and 0.8 mV from cycle 100 on. At tt from 0.5 V, for example, vmid is
+pulled to 441 mV after 4 cycles, and at cycle 200 the four nodes sit at
+351.8, 352.0, 351.8 and 351.7 mV on transistors against 351.9, 352.1,
+351.9 and 351.7 mV in the plant. The control logic's document gives the
+first count after the preset wait that this path sets.
 
 Phase-step response
 -------------------
 
-``step_errors(params, step, cycles)`` starts the plant in lock and moves
-the reference ``step`` earlier, so the first PFD error equals the step.
-It returns the error of every reference cycle after that. The plant
-includes the pump's pulse-by-pulse action, so it is the model that the
-transistor settling run is compared with. ``step_agreement(params,
-errors_after, step, offset=...)`` gives the largest gap between the
-measured and the model errors, cycle by cycle, as a percentage of the
-step. The measured static offset before the step is taken off first,
-since the model holds no offset. ``step_params`` in the model bench builds
-the parameters for a settling run from its own tuning curve and a pump run
-at its lock point.
+``step_errors(params, step, cycles, start=...)`` starts the plant in lock,
+at the settled point by default or at the hand-over, and moves the
+reference ``step`` earlier, so the first PFD error equals the step. It
+returns the error of every reference cycle after that.
+``step_agreement(params, errors_after, step, offset=...)`` gives the
+largest gap between the measured and the model errors, cycle by cycle, as
+a percentage of the step, with the measured static offset taken off
+first, since the model holds no offset. The loop bench calls both through
+``step_params`` in the model bench, and their interface is unchanged. Its
+behavioural settling run has no slow path and its front no coarse node, so
+``step_params`` leaves Kc and the slow path's load out. For the same
+parameters the model then gives the same errors as before the slow path
+was added, to 0.0 ps over 64 cycles, so step_agreement (2.1 to 3.0% in the
+recorded CI run) is not moved by this change. The loop bench was not rerun.
 
-With the tt parameters at N = 8 (band 3, Kv 966 MHz/V, Icp 13.79 uA), a
-100 ps step crosses zero in cycle 13, undershoots to -10.0 ps in cycle 22
-and is back to -4.6 ps in cycle 63. The slow tail is the filter zero at
-330 kHz. The loop bench does not print ``step_agree_pct`` yet. Read against
-the recorded settling run at tt (a static offset of -7.9 ps, an undershoot
-to -16 ps and -9.9 ps after 64 cycles), the undershoot and the end differ
-from the model by 1.9 ps and 2.6 ps once the offset is taken off, which is
-2% to 3% of the step. That reading covers only those two points, not every
-cycle.
+With the tt parameters at N = 8 (band 3), a 100 ps step from the settled
+point crosses zero in cycle 14, undershoots to -10.3 ps and is back to
+-5.1 ps in cycle 63. From the hand-over point the error crosses zero in
+cycle 15 and keeps falling, to -41.7 ps in cycle 63, while the loop tracks
+the ramp of ``vcoarse`` (``python3 -m clockgen.modelbench --handover
+tests/cases/model_params_tt.json``, commit 3155a64).
+
+We compared that with the whole transistor loop that started with
+``vcoarse`` at vmid (``make loop-full`` at tt on commit a516d84, recorded in
+the README). After the 100 ps step its error ran from +88.3 ps through zero
+at cycle 8 to -58.6 ps at cycle 22, and then lay flat at -42.4 to -42.9 ps
+over the last twenty cycles, where the behavioural settling run, which
+has no slow path, gave -9.3 ps. Only those figures of that run are
+recorded, so the comparison is made there:
+
+==============================  ===================  =======================
+Cycle                           Transistor run       Model, hand-over start
+==============================  ===================  =======================
+first after the step            +88.3 ps             +100.0 ps
+8                               0 ps                 +33.9 ps
+22                              -58.6 ps             -17.7 ps
+44 to 63                        -42.4 to -42.9 ps    -34.1 to -41.7 ps
+==============================  ===================  =======================
+
+The slow path explains the level that the transistor run ended at: the
+model's hand-over error reaches -41.7 ps, against -9.3 ps for the same loop
+without the slow path, and the pump's static offset (-7.9 to -9.3 ps at
+tt) would take it to some -50 ps. It does not explain the transient. The
+transistor run crossed zero 7 cycles earlier and undershot 41 ps deeper at
+cycle 22, a gap of 41% of the step against the specification's 20%, and
+it was flat while the model still falls by 0.4 ps a cycle. That run
+started three equalizer updates after the enable, on a ring whose
+frequency was still moving by 0.1 to 0.2 MHz an update as the equalizer
+settled (failure note "Loop: the ten cycles started in lock drift after the
+equalizer fix"), which the model does not hold. The comparison therefore
+stands as a partial one until the whole loop is run again from a settled
+equalizer.
 
 Random jitter
 -------------
@@ -122,20 +307,21 @@ Random jitter
 Every source is turned into a one-sided phase noise at the ring, high-passed
 or low-passed by the loop, multiplied by 25 for the output at 5 f0, and
 integrated from 10 kHz to 62.5 MHz. The jitter is the rms phase over
-2 pi times the output frequency, at N = 8. These are estimates from simulated
-sensitivities and device noise, because ngspice has no periodic noise
-analysis and its devices are silent in a transient.
+2 pi times the output frequency, at N = 8, at both lock points, and the
+row takes the worse. These are estimates from simulated sensitivities and
+device noise, because ngspice has no periodic noise analysis and its
+devices are silent in a transient.
 
 Ring
-   The ISF comes from one transient of the ring at the N = 8 lock point,
-   with 20 charge kicks of 10 fC into ``ph0``, each 1/20 of a cycle later
-   in the ring's cycle than the one before and two ring cycles apart. A
-   second run without kicks gives the reference edges, and the timing shift
-   of a kick is read on the last edge before the next kick. The device
-   noise comes from ``.noise`` at ten bias points of the cycle, with every
-   phase held at its value from the same transient, as the current into
-   ``ph0``. Each bias point is fitted to W + K/f. The ring's fractional
-   frequency noise is then
+   The ISF comes from one transient of the ring at the N = 8 settled point
+   (``vctrl`` and ``vcoarse`` at their settled values), with 14 charge kicks
+   of 10 fC into ``ph0``, each 1/14 of a cycle later in the ring's cycle
+   than the one before and two ring cycles apart. A second run without
+   kicks gives the reference edges, and the timing shift of a kick is read
+   on the last edge before the next kick. The device noise comes from
+   ``.noise`` at ten bias points of the cycle, with every phase held at its
+   value from the same transient, as the current into ``ph0``. Each bias
+   point is fitted to W + K/f. The ring's fractional frequency noise is then
 
    .. math::
 
@@ -147,164 +333,173 @@ Ring
    noise at a node as one source whose strength follows the bias point.
 
 Pump
-   ``.noise`` of the current into ``vctrl``, held at the N = 8 lock point,
-   with both switches on and with both idle. The difference is the pump's
-   own noise. It reaches ``vctrl`` only during the reset overlap of the PFD
-   (about 64 ps of 8 ns), so its white part is scaled by that duty and
-   its flicker part by the duty squared.
+   ``.noise`` of the current into ``vctrl``, held at the N = 8 settled
+   point, with both switches on and with both idle. The difference is the
+   pump's own noise. It reaches ``vctrl`` only during the reset overlap of
+   the PFD (52 to 91 ps of 8 ns), so its white part is scaled by that duty
+   and its flicker part by the duty squared.
 
 Filter
    The same ``.noise`` with the switches idle. With ``vctrl`` held, it is
    the Norton current of R in series with C1 (4kT/R above 330 kHz), plus
-   what the idle pump leaks. Both reach the ring through Z(s) Kv/(jf), over
-   1 + A.
+   what the idle pump leaks. Both reach the ring through Z'(s) (Kf + Kc H)
+   / (jf), over 1 + A.
 
 Equalizer
-   The kT/C noise above, through its pole and K_eq.
+   The kT/C noise of the common mode, through its pole and K_eq.
+
+The ISF run used 20 kicks before. We cut it to 14 to pay for the tuning
+points that the lock points need. A one-off run of the same decks with
+20 kicks at tt (commit ac0aaec, at the tt run's settled point, not part
+of any target) gave an ISF from -0.152 to 0.153 ps/fC and a ring share of
+0.701 ps, against -0.326 to 0.148 ps/fC and 0.785 ps with 14. The total
+moves from 2.713 to 2.736 ps, 0.8% and on the safe side.
 
 The phase noise at tt by source (``python3 -m clockgen.modelbench --plot
-tests/cases/model_params_tt.json doc/phase_noise.png``, from the
-parameters of ``make model-params``):
+tests/cases/model_params_tt.json doc/phase_noise.png``) was drawn from the
+parameters written before the pump codes were set per band and has not
+been redrawn:
 
 .. image:: phase_noise.png
 
 Cold start
 ----------
 
-The cold-start time uses the plant with the control logic's counts. The
-search holds preset, counts fb edges over 64 reference cycles, steps a
-binary search on band[2:0] three times, and counts the neighbours of its
-result. It picks the band whose count is nearest 64, the faster band on a
-tie. Then the pump and the equalizer are enabled together, and lock is
-declared when the running count of ref minus fb edges has moved by at most
-1, and the phase error stayed within 1 ns, over 128 reference cycles, and
-no earlier than the equalizer's 64 updates.
+``cold_start(params, n)`` runs the plant through the sequencer's states,
+with their cycle counts read from ``rtl/`` (``sequencer_timing()``), so a
+change of the RTL reaches the model. From the release of reset it takes
+the reset synchroniser's 2 cycles and the preset wait (256 cycles), both
+with preset high from the filter at vmid. The band search then counts as
+the logic does: it starts at band 4, keeps a band whose count reaches 64,
+counts the neighbours of the binary search's result, and takes the first
+band with the least distance from 64, each window 8 cycles of settling and
+64 of counting. EQUALIZE holds preset for 64 more cycles. The pump then
+starts at the hand-over point, and lock is flagged once the running count
+of ref minus fb edges has taken at most two neighbouring values, and the
+phase error stayed within 1 ns, over 128 reference cycles. The logic's own
+register and synchroniser delays, a few cycles in all, are left out, and
+the search fails as the logic does when the nearest count is more than 7
+away.
 
 Model bench
 -----------
 
 The model bench is a command bench (``signoff sim signoff/clockgen.toml
 model --corner tt``, or ``python3 -m clockgen.modelbench --corner tt``
-outside sign-off). It runs these block decks at the corner, at most three
-side by side, each in its own folder:
+outside sign-off, with ``--jobs`` for the number of runs at once, 3 by
+default). It runs these block decks at the corner, each in its own folder:
 
 ==============  ==============================================================  ===========
 Run             What it simulates                                               CPU at tt
 ==============  ==============================================================  ===========
-tune_bB         ring of band B with its loads, two ``vctrl`` points 30 mV       28 to 64 s
-                either side of each estimated lock point, 2 ring cycles of
-                settling (3 at the first point) and 4 measured at each
-                point, started by one phase pair held through the
-                operating point
-isf             the same ring at the N = 8 lock point, 20 kicks                 75 to 115 s
-isf_reference   the same run without kicks                                      75 to 115 s
-pump            bias, pump, ``cp_amp``, filter and PFD at each lock point,      about 17 s
+preset          DC sweeps of the preset switches and of vmid, and AC of the     2 s
+                slow path (bias, filter, ``coarse_tune``)
+tune_bB         ring of band B with its loads, three points with ``vcoarse``    53 and 79 s
+                at vmid for each target in the band and one point with
+                ``vcoarse`` moved, 2 ring cycles of settling (3 at the first
+                point) and 4 measured at each
+isf             the same ring at the N = 8 settled point, 14 kicks              57 s
+isf_reference   the same run without kicks                                      57 s
+pump            bias, pump, ``cp_amp``, filter and PFD at each settled point,   about 17 s
                 ``vctrl`` held, PFD pulses of 2 ns up and down
 ring_noise      ``.noise`` of the ring at ten bias points                       under 1 s
-front_noise     ``.noise`` of pump and filter at the N = 8 lock point           under 1 s
+front_noise     ``.noise`` of pump and filter at the N = 8 settled point        under 1 s
 ==============  ==============================================================  ===========
 
 The ring runs with the multiplier, the spine load and a divider input
 (``div678_dummy``) on every phase. The equalizer is left out, with every
 ``veq`` at vdd/2, where the equalizer holds it while ``eq_en`` is low. At
 band 3 and tt this ring runs 0.45% slower than the full oscillator core of
-the loop bench at ``vctrl`` = vdd/2 (944.5 against 948.7 MHz). The
-tuning runs use a 2 ps maximum step. A 5 ps step moved the two frequencies
-at band 3, tt by under 0.01% (922.77 and 987.70 MHz against 922.86 and
-987.77 MHz), and a 10 ps step stopped with a time step too small.
+the loop bench at ``vctrl`` = vdd/2 (944.5 against 948.7 MHz). The tuning
+runs use a 2 ps maximum step. Reading them after 2 settling cycles and over
+4 measured ones, instead of 3 and 6, moved every frequency by 0.011% or
+less, except the first point of a run at ss (0.07%, which is why the first
+point keeps 3 cycles). Three measured cycles leave as few as two edges in a
+window, which the bench refuses.
 
-Two shorter settings were checked against longer ones before they were
-adopted. Reading the tuning runs of tt, ss and ff after 2 settling cycles
-and over 4 measured ones, instead of 3 and 6, moved every frequency by
-0.011% or less, except the first point of a run at ss (0.07%, which is why
-the first point keeps 3 cycles). Kicks two ring cycles apart instead of
-three gave a ring share of 0.595 ps against 0.604 ps and a total of
-2.370 ps against 2.373 ps at tt. The ring's flicker coefficient moved from
-1.7e-13 to 4.4e-14 between the two, because it rests on the mean of the
-ISF, which nearly cancels, but it stays far below the white part inside
-the jitter band.
-
-The band of each N is picked as the search would pick it, from the
-measured mid-window frequencies. A band that was not measured is stepped
-19% from the nearest measured one, and the bench measures it too if the
-search lands on it. Icp is measured from the pump as it stands, so a
-change in the pump (a leg left open, say) moves the bandwidth figures.
+The band of each N is picked as the search would pick it from a fresh
+start, from the measured mid-window frequencies. A band that was not
+measured is stepped 19% from the nearest measured one, and a target whose
+band the measurements move gets its own run in that band. Icp is measured
+from the pump as it stands, so a change in the pump (a leg left open, say)
+moves the bandwidth figures.
 
 The bench prints ``jitter_ps``, ``bw_min_mhz``, ``bw_max_mhz``,
-``peaking_db`` and ``coldstart_us``, and writes the parameters as JSON
-into its run folder. ``make model-params`` writes them for every corner
-into ``tests/cases/model_params_{tt,ss,ff}.json``, which the control
-logic's bench reads for its plant.
+``peaking_db`` and ``coldstart_us``, each the worse of the two lock points
+and the three N, and writes the parameters as JSON into its run folder.
+``make model-params`` writes them for every corner into
+``tests/cases/model_params_{tt,ss,ff}.json``, which the control logic's
+bench reads for its plant.
 
-Parameters per corner
----------------------
-
-Every figure below comes from the model bench at its corner (``make
-model-params``, which runs ``python3 -m clockgen.modelbench --corner C``
-for tt, ss and ff), and the same values are in
-``tests/cases/model_params_{tt,ss,ff}.json``. Kv, the lock point and Icp
-are given for N = 6, 7 and 8 in that order.
-
-=====================================  =======================  =======================  =======================
-Parameter                              tt                       ss                       ff
-=====================================  =======================  =======================  =======================
-Band picked by the search              4, 3, 3                  2, 1, 0                  7, 7, 6
-Kv at the lock point (MHz/V)           784.7, 821.1, 966.0      524.8, 692.1, 931.5      826.5, 686.9, 1034.2
-vctrl at lock (V)                      0.309, 0.284, 0.404      0.427, 0.389, 0.343      0.304, 0.442, 0.397
-Icp at code 5 (uA)                     14.22, 14.32, 13.79      11.04, 11.19, 11.34      18.97, 17.95, 18.30
-PFD reset overlap (ps)                 63.7                     90.4                     50.7
-R (kOhm)                               12                       14.4                     9.6
-C1, C2 (pF)                            40, 1.5                  48, 1.8                  32, 1.2
-ISF at ph0 (ps/fC)                     -0.148 to 0.135          -0.271 to 0.200          -0.100 to 0.101
-Ring white term (s)                    1.83e-17                 3.42e-17                 1.18e-17
-Ring flicker term                      4.7e-14                  1.6e-13                  1.6e-13
-=====================================  =======================  =======================  =======================
-
-Icp is the mean of the up and down currents, which agree within 0.3% at
-every lock point. The ISF is larger at ss because N = 8 runs there in
-band 0, which has no band load on its nodes.
+With the pump's up leg of code group 2 left open
+(``tests/cases/faults/cp_leg_open.patch`` on a copy, ``python3 -m
+clockgen.modelbench --corner tt``, commit 32d0233), N = 6 in band 4 at code
+7 gets 4.3 uA instead of 10.0 uA, and bw_min_mhz is 1.75, so the fault
+fails bandwidth_low. Codes 8 (N = 7 and 8 at tt) do not use group 2.
 
 Results per corner
 ------------------
 
-Model figures from the same runs. The limits are the specification's.
+The figures below come from the model bench at each corner, run one corner
+after the other with one ngspice run at a time (``python3 -m
+clockgen.modelbench --corner C --jobs 1 --write
+tests/cases/model_params_C.json``, the commands of ``make model-params``,
+with the measurement code of commit 0913127, whose parameter files are
+commit 3155a64). The limits are the specification's.
 
 =====================================  =====================  =====================  =====================  ==============
 Figure                                 tt                     ss                     ff                     Limit
 =====================================  =====================  =====================  =====================  ==============
-Bandwidth, N = 6, 7, 8 (MHz)           5.53, 4.96, 4.91       3.33, 3.84, 4.59       6.29, 4.01, 5.60       2.5 to 6
-Peaking, N = 6, 7, 8 (dB)              0.80, 0.84, 0.84       0.82, 0.76, 0.74       0.99, 1.28, 1.05       under 2
-Jitter from the ring (ps)              0.59                   0.87                   0.43
-Jitter from the pump (ps)              1.65                   2.23                   1.38
-Jitter from the filter (ps)            1.59                   1.98                   1.27
-Jitter from the equalizer (ps)         0.09                   0.10                   0.07
-Jitter, total at 5 GHz (ps)            2.37                   3.11                   1.92                   5
-Cold start, N = 6, 7, 8 (us)           3.53, 3.20, 3.42       3.57, 3.82, 2.65       3.49, 3.46, 3.18       8 (stretch)
-Block runs, CPU (s)                    344                    272                    320
-Bench, wall (s)                        224                    163                    207
+Band picked, N = 6, 7, 8               4, 3, 3                2, 1, 0                7, 7, 6
+Bandwidth at the hand-over (MHz)       4.34, 4.71, 4.09       4.15, 4.03, 3.94       5.10, 3.94, 4.20       2.5 to 6
+Bandwidth settled (MHz)                4.52, 5.45, 4.58       5.02, 4.35, 3.95       5.78, 4.68, 4.31       2.5 to 6
+Peaking at the hand-over (dB)          0.92, 0.88, 0.95       0.75, 0.76, 0.77       1.13, 1.32, 1.27       under 2
+Peaking settled (dB)                   0.90, 0.82, 0.89       0.80, 0.74, 0.77       1.05, 1.19, 1.25       under 2
+Phase margin, worst (deg)              60.1                   56.6                   62.7
+Jitter from the ring (ps)              0.79                   0.97                   0.54
+Jitter from the pump (ps)              1.84                   2.19                   1.31
+Jitter from the filter (ps)            1.87                   2.06                   1.57
+Jitter from the equalizer (ps)         0.09                   0.11                   0.09
+Jitter, total at 5 GHz (ps)            2.74                   3.16                   2.12                   5
+Cold start, N = 6, 7, 8 (us)           6.53, 6.11, 6.40       6.68, 6.26, 6.01       5.85, 6.21, 5.42       8 (stretch)
+Block runs, CPU (s)                    285                    281                    293
 =====================================  =====================  =====================  =====================  ==============
 
-At ff, N = 6 runs in band 7, where the pump gives 19.0 uA and Kv is 827
-MHz/V, and the bandwidth of 6.29 MHz is over the specification's 6 MHz.
-The pump and the filter set most of the jitter. Their shares come from
-the in-band noise of 12 kOhm and of the pump's sources during the 64 ps
-overlap, while the ring's share is small because its flicker noise barely
-reaches the mean of the ISF. The CPU and wall times were taken with
-seven to ten other ngspice runs on the machine's eight cores.
+The rows read bw_min_mhz 4.09, 3.94 and 3.94 MHz, bw_max_mhz 5.45, 5.02 and
+5.78 MHz, peaking_db 0.95, 0.80 and 1.32 dB, jitter_ps 2.74, 3.16 and
+2.12 ps and coldstart_us 6.53, 6.68 and 6.21 us at tt, ss and ff. The
+jitter is the settled point's at every corner. The widest bandwidth, 5.78
+MHz at ff and N = 6 settled, is 4% under the specification's 6 MHz. Note
+that at tt N = 7 sits between bands 3 and 4 (5.2 and 6.3 counts from 64),
+and the cold start's search, whose window opens at another divided phase,
+takes band 4. Band 4 is not measured at N = 7, so the bandwidth rows cover
+band 3 only.
 
-Threshold offsets move Icp a long way, from 0.41 to 1.58 times nominal over
-ten seeds at tt (*Charge pump, bias and loop filter*, Limitations). With the tt parameters and Icp
-scaled by those two factors, the model gives 1.87 to 2.09 MHz and 7.75 to
-8.52 MHz over N = 6, 7, 8, both outside the specification.
+The cold start now takes 5.4 to 6.7 us, against 3.6 to 3.7 us before. The
+reset synchroniser and the preset wait add 2.06 us (1.92 us of it from the
+longer wait), EQUALIZE 0.51 us and the search's 8 settling cycles a window
+some 0.26 us, none of which the model ran before.
+
+The bench took 253 s of CPU at tt before these changes, on the same
+machine with one run at a time, and takes 281 to 293 s now. The tuning
+points of the two lock points cost about 60 s a corner, and the 14-kick
+ISF saves about 30 s of that.
 
 Limitations
 -----------
 
-* K_eq and the equalizer's pole are typed from the ring-stage measurement
-  at band 3, tt, and the equalizer's switch noise is kT/C, not simulated.
+* Kf at the settled point is read on the curve with ``vcoarse`` at vmid,
+  and Icp at the settled point serves the hand-over as well.
+* The equalizer's update is in the model and its tests, but the model bench
+  does not measure alpha, beta, K and S yet, so no spread prediction runs
+  at a corner. Its noise enters through the common-mode pole and a K_eq
+  typed from one measurement at band 3 and tt, and its switch noise is
+  kT/C, not simulated.
 * The ring's noise is read at ``ph0`` and counted ten times, and its
-  flicker noise is taken as one source per node.
-* The pump's noise is taken at the N = 8 lock point for every N, and the
-  reference and the divider add no noise.
+  flicker noise is taken as one source per node. The pump's noise is taken
+  at the N = 8 settled point for every N, and the reference and the divider
+  add no noise.
 * The tuning runs leave the equalizer out and replace the divider by its
   input copy on ``ph0``.
+* The plant's preset path takes the switches as symmetric devices, and
+  the model holds no static phase offset.

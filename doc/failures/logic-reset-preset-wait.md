@@ -28,12 +28,12 @@ the long wait is 256 cycles (2.05 us). The band register, the band search's
 output and the pump code reset to band 4, the band that the search counts
 first. The logic bench's plant follows the preset path through the switch
 currents that the model bench measures at each corner, and
-`python3 -m clockgen.modelbench --preset-check --corner C` compares it with
-transistors from both rails. Over 400 cycles at every corner, vctrl, n1,
-vcoarse and vmid agree within 2.7 mV at cycle 4, 1.5 mV at cycle 24 and
-0.8 mV from cycle 100 on. The first count of band 4 at N = 8, from vctrl,
-n1 and vcoarse all at a rail (plant, the same command with
-`--waits 16,192,256`, band tables typed in clockgen/model.py):
+`make preset-check CORNER=C` compares it with transistors from both rails
+(commit 3155a64). Over 400 cycles at every corner, vctrl, n1, vcoarse and
+vmid agree within 2.7 mV at cycle 4, 1.5 mV at cycle 24 and 0.8 mV from
+cycle 100 on. The same target gives the first count of band 4 at N = 8,
+from vctrl, n1 and vcoarse all at a rail (plant, with the band tables typed
+in clockgen/model.py):
 
 | Wait (cycles) | tt high | tt low | ss high | ss low | ff high | ff low |
 |---|---|---|---|---|---|---|
