@@ -42,6 +42,7 @@ PRESET_CHECK_AT = (4, 24, 100, 200, 300, 400)
 SWEEP_STEP = 0.01
 SLOW_START = 10
 SLOW_STOP = 1e6
+GATE_INPUT_LIMIT = 1e-9
 
 # ISF run
 KICKS = 14
@@ -625,7 +626,9 @@ def slow_path(folder):
     load = table[:, 3] + 1j * table[:, 4]
     inverse = 1 / transfer
     gain = float(np.sum(omega ** 2) / np.sum(omega * inverse.imag))
-    pole = float(gain * np.mean(inverse.real))
+    # A transconductor's own poles lie far above its unity gain and only
+    # bend the top decade, so the median keeps them out of the DC figure.
+    pole = float(gain * np.median(inverse.real))
     fitted = gain / (1j * omega + pole)
     if not gain > 0 or np.max(np.abs(fitted - transfer) / np.abs(transfer)) > 0.02:
         raise SimulationError(f"{folder.name}: the slow path is not a first-order low-pass or integrator")
@@ -635,7 +638,9 @@ def slow_path(folder):
     if not capacitance > 0:
         raise SimulationError(f"{folder.name}: the coarse node shows no capacitance")
 
-    if np.max(np.abs(load)) < 1e-13:
+    # A gate input draws only leakage and its own capacitance, far below the
+    # microsiemens of a series resistor into vctrl.
+    if np.max(np.abs(load)) < GATE_INPUT_LIMIT:
         path = model.integrating_path(gain / (2 * np.pi), capacitance, max(pole, 0.0) / (2 * np.pi))
     else:
         resistance = (1 - transfer) / load

@@ -719,6 +719,17 @@ def test_slow_path_fit_of_an_integrator(tmp_path):
     assert path["gain_hz"] == pytest.approx(unity, rel=1e-6) and path["pole_hz"] == pytest.approx(0, abs=1e-6)
 
 
+def test_slow_path_fit_of_a_leaky_transconductor(tmp_path):
+    # DC gain 35 with a 75 Hz pole, a far pole at 150 MHz and a gate input that leaks 1 pS
+    unity, leak, far, c = 2600.0, 75.0, 150e6, 16e-12
+    transfer = lambda s: 2 * math.pi * unity / (s + 2 * math.pi * leak) / (1 + s / (2 * math.pi * far))
+    slow_tables(tmp_path, transfer, lambda s: 1e-12 + s * 40e-18, lambda s: s * c)
+    path = modelbench.slow_path(tmp_path)
+    assert path["form"] == "integrating" and path["load_ohm"] is None
+    assert path["gain_hz"] == pytest.approx(unity, rel=0.01)
+    assert path["pole_hz"] == pytest.approx(leak, rel=0.05)
+
+
 def test_slow_path_fit_refuses_a_second_order_path(tmp_path):
     tau = 64e-6
     slow_tables(tmp_path, lambda s: 1 / (1 + s * tau) ** 2, lambda s: s * 16e-12 / (1 + s * tau),
