@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails equalizer-enable band-hold loop-full spread spread-long spread-dvvc bench plots clean chgtol settle-step loop-open pump-seeds
+.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails equalizer-enable band-hold band-hold-gains loop-full spread spread-long spread-dvvc bench plots clean chgtol settle-step loop-open pump-seeds preset-check
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -42,6 +42,11 @@ model-params:
 	  $(PYTHON) -m clockgen.modelbench --corner $$corner --write tests/cases/model_params_$$corner.json || exit 1; \
 	done
 
+# the preset path from each rail on transistors beside the plant, and the
+# first count after three preset waits
+preset-check:
+	$(PYTHON) -m clockgen.modelbench --preset-check --corner $(CORNER) --waits 16,192,256
+
 # control logic: Icarus reset test and the cocotb bench, no corners
 logic:
 	$(PYTHON) -m clockgen.logicbench
@@ -61,6 +66,10 @@ equalizer-enable:
 
 band-hold:
 	$(PYTHON) -m clockgen.bandhold --corner $(CORNER)
+
+# both gains, the slow path and its loop figures at the 5 GHz lock point
+band-hold-gains:
+	$(PYTHON) -m clockgen.bandhold gains --corner $(CORNER)
 
 loop-full:
 	$(PYTHON) -m clockgen.loopbench full --corner $(CORNER) --divide $(N)
