@@ -19,7 +19,7 @@ import time
 
 import numpy as np
 
-from clockgen import measure, model, modelbench, ringbench, sim, waveform
+from clockgen import bandhold, measure, model, modelbench, ringbench, sim, waveform
 from clockgen.sim import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -39,6 +39,13 @@ TUNE_STEP = 2e-12
 TUNE_MARGIN = 1.15
 GAIN_STEP = 20e-3
 WINDOW_MARGIN = 0.2
+
+# slow path
+SLOW_SPAN = 0.04
+SLOW_STEP = 0.002
+SLOW_NUDGE = 0.01
+COARSE_SWING = (0.17, 0.012)
+COARSE_CAPACITANCE = 16e-12
 
 # behavioural settling run
 SETTLE_CYCLES = 32
@@ -250,23 +257,86 @@ def band_counts(corner, target):
     return phases, at_mid, band, gains, cpu
 
 
-def settled_line(corner, frequency, fine, coarse, target):
-    """The fast path's tuning line about the lock that a band count at vmid and both gains predict.
+def slow_path(corner, band, level):
+    """Rest offset, transconductance and output conductance of the slow path with vcoarse held at level.
 
-    The counts and gains are taken with vcoarse at vmid, where the band
-    search leaves it. In lock vcoarse has followed vctrl through its
-    low-pass, so the ring reaches the target through both paths, at
-    vmid + (target - frequency) / (Kf + Kc). The loop's own bandwidth lies
-    far above that low-pass and sees the fast path alone, so about that
-    point the ring tunes by Kf. Returns the line at the window's ends, which
-    the behavioural ring follows, and the lock voltage.
+    Two DC sweeps of vctrl about vmid, with vcoarse on a source at level and
+    10 mV above it, read the current that coarse_tune sources into vcoarse.
+    The ring is stopped at the band, so the coarse gates' leakage is part of
+    that current, as in the band-hold bench's gains runs.
+    """
+    vdd = corner.vdd
+    mid = vdd / 2
+    name = f"slow_path_b{band}"
+    sweep = f"dc vctrl {mid - SLOW_SPAN:.6f} {mid + SLOW_SPAN:.6f} {SLOW_STEP}\nprint i(vlevel)\n"
+    body = (bandhold.ring_body(vdd, band, mid) + "vpreset preset 0 0\n"
+            f"vlevel vcoarse 0 {level:.6f}\n"
+            "xcoarse vctrl vmid preset vcoarse vdd 0 coarse_tune\n" + bandhold.stopped_ring(vdd)
+            + ".control\n" + sweep + f"alter vlevel dc={level + SLOW_NUDGE:.6f}\n" + sweep + ".endc\n")
+    folder, cpu = ngspice(corner, name, corner.deck("slow path about vmid", body))
+    vctrl, current, nudged = two_sweeps((folder / "run.log").read_text(errors="replace"), name)
+    figures = bandhold.transconductor_figures(vctrl, current, nudged, SLOW_NUDGE, mid)
+    figures.update({"level": level, "cpu_s": cpu})
+    return figures
+
+
+def two_sweeps(log, name):
+    """The swept voltage and both printed currents of two DC sweeps over the same points."""
+    sweeps = [re.findall(r"^\d+\s+(\S+)\s+(\S+)\s*$", block, re.M) for block in log.split("Index")[1:]]
+    if len(sweeps) != 2 or not all(sweeps) or len(sweeps[0]) != len(sweeps[1]):
+        raise SimulationError(f"{name}: the two sweeps of i(vlevel) were not printed whole")
+    swept = [np.array([float(v) for v, _ in sweep]) for sweep in sweeps]
+    if not np.array_equal(swept[0], swept[1]):
+        raise SimulationError(f"{name}: the two sweeps ran over different points")
+    return swept[0], np.array([float(i) for _, i in sweeps[0]]), np.array([float(i) for _, i in sweeps[1]])
+
+
+def lock_point(corner, frequency, fine, coarse, target, slow):
+    """Where vctrl and vcoarse rest once the slow path has settled at the target.
+
+    frequency is the band's count at vmid with vcoarse at vmid. In lock the
+    transconductor's current is zero, so vctrl sits at vmid + rest, moved
+    by (vcoarse - level) / (gm / gout) as vcoarse leaves the level where
+    rest was measured, and vcoarse goes wherever the ring then reaches the
+    target through both gains.
+    """
+    mid = corner.vdd / 2
+    dc_gain = slow["gm"] / slow["g_out"]
+    away = slow["level"] - mid
+    coarse_offset = (target - frequency - fine * slow["rest"] + fine * away / dc_gain) / (coarse + fine / dc_gain)
+    vctrl = mid + slow["rest"] + (coarse_offset - away) / dc_gain
+    vcoarse = mid + coarse_offset
+    low, high = WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
+    if not low < vctrl < high:
+        raise SimulationError(f"the band's lock for {target / 1e6:.1f} MHz puts vctrl at {vctrl:.4f} V, outside "
+                              f"the window {low:.3f} to {high:.3f} V")
+    bottom, top = COARSE_SWING[0], corner.vdd - COARSE_SWING[1]
+    if not bottom < vcoarse < top:
+        raise SimulationError(f"the band's lock for {target / 1e6:.1f} MHz needs vcoarse at {vcoarse:.4f} V, "
+                              f"outside the slow path's swing {bottom:.3f} to {top:.3f} V")
+    return {"vctrl": vctrl, "vcoarse": vcoarse, "fine": fine, "coarse": coarse, "dc_gain": dc_gain,
+            "rest": slow["rest"], "gm": slow["gm"]}
+
+
+def find_lock(corner, target):
+    """Band counts and gains, then the slow path at the level that the gains predict, and the lock point."""
+    phases, at_mid, band, (fine, coarse), cpu = band_counts(corner, target)
+    level = corner.vdd / 2 + (target - at_mid[band]) / coarse
+    slow = slow_path(corner, band, level)
+    lock = lock_point(corner, at_mid[band], fine, coarse, target, slow)
+    return phases, at_mid, band, lock, cpu + slow["cpu_s"]
+
+
+def fine_line(corner, vlock, fine, target):
+    """The fast path's tuning line through the lock, at the window's ends, for the behavioural ring.
+
+    The loop's bandwidth lies three decades above the slow path's unity
+    gain, so about the lock the ring tunes by Kf alone and vcoarse stays at
+    its lock level. The settling runs leave the slow path out, and
+    settle_after() prints how far it would have moved.
     """
     low, high = WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN
-    vlock = corner.vdd / 2 + (target - frequency) / (fine + coarse)
-    if not low < vlock < high:
-        raise SimulationError(f"the band's lock for {target / 1e6:.1f} MHz falls at {vlock:.4f} V, outside "
-                              f"the window {low:.3f} to {high:.3f} V")
-    return {low: target + fine * (low - vlock), high: target + fine * (high - vlock)}, vlock
+    return {low: target + fine * (low - vlock), high: target + fine * (high - vlock)}
 
 
 def held_nodes(vdd, osc, phases, filter_state=None):
@@ -275,10 +345,12 @@ def held_nodes(vdd, osc, phases, filter_state=None):
     osc is the oscillator core's instance path. The ring starts from the
     phases of a ring already in oscillation, which also breaks its
     metastable operating point. The DVVCs' window latches start closed, as
-    they must for the equalizer's first update. filter_state, where given,
-    holds vctrl, the filter's n1 and vcoarse at their locked values; with
-    preset low the coarse node's hold switch is open, so vcoarse keeps its
-    own value.
+    they must for the equalizer's first update. In the tuning points preset
+    is high and the slow path holds vcoarse at vmid itself. filter_state,
+    where given, holds vctrl, the filter's n1 and vcoarse at the lock
+    point. With preset low the slow path integrates, and at DC it would
+    drive vcoarse to a rail, so vcoarse is held through the operating
+    point as well.
     """
     held = {f"{osc}{node}": value for node, value in phases.items()}
     held.update({f"{osc}xeq.window_b{n}": vdd for n in range(5)})
@@ -446,7 +518,7 @@ def settle_after(corner, band, curve, target, locked, divide=DIVIDE, chgtol=CHGT
              for k in range(SETTLE_CYCLES, SETTLE_CYCLES + step_cycles + 1)]
     stop = edges[-1] + TREF / 2
     body = (settle_body(corner, band, curve, edges, divide, 0) + start_from(locked["end"], {}) +
-            control(stop, max_step, ["v(ref)", "v(fb)"], chgtol))
+            control(stop, max_step, ["v(ref)", "v(fb)", "v(vctrl)"], chgtol))
     data, cpu = ngspice(corner, name, corner.deck("behavioural settling run from its step", body), stop)
     t, ref = signal(data, "v(ref)")
     _, fb = signal(data, "v(fb)")
@@ -454,8 +526,15 @@ def settle_after(corner, band, curve, target, locked, divide=DIVIDE, chgtol=CHGT
                                      waveform.crossings(t, fb, vdd / 2, "rise"))
     if len(errors) != len(edges):
         raise SimulationError(f"{name}: {len(errors)} phase errors for {len(edges)} reference edges")
+    _, vctrl = signal(data, "v(vctrl)")
     return {"errors_after": errors, "cpu_s": cpu,
+            "vctrl_area": float(np.trapezoid(vctrl - locked["vlock_fit"], t)),
             "lock_error_ps": measure.lock_error(errors, JUDGED_CYCLES) * 1e12}
+
+
+def slow_move(vctrl_area, gm, cscale):
+    """How far the slow path would move vcoarse for a given integral of vctrl about its rest (V s)."""
+    return gm * vctrl_area / (COARSE_CAPACITANCE * cscale)
 
 
 def settle(corner, band, curve, target, divide=DIVIDE, chgtol=CHGTOL, name="settle", max_step=SETTLE_MAX_STEP):
@@ -535,24 +614,26 @@ def printed_time(folder):
     return float(found.group(1))
 
 
-def open_prerun(corner, band, vstart, phases, divide=DIVIDE, updates=PRE_UPDATES, max_step=PRE_MAX_STEP,
+def open_prerun(corner, band, lock, phases, divide=DIVIDE, updates=PRE_UPDATES, max_step=PRE_MAX_STEP,
                 chgtol=PRE_CHGTOL, name="prerun", whole=False):
-    """The oscillator core, pump off, from the settled lock through the equalizer's first updates.
+    """The oscillator core, pump off, from the lock point until the equalizer has settled.
 
-    The filter floats as it does in lock, and vcoarse starts at vctrl, where
-    it settles in lock. eq_en rises PRE_ENABLE_AT after the operating point,
-    so that the equalizer starts from its reset, as it does when the
-    sequencer enters EQUALIZE. The run is sized in updates, one a divider
-    cycle, and goes at the looser PRE_CHGTOL, since no figure is judged on
-    it (make prerun-step compares it with the fine settings and with the
-    whole deck, which whole selects). Only the last PRE_SAVED is kept. Its
-    last fb period gives the frequency that the core runs at with this
-    vctrl and the equalizer running, the largest move of a veq over that
-    period tells whether the equalizer has settled, and the node voltages
-    LEAD before its last fb edge start the short run.
+    The filter floats as it does in lock, and vctrl, n1 and vcoarse start at
+    the lock point (lock_point()), where the slow path's current is near
+    zero, so it barely moves them. eq_en rises PRE_ENABLE_AT after the
+    operating point, so that the equalizer starts from its reset, as it
+    does when the sequencer enters EQUALIZE. The run is sized in updates,
+    one a divider cycle, and goes at the looser PRE_CHGTOL, since no figure
+    is judged on it (make prerun-step compares it with the fine settings
+    and with the whole deck, which whole selects). Only the last PRE_SAVED
+    is kept. Its last fb period gives the frequency that the core runs at
+    with the equalizer running, the largest move of a veq over that period
+    tells whether the equalizer has settled, and the node voltages LEAD
+    before its last fb edge start the short run.
     """
     vdd = corner.vdd
-    held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": vstart, "n1": vstart, "vcoarse": vstart})
+    held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": lock["vctrl"], "n1": lock["vctrl"],
+                                                  "vcoarse": lock["vcoarse"]})
     if whole:
         body = transistor_body(corner, band, "0", enable_at=PRE_ENABLE_AT, divide=divide)
         held.update(window_latches("xcg.xfront.", vdd))
@@ -579,33 +660,39 @@ def open_prerun(corner, band, vstart, phases, divide=DIVIDE, updates=PRE_UPDATES
     period = float(rises[-1] - rises[-2])
     moves = update_moves(t, [signal(data, vector)[1] for vector in veq], restart, period)
     return {"state": carried(end), "fb_next": lead, "fb_period": period, "restart": restart,
-            "frequency": divide / period, "vstart": vstart, "updates": updates, "veq_moves": moves,
+            "frequency": divide / period, "updates": updates, "veq_moves": moves,
             "veq_end": [end[f"xcg.xosc.veq{n}"] for n in range(5)], "cpu_s": cpu}
 
 
-def locked_start(probe, target, gain):
-    """The pre-run's end state with vctrl, n1 and vcoarse moved to the target, and when fb will next rise.
+def locked_start(probe, target, lock):
+    """The pre-run's end state moved to the target, when fb will next rise, and the moves of vctrl and vcoarse.
 
-    gain is Kf + Kc: the three nodes move by one step, so that vcoarse stays
-    at vctrl and the ring reaches the target through both paths, which
-    keeps the charge already on C2. The step is taken on the line through
-    the pre-run's own point, so a pre-run that lands away from the predicted
-    lock is still carried to the target. The state lies LEAD before an fb
-    edge, to within a time step. Once moved, the ring runs at the target
-    with the same share of its divider cycle left, so that edge comes
-    earlier by the ratio of the two frequencies (30 ps of the 2.5 ns at
-    N = 6 and ff, where the pre-run ran 1.2% slow).
+    The ring's frequency at the end of the pre-run differs from the target
+    by what the working copies of the tuning runs leave out. In the product
+    the slow path takes that up: vcoarse moves until vctrl is back at its
+    rest, which itself moves by the vcoarse move over the slow path's DC
+    gain. So vcoarse moves by the error over Kc + Kf / gain, and vctrl and
+    n1 together by that over the gain, which keeps the charge already on C2.
+    The moves are taken on the line through the pre-run's own point, so a
+    pre-run that lands away from the predicted lock is still carried to the
+    target. The state lies LEAD before an fb edge, to within a time step.
+    Once moved, the ring runs at the target with the same share of its
+    divider cycle left, so that edge comes earlier by the ratio of the two
+    frequencies (30 ps of the 2.5 ns at N = 6 and ff, where the pre-run ran
+    1.2% slow).
     """
-    step = (target - probe["frequency"]) / gain
+    coarse_move = (target - probe["frequency"]) / (lock["coarse"] + lock["fine"] / lock["dc_gain"])
+    fine_move = coarse_move / lock["dc_gain"]
     state = dict(probe["state"])
-    for node in ("xcg.vctrl", "xcg.xfront.xlpf.n1", "xcg.xosc.vcoarse"):
+    for node, move in (("xcg.vctrl", fine_move), ("xcg.xfront.xlpf.n1", fine_move),
+                       ("xcg.xosc.vcoarse", coarse_move)):
         if node not in state:
             raise SimulationError(f"the pre-run printed no value for {node}")
-        state[node] += step
+        state[node] += move
     if not probe["fb_next"] > LEAD - LEAD_TOLERANCE:
         raise SimulationError(f"the next fb edge is due {probe['fb_next'] * 1e9:.3f} ns after the start, "
                               f"under {(LEAD - LEAD_TOLERANCE) * 1e9:g} ns")
-    return state, probe["fb_next"] * probe["frequency"] / target, step
+    return state, probe["fb_next"] * probe["frequency"] / target, {"vctrl": fine_move, "vcoarse": coarse_move}
 
 
 def phase_flags(t, phase_ok, times, vdd):
@@ -751,16 +838,17 @@ def figure(name, value):
 
 
 def lock_in(corner, divide, updates):
-    """Band counts, then the pre-run beside the settling run up to its step, and the short run's start.
+    """Band counts and the lock point, then the pre-run beside the settling run up to its step.
 
-    The settling runs use the line that the band count and both gains
-    predict (settled_line), and the pre-run starts at its lock. The
-    settling run after the step is left to go beside the transistor runs.
+    The settling runs follow the fast path's line through the lock point
+    (fine_line()), and the pre-run starts at the lock point. The settling
+    run after the step is left to go beside the transistor runs.
     """
     began = time.time()
     target = divide * FREF
-    phases, at_mid, band, (fine, coarse), ring_cpu = band_counts(corner, target)
-    curve, vlock = settled_line(corner, at_mid[band], fine, coarse, target)
+    phases, at_mid, band, lock, ring_cpu = find_lock(corner, target)
+    fine, coarse = lock["fine"], lock["coarse"]
+    curve = fine_line(corner, lock["vctrl"], fine, target)
 
     def locked_run():
         # It takes less time than the pre-run beside it, so it leaves the
@@ -769,31 +857,34 @@ def lock_in(corner, divide, updates):
             return settle_locked(corner, band, curve, target, divide)
 
     locked, probe = sim.together([locked_run,
-                                  lambda: open_prerun(corner, band, vlock, phases, divide, updates)])
-    start, fb_next, step = locked_start(probe, target, fine + coarse)
+                                  lambda: open_prerun(corner, band, lock, phases, divide, updates)])
+    start, fb_next, moves = locked_start(probe, target, lock)
     note(f"run tuning: band {band} chosen from counts at vmid on the ring's working-copy loads, "
          + ", ".join(f"band {b} {f / 1e6:.2f} MHz" for b, f in sorted(at_mid.items())))
     note(f"run tuning: band {band} on the working copies, Kf {fine / 1e6:.1f} MHz/V from vctrl and Kc "
          f"{coarse / 1e6:.1f} MHz/V from vcoarse ({GAIN_STEP * 1e3:g} mV above vmid), Kc/Kf "
-         f"{coarse / fine:.3f}; lock at {vlock:.4f} V with vcoarse at vctrl; CPU {ring_cpu:.0f} s")
-    note(f"run locked (the settling run up to its step, behavioural ring on Kf about that lock): "
-         f"CPU {locked['cpu_s']:.0f} s, locked vctrl {(locked['state']['vctrl'] - vlock) * 1e3:+.3f} mV "
-         f"from the fit, static offset {locked['static_offset_ps']:.2f} ps, reference delay "
+         f"{coarse / fine:.3f}; slow path rest {lock['rest'] * 1e3:+.2f} mV, gm {lock['gm'] * 1e6:.3f} uS, "
+         f"DC gain {lock['dc_gain']:.1f}; lock point vctrl {lock['vctrl']:.4f} V, vcoarse "
+         f"{lock['vcoarse']:.4f} V; CPU {ring_cpu:.0f} s")
+    note(f"run locked (the settling run up to its step, behavioural ring on Kf about the lock point): "
+         f"CPU {locked['cpu_s']:.0f} s, locked vctrl {(locked['state']['vctrl'] - lock['vctrl']) * 1e3:+.3f} mV "
+         f"from the lock point, static offset {locked['static_offset_ps']:.2f} ps, reference delay "
          f"{locked['ref_delay'] * 1e12:.1f} ps")
-    moves = probe["veq_moves"]
+    veq_moves = probe["veq_moves"]
     note(f"run prerun (oscillator core, pump off, {probe['updates']} equalizer updates at a {PRE_MAX_STEP * 1e12:g} "
-         f"ps largest step and chgtol {PRE_CHGTOL:g}, filter and vcoarse started at {vlock:.4f} V): ring at "
+         f"ps largest step and chgtol {PRE_CHGTOL:g}, started at the lock point): ring at "
          f"{probe['frequency'] / 1e6:.3f} MHz over the last fb period, veq "
          + " ".join(f"{v * 1e3:.2f}" for v in probe["veq_end"]) + " mV where the short run starts, moving "
-         + " ".join(f"{m * 1e3:.3f}" for m in moves) + f" mV over the update before; vctrl, n1 and vcoarse "
-         f"move {step * 1e3:+.3f} mV for the short run (vctrl {start['xcg.vctrl']:.4f} V), whose next fb edge "
+         + " ".join(f"{m * 1e3:.3f}" for m in veq_moves) + f" mV over the update before; vcoarse moves "
+         f"{moves['vcoarse'] * 1e3:+.3f} mV and vctrl and n1 {moves['vctrl'] * 1e3:+.3f} mV for the short run "
+         f"(vctrl {start['xcg.vctrl']:.4f} V, vcoarse {start['xcg.xosc.vcoarse']:.4f} V), whose next fb edge "
          f"is due {fb_next * 1e9:.4f} ns after its start; CPU {probe['cpu_s']:.0f} s; all of the above in "
          f"{time.time() - began:.0f} s of wall time")
-    if max(moves) >= SETTLED_MOVE:
-        note(f"warning: the equalizer has not settled in the pre-run: a veq moved {max(moves) * 1e3:.3f} mV "
+    if max(veq_moves) >= SETTLED_MOVE:
+        note(f"warning: the equalizer has not settled in the pre-run: a veq moved {max(veq_moves) * 1e3:.3f} mV "
              f"over its last update, against {SETTLED_MOVE * 1e3:g} mV, so the short run starts on an "
              "equalizer still moving")
-    return band, curve, locked, probe, start, fb_next, (fine, coarse)
+    return band, curve, locked, probe, start, fb_next, lock
 
 
 def step_agreement(corner, band, curve, locked, settled, divide=DIVIDE):
@@ -812,7 +903,7 @@ def step_agreement(corner, band, curve, locked, settled, divide=DIVIDE):
 
 def run_loop(corner, divide, updates):
     target = divide * FREF
-    band, curve, locked, probe, start, fb_next, _ = lock_in(corner, divide, updates)
+    band, curve, locked, probe, start, fb_next, lock = lock_in(corner, divide, updates)
 
     # In lock, the first fb edge carries the settling run's static offset.
     def settle_and_model():
@@ -828,6 +919,9 @@ def run_loop(corner, divide, updates):
          f"and filter on transistors, from the end of run locked): {PHASE_STEP * 1e12:.0f} ps step, then "
          "errors " + " ".join(f"{e * 1e12:.1f}" for e in settled["errors_after"][::8]) + " ps every 8 cycles, "
          f"CPU {settled['cpu_s']:.0f} s")
+    held_still = slow_move(settled["vctrl_area"], lock["gm"], corner.cscale)
+    note(f"run settle leaves the slow path at its lock level; over the run after the step it would have moved "
+         f"vcoarse by {held_still * 1e6:+.2f} uV, {lock['coarse'] * held_still / 1e3:+.2f} kHz of ring")
     note(f"lock_error_ps from run settle, last {JUDGED_CYCLES} of {STEP_CYCLES} cycles after the step")
     figure("lock_error_ps", settled["lock_error_ps"])
     note(f"run step_pump: Icp {params['icp_a'] * 1e6:.2f} uA at lock (code {model.PUMP_CODES[band]}), "
@@ -956,8 +1050,8 @@ def run_chgtol(corner, candidate, divide, updates):
 def run_settle_step(corner, candidates, divide):
     """The settling run's figures at its largest step and at each candidate, from the same tuning line."""
     target = divide * FREF
-    _, at_mid, band, (fine, coarse), _ = band_counts(corner, target)
-    curve, _ = settled_line(corner, at_mid[band], fine, coarse, target)
+    _, _, band, lock, _ = find_lock(corner, target)
+    curve = fine_line(corner, lock["vctrl"], lock["fine"], target)
     steps = [SETTLE_MAX_STEP] + list(candidates)
     runs = sim.together([
         lambda step=step: settle(corner, band, curve, target, divide, name=f"settle_{step * 1e12:g}ps",
@@ -982,22 +1076,21 @@ def run_settle_step(corner, candidates, divide):
 def run_prerun_step(corner, divide, updates):
     """The pre-run at its own settings, at the transistor runs' fine ones, and as the whole deck, from one start."""
     target = divide * FREF
-    phases, at_mid, band, (fine, coarse), _ = band_counts(corner, target)
-    _, vlock = settled_line(corner, at_mid[band], fine, coarse, target)
+    phases, _, band, lock, _ = find_lock(corner, target)
     settings = [(PRE_MAX_STEP, PRE_CHGTOL, False), (MAX_STEP, CHGTOL, False), (MAX_STEP, CHGTOL, True)]
     probes = sim.together([
         lambda step=step, tolerance=tolerance, whole=whole: open_prerun(
-            corner, band, vlock, phases, divide, updates, step, tolerance,
+            corner, band, lock, phases, divide, updates, step, tolerance,
             f"prerun_{'whole' if whole else 'core'}_{step * 1e12:g}ps_{tolerance:g}", whole)
         for step, tolerance, whole in settings])
-    starts = [locked_start(probe, target, fine + coarse) for probe in probes]
+    starts = [locked_start(probe, target, lock) for probe in probes]
     filters = ("xcg.vctrl", "xcg.xfront.xlpf.n1", "xcg.xosc.vcoarse", "xcg.vmid")
     rows = {"whole_deck": [int(whole) for _, _, whole in settings],
             "max_step_ps": [step * 1e12 for step, _, _ in settings],
             "chgtol": [tolerance for _, tolerance, _ in settings],
             "ring_mhz": [probe["frequency"] / 1e6 for probe in probes],
             "veq_move_mv": [max(probe["veq_moves"]) * 1e3 for probe in probes],
-            "short_step_mv": [step * 1e3 for _, _, step in starts],
+            "short_vcoarse_move_mv": [moves["vcoarse"] * 1e3 for _, _, moves in starts],
             "fb_next_ns": [fb_next * 1e9 for _, fb_next, _ in starts],
             "cpu_s": [probe["cpu_s"] for probe in probes]}
     rows.update({f"veq{n}_mv": [probe["veq_end"][n] * 1e3 for probe in probes] for n in range(5)})
@@ -1012,9 +1105,9 @@ def run_open(corner, divide, updates):
     """The pre-run's open loop over more updates: the ring, the mean of veq[4:0] and its largest move each fb period."""
     target = divide * FREF
     vdd = corner.vdd
-    phases, at_mid, band, (fine, coarse), _ = band_counts(corner, target)
-    _, vstart = settled_line(corner, at_mid[band], fine, coarse, target)
-    held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": vstart, "n1": vstart, "vcoarse": vstart})
+    phases, _, band, lock, _ = find_lock(corner, target)
+    held = held_nodes(vdd, "xcg.xosc.", phases, {"vctrl": lock["vctrl"], "n1": lock["vctrl"],
+                                                  "vcoarse": lock["vcoarse"]})
     body = prerun_body(corner, band, divide)
     state = initial_state(corner, "open", body, held)
     stop = PRE_ENABLE_AT + (updates + 0.5) * TREF
@@ -1033,7 +1126,8 @@ def run_open(corner, divide, updates):
         return np.array([np.mean(v[(tv > a) & (tv < b)]) for a, b in spans])
     mean = np.mean([means(vector) for vector in veq], axis=0) - means("v(xcg.vmid)")
     moves = [max(update_moves(t, [signal(data, vector)[1] for vector in veq], b, b - a)) for a, b in spans]
-    note(f"run open: band {band}, N = {divide}, vctrl, n1 and vcoarse started at {vstart:.4f} V, eq_en at "
+    note(f"run open: band {band}, N = {divide}, vctrl and n1 started at {lock['vctrl']:.4f} V and vcoarse at "
+         f"{lock['vcoarse']:.4f} V, eq_en at "
          f"{PRE_ENABLE_AT * 1e12:g} ps, pump off, {updates} updates, CPU {cpu:.0f} s")
     print("ring_mhz " + " ".join(f"{divide / (b - a) / 1e6:.3f}" for a, b in spans), flush=True)
     print("veq_mean_from_vmid_mv " + " ".join(f"{v * 1e3:+.2f}" for v in mean), flush=True)

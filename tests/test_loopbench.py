@@ -3,10 +3,10 @@ import numpy as np
 import pytest
 
 from clockgen import loopbench, sim
-from clockgen.loopbench import (SimulationError, carried, control, front_body, held_error, held_nodes, invert,
-                                locked_start, nsel_sources, phase_flags, printed_time, pulse_widths, pump_gain,
-                                restart_lines, settle_front, transistor_figures,
-                                settled_line, snapshot, uncounted_neighbours, update_moves,
+from clockgen.loopbench import (SimulationError, carried, control, fine_line, front_body, held_error, held_nodes,
+                                invert, lock_point, locked_start, nsel_sources, phase_flags, printed_time,
+                                pulse_widths, pump_gain, restart_lines, settle_front, slow_move,
+                                transistor_figures, snapshot, two_sweeps, uncounted_neighbours, update_moves,
                                 window_latches)
 from clockgen.waveform import WaveformError
 
@@ -71,23 +71,84 @@ def test_uncounted_neighbours_follow_the_nearest_count():
     assert uncounted_neighbours({6: 549e6, 7: 458e6}, 400e6) == []
 
 
-def test_settled_line_locks_through_both_paths_and_tunes_by_the_fine_gain():
-    # 950 MHz at vmid, Kf 1 GHz/V, Kc 1.5 GHz/V: the 50 MHz come from both paths, 20 mV
-    line, vlock = settled_line(Corner, 950e6, 1e9, 1.5e9, 1000e6)
-    assert vlock == pytest.approx(0.37, abs=1e-12)
+def slow(rest, level=0.37, gm=0.26e-6, g_out=0.01e-6):
+    return {"rest": rest, "level": level, "gm": gm, "g_out": g_out}
+
+
+def test_lock_point_rests_vctrl_at_the_slow_path_offset():
+    # 950 MHz at vmid, Kf 1 GHz/V, Kc 2.5 GHz/V and a DC gain far too high to
+    # move the rest: vctrl sits 4 mV under vmid and vcoarse makes up 54 MHz
+    lock = lock_point(Corner, 950e6, 1e9, 2.5e9, 1000e6, slow(-4e-3, g_out=1e-18))
+    assert lock["vctrl"] == pytest.approx(0.346, abs=1e-9)
+    assert lock["vcoarse"] == pytest.approx(0.3716, abs=1e-9)
+    lock = lock_point(Corner, 950e6, 1e9, 2.5e9, 1000e6, slow(+4e-3, g_out=1e-18))
+    assert lock["vctrl"] == pytest.approx(0.354, abs=1e-9)
+    assert lock["vcoarse"] == pytest.approx(0.3684, abs=1e-9)
+
+
+def test_lock_point_moves_the_rest_with_vcoarse_over_the_dc_gain():
+    # rest taken 10 mV under where vcoarse ends, at a DC gain of 26
+    measured = slow(-4e-3, level=0.3616)
+    lock = lock_point(Corner, 950e6, 1e9, 2.5e9, 1000e6, measured)
+    assert lock["dc_gain"] == pytest.approx(26.0)
+    assert 1e9 * (lock["vctrl"] - 0.35) + 2.5e9 * (lock["vcoarse"] - 0.35) == pytest.approx(50e6, abs=1.0)
+    assert lock["vctrl"] - 0.35 + 4e-3 == pytest.approx((lock["vcoarse"] - 0.3616) / 26, abs=1e-12)
+    assert lock["vctrl"] > 0.346
+
+
+def test_lock_point_fails_outside_the_window_or_the_swing():
+    with pytest.raises(SimulationError, match="window"):
+        lock_point(Corner, 950e6, 1e9, 2.5e9, 1000e6, slow(-0.16, g_out=1e-18))
+    with pytest.raises(SimulationError, match="swing"):
+        lock_point(Corner, 100e6, 1e9, 2.5e9, 1000e6, slow(-4e-3, g_out=1e-18))
+    with pytest.raises(SimulationError, match="swing"):
+        lock_point(Corner, 1700e6, 1e9, 2.5e9, 1000e6, slow(-4e-3, g_out=1e-18))
+
+
+def test_fine_line_tunes_by_the_fine_gain_through_the_lock():
+    line = fine_line(Corner, 0.346, 1e9, 1000e6)
     assert sorted(line) == pytest.approx([0.2, 0.5])
-    assert invert(line, 1000e6) == pytest.approx(0.37, abs=1e-12)
-    assert invert(line, 1010e6) == pytest.approx(0.38, abs=1e-12)
+    assert invert(line, 1000e6) == pytest.approx(0.346, abs=1e-12)
+    assert invert(line, 1010e6) == pytest.approx(0.356, abs=1e-12)
 
 
-def test_settled_line_falls_with_a_fast_band():
-    _, vlock = settled_line(Corner, 1040e6, 1e9, 1.5e9, 1000e6)
-    assert vlock == pytest.approx(0.334, abs=1e-12)
+def test_slow_move_integrates_vctrl_onto_ccoarse():
+    # 0.262 uS for 1 mV over 100 ns into 16 pF
+    assert slow_move(1e-3 * 100 * NS, 0.262e-6, 1.0) == pytest.approx(1.6375e-6, rel=1e-9)
+    assert slow_move(-1e-3 * 100 * NS, 0.262e-6, 1.2) == pytest.approx(-1.6375e-6 / 1.2, rel=1e-9)
 
 
-def test_settled_line_fails_when_the_lock_leaves_the_window():
-    with pytest.raises(SimulationError, match="outside"):
-        settled_line(Corner, 500e6, 1e9, 1.5e9, 1000e6)
+SWEEP_LOG = """Circuit: slow path
+Index   v-sweep         i(vlevel)
+--------------------------------------------------------------------------------
+0\t3.100000e-01\t-5.000000e-09
+1\t3.500000e-01\t1.000000e-10
+2\t3.900000e-01\t5.000000e-09
+
+Index   v-sweep         i(vlevel)
+--------------------------------------------------------------------------------
+0\t3.100000e-01\t-5.400000e-09
+1\t3.500000e-01\t-3.000000e-10
+2\t3.900000e-01\t4.600000e-09
+"""
+
+
+def test_two_sweeps_read_both_currents():
+    vctrl, current, nudged = two_sweeps(SWEEP_LOG, "slow")
+    assert vctrl == pytest.approx([0.31, 0.35, 0.39])
+    assert current == pytest.approx([-5e-9, 1e-10, 5e-9])
+    assert nudged == pytest.approx([-5.4e-9, -3e-10, 4.6e-9])
+
+
+@pytest.mark.parametrize("log", [
+    SWEEP_LOG.split("\n\nIndex")[0],                      # second sweep missing
+    SWEEP_LOG.replace("2\t3.900000e-01\t4.6", "x"),         # second sweep cut short
+    SWEEP_LOG.replace("2\t3.900000e-01\t4.6", "2\t3.950000e-01\t4.6"),  # other points
+    "",
+])
+def test_two_sweeps_fail_on_a_missing_or_garbled_log(log):
+    with pytest.raises(SimulationError):
+        two_sweeps(log, "slow")
 
 
 # held lock
@@ -252,32 +313,39 @@ def probe_at(frequency, state=None, fb_next=2.498e-9):
     return {"state": state, "frequency": frequency, "fb_next": fb_next}
 
 
-def test_locked_start_moves_the_filter_nodes_and_vcoarse_along_both_paths():
-    # Kf 1 GHz/V and Kc 1.5 GHz/V: the 2 MHz come back through both paths, 0.8 mV each
-    start, fb_next, step = locked_start(probe_at(1002e6), 1000e6, 2.5e9)
-    assert step == pytest.approx(-0.0008, abs=1e-12)
-    assert start["xcg.vctrl"] == pytest.approx(0.4002)
-    assert start["xcg.xfront.xlpf.n1"] == pytest.approx(0.3997)
-    assert start["xcg.xosc.vcoarse"] == pytest.approx(0.4000)
+LOCK = {"fine": 1e9, "coarse": 2.5e9, "dc_gain": 25.0}
+
+
+def test_locked_start_moves_vcoarse_and_the_rest_of_vctrl():
+    # 2 MHz fast: vcoarse takes it up, and the rest of vctrl follows by 1/25
+    start, fb_next, moves = locked_start(probe_at(1002e6), 1000e6, LOCK)
+    assert moves["vcoarse"] == pytest.approx(-2e6 / 2.54e9, rel=1e-9)
+    assert moves["vctrl"] == pytest.approx(moves["vcoarse"] / 25, rel=1e-9)
+    assert 1e9 * moves["vctrl"] + 2.5e9 * moves["vcoarse"] == pytest.approx(-2e6, abs=1e-3)
+    assert start["xcg.vctrl"] == pytest.approx(0.401 + moves["vctrl"])
+    assert start["xcg.xfront.xlpf.n1"] == pytest.approx(0.4005 + moves["vctrl"])
+    assert start["xcg.xosc.vcoarse"] == pytest.approx(0.4008 + moves["vcoarse"])
     assert start["xcg.xosc.ph0"] == 0.7
     # 2 MHz fast in the pre-run, so the edge comes 0.2% later at the target
     assert fb_next == pytest.approx(2.498e-9 * 1.002)
 
 
 def test_locked_start_brings_the_next_fb_edge_forward_when_the_pre_run_ran_slow():
-    _, fb_next, _ = locked_start(probe_at(741.081e6), 750e6, 3.26e9)
+    _, fb_next, moves = locked_start(probe_at(741.081e6), 750e6, LOCK)
+    assert moves["vcoarse"] > 0
     assert fb_next == pytest.approx(2.498e-9 * 741.081 / 750)
     assert 2.498e-9 - fb_next == pytest.approx(29.7 * PS, abs=0.1 * PS)
 
 
 def test_locked_start_carries_a_pre_run_far_from_the_predicted_lock():
-    _, _, step = locked_start(probe_at(970e6), 1000e6, 2.5e9)
-    assert step == pytest.approx(0.012, abs=1e-12)
+    _, _, moves = locked_start(probe_at(970e6), 1000e6, dict(LOCK, dc_gain=1e15))
+    assert moves["vcoarse"] == pytest.approx(0.012, abs=1e-9)
+    assert moves["vctrl"] == pytest.approx(0.0, abs=1e-12)
 
 
 def test_locked_start_needs_room_before_the_next_fb_edge():
     with pytest.raises(SimulationError, match="under"):
-        locked_start(probe_at(1000e6, fb_next=2.3e-9), 1000e6, 2.5e9)
+        locked_start(probe_at(1000e6, fb_next=2.3e-9), 1000e6, LOCK)
 
 
 def test_restart_lines_step_back_from_the_last_fb_edge():
@@ -298,7 +366,7 @@ def test_printed_time_reads_the_restart_and_fails_without_it(tmp_path):
 def test_locked_start_needs_vcoarse_from_the_pre_run():
     probe = probe_at(1000e6, {"xcg.vctrl": 0.4, "xcg.xfront.xlpf.n1": 0.4})
     with pytest.raises(SimulationError):
-        locked_start(probe, 1000e6, 2.5e9)
+        locked_start(probe, 1000e6, LOCK)
 
 
 # phase window
