@@ -19,6 +19,35 @@ Cw_nbias nbias vss {cwire}
 Cw_vbuf vbuf vss {cwire}
 .ends clockgen_front
 
+* Input gates of the phase window alone, for runs that leave the window out
+* but must load the PFD and ref as it does. Each gate and its first output
+* node are copied from phase_window, so the Miller charge on the inputs
+* matches. It lives here because sign-off takes only the phase_window
+* subcircuit from the cell's file.
+.subckt phase_window_inputs ref up upb dn dnb vdd vss
+Nmp_any_up any upb vdd vdd pmos_lvt nfin=1  $ copy of phase_window's NAND
+Nmp_any_dn any dnb vdd vdd pmos_lvt nfin=1  $ copy of phase_window's NAND
+Nmn_any_up any upb any_stack vss nmos_lvt nfin=1  $ copy of phase_window's NAND
+Nmn_any_dn any_stack dnb vss vss nmos_lvt nfin=1  $ copy of phase_window's NAND
+Nmp_any_n any_n any vdd vdd pmos_lvt nfin=1  $ copy of the NAND's load
+Nmn_any_n any_n any vss vss nmos_lvt nfin=1  $ copy of the NAND's load
+Nmp_load_up load_up up vdd vdd pmos_lvt nfin=1  $ copy of phase_window's load on up
+Nmn_load_up load_up up vss vss nmos_lvt nfin=1  $ copy of phase_window's load on up
+Nmp_load_dn load_dn dn vdd vdd pmos_lvt nfin=1  $ copy of phase_window's load on dn
+Nmn_load_dn load_dn dn vss vss nmos_lvt nfin=1  $ copy of phase_window's load on dn
+Nmp_clock_n clock_n ref vdd vdd pmos_lvt nfin=1  $ copy of phase_window's load on ref
+Nmn_clock_n clock_n ref vss vss nmos_lvt nfin=1  $ copy of phase_window's load on ref
+Nmp_clock clock clock_n vdd vdd pmos_lvt nfin=2  $ copy of the load on clock_n
+Nmn_clock clock clock_n vss vss nmos_lvt nfin=2  $ copy of the load on clock_n
+Cw_any any vss {cwire}
+Cw_any_n any_n vss {cwire}
+Cw_any_stack any_stack vss {cwire}
+Cw_load_up load_up vss {cwire}
+Cw_load_dn load_dn vss {cwire}
+Cw_clock_n clock_n vss {cwire}
+Cw_clock clock vss {cwire}
+.ends phase_window_inputs
+
 * Clock load of the divider, for the nine ring phases that do not drive it.
 * It copies the input inverter of div678 and must follow it.
 .subckt div678_dummy clk vdd vss

@@ -481,3 +481,24 @@ def test_transistor_figures_read_a_run_that_starts_soon_after_zero():
 def test_transistor_figures_fail_on_a_truncated_run():
     with pytest.raises((SimulationError, WaveformError)):
         transistor_figures(TinyCorner, run_waves(stop=20 * NS), 2.49 * NS, 3, "short")
+
+
+# copies of cells
+
+def subcircuit(path, name):
+    text = path.read_text()
+    begin = text.index(f".subckt {name} ")
+    return text[begin:text.index(f".ends {name}", begin)]
+
+
+def devices(text):
+    return {line.split("$")[0].split()[0]: line.split("$")[0].split()[1:] for line in text.splitlines()
+            if line.startswith(("N", "Cw_"))}
+
+
+def test_phase_window_inputs_copy_the_window_gates():
+    spice = loopbench.ROOT / "spice"
+    copy = devices(subcircuit(spice / "clockgen.sp", "phase_window_inputs"))
+    window = devices(subcircuit(spice / "phase_window.sp", "phase_window"))
+    assert len(copy) == 21
+    assert {name: window.get(name) for name in copy} == copy
