@@ -10,19 +10,21 @@ The bench measured the chosen band at two points 15 mV apart around the lock
 that the band count and the fine gain predicted, and moved the short run's
 start by the difference of two inversions of that curve, one at the target
 and one at the frequency the pre-run ended at. The pre-run runs the whole
-core with the equalizer enabled and vcoarse at vctrl, so its frequency can
-lie outside the span of the two points, and the inversion of a two-point
-curve outside its span raised an error. Far from N = 8 the band count sits
-further from the target, and the prediction lands further off.
+core with the equalizer enabled, so its frequency can lie outside the span
+of the two points, and the inversion of a two-point curve outside its span
+raised an error. Far from N = 8 the band count sits further from the
+target, and the prediction lands further off.
 
 ## Fix
-The step for the short run is now the pre-run's distance from the target
-divided by the gain of both paths, Kf + Kc, which holds wherever the pre-run
-lands (`locked_start()`). The two curve points are gone. The behavioural
-settling run follows the line of Kf through the lock that the band count
-and both gains predict (`settled_line()`), and a pre-run far from that lock
-now only gives a larger step. `tests/test_loopbench.py` carries a pre-run
-30 MHz off the target, which moves the start by 12 mV.
+The two curve points are gone. The short run's start is now moved along the
+line through the pre-run's own point, which holds wherever the pre-run
+lands (`locked_start()`). Since the slow path became a transconductor, the
+move goes mostly onto vcoarse: vcoarse moves by the pre-run's distance from
+the target over Kc + Kf/A, and vctrl and n1 by that over A, where A is the
+slow path's DC gain (27 at tt). The behavioural settling run follows the
+line of Kf through the lock point (`fine_line()`), and a pre-run far from
+that point only gives a larger move. `tests/test_loopbench.py` carries a
+pre-run 30 MHz off the target, which moves vcoarse by 12 mV.
 
 The runs at N = 6 and N = 7 that show the fix are recorded in
 *Simulation runs* (Divide ratio).
