@@ -18,5 +18,5 @@ the copy was dropped.
 `phase_window_inputs` now sits in `spice/clockgen.sp`, a level that every
 loop deck includes itself. A test in `tests/test_loopbench.py` holds each of
 its devices and wire loads to the same line of `phase_window`, so the copy
-cannot drift from the cell. We run the loop bench through `make loop` (that
-is, `signoff sim`) for every recorded figure from now on.
+cannot drift from the cell. Recorded figures at N = 8 now come from
+`make loop`, which runs the bench under `signoff sim`.
