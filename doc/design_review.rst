@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in
 it. They worked concrete cases by hand and reported ten faults, DR1 to
 DR10. A second reading of the plan added R2-1 to R2-3, and the review of
-the first loop to lock on transistors added R3-1 to R3-5. Each row gives
+the first loop to lock on transistors added R3-1 to R3-5, and the review
+of the control logic, the model and every corner added R4-1 to R4-7.
+Each row gives
 the failing case, its severity, the fix and the test or run that covers it,
 or the part of the work that it still waits for. Figures named "CI" come
 from the sign-off run recorded in the README.
@@ -242,6 +244,68 @@ from the sign-off run recorded in the README.
        whole runs of the same design, and in the recorded one the loop
        bench took 25.7 minutes, over half of its 45. The model and spread
        benches keep limits raised to 45 minutes (README, CI time).
+
+   * - R4-4
+     - A band chosen at a cold start does not hold when the die heats. At
+       ff and N = 7 a search at 0.735 V and -40 C picks band 7, which
+       reaches only 848 MHz at 0.665 V and 125 C (-3.1%).
+     - major
+     - ``coarse_tune`` is an integrating weak-inversion transconductor into
+       16 pF that returns vctrl to vmid (unity gain 1.6 to 4.7 kHz, far
+       below the 330 kHz filter zero), so the slow path carries the ring's
+       drift over supply and temperature and the fast path stays near vmid.
+       Failure note *Ring: a band searched cold did not hold hot*.
+     - Row band_hold at every corner, with searches at A (0.70 V, 25 C),
+       B (0.665 V, 125 C) and C (0.735 V, -40 C), each held at the other
+       two, for N = 6, 7 and 8: margin_pct 9.68 (tt), 4.51 (ss) and 2.57
+       (ff), from a search at C held at B (``signoff sim
+       signoff/clockgen.toml band_hold`` at each corner, commit 2ca5b1d,
+       schematic). The band search moves the band only in SEARCH, and the
+       logic bench's lock cases hold lock with no loss at every corner and
+       N (``make logic``).
+   * - R4-5
+     - A short reset in operation took the 16-cycle preset, so the first
+       count after a reset with vctrl at a rail could be several counts
+       off, and the band reset to band 0, the fastest.
+     - major
+     - Every reset sets vctrl_released, so it takes the long preset wait
+       (256 cycles), and the band register resets to band 4, the search's
+       first band. The logic bench's plant now brings vctrl to vmid through
+       vmid's 5 kOhm and the preset switch into C1.
+     - Logic bench cases band_reset_first and reset_in_lock at tt, ss and
+       ff with vctrl, n1 and vcoarse at the high rail and at ss at the low
+       one: the first counts come within +0.045, +0.146, +0.001 and -0.107
+       of the settled ones, against a third of a count (``make logic``,
+       58 checks, no failure).
+   * - R4-6
+     - The model had no slow tuning path, took bandwidth only at the
+       hand-over point, held the equalizer as a single pole and skipped
+       PRESET and EQUALIZE in its cold start.
+     - major
+     - The model carries the slow path as g/(s + p) from the transconductor's
+       measured gain and output conductance, the preset path through the
+       measured switches, the equalizer's sampled update, and the
+       sequencer's states in its cold start. Bandwidth and peaking are
+       computed at the hand-over and the settled lock points, and each row
+       takes the worse.
+     - Model bench rows bandwidth_low, bandwidth_high, peaking and
+       coldstart at every corner (CI). Compared with the recorded
+       transistor run started with vcoarse at vmid, the model's hand-over
+       start reaches -34.1 to -41.7 ps over cycles 44 to 63 against -42.4
+       to -42.9 ps, but its transient differs by 41% of the step at cycle
+       22 (model document, *Step response*). That run started on an
+       equalizer still settling, which the model does not hold, so the
+       comparison stays partial.
+   * - R4-7
+     - With the equalizer off in CTRL, the slow path's hold (driven by
+       eq_en) tied vcoarse to vmid while the loop ran, so its 4 MOhm leaked
+       from vctrl.
+     - minor
+     - The slow path is held by preset, the band search, through one
+       8-fin device, and eq_en no longer reaches ``coarse_tune``.
+     - Row band_hold (CI): its runs hold every veq at vmid, which is also
+       the equalizer-off case. The hold settles within 1.05 us
+       (``make band-hold-gains``, band hold document).
 
 Changes made during design
 --------------------------

@@ -177,9 +177,14 @@ corners a cycle is flagged from 0.90 to 0.98 ns of phase error.
 Limitations
 -----------
 
-The cell was run at the three corners' own supply and temperature only,
-with ideal pulse sources and behind the PFD alone. It has not been run in
-the loop deck. The pmos gate capacitance is taken from the kit's models as
+The block benches run the cell at the three corners' own supply and
+temperature only, with ideal pulse sources and behind the PFD alone. In the
+product the cell sits in ``clockgen_front`` beside the PFD, so the loop
+bench's ten transistor cycles carry it and print ``phase_flagged``, the
+cycles in which ``phase_ok`` went low (0 at tt in ``make loop CORNER=tt`` on
+commit af11bad, with 13.2 ps of lock error). The loop bench's behavioural
+settling runs leave the cell out and load the PFD with a copy of its input
+gates (``phase_window_inputs`` in ``spice/clockgen.sp``). The pmos gate capacitance is taken from the kit's models as
 they stand, and the threshold's spread rests on their oxide thickness per
 corner. Mismatch was not simulated. The timing node rises by about 0.25
 mV/ps where the inverter trips (tt), so a 10 mV offset of that inverter
