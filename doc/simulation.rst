@@ -146,55 +146,57 @@ The loop bench (``make loop``, or ``python3 -m clockgen.loopbench loop
 
 1. One kick of the ring on its working copies, as in the ring bench, and
    from its state all eight bands at ``vmid``, side by side. These counts
-   choose the band nearest 1 GHz. The chosen band is then run twice more,
-   with ``vctrl`` and with ``vcoarse`` 20 mV above ``vmid``, for its fine
-   gain Kf and its coarse gain Kc. The counts and gains only guess the
-   lock voltages, so the cheaper deck serves.
-2. Side by side, the transistor pre-run and the tuning points of the
-   chosen band followed by the behavioural settling run up to its 100 ps
-   step. The tuning points are two points 15 mV apart around the lock
-   voltage that the band count and a gain of one f per volt predict, so
-   the lock falls between two points at most 15 mV apart, where the curve
-   is straight to far better than the 0.3 mV that the settling run needs.
-   Only if it does not are points added, one at a time, on the secant of
-   the two points nearest the target. The behavioural ring carries the
-   end segments on to the window's ends, which the settling run never
-   reaches. The settling run up to its step gives the static phase
-   offset. Until CI time was cut the curve had four points around lock
-   and both ends of the window; the settle-step run below, with two
-   points, gave the same lock error to 0.01 ps as the CI run with six
-   (15.08 ps at tt).
-3. The ten transistor reference cycles started in lock, beside the whole
+   choose the band nearest N x 125 MHz. The chosen band is then run twice
+   more, with ``vctrl`` and with ``vcoarse`` 20 mV above ``vmid``, for its
+   fine gain Kf and its coarse gain Kc.
+2. Two DC sweeps of ``coarse_tune`` with the ring stopped at that band give
+   the slow path's rest offset, transconductance and output conductance
+   (0.13 s of CPU). Together with the gains they give the lock point, the
+   state that the loop reaches once the slow path has settled:
+   ``coarse_tune`` carries no current, so ``vctrl`` sits at vmid plus the
+   rest offset (moved by the ``vcoarse`` shift over the slow path's DC
+   gain), and ``vcoarse`` lies where both gains take the ring to the target
+   (``lock_point()``). At tt and N = 8 that is ``vctrl`` 0.3461 V and
+   ``vcoarse`` 0.3715 V, with a rest of -3.9 mV and a DC gain of 27.5.
+3. Side by side, the transistor pre-run and the behavioural settling run up
+   to its 100 ps step. The behavioural ring tunes along Kf through the lock
+   point (``fine_line()``), since the loop's bandwidth lies three decades
+   above the slow path's unity gain. The settling run up to its step gives
+   the static phase offset.
+4. The ten transistor reference cycles started in lock, beside the whole
    settling run that gives ``lock_error_ps`` and the model's pump run for
    ``step_agree_pct``.
 
-The pre-run is the whole deck with ``cp_en`` low, so the filter floats.
-It starts in the state that the loop reaches once the slow path has
-settled: ``vctrl``, the filter's ``n1`` and ``vcoarse`` all at the lock
-voltage that the band count and Kf + Kc predict, and ``vmid`` held at the
-operating point at its unloaded value. A start with ``vcoarse`` at
-``vmid``, where the band search leaves it, made the short run and
-``make loop-full`` track the slow path's hand-over, a ramp that the loop
-follows with some 40 ps of phase error at tt (failure note *Loop: the
-whole transistor loop locks with a -43 ps phase offset*). ``eq_en`` rises
-10 ps into the run, so the coarse node's hold switch has no time to move
-``vcoarse`` or ``vmid``, and the run goes on for three equalizer updates
-and half a divider cycle more. The fb period before its end gives the
-frequency that the whole deck runs at with the equalizer running. The
-tuning curve, measured on the oscillator core with ``vctrl`` from a
-source, ``vcoarse`` at ``vmid`` and the equalizer in reset, puts that
-frequency at some other voltage, and the short run moves both filter
-nodes and ``vcoarse`` by one step, the step along the curve from there to
-the target divided by 1 + Kc/Kf, since both paths move the ring
-(``locked_start()``). The behavioural settling runs use the tuning curve
-shifted to the lock that the loop holds once ``vcoarse`` has followed
-``vctrl`` (``settled_curve()``), (vlock + (Kc/Kf) vmid) / (1 + Kc/Kf),
-since the loop sees only the fast path in lock. Everything else
-starts where the pre-run ended: the node voltages printed at its last time
-point are the short run's ``.ic`` lines, and the next fb edge is placed
-from the share of the divider cycle that was left. The reference's probe
-edge, which gives its delay to the PFD (10.1 ps), comes 0.5 ns into the
-kept part of the pre-run, while ``cp_en`` still holds the PFD in reset.
+The front end in every transistor run holds the phase window beside the
+PFD, so ``phase_ok`` comes from transistors and the bench prints
+``phase_flagged``, the number of the ten cycles in which it went low. The
+behavioural settling runs leave the window out and load the PFD and
+``ref`` with a copy of its input gates (``phase_window_inputs`` in
+``spice/clockgen.sp``). The copy lives in the top level because sign-off
+takes only the ``phase_window`` subcircuit from the cell's file (failure
+note *Loop: the settling run found no copy of the phase window under
+sign-off*).
+
+The pre-run is the oscillator core with ``cp_en`` low, so the filter
+floats as it does in lock. It starts at the lock point with ``vmid`` held
+at its operating value. ``eq_en`` rises 10 ps into the run, so the
+equalizer starts from its reset as it does when the sequencer enters
+EQUALIZE, and the run is sized in equalizer updates, one a divider cycle
+(``PRE_UPDATES``, ``--updates``). The bench prints ``veq_move_mv``, the
+largest move of any ``veq`` over the pre-run's last update, and warns when
+it exceeds 0.2 mV. The fb period before the pre-run's end gives the
+frequency that the core runs at with the equalizer running. In the product
+the slow path takes up what the tuning runs' working copies leave out, so
+the short run's start moves ``vcoarse`` by the pre-run's frequency error
+over Kc + Kf/A and ``vctrl`` and ``n1`` by that over A, with A the slow
+path's DC gain (``locked_start()``). The move is taken on the line through
+the pre-run's own point, so a pre-run that lands outside the predicted
+lock is still carried to the target (failure note *Loop: the short run's
+start failed when the pre-run landed outside the tuning points*).
+Everything else starts where the pre-run ended: the node voltages printed
+at its last time point are the short run's ``.ic`` lines, and the next fb
+edge is placed from the share of the divider cycle that was left, scaled
+to the target frequency.
 
 Every transient starts from an operating point with every ``.ic`` node
 held, not with ``uic``. The BSIM-CMG devices have internal nodes (669
@@ -213,10 +215,10 @@ The first transistor runs of each bench start with the ring already
 oscillating. The operating point is solved with the ten phases held at
 the kicked ring's values, which also breaks the ring's metastable point.
 The nodes held this way are listed in one place, ``held_nodes()`` in the
-loop bench, for the tuning points and for the pre-run alike, so a new slow
+loop bench, for the band counts and for the pre-run alike, so a new slow
 node (a coarse tuning node, say) is added there once.
 
-Each curve point counts one whole divider cycle (eight ring cycles) after
+Each band count times one whole divider cycle (eight ring cycles) after
 its second rising edge. With the equalizer off its switches still run
 once per divider cycle and disturb ``veq``, and at tt the ring's period
 swings by about 0.6% over each divider cycle. Timed over five cycles, a
@@ -256,34 +258,90 @@ and a 4 ps step.
 Charge tolerance
 ----------------
 
-Every transient of the loop bench runs with ``chgtol=1e-19``, for the
-reason the ring bench gives. A looser 1e-17 runs faster, so we compared the
-two at tt with ``make chgtol``. Both settling runs start from the same
-fit, and both short runs from the same locked state and pre-run:
+The short run and the settling runs go at ``chgtol=1e-19``, for the
+reason the ring bench gives. ``make chgtol CORNER=tt`` runs both at 1e-19
+and at 1e-17 from the same lock point and pre-run (commit af11bad, 12
+pre-run updates on the equalizer of that commit):
 
 =================================== ============ ============
 Figure                              1e-19        1e-17
 =================================== ============ ============
-lock_error_ps                       14.04        14.22
-held_error_ps                       240.59       237.41
+lock_error_ps                       13.19        13.55
+held_error_ps                       19.98        17.28
 fb_count                            10           10
-pump_gain_ua                        14.787       14.788
+pump_gain_ua                        11.31        11.43
 power_mw                            4.938        4.938
-duty_min_pct                        47.33        47.32
-duty_max_pct                        47.97        47.98
-spur_dbc                            none         none
-largest shift of a PFD phase error  reference    3.9 ps
-largest shift of an output edge     reference    4.7 ps
-CPU of the short run                744 s        526 s
-CPU of the settling run             198 s        188 s
+duty_min_pct                        47.12        47.04
+duty_max_pct                        48.39        48.41
+spur_dbc                            -49.66       -50.26
+largest shift of a PFD phase error  reference    2.7 ps
+largest shift of an output edge     reference    3.2 ps
+CPU of the short run                752 s        486 s
+CPU of the settling run             143 s        122 s
 =================================== ============ ============
 
-Neither run gives a spur figure, because the ten cycles at tt are not in
-lock yet (the output runs at 40.0995 and 40.0974 times the reference).
-The looser tolerance makes the short run 1.4 times faster and leaves the
-pump, power, duty and count figures where they were, but it moves the
-phase errors by up to 3.9 ps. That is a sixth of the 25 ps that row
-short_held allows, so we keep 1e-19.
+The looser tolerance saves a third of the short run's CPU but moves the
+phase errors by up to 2.7 ps, a ninth of the 25 ps that row short_held
+allows, so the judged runs keep 1e-19.
+
+Pre-run settings
+----------------
+
+No figure is judged on the pre-run, so it runs at a 4 ps largest step and
+``chgtol=1e-17`` (``PRE_MAX_STEP``, ``PRE_CHGTOL``). ``make prerun-step
+CORNER=tt`` runs it at those settings, at ``chgtol=1e-19``, and as the whole
+deck at 1e-19 (commit af11bad, 12 updates):
+
+======================  ===========  ===========  ============
+Figure                  own          1e-19        whole deck
+======================  ===========  ===========  ============
+ring (MHz)              1001.185     1001.229     1001.202
+veq_move_mv             1.221        1.317        1.374
+vcoarse move (mV)       -0.438       -0.454       -0.444
+next fb edge (ns)       2.5033       2.5056       2.5040
+vctrl (mV)              346.091      346.097      346.093
+veq0 to veq4 (mV)       336.0 to     336.2 to     336.1 to
+                        360.5        360.7        360.7
+CPU                     322 s        421 s        580 s
+======================  ===========  ===========  ============
+
+The three end states agree to 0.05 MHz and 0.5 mV on every ``veq``, which
+the short run's start carries. A 6 ps step cost 74 s against 68 s for two
+updates, since the ring's edges set the step, and an 8 ps step stopped on
+"timestep too small" at an edge of the PFD.
+
+Divide ratio
+------------
+
+The loop's rows are set at N = 8, and ``make loop N=6`` or ``N=7`` runs
+the bench at another divide ratio outside sign-off (``--divide``). One run
+of each, on commit e9dce20 with the equalizer of that commit, schematic:
+
+===================  ===============  ===============
+Figure               N = 6, ff        N = 7, ss
+===================  ===============  ===============
+band                 7                1
+lock_error_ps        10.10            14.55
+step_agree_pct       2.77             2.26
+veq_move_mv          2.565            0.524
+held_error_ps        37.24            44.57
+fb_count             10               10
+pump_gain_ua         13.21            11.23
+power_mw             6.428            3.329
+duty_min_pct         45.79            47.35
+duty_max_pct         47.74            47.94
+spur_dbc             -45.70           none
+phase_flagged        0                0
+CPU                  1685 s           1352 s
+wall time            23.2 min         17.9 min
+===================  ===============  ===============
+
+Both pre-runs landed away from the predicted lock (the ring at 741.0 MHz
+for 750 and at 875.2 MHz for 875 MHz) and were carried to the target.
+The held errors exceed 25 ps because the equalizer of that commit had
+not settled after 12 updates (``veq_move_mv`` over 0.2 mV), and at ss no
+spur figure is printed because the ten cycles are not a whole multiple of
+the reference.
 
 Largest step of the settling run
 --------------------------------
