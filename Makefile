@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails equalizer-enable band-hold band-hold-gains loop-full spread spread-long spread-dvvc bench plots clean chgtol settle-step loop-open pump-seeds preset-check
+.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails equalizer-enable band-hold band-hold-gains loop-full spread spread-long spread-dvvc bench plots clean chgtol settle-step prerun-step loop-open pump-seeds preset-check
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
