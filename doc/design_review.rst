@@ -245,6 +245,32 @@ from the sign-off run recorded in the README.
        bench took 25.7 minutes, over half of its 45. The model and spread
        benches keep limits raised to 45 minutes (README, CI time).
 
+   * - R4-1
+     - The equalizer cannot settle fast whatever its gain: each update moves
+       veq only alpha x beta, about 0.1, of the way to the hold mean, so its
+       slowest mode contracts by no better than 0.904 an update.
+     - blocker
+     - Not fixed in the product. A rebuild that samples three DVVC levels
+       straight onto holds several times veq's capacitance reached
+       alpha x beta 0.838, 0.838 and 0.832 and a radius of 0.489, 0.515 and
+       0.491 at K = 7 mV/ps/update (tt, ss, ff, schematic, commit 84e0adb),
+       but its reset did not hold the levels at vmid and it was not adopted
+       (failure note *Equalizer: a rebuilt equalizer settled fast but did
+       not hold its common mode*).
+     - Listed in signoff/pending (eq_update). The model's sampled update
+       and its tests hold the bound sqrt(1 - alpha beta) (model document,
+       *Equalizer*).
+   * - R4-2
+     - Under the fixed seed the five DVVC offsets spread by 9.5, 15.9 and
+       8.9 ps, mostly from the single-device integrator amplifiers, so the
+       settled spread fails at ss.
+     - blocker
+     - Not fixed in the product. The rebuilt DVVC (one window latch for
+       both windows, the source and sink steered through one fully
+       differential integrator, its input pair and loads of 16 one-fin
+       units a side) spread the offsets by 1.82, 2.94 and 1.97 ps (``make
+       spread-dvvc``, commit 716418c), but went with the rebuild above.
+     - Listed in signoff/pending (dvvc_offset).
    * - R4-4
      - A band chosen at a cold start does not hold when the die heats. At
        ff and N = 7 a search at 0.735 V and -40 C picks band 7, which
