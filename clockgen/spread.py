@@ -684,38 +684,47 @@ def run_bench(corner, workers, updates, check_step, cases=CASES):
 
 
 def dvvc_offsets(corner, keep=None):
-    """The DVVC block bench on the five mismatched DVVC copies of the core.
+    """The DVVC block bench on the mismatched equalizer copy of the core.
 
-    The copies carry the same offsets as in the core, so the bench reads
-    each DVVC's own offset, with the pulses from ideal sources.
+    The copy carries the same offsets as in the core, so the bench reads
+    each DVVC's own offset, with the pulses from ideal sources. The ring
+    stages that load veq stay nominal.
     """
     netlist, _ = corner.mismatched(keep=keep)
+    cells = corner.workdir / "cells.sp"
+    cells.write_text(corner.cells_text)
     lines = (ROOT / "benches" / "dvvc.sp").read_text().splitlines()
-    body = []
+    body = [f".include {cells}"]
+    copies = 0
     for line in lines[1:]:
-        if line.lower().startswith(".include") and "dvvc.sp" in line:
+        if line.lower().startswith(".include"):
             continue
-        match = re.match(r"^(Xdvvc(\d) .*) dvvc$", line)
-        if match:
-            line = f"{match.group(1)} {copy_name('dvvc', ['xeq', 'xdvvc' + match.group(2)])}"
+        if re.match(r"^Xeq .* equalizer$", line):
+            line = line.rsplit(" ", 1)[0] + " " + copy_name("equalizer", ["xeq"])
+            copies += 1
         if line.strip().lower() == ".endc":
             for j in range(5):
                 body.append(f"let dvvc{j}_offset = offsets[{j}]")
                 body.append(f'echo "dvvc{j}_offset_ps = $&dvvc{j}_offset"')
         body.append(line)
-    copies = sum(1 for line in body if re.search(r" dvvc__xeq__xdvvc\d$", line))
-    if copies != 5:
-        raise SimulationError(f"the DVVC bench has {copies} DVVC instances, not 5")
+    if copies != 1:
+        raise SimulationError(f"the DVVC bench has {copies} equalizer instances, not 1")
     runner = Runner(corner, netlist, 1)
     text = f"{lines[0]}\n{corner.header}.include {netlist}\n" + "\n".join(body) + "\n"
     folder = runner.run("dvvc", text)
     log = (folder / "run.log").read_text()
     kept = "" if keep is None else f", offsets kept only on devices matching {keep!r}"
-    note(f"DVVC block bench (benches/dvvc.sp) on the five mismatched DVVC copies of {netlist}{kept}")
-    figures = re.findall(r"^(dvvc\w*) = (\S+)$", log, re.M)
-    if len(figures) < 11:
-        raise SimulationError(f"the DVVC bench printed {len(figures)} figures, 11 were due")
-    for name, value in figures:
+    note(f"DVVC block bench (benches/dvvc.sp) on the mismatched equalizer copy of {netlist}{kept}")
+    figures = dict(re.findall(r"^(dvvc\w*|level_mean_mv|equalizer_current_ua) = (\S+)$", log, re.M))
+    due = ["dvvc_gain_mv_per_ps", "dvvc_sign_ok", "dvvc_offset_spread_ps", "dvvc_failures"]
+    due += [f"dvvc{j}_offset_ps" for j in range(5)]
+    missing = [name for name in due if name not in figures]
+    if missing:
+        raise SimulationError(f"the DVVC bench printed no {', '.join(missing)}")
+    if float(figures["dvvc_failures"]) != 0 or float(figures["dvvc_sign_ok"]) != 1:
+        raise SimulationError(f"the DVVC bench failed: {figures['dvvc_failures']} failed runs, "
+                              f"sign check {figures['dvvc_sign_ok']}")
+    for name, value in figures.items():
         figure(name, float(value))
     return 0
 
