@@ -11,8 +11,9 @@ Vmid vmid 0 {vdd/2}
 Ven eq_en 0 {vdd}
 
 * fb high from the start, so phi1 presets the holds; it falls at 1 ns and
-* phi2 and phi3 follow
-Vfb fb_source 0 PWL(0 {vdd} 1n {vdd} {1n+edge} 0 6n 0 {6n+edge} {vdd})
+* phi2 and phi3 follow. It rises again at 5 ns, which ends phi3, so the
+* turn-off charge of the update switches is in the result.
+Vfb fb_source 0 PWL(0 {vdd} 1n {vdd} {1n+edge} 0 5n 0 {5n+edge} {vdd})
 Rfb fb_source fb {1k*rscale}
 Xphases fb phi1 phi2 phi3 vdd vss phigen
 
@@ -53,39 +54,63 @@ Cw_trim trim 0 {cwire}
 .options klu
 
 .control
+* The first run steps hold a by step. The second has every hold at veq,
+* so veq moves only by the switches' charge.
 tran 1p 6n 0 2p
-let tend = time[length(time)-1]
 let half = vdd/2
+let tend1 = time[length(time)-1]
 meas tran phi1_end when v(phi1)=half fall=1 > /dev/null
 meas tran phi2_start when v(phi2)=half rise=1 > /dev/null
 meas tran phi2_end when v(phi2)=half fall=1 > /dev/null
 meas tran phi3_start when v(phi3)=half rise=1 > /dev/null
+meas tran phi3_end when v(phi3)=half fall=1 > /dev/null
 let before_share = (phi1_end + phi2_start)/2
 let after_share = (phi2_end + phi3_start)/2
-let after_update = 5.9n
+let after_update = phi3_end + 0.8n
 meas tran a0 find v(xavg.hold_a) at=$&before_share > /dev/null
 meas tran b0 find v(xavg.hold_b) at=$&before_share > /dev/null
 meas tran c0 find v(xavg.hold_c) at=$&before_share > /dev/null
 meas tran b1 find v(xavg.hold_b) at=$&after_share > /dev/null
 meas tran c1 find v(xavg.hold_c) at=$&after_share > /dev/null
 meas tran a1 find v(xavg.hold_a) at=$&after_share > /dev/null
-meas tran v0 find v(veq) at=$&after_share > /dev/null
+meas tran v0 find v(xstage.eq_gate) at=$&after_share > /dev/null
 meas tran v1 find v(xstage.eq_gate) at=$&after_update > /dev/null
 
 * The weights are the nominal hold ratios (2:1:1)
 let held_mean = (2*a0 + b0 + c0)/4
 let shared_mean = (2*a1 + b1 + c1)/4
 let eq_beta = ((b1 - b0)/(held_mean - b0) + (c1 - c0)/(held_mean - c0))/2
-let eq_alpha = (v1 - v0)/(shared_mean - v0)
-let eq_alpha_beta = (v1 - v0)/(held_mean - v0)
-let phi2_to_update_ns = 1e9*(phi3_start - phi1_end)
+let lag_ns = 1e9*(phi3_start - phi1_end)
 let veq_step_mv = 1e3*(v1 - v0)
-let end_ns = 1e9*tend
+set beta_value = "$&eq_beta"
+set lag_value = "$&lag_ns"
+set step_value = "$&veq_step_mv"
+let shared_step = shared_mean - v0
+set shared_step = "$&shared_step"
+let held_step = held_mean - v0
+set held_step = "$&held_step"
+set update_at = "$&after_update"
+set share_at = "$&after_share"
+let level_mid = v(level_b)[0]
+alter vlevel_a dc = $&level_mid
+
+tran 1p 6n 0 2p
+let tend2 = time[length(time)-1]
+meas tran k0 find v(xstage.eq_gate) at=$share_at > /dev/null
+meas tran k1 find v(xstage.eq_gate) at=$update_at > /dev/null
+let eq_beta = $beta_value
+let veq_kick_mv = 1e3*(k1 - k0)
+let eq_alpha = 1e-3*($step_value - veq_kick_mv)/$shared_step
+let eq_alpha_beta = 1e-3*($step_value - veq_kick_mv)/$held_step
+let lag_ns = $lag_value
+let veq_step_mv = $step_value
+let end_ns = 1e9*tend2
 echo "eq_beta = $&eq_beta"
 echo "eq_alpha = $&eq_alpha"
 echo "eq_alpha_beta = $&eq_alpha_beta"
-echo "update_lag_ns = $&phi2_to_update_ns"
+echo "update_lag_ns = $&lag_ns"
 echo "veq_step_mv = $&veq_step_mv"
+echo "veq_kick_mv = $&veq_kick_mv"
 echo "end_ns = $&end_ns"
 .endc
 .end

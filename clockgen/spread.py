@@ -45,6 +45,9 @@ VMID_CAPACITANCE = 2e-12
 
 # steps and tolerances
 COARSE_STEP = 4e-12
+# The settling runs only need the veq they end on, so they take a coarser
+# step; the judged windows start from their node voltages at the fine step.
+SETTLE_STEP = 6e-12
 FINE_STEP = OUTPUT_PERIOD / 200
 # With a 10 ps step, a looser chgtol or rshunt in the transient, the
 # equalizer runs stopped with a time step too small at vmid. A run that
@@ -60,7 +63,7 @@ KV_PER_HZ = 0.9
 ENABLE_AT = 0.5e-9
 RAIL_HOLD = 2e-9
 RAIL_MARGIN = 0.1
-UPDATES = 6
+UPDATES = 10
 JUDGED_CYCLES = 8
 WINDOW_LEAD = 0.3e-9
 
@@ -452,9 +455,9 @@ TRACES = (["v(xosc.ph0)", "v(clkout)", "v(vmid)", "v(xosc.xeq.trim)"]
           + [f"v(xosc.veq{j})" for j in range(5)] + [f"v(xosc.xeq.level{j})" for j in range(5)])
 
 
-def run_with_state(runner, name, title, body, stop, nodes):
-    folder = runner.run(name, runner.deck(title, body + transient(stop, COARSE_STEP, TRACES, nodes)),
-                        runner.deck(title, body + transient(stop, COARSE_STEP / 2, TRACES, nodes)))
+def run_with_state(runner, name, title, body, stop, nodes, step=COARSE_STEP):
+    folder = runner.run(name, runner.deck(title, body + transient(stop, step, TRACES, nodes)),
+                        runner.deck(title, body + transient(stop, step / 2, TRACES, nodes)))
     state = printed_state(folder, stop)
     missing = set(nodes) - set(state)
     if missing:
@@ -524,7 +527,8 @@ def settle(runner, name, band, vctrl, state, updates, rail=None):
     """The equalizer enabled from state for the given number of updates; node voltages at the end."""
     stop = ENABLE_AT + updates * UPDATE
     body = bench_body(runner.corner, band, vctrl, "rise", rail) + start_from(state)
-    return run_with_state(runner, name, f"{name}: {updates} equalizer updates", body, stop, list(state))
+    return run_with_state(runner, name, f"{name}: {updates} equalizer updates", body, stop, list(state),
+                          SETTLE_STEP)
 
 
 def window(runner, name, band, vctrl, state, enable, max_step):
@@ -643,7 +647,7 @@ def run_bench(corner, workers, updates, check_step, cases=CASES):
 
     note(f"judged windows: {JUDGED_CYCLES} ring cycles at a {FINE_STEP * 1e12:g} ps step, each started "
          f"from the final node voltages of its run; the equalizer cases after {updates} updates "
-         f"of {UPDATE * 1e9:g} ns at a {COARSE_STEP * 1e12:g} ps step")
+         f"of {UPDATE * 1e9:g} ns at a {SETTLE_STEP * 1e12:g} ps step")
     for case in cases:
         result = results[case]
         note(f"run {case}: periods " + picoseconds(result["fine"][0]) + " ps")
@@ -653,6 +657,11 @@ def run_bench(corner, workers, updates, check_step, cases=CASES):
         for quantity in ("veq", "level"):
             note(f"run {case}: {quantity} from vmid by update (mV) " + "; ".join(
                 " ".join(f"{v:+.0f}" for v in row) for row in result[f"{quantity}_by_update"]))
+    for case in ("on", "low", "high"):
+        if case in cases:
+            prefix = "" if case == "on" else f"rail_{case}_"
+            for u, value in enumerate(results[case]["updates"]):
+                figure(f"{prefix}spread_update{u}_ps", 1e12 * value)
     if "on" in cases:
         figure("spread_ps", 1e12 * results["on"]["fine"][1])
     if "off" in cases:

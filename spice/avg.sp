@@ -13,8 +13,8 @@ Chold_b hold_b vss {70f*cscale}
 Chold_c hold_c vss {70f*cscale}
 
 * Share
-Njoin_b hold_a phi2 hold_b vss nmos_slvt nfin=1  $ 1 fin: the holds settle within 0.1 ns
-Njoin_c hold_a phi2 hold_c vss nmos_slvt nfin=1  $ 1 fin: same as Njoin_b
+Njoin_b hold_a phi2 hold_b vss nmos_slvt nfin=3  $ 3 fins: near mid-rail the gate has little overdrive, and 3 fins complete the share to 4% within phi2 at ss
+Njoin_c hold_a phi2 hold_c vss nmos_slvt nfin=3  $ 3 fins: same as Njoin_b
 
 * Update
 Nupdate_a veq phi3 hold_a vss nmos_slvt nfin=2  $ 2 fins: same ratio to its hold as the sample switch
