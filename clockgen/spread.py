@@ -339,9 +339,9 @@ def bench_body(corner, band, vctrl, enable, rail=None):
         "cw_vctrl vctrl 0 {cwire}",
     ]
     if rail is not None:
-        # Every level is tied to the rail and every sum_y to its sum_x for
-        # RAIL_HOLD after the enable, so each integrator leaves at the rail
-        # with its amplifier input where it carries its load current.
+        # Every level is tied to the rail and the two inputs of every
+        # integrator to each other for RAIL_HOLD after the enable, so each
+        # integrator leaves at the rail with its amplifier inputs balanced.
         hold_end = ENABLE_AT + RAIL_HOLD
         lines += [
             f"vforce force 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 20e-12:.6g} 1 "
@@ -351,7 +351,7 @@ def bench_body(corner, band, vctrl, enable, rail=None):
         ]
         for j in range(5):
             lines.append(f"slevel{j} xosc.xeq.level{j} rail force 0 force_switch")
-            lines.append(f"ssum{j} xosc.xeq.xdvvc{j}.sum_y xosc.xeq.xdvvc{j}.sum_x force 0 force_switch")
+            lines.append(f"ssum{j} xosc.xeq.xdvvc{j}.sum_l xosc.xeq.xdvvc{j}.sum_r force 0 force_switch")
     return "\n".join(lines) + "\n"
 
 

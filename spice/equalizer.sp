@@ -17,8 +17,9 @@ Xdvvc4 pulse4 pulse0 pulse1 pulse2 eq_en trim cm_mirror level4 level_bus right_b
 * Averaging circuit n takes DVVC 3n+2 at half weight and DVVCs 3n+4 and
 * 3n+1 at a quarter each (mod 5), so DVVC j feeds stages 2j+1, 2j+2 and
 * 2j+3. With the measured sensitivity of the periods to veq this puts
-* every loop mode within 6 degrees of the real axis at gains within 5% of
-* each other, where equal weights from two DVVCs leave a 2 to 1 spread.
+* every loop mode within 5 degrees of the real axis at gains within 6% of
+* each other. An equal mean of DVVCs 3n+2 and 3n+4 leaves one mode 81
+* degrees off the axis, and equal thirds 27 degrees.
 Xavg0 level2 level4 level1 phi1 phi2 phi3 eq_en level_bus veq0 vmid cm_sense cm_tail cm_mirror trim vdd vss avg
 Xavg1 level0 level2 level4 phi1 phi2 phi3 eq_en level_bus veq1 vmid cm_sense cm_tail cm_mirror trim vdd vss avg
 Xavg2 level3 level0 level2 phi1 phi2 phi3 eq_en level_bus veq2 vmid cm_sense cm_tail cm_mirror trim vdd vss avg
