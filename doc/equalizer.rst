@@ -221,6 +221,10 @@ with the ring running, has not been run, because the reset does not meet
 Weak points
 -----------
 
+* The common-mode loop does not hold the integrators under the seed at ss.
+  In the spread bench four levels reach their rail within four updates and
+  the ``veq`` mean ends 173 mV below ``vmid`` (``doc/spread.rst``), so an
+  offset common to the DVVCs still ramps them to a rail there.
 * The reset and enable are not bumpless (above). This also makes the spread
   bench's tuning runs, which keep the equalizer in reset, read a ring whose
   ``veq`` mean still moves.
