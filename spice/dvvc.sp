@@ -87,16 +87,16 @@ Ndump_gate_n_down gate_dump_n window vss vss nmos_lvt nfin=1  $ 1 fin: turns the
 * window edges, and they are the same two devices in both windows. The
 * side switches choose the bucket and change only in the gaps, with no
 * current flowing, so their own timing and thresholds do not count.
-Nsource_top source_mid bias_p vdd vdd pmos_lvt nfin=4  $ 4 fins, two in series: about 12 uA with a high output resistance
-Nsource push bias_p source_mid vdd pmos_lvt nfin=4  $ lower half of the source
+Nsource_top source_mid bias_p vdd vdd pmos_lvt nfin=8  $ 8 fins, two in series: about 16 uA with a high output resistance
+Nsource push bias_p source_mid vdd pmos_lvt nfin=8  $ lower half of the source
 Ndump_p push gate_dump_p dump vdd pmos_slvt nfin=8  $ 8 fins: same as Npass_p, into the dump between windows
 Npass_p push gate_pass_p lead_p vdd pmos_slvt nfin=8  $ 8 fins, weak inversion: cascode into the side switches in a window
 Nside_pr lead_p side_b bucket_r vdd pmos_slvt nfin=2  $ 2 fins: own window, source into the right bucket with a small drop
 Nside_pl lead_p side bucket_l vdd pmos_slvt nfin=2  $ 2 fins: ref window, source into the left bucket
 
 * Sink
-Nsink_bottom sink_mid dump vss vss nmos_lvt nfin=4  $ 4 fins, two in series: carries the source current
-Nsink pull dump sink_mid vss nmos_lvt nfin=4  $ upper half of the sink
+Nsink_bottom sink_mid dump vss vss nmos_lvt nfin=8  $ 8 fins, two in series: carries the source current
+Nsink pull dump sink_mid vss nmos_lvt nfin=8  $ upper half of the sink
 Ndump_n dump gate_dump_n pull vss nmos_slvt nfin=8  $ 8 fins: same as Npass_n, from the dump between windows
 Npass_n pull gate_pass_n lead_n vss nmos_slvt nfin=8  $ 8 fins, weak inversion: cascode from the side switches in a window
 Nside_nl lead_n side bucket_l vss nmos_slvt nfin=2  $ 2 fins: own window, sink from the left bucket with a small drop
@@ -114,30 +114,109 @@ Rbucket_r bucket_r sum_r {8k*rscale}
 * Integrator
 * One amplifier integrates the difference of the two sides, so neither the
 * source against the sink nor the amplifier's own offset enters the
-* difference. It has two stages because level drives the averaging
-* resistors (two of 20 kOhm) and must stay a virtual ground's output. Each
-* output stage takes the opposite first-stage drain, so the amplifier
-* inverts from sum_l to level. Both stages take their load gates from the
-* mean of their own outputs, which holds each common mode without a loop.
-* Ccomp splits the poles, since the integrating capacitors alone close a
-* unity-gain loop around both stages and it rang near 7 GHz.
-Ntail tail bias_p vdd vdd pmos_lvt nfin=4  $ 4 fins: about 12 uA, as the source
-Namp_l first_l sum_l tail vdd pmos_slvt nfin=4  $ 4 fins, slvt: about 6 uA each side with the inputs near 0.3 V
-Namp_r first_r sum_r tail vdd pmos_slvt nfin=4  $ 4 fins: same as Namp_l
-Nfirst_l first_l first_gate vss vss nmos_lvt nfin=2  $ 2 fins: sets the output stage current by its ratio
-Nfirst_r first_r first_gate vss vss nmos_lvt nfin=2  $ 2 fins: same as Nfirst_l
+* difference directly. Its input offset still sets the two buckets apart,
+* and each lead node carries its capacitance times that difference from
+* one bucket to the other at every swap, like a resistor between them.
+* We therefore build the input pair and its loads of sixteen one-fin units
+* a side, which quarters the offset, and run the source at 16 uA, which
+* halves the charge error against the signal.
+* It has two stages because level drives the averaging resistors and must
+* stay a virtual ground's output. Each output stage takes the opposite
+* first-stage drain, so the amplifier inverts from sum_l to level. Both
+* stages take their load gates from the mean of their own outputs, which
+* holds each common mode without a loop. Ccomp splits the poles, since the
+* integrating capacitors alone close a unity-gain loop around both stages.
+Ntail tail bias_p vdd vdd pmos_lvt nfin=2  $ 2 fins: about 5 uA, half of the source
+Namp_l0 first_l sum_l tail vdd pmos_slvt nfin=1  $ 1 fin unit, slvt: sixteen a side average the threshold offset
+Namp_l1 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l2 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l3 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l4 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l5 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l6 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l7 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l8 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l9 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l10 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l11 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l12 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l13 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l14 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l15 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_r0 first_r sum_r tail vdd pmos_slvt nfin=1  $ same as Namp_l0
+Namp_r1 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r2 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r3 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r4 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r5 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r6 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r7 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r8 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r9 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r10 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r11 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r12 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r13 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r14 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r15 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Nfirst_l0 first_l first_gate vss vss nmos_lvt nfin=1  $ 1 fin unit: in weak inversion the loads weigh as much as the inputs in the offset
+Nfirst_l1 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l2 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l3 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l4 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l5 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l6 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l7 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l8 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l9 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l10 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l11 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l12 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l13 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l14 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l15 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r0 first_r first_gate vss vss nmos_lvt nfin=1  $ same as Nfirst_l0
+Nfirst_r1 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r2 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r3 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r4 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r5 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r6 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r7 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r8 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r9 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r10 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r11 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r12 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r13 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r14 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r15 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Rfirst_l first_l first_gate {5meg*rscale}
 Rfirst_r first_r first_gate {5meg*rscale}
-Nout_l level first_r vss vss nmos_lvt nfin=3  $ 3 fins: about 9 uA, 1.5 times the first stage's density
-Nout_r out_r first_l vss vss nmos_lvt nfin=3  $ 3 fins: same as Nout_l
-Nhigh_l level out_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: output common mode near vmid at 9 uA
+Nout_l0 level first_r vss vss nmos_lvt nfin=3  $ 3 fin unit, eight a side: 1.5 times the first stage's fins sets the output current
+Nout_l1 level first_r vss vss nmos_lvt nfin=3  $ unit
+Nout_l2 level first_r vss vss nmos_lvt nfin=3  $ unit
+Nout_l3 level first_r vss vss nmos_lvt nfin=3  $ unit
+Nout_l4 level first_r vss vss nmos_lvt nfin=3  $ unit
+Nout_l5 level first_r vss vss nmos_lvt nfin=3  $ unit
+Nout_l6 level first_r vss vss nmos_lvt nfin=3  $ unit
+Nout_l7 level first_r vss vss nmos_lvt nfin=3  $ unit
+Nout_r0 out_r first_l vss vss nmos_lvt nfin=3  $ same as Nout_l0
+Nout_r1 out_r first_l vss vss nmos_lvt nfin=3  $ unit
+Nout_r2 out_r first_l vss vss nmos_lvt nfin=3  $ unit
+Nout_r3 out_r first_l vss vss nmos_lvt nfin=3  $ unit
+Nout_r4 out_r first_l vss vss nmos_lvt nfin=3  $ unit
+Nout_r5 out_r first_l vss vss nmos_lvt nfin=3  $ unit
+Nout_r6 out_r first_l vss vss nmos_lvt nfin=3  $ unit
+Nout_r7 out_r first_l vss vss nmos_lvt nfin=3  $ unit
+Nhigh_l level out_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: output common mode near vmid
 Nhigh_r out_r out_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: same as Nhigh_l
 Rmean_l level out_gate {1meg*rscale}
 Rmean_r out_r out_gate {1meg*rscale}
 Ccomp_l level first_r {15f*cscale}
 Ccomp_r out_r first_l {15f*cscale}
-Cint_l level sum_l {8f*cscale}
-Cint_r out_r sum_r {8f*cscale}
+Cint_l level sum_l {16f*cscale}
+Cint_r out_r sum_r {16f*cscale}
 
 * Balance
 * Between windows the source flows into the dump and the sink draws from
@@ -160,7 +239,7 @@ Ccas_n cas_n vss {50f*cscale}
 Ccas_p cas_p vss {50f*cscale}
 
 * Bias
-Nbias_top bias_mid bias_p vdd vdd pmos_lvt nfin=1  $ 1 fin, two in series: a quarter of the source
+Nbias_top bias_mid bias_p vdd vdd pmos_lvt nfin=1  $ 1 fin, two in series: an eighth of the source
 Nbias bias_p bias_p bias_mid vdd pmos_lvt nfin=1  $ lower half of the reference
 Rbias bias_p vss {130k*rscale}
 Cbias bias_p vdd {20f*cscale}
