@@ -117,9 +117,9 @@ Rbucket_r bucket_r sum_r {8k*rscale}
 * difference directly. Its input offset still sets the two buckets apart,
 * and each lead node carries its capacitance times that difference from
 * one bucket to the other at every swap, like a resistor between them.
-* We therefore build the input pair and its loads of sixteen one-fin units
-* a side, which quarters the offset, and run the source at 16 uA, which
-* halves the charge error against the signal.
+* We therefore build the input pair and its loads of 32 one-fin units a
+* side, which cuts the offset by more than five, and run the source at
+* 16 uA, which halves the charge error against the signal.
 * It has two stages because level drives the averaging resistors and must
 * stay a virtual ground's output. Each output stage takes the opposite
 * first-stage drain, so the amplifier inverts from sum_l to level. Both
@@ -127,88 +127,152 @@ Rbucket_r bucket_r sum_r {8k*rscale}
 * holds each common mode without a loop. Ccomp splits the poles, since the
 * integrating capacitors alone close a unity-gain loop around both stages.
 Ntail tail bias_p vdd vdd pmos_lvt nfin=2  $ 2 fins: about 5 uA, half of the source
-Namp_l0 first_l sum_l tail vdd pmos_slvt nfin=1  $ 1 fin unit, slvt: sixteen a side average the threshold offset
+Namp_l0 first_l sum_l tail vdd pmos_slvt nfin=1  $ 1 fin unit, slvt: 32 a side average the threshold offset
+Namp_l16 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l1 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l17 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l2 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l18 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l3 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l19 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l4 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l20 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l5 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l21 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l6 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l22 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l7 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l23 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l8 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l24 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l9 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l25 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l10 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l26 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l11 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l27 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l12 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l28 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l13 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l29 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l14 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l30 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_l15 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
+Namp_l31 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
 Namp_r0 first_r sum_r tail vdd pmos_slvt nfin=1  $ same as Namp_l0
+Namp_r16 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r1 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r17 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r2 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r18 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r3 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r19 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r4 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r20 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r5 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r21 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r6 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r22 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r7 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r23 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r8 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r24 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r9 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r25 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r10 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r26 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r11 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r27 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r12 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r28 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r13 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r29 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r14 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r30 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Namp_r15 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
+Namp_r31 first_r sum_r tail vdd pmos_slvt nfin=1  $ unit
 Nfirst_l0 first_l first_gate vss vss nmos_lvt nfin=1  $ 1 fin unit: in weak inversion the loads weigh as much as the inputs in the offset
+Nfirst_l16 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l1 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l17 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l2 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l18 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l3 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l19 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l4 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l20 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l5 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l21 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l6 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l22 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l7 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l23 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l8 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l24 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l9 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l25 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l10 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l26 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l11 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l27 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l12 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l28 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l13 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l29 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l14 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l30 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_l15 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_l31 first_l first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r0 first_r first_gate vss vss nmos_lvt nfin=1  $ same as Nfirst_l0
+Nfirst_r16 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r1 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r17 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r2 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r18 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r3 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r19 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r4 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r20 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r5 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r21 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r6 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r22 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r7 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r23 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r8 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r24 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r9 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r25 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r10 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r26 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r11 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r27 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r12 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r28 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r13 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r29 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r14 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r30 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Nfirst_r15 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
+Nfirst_r31 first_r first_gate vss vss nmos_lvt nfin=1  $ unit
 Rfirst_l first_l first_gate {5meg*rscale}
 Rfirst_r first_r first_gate {5meg*rscale}
-Nout_l0 level first_r vss vss nmos_lvt nfin=3  $ 3 fin unit, eight a side: 1.5 times the first stage's fins sets the output current
-Nout_l1 level first_r vss vss nmos_lvt nfin=3  $ unit
-Nout_l2 level first_r vss vss nmos_lvt nfin=3  $ unit
-Nout_l3 level first_r vss vss nmos_lvt nfin=3  $ unit
-Nout_l4 level first_r vss vss nmos_lvt nfin=3  $ unit
-Nout_l5 level first_r vss vss nmos_lvt nfin=3  $ unit
-Nout_l6 level first_r vss vss nmos_lvt nfin=3  $ unit
-Nout_l7 level first_r vss vss nmos_lvt nfin=3  $ unit
-Nout_r0 out_r first_l vss vss nmos_lvt nfin=3  $ same as Nout_l0
-Nout_r1 out_r first_l vss vss nmos_lvt nfin=3  $ unit
-Nout_r2 out_r first_l vss vss nmos_lvt nfin=3  $ unit
-Nout_r3 out_r first_l vss vss nmos_lvt nfin=3  $ unit
-Nout_r4 out_r first_l vss vss nmos_lvt nfin=3  $ unit
-Nout_r5 out_r first_l vss vss nmos_lvt nfin=3  $ unit
-Nout_r6 out_r first_l vss vss nmos_lvt nfin=3  $ unit
-Nout_r7 out_r first_l vss vss nmos_lvt nfin=3  $ unit
+Nout_l0 level first_r vss vss nmos_lvt nfin=6  $ 6 fin unit, eight a side: 1.5 times the first stage's fins sets the output current
+Nout_l1 level first_r vss vss nmos_lvt nfin=6  $ unit
+Nout_l2 level first_r vss vss nmos_lvt nfin=6  $ unit
+Nout_l3 level first_r vss vss nmos_lvt nfin=6  $ unit
+Nout_l4 level first_r vss vss nmos_lvt nfin=6  $ unit
+Nout_l5 level first_r vss vss nmos_lvt nfin=6  $ unit
+Nout_l6 level first_r vss vss nmos_lvt nfin=6  $ unit
+Nout_l7 level first_r vss vss nmos_lvt nfin=6  $ unit
+Nout_r0 out_r first_l vss vss nmos_lvt nfin=6  $ same as Nout_l0
+Nout_r1 out_r first_l vss vss nmos_lvt nfin=6  $ unit
+Nout_r2 out_r first_l vss vss nmos_lvt nfin=6  $ unit
+Nout_r3 out_r first_l vss vss nmos_lvt nfin=6  $ unit
+Nout_r4 out_r first_l vss vss nmos_lvt nfin=6  $ unit
+Nout_r5 out_r first_l vss vss nmos_lvt nfin=6  $ unit
+Nout_r6 out_r first_l vss vss nmos_lvt nfin=6  $ unit
+Nout_r7 out_r first_l vss vss nmos_lvt nfin=6  $ unit
 Nhigh_l level out_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: output common mode near vmid
 Nhigh_r out_r out_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: same as Nhigh_l
 Rmean_l level out_gate {1meg*rscale}
@@ -230,8 +294,8 @@ Cdump dump vss {1p*cscale}
 * corrects the five integrators by the same amount. The right side takes
 * trim_ref, where trim rests when the mean needs no correction, so a DVVC
 * with no offset draws no trim current.
-Rtrim trim sum_l {10meg*rscale}
-Rtrim_ref trim_ref sum_r {10meg*rscale}
+Rtrim trim sum_l {5meg*rscale}
+Rtrim_ref trim_ref sum_r {5meg*rscale}
 Rcas_top vdd cas_n {280k*rscale}
 Rcas_mid cas_n cas_p {210k*rscale}
 Rcas_bottom cas_p vss {210k*rscale}
