@@ -32,12 +32,13 @@ switches.
 ## Fix
 
 The error is the lead capacitance times the amplifier offset, against the
-source current. The input pair and its loads are now sixteen one-fin
-units a side, which cuts the amplifier offset by about four, and the source
+source current. The input pair and its loads are now 32 one-fin
+units a side, which cuts the amplifier offset by more than five, and the source
 and the sink run at about 16 uA instead of 8 uA, with twice the integrating
 capacitance (16 fF), so the gain stays near 8 mV/ps per update. The tail
-was halved to keep the DVVC's own current down. The spread under the seed
-fell to 1.8 ps at tt (`make spread-dvvc CORNER=tt` on 716418c).
+was halved to keep the DVVC's own current down. With 16 units the spread under the seed
+was 1.8 ps at tt but 2.9 ps at ss (716418c). With 32 units it is 1.27 ps
+(tt), 1.94 ps (ss) and 1.50 ps (ff) (`make spread-dvvc` on fcbc364).
 Chopping the first stage would remove the path entirely, but each chop
 would move the virtual grounds by twice the offset, and the 120 fF
 buckets would then ripple the level by tens of mV.
