@@ -271,6 +271,25 @@ from the sign-off run recorded in the README.
        units a side) spread the offsets by 1.82, 2.94 and 1.97 ps (``make
        spread-dvvc``, commit 716418c), but went with the rebuild above.
      - Listed in signoff/pending (dvvc_offset).
+   * - R4-3
+     - The ten transistor cycles started three updates after the
+       equalizer's enable, a state the product never reaches, since
+       EQUALIZE runs 64 updates before the pump starts.
+     - blocker
+     - The pre-run is sized in equalizer updates (12) and starts at the
+       slow path's lock point, measured from the transconductor's rest,
+       gain and output conductance. The loop bench prints the largest move
+       of any veq over the pre-run's last update and warns above 0.2 mV,
+       and the ten cycles start where the pre-run ends. The phase window
+       sits in the front end, so phase_ok comes from transistors, and the
+       bench takes N = 6, 7 and 8 and a pre-run that lands outside its
+       prediction (*Simulation runs*, Divide ratio).
+     - Row short_held (CI of 234c58a): 19.98 ps (tt) and 6.78 ps (ff) met,
+       49.98 ps (ss) not met, with veq still moving 0.56 to 2.06 mV an
+       update at the pre-run's end, because the equalizer of R4-1 is still
+       slow. Row ref_spur: -49.66 dBc (tt) and -46.48 dBc (ff), no figure
+       at ss. Both listed. ``make loop-full`` at tt is recorded in the
+       README.
    * - R4-4
      - A band chosen at a cold start does not hold when the die heats. At
        ff and N = 7 a search at 0.735 V and -40 C picks band 7, which
@@ -364,3 +383,14 @@ review yet:
 * The control logic moves band[2:0] from STATUS to a BAND register at 0x2,
   takes a phase_ok input from the phase window, and counts a lock attempt
   that gets nowhere in 2048 cycles as a loss.
+
+These came with the fixes of R4-3 to R4-7 and have not been read by a
+review yet:
+
+* ``coarse_tune`` is an integrating weak-inversion transconductor into
+  16 pF, held at vmid by preset through one 8-fin device (R4-4, R4-7).
+* Every reset takes the 256-cycle preset wait, and the band resets to
+  band 4 (R4-5).
+* The phase window is instanced in ``clockgen_front`` beside the PFD, and
+  the loop bench's pre-run runs 12 equalizer updates from the slow path's
+  lock point (R4-3).

@@ -22,7 +22,7 @@ Converter and Frequency Multiplier" (Young-Shig Choi, 2014).
           |        bias --> lpf (R, C1, C2)         |                   |
           |                    |    vcoarse ^       |                   |
           |                    +--> coarse_tune     |                   |
-          |                     (4 MOhm, 16 pF)     |                   |
+          |                     (gm into 16 pF)     |                   |
           |                         veq0..4 ^       |                   v
           |                                 +-- 5 x avg <-- 5 x DVVC <--+
           |                                      phi1..3 <-- phigen <-- fb
@@ -34,97 +34,87 @@ Converter and Frequency Multiplier" (Young-Shig Choi, 2014).
 
 The control logic searches the band, sets the pump code of that band and
 enables the equalizer before the pump, then judges lock on a running count
-of reference minus fb edges and on the phase window (phase_ok). The slow
-path (coarse_tune) follows vctrl with a corner near 2.5 kHz, so that a band
-chosen at start-up holds over supply and temperature. The phase window is
-designed and benched on its own and is not yet instanced in the front end
-(signoff/pending).
+of reference minus fb edges and on the phase window (phase_ok), which sits
+beside the PFD. The slow path (coarse_tune) is a weak-inversion
+transconductor that integrates vctrl's distance from vmid onto vcoarse
+(16 pF, unity gain 1.6 to 4.7 kHz over the corners), so in lock vctrl
+returns to vmid and the slow path carries the ring's drift over supply and
+temperature. The band search holds vcoarse at vmid through preset, and a
+band found at any of 0.70 V and 25 C, 0.665 V and 125 C, or 0.735 V and
+-40 C holds at the other two (*Band hold and the slow tuning path*).
 
 ## Results
 
 Every figure below comes from one CI run (`bash .ci/run` with an empty HOME
-on a clean clone of commit ca4f3db, on this 8-core machine), unless the
+on a clean clone of commit 234c58a, on this 8-core machine), unless the
 Run column names another. "Schematic" means transistors in ngspice,
 "model" the phase-domain model fed by block benches at the same corner.
 Corners are the specification's with every wire load doubled (cwire =
 0.30 fF): tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff
 (0.735 V, -40 C, passives -20%). The unmet rows are listed with their
-reasons in signoff/pending.
+reasons in signoff/pending. The run ended SIGNOFF OPEN with 19 of 26 rows
+met and all three faults caught.
 
 | Row | Limit | tt | ss | ff | Run | Kind | Status |
 |---|---|---|---|---|---|---|---|
 | ring_low (lowest ring frequency, MHz) | at most 750 | 395.4 | 249.3 | 700.1 | ring bench | schematic | met |
 | ring_high (highest ring frequency, MHz) | at least 1000 | 1820.8 | 1105.6 | 3161.0 | ring bench | schematic | met |
 | band_overlap (least overlap of neighbouring bands, %) | at least 10 | 31.6 | 13.6 | 36.5 | ring bench | schematic | met |
-| lock_typical, lock_corners (lock error after a 100 ps step, ps) | at most 25 | 14.2 | 14.4 | 11.4 | loop bench, settling run | schematic front end with a behavioural ring and divider fitted to the tuning runs, at the lock that vcoarse settles to | met |
+| lock_typical, lock_corners (lock error after a 100 ps step, ps) | at most 25 | 13.19 | 14.63 | 11.49 | loop bench, settling run | schematic front end with a behavioural ring and divider on the fast path's gain through the lock point | met |
 | short_count_low, short_count_high (fb edges in ten cycles) | exactly 10 | 10 | 10 | 10 | loop bench, ten transistor cycles | schematic | met |
-| short_correction (pump charge slope, uA) | at least 1 | 11.85 | 10.57 | 11.55 | loop bench, ten transistor cycles | schematic | met |
-| short_held (largest phase error, ps) | at most 25 | 37.0 | 144.3 | 24.8 | loop bench, ten transistor cycles | schematic | not met |
-| step_agreement (model against settling run, % of the step) | at most 20 | 2.13 | 2.10 | 2.95 | loop bench | model and schematic | met |
-| band_hold (least room of a band held over supply and temperature, %) | at least 0 | 7.13 | 9.85 | 5.52 | band-hold bench | schematic | met |
-| spread (output period spread, equalizer on, ps) | at most 6 | 6.28 | 8.37 | 3.52 | spread bench, six updates, seed spread-a | schematic | not met |
-| spread_unequalized (equalizer held in reset, ps) | stretch, no limit | 9.84 | 10.29 | 10.45 | spread bench | schematic | measured |
-| spread_rails (integrators started near a rail, ps) | at most 6 | 9.46 | 11.17 | 6.60 | spread bench | schematic | not met |
-| ref_spur (dBc) | at most -35, at ss | | no figure | | loop bench, ten transistor cycles | schematic | open |
+| short_correction (pump charge slope, uA) | at least 1 | 11.31 | 11.39 | 27.17 | loop bench, ten transistor cycles | schematic | met |
+| short_held (largest phase error, ps) | at most 25 | 19.98 | 49.98 | 6.78 | loop bench, ten transistor cycles | schematic | not met |
+| step_agreement (model against settling run, % of the step) | at most 20 | 2.26 | 2.03 | 3.11 | loop bench | model and schematic | met |
+| band_hold (least room of a band searched at A, B or C and held at the other two, %) | at least 0 | 9.68 | 4.51 | 2.57 | band-hold bench | schematic | met |
+| spread (output period spread, equalizer on, ps) | at most 6 | 6.31 | 8.35 | 3.59 | spread bench, six updates, seed spread-a | schematic | not met |
+| spread_stretch (the same, stretch) | at most 3 | 6.31 | 8.35 | 3.59 | spread bench | schematic | not met (stretch) |
+| spread_unequalized (equalizer held in reset, ps) | no limit | 9.84 | 10.29 | 10.45 | spread bench | schematic | measured |
+| spread_rails (integrators started near a rail, ps) | at most 6 | 9.48 | 11.16 | 6.68 | spread bench | schematic | not met |
+| ref_spur (dBc) | at most -35, at ss | -49.66 | no figure | -46.48 | loop bench, ten transistor cycles | schematic | open |
 | power (mW) | at most 13, at tt | 4.94 | 3.25 | 7.26 | loop bench, ten transistor cycles | schematic | met |
-| duty_low, duty_high (output duty, %) | 42 to 58 | 47.0 to 48.4 | 48.3 to 48.9 | 46.1 to 48.3 | loop bench, ten transistor cycles | schematic | met |
-| jitter (10 kHz to 62.5 MHz, rms, ps) | at most 5 | 2.54 | 3.18 | 2.01 | model bench | model | met |
-| bandwidth_low, bandwidth_high (over N = 6, 7, 8, MHz) | 2.5 to 6 | 3.79 to 3.97 | 3.68 to 3.98 | 3.80 to 4.80 | model bench | model | met |
-| peaking (dB) | at most 2 | 0.97 | 0.78 | 1.32 | model bench | model | met |
-| cold_start (band search included, us) | stretch, at most 8 | 3.73 | 3.66 | 3.63 | model bench | model | met |
-| logic_bench (failed checks of 53) | 0 | 0 | | | logic bench (`make logic`) | control logic in Icarus around the model's plant | met |
+| duty_low, duty_high (output duty, %) | 42 to 58 | 47.1 to 48.4 | 48.3 to 48.9 | 46.3 to 47.6 | loop bench, ten transistor cycles | schematic | met |
+| jitter (10 kHz to 62.5 MHz, rms, ps) | at most 5 | 2.73 | 3.17 | 2.13 | model bench | model | met |
+| bandwidth_low, bandwidth_high (over N = 6, 7, 8 at both lock points, MHz) | 2.5 to 6 | 4.14 to 5.49 | 3.97 to 5.21 | 3.97 to 5.85 | model bench | model | met |
+| peaking (dB) | at most 2 | 0.95 | 0.85 | 1.33 | model bench | model | met |
+| cold_start (sequencer states and band search included, us) | stretch, at most 8 | 6.53 | 6.61 | 6.19 | model bench | model | met |
+| logic_bench (failed checks of 58) | 0 | 0 | | | logic bench (`make logic`) | control logic in Icarus around the model's plant | met |
 | logic_reset (output bits unknown after reset) | 0 | 0 | | | logic bench, Icarus reset test | control logic | met |
 | flow_routing, flow_setup, flow_hold | | | | | not built | | open |
 
 Three planted faults go with the sign-off configuration: a pin slip on the
 band-3 switches of the ring stage, which the ring bench catches through
-band_overlap (-24.6% at tt, `python3 -m clockgen.ringbench --corner tt`
-on a patched copy), a stopped control-logic phase check, which the logic
-bench catches, and an open leg of the pump's up source, which must fail
-bandwidth_low in the model bench (1.41 MHz at tt on a patched copy, run
-with code 7 in every band before the codes were set per band). All three were
-caught in the recorded CI run, which ended SIGNOFF OPEN.
+band_overlap (-24.6% at tt), a stopped control-logic phase check, which
+the logic bench catches (one failed check), and an open leg of the pump's
+up source, which fails bandwidth_low in the model bench (1.77 MHz at tt).
+All three were caught in the recorded CI run.
 
-The pump current spreads 0.88 to 1.05 times nominal over ten mismatch
-seeds at every corner (`make pump-seeds`, schematic), against 0.41 to 1.58
-before the pump was rebuilt. The equalizer's reset moves vmid by under
-0.001 mV when eq_en rises (`make equalizer-enable`).
+The slow path is held by preset during the band search, so the equalizer
+held off in CTRL leaks nothing from vctrl. The band-hold bench searches
+at A (0.70 V, 25 C), B (0.665 V, 125 C) and C (0.735 V, -40 C) and holds
+the band at the other two for N = 6, 7 and 8; the least room comes from a
+search at C held at B at every corner. With the former low-pass slow path
+the same searches left 3.24, -2.08 and -3.17% (failure note "Ring: a band
+searched cold does not hold hot"). The pump current spreads 0.88 to 1.05
+times nominal over ten mismatch seeds at every corner (`make
+pump-seeds`, schematic).
 
-The ten transistor cycles start from an open-loop pre-run of the whole
-deck, three equalizer updates after the enable, in the state that the
-loop holds once the slow path has settled: vctrl, the filter's n1 and
-vcoarse at the lock voltage that the band count and both of the band's
-gains predict, then moved together by one step to the target. Every
-transient of the loop bench starts from held nodes rather than with
-`uic`, which started the device models' internal nodes at 0 V and kicked
-vctrl by 1.2 mV (*Simulation runs*). Row short_held is met at ff only.
-The equalizer is still settling when the ten cycles start: with the ring
-running, the mean of veq[4:0] steps at the enable (-8.2 mV at ss) and
-comes back by about a ninth an update, so at ss the ring runs 0.45 MHz
-faster each update (`make loop-open`, failure note "Loop: the ten cycles
-started in lock drift after the equalizer fix"). In the product the
-sequencer's EQUALIZE state runs 64 updates before the pump starts; the
-bench's pre-run can afford three. A start-up gear beside the
-common-mode loop's coupling resistor was tried and did not speed the
-settling, because the share and update path sets the rate, and it was
-taken out. The spread rows fail because the DVVCs' own offsets under
-mismatch are several picoseconds and six updates do not settle the
-equalizer ("Period spread with mismatch"). A DVVC rebuilt against those
-offsets cut them to a third, but with its reset it settled more slowly in
-the whole deck and was not adopted (signoff/pending).
-
-The whole transistor loop over 64 reference cycles at tt (`make
-loop-full`, on commit a516d84, with vcoarse started at vmid) took 4876 s
-of CPU, and 240 s more for its pre-run. It ended at a lock error of
-42.9 ps, over the 25 ps: after the 100 ps step its phase error lay flat at
--42.4 to -42.9 ps, where the behavioural settling run has -9.3 ps. The
-cause was the slow path's hand-over, which a start with vcoarse at vmid
-makes the loop track as a ramp (failure note "Loop: the whole transistor
-loop locks with a -43 ps phase offset"); the loop bench now starts with
-vcoarse settled. A run of `make loop-full` on that start was begun in this session and
-stopped at 471 ns of its 520, behind the CI runs it shared the machine
-with, so the whole loop's lock error with the settled start is not
-measured yet.
+The ten transistor cycles start after an open-loop pre-run of the
+oscillator core, 12 equalizer updates long, from the lock point that the
+slow path settles to: vctrl at vmid plus the transconductor's rest offset
+and vcoarse where both gains take the ring to the target (*Simulation
+runs*). The phase window sits beside the PFD in these runs and flagged no
+cycle at any corner. Row short_held is met at tt and ff and missed at ss
+(49.98 ps), and ref_spur has no figure at ss, because the equalizer still
+moves at the end of the pre-run: a veq moved 1.22, 0.56 and 2.06 mV over
+its last update, against 0.2 mV. Its update moves veq only about a tenth
+of the way to its hold mean, so its slowest mode contracts by some 0.9 an
+update (design review R4-1). The spread rows fail for the same reason and
+for the DVVCs' own offsets under mismatch. A rebuilt equalizer reached a
+complete update (radius 0.49 to 0.52 at every corner) and DVVC offsets
+within 1.27 to 1.94 ps, but its reset did not hold the levels at vmid and
+at ss four of them railed, so it was not adopted (failure note
+"Equalizer: a rebuilt equalizer settled fast but did not hold its common
+mode", signoff/pending).
 
 The loop at tt in the recorded CI run (`clockgen.plots.lock` on the loop
 bench's tt folder): the settling run with its 100 ps step and the ten
@@ -145,55 +135,32 @@ parameters written before the pump codes were set per band):
 
 ## CI time
 
-The recorded CI run (commit ca4f3db) took 33 min 0 s of wall time and
-11,964 s (199 min) of CPU on this 8-core machine, against the 30 minutes
-it should take: the specification check took 25.5 minutes and the three
-faults 7.0 (422 s). signoff starts each bench and corner as a job of its
-own, eight at once, in the order of the rows, and every job's ngspice runs
-share the pool's eight slots, served by class (*Simulation runs*).
+The recorded CI run (commit 234c58a) took 36 min 46 s of wall time and
+13,229 s (220 min) of CPU on this 8-core machine, against the 30 minutes it
+should take and the 10,629 s of the run before: the specification check
+took 28.9 minutes and the three faults 7.7 (463 s). A `make loop-full` run
+at the lowest priority shared the machine with it. signoff starts each
+bench and corner as a job of its own, eight at once, in the order of the
+rows, and every job's ngspice runs share the pool's eight slots, served by
+class (*Simulation runs*).
 
-| Bench | Limit (min) | Started after (min), tt / ss / ff | Took (min), tt / ss / ff |
-|---|---|---|---|
-| ring | 30 | 0 / 0 / 0 | 1.7 / 1.3 / 2.1 |
-| loop | 45 | 0 / 0 / 0 | 24.6 / 25.7 / 24.9 |
-| model | 45 | 4.6 / 5.0 / 14.4 | 18.9 / 19.9 / 10.7 |
-| band_hold | 20 | 0 / 0 / 1.3 | 4.3 / 4.6 / 3.7 |
-| spread | 45 | 1.7 / 2.2 / 4.3 | 14.5 / 12.2 / 21.2 |
-| logic | 3 | 16.2 | 0.3 |
-
-The same design's figures came out identical in the CI runs of this
-session, whose times show how far CI still sits from its target and how
-much it moves with the machine and the pool's order:
-
-| Commit | Pool order | Wall (min) | CPU (s) | Loop / model / spread, longest (min) |
+| Bench | Limit (min) | Started after (min), tt / ss / ff | Took (min), tt / ss / ff | CPU of its ngspice runs (s), tt / ss / ff |
 |---|---|---|---|---|
-| 4e765c8 | at random | 28.8 | 10,232 | 21.7 / 16.3 / 18.8 |
-| 654fcc3 | at random, spread one slot short | 39.1 | 12,103 | 23.6 / 10.3 / 18.8 |
-| fddc04b | oldest first | stopped at 21 | | spread at ff projected last |
-| ca4f3db | by class, then oldest | 33.0 | 11,964 | 25.7 / 19.9 / 21.2 |
-| c6d7cd5 | by class, the loop's settling runs feeding | 35.6 | 13,166 | 25.0 / 21.8 / 23.1 |
+| ring | 30 | 0.2 / 0.2 / 0.2 | 1.9 / 1.3 / 2.3 | 163 / 196 / 146 |
+| loop | 45 | 0.2 / 0.2 / 0.2 | 25.8 / 22.0 / 28.9 | 1828 / 1555 / 2022 |
+| model | 45 | 4.3 / 4.3 / 17.7 | 19.0 / 19.0 / 8.4 | 379 / 354 / 394 (block runs) |
+| band_hold | 20 | 0.2 / 0.2 / 1.5 | 3.9 / 4.2 / 2.8 | |
+| spread | 45 | 2.0 / 2.5 / 4.1 | 16.9 / 15.2 / 21.5 | 1387 / 1203 / 1469 |
+| logic | 3 | 19.0 | 0.5 | |
 
-The same ngspice runs took 18% more CPU in the run of 654fcc3 than in
-that of 4e765c8 (the short run at tt 874 s against 721 s), so the machine
-itself ran slower then. Part 1 of the CI time is therefore not met: one
-of the four whole runs ended under 30 minutes, and in the recorded run the loop
-bench took 25.7 minutes at ss, over half of its 45. There, the loop's
-whole settling run and pump run waited in the last class behind the
-spread bench, although the loop bench ends only after them; commit
-c6d7cd5 moves them into the feeding class. Its CI run (clean clone, empty
-HOME, SIGNOFF OPEN, faults caught) took 35.6 minutes and 13,166 s of CPU,
-with a `make loop-full` run at the lowest priority beside it, so it gives
-no better time. The model and spread benches keep limits of 45 minutes
-(from 30 and 25): their own CPU is 5 minutes and 14 to 21 minutes a
-corner, and the rest of their time is waiting for slots behind the loop
-bench. Raising a limit is not a fix; the benches need less CPU, and the
-largest part is the whole deck's 8 to 10 s of CPU a nanosecond, for the
-pre-run's three updates and the ten cycles (*Simulation runs*).
-
-This session cut CI's CPU from 15,355 s to 10,232 to 12,103 s: two
-tuning points in place of six, the behavioural settling runs at an 8 ps
-largest step (*Simulation runs*, which gives the fine-step comparison)
-and the ordered pool.
+The loop bench took over half of its 45 minutes at every corner. Its
+short runs took 1049, 881 and 1163 s of CPU, against 731 s for the same
+tt run with fewer runs beside it, and its pre-runs 421 s at tt, against
+211 s for the three updates of the run before; the phase window adds its
+devices to both. The CPU of the same ngspice runs has moved by 18 to 40%
+with the load of the machine in this project's runs, so CI's CPU is not a
+figure of the design alone. The model and spread benches keep limits of
+45 minutes. This is listed in signoff/pending (ci_time).
 
 ## Set-up and use
 
@@ -220,18 +187,21 @@ Other targets:
 | Target | Runs |
 |---|---|
 | `make ring CORNER=ss` | the ring bench at one corner |
-| `make loop CORNER=ff` | the loop bench at one corner |
+| `make loop CORNER=ff` | the loop bench at one corner; `N=6` or `N=7` runs another divide ratio outside sign-off |
 | `make model CORNER=ss` | the model bench at one corner |
 | `make model-params` | the model bench at every corner, writing tests/cases/model_params_*.json |
 | `make logic` | the control logic's reset test and cocotb bench |
 | `make band-hold CORNER=tt` | the band-hold bench at one corner |
+| `make band-hold-gains CORNER=tt` | the slow path's transconductance, output conductance, rest offset and hold settling |
+| `make preset-check` | the model's preset path against its measured switches |
 | `make spread CORNER=tt` | the spread bench with mismatch at one corner |
 | `make spread-long`, `make spread-dvvc` | the spread bench's 40-update run, and the DVVC offsets under mismatch |
 | `make pump-seeds CORNER=tt` | the pump current over ten named mismatch seeds |
 | `make equalizer`, `make equalizer-rails`, `make equalizer-enable` | the equalizer bench, its rail starts, and the reset and enable |
 | `make chgtol` | the loop's transistor runs at chgtol 1e-19 and 1e-17 |
+| `make prerun-step CORNER=tt` | the pre-run at its own step and tolerance, at the fine tolerance, and as the whole deck |
 | `make settle-step CORNER=tt` | the behavioural settling run at four largest steps beside its own |
-| `make loop-open CORNER=tt` | the pre-run's open loop over eight equalizer updates |
+| `make loop-open CORNER=tt` | the pre-run's open loop over 24 equalizer updates |
 | `make loop-full` | the whole transistor loop for 64 reference cycles, with its CPU time |
 | `make bench B=phase_window CORNER=tt` | any block bench in benches/ |
 | `make plots` | the PNG plots in doc/ |
