@@ -1,5 +1,5 @@
 * Delay-variance voltage converter: integrates its own period against period j+3
-.subckt dvvc own next ref last eq_en trim trim_ref level level_bus right_bus sum_bus sum_right_bus window_b vdd vss
+.subckt dvvc own next ref last eq_en trim trim_ref level level_bus right_bus sum_bus sum_right_bus window_b vmid vdd vss
 
 * Window latch
 * One latch opens for both windows of the DVVC (own and ref) and closes at
@@ -124,7 +124,9 @@ Rbucket_r bucket_r sum_r {8k*rscale}
 * stay a virtual ground's output. Each output stage takes the opposite
 * first-stage drain, so the amplifier inverts from sum_l to level. Both
 * stages take their load gates from the mean of their own outputs, which
-* holds each common mode without a loop. Ccomp splits the poles, since the
+* holds the first stage's common mode without a loop, and the output
+* stage's common mode is held at vmid by an amplifier of its own (below).
+* Ccomp splits the poles, since the
 * integrating capacitors alone close a unity-gain loop around both stages.
 Ntail tail bias_p vdd vdd pmos_lvt nfin=2  $ 2 fins: about 5 uA, half of the source
 Namp_l0 first_l sum_l tail vdd pmos_slvt nfin=1  $ 1 fin unit, slvt: 32 a side average the threshold offset
@@ -273,10 +275,75 @@ Nout_r4 out_r first_l vss vss nmos_lvt nfin=6  $ unit
 Nout_r5 out_r first_l vss vss nmos_lvt nfin=6  $ unit
 Nout_r6 out_r first_l vss vss nmos_lvt nfin=6  $ unit
 Nout_r7 out_r first_l vss vss nmos_lvt nfin=6  $ unit
-Nhigh_l level out_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: output common mode near vmid
-Nhigh_r out_r out_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: same as Nhigh_l
-Rmean_l level out_gate {1meg*rscale}
-Rmean_r out_r out_gate {1meg*rscale}
+Nhigh_l level load_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: carries the output current near vmid
+Nhigh_r out_r load_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: same as Nhigh_l
+
+* Output common mode
+* The thresholds alone would leave the outputs some 60 mV off vmid, which
+* trim would then have to carry. An error amplifier compares out_gate, the
+* mean of level and out_r, with vmid and drives the load gates. Ccm_l and
+* Ccm_r make the loads diodes at high frequency, so the amplifier's output
+* is the loop's dominant pole. The mirror's source resistors put its diode
+* near the load gate voltage, which keeps the systematic offset small, and
+* cut the mirror's share of the threshold offset by about six.
+Rmean_l level out_gate {500k*rscale}
+Rmean_r out_r out_gate {500k*rscale}
+Nsense_tail_bottom sense_tail_mid dump vss vss nmos_lvt nfin=1  $ 1 fin, two in series: an eighth of the sink, about 2 uA
+Nsense_tail sense_tail dump sense_tail_mid vss nmos_lvt nfin=1  $ upper half of the tail
+Nsense0 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ 1 fin unit, slvt: sixteen a side average the threshold offset to 3.5 mV
+Nsense1 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense2 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense3 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense4 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense5 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense6 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense7 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense8 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense9 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense10 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense11 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense12 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense13 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense14 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense15 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref0 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ same as Nsense0
+Nsense_ref1 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref2 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref3 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref4 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref5 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref6 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref7 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref8 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref9 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref10 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref11 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref12 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref13 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref14 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref15 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nmirror0 sense_mirror sense_mirror mirror_top vdd pmos_lvt nfin=1  $ 1 fin unit: degenerated, so eight are enough
+Nmirror1 sense_mirror sense_mirror mirror_top vdd pmos_lvt nfin=1  $ unit
+Nmirror2 sense_mirror sense_mirror mirror_top vdd pmos_lvt nfin=1  $ unit
+Nmirror3 sense_mirror sense_mirror mirror_top vdd pmos_lvt nfin=1  $ unit
+Nmirror4 sense_mirror sense_mirror mirror_top vdd pmos_lvt nfin=1  $ unit
+Nmirror5 sense_mirror sense_mirror mirror_top vdd pmos_lvt nfin=1  $ unit
+Nmirror6 sense_mirror sense_mirror mirror_top vdd pmos_lvt nfin=1  $ unit
+Nmirror7 sense_mirror sense_mirror mirror_top vdd pmos_lvt nfin=1  $ unit
+Nmirror_out0 load_gate sense_mirror mirror_out_top vdd pmos_lvt nfin=1  $ same as Nmirror0
+Nmirror_out1 load_gate sense_mirror mirror_out_top vdd pmos_lvt nfin=1  $ unit
+Nmirror_out2 load_gate sense_mirror mirror_out_top vdd pmos_lvt nfin=1  $ unit
+Nmirror_out3 load_gate sense_mirror mirror_out_top vdd pmos_lvt nfin=1  $ unit
+Nmirror_out4 load_gate sense_mirror mirror_out_top vdd pmos_lvt nfin=1  $ unit
+Nmirror_out5 load_gate sense_mirror mirror_out_top vdd pmos_lvt nfin=1  $ unit
+Nmirror_out6 load_gate sense_mirror mirror_out_top vdd pmos_lvt nfin=1  $ unit
+Nmirror_out7 load_gate sense_mirror mirror_out_top vdd pmos_lvt nfin=1  $ unit
+Rmirror vdd mirror_top {150k*rscale}
+Rmirror_out vdd mirror_out_top {150k*rscale}
+Ccm_l level load_gate {40f*cscale}
+Ccm_r out_r load_gate {40f*cscale}
+
+* Integrating capacitors
 Ccomp_l level first_r {15f*cscale}
 Ccomp_r out_r first_l {15f*cscale}
 Cint_l level sum_l {16f*cscale}
@@ -353,6 +420,12 @@ Cw_first_l first_l vss {cwire}
 Cw_first_r first_r vss {cwire}
 Cw_first_gate first_gate vss {cwire}
 Cw_out_gate out_gate vss {cwire}
+Cw_load_gate load_gate vss {cwire}
+Cw_sense_tail sense_tail vss {cwire}
+Cw_sense_tail_mid sense_tail_mid vss {cwire}
+Cw_sense_mirror sense_mirror vss {cwire}
+Cw_mirror_top mirror_top vss {cwire}
+Cw_mirror_out_top mirror_out_top vss {cwire}
 Cw_dump dump vss {cwire}
 Cw_gate_dump_p gate_dump_p vss {cwire}
 Cw_gate_dump_n gate_dump_n vss {cwire}

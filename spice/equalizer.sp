@@ -7,11 +7,11 @@ Xphases fb phi1 phi2 phi3 vdd vss phigen
 * DVVC j compares output period j with period j+2. The pulses of period
 * j+1 lie between the two windows, so the window latch closes and opens on
 * different pulses.
-Xdvvc0 pulse0 pulse1 pulse2 pulse3 eq_en trim cm_mirror level0 level_bus right_bus sum_bus sum_right_bus window_b0 vdd vss dvvc
-Xdvvc1 pulse1 pulse2 pulse3 pulse4 eq_en trim cm_mirror level1 level_bus right_bus sum_bus sum_right_bus window_b1 vdd vss dvvc
-Xdvvc2 pulse2 pulse3 pulse4 pulse0 eq_en trim cm_mirror level2 level_bus right_bus sum_bus sum_right_bus window_b2 vdd vss dvvc
-Xdvvc3 pulse3 pulse4 pulse0 pulse1 eq_en trim cm_mirror level3 level_bus right_bus sum_bus sum_right_bus window_b3 vdd vss dvvc
-Xdvvc4 pulse4 pulse0 pulse1 pulse2 eq_en trim cm_mirror level4 level_bus right_bus sum_bus sum_right_bus window_b4 vdd vss dvvc
+Xdvvc0 pulse0 pulse1 pulse2 pulse3 eq_en trim cm_mirror level0 level_bus right_bus sum_bus sum_right_bus window_b0 vmid vdd vss dvvc
+Xdvvc1 pulse1 pulse2 pulse3 pulse4 eq_en trim cm_mirror level1 level_bus right_bus sum_bus sum_right_bus window_b1 vmid vdd vss dvvc
+Xdvvc2 pulse2 pulse3 pulse4 pulse0 eq_en trim cm_mirror level2 level_bus right_bus sum_bus sum_right_bus window_b2 vmid vdd vss dvvc
+Xdvvc3 pulse3 pulse4 pulse0 pulse1 eq_en trim cm_mirror level3 level_bus right_bus sum_bus sum_right_bus window_b3 vmid vdd vss dvvc
+Xdvvc4 pulse4 pulse0 pulse1 pulse2 eq_en trim cm_mirror level4 level_bus right_bus sum_bus sum_right_bus window_b4 vmid vdd vss dvvc
 
 * Averaging circuits
 * Averaging circuit n takes DVVC 3n+2 at half weight and DVVCs 3n+4 and
