@@ -275,8 +275,8 @@ Nout_r4 out_r first_l vss vss nmos_lvt nfin=6  $ unit
 Nout_r5 out_r first_l vss vss nmos_lvt nfin=6  $ unit
 Nout_r6 out_r first_l vss vss nmos_lvt nfin=6  $ unit
 Nout_r7 out_r first_l vss vss nmos_lvt nfin=6  $ unit
-Nhigh_l level load_gate vdd vdd pmos_lvt nfin=4  $ 4 fins: a load gate high enough for the error amplifier's pair at ss
-Nhigh_r out_r load_gate vdd vdd pmos_lvt nfin=4  $ 4 fins: same as Nhigh_l
+Nhigh_l level load_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: carries the output current near vmid
+Nhigh_r out_r load_gate vdd vdd pmos_lvt nfin=2  $ 2 fins: same as Nhigh_l
 
 * Output common mode
 * The thresholds alone would leave the outputs some 60 mV off vmid, which
@@ -290,38 +290,38 @@ Rmean_l level out_gate {500k*rscale}
 Rmean_r out_r out_gate {500k*rscale}
 Nsense_tail_bottom sense_tail_mid dump vss vss nmos_lvt nfin=1  $ 1 fin, two in series: an eighth of the sink, about 2 uA
 Nsense_tail sense_tail dump sense_tail_mid vss nmos_lvt nfin=1  $ upper half of the tail
-Nsense0 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ 1 fin unit, lvt for a low tail: sixteen a side average the threshold offset to 3.5 mV
-Nsense1 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense2 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense3 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense4 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense5 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense6 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense7 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense8 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense9 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense10 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense11 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense12 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense13 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense14 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense15 sense_mirror out_gate sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref0 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ same as Nsense0
-Nsense_ref1 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref2 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref3 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref4 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref5 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref6 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref7 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref8 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref9 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref10 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref11 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref12 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref13 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref14 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
-Nsense_ref15 load_gate vmid sense_tail vss nmos_lvt nfin=1  $ unit
+Nsense0 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ 1 fin unit, slvt: sixteen a side average the threshold offset to 3.5 mV
+Nsense1 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense2 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense3 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense4 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense5 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense6 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense7 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense8 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense9 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense10 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense11 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense12 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense13 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense14 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense15 sense_mirror out_gate sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref0 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ same as Nsense0
+Nsense_ref1 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref2 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref3 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref4 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref5 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref6 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref7 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref8 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref9 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref10 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref11 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref12 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref13 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref14 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
+Nsense_ref15 load_gate vmid sense_tail vss nmos_slvt nfin=1  $ unit
 Nmirror0 sense_mirror sense_mirror mirror_top vdd pmos_lvt nfin=1  $ 1 fin unit: degenerated, so eight are enough
 Nmirror1 sense_mirror sense_mirror mirror_top vdd pmos_lvt nfin=1  $ unit
 Nmirror2 sense_mirror sense_mirror mirror_top vdd pmos_lvt nfin=1  $ unit
