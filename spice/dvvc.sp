@@ -126,8 +126,8 @@ Rbucket_r bucket_r sum_r {8k*rscale}
 * stages take their load gates from the mean of their own outputs, which
 * holds the first stage's common mode without a loop, and the output
 * stage's common mode is held at vmid by an amplifier of its own (below).
-* Ccomp splits the poles, since the
-* integrating capacitors alone close a unity-gain loop around both stages.
+* Ccomp splits the poles, since the integrating capacitors alone close a
+* unity-gain loop around both stages.
 Ntail tail bias_p vdd vdd pmos_lvt nfin=2  $ 2 fins: about 5 uA, half of the source
 Namp_l0 first_l sum_l tail vdd pmos_slvt nfin=1  $ 1 fin unit, slvt: 32 a side average the threshold offset
 Namp_l16 first_l sum_l tail vdd pmos_slvt nfin=1  $ unit
