@@ -338,9 +338,12 @@ from the sign-off run recorded in the README.
        transistor run started with vcoarse at vmid, the model's hand-over
        start reaches -34.1 to -41.7 ps over cycles 44 to 63 against -42.4
        to -42.9 ps, but its transient differs by 41% of the step at cycle
-       22 (model document, *Step response*). That run started on an
+       22 (model document, *Phase-step response*). That run started on an
        equalizer still settling, which the model does not hold, so the
        comparison stays partial.
+       ``make loop-full`` at tt from the settled start (README) ends at
+       -5.3 ps with its static offset taken off, against -5.1 ps from the
+       model, and undershoots to -17.2 ps against -10.3 ps.
    * - R4-7
      - With the equalizer off in CTRL, the slow path's hold (driven by
        eq_en) tied vcoarse to vmid while the loop ran, so its 4 MOhm leaked

@@ -116,6 +116,21 @@ at ss four of them railed, so it was not adopted (failure note
 "Equalizer: a rebuilt equalizer settled fast but did not hold its common
 mode", signoff/pending).
 
+The whole transistor loop over 64 reference cycles at tt (`make loop-full
+CORNER=tt` on commit 234c58a, after the same 12-update pre-run as the loop
+bench, run beside the CI run above and other simulations) took 6,183 s of
+CPU and 515 s more for its pre-run. It locks: after the 100 ps step its
+phase error crosses zero at cycle 10, undershoots to -26.1 ps at cycle 19
+and ends at -14.2 ps, so its lock error over the last 16 cycles is
+14.74 ps, against 13.19 ps for the loop bench's behavioural settling run
+from the same start. With the settling run's static offset of -8.9 ps
+taken off, the undershoot is -17.2 ps and the end -5.3 ps, where the
+model started at the settled point gives -10.3 and -5.1 ps (model
+document, *Phase-step response*). Power 4.94 mW, duty 47.1 to 48.4%, spur
+-49.0 dBc, no cycle flagged by the phase window. The earlier run that
+started with vcoarse at vmid sat at -42.9 ps (failure note "Loop: the
+whole transistor loop locks with a -43 ps phase offset").
+
 The loop at tt in the recorded CI run (`clockgen.plots.lock` on the loop
 bench's tt folder): the settling run with its 100 ps step and the ten
 transistor cycles, which start from the pre-run.
