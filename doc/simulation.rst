@@ -226,34 +226,31 @@ point read 947.6 or 948.7 MHz depending on where the divider cycle began,
 and over eight cycles 949.0 and 949.2 MHz (band 3 at ``vmid``, tt).
 
 ``held_error_ps`` is the largest magnitude of the PFD phase error over the
-ten transistor cycles (row short_held). The figures of the three runs
-recorded under Time per corner are below, on the design as it stands. The
-README's figures come from the sign-off run of the same design.
+ten transistor cycles (row short_held). The loop bench's figures in the CI
+run of 234c58a (the README's run), schematic:
 
 ==================  ===========  ===========  ===========
 Figure              tt           ss           ff
 ==================  ===========  ===========  ===========
-lock_error_ps       14.15        14.43        11.36
-step_agree_pct      2.13         2.10         2.95
-held_error_ps       36.98        144.31       24.76
+lock_error_ps       13.19        14.63        11.49
+step_agree_pct      2.26         2.03         3.11
+veq_move_mv         1.221        0.556        2.057
+held_error_ps       19.98        49.98        6.78
 fb_count            10           10           10
-pump_gain_ua        11.85        10.57        11.55
-power_mw            4.938        3.253        7.260
-duty_min_pct        47.04        48.26        46.13
-duty_max_pct        48.44        48.89        48.31
-spur_dbc            none         none         none
+pump_gain_ua        11.31        11.39        27.17
+power_mw            4.938        3.249        7.262
+duty_min_pct        47.12        48.31        46.27
+duty_max_pct        48.39        48.86        47.62
+spur_dbc            -49.66       none         -46.48
+phase_flagged       0            0            0
 ==================  ===========  ===========  ===========
 
-The held error is met at ff only. At tt the phase error runs from -12.3 ps
-to -37.0 ps and at ss from -14.1 ps to -144.3 ps, because the equalizer
-is still settling three updates after its enable (failure note *Loop: the
-ten cycles started in lock drift after the equalizer fix*). The spur fit
-needs the output to be a whole multiple of the reference over the window,
-which none of the three runs is. The lock error and the step agreement
-now come from the settled curve, whose lock lies 35 mV (tt), 0.2 mV (ss)
-and 11 mV (ff) from the curve's own. They moved by -0.9, -1.1 and -0.3 ps
-from the CI run of 6e8ed8a, whose settling runs used the unshifted curve
-and a 4 ps step.
+The held error is met at tt and ff and missed at ss. At every corner a
+veq still moves by more than 0.2 mV over the pre-run's last update, so the
+ten cycles start on an equalizer that is still settling (failure note
+*Loop: the ten cycles started in lock drift after the equalizer fix*). At
+ss the output is not a whole multiple of the reference over the window,
+which the spur fit needs, so no spur figure is printed.
 
 Charge tolerance
 ----------------
@@ -428,3 +425,9 @@ the pool's kept slots. The curve points, the settling run to its step and
 the whole settling run run beside them and end well before them. Each
 equalizer update added to the pre-run would cost 50 to 80 s more on that
 path.
+
+The table above is that of 4e765c8. Since then the curve points are gone,
+the pre-run runs 12 updates and the phase window sits in the front end. In
+the CI run of 234c58a the pre-run at tt took 421 s of CPU and the short
+runs 1049, 881 and 1163 s at tt, ss and ff, with seven other benches
+beside them (README, CI time).

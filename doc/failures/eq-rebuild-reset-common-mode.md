@@ -18,7 +18,9 @@ differential integrator. The block benches met the update targets:
 The DVVC's integrator input pair and loads built from 16 one-fin units a
 side (commit 716418c) spread the five offsets under seed spread-a by 1.82,
 2.94 and 1.97 ps (`make spread-dvvc`), against 9.5, 15.9 and 8.9 ps before,
-with K at 7.41, 4.15 and 12.07 mV/ps/update.
+with K at 7.41, 4.15 and 12.07 mV/ps/update. With 32 units a side
+(fcbc364) they spread by 1.27, 1.94 and 1.50 ps, with K at 7.78, 4.25 and
+13.48.
 
 In the transient the reset did not hold the levels. The enable bench
 (`python3 -m clockgen.deck benches/eq_enable.sp`, 84e0adb) starts from an
@@ -43,11 +45,19 @@ then carry that whole difference through `trim`, 5 to 10 MOhm into 8 to
 K also spreads 2.9 times over the corners, so ss falls under the 4.8
 mV/ps/update that its radius needs.
 
+A common-mode feedback of the integrator referenced to vmid, through a new
+`vmid` port on the DVVC (commit 4881b0d), held the reset at tt: the enable
+bench's veq step fell from 81.3 mV on the merged design before it
+(e7c3c04) to 2.64 mV, and 5.84 mV at ff, but at ss the veq mean still fell
+85 mV in reset and stepped 35.2 mV. A second attempt with more headroom
+for its pair (056760e) did not help ss and brought the tt fall back, and
+was reverted.
+
 ## State
 
 Not adopted. The product keeps the equalizer that the sign-off rows were
 read on, and the spread, spread_rails and short_held rows stay in the
-pending list with this rebuild as an attempt. The next step is a common-mode
-feedback of the integrator referenced to vmid, so that a reset with the
-five integrators joined leaves every level at vmid and `trim` carries only
-offsets, and a DVVC bias whose current over capacitance tracks the corners.
+pending list with this rebuild as an attempt. The next steps are to tell
+apart, at ss, the output common mode from the differential that `trim`
+must carry in reset, and a DVVC bias whose current over capacitance tracks
+the corners.
