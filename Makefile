@@ -64,6 +64,15 @@ equalizer-rails:
 equalizer-enable:
 	$(PYTHON) -m clockgen.deck benches/eq_enable.sp --corner $(CORNER)
 
+# one update of an averaging circuit, and the phase generator
+equalizer-update:
+	$(PYTHON) -m clockgen.deck benches/avg.sp --corner $(CORNER)
+	$(PYTHON) -m clockgen.deck benches/phigen.sp --corner $(CORNER)
+
+# update, sensitivity of the periods to veq and the loop's radius
+equalizer-modes:
+	$(PYTHON) -m clockgen.eqbench --corner $(CORNER) --out build/eqbench/$(CORNER)
+
 band-hold:
 	$(PYTHON) -m clockgen.bandhold --corner $(CORNER)
 

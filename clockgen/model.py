@@ -605,45 +605,89 @@ def step_agreement(params, errors_after, step, n=8, band=None, offset=0.0, start
 
 # equalizer
 
-def equalizer_wiring(path=ROOT / "spice" / "equalizer.sp"):
-    """Which periods each DVVC compares and which averaging circuits take its holds.
+def _subckt_ports(text, name):
+    """Port names of .subckt name in a netlist's text."""
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
+    if match is None:
+        raise ValueError(f"no .subckt {name}")
+    return match.group(1).split()
 
-    Returns (compare, feeds): DVVC j integrates period j minus period
-    compare[j], and its two holds go to the averaging circuits feeds[j].
-    DVVC j's own window is window<j>, and the other unbarred window it takes
-    is its reference period. Hold nodes are matched by name.
+
+def _spice_number(text):
+    """A SPICE value such as 140f, or {140f*cscale} at its nominal scale."""
+    match = re.fullmatch(r"\{?\s*([0-9.eE+-]+)([a-zA-Z]*)\s*(\*\s*\w+)?\s*\}?", text)
+    if match is None:
+        raise ValueError(f"cannot read the value {text}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    suffix = match.group(2).lower()
+    if suffix not in scale:
+        raise ValueError(f"cannot read the value {text}")
+    return float(match.group(1)) * scale[suffix]
+
+
+def _hold_weights(text):
+    """Share of each level input of avg in the joined holds, from the hold capacitors it samples onto."""
+    ports = _subckt_ports(text, "avg")
+    sampled, capacitance = {}, {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) >= 4 and words[0].lower().startswith("nsample") and words[3] in ports:
+            sampled[words[3]] = words[1]
+        if len(words) >= 4 and words[0].lower().startswith("chold"):
+            capacitance[words[1]] = _spice_number(words[3])
+    ports = [port for port in ports if port in sampled]
+    if not ports or any(node not in capacitance for node in sampled.values()):
+        raise ValueError("avg must sample its level inputs onto hold capacitors")
+    total = sum(capacitance[sampled[port]] for port in ports)
+    return {port: capacitance[sampled[port]] / total for port in ports}
+
+
+def equalizer_wiring(path=ROOT / "spice" / "equalizer.sp", dvvc=ROOT / "spice" / "dvvc.sp",
+                     avg=ROOT / "spice" / "avg.sp"):
+    """Which period each DVVC compares its own with, and the weight of each DVVC in each averaging circuit.
+
+    Returns (compare, mixing): DVVC j integrates period j minus period
+    compare[j], and averaging circuit n puts mixing[n][j] of DVVC j's level
+    onto veq n. The periods are read from the pulses on the DVVC's own and
+    ref ports, the weights from the hold capacitors of avg.
     """
     text = pathlib.Path(path).read_text()
-    dvvcs, holds = {}, {}
+    dvvc_ports = _subckt_ports(pathlib.Path(dvvc).read_text(), "dvvc")
+    avg_text = pathlib.Path(avg).read_text()
+    avg_ports = _subckt_ports(avg_text, "avg")
+    weights = _hold_weights(avg_text)
+    compare, level_of, averaging = {}, {}, {}
     for line in text.splitlines():
         words = line.split()
         if not words or not words[0].lower().startswith("x") or words[-1] not in ("dvvc", "avg"):
             continue
         if words[-1] == "dvvc":
             match = re.fullmatch(r"xdvvc(\d)", words[0].lower())
-            if not match:
-                raise ValueError(f"{path}: DVVC instance {words[0]} is not named Xdvvc<j>")
+            nets = dict(zip(dvvc_ports, words[1:-1]))
+            if not match or len(words) - 2 != len(dvvc_ports):
+                raise ValueError(f"{path}: DVVC instance {words[0]} is not Xdvvc<j> with every port")
             j = int(match.group(1))
-            windows = [int(w[6:]) for w in words[1:] if re.fullmatch(r"window\d", w)]
-            if len(windows) != 2 or windows[0] != j:
-                raise ValueError(f"{path}: {words[0]} does not take its own window and one reference window")
-            dvvcs[j] = (windows[1], [w for w in words[1:] if re.fullmatch(rf"hold{j}[ab]", w)])
+            own, ref = (re.fullmatch(r"pulse(\d)", nets[port]) for port in ("own", "ref"))
+            if not own or not ref or int(own.group(1)) != j:
+                raise ValueError(f"{path}: {words[0]} does not compare its own pulse{j} with another pulse")
+            compare[j] = int(ref.group(1))
+            level_of[nets["level"]] = j
         else:
             match = re.fullmatch(r"xavg(\d)", words[0].lower())
-            if not match:
-                raise ValueError(f"{path}: averaging instance {words[0]} is not named Xavg<n>")
-            for node in words[1:3]:
-                holds[node] = int(match.group(1))
-    if sorted(dvvcs) != list(range(5)):
-        raise ValueError(f"{path}: five DVVCs Xdvvc0 to Xdvvc4 expected, found {sorted(dvvcs)}")
-    compare, feeds = [], []
-    for j in range(5):
-        reference, nodes = dvvcs[j]
-        if len(nodes) != 2 or any(node not in holds for node in nodes):
-            raise ValueError(f"{path}: the holds of DVVC {j} do not reach two averaging circuits")
-        compare.append(reference)
-        feeds.append([holds[node] for node in nodes])
-    return compare, feeds
+            if not match or len(words) - 2 != len(avg_ports):
+                raise ValueError(f"{path}: averaging instance {words[0]} is not Xavg<n> with every port")
+            nets = dict(zip(avg_ports, words[1:-1]))
+            averaging[int(match.group(1))] = {port: nets[port] for port in weights}
+    if sorted(compare) != list(range(5)) or sorted(averaging) != list(range(5)):
+        raise ValueError(f"{path}: five DVVCs Xdvvc0 to Xdvvc4 and five averaging circuits Xavg0 to Xavg4 "
+                         f"expected, found {sorted(compare)} and {sorted(averaging)}")
+    mixing = np.zeros((5, 5))
+    for n, inputs in averaging.items():
+        for port, net in inputs.items():
+            if net not in level_of:
+                raise ValueError(f"{path}: Xavg{n} takes {net}, which no DVVC drives")
+            mixing[n, level_of[net]] += weights[port]
+    return [compare[j] for j in range(5)], mixing.tolist()
 
 
 def _comparison(eq):
@@ -657,48 +701,46 @@ def _comparison(eq):
     return weights
 
 
-def _sharing(eq):
-    """M[n, h]: averaging circuit n takes hold h (DVVC h // 2, hold h % 2) with weight 1/2."""
-    sharing = np.zeros((5, 10))
-    for j, pair in enumerate(eq["feeds"]):
-        for side, n in enumerate(pair):
-            sharing[n, 2 * j + side] += 0.5
-    if not np.allclose(sharing.sum(axis=1), 1):
-        raise ValueError("every averaging circuit must take exactly two holds")
-    return sharing
+def _mixing(eq):
+    """M[n, j]: the weight of DVVC j's level in averaging circuit n's joined holds."""
+    mixing = np.asarray(eq["mixing"], dtype=float)
+    if mixing.shape != (5, 5) or not np.allclose(mixing.sum(axis=1), 1):
+        raise ValueError("every averaging circuit must take DVVC levels whose weights add up to 1")
+    return mixing
 
 
 def equalizer_update(eq):
     """The sampled update as x' = A x + B u, with x in mV from vmid and u the base periods and DVVC offsets (ps).
 
-    State: the five DVVC levels, their ten holds, the five shares and the
-    five veq. In one update each DVVC adds K times its period error plus its
-    offset to its level, phi1 copies the level onto both holds, phi2 moves
-    each share beta of the way to the mean of its two holds, and phi3 moves
-    veq alpha of the way to the share. The periods are base + S veq, with S
-    in ps/mV (row: output period, column: veq).
+    State: the five DVVC levels, the five veq, and the five veq of the
+    update before. In one update each DVVC adds K times its period error
+    plus its offset to its level. It reads the periods for a share lag of
+    the update on the veq before the last update moved them, because the
+    windows that close just after phi3 were timed before it. phi1 samples
+    every level onto its holds, phi2 joins each averaging circuit's holds
+    into their weighted mean, and phi3 moves veq alpha x beta of the way
+    there. The periods are base + S veq, with S in ps/mV (row: output
+    period, column: veq).
     """
-    alpha, beta, gain = eq["alpha"], eq["beta"], eq["gain_mv_per_ps"]
+    complete = eq["alpha"] * eq["beta"]
+    gain, lag = eq["gain_mv_per_ps"], eq.get("lag", 0.0)
     sensitivity = np.asarray(eq["sensitivity_ps_per_mv"], dtype=float)
     if sensitivity.shape != (5, 5):
         raise ValueError("the veq sensitivity must be 5 x 5 (row: output period, column: veq)")
+    if not 0 <= lag < 1:
+        raise ValueError("the update's lag is a share of one update")
     weights = _comparison(eq)
-    sharing = _sharing(eq)
-    copy_holds = np.repeat(np.eye(5), 2, axis=0)
+    mixing = _mixing(eq)
+    identity, zero = np.eye(5), np.zeros((5, 5))
 
-    # rows of [state | input] for each group, in the order the phases run
-    level = np.zeros((5, 35))
-    level[:, 0:5] = np.eye(5)
-    level[:, 20:25] = gain * weights @ sensitivity
-    level[:, 25:30] = gain * weights
-    level[:, 30:35] = gain * np.eye(5)
-    holds = copy_holds @ level
-    share = beta * sharing @ holds
-    share[:, 15:20] += (1 - beta) * np.eye(5)
-    veq = alpha * share
-    veq[:, 20:25] += (1 - alpha) * np.eye(5)
-    rows = np.vstack([level, holds, share, veq])
-    return rows[:, :25], rows[:, 25:]
+    # levels, then veq, then the veq before, each as rows of [state | input]
+    reading = gain * weights @ sensitivity
+    level = np.hstack([identity, (1 - lag) * reading, lag * reading, gain * weights, gain * identity])
+    veq = complete * mixing @ level
+    veq[:, 5:10] += (1 - complete) * identity
+    before = np.hstack([zero, identity, zero, zero, zero])
+    rows = np.vstack([level, veq, before])
+    return rows[:, :15], rows[:, 15:]
 
 
 def equalizer_modes(eq):
@@ -710,12 +752,10 @@ def equalizer_modes(eq):
     outside this update, holds it.
     """
     a, _ = equalizer_update(eq)
+    values = np.linalg.eigvals(a)
     if np.allclose(_comparison(eq).sum(axis=0), 0):
-        carrier = np.zeros(25)
-        carrier[:5] = 1
-        basis = linalg.null_space(carrier[None, :])
-        a = basis.T @ a @ basis
-    return np.linalg.eigvals(a)
+        values = np.delete(values, int(np.argmin(np.abs(values - 1))))
+    return values
 
 
 def equalizer_radius(eq):
@@ -736,13 +776,13 @@ def spread_updates(eq, base_ps, offsets_ps, updates, start=None):
         raise ValueError("five base periods and five DVVC offsets are needed")
     a, b = equalizer_update(eq)
     sensitivity = np.asarray(eq["sensitivity_ps_per_mv"], dtype=float)
-    state = np.zeros(25) if start is None else np.array(start, dtype=float)
-    if state.shape != (25,):
-        raise ValueError("the start state holds 25 values: levels, holds, shares and veq")
+    state = np.zeros(15) if start is None else np.array(start, dtype=float)
+    if state.shape != (15,):
+        raise ValueError("the start state holds 15 values: levels, veq and the veq before")
     drive = b @ np.concatenate([base, offsets])
     spreads = []
     for _ in range(updates + 1):
-        periods = base + sensitivity @ state[20:25]
+        periods = base + sensitivity @ state[5:10]
         spreads.append(float(periods.max() - periods.min()))
         state = a @ state + drive
     return np.array(spreads)

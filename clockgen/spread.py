@@ -45,6 +45,9 @@ VMID_CAPACITANCE = 2e-12
 
 # steps and tolerances
 COARSE_STEP = 4e-12
+# The settling runs only need the veq they end on, so they take a coarser
+# step; the judged windows start from their node voltages at the fine step.
+SETTLE_STEP = 6e-12
 FINE_STEP = OUTPUT_PERIOD / 200
 # With a 10 ps step, a looser chgtol or rshunt in the transient, the
 # equalizer runs stopped with a time step too small at vmid. A run that
@@ -60,7 +63,7 @@ KV_PER_HZ = 0.9
 ENABLE_AT = 0.5e-9
 RAIL_HOLD = 2e-9
 RAIL_MARGIN = 0.1
-UPDATES = 6
+UPDATES = 10
 JUDGED_CYCLES = 8
 WINDOW_LEAD = 0.3e-9
 
@@ -336,9 +339,9 @@ def bench_body(corner, band, vctrl, enable, rail=None):
         "cw_vctrl vctrl 0 {cwire}",
     ]
     if rail is not None:
-        # Every level is tied to the rail and every sum_y to its sum_x for
-        # RAIL_HOLD after the enable, so each integrator leaves at the rail
-        # with its amplifier input where it carries its load current.
+        # Every level is tied to the rail and the two inputs of every
+        # integrator to each other for RAIL_HOLD after the enable, so each
+        # integrator leaves at the rail with its amplifier inputs balanced.
         hold_end = ENABLE_AT + RAIL_HOLD
         lines += [
             f"vforce force 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + 20e-12:.6g} 1 "
@@ -348,7 +351,7 @@ def bench_body(corner, band, vctrl, enable, rail=None):
         ]
         for j in range(5):
             lines.append(f"slevel{j} xosc.xeq.level{j} rail force 0 force_switch")
-            lines.append(f"ssum{j} xosc.xeq.xdvvc{j}.sum_y xosc.xeq.xdvvc{j}.sum_x force 0 force_switch")
+            lines.append(f"ssum{j} xosc.xeq.xdvvc{j}.sum_l xosc.xeq.xdvvc{j}.sum_r force 0 force_switch")
     return "\n".join(lines) + "\n"
 
 
@@ -452,9 +455,9 @@ TRACES = (["v(xosc.ph0)", "v(clkout)", "v(vmid)", "v(xosc.xeq.trim)"]
           + [f"v(xosc.veq{j})" for j in range(5)] + [f"v(xosc.xeq.level{j})" for j in range(5)])
 
 
-def run_with_state(runner, name, title, body, stop, nodes):
-    folder = runner.run(name, runner.deck(title, body + transient(stop, COARSE_STEP, TRACES, nodes)),
-                        runner.deck(title, body + transient(stop, COARSE_STEP / 2, TRACES, nodes)))
+def run_with_state(runner, name, title, body, stop, nodes, step=COARSE_STEP):
+    folder = runner.run(name, runner.deck(title, body + transient(stop, step, TRACES, nodes)),
+                        runner.deck(title, body + transient(stop, step / 2, TRACES, nodes)))
     state = printed_state(folder, stop)
     missing = set(nodes) - set(state)
     if missing:
@@ -524,7 +527,8 @@ def settle(runner, name, band, vctrl, state, updates, rail=None):
     """The equalizer enabled from state for the given number of updates; node voltages at the end."""
     stop = ENABLE_AT + updates * UPDATE
     body = bench_body(runner.corner, band, vctrl, "rise", rail) + start_from(state)
-    return run_with_state(runner, name, f"{name}: {updates} equalizer updates", body, stop, list(state))
+    return run_with_state(runner, name, f"{name}: {updates} equalizer updates", body, stop, list(state),
+                          SETTLE_STEP)
 
 
 def window(runner, name, band, vctrl, state, enable, max_step):
@@ -643,7 +647,7 @@ def run_bench(corner, workers, updates, check_step, cases=CASES):
 
     note(f"judged windows: {JUDGED_CYCLES} ring cycles at a {FINE_STEP * 1e12:g} ps step, each started "
          f"from the final node voltages of its run; the equalizer cases after {updates} updates "
-         f"of {UPDATE * 1e9:g} ns at a {COARSE_STEP * 1e12:g} ps step")
+         f"of {UPDATE * 1e9:g} ns at a {SETTLE_STEP * 1e12:g} ps step")
     for case in cases:
         result = results[case]
         note(f"run {case}: periods " + picoseconds(result["fine"][0]) + " ps")
@@ -653,6 +657,11 @@ def run_bench(corner, workers, updates, check_step, cases=CASES):
         for quantity in ("veq", "level"):
             note(f"run {case}: {quantity} from vmid by update (mV) " + "; ".join(
                 " ".join(f"{v:+.0f}" for v in row) for row in result[f"{quantity}_by_update"]))
+    for case in ("on", "low", "high"):
+        if case in cases:
+            prefix = "" if case == "on" else f"rail_{case}_"
+            for u, value in enumerate(results[case]["updates"]):
+                figure(f"{prefix}spread_update{u}_ps", 1e12 * value)
     if "on" in cases:
         figure("spread_ps", 1e12 * results["on"]["fine"][1])
     if "off" in cases:
@@ -684,38 +693,47 @@ def run_bench(corner, workers, updates, check_step, cases=CASES):
 
 
 def dvvc_offsets(corner, keep=None):
-    """The DVVC block bench on the five mismatched DVVC copies of the core.
+    """The DVVC block bench on the mismatched equalizer copy of the core.
 
-    The copies carry the same offsets as in the core, so the bench reads
-    each DVVC's own offset, with the pulses from ideal sources.
+    The copy carries the same offsets as in the core, so the bench reads
+    each DVVC's own offset, with the pulses from ideal sources. The ring
+    stages that load veq stay nominal.
     """
     netlist, _ = corner.mismatched(keep=keep)
+    cells = corner.workdir / "cells.sp"
+    cells.write_text(corner.cells_text)
     lines = (ROOT / "benches" / "dvvc.sp").read_text().splitlines()
-    body = []
+    body = [f".include {cells}"]
+    copies = 0
     for line in lines[1:]:
-        if line.lower().startswith(".include") and "dvvc.sp" in line:
+        if line.lower().startswith(".include"):
             continue
-        match = re.match(r"^(Xdvvc(\d) .*) dvvc$", line)
-        if match:
-            line = f"{match.group(1)} {copy_name('dvvc', ['xeq', 'xdvvc' + match.group(2)])}"
+        if re.match(r"^Xeq .* equalizer$", line):
+            line = line.rsplit(" ", 1)[0] + " " + copy_name("equalizer", ["xeq"])
+            copies += 1
         if line.strip().lower() == ".endc":
             for j in range(5):
                 body.append(f"let dvvc{j}_offset = offsets[{j}]")
                 body.append(f'echo "dvvc{j}_offset_ps = $&dvvc{j}_offset"')
         body.append(line)
-    copies = sum(1 for line in body if re.search(r" dvvc__xeq__xdvvc\d$", line))
-    if copies != 5:
-        raise SimulationError(f"the DVVC bench has {copies} DVVC instances, not 5")
+    if copies != 1:
+        raise SimulationError(f"the DVVC bench has {copies} equalizer instances, not 1")
     runner = Runner(corner, netlist, 1)
     text = f"{lines[0]}\n{corner.header}.include {netlist}\n" + "\n".join(body) + "\n"
     folder = runner.run("dvvc", text)
     log = (folder / "run.log").read_text()
     kept = "" if keep is None else f", offsets kept only on devices matching {keep!r}"
-    note(f"DVVC block bench (benches/dvvc.sp) on the five mismatched DVVC copies of {netlist}{kept}")
-    figures = re.findall(r"^(dvvc\w*) = (\S+)$", log, re.M)
-    if len(figures) < 11:
-        raise SimulationError(f"the DVVC bench printed {len(figures)} figures, 11 were due")
-    for name, value in figures:
+    note(f"DVVC block bench (benches/dvvc.sp) on the mismatched equalizer copy of {netlist}{kept}")
+    figures = dict(re.findall(r"^(dvvc\w*|level_mean_mv|equalizer_current_ua) = (\S+)$", log, re.M))
+    due = ["dvvc_gain_mv_per_ps", "dvvc_sign_ok", "dvvc_offset_spread_ps", "dvvc_failures"]
+    due += [f"dvvc{j}_offset_ps" for j in range(5)]
+    missing = [name for name in due if name not in figures]
+    if missing:
+        raise SimulationError(f"the DVVC bench printed no {', '.join(missing)}")
+    if float(figures["dvvc_failures"]) != 0 or float(figures["dvvc_sign_ok"]) != 1:
+        raise SimulationError(f"the DVVC bench failed: {figures['dvvc_failures']} failed runs, "
+                              f"sign check {figures['dvvc_sign_ok']}")
+    for name, value in figures.items():
         figure(name, float(value))
     return 0
 

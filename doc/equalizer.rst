@@ -3,313 +3,235 @@ Phase equalizer
 
 The equalizer keeps the five output periods of the multiplier equal. Each
 DVVC integrates the difference between two output periods, each averaging
-circuit turns the integrators of two DVVCs into the ``veq`` of one ring
-stage, and a common-mode loop holds the mean of ``veq[4:0]`` at ``vmid``,
-the value it has during the band search. The architecture's Equalizer
-section and findings DR8 and DR9 of the design review set this structure.
-The ports and the nets between the blocks are listed in the Equalizer
-section of *Blocks and ports*.
+circuit puts a weighted mean of three DVVC levels onto the ``veq`` of one
+ring stage, and a common-mode loop holds the mean of ``veq[4:0]`` at
+``vmid``. The loop is sampled. It updates once per divided cycle (8 ns at
+125 MHz for every N), and the architecture's section "After the control
+logic and model" asks that its slowest mode contract by at most 0.6 an
+update at every corner, so that it settles within about ten updates.
 
-One update happens per divided cycle (8 ns at 125 MHz):
+One update runs in three non-overlapping phases from ``fb``:
 
-======  ==================  ===============================================
-Phase   fb                  What happens
-======  ==================  ===============================================
-phi1    high                every DVVC copies its integrator output onto
-                            its two hold capacitors
-phi2    low, first 1 ns     each averaging circuit joins its two holds to
-                            its share capacitor, five separate groups
-phi3    low, rest           each share capacitor updates its ``veq``
-======  ==================  ===============================================
+======  =====================  ===============================================
+Phase   fb                     What happens
+======  =====================  ===============================================
+phi1    high (about 3.9 ns)    each averaging circuit samples its three DVVC
+                               levels onto holds of 140, 70 and 70 fF
+phi2    low, first 0.3-0.7 ns  the three holds of each circuit are joined
+phi3    low, rest              the joined holds are put onto ``veq``
+======  =====================  ===============================================
 
-While ``eq_en`` is low, the equalizer is reset without touching ``vmid``.
-Every DVVC window is held closed, the five y integrators are joined into
-one (outputs on ``level_bus``, inputs on ``sum_bus``) and every ``veq`` is
-tied to ``level_bus``. The common-mode loop keeps running and holds the
-joined levels, and so every ``veq``, at ``vmid``. The differential modes are
-cleared, and the first update after ``eq_en`` rises starts from the state
-that the equalizer keeps with equal periods. ``vmid`` feeds only gates in
-the equalizer, so it no longer moves at the enable (failure note
-*Equalizer: the reset loaded vmid and the enable stepped the veq mean*).
-
-DVVC
-----
-
-A DVVC sees only rising pulse edges. Its window latch opens with its own
-pulse and closes when the next DVVC's window opens, so the window lasts
-exactly one output period. DVVC ``j`` compares its own period with period
-``j+3``: one current source is steered into the y integrator during the
-other DVVC's window, and one sink is steered out of it during its own.
-Outside the windows both go to the x integrator. The sink is servoed so
-that the x output stays still, which forces the sink to carry the source
-current, so the comparison does not rest on two matched sources.
-
-The integrators are Miller integrators. Their inputs are virtual grounds,
-so the source and the sink always see the same voltages, which matters
-because their output conductance at 0.7 V is a few uS. The y output,
-``level``, carries the period difference, about 2 mV per ps per update at
-tt, and the holds sample it in phi1.
-
-In reset the windows stay closed, because the steered pulses of one DVVC
-would otherwise flow through the joining switches into the integrator of
-another. Once the windows run, the steering leaves about 36 nA of charge on
-each ``sum_y`` at tt with a 1 GHz ring, which ``trim`` must take up. A
-9.1 MOhm feed from vdd supplies that current in reset, so ``trim`` already
-sits near its working value when ``eq_en`` rises. The feed is a resistor,
-so it matches the steering only at tt (see Weak points).
-
-The sink feedback compares ``out_x`` with mid-supply through a divider of
-its own (680 kOhm from ``out_x``, 240 kOhm to each rail). An earlier
-divider to ``vmid`` drew a current from the bias block that changed with
-the reset.
-
-The two steering pairs are driven between the same two mid-rail levels
-(0.13 V and 0.53 V at tt). At the crossing of its two gates every device of
-a pair conducts, so both pairs switch at the crossing and measure windows of
-the same length. Full-swing drive gave a 20 ps offset (failure note *DVVC:
-window edges gave a 20 ps offset*).
+While ``eq_en`` is low, the DVVC windows are held closed, the five
+integrators are joined onto ``level_bus`` and every ``veq`` is tied to
+``level_bus`` through ``Nrest``. The common-mode loop keeps running in
+reset, so the levels and ``veq`` are meant to rest at ``vmid`` when
+``eq_en`` rises. ``vmid`` drives only gates in the equalizer.
 
 Averaging circuit
 -----------------
 
-Averaging circuit ``n`` shares one hold of each of its two DVVCs with a
-30 fF capacitor in phi2 and passes the result to ``veq[n]`` in phi3. The
-``veq`` node sees the stage's own 100 fF filter, so the holds (15 fF) and
-the share capacitor are large enough to move ``veq`` by a useful step in
-one update.
+The holds are sampled straight from the DVVC levels and shared straight
+onto ``veq``, with no share capacitor between them. Together they are
+280 fF, several times what ``veq`` carries (the stage's ``Ceq`` of 50 fF
+behind ``Rveq``, the gates of the tuning pair and the wiring), so one update
+moves ``veq`` most of the way to the weighted mean. The charge of the
+three holds is conserved in phi2, so their capacitance-weighted mean is
+what reaches ``veq`` in phi3 even if the share is not complete. The share
+is still made complete (``eq_beta`` near 1), because an incomplete one
+leaves part of the step to the time constant of phi3.
 
-Each averaging circuit also holds one fifth of the common-mode amplifier.
-The five parts share ``cm_mirror`` and ``trim``, and together they compare
-the mean of the five sense gates with ``vmid``. Each sense gate follows
-the filtered ``level`` through 100 fF above about 1 MHz and its own
-``veq`` through 1.5 MOhm below that. Near the loop crossover the amplifier
-therefore sees the DVVC outputs, which keeps the slow share and update
-steps out of the loop, while at DC it holds the mean of ``veq[4:0]``. The
-offsets between ``level`` and ``veq`` (charge injection of the sample,
-share and update switches, and the load of the ring stage) are then
-inside the loop. The DVVC offsets make all outputs drift together at a
-steady rate, so ``trim`` has a proportional path (Rzero) and an integral
-one (Cint_cm). ``trim`` returns to every DVVC through an equal 2 MOhm resistor into the y
-virtual ground (``Rtrim``, with ``Rtrim_bias`` of 4.1 MOhm to vss), so the
-loop acts on the integrators themselves and holds their mean as well.
+The weights are set by the hold sizes: 1/2 for the DVVC of the period that
+the stage mainly moves and 1/4 for each of two others. The specification
+calls the averaging "the mean of neighbouring DVVC outputs". We use a
+weighted mean because, with the measured sensitivity of the periods to
+``veq`` (below), the equal means do not give a loop that settles fast:
 
-Nothing else holds the mean of the five integrator capacitors, and an
-offset that all DVVCs share would ramp them together to a rail. The loop
-corrects exactly that. Because ``veq[n]`` is the mean of two levels, the
-mean of ``veq[4:0]`` is the mean of the five levels at DC, and the
-correction enters every integrator through the same resistor. We checked
-it with the enable bench at tt without the reset feed and with a 4 MOhm
-trim path (``--set settle=4 --set after=40``). When the windows start,
-the steering adds about 32 nA to every ``sum_y``, which alone would ramp
-all five levels together by some 5 mV per update, or 200 mV over the 40
-updates. The mean of the levels ended 12 mV below where it started, while
-``trim`` moved from 540 mV to 388 mV to carry the shared current.
+=================================  ===================================  ============
+Averaging circuit ``n`` takes      Loop modes at tt (ps per mV, angle)  Best radius
+=================================  ===================================  ============
+1/2 of 3n+2, 1/4 of 3n+4 and 3n+1  0.070 at ±5°, 0.074 at ±3°           0.489
+1/2 of 3n+2, 1/2 of 3n+4           0.056 at ±81°, 0.112 at ±13°         0.99
+1/3 of each of 3n+2, 3n+4, 3n+1    0.038 at ±27°, 0.074 at ±23°         0.69
+=================================  ===================================  ============
 
-Wiring
-------
+The angles are taken from the negative real axis, the radius is that of the
+sampled update below with the tt update figures, at its best DVVC gain.
+DVVC ``j`` compares period ``j`` with period ``j+2`` (ports ``own``,
+``next``, ``ref``, ``last`` on pulses ``j`` to ``j+3``), and its level must
+rise when period ``j`` is the longer one. DVVC ``j`` then feeds stages
+``2j+1`` (1/4), ``2j+2`` (1/2) and ``2j+3`` (1/4), and each DVVC level
+carries 280 fF of holds in phi1.
 
-A ``veq`` step mostly moves the gap of the next stage, with a decaying
-alternation over the gaps after it, so it changes mainly one output period.
-We measured that sensitivity on the ring (band 3, tt) and chose the wiring
-whose loop modes all lie within 27 degrees of the negative real axis:
-averaging circuit ``n`` takes the DVVCs of the periods that contain stage
-``n+1``, and DVVC ``j`` compares period ``j`` with period ``j+3``. The
-wiring in the architecture (stage ``n``, period ``j+1``) puts the main mode
-60 degrees off the axis, and the loop model then grows. The failure note
-*Equalizer: the documented mapping was close to unstable on the real ring*
-describes the change. The wiring depends on the tuning pairs of
-``ring_stage`` and must be checked again if they change.
+The switches are nmos_slvt devices. Near mid-rail their gates have little
+overdrive, so the join switches have 3 fins each. With 1 fin the share
+reached only 0.67 of the way at ss (failure note *Equalizer: the share of
+the holds was incomplete at ss*). Every update switch injects charge onto
+``veq`` when phi3 opens. This kickback is read by a second run of the
+update deck with every hold at ``veq`` (``veq_kick_mv``): -0.35 to -0.60 mV
+an update, the same in all five circuits, against a 10 mV step of the
+weighted mean in the first run. Its common part is taken up by the
+common-mode loop, and its mismatch between the five circuits acts like a
+small DVVC offset.
+
+Sampled update
+--------------
+
+We model one update on the levels ``L``, the ``veq`` values ``V`` and the
+``veq`` of the update before, ``V'``::
+
+   L  <- L + K D S ((1 - lag) V + lag V')
+   V' <- V
+   V  <- V + a (W L - V)
+
+``S`` is the measured 5 x 5 sensitivity of output period ``j`` to ``veq n``
+(ps per mV), ``D`` forms the difference of period ``j`` and period ``j+2``,
+``W`` holds the hold weights, ``K`` is the DVVC gain (mV of level per ps of
+period difference per update) and ``a`` is ``eq_alpha_beta`` from the update
+deck. ``lag`` is the fraction of the update from the end of phi1 to the
+start of phi3 (``update_lag_ns`` over 8 ns), during which the DVVCs still
+read the periods of the old ``veq``. The sum of the levels is conserved by
+this update, since the common-mode loop alone holds it. The radius is the
+largest eigenvalue magnitude of the 15 x 15 update matrix with that mode
+left out. ``clockgen.eqbench`` (functions ``update``, ``tune``,
+``sensitivity``, ``radius`` and ``gain_range``) computes it at the
+corner it is given, so the model bench can call it with its own corner.
+
+The update deck (``benches/avg.sp``) runs one averaging circuit with its
+phases from ``phigen``, three levels through 5 kOhm with hold a 20 mV above
+holds b and c, and a parked ring stage as the load of ``veq``. It measures
+the share (``eq_beta``, how far holds b and c move to the weighted mean in
+phi2), the update (``eq_alpha``, how far ``eq_gate`` moves to the shared
+mean, read 0.8 ns after phi3 opens so that the kickback is included and
+then taken out), and their product ``eq_alpha_beta`` against the held mean.
+
+The sensitivity runs tune the ring to 1 GHz at N = 8 with ``vctrl`` and
+``veq`` at vdd/2 and ``vcoarse`` moved, which is where the slow path leaves
+the ring once the loop has settled. They then step each ``veq`` by +20 and
+-20 mV in turn (five runs side by side, 2 ps maximum step) and read the
+five output periods over four ring cycles at each step.
 
 Results
 -------
 
-The enable bench drives the equalizer with five equal pulses at 1 GHz and
-fb at 125 MHz, takes ``vmid`` from the bias block and loads every ``veq``
-with a parked ring stage. It starts from the operating point of the reset,
-lets the reset settle for six updates, raises ``eq_en`` just before an fb
-edge and reads five more. Each figure compares the mean over one update
-with the mean over the last update before the enable, and
-``veq_drift_before_mv`` is the change between the two updates before it::
+Every figure here is from transistors (schematic), with nominal devices.
+The update and the matrix were made at commit 84e0adb with::
 
-   python3 -m clockgen.deck benches/eq_enable.sp --corner tt
+   python3 -m clockgen.eqbench --corner tt --out build/eqbench2/tt
 
-=========================  ======  ======  ======
-Figure                     tt      ss      ff
-=========================  ======  ======  ======
-``vmid_step_mv``           0.0002  0.0002  0.0002
-``veq_step_mv``            0.39    0.65    1.91
-``veq_drift_before_mv``    -0.72   0.07    0.00
-``veq_rest_mv``            2.78    0.98    0.99
-CPU (s)                    115     96      112
-=========================  ======  ======  ======
+(``--workers 2`` at ss and ff). The same update figures come from
+``python3 -m clockgen.deck benches/avg.sp --corner tt``.
 
-``veq_rest_mv`` is the ``veq`` mean against ``vmid`` before the enable. At
-ff a reset of ten updates (``--set settle=10``) gives a step of 2.77 mV, so
-the ff figure depends on where the slow ringing of the reset stands. With
-pulse 1 moved 2 ps late (``--set shift=2p``, tt), the DVVCs ramp apart
-after the enable and the mean still steps by only 0.34 mV. The
-same bench with ``--set ring_period=1.333n`` (a 750 MHz ring, tt, and a
-10 MOhm feed) gave a step of 0.29 mV against 0.42 mV at 1 GHz. Before the
-fix it gave a ``vmid`` step of 5.2 mV and a ``veq`` step of 9.7 mV at tt.
+===========================================  ======  ======  ======
+Figure                                       tt      ss      ff
+===========================================  ======  ======  ======
+``eq_beta``                                  0.983   0.963   0.992
+``eq_alpha``                                 0.839   0.838   0.833
+``eq_alpha_beta``                            0.838   0.838   0.832
+``update_lag_ns``                            0.81    1.16    0.53
+``veq_kick_mv``                              -0.46   -0.35   -0.60
+Tuning: band, ``vcoarse`` (V)                3, 0.370  0, 0.331  6, 0.373
+Sensitivity, main entries (ps per mV)        -0.105 to -0.107  -0.100 to -0.107  -0.121 to -0.123
+Radius at K = 7 mV/ps/update                 0.489   0.515   0.491
+Radius at K = 14.4 (DVVC of 2ece289 at tt)   0.535   0.574   0.534
+Best radius (at K)                           0.489 (6.8)  0.514 (6.7)  0.490 (6.4)
+K for a radius of 0.6 or less                4.7-23.4  4.8-17.3  4.1-22.9
+CPU of the bench (s)                         265     284     416
+===========================================  ======  ======  ======
 
-The loop bench at tt (``python3 -m clockgen.loopbench loop --corner tt``,
-1350 s of CPU, 725 s of it in the ten transistor cycles) starts the whole
-transistor deck in lock from the operating point of the reset and raises
-``eq_en`` 1 ns in, before the reset has settled. The PFD phase error of the
-ten cycles ran -10.0, 13.7, 32.3, 43.5, 47.3, 44.8, 37.3, 26.5, 13.6 and
--0.5 ps, ``vctrl`` stayed within 0.6 mV, and the spur fit gave -38.3 dBc.
-The ``veq`` mean fell by 7.4 mV in the first update and came back to
-2.3 mV above its start by the tenth. Before the change the same ten cycles
-ran from 0 to -284 ps.
+So a DVVC gain from 4.8 to 17.3 mV per ps per update meets the 0.6 radius at
+every corner, a 3.6-times range. The measured matrices (rows are output
+periods, columns ``veq[4:0]``, ps per mV):
 
-The DVVC rows below come from the DVVC bench after the reset change (113
-to 123 s of CPU a corner). The other block rows and the tables of the
-equalizer bench were run before it and have not been run again. The new
-trim path moved the mean DVVC offset toward zero and widened the spread
-of the five from about 0.5 ps to 0.8 to 0.9 ps.
+tt::
 
-Block benches, here at tt (``--corner ss`` and ``--corner ff`` give the
-other columns below)::
+   -0.0263  -0.1060  +0.0024  -0.0121  +0.0151
+   -0.0129  +0.0159  -0.0274  -0.1073  +0.0020
+   -0.1055  +0.0029  -0.0107  +0.0160  -0.0250
+   +0.0172  -0.0257  -0.1053  +0.0036  -0.0117
+   +0.0018  -0.0127  +0.0163  -0.0278  -0.1066
 
-   python3 -m clockgen.deck benches/dvvc.sp --corner tt
-   python3 -m clockgen.deck benches/avg.sp --corner tt
-   python3 -m clockgen.deck benches/phigen.sp --corner ff
+ss::
 
-The equalizer bench runs the ring at band 3 and a fixed ``vctrl`` of
-0.41 V (about 980 MHz at tt), with the multiplier, the divider at N = 8 and its
-dummies, the bias block for ``vmid`` and 200 fF on ``ph3`` to slow one
-stage. It reads the five output periods over four ring cycles with the
-equalizer off, and again 32 and 64 updates after the enable. The ``veq``
-mean is read over the last of these windows against ``vmid`` from the bias
-block, which sits 4 mV above vdd/2 at tt. The enable kick is the largest
-deviation of the ``veq`` mean from ``vmid`` in any single update after the
-enable::
+   -0.0284  -0.1056  -0.0006  -0.0152  +0.0112
+   -0.0159  +0.0100  -0.0296  -0.1065  -0.0014
+   -0.0998  +0.0053  -0.0083  +0.0170  -0.0226
+   +0.0159  -0.0235  -0.1003  +0.0046  -0.0099
+   +0.0000  -0.0137  +0.0116  -0.0273  -0.1045
 
-   make equalizer CORNER=tt
+ff::
 
-Setting ``rail`` to 0.1 or 0.6 (``make equalizer-rails``, which passes
-``--set rail=...`` to the deck runner) runs the same bench with every ``level`` tied to that voltage, and every ``sum_y`` to its
-``sum_x``, for the first 2 ns after the enable. Each integrator then starts
-at a rail with its input at the normal operating point, and the bench also
-prints the mean and spread of the five ``level`` outputs at the end, the
-update after which their mean stays within 5 mV of its final value, and
-``trim``.
+   -0.0312  -0.1225  +0.0064  -0.0139  +0.0171
+   -0.0109  +0.0174  -0.0301  -0.1208  +0.0075
+   -0.1212  +0.0050  -0.0104  +0.0175  -0.0311
+   +0.0184  -0.0275  -0.1225  +0.0052  -0.0130
+   +0.0052  -0.0128  +0.0162  -0.0277  -0.1217
 
-The block benches print these figures. The DVVC offset is the period
-difference that would hold a DVVC still with equal periods. Its mean is
-removed by the common-mode loop, and only the spread between the five
-DVVCs reaches the output periods.
+The lag leaves out the time constant of ``Rveq`` and ``Ceq``. Adding
+0.25 ns to it moves the radius at K = 7 to 0.502, 0.527 and 0.507.
 
-================================================  ======  ======  ======
-Figure                                            tt      ss      ff
-================================================  ======  ======  ======
-DVVC gain (mV per ps per update)                  2.14    1.28    3.34
-DVVC offset, mean of five (ps)                    -0.09   0.25    -0.78
-DVVC offset, spread of five (ps)                  0.76    0.78    0.90
-DVVC supply current, each (uA)                    69      56      91
-Equalizer supply current (uA)                     350     299     458
-phigen smallest gap, 10% levels (ps)              94      137     60
-phi2 width (ns)                                   1.16    1.43    0.82
-================================================  ======  ======  ======
+The phase generator (``python3 -m clockgen.deck benches/phigen.sp``,
+84e0adb, 7 to 9 s of CPU):
 
-With pulse 1 moved 2 ps late, DVVCs 0 and 3 ramp up, 1 and 2 ramp down and
-4 stays. Every ``veq`` then moves by its own amount, which shows that the
-five share groups are separate:
+===================================  ======  ======  ======
+Figure                               tt      ss      ff
+===================================  ======  ======  ======
+phi1 width (ns)                      3.87    3.81    3.91
+phi2 width (ns)                      0.48    0.68    0.31
+phi3 width (ns)                      3.21    2.87    3.48
+Smallest gap, half-supply (ps)       115     168     74
+Smallest gap, 10% levels (ps)        98      141     63
+===================================  ======  ======  ======
 
-======  =======  =======  =======  =======  =======
-Corner  veq0     veq1     veq2     veq3     veq4
-======  =======  =======  =======  =======  =======
-tt      -5.3     +50.6    -4.4     -30.0    -10.9
-ss      -1.6     +25.3    -0.3     -17.5    -5.9
-ff      -15.9    +99.2    -11.0    -45.4    -26.9
-======  =======  =======  =======  =======  =======
+Common mode
+-----------
 
-The values are in mV from the mean of the five, read 25 updates after the
-enable.
+Each averaging circuit holds one fifth of the common-mode amplifier. The
+five parts share ``cm_sense``, ``cm_tail``, ``cm_mirror`` and ``trim``.
+``cm_sense`` is the mean of the five levels through equal 500 kOhm
+resistors (each circuit senses its half-weight level, so every DVVC counts
+once), which at DC is the mean of the five ``veq``. ``trim`` returns to
+every DVVC integrator through equal resistors, with ``cm_mirror`` as their
+``trim_ref``, so the loop acts on the integrators themselves and alike in
+all five. An offset common to the five DVVCs therefore moves ``trim``
+rather than ramping the levels together to a rail.
 
-The equalizer bench gives:
+The enable bench (``benches/eq_enable.sp``, 84e0adb, 316 s of CPU at tt and
+319 s at ss) shows that this does not yet hold in reset with the DVVC of
+2ece289. The operating point has every level 4 mV above ``vmid`` at tt,
+but within the first update of the transient the joined levels fall to
+170 mV below it and then come back only 7 to 10 mV an update:
 
-=========================  ======  ======  ======
-Figure                     tt      ss      ff
-=========================  ======  ======  ======
-``ring_mhz_eq_off``        991.6   604.6   1703.7
-``period_err_off_ps``      3.84    6.49    2.29
-``period_err_half_ps``     0.83    2.55    0.25
-``period_err_on_ps``       0.88    1.65    0.15
-``ring_mhz_eq_on``         989.0   605.0   1694.5
-``ring_shift_pct``         -0.27   0.07    -0.54
-``veq_mean_mv``            -0.53   1.07    -4.53
-``veq_kick_mv``            19.1    6.6     16.8
-``equalizer_failures``     0       0       0
-=========================  ======  ======  ======
+==========================  ======  ======
+Figure                      tt      ss
+==========================  ======  ======
+``veq_rest_mv``             -162.7  +55.0
+``veq_step_mv``             45.2    24.0
+``veq_drift_before_mv``     6.9     -3.2
+``vmid_step_mv``            0.0005  0.0017
+==========================  ======  ======
 
-``period_err_half_ps`` is read 32 updates after the enable and
-``period_err_on_ps`` after 64. The vctrl is fixed, so at ss and ff the ring
-runs far from 1 GHz, and these runs check the loop rather than the 1 GHz
-point. An update spans fewer ring cycles at ss (4.8 rather than 7.9) and
-the DVVC gain is lower, so the loop is slower there.
-
-With the integrators started at a rail (``make equalizer-rails``, tt) they
-come back and the period error reaches about the same value as in the
-normal run:
-
-=============================  ======  ======
-Figure                         0.1 V   0.6 V
-=============================  ======  ======
-``period_err_half_ps``         1.15    1.28
-``period_err_on_ps``           0.88    1.03
-``level_mean_mv``              3.5     -4.2
-``level_spread_mv``            54.1    50.0
-``level_return_updates``       16      49
-``trim_mv``                    74.1    69.8
-``veq_mean_mv``                3.3     -4.2
-``veq_kick_mv``                99.6    121.5
-=============================  ======  ======
+The spread bench at tt shows the same slow mean (``doc/spread.rst``):
+``trim`` moves from 0.21 V in reset to 0.44 V and then to 0.145 V over ten
+updates. The failure note *Equalizer: the reset does not hold the levels
+at vmid* has what we know of the cause. The pre-run's open loop (``make
+loop-open``), which would read the move of the ``veq`` mean at the enable
+with the ring running, has not been run, because the reset does not meet
+1 mV on the block bench already.
 
 Weak points
 -----------
 
-* The ``veq`` mean still steps by 1.9 to 2.8 mV at ff. The reset feed is a
-  resistor sized at tt, and the charge that the steering leaves on
-  ``sum_y`` grows faster toward ff than the feed does. A 7.5 MOhm feed
-  brings ff to -2.3 mV but tt to +2.5 mV, so no resistor meets 1 mV at
-  every corner. A feed that tracks the steering, or a common-mode
-  amplifier with far more than its present DC gain of about 18, would
-  remove it. Neither has been built.
-* In the loop bench the ``veq`` mean fell by 7.4 mV in the first update,
-  which the enable bench does not show even when ``eq_en`` rises two
-  updates after the operating point (1.5 mV). The likely cause is the ring
-  starting from its kick, whose tuning gates then kick charge back onto
-  ``veq`` while the parked stages of the enable bench do not. The largest
-  phase error of the ten cycles (47.3 ps) is still above the 25 ps of the
-  row short_held.
-* At tt the reset is still settling when ``eq_en`` rises (-0.7 mV in the
-  last update before it), so the tt figure depends on how long the reset
-  has run. The common-mode loop rings slowly in reset after the operating
-  point, and a longer run at tt (24 updates after the enable, 10 MOhm feed)
-  ended 1.4 mV below the reset value.
-* The integrators leak through the trim resistors, because the finite gain
-  of their amplifiers moves the y virtual ground with the output. The 2 MOhm
-  trim path and the 4.1 MOhm bias path load ``sum_y`` with 0.74 uS against
-  0.5 uS before, so the leak is about 1.5 times faster than the 43 updates
-  measured at tt with 4 MOhm on both, and the residual of a stage error
-  grows with it. The equalizer bench has not been run since.
-* The spread of the five DVVC offsets at nominal devices grew from about
-  0.5 ps to 0.8 to 0.9 ps with the 2 MOhm trim path. We have not separated
-  this from the faster leak, which makes the bench's rates depend on where
-  each level sits.
-* Every run here is at nominal devices. The effect of the 10 mV threshold
-  offsets has not been run. From the bench figures we expect a few tenths
-  of a ps of offset per DVVC, from the mismatch of the two virtual grounds
-  (now about 0.06 ps per mV through the 2 MOhm path) and of the window
-  inverters.
-* The common-mode amplifier holds the ``veq`` mean 1 to 3 mV above ``vmid``
-  (``veq_rest_mv``), because it must drive the trim loads.
-* The ring shift at the enable has not been measured since the reset
-  change. The enable bench has no ring, and the equalizer bench with the
-  ring costs about an hour a corner. With about 5% of stage delay for
-  0.1 V of ``veq``, a 1 mV step of the mean moves the ring by about 0.05%.
-* The window latches are dynamic. In reset they are held closed, so a deck
-  that starts with ``eq_en`` low has a DC operating point, but a deck that
-  starts with ``eq_en`` high must start them closed (``window_b`` at vdd)
-  with ``.ic``.
+* The common-mode loop does not hold the integrators under the seed at ss.
+  In the spread bench four levels reach their rail within four updates and
+  the ``veq`` mean ends 173 mV below ``vmid`` (``doc/spread.rst``), so an
+  offset common to the DVVCs still ramps them to a rail there.
+* The reset and enable are not bumpless (above). This also makes the spread
+  bench's tuning runs, which keep the equalizer in reset, read a ring whose
+  ``veq`` mean still moves.
+* The radius rests on the DVVC gain at each corner. The DVVC of 2ece289
+  reads 14.4 mV per ps per update at tt, inside the range, but its ss and ff
+  gains have not been read with this averaging circuit.
+* The model leaves out the ripple of the holds on the DVVC levels in phi1
+  (280 fF on each level) and the settling of ``eq_gate`` behind ``Rveq``.
+  The spread bench's update-by-update spread is the check on both.
+* Every block figure here is at nominal devices.

@@ -29,9 +29,7 @@ and the levels above them from ``spice/``. A subcircuit used five times
 must carry five sets of offsets, so the bench writes a copy of the
 hierarchy into its run folder (``mismatched.sp``) with one copy of each
 subcircuit for every instance path, and appends ``delvtrand`` to each
-device line. The bench names that file in its output. The 470 devices of
-the core get offsets with a mean of 0.2 mV and a standard deviation of
-9.4 mV.
+device line. The bench names that file in its output. The core has 724 devices.
 
 Operating point
 ---------------
@@ -71,222 +69,99 @@ and the mean of ``veq[4:0]`` and of the five ``level`` outputs from
 Steps and run lengths
 ---------------------
 
-One update takes one divided cycle, 8 ns. The equalizer cases run a fixed
-number of updates at a coarse step (4 ps maximum, about 50 points an
-output cycle), and each judged window then starts from that run's final
-node voltages and runs at a 1 ps maximum step (200 points an output
-cycle). The window covers eight ring cycles, which is one update, so the
-update's own ripple is averaged in. The off case needs no settling, and
-its window starts from the tuning run's final state.
+One update takes one divided cycle, 8 ns. The equalizer cases run ten
+updates, which the sampled update's radius of about 0.5 (equalizer
+document) takes to 1% of a start error, at a 6 ps maximum step. Each
+judged window then starts from that run's final node voltages and runs at
+a 1 ps maximum step (200 points an output cycle) over eight ring cycles,
+which is one update, so the update's own ripple is averaged in. The off
+case needs no settling, and its window starts from the tuning run's final
+state. The bench prints the coarse-step spread of every update of each
+equalizer case (``spread_update{k}_ps``, ``rail_low_spread_update{k}_ps``,
+``rail_high_spread_update{k}_ps``).
 
-Every transient uses KLU with ``chgtol=1e-19`` and no ``rshunt``. At a
-10 ps maximum step the equalizer runs at tt stopped with a time step too
-small at ``vmid`` in eight of nine tries, with ``chgtol`` from 1e-17 to
-1e-19 and with or without ``rshunt=1e12``, while every run at 4 ps
-finished. A run whose step still collapses is repeated once at half its
-step, and the bench says so.
-
-The full core costs about 6 s of CPU a nanosecond at the coarse step and
-7 s at the fine step on this machine, so one update costs about 50 s per
-case. The bench runs its cases side by side, at most three ngspice runs
-at once, and uses six updates so that a corner stays near 20 core-minutes.
-``--updates`` and ``--cases`` run a longer settling, and ``--check-step``
-adds the off and on windows at the coarse step.
+Every transient uses KLU with ``chgtol=1e-19`` and no ``rshunt``. A run
+whose step collapses is repeated once at half its step, and the bench says
+so. The full core costs about 6.8 s of CPU a nanosecond at the 6 ps
+settling step and 7 s at the fine step. A 10 ps settling step with
+``chgtol=1e-18`` was tried at tt and ran at about 8 s a nanosecond of
+wall time over its first 6 ns, so the step is not a useful lever: the
+ring's edges set the cost.
 
 Results
 -------
 
-Each column is one run of the bench with its defaults (six updates), made
-with ``python3 -m clockgen.spread --corner CORNER``, with ``--workers 1``
-at tt and ss (tt also with ``--check-step``) and ``--workers 2`` at ff.
-The tt and ss runs were made before the judged windows got their 10%
-margin for a slowed ring, which does not change their figures, since a
-window always reads the first eight ring cycles after its lead. Times are
-from this machine with other simulations beside it.
+Every figure is from transistors (schematic) with seed ``spread-a``.
 
-==============================  ========  ========  ========
-Figure                          tt        ss        ff
-==============================  ========  ========  ========
-Band                            3         0         6
-``vctrl`` (V)                   0.3916    0.3325    0.3884
-``spread_off_ps``               3.43      3.54      2.78
-``spread_ps``                   8.53      8.75      10.70
-``rail_low_spread_ps``          5.41      5.74      5.27
-``rail_high_spread_ps``         4.12      4.93      3.46
-``rail_spread_ps``              5.41      5.74      5.27
-``ring_mhz_off``                998.1     995.3     1002.3
-``ring_mhz_on``                 1006.4    995.2     1004.7
-``veq_mean_mv``                 +21.2     +3.3      +15.7
-Ring with the low rail (MHz)    951.0     953.1     948.3
-Ring with the high rail (MHz)   1047.4    1035.3    1055.7
-CPU (s)                         1192      1057      1278
-Longest run (s of CPU)          275       236       254
-==============================  ========  ========  ========
+==============================  ===========  ============
+Figure                          tt           ss
+==============================  ===========  ============
+Run                             design run   signoff sim
+Band, ``vctrl`` (V)             2, 0.2978    0, 0.3325
+``spread_off_ps``               12.58        9.27
+``spread_ps``                   4.21         12.40
+``rail_low_spread_ps``          not run      5.36
+``rail_high_spread_ps``         not run      11.92
+``rail_spread_ps``              not run      11.92
+``ring_mhz_off``                1049.5       1011.0
+``ring_mhz_on``                 1052.8       928.0
+``veq_mean_mv``                 about -8     -173.4
+``level_mean_mv``               not printed  -141.6
+CPU (s)                         not written  2198
+==============================  ===========  ============
 
-The tt CPU time leaves out the two coarse windows of ``--check-step``
-(110 s). The ff run needed four tuning points, because band 3 was far too
-fast there, and went 78 s over the 20 core-minutes. The wall time was
-24 minutes at tt and 21 minutes at ss with one ngspice at a time, and
-12 minutes at ff with two. With three at once, the bench runs the three
-settling runs of 216 to 275 s side by side after some 100 to 150 s of
-tuning, and the four judged windows of 75 to 107 s after them. From the
-CPU times of the runs we expect about 9 minutes of wall time a corner,
-but no corner has been run with three at once.
+The tt column is ``python3 -m clockgen.spread --corner tt --workers 3
+--check-step --out build/spread/r1_tt`` at 84e0adb. Its rail cases stopped
+on node names of the former DVVC (failure note *Spread bench: the rail
+cases named integrator nodes that no longer exist*), so the bench printed
+nothing, and the on and off figures were read from its finished runs with
+the bench's own functions. The ss column is ``signoff sim
+signoff/clockgen.toml spread --corner ss --out build/signoff_spread_ss`` at
+66a454d (873 s of wall time, three runs at once). At ff, ``python3 -m
+clockgen.spread --corner ff --workers 2 --out build/spread/r2_ff`` at
+66a454d stopped in its tuning ("band 6 needs vctrl 72.923 V"), because two
+tuning points gave nearly the same frequency and the secant step ran away.
+tt and ff were not run through signoff sim for lack of time.
 
-``spread_ps`` exceeds the 6 ps limit at every corner after six updates,
-and the rail figures stay under it. None of these is a settled figure.
-The spread grows over the first 12 updates after the enable (next
-section), so the six-update figure depends on where the enable falls in
-the divider's cycle. An earlier tt run whose tuning points ran 4.0 ns
-instead of 4.5 ns started the enable 0.5 ns later in that cycle and gave
-7.44 ps for ``spread_ps``, 3.97 ps and 3.70 ps for the rails, and 3.42 ps
-with the equalizer off.
+The coarse-step spread of each update (ps), update 0 being the first after
+the enable:
 
-The rail starts move the ring by -4.7% and +4.9% at tt after six updates,
-because the common-mode loop has not yet brought the ``veq`` mean back
-(-82 mV and +99 mV from ``vmid``). That is far more than the band margin,
-so the loop would lose lock if the integrators ever drifted to a rail.
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Case       0      1      2      3      4      5      6      7      8      9
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt on      13.20  11.19  8.11   6.59   5.52   4.75   4.50   4.39   4.35   4.23
+ss on      9.88   6.51   7.06   12.99  13.69  13.22  12.79  12.59  12.37  12.17
+ss low     10.06  7.84   8.05   7.94   7.76   7.56   7.25   6.82   6.36   6.00
+ss high    9.88   6.41   4.80   12.07  13.63  13.14  12.62  12.39  12.18  12.11
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-Coarse and fine step
---------------------
+At tt the equalizer settles as the update's radius predicts, from 13.2 ps to
+4.2 ps in about seven updates, while the common-mode loop brings the ``veq``
+mean from about -50 mV in reset to near ``vmid``. The remaining 4.2 ps are
+held by the DVVCs' own offsets under the seed: the five levels end from
+-151 to +135 mV about ``vmid``.
 
-The tt run with ``--check-step`` also read both judged windows at the
-coarse step, from the same node voltages:
+At ss the equalizer does not settle. Four of the five levels reach about
+-290 mV from ``vmid`` within four updates, which is their rail, and the
+``veq`` mean follows to -173 mV, so the ring falls from 1011 to 928 MHz.
+The common-mode loop does not hold the mean of the integrators against the
+shared pull of the DVVC offsets there, which is the reset and common-mode
+fault of the equalizer document. The spread then rests on the periods that
+the railed stages leave.
 
-===================  ===========  ===========  ==========
-Window               4 ps step    1 ps step    Difference
-===================  ===========  ===========  ==========
-equalizer off        3.55 ps      3.43 ps      0.12 ps
-equalizer on         8.37 ps      8.53 ps      0.16 ps
-===================  ===========  ===========  ==========
+With the judged window read at the 4 ps step as well (``--check-step``, tt,
+same node voltages), the on window gives 4.18 ps against 4.21 ps at 1 ps,
+and the off window 12.62 ps against 12.58 ps, so the settled state is read
+the same at either step.
 
-Both differences are well under the 6 ps limit, so the settling runs at
-the coarse step do not move the figure by much. The judged windows stay
-at the fine step.
+CPU
+---
 
-Longer settling at tt
----------------------
-
-Six updates do not settle the equalizer under this seed, so the on case
-was also run for 40 updates at tt (1402 s of CPU)::
-
-   python3 -m clockgen.spread --corner tt --cases on --updates 40
-
-The coarse-step spread of each update rises from 3.7 ps to a peak of
-9.1 ps at update 12, and then falls slowly:
-
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Update   1      6      12     16     20     25     30     35     40
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
-ps       3.73   6.90   9.09   8.30   7.20   6.78   6.10   5.31   5.26
-=======  =====  =====  =====  =====  =====  =====  =====  =====  =====
-
-The judged window after 40 updates gives ``spread_ps`` = 5.69 ps, with
-the periods 202.42, 203.53, 201.85, 197.84 and 202.26 ps. The ring then
-runs at 992.2 MHz, 0.56% below the 997.8 MHz with the equalizer off, and
-the mean of ``veq[4:0]`` is 5.0 mV below ``vmid``. The ``level`` outputs
-still move by a few mV per update in a slow mode that takes some 40
-updates to swing, so 40 updates are not the end of the settling either.
-
-Cause of the spread
--------------------
-
-The equalizer settles where every DVVC reads a zero period difference, so
-the spread it leaves is set by the DVVCs' own offsets. We ran the DVVC
-block bench on the five DVVC copies of the mismatched netlist, which
-carry the same offsets as in the core::
-
-   python3 -m clockgen.spread --corner tt --dvvc-offsets
-
-with ``--corner ss`` and ``--corner ff`` for the other columns.
-
-=====================================  =======  =======  =======
-Figure (seed spread-a)                 tt       ss       ff
-=====================================  =======  =======  =======
-DVVC gain (mV per ps per update)       1.53     0.98     2.42
-DVVC 0 offset (ps)                     -6.65    -9.54    -7.47
-DVVC 1 offset (ps)                     -3.43    -3.39    -5.11
-DVVC 2 offset (ps)                     -0.40    +0.91    -1.22
-DVVC 3 offset (ps)                     +2.84    +6.33    +1.48
-DVVC 4 offset (ps)                     -1.74    -3.79    -3.27
-Offset spread of the five (ps)         9.49     15.87    8.95
-Spread that holds every DVVC (ps)      4.77     8.23     4.60
-=====================================  =======  =======  =======
-
-At nominal devices the spread of the five offsets is 0.52, 0.44 and
-0.50 ps at tt, ss and ff (equalizer document, DVVC block bench). The mean
-of the offsets goes to the common-mode loop. The last row solves for the five
-periods that hold every DVVC still, with period ``j`` minus period
-``j+3`` equal to the DVVC's offset less the mean. At tt that gives
-deviations of +1.58, +1.53, +0.11, -3.19 and -0.03 ps from the mean
-period. The 40-update run has the same pattern (+0.84, +1.95, +0.27,
--3.74 and +0.68 ps), with period 3 short, and its 5.69 ps is close to
-4.77 ps. So the DVVC offsets under 10 mV threshold offsets, and not the
-averaging circuits, set the settled spread. At tt they take most of the
-6 ps budget and are above the 3 ps stretch goal. At ss the offsets are
-larger still, and the settled spread would be about 8.2 ps, over the
-limit, even with the equalizer fully settled.
-
-To find which devices set the offsets, we ran the same block bench with
-the offsets kept on one group of DVVC devices at a time and the rest at
-zero (``--dvvc-offsets --keep REGEX``, tt):
-
-=======================================================  ==================
-Devices that keep their offsets                          Offset spread (ps)
-=======================================================  ==================
-all                                                      9.49
-integrator amplifiers and loads (``Namp``, ``Nload``)    6.12
-steering pairs (``Nsteer``)                              2.49
-source, sink, sink feedback, bias and reset              1.74
-window latch and steering drivers                        1.62
-=======================================================  ==================
-
-The x and y integrator amplifiers and their loads dominate. They set the
-two virtual grounds, ``sum_x`` and ``sum_y``, and a difference between
-them changes the steered current on one side against the other. The
-equalizer document puts that at 0.06 ps per mV, so the several ps seen
-here mean that the two virtual grounds sit tens of mV apart (not read
-directly). A DVVC whose two windows are compared on one virtual ground,
-or whose virtual grounds are trimmed, should remove most of the spread,
-but that is a change to ``spice/dvvc.sp`` and has not been run.
-
-The six-update figures are larger again because of the enable. While
-``eq_en`` is low, each ``level`` sits 40 to 60 mV from ``vmid`` (tt;
--45, +10, +24, +58 and -39 mV), because the two-fin reset switch carries
-the mismatch current of its own y amplifier. The first updates pass these
-levels to the holds, the integrators run further out to between -100 and
-+200 mV, and ``veq`` follows over several updates, so the spread grows
-for the first 12 updates before the loop pulls it back.
-
-The two suspicions from the review of the first loop were read from the
-same runs. The ``level`` outputs spread over about 270 mV in the first
-updates, far outside the ±65 mV over which the common-mode sense pairs
-are linear, and ``trim`` swings from 0.49 V up to 0.65 V and down to
-0.41 V within 15 updates before it settles near 0.43 V. The ``veq``
-mean, however, ends within 5 mV of ``vmid`` after 40 updates, so the
-compressed mean does not leave a lasting error in this run. Rcouple is visible in the transient.
-``veq3`` rose by 14 mV in the first six updates at tt, while the mean of
-its own DVVCs (1 and 4) was 31 mV below ``vmid``, because its sense gate
-follows ``level3``, which rose to 182 mV above ``vmid``. It carries no
-charge at DC, so it slows the settling rather than moving the settled
-periods.
-
-Not run
--------
-
-* One seed only. More seeds, which the row needs before the spread can be
-  called a property of the design rather than of ``spread-a``, are left
-  for a later make target. At about 20 core-minutes a seed and corner,
-  ten seeds at three corners take some ten core-hours.
-* The settled spread. The 40-update run at tt was the longest, and it had
-  not settled. No corner has been run to 64 updates, the settling time
-  that the architecture gives.
-* The rail cases beyond six updates. The equalizer bench at nominal
-  devices needed 16 updates from 0.1 V and 49 from 0.6 V before the
-  integrators' mean came back.
-* The bench with three ngspice runs at once, and under signoff (``signoff
-  sim``). Every run here used the corner header of ``clockgen.deck`` and
-  the cells from ``spice/``. The cells that signoff writes into
-  ``$SIGNOFF_NETLIST`` give the same mismatched netlist, line for line
-  (compared at tt), and its header differs only by ``.option seed=1``.
-* The DVVC offsets by device group at ss and ff.
+The ss run took 2198 s of CPU: 1593 s in the three settling runs of ten
+updates (522 to 544 s each), 530 s in the four judged windows and 75 s in
+tuning. That is about twice the 1,000 to 1,250 s of the six-update bench,
+and over the aim of keeping it there. Ten updates of three cases are about
+80 ns of the core each, and the core's cost is set by its edges rather than
+the step. The levers left are fewer equalizer cases with settling (a rail
+case that starts from the on case's state) and fewer updates once the
+reset holds the mean, since the tt run was settled after seven.

@@ -16,10 +16,11 @@ Ngap1b_p late1 late1_b vdd vdd pmos_lvt nfin=2  $ 2 fins: restores a sharp edge
 Ngap1b_n late1 late1_b vss vss nmos_lvt nfin=1  $ 1 fin: balanced against the 2-fin pull-up
 
 * Share delay
-* Sets the length of phi2, about 1 ns at tt.
-Rshare slow2 late1 {100k*rscale}
+* Sets the length of phi2, about 0.35 ns at tt. phi2 only joins the holds,
+* and every ns of it delays the update.
+Rshare slow2 late1 {30k*rscale}
 Cshare slow2 vss {15f*cscale}
-Nshare_a_p late2_b slow2 vdd vdd pmos_lvt nfin=1  $ 1 fin: small, so the 1 ns ramp draws little crowbar current
+Nshare_a_p late2_b slow2 vdd vdd pmos_lvt nfin=1  $ 1 fin: small, so the slow ramp draws little crowbar current
 Nshare_a_n late2_b slow2 vss vss nmos_lvt nfin=1  $ 1 fin: same as the pull-up
 Nshare_b_p late2 late2_b vdd vdd pmos_lvt nfin=2  $ 2 fins: restores a sharp edge
 Nshare_b_n late2 late2_b vss vss nmos_lvt nfin=1  $ 1 fin: balanced against the 2-fin pull-up

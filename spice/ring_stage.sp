@@ -29,13 +29,13 @@ Ncoarse_top tail vcoarse coarse_mid vss nmos_slvt nfin=300  $ 300 fins, two in s
 Ncoarse_bottom coarse_mid vcoarse vss vss nmos_slvt nfin=300  $ 300 fins: lower half of the coarse pair
 
 * Equalizer input filter
-* The veq gates kick back about 0.5 fC at every tail edge, which would ripple
-* a 10 fF equalizer output by some 30 mV and slow the ring by 2%. The kickback
-* lands on a local capacitor behind a resistor instead. The pole near 80 MHz
-* lies far above the equalizer loop, but at low frequency the equalizer sees
-* the 100 fF.
-Rveq veq eq_gate {20k*rscale}
-Ceq eq_gate vss {100f*cscale}
+* The veq gates kick back about 0.5 fC at every tail edge. The kick lands on
+* a local 50 fF behind Rveq, so the ripple stays near 10 mV whether or not
+* the averaging circuit's holds are on veq, and the ring's delay does not
+* change with the update phases. The holds of an update are several times
+* this capacitance.
+Rveq veq eq_gate {5k*rscale}
+Ceq eq_gate vss {50f*cscale}
 
 * Fixed load
 * The load sets the ring power near 3.5 mW at 1 GHz, which the jitter budget needs.

@@ -537,13 +537,14 @@ def test_switch_table_refuses_bad_points():
 
 def mean_wiring():
     """Each DVVC compares its period with the ring's mean period and feeds its own stage only."""
-    return {"weights": (np.eye(5) - 1 / 5).tolist(), "feeds": [[j, j] for j in range(5)]}
+    return {"weights": (np.eye(5) - 1 / 5).tolist(), "mixing": np.eye(5).tolist()}
 
 
-def equalizer(gain, alpha=1.0, beta=1.0, sensitivity=None, wiring=None):
+def equalizer(gain, alpha=1.0, beta=1.0, sensitivity=None, wiring=None, lag=0.0):
     wiring = mean_wiring() if wiring is None else wiring
     sensitivity = -0.1 * np.eye(5) if sensitivity is None else sensitivity
-    return {"alpha": alpha, "beta": beta, "gain_mv_per_ps": gain, "sensitivity_ps_per_mv": sensitivity, **wiring}
+    return {"alpha": alpha, "beta": beta, "lag": lag, "gain_mv_per_ps": gain,
+            "sensitivity_ps_per_mv": sensitivity, **wiring}
 
 
 @pytest.mark.parametrize("loop_gain", [0.4, 1.0, 1.6, 2.5])
@@ -553,55 +554,93 @@ def test_complete_update_contracts_by_one_minus_g(loop_gain):
 
 
 def test_netlist_wiring():
-    compare, feeds = model.equalizer_wiring()
-    assert compare == [3, 4, 0, 1, 2]
-    assert feeds == [[0, 1], [2, 3], [4, 0], [1, 2], [3, 4]]
+    compare, mixing = model.equalizer_wiring()
+    assert sorted(compare) == list(range(5))
+    assert all(k != j for j, k in enumerate(compare))
+    mixing = np.array(mixing)
+    assert mixing.sum(axis=1) == pytest.approx([1.0] * 5)
+    assert np.all(mixing.sum(axis=0) > 0)
+
+
+def written_equalizer(folder, levels, holds=("140f", "70f", "70f")):
+    """A small equalizer netlist whose DVVC j compares pulse j with pulse j+2, and avg n takes levels[n]."""
+    (folder / "dvvc.sp").write_text(".subckt dvvc own next ref last level vdd vss\n.ends dvvc\n")
+    lines = [".subckt avg level_a level_b level_c phi1 veq vdd vss"]
+    for side, hold in zip("abc", holds):
+        lines += [f"Nsample_{side} hold_{side} phi1 level_{side} vss nmos_slvt nfin=1  $ unit",
+                  f"Chold_{side} hold_{side} vss {{{hold}*cscale}}"]
+    (folder / "avg.sp").write_text("\n".join(lines + [".ends avg"]) + "\n")
+    lines = [".subckt equalizer"]
+    for j in range(5):
+        lines.append(f"Xdvvc{j} pulse{j} pulse{(j + 1) % 5} pulse{(j + 2) % 5} pulse{(j + 3) % 5} "
+                     f"level{j} vdd vss dvvc")
+    for n, taken in enumerate(levels):
+        lines.append(f"Xavg{n} " + " ".join(f"level{j}" for j in taken) + f" phi1 veq{n} vdd vss avg")
+    (folder / "equalizer.sp").write_text("\n".join(lines + [".ends equalizer"]) + "\n")
+    return folder / "equalizer.sp", folder / "dvvc.sp", folder / "avg.sp"
+
+
+def test_written_wiring(tmp_path):
+    levels = [(2, 4, 1), (0, 2, 4), (3, 0, 2), (1, 3, 0), (4, 1, 3)]
+    compare, mixing = model.equalizer_wiring(*written_equalizer(tmp_path, levels))
+    assert compare == [2, 3, 4, 0, 1]
+    assert mixing[0] == pytest.approx([0, 0.25, 0.5, 0, 0.25])
+    assert mixing[3] == pytest.approx([0.25, 0.5, 0, 0.25, 0])
+    # equal holds give equal weights, and a level taken twice counts twice
+    _, mixing = model.equalizer_wiring(*written_equalizer(tmp_path, [(0, 1, 1)] * 5, ("50f", "50f", "50f")))
+    assert mixing[2] == pytest.approx([1 / 3, 2 / 3, 0, 0, 0])
+
+
+def test_written_wiring_refuses_a_missing_dvvc(tmp_path):
+    netlist, dvvc, avg = written_equalizer(tmp_path, [(0, 1, 2)] * 5)
+    netlist.write_text("\n".join(line for line in netlist.read_text().splitlines()
+                                 if not line.startswith("Xdvvc3")))
+    with pytest.raises(ValueError):
+        model.equalizer_wiring(netlist, dvvc, avg)
+
+
+def test_written_wiring_refuses_an_unsampled_hold(tmp_path):
+    netlist, dvvc, avg = written_equalizer(tmp_path, [(0, 1, 2)] * 5)
+    avg.write_text(avg.read_text().replace("Chold_b", "Cother_b"))
+    with pytest.raises(ValueError):
+        model.equalizer_wiring(netlist, dvvc, avg)
 
 
 def test_netlist_wiring_with_a_sensitivity_that_undoes_it():
-    compare, feeds = model.equalizer_wiring()
-    wiring = {"compare": compare, "feeds": feeds}
+    compare, mixing = model.equalizer_wiring()
+    wiring = {"compare": compare, "mixing": mixing}
     weights = np.zeros((5, 5))
     for j, k in enumerate(compare):
         weights[j, j] += 1
         weights[j, k] -= 1
-    mixing = np.zeros((5, 5))
-    for j, pair in enumerate(feeds):
-        for n in pair:
-            mixing[n, j] += 0.5
-    sensitivity = -0.1 * np.linalg.pinv(weights) @ np.linalg.inv(mixing)
-    eq = equalizer(6.0, sensitivity=sensitivity, wiring=wiring)
-    assert model.equalizer_radius(eq) == pytest.approx(0.4, abs=1e-9)
-    # the same sensitivity with the two holds of each DVVC swapped is another loop
-    swapped = {"compare": compare, "feeds": [pair[::-1] for pair in feeds]}
-    assert model.equalizer_radius(equalizer(6.0, sensitivity=sensitivity, wiring=swapped)) == pytest.approx(
+    sensitivity = -0.1 * np.linalg.pinv(weights) @ np.linalg.inv(np.array(mixing))
+    assert model.equalizer_radius(equalizer(6.0, sensitivity=sensitivity, wiring=wiring)) == pytest.approx(
         0.4, abs=1e-9)
 
 
-def test_netlist_wiring_refuses_a_missing_dvvc(tmp_path):
-    text = (model.ROOT / "spice" / "equalizer.sp").read_text()
-    broken = tmp_path / "equalizer.sp"
-    broken.write_text("\n".join(line for line in text.splitlines() if not line.startswith("Xdvvc3")))
-    with pytest.raises(ValueError):
-        model.equalizer_wiring(broken)
-
-
 @pytest.mark.parametrize("loop_gain", [0.5, 2.0])
-def test_complete_share_bounds_the_radius(loop_gain):
-    # With beta = 1 the update of each mode has determinant 1 - alpha, so a
-    # complex pair sits exactly at sqrt(1 - alpha), the architecture's bound.
+def test_incomplete_update_bounds_the_radius(loop_gain):
+    # Each mode's update has determinant 1 - alpha beta, so a complex pair
+    # sits exactly at sqrt(1 - alpha beta).
     eq = equalizer(loop_gain / 0.1, alpha=0.19, beta=1.0)
     assert model.equalizer_radius(eq) == pytest.approx(math.sqrt(0.81), abs=1e-9)
-    # and with alpha = 1, beta = 0.7 the bound is sqrt(0.3), 0.55
     eq = equalizer(loop_gain / 0.1, alpha=1.0, beta=0.7)
     assert model.equalizer_radius(eq) == pytest.approx(math.sqrt(0.3), abs=1e-9)
 
 
-def test_measured_update_is_slow_for_any_gain():
-    # alpha 0.19 and beta 0.5, the one-update deck's figures: no gain beats 0.9
+def test_slow_update_is_slow_for_any_gain():
+    # alpha 0.19 and beta 0.5: no gain beats sqrt(1 - 0.095)
     radii = [model.equalizer_radius(equalizer(g / 0.1, alpha=0.19, beta=0.5)) for g in np.linspace(0.01, 3, 60)]
-    assert min(radii) > 0.9
-    assert min(radii) < 0.91
+    assert min(radii) == pytest.approx(math.sqrt(1 - 0.095), abs=2e-3)
+    assert min(radii) >= math.sqrt(1 - 0.095) - 1e-9
+
+
+def test_lag_slows_the_update():
+    # half the reading on the veq before: u' = u/2 - z/2, z' = u at g = 1,
+    # whose modes have magnitude sqrt(1/2)
+    assert model.equalizer_radius(equalizer(10.0, lag=0.5)) == pytest.approx(math.sqrt(0.5), abs=1e-9)
+    with pytest.raises(ValueError):
+        model.equalizer_update(equalizer(10.0, lag=1.0))
 
 
 def test_spread_from_base_periods_and_offsets():
@@ -623,7 +662,7 @@ def test_spread_refuses_short_inputs():
     with pytest.raises(ValueError):
         model.spread_updates(equalizer(10.0), [200.0] * 4, [0.0] * 5, 3)
     with pytest.raises(ValueError):
-        model.spread_updates(equalizer(10.0), [200.0] * 5, [0.0] * 5, 3, start=[0.0] * 20)
+        model.spread_updates(equalizer(10.0), [200.0] * 5, [0.0] * 5, 3, start=[0.0] * 25)
     with pytest.raises(ValueError):
         model.equalizer_update(equalizer(10.0, sensitivity=np.eye(4)))
 

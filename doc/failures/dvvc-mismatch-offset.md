@@ -30,6 +30,26 @@ on to veq.
 
 ## Fix
 
-Not fixed yet. The DVVC needs an offset well under 1 ps at 10 mV sigma,
-for example integrators whose two virtual grounds are one node or are
-trimmed, and the reset must leave level at vmid under mismatch.
+The DVVC was rebuilt (83af619) with one window latch for both windows,
+one source and one sink steered by the same pass and dump pairs in both
+windows, and one fully differential integrator, so its zero no longer
+rests on two independent virtual grounds. That left 5.4 ps at tt, most of
+it from the integrator's input offset carried between the buckets by the
+swapping lead nodes (see dvvc-lead-carry.md). The input pair and loads are
+now unit devices in parallel and the source runs at 16 uA.
+
+All figures are from transistors (schematic), seed spread-a, from
+`make spread-dvvc CORNER=<corner>` (figures dvvc_offset_spread_ps and
+dvvc_gain_mv_per_ps, the gain being the mean of the mismatched DVVCs).
+
+| Commit | Design | tt | ss | ff |
+|---|---|---|---|---|
+| before 83af619 | two integrators | 9.5 ps | 15.9 ps | 8.9 ps |
+| 83af619 | rebuilt DVVC, single-device pair | 5.41 ps (K 4.75) | not run | not run |
+| 716418c | 16 units a side, 16 uA source | 1.82 ps (K 7.41) | 2.94 ps (K 4.15) | 1.97 ps (K 12.07) |
+| fcbc364 | 32 units a side, 5 MOhm trim | 1.27 ps (K 7.78) | 1.94 ps (K 4.25) | 1.50 ps (K 13.48) |
+
+The limit is 2 ps at every corner, and fcbc364 meets it at all three. The
+gain still spreads 3.2 times over the corners, and level_mean_mv is +60,
++42 and +59 mV (tt, ss, ff), so the level's common mode does not yet rest
+at vmid. Each corner costs about 680 s of CPU (230 s on 83af619).
