@@ -1,4 +1,4 @@
-* Delay-variance voltage converter: integrates its own period against period j+3
+* Delay-variance voltage converter: integrates its own period against period j+2
 .subckt dvvc own next ref last eq_en trim trim_ref level level_bus right_bus sum_bus sum_right_bus window_b vmid vdd vss
 
 * Window latch
@@ -32,7 +32,7 @@ Nkeep_n window window_b vss vss nmos_lvt nfin=1  $ 1 fin: a quarter of the closi
 * the first window is always an own window and every window that is
 * integrated has its partner. They then run in reset as well. With no
 * pulses alive stays low and holds run low, which also gives the operating
-* point a single solution.
+* point a single solution, and run low holds the window latch closed.
 Nlast_b_p last_b last vdd vdd pmos_lvt nfin=1  $ 1 fin: static
 Nlast_b_n last_b last vss vss nmos_lvt nfin=1  $ 1 fin: static
 Npump alive last_b vdd vdd pmos_lvt nfin=1  $ 1 fin: charges alive in each last pulse
@@ -47,6 +47,7 @@ Nrun_b_n run_b run vss vss nmos_lvt nfin=1  $ 1 fin: weak keeper
 Nrun_p run run_b vdd vdd pmos_lvt nfin=1  $ 1 fin: weak keeper
 Nrun_n run run_b vss vss nmos_lvt nfin=1  $ 1 fin: weak keeper
 Nfoot open_foot run vss vss nmos_lvt nfin=8  $ 8 fins: common foot of both opening groups, so it adds the same delay to both
+Nshut window run_b vss vss nmos_lvt nfin=2  $ 2 fins: outpulls the 2-fin keeper, and holds the window latch closed while run is low, since the latch has two states at DC and an open one would pour the source into one bucket until the first closing pulse
 
 * Side select
 * side is high from the delayed last pulse to the delayed next pulse, so
@@ -346,8 +347,12 @@ Ccm_r out_r load_gate {40f*cscale}
 * Integrating capacitors
 Ccomp_l level first_r {15f*cscale}
 Ccomp_r out_r first_l {15f*cscale}
-Cint_l level sum_l {16f*cscale}
-Cint_r out_r sum_r {16f*cscale}
+* 12.5 fF puts the gain K near 6 (ss), 12 (tt) and 18 (ff) mV per ps per
+* update, inside the 4.8 to 17.3 (ss) and 4.1 to 22.9 (ff) that keep the
+* loop's slowest mode at 0.6 an update or less, with some 1.3 to spare at
+* both ends.
+Cint_l level sum_l {12.5f*cscale}
+Cint_r out_r sum_r {12.5f*cscale}
 
 * Balance
 * Between windows the source flows into the dump and the sink draws from
@@ -360,9 +365,12 @@ Cdump dump vss {1p*cscale}
 * trim enters every DVVC through an equal resistor, so the veq mean loop
 * corrects the five integrators by the same amount. The right side takes
 * trim_ref, where trim rests when the mean needs no correction, so a DVVC
-* with no offset draws no trim current.
-Rtrim trim sum_l {5meg*rscale}
-Rtrim_ref trim_ref sum_r {5meg*rscale}
+* with no offset draws no trim current. 1.25 MOhm gives the mean loop a
+* time constant near one update, so the kick of the first windows after the
+* start is gone within the reset, and some 200 nA of range a DVVC, which
+* brings a level back from a rail in a few updates.
+Rtrim trim sum_l {1.25meg*rscale}
+Rtrim_ref trim_ref sum_r {1.25meg*rscale}
 Rcas_top vdd cas_n {280k*rscale}
 Rcas_mid cas_n cas_p {210k*rscale}
 Rcas_bottom cas_p vss {210k*rscale}
