@@ -195,43 +195,72 @@ every DVVC integrator through equal resistors, with ``cm_mirror`` as their
 all five. An offset common to the five DVVCs therefore moves ``trim``
 rather than ramping the levels together to a rail.
 
-The enable bench (``benches/eq_enable.sp``, 84e0adb, 316 s of CPU at tt and
-319 s at ss) shows that this does not yet hold in reset with the DVVC of
-2ece289. The operating point has every level 4 mV above ``vmid`` at tt,
-but within the first update of the transient the joined levels fall to
-170 mV below it and then come back only 7 to 10 mV an update:
+Each DVVC also holds its own output common mode, the mean of ``level`` and
+``out_r``, at ``vmid`` with an error amplifier on its load gates (commit
+4881b0d), so the mean loop above only carries the differential.
 
-==========================  ======  ======
-Figure                      tt      ss
-==========================  ======  ======
-``veq_rest_mv``             -162.7  +55.0
-``veq_step_mv``             45.2    24.0
-``veq_drift_before_mv``     6.9     -3.2
-``vmid_step_mv``            0.0005  0.0017
-==========================  ======  ======
+The enable bench (``python3 -m clockgen.deck benches/eq_enable.sp --corner
+X``, about 720 s of wall time a corner) gave, schematic, nominal devices:
 
-The spread bench at tt shows the same slow mean (``doc/spread.rst``):
-``trim`` moves from 0.21 V in reset to 0.44 V and then to 0.145 V over ten
-updates. The failure note *Equalizer: the reset does not hold the levels
-at vmid* has what we know of the cause. The pre-run's open loop (``make
-loop-open``), which would read the move of the ``veq`` mean at the enable
-with the ring running, has not been run, because the reset does not meet
-1 mV on the block bench already.
+==========================  =======  =======  =======  ==========================
+Figure (mV)                 tt       ss       ff       Design
+==========================  =======  =======  =======  ==========================
+``veq_rest_mv``             -162.7   +55.0             84e0adb
+``veq_step_mv``             45.2     24.0              84e0adb
+``veq_rest_mv``             +2.17    -84.9    -6.36    4881b0d
+``veq_step_mv``             2.64     35.2     5.84     4881b0d
+``veq_rest_mv``             +1.86    -0.45    +1.61    6cd023a
+``veq_step_mv``             1.03     1.49     2.43     6cd023a
+``vmid_step_mv``            0.003    0.002    0.006    6cd023a
+==========================  =======  =======  =======  ==========================
+
+At 4881b0d the fall at ss was not in the common mode: a copy of the bench
+that printed DVVC 0's nodes an update at a time read ``out_gate`` within
+5 mV of ``vmid`` but a differential of 200 mV, with ``trim`` at its rail.
+The window latch had come up open in the operating point and poured the
+source into one bucket for 0.5 ns. At 6cd023a ``Nshut`` holds the latch
+closed while ``run`` is low, and the trim resistors of 1.25 MOhm give the
+mean loop a time constant near one update (failure note *DVVC: an open
+window latch at the start, and a slow mean loop*). The enable still moves
+the mean by 1.0 to 2.4 mV over the first updates, against the 1 mV target;
+``make loop-open``, the check with the ring running, was not run on this
+design.
+
+Gain, offsets and radius at 6cd023a
+-----------------------------------
+
+``make spread-dvvc`` (the DVVC bench on the mismatched copy, seed
+``spread-a``) with the integrating capacitors at 12.5 fF, run before the
+trim resistors changed (they carry only the common mode), and the radius
+from ``clockgen.eqbench.radius`` with the matrices, alpha x beta and lag of
+the results above:
+
+=======================================  ======  ======  ======
+Figure                                   tt      ss      ff
+=======================================  ======  ======  ======
+``dvvc_gain_mv_per_ps``                  11.27   6.08    17.55
+``dvvc_offset_spread_ps``                1.22    1.82    1.39
+``level_mean_mv``                        +40.6   +35.8   +35.3
+``equalizer_current_ua``                 309     256     418
+Radius at that gain (model)              0.513   0.517   0.557
+Radius with 0.25 ns more lag (model)     0.534   0.525   0.591
+=======================================  ======  ======  ======
+
+So the slowest mode contracts by 0.56 an update or better at every corner,
+and the five offsets spread by under 2 ps at every corner.
 
 Weak points
 -----------
 
-* The common-mode loop does not hold the integrators under the seed at ss.
-  In the spread bench four levels reach their rail within four updates and
-  the ``veq`` mean ends 173 mV below ``vmid`` (``doc/spread.rst``), so an
-  offset common to the DVVCs still ramps them to a rail there.
-* The reset and enable are not bumpless (above). This also makes the spread
-  bench's tuning runs, which keep the equalizer in reset, read a ring whose
-  ``veq`` mean still moves.
-* The radius rests on the DVVC gain at each corner. The DVVC of 2ece289
-  reads 14.4 mV per ps per update at tt, inside the range, but its ss and ff
-  gains have not been read with this averaging circuit.
+* Cost. The DVVC's input pair and loads are 32 one-fin units a side, and
+  its common-mode amplifier 48 more devices, so the core that the spread
+  and loop benches simulate grows from 489 to 1,669 devices. The spread
+  bench at tt took 7,212 s of CPU (``doc/spread.rst``) against 1,387 s for
+  the product's equalizer in the CI of 234c58a, which CI cannot carry
+  (failure note *Equalizer: the unit-device DVVC costs four times the
+  CPU*). This design is therefore not adopted.
+* The enable moves the ``veq`` mean by 1.0 to 2.4 mV on the block bench.
 * The model leaves out the ripple of the holds on the DVVC levels in phi1
-  (280 fF on each level) and the settling of ``eq_gate`` behind ``Rveq``.
-  The spread bench's update-by-update spread is the check on both.
-* Every block figure here is at nominal devices.
+  (280 fF on each level) and the settling of ``eq_gate`` behind ``Rveq``;
+  its spread update by update runs ahead of the bench's (``doc/spread.rst``).
+* Every block figure here is at nominal devices but the DVVC offsets.

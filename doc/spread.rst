@@ -154,10 +154,71 @@ same node voltages), the on window gives 4.18 ps against 4.21 ps at 1 ps,
 and the off window 12.62 ps against 12.58 ps, so the settled state is read
 the same at either step.
 
+Run of 6cd023a at tt
+--------------------
+
+With the DVVC's common-mode amplifier, the window latch held closed before
+the start, 12.5 fF integrating capacitors and 1.25 MOhm trim resistors
+(``python3 -m clockgen.spread --corner tt --out build/spread/s3_tt``, ten
+updates, schematic, seed ``spread-a``):
+
+==============================  =========
+Figure                          tt
+==============================  =========
+Band, ``vctrl`` (V)             3, 0.3815
+``spread_off_ps``               9.54
+``spread_ps``                   1.42
+``rail_low_spread_ps``          1.28
+``rail_high_spread_ps``         1.58
+``rail_spread_ps``              1.58
+``ring_mhz_off``                1011.9
+``ring_mhz_on``                 983.6
+``veq_mean_mv``                 +6.6
+``level_mean_mv``               +10.2
+CPU (s)                         7212
+==============================  =========
+
+The coarse-step spread of each update (ps) beside the model's spread after
+that many updates (``python3 -m clockgen.eqpredict``, with the tt matrix of
+the equalizer document, alpha x beta 0.838, a lag of 0.81 ns, and the gain
+of 11.27 mV/ps/update and five offsets of ``make spread-dvvc`` at tt):
+
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Case       0      1      2      3      4      5      6      7      8      9
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+on         8.58   6.96   2.99   2.78   2.87   2.39   1.58   1.25   1.09   1.52
+model      9.54   2.78   1.28   1.63   1.07   0.61   0.55   0.60   0.65   0.66
+low        12.58  12.34  7.88   1.80   5.69   5.36   4.64   3.24   1.65   1.26
+high       8.13   7.40   3.23   2.08   2.68   2.24   1.55   1.31   1.27   1.54
+=========  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The judged window after ten updates reads 1.42 ps on the bench and the
+model 0.65 ps. The model settles about twice as fast as the bench in the
+first updates; it leaves out the hold ripple on the levels, the settling
+behind ``Rveq`` and the ring's own mismatch in the sensitivity matrix,
+which is read at nominal devices. The rail cases come back from both rails
+within about eight updates, the trim loop carrying the common offset. The
+levels end from -144 to +125 mV about ``vmid``: they take up the ring's
+stage mismatch, and the ``veq`` from -60 to +36 mV.
+
+The run took 7,212 s of CPU in 13 ngspice runs and 2,878 s of wall time,
+three at once: 1,795 s for the longest settling run, about 22 s of CPU a
+nanosecond of the core. The ss and ff runs of this design were stopped
+after their tuning (ss band 0, 0.3166 V; ff band 6, 0.3584 V, so the ff
+tuning that ran away at 66a454d now lands), since at this cost they would
+not change the decision below.
+
 CPU
 ---
 
-The ss run took 2198 s of CPU: 1593 s in the three settling runs of ten
+The 1,669 devices of the core at 6cd023a, against 489 in the product, set
+its cost, not the run lengths: the DVVC's unit devices and common-mode
+amplifier are 1,413 of them. At 7,212 s a corner the bench alone would
+take twice CI's whole CPU of 10,629 s over three corners, and the loop
+bench carries the same core. The design is not adopted for that reason
+(failure note *Equalizer: the unit-device DVVC costs four times the CPU*).
+
+The ss run of 66a454d took 2198 s of CPU: 1593 s in the three settling runs of ten
 updates (522 to 544 s each), 530 s in the four judged windows and 75 s in
 tuning. That is about twice the 1,000 to 1,250 s of the six-update bench,
 and over the aim of keeping it there. Ten updates of three cases are about
