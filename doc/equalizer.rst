@@ -255,12 +255,12 @@ Weak points
 * Cost. The DVVC's input pair and loads are 32 one-fin units a side, and
   its common-mode amplifier 48 more devices, so the core that the spread
   and loop benches simulate grows from 489 to 1,669 devices. The spread
-  bench at tt took 7,212 s of CPU (``doc/spread.rst``) against 1,387 s for
+  bench at tt took 7,212 s of CPU (spread document, *Run of 6cd023a at tt*) against 1,387 s for
   the product's equalizer in the CI of 234c58a, which CI cannot carry
   (failure note *Equalizer: the unit-device DVVC costs four times the
   CPU*). This design is therefore not adopted.
 * The enable moves the ``veq`` mean by 1.0 to 2.4 mV on the block bench.
 * The model leaves out the ripple of the holds on the DVVC levels in phi1
   (280 fF on each level) and the settling of ``eq_gate`` behind ``Rveq``;
-  its spread update by update runs ahead of the bench's (``doc/spread.rst``).
+  its spread update by update runs ahead of the bench's (spread document, *Run of 6cd023a at tt*).
 * Every block figure here is at nominal devices but the DVVC offsets.

@@ -13,7 +13,7 @@ CI of 234c58a.
 
 ## Cause
 
-The spec gives every device a 10 mV threshold offset, whatever its size, so
+The specification gives every device a 10 mV threshold offset, whatever its size, so
 the DVVC reaches its offset target by building its integrator's input pair
 and loads from 32 one-fin units a side, and its common-mode amplifier from
 48 more. Each unit is a BSIM-CMG instance of its own. The core that the
