@@ -252,11 +252,17 @@ from the sign-off run recorded in the README.
      - blocker
      - Not fixed in the product. A rebuild that samples three DVVC levels
        straight onto holds several times veq's capacitance reached
-       alpha x beta 0.838, 0.838 and 0.832 and a radius of 0.489, 0.515 and
-       0.491 at K = 7 mV/ps/update (tt, ss, ff, schematic, commit 84e0adb),
-       but its reset did not hold the levels at vmid and it was not adopted
-       (failure note *Equalizer: a rebuilt equalizer settled fast but did
-       not hold its common mode*).
+       alpha x beta 0.838, 0.838 and 0.832 (``benches/avg.sp``, commit
+       84e0adb). With its DVVC's gain set by 12.5 fF integrating
+       capacitors (commit 6cd023a) the slowest mode contracts by 0.513,
+       0.517 and 0.557 an update at the measured gains of 11.27, 6.08 and
+       17.55 mV/ps/update (tt, ss, ff, model), and its spread bench at tt
+       settled to 1.42 ps within about eight updates, the model's spread
+       update by update beside it. It was not adopted: its DVVC takes the
+       core from 489 to 1,669 devices, and the spread bench at tt took
+       7,212 s of CPU against 1,387 s (failure note *Equalizer: a rebuilt
+       equalizer settled fast but did not hold its common mode*, Later
+       runs).
      - Listed in signoff/pending (eq_update). The model's sampled update
        and its tests hold the bound sqrt(1 - alpha beta) (model document,
        *Equalizer*).
@@ -267,10 +273,15 @@ from the sign-off run recorded in the README.
      - blocker
      - Not fixed in the product. The rebuilt DVVC (one window latch for
        both windows, the source and sink steered through one fully
-       differential integrator, its input pair and loads of 16 one-fin
-       units a side) spread the offsets by 1.82, 2.94 and 1.97 ps (``make
-       spread-dvvc``, commit 716418c), but went with the rebuild above.
-     - Listed in signoff/pending (dvvc_offset).
+       differential integrator, its input pair and loads of one-fin units)
+       spread the offsets by 1.82, 2.94 and 1.97 ps with 16 units a side
+       (commit 716418c) and by 1.22, 1.82 and 1.39 ps with 32 and its
+       output common mode held at vmid (``make spread-dvvc``, commit
+       6cd023a), but went with the rebuild above, whose CPU CI cannot
+       carry. The next design chops one single-device amplifier on
+       alternate updates instead.
+     - Listed in signoff/pending (dvvc_offset), with the miss of the
+       product's DVVCs.
    * - R4-3
      - The ten transistor cycles started three updates after the
        equalizer's enable, a state the product never reaches, since

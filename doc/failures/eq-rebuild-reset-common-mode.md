@@ -53,11 +53,46 @@ bench's veq step fell from 81.3 mV on the merged design before it
 for its pair (056760e) did not help ss and brought the tt fall back, and
 was reverted.
 
+## Later runs (6cd023a)
+
+At ss the fall was not in the common mode after all. A copy of the enable
+bench that printed one DVVC's nodes an update at a time read its output
+common mode within 5 mV of vmid, but a differential of 200 mV with `trim`
+at its rail: the window latch had come up open in the operating point and
+poured the source into one bucket for 0.5 ns before any pulse ran. A
+device that holds the latch closed while the start circuit's `run` is low,
+and trim resistors of 1.25 MOhm in place of 5 MOhm, which make the mean
+loop about one update fast, brought the enable bench to:
+
+| Figure (6cd023a, enable bench) | tt | ss | ff |
+|---|---|---|---|
+| veq_rest_mv | +1.86 | -0.45 | +1.61 |
+| veq_step_mv | 1.03 | 1.49 | 2.43 |
+
+Integrating capacitors of 12.5 fF put the DVVC gain at 11.27, 6.08 and
+17.55 mV/ps/update (`make spread-dvvc`), inside the range of every corner,
+so the slowest mode contracts by 0.513, 0.517 and 0.557 an update (model,
+from the measured update, lag and sensitivities), and the offsets spread
+by 1.22, 1.82 and 1.39 ps. The spread bench at tt (ten updates, seed
+spread-a) read spread_ps 1.42 and rail_spread_ps 1.58, against 9.54 with
+the equalizer held in reset.
+
+That run took 7,212 s of CPU, against 1,387 s for the product's spread
+bench at tt in the CI of 234c58a. The DVVC's integrator pair and loads are
+32 one-fin units a side, since the specification gives every device the same 10 mV
+threshold sigma whatever its size, and its common-mode amplifier adds 48
+devices more, so the core grows from 489 devices to 1,669 and its CPU from
+about 5 to about 22 s a nanosecond. The loop bench carries the same core,
+so CI could not hold its CPU of 10,629 s with it.
+
 ## State
 
-Not adopted. The product keeps the equalizer that the sign-off rows were
-read on, and the spread, spread_rails and short_held rows stay in the
-pending list with this rebuild as an attempt. The next steps are to tell
-apart, at ss, the output common mode from the differential that `trim`
-must carry in reset, and a DVVC bias whose current over capacitance tracks
-the corners.
+Not adopted, now for its cost: the product keeps the equalizer that the
+sign-off rows were read on, and the spread, spread_rails, short_held and
+ref_spur rows stay in the pending list with this rebuild as an attempt.
+The design runs, notes and benches are on the record merge 5203ad9
+(branch commits 6cd023a and 75aa1e6, with the equalizer and spread
+documents there). The next design should cancel the integrator's
+offset instead of averaging it over units: one amplifier of single devices
+whose two sides swap on alternate updates (chopping), which keeps the
+DVVC near the product's device count.
