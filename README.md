@@ -46,8 +46,9 @@ band found at any of 0.70 V and 25 C, 0.665 V and 125 C, or 0.735 V and
 ## Results
 
 Every figure below comes from one CI run (`bash .ci/run` with an empty HOME
-on a clean clone of commit 234c58a, on this 8-core machine), unless the
-Run column names another. "Schematic" means transistors in ngspice,
+on a clean clone of commit 7ee1cd7, on this 8-core machine), unless the
+Run column names another; the CI run of 234c58a, whose product is the same,
+gave the same figures. "Schematic" means transistors in ngspice,
 "model" the phase-domain model fed by block benches at the same corner.
 Corners are the specification's with every wire load doubled (cwire =
 0.30 fF): tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff
@@ -154,32 +155,36 @@ parameters written before the pump codes were set per band):
 
 ## CI time
 
-The recorded CI run (commit 234c58a) took 36 min 46 s of wall time and
-13,229 s (220 min) of CPU on this 8-core machine, against the 30 minutes it
-should take and the 10,629 s of the run before: the specification check
-took 28.9 minutes and the three faults 7.7 (463 s). A `make loop-full` run
-at the lowest priority shared the machine with it. signoff starts each
-bench and corner as a job of its own, eight at once, in the order of the
-rows, and every job's ngspice runs share the pool's eight slots, served by
-class (*Simulation runs*).
+The recorded CI run (commit 7ee1cd7, clean clone, empty HOME, nothing else
+on the machine) took 33 min 1 s of wall time and 11,962 s (199 min) of
+CPU on this 8-core machine, against the 30 minutes it should take and the
+10,629 s of the run of c6d7cd5: the specification check took 25.6 minutes
+and the three faults 7.2 (434 s). signoff starts each bench and corner as
+a job of its own, eight at once, in the order of the rows, and every job's
+ngspice runs share the pool's eight slots, served by class (*Simulation
+runs*).
 
 | Bench | Limit (min) | Started after (min), tt / ss / ff | Took (min), tt / ss / ff | CPU of its ngspice runs (s), tt / ss / ff |
 |---|---|---|---|---|
-| ring | 30 | 0.2 / 0.2 / 0.2 | 1.9 / 1.3 / 2.3 | 163 / 196 / 146 |
-| loop | 45 | 0.2 / 0.2 / 0.2 | 25.8 / 22.0 / 28.9 | 1828 / 1555 / 2022 |
-| model | 45 | 4.3 / 4.3 / 17.7 | 19.0 / 19.0 / 8.4 | 379 / 354 / 394 (block runs) |
-| band_hold | 20 | 0.2 / 0.2 / 1.5 | 3.9 / 4.2 / 2.8 | |
-| spread | 45 | 2.0 / 2.5 / 4.1 | 16.9 / 15.2 / 21.5 | 1387 / 1203 / 1469 |
-| logic | 3 | 19.0 | 0.5 | |
+| ring | 30 | 0.0 / 0.0 / 0.0 | 1.7 / 1.2 / 2.3 | 128 / 170 / 137 |
+| loop | 45 | 0.0 / 0.0 / 0.0 | 22.5 / 18.5 / 25.6 | 1615 / 1349 / 1817 |
+| model | 45 | 4.8 / 4.9 / 14.5 | 17.2 / 17.6 / 9.5 | 366 / 333 / 364 (block runs) |
+| band_hold | 20 | 0.0 / 0.0 / 1.2 | 4.7 / 4.9 / 3.6 | |
+| spread | 45 | 1.7 / 2.3 / 4.7 | 16.0 / 12.1 / 17.3 | 1151 / 969 / 1379 |
+| logic | 3 | 17.7 | 0.4 | |
 
-The loop bench took over half of its 45 minutes at every corner. Its
-short runs took 1049, 881 and 1163 s of CPU, against 731 s for the same
-tt run with fewer runs beside it, and its pre-runs 421 s at tt, against
-211 s for the three updates of the run before; the phase window adds its
-devices to both. The CPU of the same ngspice runs has moved by 18 to 40%
-with the load of the machine in this project's runs, so CI's CPU is not a
-figure of the design alone. The model and spread benches keep limits of
-45 minutes. This is listed in signoff/pending (ci_time).
+The times are read from the first and last files that each bench wrote in
+its folder, the CPU from the pool's usage record of every ngspice run
+(the spread bench's own cpu.json, the model bench's printed block runs).
+The loop bench took 22.5 minutes at tt, half of its 45, and 25.6 at ff,
+over half. Its critical chain is its pre-run (387, 341 and 425 s of CPU
+for 12 updates) and then its short run (899, 722 and 1043 s), one ngspice
+run each, which the pool cannot split. The run before (234c58a, with a
+`make loop-full` run beside it) took 36.8 minutes and 13,229 s, and the
+same short runs 1049, 881 and 1163 s: the CPU of one ngspice run moves by
+some 15% with the load of the machine, so CI's CPU is not a figure of the
+design alone. The model and spread benches keep limits of 45 minutes. This
+is listed in signoff/pending (ci_time).
 
 ## Set-up and use
 
