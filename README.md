@@ -182,7 +182,7 @@ for 12 updates) and then its short run (899, 722 and 1043 s), one ngspice
 run each, which the pool cannot split. The run before (234c58a, with a
 `make loop-full` run beside it) took 36.8 minutes and 13,229 s, and the
 same short runs 1049, 881 and 1163 s: the CPU of one ngspice run moves by
-some 15% with the load of the machine, so CI's CPU is not a figure of the
+11 to 22% with the load of the machine, so CI's CPU is not a figure of the
 design alone. The model and spread benches keep limits of 45 minutes. This
 is listed in signoff/pending (ci_time).
 
