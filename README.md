@@ -117,8 +117,8 @@ mode of 0.51 to 0.56 an update at every corner (model, from the measured
 update, sensitivities and DVVC gains), DVVC offsets within 1.22 to
 1.82 ps, a reset within 1.9 mV of vmid, and a settled spread of 1.42 ps at
 tt (1.58 ps from the rails). Its core has 1,669 devices against 489,
-and its spread bench took 7,212 s of CPU at tt against 1,387 s, which CI
-cannot carry, so it was not adopted (failure note "Equalizer: a rebuilt
+and its spread bench took 7,212 s of CPU at tt against 1,151 s for the
+product's in the recorded CI run (CI time), which CI cannot carry, so it was not adopted (failure note "Equalizer: a rebuilt
 equalizer settled fast but did not hold its common mode", signoff/pending).
 
 The whole transistor loop over 64 reference cycles at tt (`make loop-full

@@ -78,10 +78,10 @@ spread-a) read spread_ps 1.42 and rail_spread_ps 1.58, against 9.54 with
 the equalizer held in reset.
 
 That run took 7,212 s of CPU, against 1,387 s for the product's spread
-bench at tt in the CI of 234c58a. The DVVC's integrator pair and loads are
-32 one-fin units a side, since the specification gives every device the same 10 mV
-threshold sigma whatever its size, and its common-mode amplifier adds 48
-devices more, so the core grows from 489 devices to 1,669 and its CPU from
+bench at tt in the CI of 234c58a (1,151 s in that of 7ee1cd7). The DVVC's
+integrator pair and loads are 32 one-fin units a side, since the
+specification gives every device the same 10 mV threshold sigma whatever
+its size, and its common-mode amplifier adds 48 devices more, so the core grows from 489 devices to 1,669 and its CPU from
 about 5 to about 22 s a nanosecond. The loop bench carries the same core,
 so CI could not hold its CPU of 10,629 s with it.
 
