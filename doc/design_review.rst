@@ -261,9 +261,8 @@ from the sign-off run recorded in the README.
        update by update beside it. It was not adopted: its DVVC takes the
        core from 489 to 1,669 devices, and the spread bench at tt took
        7,212 s of CPU against 1,151 s for the product's in the CI run of
-       7ee1cd7 (failure note *Equalizer: a rebuilt
-       equalizer settled fast but did not hold its common mode*, Later
-       runs).
+       7ee1cd7 (failure note *Equalizer: a rebuilt equalizer settled
+       fast but did not hold its common mode*, Later runs).
      - Listed in signoff/pending (eq_update). The model's sampled update
        and its tests hold the bound sqrt(1 - alpha beta) (model document,
        *Equalizer*).

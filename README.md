@@ -110,16 +110,17 @@ moves at the end of the pre-run: a veq moved 1.22, 0.56 and 2.06 mV over
 its last update, against 0.2 mV. Its update moves veq only about a tenth
 of the way to its hold mean, so its slowest mode contracts by some 0.9 an
 update (design review R4-1). The spread rows fail for the same reason and
-for the DVVCs' own offsets under mismatch. A rebuilt equalizer, with
-holds sampled straight onto veq and a DVVC whose integrator pair and loads
-are one-fin units, met its block targets on commit 6cd023a: a slowest
-mode of 0.51 to 0.56 an update at every corner (model, from the measured
-update, sensitivities and DVVC gains), DVVC offsets within 1.22 to
-1.82 ps, a reset within 1.9 mV of vmid, and a settled spread of 1.42 ps at
-tt (1.58 ps from the rails). Its core has 1,669 devices against 489,
-and its spread bench took 7,212 s of CPU at tt against 1,151 s for the
-product's in the recorded CI run (CI time), which CI cannot carry, so it was not adopted (failure note "Equalizer: a rebuilt
-equalizer settled fast but did not hold its common mode", signoff/pending).
+for the DVVCs' own offsets under mismatch. A rebuilt equalizer, with holds
+sampled straight onto veq and a DVVC whose integrator pair and loads are
+one-fin units, met its block targets on commit 6cd023a: a slowest mode of
+0.51 to 0.56 an update at every corner (model, from the measured update,
+sensitivities and DVVC gains), DVVC offsets within 1.22 to 1.82 ps, a reset
+within 1.9 mV of vmid, and a settled spread of 1.42 ps at tt (1.58 ps from
+the rails). Its core has 1,669 devices against 489, and its spread bench
+took 7,212 s of CPU at tt against 1,151 s for the product's in the recorded
+CI run (CI time), which CI cannot carry, so it was not adopted (failure
+note "Equalizer: a rebuilt equalizer settled fast but did not hold its
+common mode", signoff/pending).
 
 The whole transistor loop over 64 reference cycles at tt (`make loop-full
 CORNER=tt` on commit 234c58a, after the same 12-update pre-run as the loop
