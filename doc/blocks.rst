@@ -80,11 +80,11 @@ input (``ph0``) or an equal dummy (``div678_dummy``, defined with the oscillator
 Leaf blocks
 -----------
 
-============  =======================================================================================  ===============================================================
+============  =======================================================================================  ================================================================================
 Cell          Ports                                                                                    Notes
-============  =======================================================================================  ===============================================================
+============  =======================================================================================  ================================================================================
 pfd           ref fb en up upb dn dnb vdd vss                                                          ``en`` low holds both flip-flops reset
-cp            up upb dn dnb icp0 icp1 icp2 icp3 ibias nbias vctrl vbuf vdd vss                         ``icp`` code times 2.75 uA, ``vbuf`` is the idle branch
+cp            up upb dn dnb icp0 icp1 icp2 icp3 ibias nbias vctrl vbuf vdd vss                         ``icp`` code times one cell current (1.42 uA at tt), ``vbuf`` is the idle branch
 cp_amp        vin vbuf nbias ibias vdd vss                                                             trims ``nbias`` until ``vbuf`` equals ``vin``
 bias          ibcp ibamp vmid vdd vss                                                                  current sources into an nmos diode in the receiver
 lpf           vctrl vmid preset vdd vss                                                                R, C1, C2 and the preset switch
@@ -96,7 +96,7 @@ div678        clk nsel0 nsel1 fb vdd vss                                        
 edge_det      a b pulse vdd vss                                                                        pulse from ``a`` rising to ``b`` rising
 pulse_comb    p0 p1 p2 p3 p4 out vdd vss                                                               equal path from every input
 outbuf        in out vdd vss                                                                           drives the 200 fF spine
-============  =======================================================================================  ===============================================================
+============  =======================================================================================  ================================================================================
 
 Pump connections
 ----------------
@@ -115,8 +115,8 @@ also trims out the pump's up/down mismatch. ``vbuf`` and ``nbias`` join
 ======  ======  ===========  ===========================================
 Net     From    To           Value at tt
 ======  ======  ===========  ===========================================
-ibcp    bias    cp           5.2 uA, gives Icp = 22 uA at code 8
-ibamp   bias    cp_amp       2.6 uA
+ibcp    bias    cp           5.8 uA, gives Icp = 11.4 uA at code 8
+ibamp   bias    cp_amp       2.9 uA
 nbias   cp_amp  cp           0.38 V, the down-source gate
 vbuf    cp      cp_amp       within 5 mV of ``vctrl``, 2 pF to vss
 vmid    bias    lpf, veq0    vdd/2 from two 10 kOhm resistors, 2 pF
@@ -165,6 +165,6 @@ about 31% of its frequency over the control window at tt. The ring moves
 by 0.58 to 1.71 times its tt frequency over the corners, which 11.5% steps
 could not cover with eight bands (the design-failure note on the ring's
 corner spread has the figures).
-Kv is then about 0.9 times the frequency per volt in every band, so Kv/N
-is about 115 MHz/V at every N, and one pump code (5, or 13.75 uA at tt)
-serves every band.
+Kv is then about 0.9 times the frequency per volt in every band, and each
+band has its own pump code in the register block (Control logic,
+Registers).

@@ -51,9 +51,10 @@ locked              out        lock declared
 ==================  =========  ===================================================
 
 All outputs come straight from flip-flops, so the analog side never sees a
-decoding glitch. ``phase_ok`` is an input that we assume from the analog
-side: a window comparator at the PFD that reports whether up or dn stayed
-high for more than 1 ns in the last reference cycle. It is not built yet.
+decoding glitch. ``phase_ok`` comes from the analog side: a window
+comparator at the PFD that reports whether up or dn stayed high for more
+than 1 ns in the last reference cycle. The phase window cell beside the
+PFD (``phase_window`` in ``clockgen_front``) drives it (Phase window).
 The logic passes it through a two-flop synchroniser.
 
 Start-up sequence
