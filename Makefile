@@ -5,7 +5,7 @@ CONFIG := signoff/clockgen.toml
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup lock test pytest signoff ring loop model model-params logic equalizer equalizer-rails equalizer-enable band-hold band-hold-gains loop-full spread spread-long spread-dvvc bench plots clean chgtol settle-step prerun-step loop-open pump-seeds preset-check
+.PHONY: setup lock test pytest signoff ring loop model crossings model-params logic equalizer equalizer-rails equalizer-enable band-hold band-hold-gains loop-full spread spread-long spread-dvvc bench plots clean chgtol settle-step prerun-step loop-open pump-seeds preset-check
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,6 +25,11 @@ signoff:
 
 ring model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the ring and model benches at every crossing of the supply and
+# temperature ranges, for each process corner
+crossings:
+	signoff sim $(CONFIG) ring model --corner tt,ss,ff --at temp=-40,125 --at vdd=0.665,0.735 --out build/sim/crossings
 
 # The loop's rows are set at N = 8, so another divide ratio runs the script
 # outside signoff.

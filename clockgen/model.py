@@ -13,14 +13,15 @@ from scipy import linalg
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FREF = 125e6
 WINDOW_MARGIN = 0.2
-BAND_STEP = 1.19
+BAND_STEP = 1.21
 BANDS = 8
-COARSE_RATIO = 2.42
+COARSE_RATIO = 1.35
 
-# Pump code of each band, as the logic's ICP registers reset. Kv falls as a
-# band nears the top of its window, where the slow corner's low bands lock,
-# so the low bands take more current (pump document, Pump code per band).
-PUMP_CODES = (9, 10, 12, 8, 7, 7, 7, 8)
+# Pump code of each band, as the logic's ICP registers reset. The bias
+# makes Icp follow the ring's gain per volt, so the codes only even out
+# where each band's lock points fall in its window over the corners and
+# their crossings (pump document, Pump code per band).
+PUMP_CODES = (6, 7, 8, 6, 7, 6, 6, 7)
 EDGE_TOLERANCE = 1e-9
 
 
@@ -105,10 +106,9 @@ def _corner(name, vdd, rscale, cscale, f_mid_mhz, kv_per_hz, icp, switches):
 
 # Default parameters, typed from recorded schematic figures until the model
 # bench writes its own (tests/cases/model_params_*.json). The band centres at
-# vmid and Kv/f are those of the model bench's runs before the slow path was
-# modelled, and the coarse gain is 2.42 times Kv (failure note "Loop: the
-# whole transistor loop locks with a -43 ps phase offset"). Icp is the pump
-# at code 8 near the N = 8 lock (model bench at tt). R, C1, C2, the slow
+# vmid, Kv/f and the coarse gain (1.35 times Kv) are those of the model
+# bench's runs on the ring with 21% band steps, and Icp is the pump at code
+# 8 near the N = 8 lock in the same runs. R, C1, C2, the slow
 # path's 4 MOhm and 16 pF and vmid's 5 kOhm and 2 pF are the netlists'
 # values times the corner's rscale and cscale. The preset switches (n1,
 # vctrl, coarse hold) are their resistance at vmid in a DC sweep at each
@@ -117,12 +117,12 @@ def _corner(name, vdd, rscale, cscale, f_mid_mhz, kv_per_hz, icp, switches):
 # 1.5 MOhm and 100 fF of the common-mode sense (Phase equalizer, Averaging
 # circuit).
 DEFAULTS = {
-    "tt": _corner("tt", 0.700, 1.0, 1.0, (1592.5, 1338.3, 1124.6, 945.0, 782.5, 657.6, 552.6, 464.4), 1.1,
-                  11.3e-6, (1.7e3, 6.8e3, 2.05e3)),
-    "ss": _corner("ss", 0.665, 1.2, 1.2, (990.6, 835.6, 700.6, 588.8, 494.8, 415.8, 349.4, 293.6), 0.8,
-                  9.1e-6, (2.46e3, 9.84e3, 2.94e3)),
-    "ff": _corner("ff", 0.735, 0.8, 0.8, (2752.4, 2313.0, 1943.7, 1633.3, 1372.6, 1153.4, 969.2, 807.9), 1.1,
-                  14.7e-6, (1.06e3, 4.23e3, 1.35e3)),
+    "tt": _corner("tt", 0.700, 1.0, 1.0, (1735.5, 1434.3, 1185.4, 979.6, 803.5, 664.1, 548.8, 453.6), 1.76,
+                  9.07e-6, (1.7e3, 6.8e3, 2.05e3)),
+    "ss": _corner("ss", 0.665, 1.2, 1.2, (1104.5, 914.3, 750.2, 620.0, 512.4, 423.5, 350.0, 289.2), 1.38,
+                  8.22e-6, (2.46e3, 9.84e3, 2.94e3)),
+    "ff": _corner("ff", 0.735, 0.8, 0.8, (3014.8, 2491.6, 2059.1, 1701.8, 1406.4, 1162.3, 960.6, 791.7), 1.76,
+                  11.49e-6, (1.06e3, 4.23e3, 1.35e3)),
 }
 REQUIRED = ("corner", "fref_hz", "vdd", "window_v", "band_f_mid_hz", "band_kv_hz_per_v", "band_kc_hz_per_v",
             "icp_a", "r_ohm", "c1_f", "c2_f", "pfd_delay_s", "slow_path", "preset", "equalizer", "noise")

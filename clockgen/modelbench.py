@@ -34,6 +34,7 @@ TUNE_MEASURE = 4
 TUNE_STEP = 2e-12
 TUNE_MARGIN = 0.01
 TUNE_SPAN = 0.03
+TUNE_ATTEMPTS = 3
 COARSE_STEP = 0.02
 
 # preset and slow path
@@ -210,10 +211,38 @@ def tuning_result(corner, folder, points, windows, stop):
     for (v, c), (begin, end) in zip(points, windows):
         inside = edges[(edges > begin) & (edges < end)]
         if len(inside) < TUNE_MEASURE - 1:
-            raise SimulationError(f"{folder.name}: {len(inside)} ring edges at vctrl {v:.3f} V, "
-                                  f"vcoarse {c:.3f} V")
+            spacing = float(np.max(np.diff(edges))) if len(edges) >= 2 else None
+            raise ShortWindow(f"{folder.name}: {len(inside)} ring edges at vctrl {v:.3f} V, "
+                              f"vcoarse {c:.3f} V", spacing)
         frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
     return frequencies
+
+
+class ShortWindow(SimulationError):
+    """Too few ring cycles in a measuring window, with the longest period seen in the run."""
+
+    def __init__(self, text, spacing):
+        super().__init__(text)
+        self.spacing = spacing
+
+
+def tune_band(corner, name, band, points, period):
+    """A band's tuning points, run again with a longer period when a window holds too few cycles.
+
+    The first period comes from a band line that may belong to another
+    supply or temperature, so a slow band can overrun its windows.
+    """
+    cpu = 0.0
+    for attempt in range(TUNE_ATTEMPTS):
+        text, windows, stop = tuning_deck(corner, band, points, period)
+        folder, seconds = simulate(corner, name, text)
+        cpu += seconds
+        try:
+            return tuning_result(corner, folder, points, windows, stop), cpu
+        except ShortWindow as short:
+            if attempt == TUNE_ATTEMPTS - 1:
+                raise
+            period = max(2 * period, 1.2 * short.spacing) if short.spacing else 2 * period
 
 
 # ISF run
@@ -483,7 +512,9 @@ def front_noise_deck(corner, vlock, code):
             f"vbuf vbuf 0 {vlock:.6f}\n"
             f"vforce vctrl 0 dc {vlock:.6f} ac 0\nhsense sense 0 vforce 1\n" + NOISE_INPUT +
             f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n")
-    control = [".control", options(1e11).strip(),
+    # The operating point at ff with code 8 fails at a 100 GOhm shunt. The
+    # 10 GOhm shunt's own noise is under 1e-30 A2/Hz a node.
+    control = [".control", options(1e10).strip(),
                f"noise v(sense) vinput dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
                "setplot noise1", "wrdata idle.txt onoise_spectrum",
                f"alter vup dc = {vdd}", "alter vupb dc = 0", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
@@ -736,12 +767,24 @@ def root_near(coefficients, target, near, span):
     return min(roots, key=lambda r: abs(r - near))
 
 
-def planned_points(params, bands_for):
+def measured_handover(curve, centre, target):
+    """vctrl where a band's measured vmid points meet the target, on the line through the two nearest."""
+    at_mid = sorted((v, f) for v, c, f in curve if abs(c - centre) < 1e-9)
+    if len(at_mid) < 2:
+        return None
+    (v0, f0), (v1, f1) = sorted(sorted(at_mid, key=lambda point: abs(point[1] - target))[:2])
+    if f1 == f0:
+        return None
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
+def planned_points(params, bands_for, measured=None):
     """Tuning points of every band the targets use, their owners and coarse points.
 
     Each target gets three points with vcoarse at vmid, from TUNE_MARGIN
     below to TUNE_MARGIN above both lock points that the band's line
-    predicts. Each band gets one more point with vcoarse moved as well, at
+    predicts, or that its measured points give for the hand-over once the
+    band has some. Each band gets one more point with vcoarse moved as well, at
     the settled vctrl of its target furthest from vmid, for the coarse gain.
     Returns the points, {n: (band, indexes of its three points)} and
     {band: index of the coarse point}.
@@ -751,6 +794,9 @@ def planned_points(params, bands_for):
     plans, owners, furthest = {}, {}, {}
     for n, band in sorted(bands_for.items()):
         handover = model.lock_point(params, n, "handover", band)["vctrl_v"]
+        found = measured_handover(measured[band], centre, n * FREF) if measured and band in measured else None
+        if found is not None:
+            handover = found
         settled, coarse = model.settled_voltages(params, n, band)
         first = max(min(handover, settled) - TUNE_MARGIN, low)
         last = min(max(handover, settled) + TUNE_MARGIN, high)
@@ -770,6 +816,18 @@ def planned_points(params, bands_for):
         coarse_points[band] = len(plans[band])
         plans[band].append((settled, coarse))
     return plans, owners, coarse_points
+
+
+def reaches(measured, owner, target):
+    """Whether a target's three vmid points span N x Fref.
+
+    A line guessed from another condition can put the points beside the
+    target where the curve is steep, so such a target is planned again from
+    the measured band.
+    """
+    band, indexes = owner
+    frequencies = [measured[band][k][2] for k in indexes]
+    return min(frequencies) <= target <= max(frequencies)
 
 
 def lock_analysis(params, measured, owners, coarse_points):
@@ -831,7 +889,7 @@ def lock_analysis(params, measured, owners, coarse_points):
 
 
 def fill_bands(params, measured, kc_of=None):
-    """Measured bands from their vmid pair nearest mid-window, the others stepped 19% from the nearest one."""
+    """Measured bands from their vmid pair nearest mid-window, the others a band step from the nearest one."""
     vdd = params["vdd"]
     centre = vdd / 2
     for band, curve in measured.items():
@@ -884,22 +942,22 @@ def measure(corner, notes):
     owners, coarse_points = {}, []
     for round_ in range(4):
         wanted = {n: model.band_for(params, n) for n in DIVIDES}
-        missing = {n: b for n, b in wanted.items() if owners.get(n, (None,))[0] != b}
+        missing = {n: b for n, b in wanted.items()
+                   if owners.get(n, (None,))[0] != b or not reaches(measured, owners[n], n * FREF)}
         if not missing:
             break
         if round_ == 3:
-            raise SimulationError("the band choice did not settle after three rounds of tuning runs")
-        plans, new_owners, new_coarse = planned_points(params, missing)
-        jobs, shapes = [], {}
-        for band, points in plans.items():
-            period = 1 / params["band_f_mid_hz"][band]
-            text, windows, stop = tuning_deck(corner, band, points, period)
-            name = f"tune_b{band}" + (f"_{round_}" if round_ else "")
-            jobs.append((name, text))
-            shapes[name] = (band, points, windows, stop)
-        for name, (folder, seconds) in run_all(corner, jobs).items():
-            band, points, windows, stop = shapes[name]
-            frequencies = tuning_result(corner, folder, points, windows, stop)
+            raise SimulationError("the band choice or the tuning points did not settle after three rounds "
+                                  "of tuning runs")
+        plans, new_owners, new_coarse = planned_points(params, missing, measured)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            futures = {}
+            for band, points in plans.items():
+                name = f"tune_b{band}" + (f"_{round_}" if round_ else "")
+                futures[name] = (band, points, pool.submit(tune_band, corner, name, band, points,
+                                                           1 / params["band_f_mid_hz"][band]))
+            done = {name: (band, points, future.result()) for name, (band, points, future) in futures.items()}
+        for name, (band, points, (frequencies, seconds)) in done.items():
             offset = len(measured.setdefault(band, []))
             measured[band] += [(v, c, f) for (v, c), f in zip(points, frequencies)]
             for n, (owner, indexes) in new_owners.items():

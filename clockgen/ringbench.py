@@ -31,7 +31,7 @@ STATE = "state.txt"
 # counted cycles
 SKIP_RISES = 1
 COUNTED = 3
-BAND_STEP = 1.19
+BAND_STEP = 1.21
 WINDOW_RATIO = 1.35
 STOP_MARGIN = 1.1
 MAX_STEP = 4e-12

@@ -36,7 +36,7 @@ UPDATE = DIVIDE / TARGET
 OUTPUT_PERIOD = 1 / (5 * TARGET)
 SPINE_LOAD = 200e-15
 FB_LOAD = 0.3e-15
-BAND_STEP = 1.19
+BAND_STEP = 1.21
 FIRST_BAND = 3
 
 # vmid as the bias block presents it, two 10 kOhm resistors with 2 pF

@@ -30,7 +30,7 @@ module clockgen_regs #(
 
   // Pump code of each band after reset, four bits a band with band 0 in the
   // lowest nibble. A flat vector, because Icarus takes no array parameters.
-  localparam logic [31:0] ICP_DESIGN = {4'd8, 4'd7, 4'd7, 4'd7, 4'd8, 4'd12, 4'd10, 4'd9};
+  localparam logic [31:0] ICP_DESIGN = {4'd7, 4'd6, 4'd6, 4'd7, 4'd6, 4'd8, 4'd7, 4'd6};
 
   logic       lol_sticky;
   logic [3:0] icp_code [8];

@@ -26,7 +26,7 @@ Nload_mirror ngate amp_diode load_mirror vdd pmos_lvt nfin=1  $ same as the diod
 Rtail amp_tail vss {120k*rscale}
 Cgate ngate vss {2p*cscale}
 
-* Reference current, vdd/2 across a filter-type resistor
+* Reference current for the amplifier output, vdd/2 across a filter-type resistor
 * The pass device is four unit cells, each a two-gate nmos over 68 kOhm x
 * rscale (0.1 V), and every output is built from the same cell.
 Rref vdd ref {60k*rscale}
@@ -43,19 +43,22 @@ Rpass3 pass_source3 vss {68k*rscale}
 Npass3_bottom pass_mid3 ngate pass_source3 vss nmos_lvt nfin=1  $ unit cell
 Npass3_top ref ngate pass_mid3 vss nmos_lvt nfin=1  $ second gate
 
-* Pump output, 1:1, drawn from the pump's reference diode
-Rcp0 cp_source0 vss {68k*rscale}
-Ncp0_bottom cp_mid0 ngate cp_source0 vss nmos_lvt nfin=1  $ unit cell
-Ncp0_top ibcp ngate cp_mid0 vss nmos_lvt nfin=1  $ second gate
-Rcp1 cp_source1 vss {68k*rscale}
-Ncp1_bottom cp_mid1 ngate cp_source1 vss nmos_lvt nfin=1  $ unit cell
-Ncp1_top ibcp ngate cp_mid1 vss nmos_lvt nfin=1  $ second gate
-Rcp2 cp_source2 vss {68k*rscale}
-Ncp2_bottom cp_mid2 ngate cp_source2 vss nmos_lvt nfin=1  $ unit cell
-Ncp2_top ibcp ngate cp_mid2 vss nmos_lvt nfin=1  $ second gate
-Rcp3 cp_source3 vss {68k*rscale}
-Ncp3_bottom cp_mid3 ngate cp_source3 vss nmos_lvt nfin=1  $ unit cell
-Ncp3_top ibcp ngate cp_mid3 vss nmos_lvt nfin=1  $ second gate
+* Pump reference
+* Each unit is a follower with its gate on vmid over a filter-type resistor,
+* so it sinks vmid less a threshold across R. That current rises where the
+* ring's gain per volt falls (hot, fast, high supply), so Icp x Kf holds
+* over process, supply and temperature while Kf alone moves by nearly 3 to
+* 1. lvt units alone follow temperature too little and rvt units too much,
+* so two of each are used. Single gates, since a two-gate follower has a
+* second operating point near vmid at ff and -40 C.
+Rcp0 cp_source0 vss {56k*rscale}
+Ncp0 ibcp vmid cp_source0 vss nmos_lvt nfin=1  $ lvt unit: 1.46 uA at tt, 80 mV on R
+Rcp1 cp_source1 vss {56k*rscale}
+Ncp1 ibcp vmid cp_source1 vss nmos_lvt nfin=1  $ same as Ncp0
+Rcp2 cp_source2 vss {56k*rscale}
+Ncp2 ibcp vmid cp_source2 vss nmos_rvt nfin=2  $ rvt unit: 0.96 uA at tt, 2 fins for the same overdrive share
+Rcp3 cp_source3 vss {56k*rscale}
+Ncp3 ibcp vmid cp_source3 vss nmos_rvt nfin=2  $ same as Ncp2
 
 * Amplifier output, 1:2
 Ramp0 amp_source0 vss {68k*rscale}
@@ -84,10 +87,6 @@ Cw_cp_source0 cp_source0 vss {cwire}
 Cw_cp_source1 cp_source1 vss {cwire}
 Cw_cp_source2 cp_source2 vss {cwire}
 Cw_cp_source3 cp_source3 vss {cwire}
-Cw_cp_mid0 cp_mid0 vss {cwire}
-Cw_cp_mid1 cp_mid1 vss {cwire}
-Cw_cp_mid2 cp_mid2 vss {cwire}
-Cw_cp_mid3 cp_mid3 vss {cwire}
 Cw_amp_source0 amp_source0 vss {cwire}
 Cw_amp_source1 amp_source1 vss {cwire}
 Cw_amp_mid0 amp_mid0 vss {cwire}

@@ -45,8 +45,8 @@ def test_brackets_take_the_bands_on_both_sides_of_every_target():
 def test_unmeasured_centres_follow_the_band_step():
     guess = predicted({3: 1000.0})
     assert guess[3] == 1000.0
-    assert guess[4] == pytest.approx(1000.0 / 1.19)
-    assert guess[1] == pytest.approx(1000.0 * 1.19 ** 2)
+    assert guess[4] == pytest.approx(1000.0 / 1.21)
+    assert guess[1] == pytest.approx(1000.0 * 1.21 ** 2)
 
 
 # hold

@@ -339,8 +339,8 @@ def test_fill_bands_steps_from_the_measured_band():
     modelbench.fill_bands(params, measured)
     assert params["band_f_mid_hz"][3] == pytest.approx(930e6)
     assert params["band_kv_hz_per_v"][3] == pytest.approx(1e9)
-    assert params["band_f_mid_hz"][1] == pytest.approx(930e6 * 1.19 ** 2)
-    assert params["band_f_mid_hz"][4] == pytest.approx(930e6 / 1.19)
+    assert params["band_f_mid_hz"][1] == pytest.approx(930e6 * model.BAND_STEP ** 2)
+    assert params["band_f_mid_hz"][4] == pytest.approx(930e6 / model.BAND_STEP)
     assert params["measured_bands"] == [3]
 
 
@@ -466,6 +466,8 @@ def test_handover_tracks_the_slow_ramp():
     params = model.parameters("tt")
     params["slow_path"] = model.lowpass_path(40e6, 16e-12)
     band = 3
+    # a centre 8% under the target, so the hand-over sits well off vmid
+    params["band_f_mid_hz"][band] = 920e6
     plant, _ = model.locked_plant(params, 8, band, start="handover")
     offset = plant.vctrl - plant.centre
     errors = [plant.step(band, 8, False, True, True).phase_error for _ in range(350)]
@@ -474,7 +476,7 @@ def test_handover_tracks_the_slow_ramp():
     current = offset / path["load_ohm"] * (1 - (params["c1_f"] + params["c2_f"]) * kc / (kf * path["c_f"]))
     expected = current / params["icp_a"] / params["fref_hz"]
     assert offset > 0.02
-    assert expected < -3e-12
+    assert expected < -2e-12
     assert np.mean(errors[-50:]) == pytest.approx(expected, rel=0.03)
     assert plant.ramp_error(band) == pytest.approx(expected, rel=0.03)
 

@@ -7,7 +7,7 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from plant import FREF, NSEL_DIVIDE, TREF, ModelPlant as Plant, band_distances, nearest_band
-from clockgen.model import PUMP_CODES, ROOT, load_parameters, sequencer_timing
+from clockgen.model import BAND_STEP, PUMP_CODES, ROOT, load_parameters, sequencer_timing
 
 STATE = {"IDLE": 0, "PRESET": 1, "SEARCH": 2, "EQUALIZE": 3, "LOCKING": 4,
          "LOCKED": 5, "CAL_FAIL": 6}
@@ -284,11 +284,20 @@ async def lock_corner(dut, corner):
     for divide in DIVIDES:
         loop, band = await lock_case(dut, corner, divide)
         thermometer_errors += loop.thermometer_errors
-        if corner == "ss" and divide == 8:
-            record("end_band_0", band == 0, f"N 8 at ss takes band {band}")
         if corner == "ff" and divide == 6:
             record("end_band_7", band == 7, f"N 6 at ff takes band {band}")
     return thermometer_errors
+
+
+async def shifted_search(dut, corner, divide, steps):
+    """The band chosen with every band of a corner moved by whole band steps (negative: slower)."""
+    params = corner_parameters(corner)
+    for key in ("band_f_mid_hz", "band_kv_hz_per_v", "band_kc_hz_per_v"):
+        params[key] = [value * BAND_STEP ** steps for value in params[key]]
+    params.pop("lock", None)
+    loop = await start(dut, params, divide)
+    await loop.run(LOCK_BUDGET, until=locked_now)
+    return loop.values["band"]
 
 
 @cocotb.test()
@@ -296,6 +305,11 @@ async def lock_at_every_corner(dut):
     thermometer_errors = 0
     for corner in CORNERS:
         thermometer_errors += await lock_corner(dut, corner)
+
+    # With 21% band steps N = 8 at ss locks in band 1, so the ss plant is
+    # moved one band slower for the band-0 end of the search.
+    band = await shifted_search(dut, "ss", 8, -1)
+    record("end_band_0", band == 0, f"N 8 at ss with every band one step slower takes band {band}")
     record("thermometer_decode", thermometer_errors == 0,
            f"{thermometer_errors} cycles with th not matching band")
 
@@ -413,7 +427,7 @@ async def railed_loop(dut):
     narrow = 0.04 / half_window
     top = target * (1 - 1 / 357)
     centre = top / (1 + narrow * half_window)
-    params["band_f_mid_hz"] = [centre * 1.19 ** (3 - band) for band in range(8)]
+    params["band_f_mid_hz"] = [centre * BAND_STEP ** (3 - band) for band in range(8)]
     params["band_kv_hz_per_v"] = [narrow * f for f in params["band_f_mid_hz"]]
     # The slow path would lift the ring to the target within some 100 us, so
     # it is taken as already at the end of its own range.
