@@ -849,9 +849,15 @@ def lock_analysis(params, measured, owners, coarse_points):
         # against the parabola of the target whose points span this vctrl
         spans = {n: [measured[band][k][0] for k in indexes] for n, (b, indexes) in owners.items() if b == band}
         inside = [n for n, volts in spans.items() if min(volts) - 1e-9 <= v <= max(volts) + 1e-9]
-        if not inside:
+        # A target planned again can leave the band's coarse point just
+        # outside the points it keeps, so a parabola within its own width
+        # of the coarse point serves as well.
+        near = [n for n, volts in spans.items()
+                if max(min(volts) - v, v - max(volts)) <= max(volts) - min(volts)]
+        if not inside and not near:
             continue
-        kc = (f - np.polyval(fits[inside[0]], v)) / (coarse - centre)
+        owner = inside[0] if inside else min(near, key=lambda n: max(min(spans[n]) - v, v - max(spans[n])))
+        kc = (f - np.polyval(fits[owner], v)) / (coarse - centre)
         if not kc > 0:
             raise SimulationError(f"band {band}: the coarse gain is {kc / 1e6:.1f} MHz/V, not positive")
         kc_of.setdefault(band, kc)

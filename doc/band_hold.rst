@@ -22,14 +22,14 @@ two gates in series:
 ==================  =====================  ====================================
 Pair                Gate                   Role
 ==================  =====================  ====================================
-``Nctrl``           ``vctrl``              fast path, 120 fins
+``Nctrl``           ``vctrl``              fast path, 220 fins
 ``Neq``             ``veq[n]`` (filtered)  equalizer, 72 fins
 ``Ncoarse``         ``vcoarse``            slow path, 300 fins
 ==================  =====================  ====================================
 
-At ``vcoarse`` = vmid the coarse pair carries the current of the former
-fixed tail, so the band centres that the search counts are those of the
-ring bench. The coarse gain Kc is about 2.47 times the fast gain Kf.
+At ``vcoarse`` = vmid the band centres that the search counts are those
+of the ring bench. The coarse gain Kc is 1.2 to 1.5 times the fast gain Kf
+over the corners (model bench).
 
 ``vcoarse`` comes from ``coarse_tune`` (``spice/coarse_tune.sp``), which
 sits in ``clockgen_osc`` as ``xcoarse``.

@@ -84,11 +84,11 @@ Leaf blocks
 Cell          Ports                                                                                    Notes
 ============  =======================================================================================  ================================================================================
 pfd           ref fb en up upb dn dnb vdd vss                                                          ``en`` low holds both flip-flops reset
-cp            up upb dn dnb icp0 icp1 icp2 icp3 ibias nbias vctrl vbuf vdd vss                         ``icp`` code times one cell current (1.42 uA at tt), ``vbuf`` is the idle branch
+cp            up upb dn dnb icp0 icp1 icp2 icp3 ibias nbias vctrl vbuf vdd vss                         ``icp`` code times one cell current (1.13 uA at tt), ``vbuf`` is the idle branch
 cp_amp        vin vbuf nbias ibias vdd vss                                                             trims ``nbias`` until ``vbuf`` equals ``vin``
-bias          ibcp ibamp vmid vdd vss                                                                  current sources into an nmos diode in the receiver
+bias          ibcp ibamp vmid vdd vss                                                                  sinks each current out of a pmos diode in the receiver
 lpf           vctrl vmid preset vdd vss                                                                R, C1, C2 and the preset switch
-ring_stage    inp inn outp outn vctrl veq th1 th2 th3 th4 th5 th6 th7 vdd vss                          ``th1`` to ``th7`` switch the band loads
+ring_stage    inp inn outp outn vctrl vcoarse veq th1 th2 th3 th4 th5 th6 th7 vdd vss                  ``th1`` to ``th7`` switch the band loads
 dvvc          pulse window window_b next_b ref ref_b phi1 eq_en vmid trim hold_a hold_b level vdd vss  own window out, ``next_b`` from DVVC j+1, ``ref`` from DVVC j+3
 avg           hold_a hold_b level phi2 phi3 eq_en vmid veq trim cm_mirror vdd vss                      ``trim`` and ``cm_mirror`` join all five
 phigen        fb phi1 phi2 phi3 vdd vss                                                                ``phi1`` in fb high, ``phi2`` and ``phi3`` in fb low
@@ -101,9 +101,11 @@ outbuf        in out vdd vss                                                    
 Pump connections
 ----------------
 
-``bias`` sources its two currents into an nmos diode in the receiving
-block, and both pins sit near 0.27 V. The currents follow vdd/rscale, so
-Icp times the filter resistor stays near 0.26 V at every corner.
+``bias`` sinks its two currents out of a pmos diode in the receiving
+block. ``ibamp`` follows vdd/rscale. ``ibcp`` is ``vmid`` less a
+threshold, across resistors of the filter's kind, so Icp rises where the
+ring's gain per volt falls and Icp x Kf holds over the corners (pump
+document, Bias).
 
 ``cp_amp`` has no output stage of its own. It compares ``vbuf`` with
 ``vin`` (``vctrl``) and adds or removes current at the pump's down-source
@@ -115,7 +117,7 @@ also trims out the pump's up/down mismatch. ``vbuf`` and ``nbias`` join
 ======  ======  ===========  ===========================================
 Net     From    To           Value at tt
 ======  ======  ===========  ===========================================
-ibcp    bias    cp           5.8 uA, gives Icp = 11.4 uA at code 8
+ibcp    bias    cp           4.5 uA, gives Icp = 9.1 uA at code 8
 ibamp   bias    cp_amp       2.9 uA
 nbias   cp_amp  cp           0.38 V, the down-source gate
 vbuf    cp      cp_amp       within 5 mV of ``vctrl``, 2 pF to vss
@@ -159,12 +161,13 @@ Band code
 ``band[2:0]`` selects how many of the seven loads are on, as a thermometer
 code: band 0 switches none in (fastest), band 7 switches all seven. The
 control logic decodes ``band[2:0]`` into ``th1`` to ``th7``, so the ring
-sees only the thermometer lines. Load ``k`` adds 19% to the stage's total
-load with loads 1 to ``k-1`` on, so the bands step by 19% and each spans
-about 31% of its frequency over the control window at tt. The ring moves
-by 0.58 to 1.71 times its tt frequency over the corners, which 11.5% steps
-could not cover with eight bands (the design-failure note on the ring's
-corner spread has the figures).
-Kv is then about 0.9 times the frequency per volt in every band, and each
-band has its own pump code in the register block (Control logic,
-Registers).
+sees only the thermometer lines. Load ``k`` adds 21% to the stage's total
+load with loads 1 to ``k-1`` on, so the bands step by 21%. Each band spans
+about 47% of its frequency over the control window at tt and about a
+third at 125 C, where the span is least. The ring's speed moves by more
+than 3 to 1 over the corners and their crossings, and 21% steps keep every
+target within the search's seven counts of a band centre at vmid (the
+design-failure notes on the ring's corner spread and on its gain over
+temperature have the figures). Kv at vmid is about 1.8 times the
+frequency per volt at tt, the same in every band, and each band has its
+own pump code in the register block (Control logic, Registers).

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in
 it. They worked concrete cases by hand and reported ten faults, DR1 to
 DR10. A second reading of the plan added R2-1 to R2-3, and the review of
 the first loop to lock on transistors added R3-1 to R3-5, and the review
-of the control logic, the model and every corner added R4-1 to R4-7.
-Each row gives
+of the control logic, the model and every corner added R4-1 to R4-7. A
+run of the ring and model benches at the crossings of the supply and
+temperature ranges added X1. Each row gives
 the failing case, its severity, the fix and the test or run that covers it,
 or the part of the work that it still waits for. Figures named "CI" come
 from the sign-off run recorded in the README.
@@ -365,6 +366,12 @@ from the sign-off run recorded in the README.
      - Row band_hold (CI): its runs hold every veq at vmid, which is also
        the equalizer-off case. The hold settles within 1.05 us
        (``make band-hold-gains``, band hold document).
+   * - X1
+     - Hot, a band spans 21% against a 19% step (overlap 4.05%); bandwidth
+       runs 1.61 to 7.76 MHz over the crossings.
+     - major
+     - vctrl pair 220 fins, 21% steps, Icp from followers on vmid.
+     - Row band_overlap_hot and the crossing model rows (CI).
 
 Changes made during design
 --------------------------

@@ -85,7 +85,7 @@ before the first count. With preset high, C1 and the 16 pF of the coarse
 node discharge into vmid's 5 kOhm through NMOS switches that run weak near
 the top rail, and vmid itself is pulled up by some 90 mV at first. The tail
 of that settling is about 360 ns at tt and 510 ns at ss, and every mV left
-on vcoarse moves the count some 2.5 times more than a mV on vctrl. The wait
+on vcoarse moves the count some 1.4 times more than a mV on vctrl. The wait
 is therefore 256 cycles (2.05 us), after which the first count of band 4 is
 at most 0.15 counts off at ss from either rail (design failure note
 "Logic: a reset in operation searched before vctrl was back at vmid").
@@ -139,12 +139,12 @@ pump code reset to band 4, where the search starts, and never to band 0,
 whose ring would run near 2.7 GHz at ff, far above the divider's range.
 
 For example, at tt with N = 8 the ring must run at 1000 MHz. Band 4 counts
-50 (too slow), band 2 counts 71 and band 3 counts 60, so the binary search
-ends on band 2. Band 1 is then counted as well (85), and band 3 wins, 4
-counts from 64. The search takes three or four windows, four here.
+51 (too slow), band 2 counts 76 and band 3 counts 63, so the binary search
+ends on band 2. Band 1 is then counted as well (92), and band 3 wins, 1
+count from 64 (band centres of the model bench at tt). The search takes three or four windows, four here.
 
-The bands step by 19%, so a target between two bands lies at most 9.5%
-(6.1 counts) from the nearer one, and the synchroniser can add one count.
+The bands step by 21%, so a target between two bands lies at most 10%
+(6.4 counts) from the nearer one, and the synchroniser can add one count.
 The search therefore flags a calibration failure only when the nearest
 count is more than 7 away from 64, which means that no band covers
 N x 125 MHz.

@@ -419,8 +419,11 @@ window, which the bench refuses.
 
 The band of each N is picked as the search would pick it from a fresh
 start, from the measured mid-window frequencies. A band that was not
-measured is stepped 19% from the nearest measured one, and a target whose
-band the measurements move gets its own run in that band. Icp is measured
+measured is a band step (21%) from the nearest measured one, and a target whose
+band the measurements move gets its own run in that band. A target whose
+three points miss N x Fref is planned again from the band's measured
+points, which matters at a crossing whose band lines the defaults do not
+hold (ss at 0.665 V and -40 C is twice as steep as ss at 125 C). Icp is measured
 from the pump as it stands, so a change in the pump (a leg left open, say)
 moves the bandwidth figures.
 

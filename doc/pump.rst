@@ -7,34 +7,46 @@ choose whether each current goes to ``vctrl`` or to the idle node
 ``vbuf``. Because ``vbuf`` is held at ``vctrl``, the tail nodes do not move
 when a switch toggles, so no charge is shared with the filter.
 
-Every device that carries the pump current is a unit cell: a two-gate
-stack of 1-fin lvt devices over its own resistor of the filter's kind
-(ideal, scaled by rscale). The resistor drops 80 to 100 mV and takes most
-of a threshold offset, and it tracks the filter's R, so Icp x R holds over
-the passive spread. Icp is ``icp[3:0]`` times one cell current, 1.42 uA at
-tt. The files are ``spice/cp.sp``, ``spice/cp_amp.sp``, ``spice/bias.sp``
+Every device that carries the pump current sits over its own resistor of
+the filter's kind (ideal, scaled by rscale). The resistor drops 60 to
+100 mV and takes most of a threshold offset, and it tracks the filter's
+R, so Icp x R holds over the passive spread. Icp is ``icp[3:0]`` times one
+cell current, 1.13 uA at tt. The files are ``spice/cp.sp``, ``spice/cp_amp.sp``, ``spice/bias.sp``
 and ``spice/lpf.sp``, and their ports are listed in the block table.
 
 Bias
 ----
 
+The pump's reference ``ibcp`` comes from four followers with their gates
+on ``vmid``, each over 56 kOhm x rscale: two 1-fin lvt devices and two
+2-fin rvt devices. Each sinks ``vmid`` less its threshold across its
+resistor, so the current rises where the ring's gain per volt falls. The
+ring's vctrl pair sees a window referred to ground while its threshold
+moves by some 80 mV over temperature, so its gain at vmid runs from about
+0.55/V of the frequency (fast, 0.735 V, 125 C) to 2.0/V (slow, 0.665 V,
+-40 C). The followers' current times that gain stays within about 10% of
+its tt value over the corners and their crossings. lvt followers alone
+follow temperature too little and rvt alone too much, which is why there
+are two of each. Each is a single gate, because a two-gate lvt follower
+has a second DC solution near ``vmid`` at ff and -40 C.
+
 Rref (60 kOhm x rscale) runs from vdd to ``ref``. A reference amplifier
-holds ``ref`` at ``vmid``, so 0.35 V (vdd/2) lies across Rref, through a
-pass device made of four nmos unit cells over 68 kOhm x rscale each. The
-same cells, sharing the pass device's gate, sink the two outputs:
+holds ``ref`` at ``vmid``, so vdd/2 lies across Rref, through a pass device
+made of four nmos unit cells over 68 kOhm x rscale each. Two more cells,
+sharing the pass device's gate, sink the amplifier's bias:
 
-==========  =====  ===========  ==============================
-Output      Cells  Current, tt  Received by
-==========  =====  ===========  ==============================
-``ibcp``    4      5.8 uA       pump reference diode (``ibias``)
-``ibamp``   2      2.9 uA       cp_amp bias diode (``ibias``)
-==========  =====  ===========  ==============================
+==========  ===========================  =============  ================================
+Output      Cells                        Current, tt    Received by
+==========  ===========================  =============  ================================
+``ibcp``    4 followers on ``vmid``      4.5 uA         pump reference diode (``ibias``)
+``ibamp``   2 cells on the amplifier     2.9 uA         cp_amp bias diode (``ibias``)
+==========  ===========================  =============  ================================
 
-Both outputs now sink current, so each receiver draws it out of a pmos
-diode. Each amplifier input is four 1-fin gates in parallel and each load
-sits on 200 kOhm, because the amplifier's offset lands directly on the
-0.35 V across Rref. The amplifier's tail is a resistor, so it conducts
-from the moment the supply rises and the loop has no zero-current state.
+Both outputs sink current, so each receiver draws it out of a pmos diode.
+Each amplifier input is four 1-fin gates in parallel and each load sits on
+200 kOhm, because the amplifier's offset lands directly on the 0.35 V
+across Rref. The amplifier's tail is a resistor, so it conducts from the
+moment the supply rises and the loop has no zero-current state.
 
 ``vmid`` comes from two 10 kOhm x rscale resistors with 2 pF, which is a
 5 kOhm source. The divider draws most of the bias block's 42 uA (tt).
@@ -47,8 +59,7 @@ up source is 1, 2, 4 and 8 copies of the same cell, one group a code bit.
 A bit connects its group's gates to ``ibias`` through a pmos switch, or
 pulls them to vdd. The switches carry no current, so they cost none of the
 0.2 V of headroom at the top of the window. The up current therefore passes
-through two mirrors between Rref and ``vctrl`` (the bias block's cells and
-the pump's cells), both degenerated.
+through one degenerated mirror between the followers and ``vctrl``.
 
 The down source is 1, 2, 4 and 8 copies of an nmos two-gate cell, with the
 same code bits at their gates, under a diode of one cell. One pmos unit
@@ -115,22 +126,24 @@ row says otherwise. The window is 0.2 V, vdd/2 and vdd - 0.2 V.
 =====================  =====================  =====================  =====================
 Figure                 tt                     ss                     ff
 =====================  =====================  =====================  =====================
-iup_ua (lo/mid/hi)     10.14 / 9.96 / 9.36    8.03 / 7.86 / 7.16     13.32 / 13.08 / 12.46
-idn_ua (lo/mid/hi)     10.13 / 9.96 / 9.41    8.00 / 7.86 / 7.24     13.30 / 13.08 / 12.50
-mismatch_pct           0.51                   1.19                   0.32
-droop_pct              6.0                    8.9                    4.7
+iup_ua (lo/mid/hi)     8.10 / 7.94 / 7.58     7.37 / 7.22 / 6.65     10.27 / 10.06 / 9.67
+idn_ua (lo/mid/hi)     8.09 / 7.94 / 7.61     7.35 / 7.22 / 6.72     10.26 / 10.06 / 9.69
+mismatch_pct           0.36                   1.05                   0.22
+droop_pct              4.5                    7.8                    3.9
 window_lo_v            0.14 or lower          0.147 or lower         0.133 or lower
-window_hi_v            0.515                  0.465                  0.569
+window_hi_v            0.545                  0.478                  0.585
 amp_offset_mv          4.1                    6.6                    3.8
 bias_ua                42.1                   33.5                   55.0
-icpr_v                 0.1195                 0.1131                 0.1256
+icpr_v                 0.0953                 0.1039                 0.0965
 cs_step_mv (cp_share)  -0.014                 -0.007                 -0.026
 leak_max_pa (cp_leak)  32                     32                     56
 =====================  =====================  =====================  =====================
 
 ``window_lo_v`` is the end of the sweep, four steps below 0.2 V, where the
-currents had not yet fallen by 10%. At ss the up source has just 10% left
-at vdd - 0.2 V, so the window's top is also the top of its compliance.
+currents had not yet fallen by 10%. At ss the compliance ends 13 mV above
+vdd - 0.2 V. The cp_share and cp_leak rows are from the former bias, whose
+pump reference was vdd/2 over Rref, and were not run again with the
+followers.
 ``droop_pct`` is how far the up current falls from mid-supply to the top
 of the window.
 
@@ -139,70 +152,54 @@ Icp for every code at mid-supply, in uA:
 ====  =====  =====  =====    ====  =====  =====  =====
 Code  tt     ss     ff       Code  tt     ss     ff
 ====  =====  =====  =====    ====  =====  =====  =====
-1     1.42   1.13   1.86     9     12.80  10.10  16.81
-2     2.84   2.26   3.73     10    14.22  11.23  18.68
-3     4.26   3.39   5.60     11    15.64  12.36  20.54
-4     5.69   4.50   7.47     12    17.07  13.47  22.41
-5     7.11   5.63   9.34     13    18.49  14.60  24.28
-6     8.54   6.75   11.21    14    19.92  15.72  26.15
-7     9.96   7.89   13.07    15    21.34  16.86  28.01
-8     11.38  8.97   14.94
+1     1.13   1.04   1.43     9     10.20  9.28   12.92
+2     2.26   2.07   2.87     10    11.33  10.31  14.36
+3     3.39   3.11   4.30     11    12.46  11.35  15.79
+4     4.53   4.13   5.74     12    13.60  12.37  17.23
+5     5.66   5.17   7.17     13    14.73  13.41  18.66
+6     6.80   6.20   8.61     14    15.87  14.44  20.10
+7     7.93   7.24   10.04    15    17.00  15.48  21.53
+8     9.07   8.24   11.49
 ====  =====  =====  =====    ====  =====  =====  =====
 
 Pump code per band
 ------------------
 
-The ring bench gives Kv of about 0.9 times the ring frequency per volt in
-every band, so Kv/N, and with it Icp x R x Kv/(2 pi N), would be the same
-at N = 6, 7 and 8 if Kv held across the window. At N = 8 the Kv measured at
-lock (971, 992 and 1078 MHz/V at tt, ss and ff) and code 7 give Icp x R x
-Kv/(2 pi N) of 2.31, 2.23 and 2.69 MHz. The design review's hand
-calculation, with half a reference period of PFD delay, puts the
-closed-loop bandwidth about 1.5 times above that figure (5.1 MHz at tt
-against 3.3 MHz for the first pump's code 5), which gives 3.5, 3.3 and
-4.2 MHz. That is why code 7 is the nominal code.
+With the followers, Icp x Kf at vmid holds over process, supply and
+temperature, and the ring's gain per volt is the same in every band. What
+is left is where each lock point falls in its band. The search can leave
+a target up to 10% from a band's centre, and hot the top quarter of a band
+has about 0.45 of the gain at vmid, so a hand-over near the top of a band
+has the least bandwidth. We ran the model bench with code 8 in every band
+at the three corners and the twelve crossings of 0.665 and 0.735 V with
+-40 and 125 C (a copy of the netlists of this design, the model bench
+outside signoff), and set each band's code to centre its lock points on a
+log scale in 2.5 to 6 MHz, since the bandwidth follows the code almost in
+proportion:
 
-The model bench then showed that the lock point moves within a band from
-corner to corner, and Kv falls near the top of the window. We ran it at
-each corner on this pump (``python3 -m clockgen.modelbench --corner tt``
-and the same at ss and ff, with its pump code set to 7):
-
-======  =====  ===========  ==========  =========  ===========
-Corner  N      Band         Kv (MHz/V)  vctrl (V)  Bandwidth
-======  =====  ===========  ==========  =========  ===========
-tt      6      4            785         0.309      3.76 MHz
-tt      7      3            821         0.284      3.34 MHz
-tt      8      3            966         0.404      3.37 MHz
-ss      6      2            525         0.427      2.18 MHz
-ss      7      1            692         0.389      2.57 MHz
-ss      8      0            932         0.343      3.13 MHz
-ff      6      7            827         0.304      4.15 MHz
-ff      7      7            687         0.442      2.83 MHz
-ff      8      6            1034        0.397      3.81 MHz
-======  =====  ===========  ==========  =========  ===========
-
-Peaking stayed between 0.85 and 1.59 dB. With one code, ss at N = 6 falls
-under 2.5 MHz, so each band gets its own code. The bandwidth follows the
-code almost in proportion (3/7 of the current gave 0.42 of the bandwidth
-at tt), so we scaled each band's code to bring its runs near 3.9 MHz, the
-middle of 2.5 to 6 MHz on a log scale. Band 7 holds two runs at ff and
-takes their geometric mean, and band 5, which no run used, takes its
-neighbours' code.
+====  ====  ===========================================  ==========================================
+Band  Code  Least bandwidth (MHz, scaled to the code)    Greatest bandwidth
+====  ====  ===========================================  ==========================================
+0     6     3.68 (ss, 0.665 V, -40 C, N = 8)             3.69 (the same, hand-over)
+1     7     3.29 (ss, N = 8, hand-over)                  5.24 (ss, 0.735 V, -40 C, N = 8)
+2     8     2.75 (ss, 0.735 V, 125 C, N = 8, hand-over)  5.69 (ss, 0.735 V, -40 C, N = 7)
+3     6     3.26 (tt, 0.665 V, 125 C, N = 8, hand-over)  4.54 (tt, 0.665 V, 125 C, N = 7)
+4     7     2.85 (tt, 0.735 V, 125 C, N = 8, hand-over)  5.89 (tt, 0.735 V, -40 C, N = 8)
+5     6     3.97 (ff, 0.665 V, 125 C, N = 8)             4.45 (tt, 0.735 V, -40 C, N = 6)
+6     6     3.02 (ff, 0.665 V, 125 C, N = 7, hand-over)  5.11 (ff, N = 7)
+7     7     2.58 (ff, 0.735 V, 125 C, N = 7, hand-over)  5.73 (ff, N = 6)
+====  ====  ===========================================  ==========================================
 
 =====  =====  =====  =====  =====  =====  =====  =====
 ICP0   ICP1   ICP2   ICP3   ICP4   ICP5   ICP6   ICP7
 =====  =====  =====  =====  =====  =====  =====  =====
-9      10     12     8      7      7      7      8
+6      7      8      6      7      6      6      7
 =====  =====  =====  =====  =====  =====  =====  =====
 
-Scaled from the runs above, this table gives 3.2 to 4.7 MHz at the three
-corners, and with the seeds' 0.88 to 1.05 it stays within 2.8 to 5.0 MHz.
-These figures are scaled, not simulated with the table. The table only
-holds for the bands the model bench chose. A band can lock anywhere in its
-range at other supplies and temperatures, and in band 7 at ff Kv already
-differs by 20% between N = 6 and 7, so a calibration that measures Kv per
-band (the review's second option) is the lasting fix. A code step is 14%
-at code 7 and 8% at code 12.
+The scaled figures leave 2 to 5% at bands 2, 4 and 7, whose hand-over
+points sit in the flat top quarter when hot. The sign-off rows, and the
+two crossing rows of the model bench, run the model with this table.
+A code step is 14% at code 7.
 
 Mismatch
 --------
@@ -245,8 +242,10 @@ offset_max_mv       42.5   39.5   44.6
 ==================  =====  =====  =====
 
 The lowest seed is oak and the highest larch at every corner. The first
-pump gave 0.41 to 1.58 over the same kind of run. For the model, Icp at a
-corner lies within 0.88 to 1.05 times the nominal table.
+pump gave 0.41 to 1.58 over the same kind of run. These seeds ran on the
+former bias, whose pump reference was vdd/2 over Rref, and have not been
+run on the followers. A follower's threshold offset lands on its 60 to
+80 mV of resistor drop, so its seed spread will be wider.
 
 The worst mismatch sits at the ends of the window. There the idle offset
 (up to 45 mV, cp_amp's own offset) meets the sources' output conductance,
@@ -257,7 +256,8 @@ Static phase offset and reference spur
 
 The settling run of the loop bench showed -7.9 ps of PFD phase error at tt
 before its 100 ps step. We measured the three static sources on their own
-at tt, with the pump described here:
+at tt, with the pump and the vdd/2 pump reference that it had before the
+followers (not run again since):
 
 =====================  ==================================  =============
 Source                 Run                                 Offset
@@ -295,9 +295,9 @@ steady cycles to measure.
 Limitations
 -----------
 
-* The up source falls 6% (tt) to 9% (ss) across the window, more than the
-  first pump's 5%, because the degeneration takes 80 mV of the 0.2 V of
-  headroom. At ss the compliance window ends at vdd - 0.2 V.
+* The up source falls 4% (tt) to 8% (ss) across the window, because the
+  degeneration takes 60 to 80 mV of the 0.2 V of headroom. At ss the
+  compliance window ends 13 mV above vdd - 0.2 V.
 * cp_amp's offset is up to 45 mV over the seeds, and with the output
   conductance that leaves up to 4.4% mismatch at the ends of the window.
 * The bench's operating point needed 1 GOhm on every node at ff, and one

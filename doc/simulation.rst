@@ -105,7 +105,7 @@ voltages then start all sixteen tuning points, which run side by side. A
 ring started from another band's waveform settles within its first cycle,
 so each point is timed on ``ph0`` over three cycles after its second
 rising edge. The stop time comes from the kick's period and the nominal
-19% band step and 1.35 window ratio. A point that ends with too few edges
+21% band step and 1.35 window ratio. A point that ends with too few edges
 is run again, sized from the edges it did show.
 
 We compared the bench with the former ring deck at tt, which ran the

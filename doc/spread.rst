@@ -38,7 +38,7 @@ Operating point
 
 The ring must run at 1 GHz with this seed, so the bench searches for the
 band and ``vctrl`` at the corner with the equalizer off. It measures
-band 3 at vdd/2, moves by band steps of 19% towards the target, and then
+band 3 at vdd/2, moves by band steps of 21% towards the target, and then
 takes secant steps in ``vctrl`` (the first one from a Kv of 0.9 f per
 volt) until the ring is within 0.2% of 1 GHz. Each point starts from an
 operating point with one phase pair held apart and every DVVC window

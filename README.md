@@ -215,6 +215,7 @@ Other targets:
 | `make loop CORNER=ff` | the loop bench at one corner; `N=6` or `N=7` runs another divide ratio outside sign-off |
 | `make model CORNER=ss` | the model bench at one corner |
 | `make model-params` | the model bench at every corner, writing tests/cases/model_params_*.json |
+| `make crossings` | the ring and model benches at every crossing of 0.665 and 0.735 V with -40 and 125 C, for tt, ss and ff |
 | `make logic` | the control logic's reset test and cocotb bench |
 | `make band-hold CORNER=tt` | the band-hold bench at one corner |
 | `make band-hold-gains CORNER=tt` | the slow path's transconductance, output conductance, rest offset and hold settling |
