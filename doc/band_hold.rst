@@ -220,24 +220,24 @@ its target.
 Results
 -------
 
-``signoff sim signoff/clockgen.toml band_hold --corner CORNER`` on commit
-2ca5b1d, the three corners started together on a pool of two slots
-(``CLOCKGEN_SLOTS=2``), schematic. Every row was met. The margin at every
-corner comes from a search at C held at B, at the top of the window. The
-same figures came out of runs one corner at a time on commit 59e577d.
+``python3 -m clockgen.bandhold --corner CORNER`` on the netlists of commit
+259df71, the three corners side by side beside two model bench runs,
+schematic. The CI run of 259df71 gave the same margins. Every row was met.
+The margin at every corner comes from a search at C held at B, at the top
+of the window.
 
 ======  ===================  ===================  ===================  ====  ==========  =====  ======
 Corner  Bands at A, N 6 7 8  Bands at B, N 6 7 8  Bands at C, N 6 7 8  Band  margin_pct  CPU s  Wall s
 ======  ===================  ===================  ===================  ====  ==========  =====  ======
-tt      4, 3 (or 4), 3       4, 3, 2 (or 3)       5, 4, 3              5     9.68        110    157
-ss      2, 1, 0              2, 1, 0              3 (or 2), 2, 1       3     4.51        126    163
-ff      7, 6, 5              7, 6, 5              7, 7, 6              7     2.57        77     129
+tt      4, 4, 3              4, 3, 3              5, 4, 3              4     3.36        98     83
+ss      2, 1, 1              2, 1, 1              3, 2, 1              3     11.46       140    101
+ff      7, 6, 5              7, 6, 5              7, 7, 6              7     2.05        85     79
 ======  ===================  ===================  ===================  ====  ==========  =====  ======
 
-For example, at ff the search at C finds band 7 at 821.5 MHz for N = 7,
-3.9 counts slow against band 6 at 981.6 MHz, 7.8 counts fast. At B the
-same band reaches 897.5 MHz at the top of the window with ``vcoarse`` at
-0.658 V, which leaves 2.6% above 875 MHz.
+The least room at tt is N = 8 in band 4, which a search at C can pick
+besides band 3, and at ff N = 7 in band 7. The wider vctrl pair and the
+21% band step moved the margins from 9.68, 4.51 and 2.57% on the former
+ring (commit 2ca5b1d).
 
 The same bench with the former low-pass in place of the cell (an export of
 commit 29e2235 with ``coarse_tune.sp`` of commit 0eb2034, 79 to 113 s of

@@ -227,25 +227,26 @@ and over eight cycles 949.0 and 949.2 MHz (band 3 at ``vmid``, tt).
 
 ``held_error_ps`` is the largest magnitude of the PFD phase error over the
 ten transistor cycles (row short_held). The loop bench's figures in the CI
-run of 234c58a (the README's run), schematic:
+run of d321a3f (the README's run), schematic:
 
 ==================  ===========  ===========  ===========
 Figure              tt           ss           ff
 ==================  ===========  ===========  ===========
-lock_error_ps       13.19        14.63        11.49
-step_agree_pct      2.26         2.03         3.11
-veq_move_mv         1.221        0.556        2.057
-held_error_ps       19.98        49.98        6.78
+lock_error_ps       9.68         12.13        8.75
+step_agree_pct      1.87         1.89         2.83
+veq_move_mv         1.401        0.609        2.994
+held_error_ps       18.70        22.53        3.62
 fb_count            10           10           10
-pump_gain_ua        11.31        11.39        27.17
-power_mw            4.938        3.249        7.262
-duty_min_pct        47.12        48.31        46.27
-duty_max_pct        48.39        48.86        47.62
-spur_dbc            -49.66       none         -46.48
+pump_gain_ua        5.77         9.71         14.29
+power_mw            5.517        4.072        8.518
+duty_min_pct        46.50        46.88        45.34
+duty_max_pct        48.18        47.55        47.60
+spur_dbc            -49.72       none         -48.55
 phase_flagged       0            0            0
 ==================  ===========  ===========  ===========
 
-The held error is met at tt and ff and missed at ss. At every corner a
+The held error is met at every corner (it was 49.98 ps at ss on the former
+ring and pump reference, CI run of 234c58a). At every corner a
 veq still moves by more than 0.2 mV over the pre-run's last update, so the
 ten cycles start on an equalizer that is still settling (failure note
 *Loop: the ten cycles started in lock drift after the equalizer fix*). At

@@ -42,52 +42,70 @@ returns to vmid and the slow path carries the ring's drift over supply and
 temperature. The band search holds vcoarse at vmid through preset, and a
 band found at any of 0.70 V and 25 C, 0.665 V and 125 C, or 0.735 V and
 -40 C holds at the other two (*Band hold and the slow tuning path*).
+The pump's reference is vmid less a device threshold across resistors of
+the filter's kind, so Icp rises where the ring's gain per volt falls (hot,
+fast, high supply), and the loop bandwidth holds at the corners and at the
+crossings of the supply and temperature ranges (*Charge pump, bias and
+loop filter*, Bias).
 
 ## Results
 
 Every figure below comes from one CI run (`bash .ci/run` with an empty HOME
-on a clean clone of commit 7ee1cd7, on this 8-core machine), unless the
-Run column names another; the CI run of 234c58a, whose product is the same,
-gave the same figures. "Schematic" means transistors in ngspice,
-"model" the phase-domain model fed by block benches at the same corner.
-Corners are the specification's with every wire load doubled (cwire =
-0.30 fF): tt (0.7 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff
-(0.735 V, -40 C, passives -20%). The unmet rows are listed with their
-reasons in signoff/pending. The run ended SIGNOFF OPEN with 19 of 26 rows
-met and all three faults caught.
+on a clean clone of commit d321a3f, on this 8-core machine), unless the Run
+column names another. "Schematic" means transistors in ngspice, "model"
+the phase-domain model fed by block benches at the same corner. Corners are
+the specification's with every wire load doubled (cwire = 0.30 fF): tt
+(0.7 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C,
+passives -20%). The crossing rows move supply and temperature at a corner's
+transistors and passives. The unmet rows are listed with their reasons in
+signoff/pending. The run ended SIGNOFF OPEN with 27 of 33 rows met and all
+three faults caught.
 
 | Row | Limit | tt | ss | ff | Run | Kind | Status |
 |---|---|---|---|---|---|---|---|
-| ring_low (lowest ring frequency, MHz) | at most 750 | 395.4 | 249.3 | 700.1 | ring bench | schematic | met |
-| ring_high (highest ring frequency, MHz) | at least 1000 | 1820.8 | 1105.6 | 3161.0 | ring bench | schematic | met |
-| band_overlap (least overlap of neighbouring bands, %) | at least 10 | 31.6 | 13.6 | 36.5 | ring bench | schematic | met |
-| lock_typical, lock_corners (lock error after a 100 ps step, ps) | at most 25 | 13.19 | 14.63 | 11.49 | loop bench, settling run | schematic front end with a behavioural ring and divider on the fast path's gain through the lock point | met |
+| ring_low (lowest ring frequency, MHz) | at most 750 | 350.2 | 227.3 | 609.9 | ring bench | schematic | met |
+| ring_high (highest ring frequency, MHz) | at least 1000 | 2070.4 | 1271.1 | 3525.5 | ring bench | schematic | met |
+| band_overlap (least overlap of neighbouring bands, %) | at least 10 | 47.6 | 35.1 | 51.5 | ring bench | schematic | met |
+| band_overlap_hot (the same at 125 C, 0.665 V / 0.735 V, %) | at least 10 | 32.2 / 30.9 | | 31.6 / 30.5 | ring bench | schematic | met |
+| lock_typical, lock_corners (lock error after a 100 ps step, ps) | at most 25 | 9.68 | 12.13 | 8.75 | loop bench, settling run | schematic front end with a behavioural ring and divider on the fast path's gain through the lock point | met |
 | short_count_low, short_count_high (fb edges in ten cycles) | exactly 10 | 10 | 10 | 10 | loop bench, ten transistor cycles | schematic | met |
-| short_correction (pump charge slope, uA) | at least 1 | 11.31 | 11.39 | 27.17 | loop bench, ten transistor cycles | schematic | met |
-| short_held (largest phase error, ps) | at most 25 | 19.98 | 49.98 | 6.78 | loop bench, ten transistor cycles | schematic | not met |
-| step_agreement (model against settling run, % of the step) | at most 20 | 2.26 | 2.03 | 3.11 | loop bench | model and schematic | met |
-| band_hold (least room of a band searched at A, B or C and held at the other two, %) | at least 0 | 9.68 | 4.51 | 2.57 | band-hold bench | schematic | met |
-| spread (output period spread, equalizer on, ps) | at most 6 | 6.31 | 8.35 | 3.59 | spread bench, six updates, seed spread-a | schematic | not met |
-| spread_stretch (the same, stretch) | at most 3 | 6.31 | 8.35 | 3.59 | spread bench | schematic | not met (stretch) |
-| spread_unequalized (equalizer held in reset, ps) | no limit | 9.84 | 10.29 | 10.45 | spread bench | schematic | measured |
-| spread_rails (integrators started near a rail, ps) | at most 6 | 9.48 | 11.16 | 6.68 | spread bench | schematic | not met |
-| ref_spur (dBc) | at most -35, at ss | -49.66 | no figure | -46.48 | loop bench, ten transistor cycles | schematic | open |
-| power (mW) | at most 13, at tt | 4.94 | 3.25 | 7.26 | loop bench, ten transistor cycles | schematic | met |
-| duty_low, duty_high (output duty, %) | 42 to 58 | 47.1 to 48.4 | 48.3 to 48.9 | 46.3 to 47.6 | loop bench, ten transistor cycles | schematic | met |
-| jitter (10 kHz to 62.5 MHz, rms, ps) | at most 5 | 2.73 | 3.17 | 2.13 | model bench | model | met |
-| bandwidth_low, bandwidth_high (over N = 6, 7, 8 at both lock points, MHz) | 2.5 to 6 | 4.14 to 5.49 | 3.97 to 5.21 | 3.97 to 5.85 | model bench | model | met |
-| peaking (dB) | at most 2 | 0.95 | 0.85 | 1.33 | model bench | model | met |
-| cold_start (sequencer states and band search included, us) | stretch, at most 8 | 6.53 | 6.61 | 6.19 | model bench | model | met |
+| short_correction (pump charge slope, uA) | at least 1 | 5.77 | 9.71 | 14.29 | loop bench, ten transistor cycles | schematic | met |
+| short_held (largest phase error, ps) | at most 25 | 18.70 | 22.53 | 3.62 | loop bench, ten transistor cycles | schematic | met |
+| step_agreement (model against settling run, % of the step) | at most 20 | 1.87 | 1.89 | 2.83 | loop bench | model and schematic | met |
+| band_hold (least room of a band searched at A, B or C and held at the other two, %) | at least 0 | 3.36 | 11.46 | 2.05 | band-hold bench | schematic | met |
+| spread (output period spread, equalizer on, ps) | at most 6 | 6.47 | 6.90 | 3.99 | spread bench, six updates, seed spread-a | schematic | not met |
+| spread_stretch (the same, stretch) | at most 3 | 6.47 | 6.90 | 3.99 | spread bench | schematic | not met (stretch) |
+| spread_unequalized (equalizer held in reset, ps) | no limit | 9.56 | 7.68 | 8.50 | spread bench | schematic | measured |
+| spread_rails (integrators started near a rail, ps) | at most 6 | 9.19 | 8.13 | 6.06 | spread bench | schematic | not met |
+| ref_spur (dBc) | at most -35, at ss | -49.72 | no figure | -48.55 | loop bench, ten transistor cycles | schematic | open |
+| power (mW) | at most 13, at tt | 5.52 | 4.07 | 8.52 | loop bench, ten transistor cycles | schematic | met |
+| duty_low, duty_high (output duty, %) | 42 to 58 | 46.5 to 48.2 | 46.9 to 47.6 | 45.3 to 47.6 | loop bench, ten transistor cycles | schematic | met |
+| jitter (10 kHz to 62.5 MHz, rms, ps) | at most 5 | 3.75 | 3.86 | 2.92 | model bench | model | met |
+| bandwidth_low, bandwidth_high (over N = 6, 7, 8 at both lock points, MHz) | 2.5 to 6 | 4.01 to 5.60 | 3.27 to 5.20 | 3.90 to 5.63 | model bench | model | met |
+| peaking (dB) | at most 2 | 0.95 | 0.84 | 1.32 | model bench | model | met |
+| bandwidth and peaking, ff at 0.735 V and 125 C (MHz, dB) | 2.5 to 6, at most 2 | | | 2.58 to 5.43, 1.74 | model bench | model | met |
+| bandwidth and peaking, ss at 0.665 V and -40 C (MHz, dB) | 2.5 to 6, at most 2 | | 3.68 to 4.84, 0.79 | | model bench | model | met |
+| cold_start (sequencer states and band search included, us) | stretch, at most 8 | 6.54 | 7.08 | 6.44 | model bench | model | met |
 | logic_bench (failed checks of 58) | 0 | 0 | | | logic bench (`make logic`) | control logic in Icarus around the model's plant | met |
 | logic_reset (output bits unknown after reset) | 0 | 0 | | | logic bench, Icarus reset test | control logic | met |
 | flow_routing, flow_setup, flow_hold | | | | | not built | | open |
 
 Three planted faults go with the sign-off configuration: a pin slip on the
 band-3 switches of the ring stage, which the ring bench catches through
-band_overlap (-24.6% at tt), a stopped control-logic phase check, which
+band_overlap (-17.6% at ss), a stopped control-logic phase check, which
 the logic bench catches (one failed check), and an open leg of the pump's
-up source, which fails bandwidth_low in the model bench (1.77 MHz at tt).
+up source, which fails bandwidth_low in the model bench (1.33 to 1.41 MHz).
 All three were caught in the recorded CI run.
+
+At the twelve crossings of 0.665 and 0.735 V with -40 and 125 C, on a copy
+of these netlists with code 8 in every band (model bench outside signoff,
+ring bench through `signoff sim`), every band overlapped its neighbour by
+30% or more, the ring reached below 750 MHz and above 1.0 GHz, and every
+lock point scaled to its band's code lies within 2.58 to 5.89 MHz. The
+model's jitter there is 6.08 ps at ss, 0.665 V, -40 C (CI run) and 5.0 ps
+at tt, 0.665 V, -40 C, over the specification's 5 ps, which is listed in
+signoff/pending (jitter_crossings); the failure note "Ring: the fast
+path's gain halves from cold to hot" has the figures and the attempts.
 
 The slow path is held by preset during the band search, so the equalizer
 held off in CTRL leaks nothing from vctrl. The band-hold bench searches
@@ -95,35 +113,38 @@ at A (0.70 V, 25 C), B (0.665 V, 125 C) and C (0.735 V, -40 C) and holds
 the band at the other two for N = 6, 7 and 8; the least room comes from a
 search at C held at B at every corner. With the former low-pass slow path
 the same searches left 3.24, -2.08 and -3.17% (failure note "Ring: a band
-searched cold does not hold hot"). The pump current spreads 0.88 to 1.05
-times nominal over ten mismatch seeds at every corner (`make
-pump-seeds`, schematic).
+searched cold does not hold hot"). The pump current spread 0.88 to 1.05
+times nominal over ten mismatch seeds at every corner on the former pump
+reference (`make pump-seeds`, schematic); the seeds have not been run on
+the followers (signoff/pending, pump_seeds).
 
 The ten transistor cycles start after an open-loop pre-run of the
 oscillator core, 12 equalizer updates long, from the lock point that the
 slow path settles to: vctrl at vmid plus the transconductor's rest offset
 and vcoarse where both gains take the ring to the target (*Simulation
 runs*). The phase window sits beside the PFD in these runs and flagged no
-cycle at any corner. Row short_held is met at tt and ff and missed at ss
-(49.98 ps), and ref_spur has no figure at ss, because the equalizer still
-moves at the end of the pre-run: a veq moved 1.22, 0.56 and 2.06 mV over
-its last update, against 0.2 mV. Its update moves veq only about a tenth
-of the way to its hold mean, so its slowest mode contracts by some 0.9 an
-update (design review R4-1). The spread rows fail for the same reason and
-for the DVVCs' own offsets under mismatch. A rebuilt equalizer, with holds
+cycle at any corner. Row short_held is met at every corner (22.53 ps at
+ss, against 49.98 ps on the former ring), but ref_spur has no figure at ss,
+because the equalizer still moves at the end of the pre-run: a veq moved
+1.40, 0.61 and 2.99 mV over its last update (tt, ss, ff), against 0.2 mV,
+and the ten cycles at ss run at 39.9865 times Fref. Its update moves veq
+only about a tenth of the way to its hold mean, so its slowest mode
+contracts by some 0.9 an update (design review R4-1). The spread rows fail
+for the same reason and for the DVVCs' own offsets under mismatch. A rebuilt equalizer, with holds
 sampled straight onto veq and a DVVC whose integrator pair and loads are
 one-fin units, met its block targets on commit 6cd023a: a slowest mode of
 0.51 to 0.56 an update at every corner (model, from the measured update,
 sensitivities and DVVC gains), DVVC offsets within 1.22 to 1.82 ps, a reset
 within 1.9 mV of vmid, and a settled spread of 1.42 ps at tt (1.58 ps from
 the rails). Its core has 1,669 devices against 489, and its spread bench
-took 7,212 s of CPU at tt against 1,151 s for the product's in the recorded
-CI run (CI time), which CI cannot carry, so it was not adopted (failure
+took 7,212 s of CPU at tt against 1,151 s for the product's in the CI run
+of 7ee1cd7, which CI cannot carry, so it was not adopted (failure
 note "Equalizer: a rebuilt equalizer settled fast but did not hold its
 common mode", signoff/pending).
 
 The whole transistor loop over 64 reference cycles at tt (`make loop-full
-CORNER=tt` on commit 234c58a, after the same 12-update pre-run as the loop
+CORNER=tt` on commit 234c58a, on the former ring and pump reference, not
+run again since, after the same 12-update pre-run as the loop
 bench, run beside the CI run above and other simulations) took 6,183 s of
 CPU and 515 s more for its pre-run. It locks: after the 100 ps step its
 phase error crosses zero at cycle 10, undershoots to -26.1 ps at cycle 19
@@ -137,55 +158,59 @@ document, *Phase-step response*). Power 4.94 mW, duty 47.1 to 48.4%, spur
 started with vcoarse at vmid sat at -42.9 ps (failure note "Loop: the
 whole transistor loop locks with a -43 ps phase offset").
 
-The loop at tt in the recorded CI run (`clockgen.plots.lock` on the loop
-bench's tt folder): the settling run with its 100 ps step and the ten
+The loop at tt in the recorded CI run of d321a3f (`clockgen.plots.lock` on
+the loop bench's tt folder): the settling run with its 100 ps step and the ten
 transistor cycles, which start from the pre-run.
 
 ![Lock at tt](doc/lock_tt.png)
 
-The ring's tuning curves at tt, from before the slow tuning path was added
-(`make plots` of the first loop, schematic):
+The ring's tuning curves at tt, from the first loop's ring, before the
+slow tuning path, the wider vctrl pair and the 21% band step (`make plots`
+of the first loop, schematic):
 
 ![Ring tuning at tt](doc/tuning_tt.png)
 
 The phase noise by source at tt (`python3 -m clockgen.modelbench --plot
 tests/cases/model_params_tt.json doc/phase_noise.png`, model, from the
-parameters written before the pump codes were set per band):
+parameters that `make model-params` wrote for this design):
 
 ![Phase noise at tt](doc/phase_noise.png)
 
 ## CI time
 
-The recorded CI run (commit 7ee1cd7, clean clone, empty HOME, nothing else
-on the machine) took 33 min 1 s of wall time and 11,962 s (199 min) of
+The recorded CI run (commit d321a3f, clean clone, empty HOME, nothing else
+on the machine) took 30 min 12 s of wall time and 11,003 s (183 min) of
 CPU on this 8-core machine, against the 30 minutes it should take and the
-10,629 s of the run of c6d7cd5: the specification check took 25.6 minutes
-and the three faults 7.2 (434 s). signoff starts each bench and corner as
+11,962 s of the run of 7ee1cd7: the specification check took 25.2 minutes
+and the three faults 4.9 (291 s). signoff starts each bench and corner as
 a job of its own, eight at once, in the order of the rows, and every job's
 ngspice runs share the pool's eight slots, served by class (*Simulation
-runs*).
+runs*). The crossing rows add four ring jobs and two model jobs, which
+start once the first jobs end.
 
 | Bench | Limit (min) | Started after (min), tt / ss / ff | Took (min), tt / ss / ff | CPU of its ngspice runs (s), tt / ss / ff |
 |---|---|---|---|---|
-| ring | 30 | 0.0 / 0.0 / 0.0 | 1.7 / 1.2 / 2.3 | 128 / 170 / 137 |
-| loop | 45 | 0.0 / 0.0 / 0.0 | 22.5 / 18.5 / 25.6 | 1615 / 1349 / 1817 |
-| model | 45 | 4.8 / 4.9 / 14.5 | 17.2 / 17.6 / 9.5 | 366 / 333 / 364 (block runs) |
-| band_hold | 20 | 0.0 / 0.0 / 1.2 | 4.7 / 4.9 / 3.6 | |
-| spread | 45 | 1.7 / 2.3 / 4.7 | 16.0 / 12.1 / 17.3 | 1151 / 969 / 1379 |
-| logic | 3 | 17.7 | 0.4 | |
+| ring | 30 | 0.0 / 0.0 / 0.0 | 1.7 / 1.1 / 2.2 | 132 / 150 / 145 |
+| ring at 125 C, 0.665 V and 0.735 V | 30 | 16.4, 17.4 / no run / 17.4, 18.6 | 1.0, 1.2 / no run / 1.6, 1.4 | |
+| loop | 45 | 0.0 / 0.0 / 0.0 | 18.6 / 16.1 / 20.7 | pre-run 368 / 326 / 394, short run 703 / 581 / 795 |
+| model | 45 | 4.3 / 4.4 / 12.6 | 17.7 / 18.6 / 10.4 | 267 / 245 / 272 (block runs) |
+| model, ss at -40 C and 0.665 V, ff at 125 C and 0.735 V | 45 | no run / 19.1 / 18.6 | no run / 5.6 / 6.6 | |
+| band_hold | 20 | 0.0 / 0.0 / 1.1 | 4.2 / 4.4 / 3.2 | |
+| spread | 45 | 1.7 / 2.2 / 4.2 | 10.9 / 15.2 / 16.3 | 992 / 915 / 1115 |
+| logic | 3 | 16.1 | 0.3 | |
 
 The times are read from the first and last files that each bench wrote in
 its folder, the CPU from the pool's usage record of every ngspice run
-(the spread bench's own cpu.json, the model bench's printed block runs).
-The loop bench took 22.5 minutes at tt, half of its 45, and 25.6 at ff,
-over half. Its critical chain is its pre-run (387, 341 and 425 s of CPU
-for 12 updates) and then its short run (899, 722 and 1043 s), one ngspice
-run each, which the pool cannot split. The run before (234c58a, with a
-`make loop-full` run beside it) took 36.8 minutes and 13,229 s, and the
-same short runs 1049, 881 and 1163 s: the CPU of one ngspice run moves by
-11 to 22% with the load of the machine, so CI's CPU is not a figure of the
-design alone. The model and spread benches keep limits of 45 minutes. This
-is listed in signoff/pending (ci_time).
+(the spread bench's own cpu.json, the model bench's printed block runs,
+the loop bench's printed runs). Every bench ended within half of its
+limit; the longest, the loop bench at ff, took 20.7 of its 45 minutes,
+with its pre-run and short run in series on its critical chain. The run
+of 259df71, whose figures were the same but whose ff model job at 125 C
+stopped early on a fault of the model bench since mended, took 28.1
+minutes and 10,374 s. The CPU of one ngspice run moves by 11 to 22% with
+the load of the machine, so CI's CPU is not a figure of the design alone.
+The wall time is 0.2 minutes over its aim, which is listed in
+signoff/pending (ci_time).
 
 ## Set-up and use
 

@@ -38,7 +38,9 @@ ring, so the loop bandwidth followed the ring's gain.
 
 - The vctrl pair went from 120 to 220 fins and the input devices from 360
   to 720 fins, so the tail sets the fall up to the top of the window when
-  hot. Each band now spans 29% or more hot (1.29 to 1.34 at 125 C).
+  hot. Each band now spans 33% or more of its frequency at 125 C (1.33 to
+  1.37 at tt and ff, both supply ends, ring bench in the CI run of
+  d321a3f), and the least overlap there is 30.5%.
 - The band step went from 19% to 21%, with every capacitor resized, so
   that the band centres at vmid still bring every target within the search's
   seven counts at ff, -40 C (band 7) and at ss, -40 C (band 0).
@@ -74,6 +76,8 @@ top quarter of the band.
 ## What stays open
 
 The loop's random jitter at the cold, low-supply crossings is over the
-specification's 5 ps in the model: 5.97 ps at ss, 0.665 V, -40 C and
-5.03 ps at tt, 0.665 V, -40 C (model bench at code 8), where Kf is
-2.2 to 2.7 GHz/V and Icp 4 uA. It is listed in signoff/pending.
+specification's 5 ps in the model: 6.08 ps at ss, 0.665 V, -40 C (CI run
+of d321a3f, with the band codes) and 5.03 ps at tt, 0.665 V, -40 C (code 8
+in every band), where Kf is 2.2 to 2.7 GHz/V and Icp about 4 uA. The
+crossing rows hold bandwidth and peaking there, not jitter. It is listed
+in signoff/pending.
