@@ -125,10 +125,10 @@ def set_workers(count):
     WORKERS = count
 
 
-def run_all(corner, jobs):
-    """Run (name, text) jobs side by side, at most WORKERS at once."""
+def run_all(corner, jobs, work=simulate):
+    """Run (name, *arguments) jobs through work side by side, at most WORKERS at once."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(simulate, corner, name, text) for name, text in jobs}
+        futures = {name: pool.submit(work, corner, name, *arguments) for name, *arguments in jobs}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -852,11 +852,11 @@ def lock_analysis(params, measured, owners, coarse_points):
         # A target planned again can leave the band's coarse point just
         # outside the points it keeps, so a parabola within its own width
         # of the coarse point serves as well.
-        near = [n for n, volts in spans.items()
-                if max(min(volts) - v, v - max(volts)) <= max(volts) - min(volts)]
+        outside = {n: max(min(volts) - v, v - max(volts)) for n, volts in spans.items()}
+        near = [n for n, distance in outside.items() if distance <= max(spans[n]) - min(spans[n])]
         if not inside and not near:
             continue
-        owner = inside[0] if inside else min(near, key=lambda n: max(min(spans[n]) - v, v - max(spans[n])))
+        owner = inside[0] if inside else min(near, key=outside.get)
         kc = (f - np.polyval(fits[owner], v)) / (coarse - centre)
         if not kc > 0:
             raise SimulationError(f"band {band}: the coarse gain is {kc / 1e6:.1f} MHz/V, not positive")
@@ -956,14 +956,11 @@ def measure(corner, notes):
             raise SimulationError("the band choice or the tuning points did not settle after three rounds "
                                   "of tuning runs")
         plans, new_owners, new_coarse = planned_points(params, missing, measured)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            futures = {}
-            for band, points in plans.items():
-                name = f"tune_b{band}" + (f"_{round_}" if round_ else "")
-                futures[name] = (band, points, pool.submit(tune_band, corner, name, band, points,
-                                                           1 / params["band_f_mid_hz"][band]))
-            done = {name: (band, points, future.result()) for name, (band, points, future) in futures.items()}
-        for name, (band, points, (frequencies, seconds)) in done.items():
+        jobs = [(f"tune_b{band}" + (f"_{round_}" if round_ else ""), band, points,
+                 1 / params["band_f_mid_hz"][band]) for band, points in plans.items()]
+        done = run_all(corner, jobs, tune_band)
+        for name, band, points, _ in jobs:
+            frequencies, seconds = done[name]
             offset = len(measured.setdefault(band, []))
             measured[band] += [(v, c, f) for (v, c), f in zip(points, frequencies)]
             for n, (owner, indexes) in new_owners.items():

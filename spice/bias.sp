@@ -52,11 +52,11 @@ Npass3_top ref ngate pass_mid3 vss nmos_lvt nfin=1  $ second gate
 * so two of each are used. Single gates, since a two-gate follower has a
 * second operating point near vmid at ff and -40 C.
 Rcp0 cp_source0 vss {56k*rscale}
-Ncp0 ibcp vmid cp_source0 vss nmos_lvt nfin=1  $ lvt unit: 1.46 uA at tt, 80 mV on R
+Ncp0 ibcp vmid cp_source0 vss nmos_lvt nfin=1  $ lvt unit: 1.38 uA at tt, 77 mV on R
 Rcp1 cp_source1 vss {56k*rscale}
 Ncp1 ibcp vmid cp_source1 vss nmos_lvt nfin=1  $ same as Ncp0
 Rcp2 cp_source2 vss {56k*rscale}
-Ncp2 ibcp vmid cp_source2 vss nmos_rvt nfin=2  $ rvt unit: 0.96 uA at tt, 2 fins for the same overdrive share
+Ncp2 ibcp vmid cp_source2 vss nmos_rvt nfin=2  $ rvt unit: 0.90 uA at tt, 2 fins for a like overdrive share
 Rcp3 cp_source3 vss {56k*rscale}
 Ncp3 ibcp vmid cp_source3 vss nmos_rvt nfin=2  $ same as Ncp2
 

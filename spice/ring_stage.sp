@@ -14,7 +14,7 @@ Ncross_n outn outp vdd vdd pmos_lvt nfin=36  $ 36 fins: same as Ncross_p
 * Shared tail
 * Both sides share one tail, so one set of tuning devices serves both
 * falling edges and can be twice as large for the same device count.
-Nctrl_top tail vctrl ctrl_mid vss nmos_slvt nfin=220  $ 220 fins, two in series: each band spans 29% or more of its frequency at 125 C, against the 21% step
+Nctrl_top tail vctrl ctrl_mid vss nmos_slvt nfin=220  $ 220 fins, two in series: each band spans 33% or more of its frequency at 125 C, against the 21% step
 Nctrl_bottom ctrl_mid vctrl vss vss nmos_slvt nfin=220  $ 220 fins: lower half of the vctrl pair
 Neq_top tail eq_gate eq_mid vss nmos_slvt nfin=72  $ 72 fins, two in series: about half the vctrl gain, 5% of delay for 0.1 V
 Neq_bottom eq_mid eq_gate vss vss nmos_slvt nfin=72  $ 72 fins: lower half of the veq pair

@@ -77,7 +77,7 @@ top quarter of the band.
 
 The loop's random jitter at the cold, low-supply crossings is over the
 specification's 5 ps in the model: 6.08 ps at ss, 0.665 V, -40 C (CI run
-of d321a3f, with the band codes) and 5.03 ps at tt, 0.665 V, -40 C (code 8
-in every band), where Kf is 2.2 to 2.7 GHz/V and Icp about 4 uA. The
+of d321a3f, with the band codes) and 5.03 ps at tt, 0.665 V, -40 C (make
+model CORNER=tt, with the band codes), where Kf is 2.2 to 2.7 GHz/V and Icp about 4 uA. The
 crossing rows hold bandwidth and peaking there, not jitter. It is listed
 in signoff/pending.
