@@ -196,7 +196,7 @@ loss in the same cycle wins. Other addresses read 0.
 
 The architecture places band[2:0] in STATUS, but with locked, lol_sticky,
 cal_fail and state[2:0] that makes nine bits, so band has its own register
-at 0x2. The pump codes reset to the design values, 9, 10, 12, 8, 7, 7, 7 and 8
+at 0x2. The pump codes reset to the design values, 6, 7, 8, 6, 7, 6, 6 and 7
 for bands 0 to 7, from the one table ``ICP_DESIGN`` in ``clockgen_regs``. It is a flat
 32-bit vector with band 0 in the lowest four bits, because Icarus takes no
 array parameters.
