@@ -211,7 +211,7 @@ while k < 15
   let icp_code[k] = icp_code[k] + (floor((k + 1)/4) % 2)*icp_bit[2] + (floor((k + 1)/8) % 2)*icp_bit[3]
   let k = k + 1
 end
-let icpr_v = iup_mid_ua*1e-6*12e3*rscale_now
+let icpr_v = iup_mid_ua*1e-6*6e3*rscale_now
 
 echo "iup_lo_ua = $&iup_lo_ua"
 echo "iup_mid_ua = $&iup_mid_ua"

@@ -29,27 +29,23 @@ Cw_ibamp ibamp 0 {cwire}
 Cw_nbias nbias 0 {cwire}
 
 .control
-* The operating point needs 1 TOhm on every node at ff. The shunts on
-* vctrl and n1 draw v/1 TOhm from vforce, and that is taken out. The
-* other shunts still add a few pA (8.3 pA against 6.8 pA without any
-* shunt at tt and mid-supply).
-option itl1=3000 rshunt=1e12
+* The sweep at ff needs 100 GOhm on every node (at 1 TOhm its first point
+* fails at vmid). The shunts on vctrl and n1 draw v/100 GOhm from vforce,
+* and that is taken out. The other shunts still add some pA (28.2 pA
+* against 15.4 pA with 1 TOhm at tt and mid-supply). A failed sweep leaves
+* the figures undefined, so that nothing is printed for them.
+option itl1=3000 rshunt=1e11
 
 * Vectors live in the constant plot so that later analyses keep them
 let vlo = 0.2
 let vhi = supply - 0.2
 let step = (vhi - vlo)/2
-let leak = vector(3)
-let leak_lo_pa = 0
-let leak_mid_pa = 0
-let leak_hi_pa = 0
-let leak_max_pa = 0
 
 dc vforce $&vlo $&vhi $&step
 if length(v(vctrl)) < 3
   echo "Error: sweep stopped early"
 end
-let leak = (-i(vforce) - (v(vctrl) + v(xlpf.n1))/1e12)*1e12
+let leak = (-i(vforce) - (v(vctrl) + v(xlpf.n1))/1e11)*1e12
 let leak_lo_pa = leak[0]
 let leak_mid_pa = leak[1]
 let leak_hi_pa = leak[2]

@@ -22,7 +22,7 @@ import time
 import numpy as np
 
 from clockgen import deck as corner_deck
-from clockgen import sim, waveform
+from clockgen import model, sim, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["ring_stage", "coarse_tune", "edge_det"]
@@ -630,10 +630,10 @@ def run_gains(setup, supply, rscale, cscale):
 
 FREF = 125e6
 DIVIDE = 8
-ICP_TT = 13.75e-6
+ICP_TT = 27.5e-6
 VDD_TT = 0.7
 CCOARSE = 16e-12
-FILTER = (12e3, 40e-12, 1.5e-12)
+FILTER = (model.FILTER_R_OHM, model.FILTER_C1_F, model.FILTER_C2_F)
 
 
 def loop_values(vdd, rscale, cscale):

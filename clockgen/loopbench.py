@@ -780,7 +780,7 @@ def transistor_figures(corner, data, first, cycles, name):
 
     # Charge each PFD pulse put on the filter, from mid-cycle to mid-cycle.
     # R only moves charge between C1 and C2, so their sum counts the pump.
-    c1, c2 = 40e-12 * corner.cscale, 1.5e-12 * corner.cscale
+    c1, c2 = model.FILTER_C1_F * corner.cscale, model.FILTER_C2_F * corner.cscale
     quiet = np.append(ref_edges - TREF / 2, ref_edges[-1] + TREF / 2)
     held_charge = c1 * np.interp(quiet, t, n1) + c2 * np.interp(quiet, t, vctrl)
     charge = np.diff(held_charge)

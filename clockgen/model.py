@@ -78,11 +78,17 @@ class Table:
 
 # parameters
 
+# Loop filter, the values of lpf at rscale = cscale = 1
+FILTER_R_OHM = 6e3
+FILTER_C1_F = 80e-12
+FILTER_C2_F = 3e-12
+
+
 def _corner(name, vdd, rscale, cscale, f_mid_mhz, kv_per_hz, icp, switches):
     f_mid = [f * 1e6 for f in f_mid_mhz]
     kv = [kv_per_hz * f for f in f_mid]
     preset = linear_switches(vdd, *switches)
-    preset.update({"vmid_ohm": 5e3 * rscale, "vmid_f": 2e-12 * cscale})
+    preset.update({"vmid_ohm": 3e3 * rscale, "vmid_f": 2e-12 * cscale})
     return {
         "corner": name,
         "generator": "typed defaults",
@@ -93,9 +99,9 @@ def _corner(name, vdd, rscale, cscale, f_mid_mhz, kv_per_hz, icp, switches):
         "band_kv_hz_per_v": kv,
         "band_kc_hz_per_v": [COARSE_RATIO * k for k in kv],
         "icp_a": icp,
-        "r_ohm": 12e3 * rscale,
-        "c1_f": 40e-12 * cscale,
-        "c2_f": 1.5e-12 * cscale,
+        "r_ohm": FILTER_R_OHM * rscale,
+        "c1_f": FILTER_C1_F * cscale,
+        "c2_f": FILTER_C2_F * cscale,
         "pfd_delay_s": 0.5 / FREF,
         "slow_path": lowpass_path(4e6 * rscale, 16e-12 * cscale),
         "preset": preset,
@@ -109,7 +115,7 @@ def _corner(name, vdd, rscale, cscale, f_mid_mhz, kv_per_hz, icp, switches):
 # vmid, Kv/f and the coarse gain (1.35 times Kv) are those of the model
 # bench's runs on the ring with 21% band steps, and Icp is the pump at code
 # 8 near the N = 8 lock in the same runs. R, C1, C2, the slow
-# path's 4 MOhm and 16 pF and vmid's 5 kOhm and 2 pF are the netlists'
+# path's 4 MOhm and 16 pF and vmid's 3 kOhm and 2 pF are the netlists'
 # values times the corner's rscale and cscale. The preset switches (n1,
 # vctrl, coarse hold) are their resistance at vmid in a DC sweep at each
 # corner. The equalizer's gain is the summed veq sensitivity of 0.1 ps/mV at
@@ -118,11 +124,11 @@ def _corner(name, vdd, rscale, cscale, f_mid_mhz, kv_per_hz, icp, switches):
 # circuit).
 DEFAULTS = {
     "tt": _corner("tt", 0.700, 1.0, 1.0, (1735.5, 1434.3, 1185.4, 979.6, 803.5, 664.1, 548.8, 453.6), 1.76,
-                  9.07e-6, (1.7e3, 6.8e3, 2.05e3)),
+                  18.14e-6, (0.85e3, 3.4e3, 2.05e3)),
     "ss": _corner("ss", 0.665, 1.2, 1.2, (1104.5, 914.3, 750.2, 620.0, 512.4, 423.5, 350.0, 289.2), 1.38,
-                  8.22e-6, (2.46e3, 9.84e3, 2.94e3)),
+                  16.44e-6, (1.23e3, 4.92e3, 2.94e3)),
     "ff": _corner("ff", 0.735, 0.8, 0.8, (3014.8, 2491.6, 2059.1, 1701.8, 1406.4, 1162.3, 960.6, 791.7), 1.76,
-                  11.49e-6, (1.06e3, 4.23e3, 1.35e3)),
+                  22.98e-6, (0.53e3, 2.115e3, 1.35e3)),
 }
 REQUIRED = ("corner", "fref_hz", "vdd", "window_v", "band_f_mid_hz", "band_kv_hz_per_v", "band_kc_hz_per_v",
             "icp_a", "r_ohm", "c1_f", "c2_f", "pfd_delay_s", "slow_path", "preset", "equalizer", "noise")

@@ -35,6 +35,7 @@ TUNE_STEP = 2e-12
 TUNE_MARGIN = 0.01
 TUNE_SPAN = 0.03
 TUNE_ATTEMPTS = 3
+TUNE_ROUNDS = 4
 COARSE_STEP = 0.02
 
 # preset and slow path
@@ -617,7 +618,7 @@ def switch_tables(corner, folder):
     """
     table = read_columns(folder / "switches.txt", "v-sweep", ["i(vm_lpf)", "i(vm_hold)", "v(xlpf.n1)"])
     v, into_vctrl, into_hold, n1 = table.T
-    r1 = 12e3 * corner.rscale
+    r1 = model.FILTER_R_OHM * corner.rscale
     vctrl_switch = into_vctrl - (v - n1) / r1
     centre = corner.vdd / 2
     tables = {"v": v, "n1_switch_a": 4 * vctrl_switch, "vctrl_switch_a": vctrl_switch, "hold_a": into_hold}
@@ -922,8 +923,8 @@ def measure(corner, notes):
     params = model.parameters(corner.name if corner.name in model.DEFAULTS else "tt")
     params.update({"corner": corner.name, "generator": "clockgen.modelbench", "vdd": corner.vdd,
                    "window_v": [model.WINDOW_MARGIN, corner.vdd - model.WINDOW_MARGIN],
-                   "r_ohm": 12e3 * corner.rscale, "c1_f": 40e-12 * corner.cscale,
-                   "c2_f": 1.5e-12 * corner.cscale})
+                   "r_ohm": model.FILTER_R_OHM * corner.rscale, "c1_f": model.FILTER_C1_F * corner.cscale,
+                   "c2_f": model.FILTER_C2_F * corner.cscale})
     centre = corner.vdd / 2
     cpu = 0.0
 
@@ -943,18 +944,24 @@ def measure(corner, notes):
                  + (f"{path['load_ohm'] / 1e6:.3f} MOhm" if path["load_ohm"] else "none")
                  + f", node {path['c_f'] * 1e12:.2f} pF, {seconds:.1f} s CPU")
 
-    # tuning runs, again for any target whose band the measured ones move
+    # tuning runs, again for any target whose band the measured ones move.
+    # Where two bands' counts tie, the search can flip between them as the
+    # measured bands fill in, so a target goes back to points of a band
+    # that already span it rather than running them again.
     measured = {}
-    owners, coarse_points = {}, []
-    for round_ in range(4):
+    owners, coarse_points, spanned = {}, [], {}
+    for round_ in range(TUNE_ROUNDS + 1):
         wanted = {n: model.band_for(params, n) for n in DIVIDES}
+        for n, band in wanted.items():
+            if owners.get(n, (None,))[0] != band and (n, band) in spanned:
+                owners[n] = (band, spanned[(n, band)])
         missing = {n: b for n, b in wanted.items()
                    if owners.get(n, (None,))[0] != b or not reaches(measured, owners[n], n * FREF)}
         if not missing:
             break
-        if round_ == 3:
-            raise SimulationError("the band choice or the tuning points did not settle after three rounds "
-                                  "of tuning runs")
+        if round_ == TUNE_ROUNDS:
+            raise SimulationError(f"the band choice or the tuning points did not settle after {TUNE_ROUNDS} "
+                                  "rounds of tuning runs")
         plans, new_owners, new_coarse = planned_points(params, missing, measured)
         jobs = [(f"tune_b{band}" + (f"_{round_}" if round_ else ""), band, points,
                  1 / params["band_f_mid_hz"][band]) for band, points in plans.items()]
@@ -971,6 +978,9 @@ def measure(corner, notes):
             notes.append(f"run {name}: band {band}, " + ", ".join(
                 f"{v:.4f} V / {c:.4f} V {f / 1e6:.2f} MHz" for v, c, f in measured[band][offset:])
                 + f" (vctrl / vcoarse), {seconds:.0f} s CPU")
+        for n, (band, indexes) in owners.items():
+            if reaches(measured, owners[n], n * FREF):
+                spanned[(n, band)] = indexes
         fill_bands(params, measured)
 
     bands = {n: owners[n][0] for n in DIVIDES}
@@ -1060,8 +1070,8 @@ def step_params(corner, band, curve, n=8):
     params = model.parameters(corner.name if corner.name in model.DEFAULTS else "tt")
     params.update({"corner": corner.name, "generator": "clockgen.modelbench", "vdd": corner.vdd,
                    "window_v": [model.WINDOW_MARGIN, corner.vdd - model.WINDOW_MARGIN],
-                   "r_ohm": 12e3 * corner.rscale, "c1_f": 40e-12 * corner.cscale,
-                   "c2_f": 1.5e-12 * corner.cscale})
+                   "r_ohm": model.FILTER_R_OHM * corner.rscale, "c1_f": model.FILTER_C1_F * corner.cscale,
+                   "c2_f": model.FILTER_C2_F * corner.cscale})
     params["band_kc_hz_per_v"] = [0.0] * model.BANDS
     params["slow_path"] = dict(params["slow_path"], load_ohm=None)
     v0, f0, kv = local_line(sorted(curve.items()), n * FREF)

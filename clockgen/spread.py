@@ -39,8 +39,8 @@ FB_LOAD = 0.3e-15
 BAND_STEP = 1.21
 FIRST_BAND = 3
 
-# vmid as the bias block presents it, two 10 kOhm resistors with 2 pF
-VMID_RESISTANCE = 5e3
+# vmid as the bias block presents it, two 6 kOhm resistors with 2 pF
+VMID_RESISTANCE = 3e3
 VMID_CAPACITANCE = 2e-12
 
 # steps and tolerances

@@ -61,7 +61,7 @@ sequencer keeps ``preset`` high through the preset wait, the search and
 EQUALIZE, so every band count sees the coarse pair at its centre, whatever
 the equalizer enable does. The hold is a single nmos because ``vcoarse``
 reaches the supply in lock, where a pmos beside it would sit at zero gate
-drive and leak into vmid at 125 C. With vmid behind its 5 kOhm, one-off
+drive and leak into vmid at 125 C. With vmid behind the 5 kOhm it then had (3 kOhm now), one-off
 transients of the cell (commit 59e577d) brought ``vcoarse`` within 1 mV of
 vmid 0.59 to 1.05 us after preset rose, from 0 V, from 0.15 V and from
 10 mV below the supply, at tt (0.70 V, 25 C) and at ss (0.665 V, 125 C and

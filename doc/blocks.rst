@@ -84,10 +84,10 @@ Leaf blocks
 Cell          Ports                                                                                    Notes
 ============  =======================================================================================  ================================================================================
 pfd           ref fb en up upb dn dnb vdd vss                                                          ``en`` low holds both flip-flops reset
-cp            up upb dn dnb icp0 icp1 icp2 icp3 ibias nbias vctrl vbuf vdd vss                         ``icp`` code times one cell current (1.13 uA at tt), ``vbuf`` is the idle branch
+cp            up upb dn dnb icp0 icp1 icp2 icp3 ibias nbias vctrl vbuf vdd vss                         ``icp`` code times one cell current (2.26 uA at tt), ``vbuf`` is the idle branch
 cp_amp        vin vbuf nbias ibias vdd vss                                                             trims ``nbias`` until ``vbuf`` equals ``vin``
 bias          ibcp ibamp vmid vdd vss                                                                  sinks each current out of a pmos diode in the receiver
-lpf           vctrl vmid preset vdd vss                                                                R, C1, C2 and the preset switch
+lpf           vctrl vmid preset vdd vss                                                                R, C1, C2 (6 kOhm, 80 pF, 3 pF) and the preset switches
 ring_stage    inp inn outp outn vctrl vcoarse veq th1 th2 th3 th4 th5 th6 th7 vdd vss                  ``th1`` to ``th7`` switch the band loads
 dvvc          pulse window window_b next_b ref ref_b phi1 eq_en vmid trim hold_a hold_b level vdd vss  own window out, ``next_b`` from DVVC j+1, ``ref`` from DVVC j+3
 avg           hold_a hold_b level phi2 phi3 eq_en vmid veq trim cm_mirror vdd vss                      ``trim`` and ``cm_mirror`` join all five
@@ -117,11 +117,11 @@ also trims out the pump's up/down mismatch. ``vbuf`` and ``nbias`` join
 ======  ======  ===========  ===========================================
 Net     From    To           Value at tt
 ======  ======  ===========  ===========================================
-ibcp    bias    cp           4.5 uA, gives Icp = 9.1 uA at code 8
+ibcp    bias    cp           9.0 uA, gives Icp = 18.1 uA at code 8
 ibamp   bias    cp_amp       2.9 uA
 nbias   cp_amp  cp           0.38 V, the down-source gate
-vbuf    cp      cp_amp       within 5 mV of ``vctrl``, 2 pF to vss
-vmid    bias    lpf, veq0    vdd/2 from two 10 kOhm resistors, 2 pF
+vbuf    cp      cp_amp       within 6 mV of ``vctrl``, 2 pF to vss
+vmid    bias    lpf, veq0    vdd/2 from two 6 kOhm resistors, 2 pF
 ======  ======  ===========  ===========================================
 
 Equalizer

@@ -26,9 +26,9 @@ from the sign-off run recorded in the README.
        2.7 dB at ff, where R x C1 is 0.64 of nominal. With Kv/f 25% low, ff
        reaches 3.1 dB.
      - blocker
-     - R = 12 kOhm, C1 = 40 pF and C2 = 1.5 pF in ``lpf``. The pump runs at
-       code 5 (13.75 uA at tt) because the ring's Kv came out 1.7 times the
-       plan's (below).
+     - A damped filter in ``lpf``, now R = 6 kOhm, C1 = 80 pF and C2 = 3 pF
+       (R halved for its noise, X2), with the pump's current set
+       per band to the ring's Kv.
      - Model bench rows peaking, bandwidth_low and bandwidth_high at every
        corner (CI). Peaking stays under 1.4 dB and the bandwidth within
        3.7 to 4.8 MHz over N = 6, 7 and 8, with the pump code set per band
@@ -328,10 +328,10 @@ from the sign-off run recorded in the README.
      - Every reset sets vctrl_released, so it takes the long preset wait
        (256 cycles), and the band register resets to band 4, the search's
        first band. The logic bench's plant now brings vctrl to vmid through
-       vmid's 5 kOhm and the preset switch into C1.
+       vmid's 3 kOhm and the preset switch into C1.
      - Logic bench cases band_reset_first and reset_in_lock at tt, ss and
        ff with vctrl, n1 and vcoarse at the high rail and at ss at the low
-       one: the first counts come within +0.045, +0.146, +0.001 and -0.107
+       one: the first counts come within +0.053, +0.202, +0.002 and -0.141
        of the settled ones, against a third of a count (``make logic``,
        58 checks, no failure).
    * - R4-6
@@ -372,6 +372,12 @@ from the sign-off run recorded in the README.
      - major
      - vctrl pair 220 fins, 21% steps, Icp from followers on vmid.
      - Row band_overlap_hot and the crossing model rows (CI).
+   * - X2
+     - Cold at 0.665 V the model's jitter reached 6.08 ps (ss), mostly R1's
+       noise and the pump's.
+     - major
+     - R halved; C1, C2 and the pump current doubled; vmid a 3 kOhm source.
+     - Row jitter_cold_low_supply (CI).
 
 Changes made during design
 --------------------------

@@ -81,14 +81,15 @@ Code  State       preset  cp_en  eq_en  Leaves
 
 eq_en is also gated by the eq_en bit of CTRL. The preset wait must bring
 vctrl and vcoarse back from a rail to within a third of a count of vmid
-before the first count. With preset high, C1 and the 16 pF of the coarse
-node discharge into vmid's 5 kOhm through NMOS switches that run weak near
-the top rail, and vmid itself is pulled up by some 90 mV at first. The tail
-of that settling is about 360 ns at tt and 510 ns at ss, and every mV left
-on vcoarse moves the count some 1.4 times more than a mV on vctrl. The wait
-is therefore 256 cycles (2.05 us), after which the first count of band 4 is
-at most 0.15 counts off at ss from either rail (design failure note
-"Logic: a reset in operation searched before vctrl was back at vmid").
+before the first count. With preset high, C1 (80 pF) and the 16 pF of the
+coarse node discharge into vmid's 3 kOhm through NMOS switches that run
+weak near the top rail, and vmid itself is pulled up by some 80 mV at
+first. The tail of that settling is about 360 ns at tt and 500 ns at ss,
+and every mV left on vcoarse moves the count some 1.4 times more than a mV
+on vctrl. The wait is therefore 256 cycles (2.05 us), after which the first
+count of band 4 is at most 0.19 counts off at ss from either rail (``make
+preset-check`` at tt, ss and ff; design failure note "Logic: a reset in
+operation searched before vctrl was back at vmid").
 rst_n can be pulsed in operation, so a reset always takes the long wait.
 Only a restart by a CTRL write before the pump has run since the last full
 wait takes 16 cycles, which let the synchronisers and the ring settle. The
@@ -241,38 +242,37 @@ as ``make model-params`` recorded them in
 =============================  ==========  ==========  ==========
 Parameter                      tt          ss          ff
 =============================  ==========  ==========  ==========
-band 0 at vdd/2 (MHz)          1594        1001        2789
-band 7 at vdd/2 (MHz)          468         294         822
-Kv / f of the measured bands   1.18        0.89, 0.91  1.16, 1.17
+band 0 at vdd/2 (MHz)          1736        1106        3015
+band 7 at vdd/2 (MHz)          454         289         792
+Kv / f of the measured bands   1.77, 1.76  1.49, 1.45  1.76, 1.76
 (1/V)
-Kc / Kv                        2.63, 2.67  2.37 to     2.27, 2.38
-                                           2.47
-Icp at lock, N = 6, 7, 8 (uA)  9.98,       13.34,      14.99,
-                               11.41,      11.17,      14.91,
-                               11.36       10.09       13.07
-R, C1, C2                      12 kOhm,    14.4 kOhm,  9.6 kOhm,
-                               40 pF,      48 pF,      32 pF,
-                               1.5 pF      1.8 pF      1.2 pF
-Slow path (R, C)               4.0 MOhm,   4.8 MOhm,   3.2 MOhm,
-                               16 pF       19.2 pF     12.8 pF
-vmid source (kOhm)             5.0         6.0         4.0
-n1 switch at vmid, at the top  1.7, 15.6   2.5, 13.0   1.1, 14.8
-rail (kOhm)
+Kc / Kv                        1.33, 1.29  1.19, 1.42  1.41, 1.39
+Icp at lock, N = 6, 7, 8 (uA)  15.88,      16.52,      20.12,
+                               15.88,      14.49,      17.24,
+                               13.61       14.43       17.24
+R, C1, C2                      6 kOhm,     7.2 kOhm,   4.8 kOhm,
+                               80 pF,      96 pF,      64 pF,
+                               3 pF        3.6 pF      2.4 pF
+Slow path (C)                  16 pF       19.2 pF     12.8 pF
+vmid source (kOhm)             3.0         3.6         2.4
+n1 switch at vmid, at the top  0.85, 7.6   1.23, 7.0   0.53, 7.4
+of the window (kOhm)
 =============================  ==========  ==========  ==========
 
 Each check prints its name with pass or miss and the figures behind it.
-The results below come from ``python3 -m clockgen.logicbench`` on commit
-3155a64. All 58 checks pass (failures = 0) and
-reset_unknown_bits is 0. The bench takes 18 s of CPU on one core.
+The results below come from ``python3 -m clockgen.logicbench`` with the
+parameter files of the current netlists (filter of 6 kOhm, 80 pF and
+3 pF). All 58 checks pass (failures = 0) and reset_unknown_bits is 0. The
+bench takes 27 s of CPU in the simulators on one core.
 
 =======================  ==========================================================  ================================
 Case                     Checks                                                      Result
 =======================  ==========================================================  ================================
 registers                register_reset_values, icp_write_read,                      pass
                          unmapped_reads_zero
-lock at every corner     band, lock and sequence for each corner and N = 6, 7, 8     pass, locked 684 to 860 cycles
+lock at every corner     band, lock and sequence for each corner and N = 6, 7, 8     pass, locked 697 to 881 cycles
                          (27 checks), end_band_0 (ss, N = 8),                        after the CTRL write, phase
-                         end_band_7 (ff, N = 6), thermometer_decode                  error within 1.4 ps of the
+                         end_band_7 (ff, N = 6), thermometer_decode                  error within 0.8 ps of the
                                                                                      slow path's drift after 1100
                                                                                      cycles of lock
 band override            band_override_lock, icp_follows_band                        pass, band 2 with ICP2 = 6,
@@ -285,14 +285,14 @@ ring too slow            cal_fail_no_band, search_reaches_band_0, cal_fail_final
                                                                                      CTRL write
 gap between bands        cal_fail_gap                                                pass, counts 55.2 and 74.2
 railed loop              railed_never_locked, railed_searched_twice,                 pass, fb slips one cycle in
-                         railed_cal_fail                                             356, never locked, cal_fail
+                         railed_cal_fail                                             352, never locked, cal_fail
                                                                                      after two searches
 loss and recovery        loss_detected, preset_wait_after_loss, loss_relock,         pass, loss 7 cycles after three
                          lol_write_clear, losses_forgotten, second_loss_cal_fail     missed fb edges, search 256
                                                                                      cycles after the loss
 reset in lock            band_reset_first, reset_in_lock_tt_high, _ss_high,          pass, band 4 in reset; first
-                         _ff_high, _ss_low                                           count +0.045, +0.146, +0.001
-                                                                                     and -0.107 from the settled
+                         _ff_high, _ss_low                                           count +0.053, +0.202, +0.002
+                                                                                     and -0.141 from the settled
                                                                                      one
 =======================  ==========================================================  ================================
 

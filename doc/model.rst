@@ -221,28 +221,28 @@ many.
 Preset path
 -----------
 
-With preset high, C1 (through its 8-fin switch), C2 (2 fins) and the coarse
-node (the hold's 4 + 4 fins) discharge into vmid, a 5 kOhm x rscale source
+With preset high, C1 (through its 16-fin switch), C2 (4 fins) and the coarse
+node (the hold's 4 + 4 fins) discharge into vmid, a 3 kOhm x rscale source
 with 2 pF x cscale. The switches are far from linear: the NMOS ones have
-vmid on their source near the top rail, and the n1 switch's 1.7 kOhm at
-vmid becomes some 16 kOhm at 0.5 V (tt). The model bench's preset run
+vmid on their source near the top rail, and the n1 switch's 0.85 kOhm at
+vmid becomes some 7.6 kOhm at 0.5 V (tt). The model bench's preset run
 sweeps each node with vmid held at vdd/2 and tabulates the current into
 vmid against the node's voltage. The plant takes the current between a
 node at x and vmid at m as h(x) - h(m), as for a symmetric device, and
 makes one linearised implicit step a sub-step, since vmid and ``vctrl``
 settle within a few ns. The n1 switch's table is four times the ``vctrl``
-switch's (8 fins against 2), which the sweep checks against n1's own
+switch's (16 fins against 4), which the sweep checks against n1's own
 current within 1.5%.
 
 ``make preset-check CORNER=C`` (``python3 -m clockgen.modelbench
 --preset-check --corner C``) runs the
 transistor preset path (bias, filter and slow path) from each rail beside
-the plant. Over 400 cycles at tt, ss and ff (commit 3155a64), ``vctrl``,
-n1, ``vcoarse`` and vmid agree within 2.7 mV at cycle 4, 1.5 mV at cycle 24
-and 0.8 mV from cycle 100 on. At tt from 0.5 V, for example, vmid is
-pulled to 441 mV after 4 cycles, and at cycle 200 the four nodes sit at
-351.8, 352.0, 351.8 and 351.7 mV on transistors against 351.9, 352.1,
-351.9 and 351.7 mV in the plant. The control logic's document gives the
+the plant. Over 400 cycles at tt, ss and ff, on the netlists with the
+80 pF C1 and the 3 kOhm vmid, ``vctrl``, n1, ``vcoarse`` and vmid agree
+within 2.2 mV at cycle 4, 1.5 mV at cycle 24 and 0.8 mV from cycle 100 on.
+At tt from 0.5 V, for example, vmid is pulled to 430 mV after 4 cycles,
+and at cycle 200 the four nodes sit at 352.1, 352.4, 352.1 and 351.9 mV on
+transistors against 352.2, 352.4, 352.2 and 352.0 mV in the plant. The control logic's document gives the
 first count after the preset wait that this path sets.
 
 Phase-step response
@@ -356,9 +356,9 @@ of any target) gave an ISF from -0.152 to 0.153 ps/fC and a ring share of
 moves from 2.713 to 2.736 ps, 0.8% and on the safe side.
 
 The phase noise at tt by source (``python3 -m clockgen.modelbench --plot
-tests/cases/model_params_tt.json doc/phase_noise.png``) was drawn from the
-parameters written before the pump codes were set per band and has not
-been redrawn:
+tests/cases/model_params_tt.json doc/phase_noise.png``) is drawn from the
+parameters that ``make model-params`` wrote for the netlists with the
+6 kOhm filter:
 
 .. image:: phase_noise.png
 
@@ -444,49 +444,37 @@ Results per corner
 ------------------
 
 The figures below come from the model bench at each corner, run one corner
-after the other with one ngspice run at a time (``python3 -m
-clockgen.modelbench --corner C --jobs 1 --write
-tests/cases/model_params_C.json``, the commands of ``make model-params``,
-with the measurement code of commit 0913127, whose parameter files are
-commit 3155a64). The limits are the specification's.
+after the other (``make model-params``, which runs ``python3 -m
+clockgen.modelbench --corner C --write tests/cases/model_params_C.json``
+for tt, ss and ff in turn), on the netlists with the 6 kOhm, 80 pF and
+3 pF filter and the doubled pump. The limits are the specification's.
 
 =====================================  =====================  =====================  =====================  ==============
 Figure                                 tt                     ss                     ff                     Limit
 =====================================  =====================  =====================  =====================  ==============
-Band picked, N = 6, 7, 8               4, 3, 3                2, 1, 0                7, 7, 6
-Bandwidth at the hand-over (MHz)       4.34, 4.71, 4.09       4.15, 4.03, 3.94       5.10, 3.94, 4.20       2.5 to 6
-Bandwidth settled (MHz)                4.52, 5.45, 4.58       5.02, 4.35, 3.95       5.78, 4.68, 4.31       2.5 to 6
-Peaking at the hand-over (dB)          0.92, 0.88, 0.95       0.75, 0.76, 0.77       1.13, 1.32, 1.27       under 2
-Peaking settled (dB)                   0.90, 0.82, 0.89       0.80, 0.74, 0.77       1.05, 1.19, 1.25       under 2
-Phase margin, worst (deg)              60.1                   56.6                   62.7
-Jitter from the ring (ps)              0.79                   0.97                   0.54
-Jitter from the pump (ps)              1.84                   2.19                   1.31
-Jitter from the filter (ps)            1.87                   2.06                   1.57
-Jitter from the equalizer (ps)         0.09                   0.11                   0.09
-Jitter, total at 5 GHz (ps)            2.74                   3.16                   2.12                   5
-Cold start, N = 6, 7, 8 (us)           6.53, 6.11, 6.40       6.68, 6.26, 6.01       5.85, 6.21, 5.42       8 (stretch)
-Block runs, CPU (s)                    285                    281                    293
+Band picked, N = 6, 7, 8               4, 4, 3                2, 1, 1                7, 6, 6
+Bandwidth at the hand-over (MHz)       5.57, 4.01, 4.19       5.21, 4.81, 3.28       5.63, 4.86, 3.90       2.5 to 6
+Bandwidth settled (MHz)                5.60, 4.74, 4.27       5.21, 4.83, 4.12       5.50, 4.90, 4.16       2.5 to 6
+Peaking at the hand-over (dB)          0.81, 0.95, 0.93       0.84, 0.76, 0.84       1.07, 1.16, 1.32       under 2
+Peaking settled (dB)                   0.80, 0.87, 0.92       0.84, 0.76, 0.75       1.08, 1.15, 1.27       under 2
+Phase margin, worst (deg)              59.8                   55.8                   62.9
+Jitter from the ring (ps)              0.66                   0.82                   0.56
+Jitter from the pump (ps)              1.28                   1.42                   0.98
+Jitter from the filter (ps)            2.13                   2.08                   1.66
+Jitter from the equalizer (ps)         0.10                   0.11                   0.09
+Jitter, total at 5 GHz (ps)            2.57                   2.65                   2.01                   5
+Cold start, N = 6, 7, 8 (us)           6.54, 6.06, 6.03       5.96, 6.68, 7.07       5.71, 6.44, 5.54       8 (stretch)
+Block runs, CPU (s)                    332                    348                    384
 =====================================  =====================  =====================  =====================  ==============
 
-The rows read bw_min_mhz 4.09, 3.94 and 3.94 MHz, bw_max_mhz 5.45, 5.02 and
-5.78 MHz, peaking_db 0.95, 0.80 and 1.32 dB, jitter_ps 2.74, 3.16 and
-2.12 ps and coldstart_us 6.53, 6.68 and 6.21 us at tt, ss and ff. The
-jitter is the settled point's at every corner. The widest bandwidth, 5.78
-MHz at ff and N = 6 settled, is 4% under the specification's 6 MHz. Note
-that at tt N = 7 sits between bands 3 and 4 (5.2 and 6.3 counts from 64),
-and the cold start's search, whose window opens at another divided phase,
-takes band 4. Band 4 is not measured at N = 7, so the bandwidth rows cover
-band 3 only.
+The jitter rows are the settled point's, the larger of the two at every
+corner. The rows read bw_min_mhz 4.01, 3.28 and 3.90 MHz, bw_max_mhz 5.60,
+5.21 and 5.63 MHz, peaking_db 0.95, 0.84 and 1.32 dB, jitter_ps 2.57, 2.65
+and 2.01 ps and coldstart_us 6.54, 7.07 and 6.44 us at tt, ss and ff.
 
-The cold start now takes 5.4 to 6.7 us, against 3.6 to 3.7 us before. The
-reset synchroniser and the preset wait add 2.06 us (1.92 us of it from the
-longer wait), EQUALIZE 0.51 us and the search's 8 settling cycles a window
-some 0.26 us, none of which the model ran before.
-
-The bench took 253 s of CPU at tt before these changes, on the same
-machine with one run at a time, and takes 281 to 293 s now. The tuning
-points of the two lock points cost about 60 s a corner, and the 14-kick
-ISF saves about 30 s of that.
+The reset synchroniser and the preset wait take 2.06 us of every cold
+start, EQUALIZE 0.51 us and the search's 8 settling cycles a window some
+0.26 us.
 
 Limitations
 -----------

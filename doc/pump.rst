@@ -11,15 +11,15 @@ Every device that carries the pump current sits over its own resistor of
 the filter's kind (ideal, scaled by rscale). The resistor drops 60 to
 100 mV and takes most of a threshold offset, and it tracks the filter's
 R, so Icp x R holds over the passive spread. Icp is ``icp[3:0]`` times one
-cell current, 1.13 uA at tt. The files are ``spice/cp.sp``, ``spice/cp_amp.sp``, ``spice/bias.sp``
+cell current, 2.26 uA at tt. The files are ``spice/cp.sp``, ``spice/cp_amp.sp``, ``spice/bias.sp``
 and ``spice/lpf.sp``, and their ports are listed in the block table.
 
 Bias
 ----
 
 The pump's reference ``ibcp`` comes from four followers with their gates
-on ``vmid``, each over 56 kOhm x rscale: two 1-fin lvt devices and two
-2-fin rvt devices. Each sinks ``vmid`` less its threshold across its
+on ``vmid``, each over 28 kOhm x rscale: two 2-fin lvt devices and two
+4-fin rvt devices. Each sinks ``vmid`` less its threshold across its
 resistor, so the current rises where the ring's gain per volt falls. The
 ring's vctrl pair sees a window referred to ground while its threshold
 moves by some 80 mV over temperature, so its gain at vmid runs from about
@@ -38,7 +38,7 @@ sharing the pass device's gate, sink the amplifier's bias:
 ==========  ===========================  =============  ================================
 Output      Cells                        Current, tt    Received by
 ==========  ===========================  =============  ================================
-``ibcp``    4 followers on ``vmid``      4.5 uA         pump reference diode (``ibias``)
+``ibcp``    4 followers on ``vmid``      9.0 uA         pump reference diode (``ibias``)
 ``ibamp``   2 cells on the amplifier     2.9 uA         cp_amp bias diode (``ibias``)
 ==========  ===========================  =============  ================================
 
@@ -48,13 +48,16 @@ Each amplifier input is four 1-fin gates in parallel and each load sits on
 across Rref. The amplifier's tail is a resistor, so it conducts from the
 moment the supply rises and the loop has no zero-current state.
 
-``vmid`` comes from two 10 kOhm x rscale resistors with 2 pF, which is a
-5 kOhm source. The divider draws most of the bias block's 42 uA (tt).
+``vmid`` comes from two 6 kOhm x rscale resistors with 2 pF, which is a
+3 kOhm source, so that C1 and the coarse node settle onto it within the
+preset wait (Filter). The divider draws most of the bias block's 65 uA
+(tt; 52 uA at ss and 86 uA at ff).
 
 Pump
 ----
 
-``ibias`` is drawn out of four pmos unit cells over 55 kOhm x rscale. The
+``ibias`` is drawn out of four pmos unit cells of 2 fins over 27.5 kOhm x
+rscale. The
 up source is 1, 2, 4 and 8 copies of the same cell, one group a code bit.
 A bit connects its group's gates to ``ibias`` through a pmos switch, or
 pulls them to vdd. The switches carry no current, so they cost none of the
@@ -66,7 +69,7 @@ same code bits at their gates, under a diode of one cell. One pmos unit
 cell feeds that diode. cp_amp adds or removes current at ``nbias`` until
 the idle branch sits at ``vctrl``, which can only happen when down equals
 up, so the down path needs no resistors and every offset in it is trimmed
-out. The output and idle switches are slvt (12 fins up, 8 fins down).
+out. The output and idle switches are slvt (24 fins up, 16 fins down).
 
 Idle branch
 -----------
@@ -85,11 +88,20 @@ off its trimmed value for a few tens of nanoseconds.
 Filter
 ------
 
-``lpf`` holds R = 12 kOhm, C1 = 40 pF and C2 = 1.5 pF, all scaled by the
-corner. Two single nmos switches tie ``n1`` and ``vctrl`` to ``vmid``
-while ``preset`` is high. From a cold supply, ``n1`` came within 1 mV of
-``vmid`` after 1.6 us at tt, 2.3 us at ss and 1.0 us at ff (first pump),
-so the first band-search window should not start before that.
+``lpf`` holds R = 6 kOhm, C1 = 80 pF and C2 = 3 pF, all scaled by the
+corner. R's own noise reaches the ring through its gain per volt, which is
+greatest cold at the low supply, and there it gives most of the random
+jitter. Halving R and doubling C1, C2 and the pump current leaves the loop
+gain, its zero and its pole where they were and halves the noise power of
+R and of the pump at the ring: at ss, 0.665 V and -40 C the model's
+jitter falls from 6.08 to 4.16 ps (failure note "Loop: the filter's noise
+cold at the low supply").
+
+Two single nmos switches (16 and 4 fins) tie ``n1`` and ``vctrl`` to
+``vmid`` while ``preset`` is high. From either end of the window, ``make
+preset-check`` brings ``vctrl``, ``n1`` and ``vcoarse`` within 0.2 mV of
+vdd/2 (tt) and 1.7 mV (ss) by cycle 300, and the sequencer's 256-cycle
+wait leaves the first band count within 0.19 counts (Control logic).
 
 Benches
 -------
@@ -135,15 +147,14 @@ window_hi_v            0.545                  0.478                  0.585
 amp_offset_mv          4.1                    6.6                    3.8
 bias_ua                42.1                   33.5                   55.0
 icpr_v                 0.0953                 0.1039                 0.0965
-cs_step_mv (cp_share)  -0.014                 -0.007                 -0.026
-leak_max_pa (cp_leak)  32                     32                     56
+cs_step_mv (cp_share)  -0.017                 -0.008                 -0.030
+leak_max_pa (cp_leak)  81                     95                     129
 =====================  =====================  =====================  =====================
 
 ``window_lo_v`` is the end of the sweep, four steps below 0.2 V, where the
 currents had not yet fallen by 10%. At ss the compliance ends 13 mV above
-vdd - 0.2 V. The cp_share and cp_leak rows are from the former bias, whose
-pump reference was vdd/2 over Rref, and were not run again with the
-followers.
+vdd - 0.2 V. cp_leak runs with 100 GOhm shunts on every node, which add
+some 13 pA (bench comment).
 ``droop_pct`` is how far the up current falls from mid-supply to the top
 of the window.
 
@@ -170,12 +181,13 @@ temperature, and the ring's gain per volt is the same in every band. What
 is left is where each lock point falls in its band. The search can leave
 a target up to 10% from a band's centre, and hot the top quarter of a band
 has about 0.45 of the gain at vmid, so a hand-over near the top of a band
-has the least bandwidth. We ran the model bench with code 8 in every band
-at the three corners and the twelve crossings of 0.665 and 0.735 V with
--40 and 125 C (a copy of the netlists of this design, the model bench
-outside signoff), and set each band's code to centre its lock points on a
-log scale in 2.5 to 6 MHz, since the bandwidth follows the code almost in
-proportion:
+has the least bandwidth. The model bench ran with code 8 in every band at
+the three corners and the twelve crossings of 0.665 and 0.735 V with -40
+and 125 C (a copy of the netlists with the 12 kOhm filter and the 1-fin
+pump cells, the model bench outside signoff; halving R while doubling C1,
+C2 and Icp leaves every bandwidth where it was), and each band's code
+centres its lock points on a log scale in 2.5 to 6 MHz, since the
+bandwidth follows the code almost in proportion:
 
 ====  ====  ===========================================  ==========================================
 Band  Code  Least bandwidth (MHz, scaled to the code)    Greatest bandwidth
@@ -255,9 +267,9 @@ Static phase offset and reference spur
 --------------------------------------
 
 The settling run of the loop bench showed -7.9 ps of PFD phase error at tt
-before its 100 ps step. We measured the three static sources on their own
-at tt, with the pump and the vdd/2 pump reference that it had before the
-followers (not run again since):
+before its 100 ps step. The three static sources were measured on their
+own at tt, with the 1-fin pump cells and the vdd/2 pump reference that it
+had before the followers (not run again since):
 
 =====================  ==================================  =============
 Source                 Run                                 Offset
@@ -277,8 +289,8 @@ Together these make about 1 ps, not 7.9 ps. The rest is not static. The
 run averages cycles 17 to 32 after its start, and the filter zero at
 330 kHz has a time constant of about 60 reference cycles, so the average
 still holds part of the start transient. The undershoot to -16 ps after
-the step and the slow creep back are the same tail. We did not rerun the
-settling run with this pump. A run long enough to show the tail's end
+the step and the slow creep back are the same tail. The settling run was
+not rerun with this pump. A run long enough to show the tail's end
 (a few hundred cycles) would give the true static offset.
 
 A static offset t_os delivers a charge Icp x t_os each reference cycle.

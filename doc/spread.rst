@@ -8,7 +8,7 @@ on every transistor. It reads the five output periods of a ring cycle, each
 averaged over eight ring cycles, and prints their peak-to-peak with the
 equalizer off, with the equalizer on, and with the DVVC integrators
 started near each rail. The spine load is 200 fF, and ``vmid`` comes from
-a 5 kOhm source at vdd/2 with 2 pF, which is how the bias block's divider
+a 3 kOhm source at vdd/2 with 2 pF, which is how the bias block's divider
 presents it. The bench is a command bench::
 
    python3 -m clockgen.spread --corner tt

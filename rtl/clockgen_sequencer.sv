@@ -51,7 +51,7 @@ module clockgen_sequencer #(
 
   // Once the pump may have run, the preset wait must bring vctrl and vcoarse
   // back from a rail to within a third of one count of vmid before the first
-  // window. C1 and Ccoarse discharge into vmid's 5 kOhm through switches that
+  // window. C1 and Ccoarse discharge into vmid's 3 kOhm through switches that
   // run weak near the top rail, and the tail of that settling is about 500 ns
   // at ss, so the wait is 256 cycles. A reset can come at any time, so it
   // counts as a release of vctrl. Only a restart before the pump has run

@@ -2,8 +2,10 @@
 .subckt bias ibcp ibamp vmid vdd vss
 
 * Mid-supply divider
-Rtop vdd vmid {10k*rscale}
-Rbottom vmid vss {10k*rscale}
+* 6 kOhm a side makes vmid a 3 kOhm source, so that C1 and the coarse node,
+* 96 pF between them, discharge into it within the preset wait.
+Rtop vdd vmid {6k*rscale}
+Rbottom vmid vss {6k*rscale}
 Cmid vmid vss {2p*cscale}
 
 * Reference amplifier
@@ -51,14 +53,14 @@ Npass3_top ref ngate pass_mid3 vss nmos_lvt nfin=1  $ second gate
 * 1. lvt units alone follow temperature too little and rvt units too much,
 * so two of each are used. Single gates, since a two-gate follower has a
 * second operating point near vmid at ff and -40 C.
-Rcp0 cp_source0 vss {56k*rscale}
-Ncp0 ibcp vmid cp_source0 vss nmos_lvt nfin=1  $ lvt unit: 1.38 uA at tt, 77 mV on R
-Rcp1 cp_source1 vss {56k*rscale}
-Ncp1 ibcp vmid cp_source1 vss nmos_lvt nfin=1  $ same as Ncp0
-Rcp2 cp_source2 vss {56k*rscale}
-Ncp2 ibcp vmid cp_source2 vss nmos_rvt nfin=2  $ rvt unit: 0.90 uA at tt, 2 fins for a like overdrive share
-Rcp3 cp_source3 vss {56k*rscale}
-Ncp3 ibcp vmid cp_source3 vss nmos_rvt nfin=2  $ same as Ncp2
+Rcp0 cp_source0 vss {28k*rscale}
+Ncp0 ibcp vmid cp_source0 vss nmos_lvt nfin=2  $ lvt unit, 2 fins: 2.76 uA at tt, 77 mV on R
+Rcp1 cp_source1 vss {28k*rscale}
+Ncp1 ibcp vmid cp_source1 vss nmos_lvt nfin=2  $ same as Ncp0
+Rcp2 cp_source2 vss {28k*rscale}
+Ncp2 ibcp vmid cp_source2 vss nmos_rvt nfin=4  $ rvt unit: 1.80 uA at tt, 4 fins for a like overdrive share
+Rcp3 cp_source3 vss {28k*rscale}
+Ncp3 ibcp vmid cp_source3 vss nmos_rvt nfin=4  $ same as Ncp2
 
 * Amplifier output, 1:2
 Ramp0 amp_source0 vss {68k*rscale}

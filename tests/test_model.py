@@ -57,9 +57,11 @@ def test_second_order_peaking(second_order):
 
 
 def test_loop_of_the_design_review():
-    # 22 uA, Kv/N of 66 MHz/V and the nominal filter cross near 2.5 MHz
-    # with 64 degrees of phase margin, 4.0 MHz and 0.9 dB closed.
+    # 22 uA, Kv/N of 66 MHz/V and the first-cut filter (12 kOhm, 40 pF,
+    # 1.5 pF) cross near 2.5 MHz with 64 degrees of phase margin, 4.0 MHz
+    # and 0.9 dB closed.
     params = fast_only(model.parameters("tt"))
+    params.update({"r_ohm": 12e3, "c1_f": 40e-12, "c2_f": 1.5e-12})
     params["icp_a"] = 22e-6
     params["band_kv_hz_per_v"] = [66e6 * 8] * model.BANDS
     params["pfd_delay_s"] = 0.0
@@ -642,7 +644,7 @@ def write_table(path, header, rows):
     path.write_text(" ".join(header) + "\n" + "".join(" ".join(f"{x:.12e}" for x in row) + "\n" for row in rows))
 
 
-def switch_sweep(folder, r_vctrl=8e3, r_hold=2e3, r1=12e3):
+def switch_sweep(folder, r_vctrl=8e3, r_hold=2e3, r1=model.FILTER_R_OHM):
     """What the preset deck prints for ideal switches: vctrl's, n1's a quarter of it, and the hold."""
     centre = FakeCorner.vdd / 2
     rows = []

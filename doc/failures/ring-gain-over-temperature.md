@@ -73,11 +73,9 @@ one code for every band the hot hand-over of N = 7 in band 7 (ff, 0.735 V,
 125 C) read 2.11 MHz and 2.03 dB, because the hand-over sits in the flat
 top quarter of the band.
 
-## What stays open
+## What it left
 
-The loop's random jitter at the cold, low-supply crossings is over the
-specification's 5 ps in the model: 6.08 ps at ss, 0.665 V, -40 C (CI run
-of d321a3f, with the band codes) and 5.03 ps at tt, 0.665 V, -40 C (make
-model CORNER=tt, with the band codes), where Kf is 2.2 to 2.7 GHz/V and Icp about 4 uA. The
-crossing rows hold bandwidth and peaking there, not jitter. It is listed
-in signoff/pending.
+The loop's random jitter at the cold, low-supply crossings came out over
+the specification's 5 ps in the model, where Kf is 2.2 to 2.7 GHz/V and Icp
+about 3 to 4 uA. The failure note "Loop: the filter's noise cold at the low
+supply" has the figures and the fix.
