@@ -133,20 +133,21 @@ Results
 -------
 
 All figures are schematic, at code 7, from ``benches/cp.sp`` unless the
-row says otherwise. The window is 0.2 V, vdd/2 and vdd - 0.2 V.
+row says otherwise, each bench run at each corner on the netlists of
+commit fa7acec. The window is 0.2 V, vdd/2 and vdd - 0.2 V.
 
 =====================  =====================  =====================  =====================
 Figure                 tt                     ss                     ff
 =====================  =====================  =====================  =====================
-iup_ua (lo/mid/hi)     8.10 / 7.94 / 7.58     7.37 / 7.22 / 6.65     10.27 / 10.06 / 9.67
-idn_ua (lo/mid/hi)     8.09 / 7.94 / 7.61     7.35 / 7.22 / 6.72     10.26 / 10.06 / 9.69
-mismatch_pct           0.36                   1.05                   0.22
-droop_pct              4.5                    7.8                    3.9
+iup_ua (lo/mid/hi)     16.19 / 15.88 / 15.17  14.77 / 14.47 / 13.34  20.54 / 20.11 / 19.34
+idn_ua (lo/mid/hi)     16.15 / 15.88 / 15.24  14.71 / 14.47 / 13.52  20.50 / 20.11 / 19.39
+mismatch_pct           0.46                   1.36                   0.29
+droop_pct              4.4                    7.8                    3.8
 window_lo_v            0.14 or lower          0.147 or lower         0.133 or lower
 window_hi_v            0.545                  0.478                  0.585
-amp_offset_mv          4.1                    6.6                    3.8
-bias_ua                42.1                   33.5                   55.0
-icpr_v                 0.0953                 0.1039                 0.0965
+amp_offset_mv          5.6                    8.8                    5.1
+bias_ua                65.4                   52.0                   85.7
+icpr_v                 0.0953                 0.1042                 0.0965
 cs_step_mv (cp_share)  -0.017                 -0.008                 -0.030
 leak_max_pa (cp_leak)  81                     95                     129
 =====================  =====================  =====================  =====================
@@ -163,14 +164,14 @@ Icp for every code at mid-supply, in uA:
 ====  =====  =====  =====    ====  =====  =====  =====
 Code  tt     ss     ff       Code  tt     ss     ff
 ====  =====  =====  =====    ====  =====  =====  =====
-1     1.13   1.04   1.43     9     10.20  9.28   12.92
-2     2.26   2.07   2.87     10    11.33  10.31  14.36
-3     3.39   3.11   4.30     11    12.46  11.35  15.79
-4     4.53   4.13   5.74     12    13.60  12.37  17.23
-5     5.66   5.17   7.17     13    14.73  13.41  18.66
-6     6.80   6.20   8.61     14    15.87  14.44  20.10
-7     7.93   7.24   10.04    15    17.00  15.48  21.53
-8     9.07   8.24   11.49
+1     2.26   2.10   2.87     9     20.40  18.62  25.84
+2     4.53   4.17   5.74     10    22.67  20.69  28.71
+3     6.80   6.27   8.61     11    24.94  22.79  31.58
+4     9.07   8.29   11.49    12    27.21  24.81  34.46
+5     11.34  10.40  14.36    13    29.47  26.92  37.33
+6     13.61  12.46  17.23    14    31.74  28.98  40.21
+7     15.87  14.56  20.10    15    34.01  31.08  43.07
+8     18.14  16.52  22.97
 ====  =====  =====  =====    ====  =====  =====  =====
 
 Pump code per band

@@ -227,21 +227,21 @@ and over eight cycles 949.0 and 949.2 MHz (band 3 at ``vmid``, tt).
 
 ``held_error_ps`` is the largest magnitude of the PFD phase error over the
 ten transistor cycles (row short_held). The loop bench's figures in the CI
-run of d321a3f (the README's run), schematic:
+run of fa7acec (the README's run), schematic:
 
 ==================  ===========  ===========  ===========
 Figure              tt           ss           ff
 ==================  ===========  ===========  ===========
-lock_error_ps       9.68         12.13        8.75
-step_agree_pct      1.87         1.89         2.83
-veq_move_mv         1.401        0.609        2.994
-held_error_ps       18.70        22.53        3.62
+lock_error_ps       10.62        12.62        9.59
+step_agree_pct      1.97         2.03         3.01
+veq_move_mv         1.404        0.619        2.824
+held_error_ps       18.91        21.85        4.14
 fb_count            10           10           10
-pump_gain_ua        5.77         9.71         14.29
-power_mw            5.517        4.072        8.518
-duty_min_pct        46.50        46.88        45.34
-duty_max_pct        48.18        47.55        47.60
-spur_dbc            -49.72       none         -48.55
+pump_gain_ua        12.41        17.36        26.27
+power_mw            5.542        4.092        8.552
+duty_min_pct        46.52        46.88        45.36
+duty_max_pct        48.07        47.56        47.47
+spur_dbc            -49.91       none         -48.36
 phase_flagged       0            0            0
 ==================  ===========  ===========  ===========
 

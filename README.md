@@ -51,14 +51,14 @@ loop filter*, Bias).
 ## Results
 
 Every figure below comes from one CI run (`bash .ci/run` with an empty HOME
-on a clean clone of commit d321a3f, on this 8-core machine), unless the Run
+on a clean clone of commit fa7acec, on this 8-core machine), unless the Run
 column names another. "Schematic" means transistors in ngspice, "model"
 the phase-domain model fed by block benches at the same corner. Corners are
 the specification's with every wire load doubled (cwire = 0.30 fF): tt
 (0.7 V, 25 C), ss (0.665 V, 125 C, passives +20%) and ff (0.735 V, -40 C,
 passives -20%). The crossing rows move supply and temperature at a corner's
 transistors and passives. The unmet rows are listed with their reasons in
-signoff/pending. The run ended SIGNOFF OPEN with 27 of 33 rows met and all
+signoff/pending. The run ended SIGNOFF OPEN with 28 of 34 rows met and all
 three faults caught.
 
 | Row | Limit | tt | ss | ff | Run | Kind | Status |
@@ -67,25 +67,26 @@ three faults caught.
 | ring_high (highest ring frequency, MHz) | at least 1000 | 2070.4 | 1271.1 | 3525.5 | ring bench | schematic | met |
 | band_overlap (least overlap of neighbouring bands, %) | at least 10 | 47.6 | 35.1 | 51.5 | ring bench | schematic | met |
 | band_overlap_hot (the same at 125 C, 0.665 V / 0.735 V, %) | at least 10 | 32.2 / 30.9 | | 31.6 / 30.5 | ring bench | schematic | met |
-| lock_typical, lock_corners (lock error after a 100 ps step, ps) | at most 25 | 9.68 | 12.13 | 8.75 | loop bench, settling run | schematic front end with a behavioural ring and divider on the fast path's gain through the lock point | met |
+| lock_typical, lock_corners (lock error after a 100 ps step, ps) | at most 25 | 10.62 | 12.62 | 9.59 | loop bench, settling run | schematic front end with a behavioural ring and divider on the fast path's gain through the lock point | met |
 | short_count_low, short_count_high (fb edges in ten cycles) | exactly 10 | 10 | 10 | 10 | loop bench, ten transistor cycles | schematic | met |
-| short_correction (pump charge slope, uA) | at least 1 | 5.77 | 9.71 | 14.29 | loop bench, ten transistor cycles | schematic | met |
-| short_held (largest phase error, ps) | at most 25 | 18.70 | 22.53 | 3.62 | loop bench, ten transistor cycles | schematic | met |
-| step_agreement (model against settling run, % of the step) | at most 20 | 1.87 | 1.89 | 2.83 | loop bench | model and schematic | met |
+| short_correction (pump charge slope, uA) | at least 1 | 12.41 | 17.36 | 26.27 | loop bench, ten transistor cycles | schematic | met |
+| short_held (largest phase error, ps) | at most 25 | 18.91 | 21.85 | 4.14 | loop bench, ten transistor cycles | schematic | met |
+| step_agreement (model against settling run, % of the step) | at most 20 | 1.97 | 2.03 | 3.01 | loop bench | model and schematic | met |
 | band_hold (least room of a band searched at A, B or C and held at the other two, %) | at least 0 | 3.36 | 11.46 | 2.05 | band-hold bench | schematic | met |
-| spread (output period spread, equalizer on, ps) | at most 6 | 6.47 | 6.90 | 3.99 | spread bench, six updates, seed spread-a | schematic | not met |
-| spread_stretch (the same, stretch) | at most 3 | 6.47 | 6.90 | 3.99 | spread bench | schematic | not met (stretch) |
-| spread_unequalized (equalizer held in reset, ps) | no limit | 9.56 | 7.68 | 8.50 | spread bench | schematic | measured |
-| spread_rails (integrators started near a rail, ps) | at most 6 | 9.19 | 8.13 | 6.06 | spread bench | schematic | not met |
-| ref_spur (dBc) | at most -35, at ss | -49.72 | no figure | -48.55 | loop bench, ten transistor cycles | schematic | open |
-| power (mW) | at most 13, at tt | 5.52 | 4.07 | 8.52 | loop bench, ten transistor cycles | schematic | met |
-| duty_low, duty_high (output duty, %) | 42 to 58 | 46.5 to 48.2 | 46.9 to 47.6 | 45.3 to 47.6 | loop bench, ten transistor cycles | schematic | met |
-| jitter (10 kHz to 62.5 MHz, rms, ps) | at most 5 | 3.75 | 3.86 | 2.92 | model bench | model | met |
-| bandwidth_low, bandwidth_high (over N = 6, 7, 8 at both lock points, MHz) | 2.5 to 6 | 4.01 to 5.60 | 3.27 to 5.20 | 3.90 to 5.63 | model bench | model | met |
+| spread (output period spread, equalizer on, ps) | at most 6 | 6.47 | 6.89 | 4.05 | spread bench, six updates, seed spread-a | schematic | not met |
+| spread_stretch (the same, stretch) | at most 3 | 6.47 | 6.89 | 4.05 | spread bench | schematic | not met (stretch) |
+| spread_unequalized (equalizer held in reset, ps) | no limit | 9.56 | 7.68 | 8.51 | spread bench | schematic | measured |
+| spread_rails (integrators started near a rail, ps) | at most 6 | 9.17 | 8.13 | 6.07 | spread bench | schematic | not met |
+| ref_spur (dBc) | at most -35, at ss | -49.91 | no figure | -48.36 | loop bench, ten transistor cycles | schematic | open |
+| power (mW) | at most 13, at tt | 5.54 | 4.09 | 8.55 | loop bench, ten transistor cycles | schematic | met |
+| duty_low, duty_high (output duty, %) | 42 to 58 | 46.5 to 48.1 | 46.9 to 47.6 | 45.4 to 47.5 | loop bench, ten transistor cycles | schematic | met |
+| jitter (10 kHz to 62.5 MHz, rms, ps) | at most 5 | 2.57 | 2.65 | 2.01 | model bench | model | met |
+| jitter_cold_low_supply (the same at 0.665 V and -40 C, ps) | at most 5 | 3.42 | 4.16 | | model bench | model | met |
+| bandwidth_low, bandwidth_high (over N = 6, 7, 8 at both lock points, MHz) | 2.5 to 6 | 4.00 to 5.60 | 3.27 to 5.21 | 3.90 to 5.63 | model bench | model | met |
 | peaking (dB) | at most 2 | 0.95 | 0.84 | 1.32 | model bench | model | met |
-| bandwidth and peaking, ff at 0.735 V and 125 C (MHz, dB) | 2.5 to 6, at most 2 | | | 2.58 to 5.43, 1.74 | model bench | model | met |
+| bandwidth and peaking, ff at 0.735 V and 125 C (MHz, dB) | 2.5 to 6, at most 2 | | | 2.59 to 5.44, 1.74 | model bench | model | met |
 | bandwidth and peaking, ss at 0.665 V and -40 C (MHz, dB) | 2.5 to 6, at most 2 | | 3.68 to 4.84, 0.79 | | model bench | model | met |
-| cold_start (sequencer states and band search included, us) | stretch, at most 8 | 6.54 | 7.08 | 6.44 | model bench | model | met |
+| cold_start (sequencer states and band search included, us) | stretch, at most 8 | 6.54 | 7.07 | 6.44 | model bench | model | met |
 | logic_bench (failed checks of 58) | 0 | 0 | | | logic bench (`make logic`) | control logic in Icarus around the model's plant | met |
 | logic_reset (output bits unknown after reset) | 0 | 0 | | | logic bench, Icarus reset test | control logic | met |
 | flow_routing, flow_setup, flow_hold | | | | | not built | | open |
@@ -94,18 +95,22 @@ Three planted faults go with the sign-off configuration: a pin slip on the
 band-3 switches of the ring stage, which the ring bench catches through
 band_overlap (-17.6% at ss), a stopped control-logic phase check, which
 the logic bench catches (one failed check), and an open leg of the pump's
-up source, which fails bandwidth_low in the model bench (1.33 to 1.41 MHz).
+up source, which fails bandwidth_low in the model bench (1.34 to 1.41 MHz).
 All three were caught in the recorded CI run.
 
-At the twelve crossings of 0.665 and 0.735 V with -40 and 125 C, on a copy
-of these netlists with code 8 in every band (model bench outside signoff,
-ring bench through `signoff sim`), every band overlapped its neighbour by
-30% or more, the ring reached below 750 MHz and above 1.0 GHz, and every
-lock point scaled to its band's code lies within 2.58 to 5.89 MHz. The
-model's jitter there is 6.08 ps at ss, 0.665 V, -40 C (CI run) and 5.0 ps
-at tt, 0.665 V, -40 C, over the specification's 5 ps, which is listed in
-signoff/pending (jitter_crossings); the failure note "Ring: the fast
-path's gain halves from cold to hot" has the figures and the attempts.
+At the twelve crossings of 0.665 and 0.735 V with -40 and 125 C for tt,
+ss and ff (`signoff sim signoff/clockgen.toml model --corner tt,ss,ff --at
+temp=-40,125 --at vdd=0.665,0.735` on commit fa7acec, model), the jitter
+lies within 1.65 ps (ff, 0.735 V, 125 C) and 4.16 ps (ss, 0.665 V,
+-40 C), the bandwidth within 2.59 and 5.69 MHz over N = 6, 7, 8 at both
+lock points, and the peaking is at most 1.74 dB (ff, 0.735 V, 125 C). On
+the same ring, on a copy of the netlists with code 8 in every band (model
+bench outside signoff, ring bench through `signoff sim`), every band
+overlapped its neighbour by 30% or more and the ring reached below
+750 MHz and above 1.0 GHz at every crossing. The filter's resistor and
+the pump give most of the jitter cold at the low supply, where the ring's
+gain per volt is greatest; the failure note "Loop: the filter's noise cold
+at the low supply" gives the figures before and after R was halved.
 
 The slow path is held by preset during the band search, so the equalizer
 held off in CTRL leaks nothing from vctrl. The band-hold bench searches
@@ -123,10 +128,10 @@ oscillator core, 12 equalizer updates long, from the lock point that the
 slow path settles to: vctrl at vmid plus the transconductor's rest offset
 and vcoarse where both gains take the ring to the target (*Simulation
 runs*). The phase window sits beside the PFD in these runs and flagged no
-cycle at any corner. Row short_held is met at every corner (22.53 ps at
+cycle at any corner. Row short_held is met at every corner (21.85 ps at
 ss, against 49.98 ps on the former ring), but ref_spur has no figure at ss,
 because the equalizer still moves at the end of the pre-run: a veq moved
-1.40, 0.61 and 2.99 mV over its last update (tt, ss, ff), against 0.2 mV,
+1.40, 0.62 and 2.82 mV over its last update (tt, ss, ff), against 0.2 mV,
 and the ten cycles at ss run at 39.9865 times Fref. Its update moves veq
 only about a tenth of the way to its hold mean, so its slowest mode
 contracts by some 0.9 an update (design review R4-1). The spread rows fail
@@ -158,7 +163,7 @@ document, *Phase-step response*). Power 4.94 mW, duty 47.1 to 48.4%, spur
 started with vcoarse at vmid sat at -42.9 ps (failure note "Loop: the
 whole transistor loop locks with a -43 ps phase offset").
 
-The loop at tt in the recorded CI run of d321a3f (`clockgen.plots.lock` on
+The loop at tt in the recorded CI run of fa7acec (`clockgen.plots.lock` on
 the loop bench's tt folder): the settling run with its 100 ps step and the ten
 transistor cycles, which start from the pre-run.
 
@@ -178,39 +183,39 @@ parameters that `make model-params` wrote for this design):
 
 ## CI time
 
-The recorded CI run (commit d321a3f, clean clone, empty HOME, nothing else
-on the machine) took 30 min 12 s of wall time and 11,003 s (183 min) of
+The recorded CI run (commit fa7acec, clean clone, empty HOME, nothing else
+on the machine) took 40 min 29 s of wall time and 15,577 s (260 min) of
 CPU on this 8-core machine, against the 30 minutes it should take and the
-11,962 s of the run of 7ee1cd7: the specification check took 25.2 minutes
-and the three faults 4.9 (291 s). signoff starts each bench and corner as
-a job of its own, eight at once, in the order of the rows, and every job's
-ngspice runs share the pool's eight slots, served by class (*Simulation
-runs*). The crossing rows add four ring jobs and two model jobs, which
-start once the first jobs end.
+30 min 12 s and 11,003 s of the run of d321a3f: the specification check
+took 33.8 minutes and the three faults 6.6 (394 s). signoff starts each
+bench and corner as a job of its own, eight at once, in the order of the
+rows, and every job's ngspice runs share the pool's eight slots, served by
+class (*Simulation runs*). The crossing rows add four ring jobs and three
+model jobs, which start once the first jobs end.
 
 | Bench | Limit (min) | Started after (min), tt / ss / ff | Took (min), tt / ss / ff | CPU of its ngspice runs (s), tt / ss / ff |
 |---|---|---|---|---|
-| ring | 30 | 0.0 / 0.0 / 0.0 | 1.7 / 1.1 / 2.2 | 132 / 150 / 145 |
-| ring at 125 C, 0.665 V and 0.735 V | 30 | 16.4, 17.4 / no run / 17.4, 18.6 | 1.0, 1.2 / no run / 1.6, 1.4 | |
-| loop | 45 | 0.0 / 0.0 / 0.0 | 18.6 / 16.1 / 20.7 | pre-run 368 / 326 / 394, short run 703 / 581 / 795 |
-| model | 45 | 4.3 / 4.4 / 12.6 | 17.7 / 18.6 / 10.4 | 267 / 245 / 272 (block runs) |
-| model, ss at -40 C and 0.665 V, ff at 125 C and 0.735 V | 45 | no run / 19.1 / 18.6 | no run / 5.6 / 6.6 | |
-| band_hold | 20 | 0.0 / 0.0 / 1.1 | 4.2 / 4.4 / 3.2 | |
-| spread | 45 | 1.7 / 2.2 / 4.2 | 10.9 / 15.2 / 16.3 | 992 / 915 / 1115 |
-| logic | 3 | 16.1 | 0.3 | |
+| ring | 30 | 0.0 / 0.0 / 0.0 | 1.5 / 1.1 / 1.9 | 137 / 154 / 132 |
+| ring at 125 C, 0.665 V and 0.735 V | 30 | 22.7, 23.7 / no run / 23.8, 24.3 | 1.5, 1.7 / no run / 2.1, 2.1 | |
+| loop | 45 | 0.0 / 0.0 / 0.0 | 26.2 / 22.3 / 29.0 | pre-run 408 / 384 / 468, short run 1097 / 879 / 1195 |
+| model | 45 | 4.1 / 4.2 / 21.8 | 22.2 / 24.2 / 9.7 | 367 / 347 / 376 (block runs) |
+| model, tt and ss at -40 C and 0.665 V, ff at 125 C and 0.735 V | 45 | 26.0 / 26.2 / 25.5 | 5.9 / 7.4 / 8.3 | 564 / 535 / 475 (block runs) |
+| band_hold | 20 | 0.0 / 0.0 / 1.1 | 3.8 / 4.2 / 3.1 | |
+| spread | 45 | 1.5 / 1.9 / 3.8 | 20.3 / 21.9 / 19.9 | 1399 / 1281 / 1564 |
+| logic | 3 | 22.3 | 0.4 | |
 
 The times are read from the first and last files that each bench wrote in
 its folder, the CPU from the pool's usage record of every ngspice run
 (the spread bench's own cpu.json, the model bench's printed block runs,
-the loop bench's printed runs). Every bench ended within half of its
-limit; the longest, the loop bench at ff, took 20.7 of its 45 minutes,
-with its pre-run and short run in series on its critical chain. The run
-of 259df71, whose figures were the same but whose ff model job at 125 C
-stopped early on a fault of the model bench since mended, took 28.1
-minutes and 10,374 s. The CPU of one ngspice run moves by 11 to 22% with
-the load of the machine, so CI's CPU is not a figure of the design alone.
-The wall time is 0.2 minutes over its aim, which is listed in
-signoff/pending (ci_time).
+the loop bench's printed runs). Most of the growth is the machine, not the
+design: run after CI, four benches at once and nothing else on the
+machine, the loop bench at tt of commit a0eb075 (before the filter change) took 1067 s of CPU for its
+short run and that of fa7acec 1077 s, and the spread bench at tt 1293 and
+1372 s, against 703 and 992 s for the same benches in the run of d321a3f.
+The tt model job at -40 C and 0.665 V is new with the row
+jitter_cold_low_supply. The loop bench at ff took 29.0 and at tt 26.2 of
+their 45 minutes, over half of the limit, and the wall time is 10.5
+minutes over its aim; both are listed in signoff/pending (ci_time).
 
 ## Set-up and use
 

@@ -49,7 +49,7 @@ leaves Icp x R where it was.
 ## Figures after the fix
 
 Model bench, `signoff sim signoff/clockgen.toml model --corner tt,ss,ff
---at temp=-40,125 --at vdd=0.665,0.735` on the netlists of the fix, at
+--at temp=-40,125 --at vdd=0.665,0.735` on commit fa7acec, at
 the two crossings that were over:
 
 | Process, 0.665 V, -40 C | Jitter | Ring | Pump | Filter | Bandwidth | Peaking |
