@@ -91,11 +91,12 @@ Filter
 ``lpf`` holds R = 6 kOhm, C1 = 80 pF and C2 = 3 pF, all scaled by the
 corner. R's own noise reaches the ring through its gain per volt, which is
 greatest cold at the low supply, and there it gives most of the random
-jitter. Halving R and doubling C1, C2 and the pump current leaves the loop
-gain, its zero and its pole where they were and halves the noise power of
-R and of the pump at the ring: at ss, 0.665 V and -40 C the model's
-jitter falls from 6.08 to 4.16 ps (failure note "Loop: the filter's noise
-cold at the low supply").
+jitter: 3.50 of the model's 4.16 ps at ss, 0.665 V and -40 C, with 2.08 ps
+from the pump. R is 6 kOhm, with C1, C2 and the pump current sized with it,
+so that the loop gain, its zero and its pole sit where a 12 kOhm filter
+with half the current would put them, at half the noise power of R and
+the pump (failure note "Loop: the filter's noise cold at the low
+supply").
 
 Two single nmos switches (16 and 4 fins) tie ``n1`` and ``vctrl`` to
 ``vmid`` while ``preset`` is high. From either end of the window, ``make
