@@ -91,8 +91,8 @@ Filter
 ``lpf`` holds R = 6 kOhm, C1 = 80 pF and C2 = 3 pF, all scaled by the
 corner. R's own noise reaches the ring through its gain per volt, which is
 greatest cold at the low supply, and there it gives most of the random
-jitter: 3.50 of the model's 4.16 ps at ss, 0.665 V and -40 C, with 2.08 ps
-from the pump. R is 6 kOhm, with C1, C2 and the pump current sized with it,
+jitter: at ss, 0.665 V and -40 C the model gives 3.50 ps from R and
+2.08 ps from the pump, 4.16 ps in all (root sum of squares). R is 6 kOhm, with C1, C2 and the pump current sized with it,
 so that the loop gain, its zero and its pole sit where a 12 kOhm filter
 with half the current would put them, at half the noise power of R and
 the pump (failure note "Loop: the filter's noise cold at the low
