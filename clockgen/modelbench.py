@@ -918,13 +918,19 @@ def fill_bands(params, measured, kc_of=None):
     return params
 
 
-def measure(corner, notes):
-    """Block runs at the corner; returns the model's parameters."""
+def corner_parameters(corner):
+    """The defaults nearest the corner, with its supply, window and filter."""
     params = model.parameters(corner.name if corner.name in model.DEFAULTS else "tt")
     params.update({"corner": corner.name, "generator": "clockgen.modelbench", "vdd": corner.vdd,
                    "window_v": [model.WINDOW_MARGIN, corner.vdd - model.WINDOW_MARGIN],
                    "r_ohm": model.FILTER_R_OHM * corner.rscale, "c1_f": model.FILTER_C1_F * corner.cscale,
                    "c2_f": model.FILTER_C2_F * corner.cscale})
+    return params
+
+
+def measure(corner, notes):
+    """Block runs at the corner; returns the model's parameters."""
+    params = corner_parameters(corner)
     centre = corner.vdd / 2
     cpu = 0.0
 
@@ -1067,11 +1073,7 @@ def step_params(corner, band, curve, n=8):
     with. The settling run's behavioural ring has no slow path, and its
     front has no coarse node on vctrl, so the model leaves both out.
     """
-    params = model.parameters(corner.name if corner.name in model.DEFAULTS else "tt")
-    params.update({"corner": corner.name, "generator": "clockgen.modelbench", "vdd": corner.vdd,
-                   "window_v": [model.WINDOW_MARGIN, corner.vdd - model.WINDOW_MARGIN],
-                   "r_ohm": model.FILTER_R_OHM * corner.rscale, "c1_f": model.FILTER_C1_F * corner.cscale,
-                   "c2_f": model.FILTER_C2_F * corner.cscale})
+    params = corner_parameters(corner)
     params["band_kc_hz_per_v"] = [0.0] * model.BANDS
     params["slow_path"] = dict(params["slow_path"], load_ohm=None)
     v0, f0, kv = local_line(sorted(curve.items()), n * FREF)

@@ -15,7 +15,7 @@ C2 vctrl vss {3p*cscale}
 * Preset
 * Single devices, not stacks, because a floating stack node between two
 * off devices stops the operating point converging at ff.
-Npreset_n1 n1 preset vmid vss nmos_lvt nfin=16  $ 16 fins: 0.8 kOhm at tt, small next to the 5 kOhm of vmid
+Npreset_n1 n1 preset vmid vss nmos_lvt nfin=16  $ 16 fins: 0.85 kOhm at tt, small next to the 3 kOhm of vmid
 Npreset_vctrl vctrl preset vmid vss nmos_lvt nfin=4  $ 4 fins: C2 only, n1 follows through R1
 
 * Wire loads
